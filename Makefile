@@ -1,0 +1,47 @@
+# modulus-harbor
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIG := signoff/pll.toml
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists test loop loop-behavioural signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 now and then without a settings folder, so make it first
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $< >/dev/null
+	@test -s $@
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $@
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+loop: netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# behavioural loop, a development bench outside sign-off
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+loop-behavioural: build/netlist/lf.spice
+	@mkdir -p build/loop_behavioural
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/loop_behavioural/
+	{ echo '* loop on behavioural blocks, typical corner'; \
+	  for lib in cornerMOSlv.lib:mos_tt cornerRES.lib:res_typ cornerCAP.lib:cap_typ; do \
+	    echo ".lib $(MODELS)/$${lib%%:*} $${lib##*:}"; done; \
+	  echo '.include $(CURDIR)/build/netlist/lf.spice'; \
+	  tail -n +2 benches/loop_behavioural.sp; } > build/loop_behavioural/run.sp
+	cd build/loop_behavioural && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	$(PYTHON) -m benches.measure loop --file build/loop_behavioural/loop.txt --vdd 1.2

@@ -1,0 +1,19 @@
+* feedback divider
+
+.subckt divider in p3 p2 p1 p0 s1 s0 pre div vdd vss
+Xprescaler in mc pre vdd vss prescaler
+
+* The prescaler's out cannot swing the counters' three clock ports and their wire at 600 MHz,
+* so a kit buffer drives them. The counters take its falling edge.
+Xclock clk pre vdd vss sg13g2_buf_4
+
+Xpcounter clk p3 p2 p1 p0 load vdd vss pcounter
+Xscounter clk load s1 s0 mc vdd vss scounter
+Xretime load clk div vdd vss retime
+
+* wires between cells
+Xwire_pre pre vss cparasitic C=20f
+Xwire_clk clk vss cparasitic C=20f
+Xwire_load load vss cparasitic C=20f
+Xwire_mc mc vss cparasitic C=20f
+.ends divider

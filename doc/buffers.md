@@ -1,0 +1,121 @@
+# Clock buffers
+
+Two buffers take the oscillator tank nodes (lp, ln) to CMOS levels. clkbuf drives the 150 fF
+sampling-switch load of the converter, and divbuf drives the divide-by-4/5 counter of the
+prescaler. Both cells have the same topology and differ only in sizing.
+
+## Design
+
+Each tank node is AC-coupled through a cap_cmim into the gate of an NMOS pair. A pair
+cannot sit on the tank common mode (0.55 to 0.65 V) because the sg13_lv threshold leaves no room
+for a tail. The gates are biased at about 0.8 V through 10 kΩ of rppd, from a node set by 25 µA
+over an rppd and an NMOS diode.
+
+Two CML stages with rppd loads follow. Their tails mirror an NMOS diode that carries a copy of the
+50 µA that the bias block sinks from the diode-connected PMOS at ibuf (clkbuf) or idiv (divbuf).
+The CML delay depends on the load resistors and capacitance, not on the supply, and the stages
+move by less than 0.01 ps/mV.
+
+The second stage drives a pre-driver inverter whose two gates are AC-coupled separately. The NMOS
+gate is biased from an NMOS diode (ground-referenced) and the PMOS gate from a PMOS diode
+(vdd-referenced), each carrying 25 µA. The gate overdrive, and with it the slew current of the
+pre-driver, therefore does not follow the supply. This offsets part of the supply sensitivity of
+the final inverter. The ratio of the two bias diodes sets the output duty cycle.
+
+| item | clkbuf | divbuf |
+|---|---|---|
+| input coupling | 7 × 7 µm cap_cmim | 8 × 8 µm cap_cmim |
+| stage 1 pair, tail | 6 µm, 0.45 mA | 6 µm, 0.28 mA |
+| stage 1 load | 1.3 kΩ | 1.5 kΩ |
+| stage 2 pair, tail | 16 µm, 1.2 mA | 8 µm, 0.45 mA |
+| stage 2 load | 860 Ω | 1.0 kΩ |
+| pre-driver coupling | two 12 × 12 µm cap_cmim | two 7 × 7 µm cap_cmim |
+| pre-driver N/P | 9 / 18 µm | 4 / 8 µm |
+| gate bias diodes N/P | 0.8 / 1.15 µm | 0.4 / 0.6 µm |
+| final inverter N/P | 16 / 32 µm | 6 / 12 µm |
+
+Every length is 0.13 µm except the mirror and tail devices, which use 0.5 µm. Until the cells are
+drawn, each schematic carries cap_cpara wire loads of 2 fF on every inner node and 20 fF on every
+net that leaves the cell.
+
+## Ports
+
+| port | clkbuf | divbuf | notes |
+|---|---|---|---|
+| inp, inn | tank lp, ln | tank lp, ln | AC-coupled |
+| out | sampling switch, 150 fF | prescaler input | CMOS, low while disabled |
+| ibuf, idiv | 50 µA sink | 50 µA sink | diode-connected PMOS in the cell |
+| en | enable | enable | active high |
+| vdd, vss | supply | supply | |
+
+When en is low, the tail reference, the input bias and the pre-driver NMOS bias are switched off,
+so out is held low. The only current left is what the bias block still sinks through the PMOS
+diode at ibuf or idiv (48 µA with the testbench stand-in at tt, from an operating point with en
+low).
+
+## Testbench
+
+benches/buffer.sp drives each buffer from two antiphase sine sources through 50 Ω of rppd per side,
+at 0.2 V peak on each side and a common mode of 0.6 V, which is the weakest tank swing expected.
+clkbuf runs at 2.0 GHz into a 10 × 10 µm cap_cmim. divbuf runs at 2.4 GHz into 15 fF of wiring
+estimate plus one TSPC input pair (1 µm NMOS, 1.5 µm PMOS). The bias is a stand-in, an NMOS
+mirror fed from an rppd.
+
+For the supply figure, the buffer supplies are moved to 12 mV below and 12 mV above nominal. The
+delay from the input zero crossing to the output crossing at half the supply is taken on both
+edges, and the worse edge is reported. The stand-in reference stays on its own fixed source,
+because the bias block is meant to be supply-insensitive and would otherwise be measured as well.
+
+Run it with `signoff sim signoff/pll.toml buffer --corner tt`. One corner takes about 40 s.
+
+| figure | meaning |
+|---|---|
+| duty_pct, div_duty_pct | output duty cycle at half the supply |
+| edge_ps, div_edge_ps | slower of the 20-80 % rise and fall times |
+| ps_per_mv, div_ps_per_mv | delay change per mV of supply, worse edge |
+| power_mw, div_power_mw | mean supply power of the cell |
+| cin_ff, div_cin_ff | capacitance at inp at 2 GHz, including the 20 fF wire estimate |
+| cload_ff | the load capacitor alone |
+| div_low_v, div_high_v | divbuf output extremes |
+
+div_edge_ps is printed only where div_out crosses both 20 % and 80 % of the supply, so a divbuf
+that is not rail to rail does not void the clkbuf rows.
+
+## Results
+
+All figures are from the schematics with wire-load estimates, from `signoff sim signoff/pll.toml
+buffer --corner CORNER`.
+
+| figure | limit | tt | slow | fast |
+|---|---|---|---|---|
+| duty_pct | 45 to 55 % | 50.4 | 52.4 | 49.1 |
+| edge_ps | at most 60 ps | 38.2 | 58.2 | 26.8 |
+| ps_per_mv | at most 0.05 | 0.073 | 0.133 | 0.043 |
+| power_mw | 3 mW at tt | 2.97 | 2.28 | 3.83 |
+| cin_ff | | 32.3 | 33.8 | 30.6 |
+| cload_ff | | 151.6 | 166.7 | 136.6 |
+| div_duty_pct | | 49.5 | 52.5 | 48.6 |
+| div_edge_ps | at most 40 ps at slow | 38.8 | 61.1 | 27.4 |
+| div_ps_per_mv | at most 0.05 | 0.083 | 0.162 | 0.048 |
+| div_power_mw | 1.5 mW at tt | 1.50 | 1.10 | 1.98 |
+| div_cin_ff | | 32.2 | 33.7 | 30.6 |
+
+The rows clock_duty and clock_edges hold at all three corners, with 1.8 ps of margin on the edges
+at the slow corner. The wire estimate on inp is 20 fF at tt and follows the capacitor corner
+(22 fF at slow, 18 fF at fast), so the buffers themselves load each tank node with 12.3, 11.8 and
+12.6 fF (clkbuf) and 12.2, 11.7 and 12.6 fF (divbuf), under the 15 fF allowed.
+
+The following are not met:
+
+- ps_per_mv and div_ps_per_mv at tt and slow, by up to 2.7 and 3.2 times.
+- div_edge_ps at the slow corner (61.1 ps against 40 ps).
+
+## Supply sensitivity
+
+A node-by-node split of the ±12 mV steps on a hand-run copy of the testbench at the slow corner
+puts almost all of the remaining delay change in the final inverter (0.09 ps/mV on the rising edge
+and 0.12 ps/mV on the falling edge). The CML stages and the pre-driver move by 0.01 ps/mV or less.
+The final inverter is driven by a pre-driver edge of about 100 ps, so it switches while its input
+is still ramping, and that delay follows its drive. A sharper pre-driver edge needs more current
+than the 3 mW allows. Note that the budget that uses ps_per_mv must take the measured figure until
+this is solved.

@@ -1,0 +1,18 @@
+# Divider testbench exceeds the 30-minute run limit
+
+Seen: `signoff sim signoff/pll.toml divider --corner slow` finished the N = 32 run (950 ns) after
+about 20 minutes, with every period right. The N = 31 run would have ended near 40 minutes, past
+the 30-minute default time-out of a bench, so the run was stopped by hand after the N = 32 file
+was written.
+
+Cause: each PSP device costs about 13 µs an iteration, at about 3.2 iterations a time step. The
+deck holds about 260 devices (prescaler 37, clock buffer 4, pcounter 125, scounter 63, retime 13
+and 20 in the bench), and 64 periods at each N need about 1.8 µs at 50 steps an input cycle. A
+hand run of 20 ns at tt took 26 s, which puts the whole deck near 40 minutes at tt as well.
+Loosening reltol, vntol and abstol saved 7 % and KLU saved nothing. A sine source in place of the
+pulse saved a fifth, because it sets no breakpoints.
+
+Fix: none within the cells yet. The N = 31 half alone took 20 minutes at the fast corner, so the
+bench needs `minutes = 75` in its entry of signoff/pll.toml.
+The N = 31 half of the slow corner was run by hand from the deck that signoff wrote (see the
+measured table of the divider document).

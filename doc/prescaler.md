@@ -1,0 +1,170 @@
+# Prescaler
+
+The prescaler is the divide-by-4/5 counter of Yang, Dehng and Liu ('High-speed divide-by-4/5 counter
+for a dual-modulus prescaler', Electronics Letters, 1997), rebuilt for SG13G2 sg13_lv devices at
+1.2 V. A clock preprocessor, made of a half-transparent (HT) register and a domino gate, passes the
+input clock to two TSPC toggle flip-flops and, when asked, holds one clock edge back by one input
+period. The flip-flops divide what it passes by 4, so the counter divides by 4 with mc low and by 5
+with mc high. The schematic is cells/prescaler.sch, and every device carries the reason for its size
+beside it.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| in | input | clock from divbuf, CMOS levels, up to 2.4 GHz |
+| mc | input | modulus control, high for divide-by-5 |
+| out | output | the letter's OUT, clocks the program and swallow counters and retime |
+| vdd, vss | supply | 1.2 V ±5 % |
+
+The inner nodes keep the letter's names, so you can probe them as v(x1.a), v(x1.b), v(x1.ckx),
+v(x1.mcx) and v(x1.out2) when the instance is x1. OUT2 is the letter's OUT*2.
+
+## Circuit
+
+The domino gate precharges CKx while in is low. While in is high it discharges CKx through the foot
+and two parallel legs, one driven by MCx and one by B. With MCx high it is an inverter of in, which
+is what the letter calls the buffer mode. A weak PMOS keeper, fed back through a small inverter,
+holds CKx high when neither leg conducts.
+
+The HT register follows the domino gate. Its N stage drives A low only while in and CKx are both
+high, which happens only when CKx is held, and A returns high when CKx falls. Its P stage charges B
+through two series PMOS while in is low and A is low, and discharges B when A returns high. B
+therefore rises in the half period after a held edge and releases CKx at the next input rise.
+
+The toggle flip-flops are the falling-edge form of the nine-transistor TSPC flip-flop of Yuan and
+Svensson, in which the second and third stages evaluate through PMOS. The first is clocked by CKx and
+gives OUT2, and the second is clocked by OUT2 and gives OUT. The letter's text has OUT*2 change after
+CKx falls, which fixes the first flip-flop's edge. The second toggles on the fall of OUT2, so the
+count runs (OUT, OUT2) = 00, 01, 10, 11, and state 11 is entered by OUT2 alone. MCx = NAND(mc, OUT,
+OUT2) then depends on one flip-flop delay only. The letter's figure is not available, so this choice
+is the rebuild's own.
+
+In divide-by-5, MCx falls in state 11. At the next input rise CKx stays high and A falls. In the
+following low half of in, B rises. At the input rise after that, CKx falls through the B leg one input
+period late, OUT2 falls, MCx rises and the gate is a buffer again. One input period is swallowed in
+every output period.
+
+Until the cell is drawn, the schematic carries 20 fF on in, mc and out and 1 fF on every inner node
+(cap_cpara).
+
+## Node order
+
+The order bench compares every output period with the table below, which is rebuilt from the
+letter's section 'Circuit description' and held as data in benches/measure/order.py. Input edges are
+numbered from the input rise that starts an output period (0 rising, 1 falling, 2 rising, and so
+on). Each node edge must fall between the two input edges given, after the edge in the last column,
+and no other edge of A, B, CKx, MCx, OUT2 or OUT may occur in the period.
+
+With mc low, CKx follows in, and A, B and MCx never switch.
+
+| node | edge | after input edge | before input edge | after |
+|---|---|---|---|---|
+| CKx | fall | 0 | 1 | |
+| OUT2 | fall | 0 | 2 | CKx fall |
+| OUT | fall | 0 | 2 | OUT2 fall |
+| CKx | rise | 1 | 2 | |
+| CKx | fall | 2 | 3 | |
+| OUT2 | rise | 2 | 4 | CKx fall |
+| CKx | rise | 3 | 4 | |
+| CKx | fall | 4 | 5 | |
+| OUT2 | fall | 4 | 6 | CKx fall |
+| OUT | rise | 4 | 6 | OUT2 fall |
+| CKx | rise | 5 | 6 | |
+| CKx | fall | 6 | 7 | |
+| OUT2 | rise | 6 | 8 | CKx fall |
+| CKx | rise | 7 | 8 | |
+
+With mc high, the period is five input periods and begins with the release of a held CKx.
+
+| node | edge | after input edge | before input edge | after |
+|---|---|---|---|---|
+| CKx | fall | 0 | 1 | |
+| OUT2 | fall | 0 | 2 | CKx fall |
+| MCx | rise | 0 | 2 | OUT2 fall |
+| OUT | fall | 0 | 2 | OUT2 fall |
+| A | rise | 0 | 2 | CKx fall |
+| B | fall | 0 | 2 | A rise |
+| CKx | rise | 1 | 2 | |
+| CKx | fall | 2 | 3 | |
+| OUT2 | rise | 2 | 4 | CKx fall |
+| CKx | rise | 3 | 4 | |
+| CKx | fall | 4 | 5 | |
+| OUT2 | fall | 4 | 6 | CKx fall |
+| OUT | rise | 4 | 6 | OUT2 fall |
+| CKx | rise | 5 | 6 | |
+| CKx | fall | 6 | 7 | |
+| OUT2 | rise | 6 | 8 | CKx fall |
+| MCx | fall | 6 | 8 | OUT2 rise |
+| CKx | rise | 7 | 8 | |
+| A | fall | 8 | 9 | |
+| B | rise | 9 | 10 | A fall |
+
+CKx has no edge at input edges 8 and 9, which is the held period.
+
+## Changes from the original circuit
+
+The letter gives the circuit in a 3 V, 0.6 µm process and no device sizes. Every device here is
+sg13_lv at 0.13 µm unless the table says otherwise. The notes named in the last column are in
+doc/notes/.
+
+| change | simulation that forced it | result |
+|---|---|---|
+| HT register N stage (MNA1, MNA2) 0.3 µm / 0.26 µm, from 0.6 µm / 0.13 µm | order bench at fast: A dipped to 0.610 V at every input rise in divide-by-4, both orders failed (prescaler-a-glitch) | A stays above 0.836 V, both orders pass |
+| wider precharge (4 µm), domino legs (3 µm) and foot (4 µm), flip-flop PMOS stacks 4 and 5 µm, output NMOS 3 and 5 µm, second flip-flop output PMOS 8 µm | order deck by hand at ss, 1.14 V, 125 °C: OUT fell 11 ps after the next input rise, both orders failed (prescaler-slow-ripple) | both orders pass at slow, OUT 27 ps ahead of the next input rise |
+| NAND of 2 µm NMOS and 1 µm PMOS, OUT2 nearest MCx | order deck by hand at slow: 0.5 µm devices let MCx fall 451 ps after its input edge, 4 µm / 2 µm slowed OUT past its input period (prescaler-nand-drive) | MCx at most 317 ps after its input edge at slow, divide-by-5 holds to 2.8 GHz there |
+| keeper on CKx (0.15 µm / 0.5 µm PMOS and a 0.3 µm inverter) | order deck by hand at tt with a 5 MHz input: without it CKx sagged to 0.845 V in a held half period | CKx stays above 1.17 V at 5 MHz; no effect at 2.4 GHz, where the held half period is 208 ps |
+
+The keeper is the only change that no failing run forced. At 2.4 GHz the lowest CKx in a held half
+period is 1.12 V with or without it (ff, 1.14 V, 125 °C), and without it divide-by-5 holds to above
+2.9 GHz at the slow corner instead of 2.8 GHz. It is kept because CKx is the node with the most
+leakage (two 3 µm NMOS legs with their foot on), and it widens the low-frequency margin of that node.
+The flip-flops' own dynamic nodes still set the lowest input frequency (prescaler-low-frequency).
+
+## Timing at the ports
+
+out is high for 2 of 4 input periods in divide-by-4 and for 3 of 5 in divide-by-5. The NAND samples
+mc when OUT2 rises into state 11, after input edge 6. That is about 300 ps (tt) and 210 ps (slow)
+after out rises, but about three input periods after out falls. A counter that drives mc should
+therefore change it after the falling edge of out. A change of mc takes effect in the output period
+in which it is sampled.
+
+## Measured figures
+
+Figures are from the schematic with its wire loads. The prescaler bench runs at the rows' own
+conditions (1.14 V, 125 °C) with each corner's models and passives. Run every command from the
+project's root after `make build/netlist/prescaler.spice`.
+
+| figure | tt | slow | fast | command |
+|---|---|---|---|---|
+| divide-by-4 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | `signoff sim signoff/pll.toml prescaler --corner CORNER` |
+| divide-by-5 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | same |
+| output periods judged in each mode | 66 | 66 | 66 | same |
+| divide-by-4 and divide-by-5 errors at the fast corner's own 1.26 V, -40 °C | | | 0 and 0 (66 periods) | `signoff sim signoff/pll.toml prescaler --corner fast --at vdd=1.26 --at temp=-40` |
+| node order with mc low (mc0_ok) | 1 | 1 | 1 | `signoff sim signoff/pll.toml prescaler_order --corner CORNER` |
+| node order with mc high (mc1_ok) | 1 | 1 | 1 | same |
+| slowest MCx change after its input edge (mcx_delay_ps) | 245 ps | 317 ps | 184 ps | same |
+| power, divide-by-4 (power_mc0_mw) | 0.357 mW | 0.303 mW | 0.425 mW | same |
+| power, divide-by-5 (power_mc1_mw) | 0.299 mW | 0.258 mW | 0.357 mW | same |
+
+The order bench runs each corner at its own supply and temperature (tt 1.2 V, 27 °C, slow 1.14 V,
+125 °C, fast 1.26 V, -40 °C). Power includes the drive of the out load (10 fF, two inverter inputs and
+the 20 fF wire estimate). The prescaler bench takes about 80 s a corner and the order bench about
+20 s.
+
+## Testbenches
+
+benches/prescaler_order.sp drives in from a 2.4 GHz PULSE with 40 ps edges through sg13g2_inv_1 and
+sg13g2_inv_4, and mc through two sg13g2_inv_1, low for 16 ns and then high. out is loaded with 10 fF
+and two sg13g2_inv_1 inputs. The deck writes in, mc, A, B, CKx, MCx, OUT2 and OUT to order.txt in
+the run folder, and `python3 -m benches.measure order` checks at least 4 output periods in each mode
+after skipping 2 (options --periods and --skip). It also prints the periods that fail.
+
+benches/prescaler.sp drives the same way, with mc low until 118 ns and high until 262 ns, and writes
+in, mc and out to prescaler.txt. `python3 -m benches.measure prescaler` takes the input period from
+the input itself and counts an output period as wrong when it differs from 4 (or 5) input periods by
+more than a quarter of an input period, or when out stops. periods_checked is the smaller of the two
+counts.
+
+The tests of both measurements are tests/test_measure_order.py and tests/test_measure_prescaler.py
+(`python3 -m pytest -v tests/test_measure_order.py tests/test_measure_prescaler.py`).
