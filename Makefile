@@ -24,8 +24,12 @@ build/netlist/%.spice: cells/%.sch
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
+
 loop: netlists
 	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/settle/settle.txt doc/img/lock_transient.png \
+	  --title "settling run at tt: transistor PFD, pump, filter and bias"
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -20,7 +20,7 @@ from benches.measure.waves import MeasureError, column, edges, read  # noqa: E40
 FREF = 62.5e6
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-KIT_CELLS = ["sg13g2_inv_1", "sg13g2_inv_4"]
+LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
 class SimulationError(Exception):
@@ -32,8 +32,9 @@ def kit_cells(netlist):
     have = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
     have = {name.lower() for name in have}
     text = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS).read_text()
+    wanted = sorted({name.lower() for level in LEVELS for name in re.findall(r"sg13g2_\w+", (ROOT / level).read_text())})
     parts = []
-    for name in KIT_CELLS:
+    for name in wanted:
         if name in have:
             continue
         match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", text)
@@ -131,14 +132,14 @@ def cycles(options, setup, vlock):
 
     # find the divider edges with the detector held off
     first = setup["dir"] / "cycles_find"
-    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 56e-9}, setup)
+    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 46e-9}, setup)
     time, columns = read(first / "cycles.txt")
     vdd = setup["vdd"]
     div = edges(time, column(columns, "div"), vdd)
     ref = edges(time, column(columns, "ref"), vdd)
-    div = div[div > 30e-9]
+    div = div[div > 28e-9]
     if div.size == 0 or ref.size == 0:
-        raise MeasureError("no divider edge after 30 ns with the detector off")
+        raise MeasureError("no divider edge after 28 ns with the detector off")
     chain = ref[0] - 1e-9
     target = div[0]
     lead = options.cycle_lead

@@ -29,7 +29,7 @@ Xpre_load pre_n pre vdd_bench 0 sg13g2_inv_1
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
 * dynamic nodes of the divider have no path at dc, which stalls the operating point
-.option rshunt=1e12
+.option rshunt=1e9
 
 .control
 set wr_singlescale

@@ -24,7 +24,7 @@ Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+0.02})
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
 * dynamic nodes of the divider have no path at dc, which stalls the operating point
-.option rshunt=1e12
+.option rshunt=1e9
 
 .control
 set wr_singlescale

@@ -1,0 +1,99 @@
+# modulus-harbor
+
+modulus-harbor is a 2 GHz integer-N charge-pump PLL that clocks a 2 GS/s data converter. It is
+reusable IP in IHP SG13G2 with sg13_lv devices, and it runs from one 1.2 V ±5 % supply, shared with
+the SoC's logic, over -40 to 125 °C. A complementary LC oscillator with a 4-bit bank is locked to a
+62.5 MHz reference. Its feedback divider carries the divide-by-4/5 counter of Yang, Dehng and Liu
+('High-speed divide-by-4/5 counter for a dual-modulus prescaler', Electronics Letters, 1997),
+rebuilt for this kit at 1.2 V, ahead of TSPC program and swallow counters, so N = 4P + S (N = 32
+gives 2.000 GHz and N = 31 gives 1.9375 GHz).
+
+Every analog block is a first-cut transistor schematic. The logic, the loop model and the
+prescaler's layout are not built yet, and signoff/pending lists every row, cell and fault that is
+still open.
+
+## Block diagram
+
+```
+ref ──► pfd ──► cp ──► lf ──► vctrl ──► vco + capbank ══ lp/ln ══ coil_pi
+         ▲                                   ║
+         │ div                               ╠══► clkbuf ──► clk_out (150 fF)
+       retime ◄── pcounter ◄── prescaler ◄── divbuf ◄══╝
+                  scounter ── mc ──►┘
+bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkbuf, divbuf
+```
+
+| cell | function | document |
+|---|---|---|
+| pfd | tristate PFD of kit flip-flops | doc/pump.md |
+| cp | cascode pump steered to out or to a dummy held at out, 200 µA × (code + 1) | doc/pump.md |
+| lf | R1 8.5 kΩ and C1 57 pF with C2 0.25 pF, R3 5 kΩ into the varactors, preset switches | this page |
+| vco, capbank | complementary LC oscillator, 4-bit cap_cmim bank | doc/vco.md |
+| coil_pi | 1.2 nH pi model, differential Q of 10.0 at 2.0 GHz, outside every cell | cells/coil_pi.spice |
+| bias | constant-gm core, pump reference from a bandgap on R1 units | doc/bias.md |
+| clkbuf, divbuf | differential-to-CMOS buffers | doc/buffers.md |
+| prescaler | the letter's divide-by-4/5 counter | doc/prescaler.md |
+| pcounter, scounter, retime | TSPC program and swallow counters, retiming flip-flop | doc/divider.md |
+
+The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
+device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+You need ngspice 45, xschem, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK
+under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff runs every bench at the
+corners of signoff/pll.limits.toml and holds each figure to the specification. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
+
+On a fresh machine, this runs the loop at tt, prints its figures and writes the lock transient to
+doc/img/lock_transient.png:
+
+    pip install -r requirements.txt && make loop
+
+and this passes the tests:
+
+    pip install -r requirements.txt && make test
+
+`make signoff` runs the whole sign-off, and `make loop-behavioural` runs the loop with a
+behavioural pump and oscillator around the filter cell, the development bench that closed the
+loop first. CI runs .ci/run, which installs what it uses, builds the netlists, runs `make test`,
+prints signoff/pending and runs `signoff run` on every configuration.
+
+## The loop bench
+
+A 200 ns run of the whole transistor deck at tt took CPU_PER_US s of CPU per simulated
+microsecond, so a settled lock from a 2 ns phase error (about 3 µs) would need about WHOLE_MIN
+minutes a corner. The loop bench therefore uses the two runs that the specification allows in
+its place, and every lock figure names its run:
+
+- The settling run has the bias, PFD, pump and filter on transistors, and a behavioural oscillator
+  and divider fitted at that corner. The fit comes from six short runs of the transistor
+  oscillator, bank, coil and buffers at the preset band, from 0.25 to vdd - 0.25 V of vctrl, and
+  from the charge that vctrl draws. The run starts with preset high, releases it at 20 ns with a
+  2 ns reference phase error, and runs 4 µs. It gives settled_error_ps and freq_error_ppm.
+- The cycle run is the whole loop on transistors. The filter starts at the settled control
+  voltage, the reference is placed 150 ps ahead of a divider edge, and the PFD is enabled for ten
+  reference cycles. It gives count_errors (output cycles in each divider period that are not N),
+  correction_ok (vctrl moves the right way and the phase error shrinks) and power_mw.
+
+The preset band is a bench input for each corner (10 at tt, 12 at slow and 7 at fast), taken from
+the oscillator bench, until the band search exists.
+
+LOOP_TIMES
+
+## Folders
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf cells and the coil model |
+| spice/ | hand-written SPICE levels above the cells |
+| benches/ | ngspice decks, the loop bench and the measurement package |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | block documents, the design review and notes on each design failure |
+| tests/ | tests of the measurement code, and the planted faults |
+| tools/ | the lock transient plot |
