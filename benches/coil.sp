@@ -2,8 +2,11 @@
 
 Xcoil lp ln 0 coil_pi
 Idrive ln lp dc 0 ac 1
-Rbleed_p lp 0 1e9
-Rbleed_n ln 0 1e9
+
+* tank common mode, as the oscillator holds it
+Vcm cm 0 {vdd/2}
+Rbleed_p lp cm 1e9
+Rbleed_n ln cm 1e9
 
 .control
 set num_threads=1

@@ -6,7 +6,9 @@
 .param fin=2.4e9
 .param pbit3=1 pbit2=0 pbit1=0 pbit0=0 sbit1=0 sbit0=0
 
-Vdd vdd 0 {vdd}
+* power up from zero: the dynamic nodes of the divider have no dc path, and the operating point
+* failed at tt and fast, so the run starts with uic and a 2 ns supply ramp
+Vdd vdd 0 pwl(0 0 2n {vdd})
 
 * input clock through two kit inverters
 * A sine source is squared by the inverters. It sets no breakpoints, unlike a pulse, which saves
@@ -43,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 
 * N = 32 (P 8, S 0): 70 output periods
-tran 8.33p 950n 0 8.33p
+tran 8.33p 950n 0 8.33p uic
 wrdata divider_n32.txt v(in) v(div)
 
 * N = 31 (P 7, S 3)
@@ -54,7 +56,7 @@ alterparam pbit0=1
 alterparam sbit1=1
 alterparam sbit0=1
 reset
-tran 8.33p 920n 0 8.33p
+tran 8.33p 920n 0 8.33p uic
 wrdata divider_n31.txt v(in) v(div)
 .endc
 .end

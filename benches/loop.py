@@ -20,6 +20,10 @@ from benches.measure.waves import MeasureError, column, edges, read  # noqa: E40
 FREF = 62.5e6
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Operating-point aids, tried in turn. The divider's dynamic nodes have no path at dc, and no one
+# setting found the operating point of every deck at every corner. A 1 GOhm shunt draws 1 nA at 1 V.
+CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1e-5"]
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
@@ -44,8 +48,20 @@ def kit_cells(netlist):
     return "".join(parts)
 
 
-def simulate(folder, deck, params, setup, extra=""):
-    """Run one deck in its own folder with the corner's header and cells; return its log."""
+def simulate(folder, deck, params, setup, extra="", minutes=10):
+    """Run one deck in its own folder with the corner's header and cells; return its CPU time.
+
+    Each convergence aid is tried in turn until one run ends cleanly within its time limit.
+    """
+    for aid in CONVERGENCE:
+        try:
+            return run_deck(folder, deck, params, setup, extra, aid, minutes)
+        except SimulationError as error:
+            print(f"  {deck}: {error}", flush=True)
+    raise SimulationError(f"{deck} failed with every convergence aid in {folder}")
+
+
+def run_deck(folder, deck, params, setup, extra, aid, minutes):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
@@ -54,18 +70,21 @@ def simulate(folder, deck, params, setup, extra=""):
     body = (ROOT / deck).read_text().split("\n", 1)[1]
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    lines += [setup["kit"], extra]
+    lines += [setup["kit"], extra, f".option {aid}" if aid else ""]
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
     started = clock.time()
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"no result after {minutes} minutes with '.option {aid}'") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)
     elapsed = clock.time() - started
     failed = result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: ", result.stdout + result.stderr)
     if failed:
-        raise SimulationError(f"{deck} failed in {folder}; see run.log")
-    print(f"  {deck}: {elapsed:.0f} s", flush=True)
+        raise SimulationError(f"failed with '.option {aid}'; see {folder}/run.log")
+    print(f"  {deck}: {elapsed:.0f} s with '.option {aid}'", flush=True)
     return elapsed
 
 
@@ -80,6 +99,23 @@ def frequency(time, difference, start):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def step_charge(folder, setup, band, vfit):
+    """Capacitance at vctrl: the charge that a 20 mV step draws, less that of the same run unstepped.
+
+    The varactors carry a large current at the oscillator frequency and their bias network is
+    still settling, so only the difference between the two runs is the step's own charge.
+    """
+    found = []
+    for name, step in (("step", 0.02), ("flat", 0.0)):
+        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": 12e-9, "tstop_fit": 44e-9}
+        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=4)
+        time, columns = read(folder / name / "fit.txt")
+        keep = time >= 11e-9
+        found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
+    # the source current is negative while it charges the node
+    return -(found[0] - found[1]) / 0.02, folder / "flat" / "fit.txt"
+
+
 def fit_oscillator(options, setup):
     """Frequency against vctrl at the preset band, and the charge that vctrl draws."""
     vdd = setup["vdd"]
@@ -88,18 +124,17 @@ def fit_oscillator(options, setup):
     charge = None
     for index, vfit in enumerate(points):
         folder = setup["dir"] / f"fit{index}"
-        params = {"band": options.band, "vfit": float(vfit), "tstep": 12e-9, "tstop_fit": 16e-9}
-        simulate(folder, "benches/loop_fit.sp", params, setup)
-        time, columns = read(folder / "fit.txt")
-        difference = column(columns, "lp") - column(columns, "ln")
-        found.append(frequency(time[time < 12e-9], difference[time < 12e-9], 6e-9))
         if index == 3:
-            current = column(columns, "charge")
-            window = (time >= 11e-9) & (time <= 15.5e-9)
-            base = (time >= 6e-9) & (time <= 10.5e-9)
-            # the source current is negative while it charges the node
-            delta = -np.trapezoid(current[window], time[window]) + np.trapezoid(current[base], time[base])
-            charge = delta / 0.02
+            # the charge runs go on past the 30 ns of the varactor gates' bias network
+            charge, path = step_charge(folder, setup, options.band, vfit)
+        else:
+            params = {"band": options.band, "vfit": float(vfit), "vstep": 0.0, "tstep": 12e-9, "tstop_fit": 16e-9}
+            simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
+            path = folder / "fit.txt"
+        time, columns = read(path)
+        difference = column(columns, "lp") - column(columns, "ln")
+        keep = time < 12e-9
+        found.append(frequency(time[keep], difference[keep], 6e-9))
     print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, found)), flush=True)
     return points, np.array(found), charge
 
@@ -121,7 +156,7 @@ def settle(options, setup, points, found, cvctrl):
         f"Bphase 0 excess i=pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g}\n"
         ".ends fitted_oscillator\n"
     )
-    simulate(folder, "benches/loop_settle.sp", params, setup, model)
+    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=15)
     return folder / "settle.txt"
 
 
@@ -132,7 +167,7 @@ def cycles(options, setup, vlock):
 
     # find the divider edges with the detector held off
     first = setup["dir"] / "cycles_find"
-    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 46e-9}, setup)
+    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 46e-9}, setup, minutes=6)
     time, columns = read(first / "cycles.txt")
     vdd = setup["vdd"]
     div = edges(time, column(columns, "div"), vdd)
@@ -149,7 +184,7 @@ def cycles(options, setup, vlock):
     # run ten cycles from that edge
     second = setup["dir"] / "cycles"
     stop = target + 10.2 / FREF
-    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup)
+    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup, minutes=16)
     return second / "cycles.txt", target, elapsed / stop
 
 
@@ -166,10 +201,14 @@ def judge_cycles(path, target, options, vdd):
     counts = np.array([np.count_nonzero((clk >= a) & (clk < b)) for a, b in zip(div[:-1], div[1:])])
     ref = ref[ref >= target - 2e-9]
     phase = loop_measure.offsets(ref[: div.size], div)
+    # judge the pump's first kick, before the frequency error of the start moves vctrl
     vctrl = column(columns, "vctrl")
+    first = ref[0]
+    before = np.interp(first - 0.5e-9, time, vctrl)
+    after = np.interp(first + 2e-9, time, vctrl)
     start = np.interp(target, time, vctrl)
     end = np.interp(div[-1], time, vctrl)
-    moved_right = np.sign(end - start) == np.sign(phase[0]) and abs(phase[-1]) < abs(phase[0])
+    moved_right = np.sign(after - before) == np.sign(phase[0]) and abs(phase[-1]) < abs(phase[0])
     supply = column(columns, "supply")
     window = time >= target
     power = -np.trapezoid(supply[window], time[window]) / (time[-1] - target) * vdd
@@ -179,6 +218,7 @@ def judge_cycles(path, target, options, vdd):
         "correction_ok": float(moved_right),
         "first_offset_ps": phase[0] * 1e12,
         "last_offset_ps": phase[-1] * 1e12,
+        "first_kick_mv": (after - before) * 1e3,
         "vctrl_move_mv": (end - start) * 1e3,
         "power_mw": power * 1e3,
     }

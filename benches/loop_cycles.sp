@@ -28,9 +28,6 @@ Xpre_load pre_n pre vdd_bench 0 sg13g2_inv_1
 .ic v(xpll.pump)={vlock} v(xpll.xlf.n1)={vlock} v(vctrl)={vlock}
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
-* dynamic nodes of the divider have no path at dc, which stalls the operating point
-.option rshunt=1e9
-
 .control
 set wr_singlescale
 set wr_vecnames

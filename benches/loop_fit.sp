@@ -17,14 +17,11 @@ Xprescaler vin_div 0 pre vdd 0 prescaler
 XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 Xpre_load pre_n pre vdd 0 sg13g2_inv_1
 
-* control voltage, stepped by 20 mV at the end to weigh its charge
-Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+0.02})
+* control voltage, stepped at the end to weigh its charge
+Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+vstep})
 
 * kick the tank once; an .ic on it stalls the operating point
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
-
-* dynamic nodes of the divider have no path at dc, which stalls the operating point
-.option rshunt=1e9
 
 .control
 set wr_singlescale

@@ -26,9 +26,6 @@ Xdiv2 div div_n vdd 0 sg13g2_inv_4
 
 .ic v(excess)={excess0}
 
-* dynamic nodes of the divider have no path at dc, which stalls the operating point
-.option rshunt=1e9
-
 .control
 set wr_singlescale
 set wr_vecnames

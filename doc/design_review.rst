@@ -34,7 +34,7 @@ First review
      - blocks loop_bandwidth rows
      - The pump reference is a flat voltage over an rppd copy of R1.
      - bias bench prints Icp · R1 at each corner
-     - STATUS_DR2
+     - covered (bias bench: Icp · R1 within -6.4 % and +6.2 % of tt at the three corners and both temperature ends)
    * - DR3
      - Counting the divided clock resolves 2 GHz/W, so the search would take 16 to 57 µs.
      - blocks lock_time
@@ -53,7 +53,7 @@ First review
      - No matching. clkbuf of CML stages and one inverter, divbuf on its own bias, each at
        0.05 ps/mV or less.
      - buffer bench prints ps/mV; budget.py known-answer case; supply_dj at every corner
-     - STATUS_DR5
+     - open, listed (buffer bench: 0.073 to 0.16 ps/mV at tt and slow; budget.py planned)
    * - DR6
      - lock_flag cannot rise in the transistor loop, because the logic sees neither ref nor div.
      - blocks lock_flag
@@ -65,13 +65,13 @@ First review
      - costs CI time, risks time-outs
      - Time a 200 ns run at tt first, and split a corner that passes 30 minutes.
      - CPU time per simulated microsecond and each corner's wall time in the README
-     - STATUS_DR7
+     - covered (README, the loop bench)
    * - DR8
      - No transistor bench switches mc, so N = 31 could fail while every row passes.
      - blocks the 1.9375 GHz channel
      - Divider bench at N = 31 and 32, 2.4 GHz, every corner, and the whole loop at N = 31.
      - rows divider_n31, divider_n32, divider_periods, lock_n31
-     - STATUS_DR8
+     - covered for the divider rows; lock_n31 planned
    * - DR9
      - Writing N = 31 while locked at 32 rails vctrl and can load the old P with the new S.
      - functional hang
@@ -83,13 +83,13 @@ First review
      - costs margin
      - Budget the measured overlap in budget.py.
      - pump bench prints the overlap at each corner
-     - STATUS_DR10
+     - covered (pump bench: overlap 396 ps at tt, 524 ps at slow before the pump change)
    * - DR11
      - The oscillator's vctrl capacitance is part of C3 and would cut the margin below 50°.
      - blocks phase_margin
      - Measure it and design the filter around it.
      - oscillator bench prints cvctrl_ff; the filter uses it
-     - STATUS_DR11
+     - covered (oscillator bench: 0.79 to 0.88 pF; R3 lowered to 5 kΩ)
    * - DR12
      - Rows logic_reset and logic_route had no bench, and bench names did not match the rows.
      - a missing bench fails its row
@@ -143,4 +143,4 @@ Second review
      - Subtract the measured fixed-band drift from the margin rule.
      - oscillator bench at both temperature ends; check that a band chosen at one end locks
        at the other
-     - STATUS_SR5
+     - open, listed (oscillator bench at tt, -40 and 125 °C: a fixed band drifts 13 to 18 MHz, more than the margin that a 33 MHz window and a 15 to 19 MHz band step leave)

@@ -6,18 +6,11 @@ import numpy as np
 import pytest
 
 from benches.measure import prescaler, waves
+from tests.synthetic import square
 
 VDD = 1.2
 PERIOD = 400e-12
 STEP = 10e-12
-
-
-def square(time, rises, width):
-    """Logic levels high for width after each rise."""
-    level = np.zeros_like(time)
-    for rise in rises:
-        level[(time >= rise) & (time < rise + width)] = VDD
-    return level
 
 
 def write_case(path, moduli, switch_period):

@@ -36,7 +36,9 @@ bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkb
 | pcounter, scounter, retime | TSPC program and swallow counters, retiming flip-flop | doc/divider.md |
 
 The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
-device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them.
+device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The first
+drafts of the schematics were typed from netlists by short scripts that are not kept, and they
+have been edited as schematics since, so the .sch files are the sources.
 
 ## Results
 
@@ -81,7 +83,7 @@ its place, and every lock figure names its run:
   reference cycles. It gives count_errors (output cycles in each divider period that are not N),
   correction_ok (vctrl moves the right way and the phase error shrinks) and power_mw.
 
-The preset band is a bench input for each corner (10 at tt, 12 at slow and 7 at fast), taken from
+The preset band is a bench input for each corner (10 at tt, 13 at slow and 6 at fast), taken from
 the oscillator bench, until the band search exists.
 
 LOOP_TIMES

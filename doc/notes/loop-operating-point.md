@@ -1,15 +1,18 @@
 # Loop decks stalled at the operating point
 
-The oscillator fit of the loop bench hung for over six minutes at vctrl = 0.81 V, and the next
-attempt stopped with "Transient op failed, timestep too small" at 0.39 V. Both came from the
-operating point: gmin and source stepping failed, and ngspice fell back to its slow transient
-operating point, which did not always converge.
+The oscillator fit of the loop bench hung for over six minutes at vctrl = 0.81 V at tt, a later
+attempt stopped with "Transient op failed, timestep too small" at 0.39 V, and the whole loop's
+operating point failed after 300 s. At the slow corner the first fit point then hung for 15
+minutes with the setting that had cured tt.
 
-Cause: the dynamic nodes of the prescaler and the counters have no path to a supply at dc, so the
-matrix is close to singular there. An `.ic` on the tank nodes made it worse.
+Cause: the operating point. Gmin and source stepping failed, and ngspice fell back to its
+transient operating point, which crawled or gave up. The dynamic nodes of the prescaler and the
+counters have no path to a supply at dc, and an `.ic` on the tank nodes made it worse. Which
+setting converges changes from deck to deck and corner to corner: a 1 GΩ shunt on every node
+(`rshunt=1e9`) cured the whole loop at tt, and no shunt at all cured the slow fit point.
 
-Fix: the loop decks set `.option rshunt=1e9`, and the tank is started by a 200 µA, 200 ps current
-kick instead of an `.ic`. With 1 TΩ the fit deck's operating point took 3 s instead of 10 to 15 s,
-but the whole loop's operating point still failed after 300 s. With 1 GΩ it converged in 7 s. The
-shunts draw 1 nA at 1 V, which moves the lock point by well under 0.1 ps through the filter's
-three nodes and droops a 2 fF dynamic node by about 0.5 mV over a nanosecond.
+Fix: the tank is started by a 200 µA, 200 ps current kick instead of an `.ic`, and benches/loop.py
+runs each deck with the first of a short list of convergence settings that ends cleanly within the
+deck's time limit (`rshunt=1e9`, none, `rshunt=1e10`, then `rshunt=1e9` with looser abstol and
+vntol). The log names the setting that each run used. A 1 GΩ shunt draws 1 nA at 1 V, which moves
+the lock point by well under 0.1 ps through the filter's three nodes.
