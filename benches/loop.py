@@ -108,7 +108,7 @@ def step_charge(folder, setup, band, vfit):
     found = []
     for name, step in (("step", 0.02), ("flat", 0.0)):
         params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": 12e-9, "tstop_fit": 44e-9}
-        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=4)
+        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=3)
         time, columns = read(folder / name / "fit.txt")
         keep = time >= 11e-9
         found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))

@@ -42,7 +42,35 @@ have been edited as schematics since, so the .sch files are the sources.
 
 ## Results
 
-RESULTS_TABLE
+Each row is the specification's limit. Every value comes from the schematic with estimated wire
+loads: no block is drawn yet, and the loop model is not built yet. *block* is `signoff run
+signoff/pll.toml` on 2026-12-21, *loop* is the loop bench at each corner (see below).
+
+| row | limit | value | run | from |
+|---|---|---|---|---|
+| vco_low_edge | ≤ 1.925 GHz | 1.831 (tt), 1.764 (slow), 1.883 GHz (fast) | block, vco | schematic |
+| vco_high_edge | ≥ 2.015 GHz | 2.114 (tt), 2.062 (slow), 2.160 GHz (fast) | block, vco | schematic |
+| vco_band_overlap | ≥ 1 MHz | 13.7 MHz at worst (slow) | block, vco | schematic |
+| coil_q | 9.9 to 10.1 | 9.999 | block, coil | the coil's pi model |
+| prescaler_div4, prescaler_div5 | 0 errors | 0 and 0 at every corner, 1.14 V, 125 °C | block, prescaler | schematic (no layout yet) |
+| prescaler_periods | ≥ 64 | 66 | block, prescaler | schematic (no layout yet) |
+| prescaler_order_mc0, _mc1 | met | met at every corner | block, prescaler_order | schematic |
+| divider_n32, divider_n31 | 0 errors | 0 and 0 at slow over 67 periods, 0 at N = 31 at fast | hand runs of the bench's deck, doc/divider.md; the signoff figures come from CI | schematic |
+| lock_typical | ≤ 50 ps | 36.6 ps | loop at tt, settling run | schematic, behavioural oscillator and divider |
+| lock_every_corner | ≤ 50 ps | 36.6 (tt), 35.6 (slow), 1.0 ps (fast) | loop, settling runs | schematic, behavioural oscillator and divider |
+| lock_frequency | ≤ 20 ppm | 0.06 (tt), 0.10 (slow), 0.06 ppm (fast) | loop, settling runs | schematic, behavioural oscillator and divider |
+| power | ≤ 36 mW | 12.2 mW at tt | loop at tt, transistor cycles | schematic |
+| clock_duty | 45 to 55 % | 49.1 to 52.4 % | block, buffer | schematic |
+| clock_edges | ≤ 60 ps | 58.2 ps at worst (slow) | block, buffer | schematic |
+| bias_startup | met | met at every corner | block, bias | schematic |
+| loop_bandwidth_low/high, phase_margin, jitter, supply_dj, lock_time, model_agreement | | not built | | the loop model |
+| ref_spur, lock_n31, lock_flag, logic rows | | not built | | |
+
+The transistor cycle runs show 32 output cycles in each of the ten divider periods at tt and fast, a first pump kick of the right sign (+35 mV at tt and +22 mV at fast for a reference 150 ps ahead) and a phase error that shrinks. The oscillator's bands at tt are drawn in
+doc/img/tuning_tt.png (made by tools/plot_tuning.py from the oscillator bench's log), and the lock
+transient of the settling run at tt in doc/img/lock_transient.png (tools/plot_lock.py). The
+datasheet (doc/datasheet.md) has the block figures at each corner, and doc/design_review.rst the
+review findings with their status.
 
 ## Tools
 
@@ -68,9 +96,9 @@ prints signoff/pending and runs `signoff run` on every configuration.
 
 ## The loop bench
 
-A 200 ns run of the whole transistor deck at tt took CPU_PER_US s of CPU per simulated
-microsecond, so a settled lock from a 2 ns phase error (about 3 µs) would need about WHOLE_MIN
-minutes a corner. The loop bench therefore uses the two runs that the specification allows in
+A 199 ns run of the whole transistor deck at tt (the cycle run below) took 2,780 s of CPU per
+simulated microsecond, about 46 minutes, so a settled lock from a 2 ns phase error (about 3 µs)
+would need about 140 minutes a corner. The loop bench therefore uses the two runs that the specification allows in
 its place, and every lock figure names its run:
 
 - The settling run has the bias, PFD, pump and filter on transistors, and a behavioural oscillator
@@ -86,7 +114,15 @@ its place, and every lock figure names its run:
 The preset band is a bench input for each corner (10 at tt, 13 at slow and 6 at fast), taken from
 the oscillator bench, until the band search exists.
 
-LOOP_TIMES
+| corner | wall time of the loop bench | of which the transistor cycle runs | run |
+|---|---|---|---|
+| tt | about 22 minutes | 11 minutes | `signoff run` and `signoff sim`, 2026-12-21 |
+| slow | about 30 minutes | not yet timed | the same; four convergence retries of 2 to 4 minutes each |
+| fast | about 22 minutes | 12 minutes | the same |
+
+The times are sums of the logged times of each run (benches/loop.py prints them), with other
+benches running beside them on 8 cores. The divider bench is longer still: about 40 minutes a
+corner, so CI takes about 45 minutes in all.
 
 ## Folders
 
