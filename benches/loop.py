@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import loop as loop_measure  # noqa: E402
-from benches.measure.waves import MeasureError, column, edges, read  # noqa: E402
+from benches.measure.waves import MeasureError, column, crossings, edges, read  # noqa: E402
 
 FREF = 62.5e6
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -49,7 +49,7 @@ def kit_cells(netlist):
 
 
 def simulate(folder, deck, params, setup, extra="", minutes=10):
-    """Run one deck in its own folder with the corner's header and cells; return its CPU time.
+    """Run one deck in its own folder with the corner's header and cells; return its wall time.
 
     Each convergence aid is tried in turn until one run ends cleanly within its time limit.
     """
@@ -91,12 +91,10 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes):
 def frequency(time, difference, start):
     """Mean frequency of a differential tank voltage from its rising zero crossings after start."""
     keep = time >= start
-    up = np.nonzero((difference[keep][:-1] <= 0) & (difference[keep][1:] > 0))[0]
-    t, v = time[keep], difference[keep]
-    crossings = t[up] - v[up] * (t[up + 1] - t[up]) / (v[up + 1] - v[up])
-    if crossings.size < 4:
+    found = crossings(time[keep], difference[keep], 0.0)
+    if found.size < 4:
         raise MeasureError("the oscillator did not run")
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return (found.size - 1) / (found[-1] - found[0])
 
 
 def step_charge(folder, setup, band, vfit):
@@ -273,9 +271,9 @@ def main():
         figures["fit_kvco_mhz_per_v"] = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)]) / 1e6
 
         # ten cycles on transistors from the settled control voltage
-        path, start, cpu = cycles(options, setup, vlock)
+        path, start, seconds = cycles(options, setup, vlock)
         figures |= judge_cycles(path, start, options, setup["vdd"])
-        figures["cpu_s_per_us"] = cpu * 1e-6
+        figures["wall_s_per_us"] = seconds * 1e-6
     except (SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

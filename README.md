@@ -96,10 +96,10 @@ prints signoff/pending and runs `signoff run` on every configuration.
 
 ## The loop bench
 
-A 199 ns run of the whole transistor deck at tt (the cycle run below) took 2,780 s of CPU per
-simulated microsecond, about 46 minutes, so a settled lock from a 2 ns phase error (about 3 µs)
-would need about 140 minutes a corner. The loop bench therefore uses the two runs that the specification allows in
-its place, and every lock figure names its run:
+A 199 ns run of the whole transistor deck at tt (the cycle run below) took 2,780 s of wall time
+on one thread per simulated microsecond, about 46 minutes, so a settled lock from a 2 ns phase
+error (about 3 µs) would need about 140 minutes a corner. The loop bench therefore uses the two
+runs that the specification allows in its place, and every lock figure names its run:
 
 - The settling run has the bias, PFD, pump and filter on transistors, and a behavioural oscillator
   and divider fitted at that corner. The fit comes from six short runs of the transistor
@@ -109,7 +109,8 @@ its place, and every lock figure names its run:
 - The cycle run is the whole loop on transistors. The filter starts at the settled control
   voltage, the reference is placed 150 ps ahead of a divider edge, and the PFD is enabled for ten
   reference cycles. It gives count_errors (output cycles in each divider period that are not N),
-  correction_ok (vctrl moves the right way and the phase error shrinks) and power_mw.
+  correction_ok (the pump's first kick moves vctrl the right way and the phase error shrinks),
+  power_mw and wall_s_per_us.
 
 The preset band is a bench input for each corner (10 at tt, 13 at slow and 6 at fast), taken from
 the oscillator bench, until the band search exists.
