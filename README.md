@@ -40,6 +40,11 @@ device and its estimated wire loads. spice/divider.spice and spice/pll.spice joi
 drafts of the schematics were typed from netlists by short scripts that are not kept, and they
 have been edited as schematics since, so the .sch files are the sources.
 
+Three ports differ from the plan's block table. clkbuf and divbuf take their bias currents through
+ports of their own (ibuf and idiv), bias has a separate idiv output for divbuf, and the loop has a
+PFD enable (pfd_en) apart from en, so that the pump stays off while preset holds the filter and
+the logic can enable it when preset is released.
+
 ## Results
 
 Each row is the specification's limit. Every value comes from the schematic with estimated wire
