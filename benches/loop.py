@@ -24,6 +24,12 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # Operating-point aids, tried in turn. The divider's dynamic nodes have no path at dc, and no one
 # setting found the operating point of every deck at every corner. A 1 GOhm shunt draws 1 nA at 1 V.
 CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1e-5"]
+
+# The whole loop's operating point failed at the slow corner with every aid above. Its last resort
+# is a power-up with uic, the filter's nodes (the plates' inner nodes too) held at the start value.
+POWER_UP = """.ic v(xpll.xlf.xc1a.1)={vlock} v(xpll.xlf.xc1b.1)={vlock} v(xpll.xlf.xc1c.1)={vlock}
+.ic v(xpll.xlf.xc1d.1)={vlock} v(xpll.xlf.xc2.1)={vlock}
+"""
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
@@ -53,7 +59,8 @@ def simulate(folder, deck, params, setup, extra="", minutes=10):
 
     Each convergence aid is tried in turn until one run ends cleanly within its time limit.
     """
-    for aid in CONVERGENCE:
+    aids = CONVERGENCE + (["uic"] if deck == "benches/loop_cycles.sp" else [])
+    for aid in aids:
         try:
             return run_deck(folder, deck, params, setup, extra, aid, minutes)
         except SimulationError as error:
@@ -68,9 +75,11 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes):
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}\n" for name in OSDI)
     )
     body = (ROOT / deck).read_text().split("\n", 1)[1]
+    if aid == "uic":
+        body = body.replace("$&tstop_cycles", "$&tstop_cycles uic").replace("\n.control\n", "\n" + POWER_UP + ".control\n", 1)
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    lines += [setup["kit"], extra, f".option {aid}" if aid else ""]
+    lines += [setup["kit"], extra, f".option {aid}" if aid and aid != "uic" else ""]
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
@@ -165,14 +174,15 @@ def cycles(options, setup, vlock):
 
     # find the divider edges with the detector held off
     first = setup["dir"] / "cycles_find"
-    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 46e-9}, setup, minutes=6)
+    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 110e-9}, setup, minutes=10)
     time, columns = read(first / "cycles.txt")
     vdd = setup["vdd"]
     div = edges(time, column(columns, "div"), vdd)
     ref = edges(time, column(columns, "ref"), vdd)
-    div = div[div > 28e-9]
+    # a power-up start needs about 30 ns before the oscillator runs and more for its varactor bias
+    div = div[div > 90e-9]
     if div.size == 0 or ref.size == 0:
-        raise MeasureError("no divider edge after 28 ns with the detector off")
+        raise MeasureError("no divider edge after 90 ns with the detector off")
     chain = ref[0] - 1e-9
     target = div[0]
     lead = options.cycle_lead
@@ -182,7 +192,7 @@ def cycles(options, setup, vlock):
     # run ten cycles from that edge
     second = setup["dir"] / "cycles"
     stop = target + 10.2 / FREF
-    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup, minutes=16)
+    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup, minutes=25)
     return second / "cycles.txt", target, elapsed / stop
 
 

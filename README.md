@@ -71,7 +71,8 @@ signoff/pll.toml` on 2026-12-21, *loop* is the loop bench at each corner (see be
 | loop_bandwidth_low/high, phase_margin, jitter, supply_dj, lock_time, model_agreement | | not built | | the loop model |
 | ref_spur, lock_n31, lock_flag, logic rows | | not built | | |
 
-The transistor cycle runs show 32 output cycles in each of the ten divider periods at tt and fast, a first pump kick of the right sign (+35 mV at tt and +22 mV at fast for a reference 150 ps ahead) and a phase error that shrinks. The oscillator's bands at tt are drawn in
+At slow the cycle runs start from a power-up and show no correction of the right sign (see the
+loop bench below and signoff/pending). The transistor cycle runs show 32 output cycles in each of the ten divider periods at tt and fast, a first pump kick of the right sign (+35 mV at tt and +22 mV at fast for a reference 150 ps ahead) and a phase error that shrinks. The oscillator's bands at tt are drawn in
 doc/img/tuning_tt.png (made by tools/plot_tuning.py from the oscillator bench's log), and the lock
 transient of the settling run at tt in doc/img/lock_transient.png (tools/plot_lock.py). The
 datasheet (doc/datasheet.md) has the block figures at each corner, and doc/design_review.rst the
@@ -122,13 +123,18 @@ the oscillator bench, until the band search exists.
 
 | corner | wall time of the loop bench | of which the transistor cycle runs | run |
 |---|---|---|---|
-| tt | about 22 minutes | 11 minutes | `signoff run` and `signoff sim`, 2026-12-21 |
-| slow | about 30 minutes | not yet timed | the same; four convergence retries of 2 to 4 minutes each |
-| fast | about 22 minutes | 12 minutes | the same |
+| tt | 18.6 minutes | 8.5 minutes | CI run of .ci/run on a clean clone, 2026-12-21 |
+| slow | about 44 minutes (estimate) | about 20 minutes | see below |
+| fast | 19.6 minutes | 9.5 minutes | CI run of .ci/run on a clean clone, 2026-12-21 |
 
-The times are sums of the logged times of each run (benches/loop.py prints them), with other
-benches running beside them on 8 cores. The divider bench is longer still: about 40 minutes a
-corner, so CI takes about 45 minutes in all.
+The times come from the files that each run wrote, with the other benches running beside them on
+8 cores. In that CI run the slow corner's whole-loop operating point failed with every
+convergence aid, so the slow loop gave no figures. The cycle runs now fall back to a power-up
+start (uic, filter nodes held at the settled voltage) and look for the divider edge after 90 ns
+instead of 28 ns, which adds about 4 minutes at tt and fast. The slow estimate adds the four
+failed operating points of each cycle run (about 50 s each) and the power-up runs, which took 203
+s and 570 s by hand at slow. That hand run counted 32 in every divider period, but its oscillator
+had not reached the settled frequency, so the phase error grew and correction_ok was 0. The divider bench takes about 30 minutes a corner, and the whole CI run took 33 minutes.
 
 ## Folders
 

@@ -16,3 +16,11 @@ runs each deck with the first of a short list of convergence settings that ends 
 deck's time limit (`rshunt=1e9`, none, `rshunt=1e10`, then `rshunt=1e9` with looser abstol and
 vntol). The log names the setting that each run used. A 1 GΩ shunt draws 1 nA at 1 V, which moves
 the lock point by well under 0.1 ps through the filter's three nodes.
+
+At the slow corner the whole loop's operating point then failed with all four settings in the CI
+run of a clean clone, so the cycle runs fall back to a power-up start: `uic`, with the filter's
+nodes and its plates' inner nodes held at the settled control voltage, and the divider edge taken
+after 90 ns so that the oscillator has started. A hand run of that path at slow counted 32 in
+every one of ten divider periods, but the oscillator was not yet at its settled frequency, so the
+phase error grew (150 ps to -305 ps) and the correction check failed. That item is on the pending
+list.
