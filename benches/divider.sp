@@ -1,18 +1,13 @@
-* divider bench
+* divider at one modulus
 
 .include spice/divider.spice
 .option method=trap
 
-.param fin=2.4e9
-.param pbit3=1 pbit2=0 pbit1=0 pbit0=0 sbit1=0 sbit0=0
-
-* power up from zero: the dynamic nodes of the divider have no dc path, and the operating point
-* failed at tt and fast, so the run starts with uic and a 2 ns supply ramp
+* The dynamic nodes of the divider have no dc path and the operating point fails at tt and fast,
+* so each run starts with uic from a 2 ns supply ramp.
 Vdd vdd 0 pwl(0 0 2n {vdd})
 
-* input clock through two kit inverters
-* A sine source is squared by the inverters. It sets no breakpoints, unlike a pulse, which saves
-* a fifth of the run time.
+* input clock: a sine squared by two kit inverters sets no breakpoints, unlike a pulse
 Vsource source 0 SIN({vdd/2} {vdd/2} {fin})
 Xdrive1 sourceb source vdd 0 sg13g2_inv_1
 Xdrive2 in sourceb vdd 0 sg13g2_inv_4
@@ -33,30 +28,22 @@ Xs0 s0 s0b vdd 0 sg13g2_inv_1
 
 Xdivider in p3 p2 p1 p0 s1 s0 pre div vdd 0 divider
 
-* next stages: PFD clock pin on div, frequency counter on pre
+* next stages: the PFD clock pin on div, and on pre a copy of fcount's input stage (two kit
+* flip-flop clocks and the clock gate)
 Xload_div div_load div vdd 0 sg13g2_inv_1
-Xload_pre pre_load pre vdd 0 sg13g2_inv_1
+Xload_pre1 pre_q1 pre_qn1 pre 0 vdd vdd 0 sg13g2_dfrbp_1
+Xload_pre2 pre_q2 pre_qn2 pre 0 vdd vdd 0 sg13g2_dfrbp_1
+Xload_pre3 pre_g pre 0 vdd 0 sg13g2_lgcp_1
 
-.save v(in) v(div)
+.save v(in) v(div) v(pre) v(xdivider.xretime.frame) v(xdivider.xretime.ck)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* N = 32 (P 8, S 0): 70 output periods
-tran 8.33p 950n 0 8.33p uic
-wrdata divider_n32.txt v(in) v(div)
-
-* N = 31 (P 7, S 3)
-alterparam pbit3=0
-alterparam pbit2=1
-alterparam pbit1=1
-alterparam pbit0=1
-alterparam sbit1=1
-alterparam sbit0=1
-reset
-tran 8.33p 920n 0 8.33p uic
-wrdata divider_n31.txt v(in) v(div)
+tran $&tstep $&tstop 0 $&tstep uic
+let frame = v(xdivider.xretime.frame)
+let ck = v(xdivider.xretime.ck)
+wrdata divider.txt v(in) v(div) v(pre) frame ck
 .endc
 .end

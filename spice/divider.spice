@@ -3,13 +3,16 @@
 .subckt divider in p3 p2 p1 p0 s1 s0 pre div vdd vss
 Xprescaler in mc pre vdd vss prescaler
 
-* The prescaler's out cannot swing the counters' three clock ports and their wire at 600 MHz,
+* The prescaler's out cannot swing the counters' clock ports and their wire at 600 MHz,
 * so a kit buffer drives them. The counters take its falling edge.
 Xclock clk pre vdd vss sg13g2_buf_4
 
 Xpcounter clk p3 p2 p1 p0 load vdd vss pcounter
 Xscounter clk load s1 s0 mc vdd vss scounter
-Xretime load clk div vdd vss retime
+
+* The div edge is timed by the oscillator clock alone. Retime marks the frame on pre, and pre's
+* own edges are sampled, so the counters' delay never reaches div.
+Xretime load pre in div vdd vss retime
 
 * wires between cells
 Xwire_pre pre vss cparasitic C=20f

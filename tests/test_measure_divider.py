@@ -1,4 +1,4 @@
-# Divider period measurement
+# Divider period, retime margin and count measurements
 
 import argparse
 
@@ -6,11 +6,11 @@ import numpy as np
 import pytest
 
 from benches.measure import divider, waves
-from tests.synthetic import square
+from tests.synthetic import VDD, square
 
-VDD = 1.2
 PERIOD = 1 / 2.4e9
 STEP = 20e-12
+PRE = 4 * PERIOD
 
 
 def write_case(path, moduli):
@@ -23,94 +23,207 @@ def write_case(path, moduli):
     np.savetxt(path, np.column_stack([time, clock, div]), header="time v(in) v(div)", comments="")
 
 
-def run(first, second, *extra):
+def write_margins(path, data_delay, frames=4):
+    """Sampling clock every input period, pre every four, the frame marker high for one pre cycle
+    in four; pre edges lag the sampling edges by data_delay."""
+    step = 2e-12
+    count = 16 * frames + 4
+    time = np.arange(0, count * PERIOD, step)
+    ck = square(time, np.arange(count) * PERIOD, PERIOD / 2)
+    pre = square(time, np.arange(0, count, 4) * PERIOD + data_delay, 2 * PERIOD)
+    frame = square(time, np.arange(2, count, 16) * PERIOD - PERIOD / 2, PRE)
+    np.savetxt(path, np.column_stack([time, ck, pre, frame]), header="time ck v(pre) frame", comments="")
+
+
+def write_count(path, cycles, offset, bits=None, runt=False):
+    """A gated count run: pre, a gate window of whole pre cycles, the gated clock and the bits."""
+    step = 10e-12
+    time = np.arange(0, (cycles + 20) * PRE, step)
+    pre = square(time, np.arange(cycles + 20) * PRE, PRE / 2)
+    opened, closed = 5 * PRE + offset, (5 + cycles) * PRE + offset
+    gate = square(time, [opened], closed - opened)
+    rises = np.arange(cycles + 20) * PRE
+    kept = rises[(rises > opened) & (rises < closed)] + 3 * PRE
+    gclk = square(time, kept, PRE / 2)
+    if runt:
+        gclk = np.maximum(gclk, square(time, [kept[-1] + PRE], 60e-12))
+    value = cycles if bits is None else bits
+    columns = [time, pre, gate, gclk]
+    names = ["time", "v(pre)", "v(gate)", "gclk"]
+    for bit in range(11):
+        columns.append(np.full_like(time, VDD * ((value >> bit) & 1)))
+        names.append(f"v(q{bit})")
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def run(first, second, count, *extra):
     parser = argparse.ArgumentParser()
     divider.arguments(parser)
-    options = ["--file", str(first), "--file31", str(second), "--vdd", str(VDD), *extra]
+    options = ["--file", str(first), "--file31", str(second), "--count-file", str(count), "--vdd", str(VDD), *extra]
     return divider.measure(parser.parse_args(options))
 
 
-def test_correct_division(tmp_path):
+@pytest.fixture
+def good(tmp_path):
+    """Margin columns added to the period files, and a count file of 150 cycles."""
+    write_count(tmp_path / "count.txt", 150, 0.4 * PRE)
+    return tmp_path
+
+
+def add_margins(path, data_delay):
+    """Append retime columns to a period file, on the same time base."""
+    time, columns = waves.read(path)
+    ck = square(time, np.arange(int(time[-1] / PERIOD) + 1) * PERIOD, PERIOD / 2)
+    starts = np.arange(0, int(time[-1] / PERIOD) + 1, 4) * PERIOD + data_delay
+    pre = square(time, starts, 2 * PERIOD)
+    frame = square(time, np.arange(2, int(time[-1] / PERIOD) + 1, 16) * PERIOD - PERIOD / 2, PRE)
+    data = np.column_stack([time, columns["v(in)"], columns["v(div)"], pre, frame, ck])
+    np.savetxt(path, data, header="time v(in) v(div) v(pre) frame ck", comments="")
+
+
+def cases(tmp_path, moduli32, moduli31, data_delay=150e-12):
+    write_case(tmp_path / "a.txt", moduli32)
+    write_case(tmp_path / "b.txt", moduli31)
+    add_margins(tmp_path / "a.txt", data_delay)
+    add_margins(tmp_path / "b.txt", data_delay)
+    return tmp_path / "a.txt", tmp_path / "b.txt"
+
+
+def test_correct_division(good):
     print("checking 70 periods of 32 and 68 of 31")
-    write_case(tmp_path / "a.txt", [32] * 70)
-    write_case(tmp_path / "b.txt", [31] * 68)
-    figures = run(tmp_path / "a.txt", tmp_path / "b.txt")
+    figures = run(*cases(good, [32] * 70, [31] * 68), good / "count.txt")
     assert figures["n32_errors"] == 0
     assert figures["n31_errors"] == 0
-    assert figures["periods_checked"] == 66
+    assert figures["periods_checked"] == 64
 
 
-def test_smaller_count_is_reported(tmp_path):
-    print("checking the smaller count in both orders")
-    write_case(tmp_path / "a.txt", [32] * 50)
-    write_case(tmp_path / "b.txt", [31] * 68)
-    assert run(tmp_path / "a.txt", tmp_path / "b.txt")["periods_checked"] == 48
-    write_case(tmp_path / "a.txt", [32] * 70)
-    write_case(tmp_path / "b.txt", [31] * 40)
-    assert run(tmp_path / "a.txt", tmp_path / "b.txt")["periods_checked"] == 38
+def test_smaller_count_is_reported(good):
+    print("checking the smaller period count in both orders")
+    assert run(*cases(good, [32] * 50, [31] * 68), good / "count.txt")["periods_checked"] == 46
+    assert run(*cases(good, [32] * 70, [31] * 40), good / "count.txt")["periods_checked"] == 36
 
 
-def test_settling_periods_are_skipped(tmp_path):
-    print("checking that two settling periods are dropped and a third is judged")
-    write_case(tmp_path / "a.txt", [20, 27] + [32] * 68)
-    write_case(tmp_path / "b.txt", [31] * 68)
-    assert run(tmp_path / "a.txt", tmp_path / "b.txt")["n32_errors"] == 0
-    write_case(tmp_path / "a.txt", [20, 27, 30] + [32] * 68)
-    assert run(tmp_path / "a.txt", tmp_path / "b.txt")["n32_errors"] == 1
+def test_settling_periods_are_skipped(good):
+    print("checking that four settling periods are dropped and a fifth is judged")
+    assert run(*cases(good, [20, 27, 5, 9] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 0
+    assert run(*cases(good, [20, 27, 5, 9, 30] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 1
 
 
-def test_one_input_period_off_in_each_run(tmp_path):
+def test_one_input_period_off_in_each_run(good):
     print("checking one period of 33 among 32s and one of 30 among 31s")
     moduli32 = [32] * 70
     moduli32[30] = 33
     moduli31 = [31] * 68
     moduli31[40] = 30
-    write_case(tmp_path / "a.txt", moduli32)
-    write_case(tmp_path / "b.txt", moduli31)
-    figures = run(tmp_path / "a.txt", tmp_path / "b.txt")
+    figures = run(*cases(good, moduli32, moduli31), good / "count.txt")
     assert figures["n32_errors"] == 1
     assert figures["n31_errors"] == 1
 
 
-def test_swapped_moduli_fail(tmp_path):
+def test_swapped_moduli_fail(good):
     print("checking that 31 where 32 is expected, and 32 where 31 is, both fail")
-    write_case(tmp_path / "a.txt", [31] * 70)
-    write_case(tmp_path / "b.txt", [32] * 68)
-    figures = run(tmp_path / "a.txt", tmp_path / "b.txt")
-    assert figures["n32_errors"] == 68
-    assert figures["n31_errors"] == 66
+    figures = run(*cases(good, [31] * 70, [32] * 68), good / "count.txt")
+    assert figures["n32_errors"] == 66
+    assert figures["n31_errors"] == 64
 
 
-def test_half_and_double_rate_fail(tmp_path):
+def test_half_and_double_rate_fail(good):
     print("checking divide by 16 and by 62")
-    write_case(tmp_path / "a.txt", [16] * 140)
-    write_case(tmp_path / "b.txt", [62] * 34)
-    figures = run(tmp_path / "a.txt", tmp_path / "b.txt")
-    assert figures["n32_errors"] == 138
-    assert figures["n31_errors"] == 32
+    figures = run(*cases(good, [16] * 140, [62] * 34), good / "count.txt")
+    assert figures["n32_errors"] == 136
+    assert figures["n31_errors"] == 30
 
 
-def test_missing_file_fails(tmp_path):
+def test_margins_on_both_sides(tmp_path):
+    print("checking retime margins with the data 100 ps and 300 ps after a sampling edge")
+    write_margins(tmp_path / "m.txt", 100e-12)
+    after, before = divider.margins(tmp_path / "m.txt", VDD)
+    assert after == pytest.approx(100e-12, abs=3e-12)
+    assert before == pytest.approx(PERIOD - 100e-12, abs=3e-12)
+    write_margins(tmp_path / "m.txt", 300e-12)
+    after, before = divider.margins(tmp_path / "m.txt", VDD)
+    assert after == pytest.approx(300e-12, abs=3e-12)
+    assert before == pytest.approx(PERIOD - 300e-12, abs=3e-12)
+
+
+def test_margins_take_the_worst_run(good):
+    print("checking that the smaller margin of the two runs is reported, in both orders")
+    first, second = cases(good, [32] * 70, [31] * 68, 150e-12)
+    add_margins(second, 250e-12)
+    figures = run(first, second, good / "count.txt")
+    assert figures["retime_after_ps"] == pytest.approx(150, abs=12)
+    assert figures["retime_before_ps"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
+    add_margins(first, 250e-12)
+    add_margins(second, 150e-12)
+    figures = run(first, second, good / "count.txt")
+    assert figures["retime_after_ps"] == pytest.approx(150, abs=12)
+    assert figures["retime_before_ps"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
+
+
+def test_count_exact(tmp_path):
+    print("checking a count of 150 in a 150-cycle window")
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE)
+    found, expected, narrowest = divider.count(tmp_path / "c.txt", VDD)
+    assert (found, expected) == (150, 150)
+    assert narrowest == pytest.approx(PRE / 2, abs=20e-12)
+
+
+def test_count_off_by_one_and_high_bit(tmp_path):
+    print("checking a count one short, and one with bit 10 wrongly set")
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=149)
+    assert divider.count(tmp_path / "c.txt", VDD)[:2] == (149, 150)
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=150 + 1024)
+    assert divider.count(tmp_path / "c.txt", VDD)[:2] == (1174, 150)
+
+
+def test_runt_is_reported(tmp_path):
+    print("checking that a 60 ps gated pulse is the narrowest")
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE, runt=True)
+    assert divider.count(tmp_path / "c.txt", VDD)[2] == pytest.approx(60e-12, abs=20e-12)
+
+
+def test_gate_on_a_clock_edge_fails(tmp_path):
+    print("checking that a gate edge on a clock edge fails")
+    write_count(tmp_path / "c.txt", 150, 10e-12)
+    with pytest.raises(waves.MeasureError):
+        divider.count(tmp_path / "c.txt", VDD)
+
+
+def test_missing_file_fails(good):
     print("checking a missing file")
-    write_case(tmp_path / "a.txt", [32] * 70)
+    write_case(good / "a.txt", [32] * 70)
     with pytest.raises(waves.MeasureError):
-        run(tmp_path / "a.txt", tmp_path / "none.txt")
+        run(good / "a.txt", good / "none.txt", good / "count.txt")
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails(good):
     print("checking a garbled and an empty file")
-    write_case(tmp_path / "a.txt", [32] * 70)
-    (tmp_path / "b.txt").write_text("time v(in) v(div)\n1e-9 0.0 zero\n")
+    first, _ = cases(good, [32] * 70, [31] * 68)
+    (good / "b.txt").write_text("time v(in) v(div)\n1e-9 0.0 zero\n")
     with pytest.raises(waves.MeasureError):
-        run(tmp_path / "a.txt", tmp_path / "b.txt")
-    (tmp_path / "b.txt").write_text("")
+        run(first, good / "b.txt", good / "count.txt")
+    (good / "b.txt").write_text("")
     with pytest.raises(waves.MeasureError):
-        run(tmp_path / "a.txt", tmp_path / "b.txt")
+        run(first, good / "b.txt", good / "count.txt")
 
 
-def test_missing_column_fails(tmp_path):
-    print("checking a file without div")
-    write_case(tmp_path / "a.txt", [32] * 70)
-    (tmp_path / "b.txt").write_text("time v(in)\n0 0\n1e-9 1.2\n")
+def test_missing_column_fails(good):
+    print("checking files without div and without the frame marker")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    (good / "b.txt").write_text("time v(in)\n0 0\n1e-9 1.2\n")
     with pytest.raises(waves.MeasureError):
-        run(tmp_path / "a.txt", tmp_path / "b.txt")
+        run(first, good / "b.txt", good / "count.txt")
+    write_case(good / "b.txt", [31] * 68)
+    with pytest.raises(waves.MeasureError):
+        run(first, good / "b.txt", good / "count.txt")
+
+
+def test_count_file_without_window_fails(tmp_path):
+    print("checking a count file whose gate never opens")
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE)
+    time, columns = waves.read(tmp_path / "c.txt")
+    names = ["time"] + [name for name in columns if name != "time"]
+    data = np.column_stack([time] + [np.zeros_like(time) if name == "v(gate)" else columns[name] for name in names[1:]])
+    np.savetxt(tmp_path / "c.txt", data, header=" ".join(names), comments="")
+    with pytest.raises(waves.MeasureError):
+        divider.count(tmp_path / "c.txt", VDD)

@@ -1,6 +1,7 @@
-# Divider period check
+# Divider periods, retime margins and the frequency count
 
 import argparse
+import os
 from collections import OrderedDict
 
 import numpy as np
@@ -8,13 +9,18 @@ import numpy as np
 from . import waves
 
 MODULI = (32, 31)
+BITS = 11
+
+# A gate edge closer than this to a counted clock edge leaves the expected count open by one.
+CLEARANCE = 50e-12
 
 
 def arguments(parser):
     parser.add_argument("--file", default=None, help="wrdata file of the N = 32 run")
     parser.add_argument("--file31", default=None, help="wrdata file of the N = 31 run")
+    parser.add_argument("--count-file", default=None, help="wrdata file of the frequency count run")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--skip", type=int, default=2,
+    parser.add_argument("--skip", type=int, default=4,
                         help="div periods dropped at the start while the counters settle")
 
 
@@ -34,19 +40,95 @@ def periods(path, modulus, vdd, skip):
     div_periods = np.diff(waves.edges(time, div, vdd))[skip:]
     wrong = np.abs(div_periods - modulus * input_period) >= 0.25 * input_period
     print(f"N = {modulus}: input period {input_period * 1e12:.2f} ps, "
-          f"{div_periods.size} div periods, {int(wrong.sum())} wrong")
+          f"{div_periods.size} div periods, {int(wrong.sum())} wrong", flush=True)
     return int(wrong.sum()), int(div_periods.size)
+
+
+def margins(path, vdd):
+    """Least time from a sampling edge of retime to a data edge after it, and from a data edge to
+    the next sampling edge.
+
+    The data edges are the edges of pre while the frame marker is high, which are the only ones
+    that reach the retiming stage.
+    """
+    time, columns = waves.read(path)
+    pre = waves.column(columns, "pre")
+    frame = waves.column(columns, "frame")
+    sampling = waves.crossings(time, waves.column(columns, "ck"), 0.5 * vdd)
+    data = np.concatenate([waves.crossings(time, pre, 0.5 * vdd, rising) for rising in (True, False)])
+    data = np.sort(data[np.interp(data, time, frame) > 0.5 * vdd])
+    data = data[(data > sampling[0]) & (data < sampling[-1])] if sampling.size else data[:0]
+    if data.size == 0:
+        raise waves.MeasureError(f"{path}: no data edge between two sampling edges")
+    index = np.searchsorted(sampling, data)
+    after = data - sampling[index - 1]
+    before = sampling[index] - data
+    return float(after.min()), float(before.min())
+
+
+def count(path, vdd):
+    """The count left in the counter after one gate window, and the clock edges inside that window."""
+    time, columns = waves.read(path)
+    clock = waves.column(columns, "pre")
+    gate = waves.column(columns, "gate")
+    opened = waves.crossings(time, gate, 0.5 * vdd, True)
+    closed = waves.crossings(time, gate, 0.5 * vdd, False)
+    if opened.size != 1 or closed.size != 1 or closed[0] <= opened[0]:
+        raise waves.MeasureError(f"{path}: expected one gate window, found {opened.size} openings "
+                                 f"and {closed.size} closings")
+
+    # expected count: clock edges inside the window
+    edges = waves.crossings(time, clock, 0.5 * vdd, True)
+    clearance = np.min(np.abs(edges[:, None] - np.array([opened[0], closed[0]])[None, :])) if edges.size else 0.0
+    if clearance < CLEARANCE:
+        raise waves.MeasureError(f"{path}: a gate edge lies {clearance * 1e12:.0f} ps from a clock edge, "
+                                 "so the expected count is open by one")
+    expected = int(np.sum((edges > opened[0]) & (edges < closed[0])))
+
+    # read the bits at the end of the run
+    found = 0
+    for bit in range(BITS):
+        level = waves.column(columns, f"q{bit}")[-1]
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise waves.MeasureError(f"{path}: q{bit} ends at {level:.3f} V, between the logic levels")
+        found |= int(level > 0.5 * vdd) << bit
+
+    # narrowest pulse of the gated clock
+    gated = waves.column(columns, "gclk")
+    rises = waves.crossings(time, gated, 0.5 * vdd, True)
+    falls = waves.crossings(time, gated, 0.5 * vdd, False)
+    if rises.size == 0:
+        raise waves.MeasureError(f"{path}: the gated clock never rose")
+    falls = falls[falls > rises[0]]
+    pulses = min(rises.size, falls.size)
+    narrowest = float(np.min(falls[:pulses] - rises[:pulses])) if pulses else 0.0
+    print(f"count: {expected} clock edges in the window, {found} counted, {rises.size} gated pulses",
+          flush=True)
+    return found, expected, narrowest
 
 
 def measure(options):
     vdd = waves.supply(options)
     files = {
-        32: waves.run_file(options, "divider_n32.txt"),
-        31: waves.run_file(argparse.Namespace(file=options.file31), "divider_n31.txt"),
+        32: waves.run_file(argparse.Namespace(file=options.file), os.path.join("n32", "divider.txt")),
+        31: waves.run_file(argparse.Namespace(file=options.file31), os.path.join("n31", "divider.txt")),
     }
     results = {modulus: periods(files[modulus], modulus, vdd, options.skip) for modulus in MODULI}
     figures = OrderedDict()
     figures["n32_errors"] = results[32][0]
     figures["n31_errors"] = results[31][0]
     figures["periods_checked"] = min(results[32][1], results[31][1])
+
+    # retime margins over both runs
+    found = [margins(files[modulus], vdd) for modulus in MODULI]
+    figures["retime_after_ps"] = min(after for after, _ in found) * 1e12
+    figures["retime_before_ps"] = min(before for _, before in found) * 1e12
+
+    # frequency count
+    count_file = waves.run_file(argparse.Namespace(file=options.count_file), os.path.join("count", "fcount.txt"))
+    counted, expected, narrowest = count(count_file, vdd)
+    figures["fcount_count"] = counted
+    figures["fcount_expected"] = expected
+    figures["fcount_error"] = counted - expected
+    figures["fcount_narrowest_ps"] = narrowest * 1e12
     return figures

@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+# Divider bench: both moduli and the frequency count
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import decks  # noqa: E402
+from benches.measure import divider as divider_measure  # noqa: E402
+from benches.measure.waves import MeasureError  # noqa: E402
+
+FIN = 2.4e9
+DECKS = ["benches/divider.sp", "benches/fcount.sp", "spice/divider.spice"]
+
+# P and S bits of each run, and its length: 68 div periods after a first edge as late as 50 ns
+MODULI = {
+    32: ({"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0}, 960e-9),
+    31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 935e-9),
+}
+
+# The count window is a whole number of prescaler cycles, opened 20 ns after power-up.
+COUNT_CYCLES = 150
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    options = parser.parse_args()
+
+    try:
+        setup = decks.environment("divider")
+        setup["kit"] = decks.kit_cells(setup["netlist"], DECKS)
+    except decks.SimulationError as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"divider at {setup['corner']}: {FIN / 1e9:.1f} GHz input, {options.jobs} runs at once", flush=True)
+
+    # build the three runs, the longest first
+    step = 1 / (50 * FIN)
+    jobs = []
+    for modulus, (bits, stop) in MODULI.items():
+        params = {"fin": FIN, "tstep": step, "tstop": stop, **bits}
+        jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
+    window = COUNT_CYCLES * 4 / FIN
+    params = {"fin": FIN, "tstep": step, "tclear": 10e-9, "tgate": 20e-9, "window": window,
+              "tstop": 20e-9 + window + 15e-9}
+    jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
+
+    # run and judge
+    try:
+        decks.run_all(jobs, options.jobs)
+        figures = divider_measure.measure(argparse.Namespace(
+            file=str(setup["dir"] / "n32" / "divider.txt"), file31=str(setup["dir"] / "n31" / "divider.txt"),
+            count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=4))
+    except (decks.SimulationError, MeasureError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+    figures["count_cycles"] = COUNT_CYCLES
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

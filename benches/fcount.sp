@@ -1,0 +1,61 @@
+* frequency counter on the divider
+
+.include spice/divider.spice
+.option method=trap
+
+* power-up with uic, as in the divider runs
+Vdd vdd 0 pwl(0 0 2n {vdd})
+
+* input clock through two kit inverters
+Vsource source 0 SIN({vdd/2} {vdd/2} {fin})
+Xdrive1 sourceb source vdd 0 sg13g2_inv_1
+Xdrive2 in sourceb vdd 0 sg13g2_inv_4
+
+* P 8 and S 0, so the prescaler divides by exactly 4 as in the band search
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Xp3 p3 low vdd 0 sg13g2_inv_1
+Xp2 p2 high vdd 0 sg13g2_inv_1
+Xp1 p1 high vdd 0 sg13g2_inv_1
+Xp0 p0 high vdd 0 sg13g2_inv_1
+Xs1 s1 high vdd 0 sg13g2_inv_1
+Xs0 s0 high vdd 0 sg13g2_inv_1
+
+Xdivider in p3 p2 p1 p0 s1 s0 pre div vdd 0 divider
+Xload_div div_load div vdd 0 sg13g2_inv_1
+
+* clear, then a gate window of a whole number of prescaler cycles, both from the reference
+* domain through kit inverters
+Vclear clear_source 0 pwl(0 {vdd} {tclear} {vdd} {tclear+100p} 0)
+Xclear1 clear_b clear_source vdd 0 sg13g2_inv_1
+Xclear2 clear clear_b vdd 0 sg13g2_inv_2
+Vgate gate_source 0 pwl(0 0 {tgate} 0 {tgate+100p} {vdd} {tgate+window} {vdd} {tgate+window+100p} 0)
+Xgate1 gate_b gate_source vdd 0 sg13g2_inv_1
+Xgate2 gate gate_b vdd 0 sg13g2_inv_2
+
+Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 fcount
+
+* logic inputs on every count bit
+Xload10 load10 q10 vdd 0 sg13g2_inv_1
+Xload9 load9 q9 vdd 0 sg13g2_inv_1
+Xload8 load8 q8 vdd 0 sg13g2_inv_1
+Xload7 load7 q7 vdd 0 sg13g2_inv_1
+Xload6 load6 q6 vdd 0 sg13g2_inv_1
+Xload5 load5 q5 vdd 0 sg13g2_inv_1
+Xload4 load4 q4 vdd 0 sg13g2_inv_1
+Xload3 load3 q3 vdd 0 sg13g2_inv_1
+Xload2 load2 q2 vdd 0 sg13g2_inv_1
+Xload1 load1 q1 vdd 0 sg13g2_inv_1
+Xload0 load0 q0 vdd 0 sg13g2_inv_1
+
+.save v(pre) v(gate) v(xfcount.gclk) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&tstep $&tstop 0 $&tstep uic
+let gclk = v(xfcount.gclk)
+wrdata fcount.txt v(pre) v(gate) gclk v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.endc
+.end

@@ -1,0 +1,77 @@
+# Supply pushing of the oscillator and the clock-path delays
+
+import argparse
+import os
+from collections import OrderedDict
+
+import numpy as np
+
+from . import waves
+
+STEP_V = 0.012
+
+
+def arguments(parser):
+    parser.add_argument("--low", default=None, help="wrdata file of the run 12 mV below nominal")
+    parser.add_argument("--high", default=None, help="wrdata file of the run 12 mV above nominal")
+    parser.add_argument("--vdd", type=float, default=None, help="nominal supply")
+    parser.add_argument("--start", type=float, default=15e-9, help="settling time left out of each run")
+
+
+def frequency(time, difference, start):
+    """Mean frequency of a differential tank voltage from its rising zero crossings after start."""
+    found = waves.crossings(time, difference, 0.0)
+    found = found[found >= start]
+    if found.size < 4:
+        raise waves.MeasureError("the oscillator did not run")
+    return (found.size - 1) / (found[-1] - found[0])
+
+
+def delay(reference, edges, start):
+    """Mean time from the latest reference crossing to each edge after start."""
+    edges = edges[(edges >= start) & (edges > reference[0])] if reference.size else edges[:0]
+    if edges.size == 0:
+        raise waves.MeasureError("no edge to time against the tank")
+    latest = reference[np.searchsorted(reference, edges) - 1]
+    return float(np.mean(edges - latest))
+
+
+def slope(low, high, period):
+    """Delay change per mV between the two runs, unwrapped where a delay passes a whole period."""
+    change = high - low
+    change -= period * np.round(change / period)
+    return change / (2 * STEP_V * 1e3)
+
+
+def timings(path, vdd, start):
+    """Frequency, clock buffer delays on both edges, and the divider delay, of one run."""
+    time, columns = waves.read(path)
+    difference = waves.column(columns, "lp") - waves.column(columns, "ln")
+    found = {"frequency": frequency(time, difference, start)}
+    rising = waves.crossings(time, difference, 0.0, True)
+    falling = waves.crossings(time, difference, 0.0, False)
+    clock = waves.column(columns, "clk")
+    found["clk_rise"] = delay(rising, waves.edges(time, clock, vdd, True), start)
+    found["clk_fall"] = delay(falling, waves.edges(time, clock, vdd, False), start)
+    found["div"] = delay(rising, waves.edges(time, waves.column(columns, "div"), vdd, True), start)
+    return found
+
+
+def measure(options):
+    vdd = waves.supply(options)
+    low = timings(waves.run_file(argparse.Namespace(file=options.low), os.path.join("low", "push.txt")),
+                  vdd - STEP_V, options.start)
+    high = timings(waves.run_file(argparse.Namespace(file=options.high), os.path.join("high", "push.txt")),
+                   vdd + STEP_V, options.start)
+    period = 2 / (low["frequency"] + high["frequency"])
+
+    figures = OrderedDict()
+    figures["f_ghz"] = (low["frequency"] + high["frequency"]) / 2e9
+    figures["vco_mhz_per_v"] = (high["frequency"] - low["frequency"]) / (2 * STEP_V) / 1e6
+    rise = slope(low["clk_rise"], high["clk_rise"], period)
+    fall = slope(low["clk_fall"], high["clk_fall"], period)
+    figures["clkbuf_rise_ps_per_mv"] = rise * 1e12
+    figures["clkbuf_fall_ps_per_mv"] = fall * 1e12
+    figures["clkbuf_ps_per_mv"] = (rise if abs(rise) >= abs(fall) else fall) * 1e12
+    figures["divider_ps_per_mv"] = slope(low["div"], high["div"], period) * 1e12
+    return figures
