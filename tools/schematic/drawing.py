@@ -12,6 +12,7 @@ GRID = 10
 STEPS = ((1, 0), (-1, 0), (0, 1), (0, -1))
 BEND_COST = 4
 CROSS_COST = 3
+NEIGHBOUR_COST = 3
 TEXT_COST = 3
 NOTE_COST = 8
 LABEL_SIZE = 0.33
@@ -78,7 +79,7 @@ class Board:
 
 def label_length(net):
     """Grid points covered by a lab_pin text, beyond the pin itself."""
-    return math.ceil((7.5 + len(net) * CHAR_WIDTH * LABEL_SIZE) / GRID) + 1
+    return math.ceil((7.5 + len(net) * CHAR_WIDTH * LABEL_SIZE) / GRID)
 
 
 class Drawing:
@@ -88,7 +89,7 @@ class Drawing:
         self.board = Board()
         self.terminals = {}
         self.labels = []
-        self.band = set()
+        self.labelled_devices = set()
         self.instances = []
         self.notes = []
 
@@ -146,6 +147,8 @@ class Drawing:
             values = {"name": device.name, **parameters(device.params)}
             box = self.place_symbol(device.name, device.symbol, device.x, device.y, device.rot,
                                     device.flip, device.pins, lambda text: substitute(text, values))
+            if device.labelled:
+                self.labelled_devices.add(device.name)
             self.instances.append((device.symbol, device.x, device.y, device.rot, device.flip,
                                    f"name={device.name} {device.params}".strip()))
             self.grow(box)
@@ -207,10 +210,16 @@ class Drawing:
                 for step in range(1, label_length(net) + 1)]
 
     def run_is_free(self, run):
+        """Whether a label text may cover these points, with no wire running right beside it."""
         board = self.board
-        return all(p not in board.blocked and p not in board.node and p not in board.passing
-                   and p not in board.reserved and p not in self.band and board.soft.get(p, 0) < NOTE_COST
-                   for p in run)
+        if len(run) > 1:
+            side = (run[1][1] - run[0][1], run[1][0] - run[0][0])
+        else:
+            side = (0, 0)
+        beside = [(p[0] + sign * side[0], p[1] + sign * side[1]) for p in run for sign in (1, -1)]
+        return (all(p not in board.blocked and p not in board.node and p not in board.passing
+                    and p not in board.reserved and board.soft.get(p, 0) < TEXT_COST for p in run)
+                and not any(p in board.node or p in board.passing for p in beside))
 
     def add_label(self, net, point, direction):
         self.labels.append(Label(net, point, direction))
@@ -218,7 +227,8 @@ class Drawing:
         side = (direction[1], direction[0])
         for p in self.label_run(point, direction, net):
             self.board.reserved[p] = net
-            self.band.update({p, (p[0] + side[0], p[1] + side[1]), (p[0] - side[0], p[1] - side[1])})
+            for beside in ((p[0] + side[0], p[1] + side[1]), (p[0] - side[0], p[1] - side[1])):
+                self.board.soft[beside] = max(self.board.soft.get(beside, 0), NOTE_COST)
 
     # Routing
 
@@ -294,6 +304,10 @@ class Drawing:
                 crossing = board.passing.get(following, {})
                 if any(owner != net for owner in crossing.values()):
                     added += CROSS_COST
+                for side in ((step[1], step[0]), (-step[1], -step[0])):
+                    beside = (point[0] + side[0], point[1] + side[1])
+                    if board.edge_owner(beside, step) not in (None, net):
+                        added += NEIGHBOUR_COST
                 new_state = (following, step)
                 new_cost = cost + added
                 if new_cost < best.get(new_state, math.inf):
@@ -345,6 +359,11 @@ class Drawing:
         """Wire the pins of a net into groups no farther apart than reach; label each group if several."""
         terminals = self.terminals.get(net, [])
         groups = []
+        if net not in self.sheet.supplies:
+            for terminal in terminals:
+                if terminal.owner.split(".")[0] in self.labelled_devices:
+                    groups.append(({terminal.point}, [terminal]))
+            terminals = [t for t in terminals if not any(t is m for _, members in groups for m in members)]
         pending = sorted(terminals, key=lambda t: (t.point[0], t.point[1]))
         while pending:
             first = pending.pop(0)
@@ -432,12 +451,15 @@ class Drawing:
 
     def route(self):
         labelled = set(self.sheet.supplies) | self.sheet.labelled
-        for net in [net for net in self.sheet.nets() if net in labelled]:
+        for net in self.sheet.supplies:
+            self.route_net(net, self.sheet.supply_reach / GRID)
+        for net in [net for net in self.sheet.nets() if net in self.sheet.labelled]:
             self.route_net(net, self.sheet.label_reach / GRID)
         nets = [net for net in self.sheet.nets() if net not in labelled]
 
         def spread(net):
-            points = [t.point for t in self.terminals.get(net, [])]
+            points = [t.point for t in self.terminals.get(net, [])
+                      if t.owner.split(".")[0] not in self.labelled_devices]
             return (max(p[0] for p in points) - min(p[0] for p in points)
                     + max(p[1] for p in points) - min(p[1] for p in points)) if points else 0
         for net in sorted(nets, key=lambda n: (spread(n), n)):

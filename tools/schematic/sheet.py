@@ -2,7 +2,9 @@
 
 import contextlib
 import runpy
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from symbols import DrawingError, load
 
@@ -21,6 +23,7 @@ class Device:
     params: str
     note: str
     note_at: tuple
+    labelled: bool
 
 
 @dataclass
@@ -65,7 +68,8 @@ class Sheet:
         self.labelled = set()
         self.wired = set()
         self.far = 500
-        self.label_reach = 120
+        self.supply_reach = 120
+        self.label_reach = 250
         self.note_width = 28
         self.origin = (0, 0)
 
@@ -91,7 +95,7 @@ class Sheet:
             raise DrawingError(f"port {net} given twice")
         self.ports.append(Port(net, kind, None if at is None else self.offset(at), rot, flip))
 
-    def device(self, name, symbol, at, pins, params="", rot=0, flip=0, note=None, note_at=None):
+    def device(self, name, symbol, at, pins, params="", rot=0, flip=0, note=None, note_at=None, labelled=False):
         if any(device.name == name for device in self.devices):
             raise DrawingError(f"device {name} given twice")
         x, y = self.offset(at)
@@ -103,7 +107,7 @@ class Sheet:
             raise DrawingError(f"device {name}: pins {' '.join(known)} expected, "
                                f"missing {' '.join(missing) or 'none'}, unknown {' '.join(unknown) or 'none'}")
         self.devices.append(Device(name, symbol, x, y, rot % 4, 1 if flip else 0, assigned, params,
-                                   note, note_at))
+                                   note, note_at, labelled))
 
     def note(self, text, at, size=0.15, width=None):
         """Free text, wrapped at width characters (note_width unless given)."""
@@ -111,7 +115,7 @@ class Sheet:
         self.notes.append(Note(text, x, y, size, width or self.note_width))
 
     def supply(self, *nets):
-        """Supply nets, drawn with a label on each group of nearby pins (vdd, vss)."""
+        """Supply nets, drawn with a label on each group of pins within supply_reach (vdd, vss)."""
         self.supplies += [net for net in nets if net not in self.supplies]
 
     def label(self, *nets):
@@ -135,14 +139,19 @@ class Sheet:
 def read(path, cell):
     """Run a description file, which fills in the sheet it is given."""
     sheet = Sheet(cell)
+    if not Path(path).is_file():
+        raise DrawingError(f"no description {path}")
+
+    # Let a description import shared blocks from its own folder
+    sys.path.insert(0, str(Path(path).resolve().parent))
     try:
-        runpy.run_path(str(path), init_globals={"sheet": sheet, "DrawingError": DrawingError})
+        runpy.run_path(str(path), init_globals={"sheet": sheet})
     except DrawingError:
         raise
-    except FileNotFoundError as error:
-        raise DrawingError(f"no description {path}") from error
     except Exception as error:
         raise DrawingError(f"description {path} failed: {type(error).__name__}: {error}") from error
+    finally:
+        sys.path.pop(0)
     if not sheet.devices:
         raise DrawingError(f"description {path} places no device")
     if not sheet.ports:

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 DIRECTIONS = {"left": (-1, 0), "right": (1, 0), "up": (0, -1), "down": (0, 1)}
 
 # Text sizes of xschem's SVG output, in sheet units for a text size of 1
-CHAR_WIDTH = 25.0
+CHAR_WIDTH = 30.0
 LINE_HEIGHT = 50.0
 
 
