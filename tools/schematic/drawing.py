@@ -2,11 +2,12 @@
 
 import heapq
 import math
+import re
 import textwrap
 from dataclasses import dataclass, field
 
 from sheet import PORT_SYMBOLS
-from symbols import CHAR_WIDTH, LINE_HEIGHT, DrawingError, Text, load, text_box, transform
+from symbols import CHAR_WIDTH, DrawingError, Text, load, text_box, transform
 
 GRID = 10
 STEPS = ((1, 0), (-1, 0), (0, 1), (0, -1))
@@ -53,7 +54,7 @@ class Board:
     passing: dict = field(default_factory=dict)
     edge: dict = field(default_factory=dict)
     pin_exit: dict = field(default_factory=dict)
-    reserved: dict = field(default_factory=dict)
+    reserved: set = field(default_factory=set)
 
     def edge_owner(self, point, step):
         if step[0] < 0 or step[1] < 0:
@@ -155,6 +156,9 @@ class Drawing:
             if device.note:
                 if device.note_at is None:
                     at = (math.ceil(box[2] / GRID) * GRID + GRID, math.floor(box[1] / GRID) * GRID)
+                    if device.flip != (device.rot == 2):
+                        width = note_width(device.note, self.sheet.note_width, NOTE_SIZE)
+                        at = (math.floor((box[0] - width) / GRID) * GRID - GRID, at[1])
                 else:
                     at = (device.x + device.note_at[0], device.y + device.note_at[1])
                 self.add_note(device.note, at, NOTE_SIZE, self.sheet.note_width)
@@ -162,10 +166,7 @@ class Drawing:
             self.add_note(note.text, (note.x, note.y), note.size, note.width)
 
     def add_note(self, text, at, size, width):
-        lines = []
-        for paragraph in text.split("\n"):
-            lines += textwrap.wrap(paragraph, width) or [""]
-        wrapped = "\n".join(lines)
+        wrapped = wrap(text, width)
         self.notes.append((wrapped, at[0], at[1], size))
         box = text_box(Text(wrapped, at[0], at[1], 0, 0, size, 0), wrapped)
         self.board.add_soft(box, NOTE_COST)
@@ -201,7 +202,6 @@ class Drawing:
             self.instances.append((PORT_SYMBOLS[port.kind], x, y, rot, flip, f"name=p{index + 1} lab={port.net}"))
             self.place_symbol(f"port {port.net}", PORT_SYMBOLS[port.kind], x, y, rot, flip,
                               {"p": port.net}, lambda text: text.replace("@lab", port.net))
-        self.port_nets = {port.net for port in self.sheet.ports}
 
     # Labels
 
@@ -226,7 +226,7 @@ class Drawing:
         self.board.node[point] = net
         side = (direction[1], direction[0])
         for p in self.label_run(point, direction, net):
-            self.board.reserved[p] = net
+            self.board.reserved.add(p)
             for beside in ((p[0] + side[0], p[1] + side[1]), (p[0] - side[0], p[1] - side[1])):
                 self.board.soft[beside] = max(self.board.soft.get(beside, 0), NOTE_COST)
 
@@ -512,6 +512,17 @@ class Drawing:
         return "\n".join(lines) + "\n"
 
 
+def wrap(text, width):
+    lines = []
+    for paragraph in text.split("\n"):
+        lines += textwrap.wrap(paragraph, width) or [""]
+    return "\n".join(lines)
+
+
+def note_width(text, width, size):
+    return max(len(line) for line in wrap(text, width).split("\n")) * CHAR_WIDTH * size
+
+
 def parameters(text):
     found = {}
     for item in text.split():
@@ -523,5 +534,4 @@ def parameters(text):
 
 def substitute(text, values):
     """Expand @name fields of a symbol text as xschem shows them."""
-    import re
     return re.sub(r"@(\w+)", lambda m: values.get(m.group(1), ""), text)

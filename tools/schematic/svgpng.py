@@ -56,7 +56,7 @@ def convert(svg, png, dpi=100):
                                   facecolor=stroke, edgecolor="none", zorder=3))
         else:
             corners = points(found.get("d", ""))
-            if len(corners) >= 3 and fill != "none":
+            if len(corners) >= 3 and fill != "none" and "fill:none" not in found.get("style", ""):
                 axes.add_patch(Polygon(corners, closed=True, facecolor=fill, alpha=alpha, edgecolor="none", zorder=1))
             if len(corners) >= 2:
                 axes.plot([c[0] for c in corners], [c[1] for c in corners], color=stroke, linewidth=line,

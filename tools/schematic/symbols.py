@@ -6,8 +6,6 @@ import re
 import shutil
 from dataclasses import dataclass, field
 
-DIRECTIONS = {"left": (-1, 0), "right": (1, 0), "up": (0, -1), "down": (0, 1)}
-
 # Text sizes of xschem's SVG output, in sheet units for a text size of 1
 CHAR_WIDTH = 30.0
 LINE_HEIGHT = 50.0
@@ -43,12 +41,6 @@ class Symbol:
     pins: list
     body: tuple
     texts: list = field(default_factory=list)
-
-    def pin(self, name):
-        for pin in self.pins:
-            if pin.name == name:
-                return pin
-        raise DrawingError(f"{self.path} has no pin {name}")
 
 
 def library_path():
