@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "schematic" / "draw.py"
+sys.path.insert(0, str(TOOL.parent))
+
+import xschem  # noqa: E402
 
 INVERTER = """\
 pmos = "sg13g2_pr/sg13_lv_pmos.sym"
@@ -129,6 +132,30 @@ def test_wrong_width_and_port_order_are_caught(tmp_path):
     code, output = draw(tmp_path, "inv", swapped, INVERTER_NETLIST)
     assert code == 1
     assert "port order a y vdd vss became y a vdd vss" in output
+
+
+def test_load_capacitor_on_wrong_net_is_caught(tmp_path):
+    print("drawing an inverter with its output load on the input; netgen ignores cparasitic")
+    load = ('sheet.device("C1", "sg13g2_pr/cap_cpara.sym", (300, 200), "c0={net} c1=vss", '
+            '"model=cparasitic C=20f spiceprefix=X", labelled=True)\n')
+    reference = INVERTER_NETLIST.replace(".ends", "XC1 y vss cparasitic C=20f\n.ends")
+    code, output = draw(tmp_path, "inv", INVERTER.format(drain="y") + load.format(net="y"), reference)
+    assert code == 0
+    code, output = draw(tmp_path, "inv", INVERTER.format(drain="y") + load.format(net="a"), reference)
+    assert code == 1
+    assert "netgen: Circuits match uniquely." in output
+    assert "connections of XC1: y vss became a vss" in output
+
+
+def test_connections_allow_renamed_inner_nets():
+    print("comparing instance connections with inner nets renamed, then swapped")
+    old = {"X1": (["a", "n1"], []), "X2": (["n1", "n2"], []), "X3": (["n2", "y"], [])}
+    renamed = {"X1": (["a", "net3"], []), "X2": (["net3", "net1"], []), "X3": (["net1", "y"], [])}
+    assert xschem.connections(old, renamed, ["a", "y"]) == []
+    swapped = {"X1": (["a", "net3"], []), "X2": (["net1", "net3"], []), "X3": (["net1", "y"], [])}
+    assert xschem.connections(old, swapped, ["a", "y"]) == ["connections of X2: n1 n2 became net1 net3"]
+    shorted = {"X1": (["a", "y"], []), "X2": (["y", "n2"], []), "X3": (["n2", "y"], [])}
+    assert xschem.connections(old, shorted, ["a", "y"]) != []
 
 
 def test_missing_description_fails(tmp_path):

@@ -43,12 +43,11 @@ def netlist(schematic, folder, cell=None):
     return output
 
 
-def instance_parameters(path):
-    """Instance name to its parameter words, from a flat xschem netlist."""
+def instances(path):
+    """Instance name to its nets and sorted parameter words, from a flat xschem netlist."""
     found = {}
-    lines = Path(path).read_text().splitlines()
     joined = []
-    for line in lines:
+    for line in Path(path).read_text().splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
@@ -57,8 +56,25 @@ def instance_parameters(path):
         words = line.split()
         if not words or words[0].startswith(("*", ".")):
             continue
-        found[words[0]] = sorted(word for word in words[1:] if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (nodes[:-1], sorted(word for word in words[1:] if "=" in word))
     return found
+
+
+def connections(old, new, ports):
+    """Differences in what each instance connects to, allowing inner nets to be renamed."""
+    renamed = {port: port for port in ports}
+    claimed = {port: port for port in ports}
+    differences = []
+    for name in sorted(set(old) & set(new)):
+        if len(old[name][0]) != len(new[name][0]):
+            differences.append(f"connections of {name}: {' '.join(old[name][0])} became {' '.join(new[name][0])}")
+            continue
+        for before, after in zip(old[name][0], new[name][0]):
+            if renamed.setdefault(before, after) != after or claimed.setdefault(after, before) != before:
+                differences.append(f"connections of {name}: {' '.join(old[name][0])} became {' '.join(new[name][0])}")
+                break
+    return differences
 
 
 def subcircuit_ports(path, cell):
@@ -70,7 +86,7 @@ def subcircuit_ports(path, cell):
 
 
 def compare(reference, drawn, cell, folder):
-    """Compare two netlists with netgen and by instance parameters; returns (match, report lines)."""
+    """Compare two netlists with netgen, then instance by instance; returns (match, report lines)."""
     require("netgen")
     folder = Path(folder).resolve()
     report = folder / "netgen.out"
@@ -93,13 +109,21 @@ def compare(reference, drawn, cell, folder):
     if ports[0] != ports[1]:
         match = False
         lines.append(f"port order {' '.join(ports[0])} became {' '.join(ports[1])}")
-    old = instance_parameters(reference)
-    new = instance_parameters(drawn)
-    for name in sorted(set(old) | set(new)):
-        if old.get(name) != new.get(name):
+
+    # Check what netgen ignores: parasitic capacitors and parameter values
+    old = instances(reference)
+    new = instances(drawn)
+    for name in sorted(set(old) ^ set(new)):
+        match = False
+        lines.append(f"instance {name} is only in the {'reference' if name in old else 'drawing'}")
+    for name in sorted(set(old) & set(new)):
+        if old[name][1] != new[name][1]:
             match = False
-            lines.append(f"parameters of {name}: {' '.join(old.get(name, ['(missing)']))} "
-                         f"became {' '.join(new.get(name, ['(missing)']))}")
+            lines.append(f"parameters of {name}: {' '.join(old[name][1])} became {' '.join(new[name][1])}")
+    differences = connections(old, new, ports[0])
+    if differences:
+        match = False
+        lines += differences
     lines.append(f"netgen report: {report}")
     return match, lines
 
