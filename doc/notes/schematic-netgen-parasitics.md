@@ -1,10 +1,11 @@
 # netgen ignores the wire-load capacitors
 
-A test drew an inverter with its 20 fF output load moved onto the input net, and netgen still
-reported "Circuits match uniquely." The kit's netgen setup (ihp-sg13g2_setup.tcl) puts
-cparasitic and Rparasitic on its list of ignored classes, so a wire-load capacitor can sit on
-any net or have any value without netgen noticing.
+Changing one wire-load capacitor of the pcounter netlist from 1 fF to 2 fF left netgen's result at
+"Circuits match uniquely.", and so does moving an inverter's output load onto its input (a case in
+tests/test_schematic.py). The kit's netgen setup (ihp-sg13g2_setup.tcl) lists cparasitic and
+Rparasitic as ignored classes, so a wire-load capacitor can sit on any net or have any value
+without netgen noticing.
 
-The drawing tool now also compares the two netlists instance by instance: every instance must
-exist in both, keep its parameters and connect to the same nets, with inner nets allowed to be
-renamed. The test keeps the misplaced load as a case that must fail.
+The drawing tool therefore also compares the two netlists instance by instance. Every instance
+must exist in both, keep its parameters and connect to the same nets, with inner nets allowed to
+be renamed. The misplaced load stays in the tests as a case that must fail.
