@@ -2,6 +2,7 @@
 # Schematic drawing tool
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -29,7 +30,8 @@ def draw(arguments):
     # Place and route
     print(f"reading {description}")
     layout = sheets.read(description, cell)
-    print(f"placing {len(layout.devices)} devices and {len(layout.ports)} ports, routing {len(layout.nets())} nets")
+    print(f"placing {len(layout.devices)} devices and {len(layout.ports)} ports, "
+          f"routing {len(layout.nets())} nets")
     result = drawing.Drawing(layout, warn=print).run()
     drawn = folder / f"{cell}.sch"
     drawn.write_text(result.text(relative(description)))
@@ -52,11 +54,11 @@ def draw(arguments):
         print(f"FAIL: the drawing does not match {reference}; {target} is left as it was")
         return 1
 
-    # Write the cell and look at it
+    # Render the drawing, then replace the cell
+    render(drawn, folder, arguments.scale, None)
     if not arguments.dry_run and drawn.resolve() != target.resolve():
         shutil.copyfile(drawn, target)
         print(f"wrote {target}")
-    render(drawn, folder, arguments.scale, None)
     print("PASS")
     return 0
 
@@ -86,13 +88,14 @@ def start(arguments):
     for tag, name, fields, body in blocks(schematic.read_text()):
         if tag == "C":
             properties = attributes(body)
-            instances.append((name, int(float(fields[0])), int(float(fields[1])), int(fields[2]), int(fields[3]),
-                              properties.get("name", ""), body))
+            x, y = (int(round(float(value) / 10)) * 10 for value in fields[:2])
+            instances.append((name, x, y, int(fields[2]), int(fields[3]), properties.get("name", ""), body))
         elif tag == "T":
             texts.append((name, float(fields[0]), float(fields[1])))
 
     # Ask xschem for the net on every pin
-    devices = [item for item in instances if item[0] not in LABEL_SYMBOLS and item[0] not in sheets.PORT_SYMBOLS.values()]
+    devices = [item for item in instances
+               if item[0] not in LABEL_SYMBOLS and item[0] not in sheets.PORT_SYMBOLS.values()]
     nodemap = nodemaps(schematic, [item[5] for item in devices])
 
     # Attach each text to the nearest device below or beside which it stands
@@ -107,7 +110,10 @@ def start(arguments):
     lines = [f"# {cell} drawing", ""]
     symbols = {}
     for item in devices:
-        symbols.setdefault(item[0], Path(item[0]).stem)
+        short = re.sub(r"\W", "_", Path(item[0]).stem)
+        if short[0].isdigit() or short in ("sheet", "import") or short in symbols.values():
+            short = f"symbol_{len(symbols)}_{short}"
+        symbols.setdefault(item[0], short)
     for symbol, short in symbols.items():
         lines.append(f"{short} = {symbol!r}")
     lines += ["", "# ports"]

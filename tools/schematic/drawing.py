@@ -194,7 +194,10 @@ class Drawing:
                     x, y = math.floor(left / GRID) * GRID - 60, math.floor(inout_y / GRID) * GRID
                     inout_y -= 40
                 else:
-                    x = math.floor(left / GRID) * GRID - 100 if port.kind == "in" else math.ceil(right / GRID) * GRID + 100
+                    if port.kind == "in":
+                        x = math.floor(left / GRID) * GRID - 100
+                    else:
+                        x = math.ceil(right / GRID) * GRID + 100
                     y = round(sum(p[1] for p in pins) / len(pins)) * GRID if pins else top
                     while (x, y) in taken:
                         y += 40

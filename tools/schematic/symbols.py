@@ -44,17 +44,14 @@ class Symbol:
 
 
 def library_path():
-    """Folders searched for symbols, in xschem's own order."""
+    """Folders searched for symbols, in the order of the kit's xschemrc."""
     folders = []
-    extra = os.environ.get("SCHEMATIC_SYMBOL_PATH")
-    if extra:
-        folders += extra.split(":")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    folders.append(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "xschem"))
     program = shutil.which("xschem")
     if program:
         share = os.path.join(os.path.dirname(os.path.dirname(os.path.realpath(program))), "share", "xschem")
         folders += [os.path.join(share, "xschem_library", "devices"), os.path.join(share, "xschem_library")]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folders.append(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "xschem"))
     return folders
 
 
@@ -77,7 +74,7 @@ def brace_group(text, index):
 
 
 def blocks(text):
-    """Yield (tag, name, fields, attributes) for each object of a .sch or .sym file."""
+    """Yield (tag, name, fields, attribute text) for each object of a .sch or .sym file."""
     position = 0
     while True:
         while position < len(text) and text[position].isspace():
@@ -119,7 +116,7 @@ def transform(x, y, rot, flip):
 
 
 def text_box(text, label, rot=0, flip=0):
-    """Box of a text in its owner's coordinates, before the owner's own rotation."""
+    """Box of a text after its owner's rotation and flip, relative to the owner's origin."""
     lines = label.split("\n")
     width = max(len(line) for line in lines) * CHAR_WIDTH * text.size
     height = len(lines) * LINE_HEIGHT * text.size
@@ -174,7 +171,7 @@ def parse_symbol(path, text):
             count = int(values[1])
             coordinates = values[2:2 + 2 * count]
             points += list(zip(coordinates[0::2], coordinates[1::2]))
-        elif tag == "A" and len(values) >= 4:
+        elif tag == "A" and len(values) >= 6:
             x, y, radius, start, sweep = values[1:6]
             for step in range(9):
                 angle = math.radians(start + sweep * step / 8)
@@ -184,11 +181,9 @@ def parse_symbol(path, text):
             if "spice_get" in name or layer == 15:
                 continue
             texts.append(Text(name, values[0], values[1], int(values[2]), int(values[3]), values[4], layer))
-    if not pins:
-        raise DrawingError(f"{path} has no pins")
     points += [(x, y) for _, x, y, _ in pins]
-    xs = [p[0] for p in points]
-    ys = [p[1] for p in points]
+    xs = [p[0] for p in points] or [0]
+    ys = [p[1] for p in points] or [0]
     body = (min(xs), min(ys), max(xs), max(ys))
     if any(number is not None for *_, number in pins):
         pins.sort(key=lambda pin: int(pin[3]) if pin[3] is not None else 1 << 30)
