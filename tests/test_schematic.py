@@ -5,9 +5,7 @@ import sys
 from pathlib import Path
 
 TOOL = Path(__file__).resolve().parents[1] / "tools" / "schematic" / "draw.py"
-sys.path.insert(0, str(TOOL.parent))
 
-import xschem  # noqa: E402
 
 INVERTER = """\
 pmos = "sg13g2_pr/sg13_lv_pmos.sym"
@@ -48,6 +46,27 @@ MIRROR_NETLIST = """\
 .subckt mirror iin iout vss
 XMN1 iin iin vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMN2 iout iin vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+"""
+
+STACK = """\
+nmos = "sg13g2_pr/sg13_lv_nmos.sym"
+
+sheet.port("a", "in")
+sheet.port("b", "in")
+sheet.port("out", "out")
+sheet.port("vss", "inout")
+sheet.supply("vss")
+sheet.device("MN1", nmos, (0, 0), "D=out G=a S=mid B=vss", "l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X",
+             note="stack of 2")
+sheet.device("MN2", nmos, (0, 110), "D=mid G=b S=vss B=vss", "l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X",
+             note="stack of 2")
+"""
+
+STACK_NETLIST = """\
+.subckt stack a b out vss
+XMN1 out a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMN2 mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends
 """
 
@@ -147,15 +166,17 @@ def test_load_capacitor_on_wrong_net_is_caught(tmp_path):
     assert "connections of XC1: y vss became a vss" in output
 
 
-def test_connections_allow_renamed_inner_nets():
-    print("comparing instance connections with inner nets renamed, then swapped")
-    old = {"X1": (["a", "n1"], []), "X2": (["n1", "n2"], []), "X3": (["n2", "y"], [])}
-    renamed = {"X1": (["a", "net3"], []), "X2": (["net3", "net1"], []), "X3": (["net1", "y"], [])}
-    assert xschem.connections(old, renamed, ["a", "y"]) == []
-    swapped = {"X1": (["a", "net3"], []), "X2": (["net1", "net3"], []), "X3": (["net1", "y"], [])}
-    assert xschem.connections(old, swapped, ["a", "y"]) == ["connections of X2: n1 n2 became net1 net3"]
-    shorted = {"X1": (["a", "y"], []), "X2": (["y", "n2"], []), "X3": (["n2", "y"], [])}
-    assert xschem.connections(old, shorted, ["a", "y"]) != []
+def test_inner_net_keeps_its_name(tmp_path):
+    print("drawing a stack of two NMOS whose middle net is wired only")
+    code, output = draw(tmp_path, "stack", STACK, STACK_NETLIST)
+    assert code == 0
+    assert "XMN2 mid b vss vss" in (tmp_path / "work" / "drawn" / "stack.spice").read_text()
+    print("renaming the middle net in the reference")
+    code, output = draw(tmp_path, "stack", STACK, STACK_NETLIST.replace("mid", "net1"))
+    assert code == 1
+    assert "netgen: Circuits match uniquely." in output
+    assert "connections of XMN1: out a mid vss became out a net1 vss" not in output
+    assert "connections of XMN1: out a net1 vss became out a mid vss" in output
 
 
 def test_missing_description_fails(tmp_path):

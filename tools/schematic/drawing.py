@@ -17,6 +17,7 @@ NEIGHBOUR_COST = 3
 TEXT_COST = 3
 NOTE_COST = 8
 LABEL_SIZE = 0.33
+TAG_SIZE = 0.27
 NOTE_SIZE = 0.15
 SEARCH_MARGIN = 25
 SEARCH_LIMIT = 400000
@@ -90,6 +91,7 @@ class Drawing:
         self.board = Board()
         self.terminals = {}
         self.labels = []
+        self.tags = []
         self.labelled_devices = set()
         self.instances = []
         self.notes = []
@@ -394,7 +396,26 @@ class Drawing:
             for tree, members in groups:
                 if not any(m.owner.startswith("port ") for m in members):
                     self.label_group(net, tree, members)
+        elif not any(m.owner.startswith("port ") for m in groups[0][1]):
+            self.name_group(net, *groups[0])
         return groups
+
+    def name_group(self, net, tree, members):
+        """Tag a wired net that has no label or port with its name, so that benches can still probe it."""
+        board = self.board
+        length = math.ceil(len(net) * CHAR_WIDTH * TAG_SIZE / GRID) + 1
+        for point in sorted(tree, key=lambda p: (p[1], p[0])):
+            if board.passing.get(point) != {0: net} or point in board.node:
+                continue
+            area = [(point[0] - step, point[1] - 1) for step in range(length + 1)]
+            if all(p not in board.blocked and p not in board.node and p not in board.passing
+                   and p not in board.reserved and board.soft.get(p, 0) < TEXT_COST for p in area):
+                board.node[point] = net
+                self.tags.append(Label(net, point, (-1, 0)))
+                for p in area:
+                    board.soft[p] = max(board.soft.get(p, 0), NOTE_COST)
+                return
+        self.label_group(net, tree, members)
 
     def label_steps(self, point, net):
         """Free directions from a wire point, the wire's own continuation first."""
@@ -509,6 +530,9 @@ class Drawing:
             rot, flip = orientation[label.direction]
             lines.append(f"C {{lab_pin.sym}} {label.point[0] * GRID} {label.point[1] * GRID} {rot} {flip} "
                          f"{{name=l{index + 1} lab={label.net}}}")
+        for index, tag in enumerate(self.tags):
+            lines.append(f"C {{lab_wire.sym}} {tag.point[0] * GRID} {tag.point[1] * GRID} 0 0 "
+                         f"{{name=t{index + 1} lab={tag.net}}}")
         for text, x, y, size in self.notes:
             escaped = text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
             lines.append(f"T {{{escaped}}} {x} {y} 0 0 {size} {size} {{}}")

@@ -61,20 +61,10 @@ def instances(path):
     return found
 
 
-def connections(old, new, ports):
-    """Differences in what each instance connects to, allowing inner nets to be renamed."""
-    renamed = {port: port for port in ports}
-    claimed = {port: port for port in ports}
-    differences = []
-    for name in sorted(set(old) & set(new)):
-        if len(old[name][0]) != len(new[name][0]):
-            differences.append(f"connections of {name}: {' '.join(old[name][0])} became {' '.join(new[name][0])}")
-            continue
-        for before, after in zip(old[name][0], new[name][0]):
-            if renamed.setdefault(before, after) != after or claimed.setdefault(after, before) != before:
-                differences.append(f"connections of {name}: {' '.join(old[name][0])} became {' '.join(new[name][0])}")
-                break
-    return differences
+def connections(old, new):
+    """Instances whose nets differ by name; benches probe inner nets by name, so renaming counts."""
+    return [f"connections of {name}: {' '.join(old[name][0])} became {' '.join(new[name][0])}"
+            for name in sorted(set(old) & set(new)) if old[name][0] != new[name][0]]
 
 
 def subcircuit_ports(path, cell):
@@ -120,7 +110,7 @@ def compare(reference, drawn, cell, folder):
         if old[name][1] != new[name][1]:
             match = False
             lines.append(f"parameters of {name}: {' '.join(old[name][1])} became {' '.join(new[name][1])}")
-    differences = connections(old, new, ports[0])
+    differences = connections(old, new)
     if differences:
         match = False
         lines += differences

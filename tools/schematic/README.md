@@ -32,7 +32,7 @@ python3 tools/schematic/draw.py start cells/pcounter.sch -o cells/drawing/pcount
 python3 tools/schematic/draw.py draw pcounter
 ```
 
-The tool writes `build/schematic/pcounter/pcounter.sch` and netlists it and the current `cells/pcounter.sch` with the same xschem command as the Makefile. It compares the two netlists with netgen and the kit's setup file, and then instance by instance. The second comparison is needed because the kit's netgen setup ignores `cparasitic` devices, so a wire-load capacitor on the wrong net or with the wrong value would pass netgen. It also checks the port order, which netgen does not. Only when everything matches is `cells/pcounter.sch` replaced, and the run ends with `PASS`. Otherwise it prints the differences, ends with `FAIL` and leaves the cell alone.
+The tool writes `build/schematic/pcounter/pcounter.sch` and netlists it and the current `cells/pcounter.sch` with the same xschem command as the Makefile. It compares the two netlists with netgen and the kit's setup file, and then instance by instance: every instance must keep its parameters and the names of its nets. The second comparison is needed because the kit's netgen setup ignores `cparasitic` devices, so a wire-load capacitor on the wrong net or with the wrong value would pass netgen, and because benches probe inner nets by name (`v(x1.a)`). A net that would otherwise carry no label gets a small name tag (`lab_wire.sym`) on one of its wires, so that xschem keeps its name. The port order is checked as well, since netgen matches ports by name. Only when everything matches is `cells/pcounter.sch` replaced, and the run ends with `PASS`. Otherwise it prints the differences, ends with `FAIL` and leaves the cell alone.
 
 | Option | Use |
 | --- | --- |
@@ -69,4 +69,4 @@ netgen -batch lvs "build/check/pcounter.spice pcounter" "build/netlist/pcounter.
 | pcounter | 125 | 77 | Circuits match uniquely. |
 | scounter | 63 | 42 | Circuits match uniquely. |
 
-The same commands with `scounter` give the second row. The 75 and 40 wire-load capacitors are not counted by netgen, and the tool's own instance comparison found them unchanged.
+The same commands with `scounter` give the second row. The 75 and 40 wire-load capacitors are not counted by netgen, and the tool's own instance comparison found every instance with the same nets and parameters.
