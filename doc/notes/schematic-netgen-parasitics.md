@@ -7,5 +7,5 @@ Rparasitic as ignored classes, so a wire-load capacitor can sit on any net or ha
 without netgen noticing.
 
 The drawing tool therefore also compares the two netlists instance by instance. Every instance
-must exist in both, keep its parameters and connect to the same nets, with inner nets allowed to
-be renamed. The misplaced load stays in the tests as a case that must fail.
+must exist in both, keep its parameters and connect to nets of the same names. The misplaced
+load stays in the tests as a case that must fail.
