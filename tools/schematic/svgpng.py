@@ -19,11 +19,9 @@ def styles(text):
 
 
 def points(path):
-    """Polyline points of an SVG path made of M, L and z commands."""
-    found = []
-    for command, x, y in re.findall(r"([MLA])\s*(?:[-\d.]+ [-\d.]+ [-\d.]+ [01] [01] )?(-?[\d.]+)[ ,](-?[\d.]+)", path):
-        found.append((float(x), float(y)))
-    return found
+    """Polyline points of an SVG path of M, L and z commands; an arc (A) is drawn as its chord."""
+    pattern = r"[MLA]\s*(?:[-\d.]+ [-\d.]+ [-\d.]+ [01] [01] )?(-?[\d.]+)[ ,](-?[\d.]+)"
+    return [(float(x), float(y)) for x, y in re.findall(pattern, path)]
 
 
 def convert(svg, png, dpi=100):

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import svgpng
 from symbols import DrawingError
 
 
@@ -143,6 +144,5 @@ def render(schematic, svg, png, scale=1.0, window=None):
     if not svg.is_file():
         raise DrawingError(f"xschem printed no SVG:\n{result.stdout}{result.stderr}")
     if png:
-        import svgpng
         svgpng.convert(svg, png)
     return svg
