@@ -194,6 +194,7 @@ def test_garbled_descriptions_fail(tmp_path):
         "unknown": INVERTER.format(drain="y").replace("B=vss", "X=vss"),
         "empty": "",
         "off grid": INVERTER.format(drain="y").replace("(0, 70)", "(0, 75)"),
+        "misspelt supply": INVERTER.format(drain="y").replace('sheet.supply("vdd", "vss")', 'sheet.supply("vdd", "gnd")'),
     }
     for name, text in cases.items():
         print(f"  {name}")

@@ -156,4 +156,16 @@ def read(path, cell):
         raise DrawingError(f"description {path} places no device")
     if not sheet.ports:
         raise DrawingError(f"description {path} gives no port")
+
+    # Catch misspelt and doubly given net styles
+    known = set(sheet.nets())
+    styles = {"supply": set(sheet.supplies), "label": sheet.labelled, "wire": sheet.wired}
+    for style, nets in styles.items():
+        unknown = sorted(nets - known)
+        if unknown:
+            raise DrawingError(f"description {path}: sheet.{style} names {' '.join(unknown)}, which no pin carries")
+    for first, second in (("supply", "label"), ("supply", "wire"), ("label", "wire")):
+        both = sorted(styles[first] & styles[second])
+        if both:
+            raise DrawingError(f"description {path}: {' '.join(both)} given to both sheet.{first} and sheet.{second}")
     return sheet
