@@ -42,7 +42,7 @@ def nor_or(gate, a, b, x):
              "inverter 0.3u/0.6u, PMOS twice NMOS for equal edges")
 
 
-# ports
+# Declare the ports and net styles
 sheet.port("clk", "in", at=(-480, 100))
 sheet.port("p3", "in", at=(-200, 3 * ROW + 440))
 sheet.port("p2", "in", at=(-200, 2 * ROW + 440))
@@ -55,11 +55,11 @@ sheet.supply("vdd", "vss")
 sheet.label("clki", "tc", "tcb", "c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3")
 sheet.wire("tc_n1")
 
-# clock inverter
+# Place the clock inverter
 inverter(sheet, "ck", (-320, 30), "clki", "clk", ("2u", "1u"),
          "one inverter: flip-flops take the falling edge of clk, 3 input periods before the prescaler samples mc")
 
-# counter bits, each with its decrement logic to the right
+# Draw the counter bits, each with its decrement logic to the right
 sheet.note("TSPC: stage 2 wider than stage 3 keeps the qb dip at the clock edge small; stage 1 is the load mux",
            (-20, -200), width=70)
 counter_bit(0, "cb0", ("0.6u", "0.3u"), "minimum: 3 gate loads")
@@ -76,7 +76,7 @@ with sheet.shift(0, 3 * ROW):
     counter_bit(3, "dec3", ("0.6u", "0.3u"), BIT_INVERTER)
     and_or_invert("x3", "dec3", ("c3", "z012"), ("cb3", "o012"), 1100)
 
-# terminal count flip-flop and output driver
+# Draw the terminal count flip-flop and the output driver
 with sheet.shift(0, 4 * ROW + 120):
     at = flip_flop(sheet, "tc", [("cb0", "c1", "cb2", "cb3")], ("0.6u", "1.2u"),
                    ("stage 1 logic 0.6u: 2 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
@@ -85,7 +85,7 @@ with sheet.shift(0, 4 * ROW + 120):
     inverter(sheet, "tc", at, "tc", "tcb", ("1u", "0.5u"), "drives 4 mux inputs")
     inverter(sheet, "out", (at[0] + 200, at[1]), "out", "tcb", ("2u", "1u"), "drives scounter, retime and wire")
 
-# wire loads
+# List the wire loads
 loads = ("clk p3 p2 p1 p0 out c0 c0_b c0_c c0_n00 c0_n1 c0_n10 c0_n2 c0_p0 c0_p1 c1 c1_b c1_c c1_n00 c1_n1 "
          "c1_n10 c1_n2 c1_p0 c1_p1 c2 c2_b c2_c c2_n00 c2_n1 c2_n10 c2_n2 c2_p0 c2_p1 c3 c3_b c3_c c3_n00 "
          "c3_n1 c3_n10 c3_n2 c3_p0 c3_p1 cb0 cb1 cb2 cb3 clki dec1 dec2 dec3 o01 o012 tc tc_b tc_c tc_n00 "

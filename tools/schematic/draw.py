@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -116,7 +117,7 @@ def start(arguments):
         symbols.setdefault(item[0], short)
     for symbol, short in symbols.items():
         lines.append(f"{short} = {symbol!r}")
-    lines += ["", "# ports"]
+    lines += ["", "# Declare the ports"]
     supplies = []
     for symbol, x, y, rot, flip, name, body in instances:
         for kind, port_symbol in sheets.PORT_SYMBOLS.items():
@@ -127,7 +128,7 @@ def start(arguments):
                     supplies.append(net)
     if supplies:
         lines.append(f"sheet.supply({', '.join(repr(net) for net in supplies)})")
-    lines += ["", "# devices"]
+    lines += ["", "# Place the devices"]
     for symbol, x, y, rot, flip, name, body in devices:
         pins = " ".join(f"{pin}={net}" for pin, net in nodemap[name])
         params = " ".join(word for word in split_words(body) if not word.startswith("name="))
@@ -138,7 +139,7 @@ def start(arguments):
             call += f",\n             note={notes[name]!r}"
         lines.append(call + ")")
     if free:
-        lines += ["", "# notes"]
+        lines += ["", "# Add the free notes"]
         for text, x, y in free:
             lines.append(f"sheet.note({text!r}, ({int(x)}, {int(y)}))")
     output = "\n".join(lines) + "\n"
@@ -170,11 +171,13 @@ def split_words(body):
 
 
 def nodemaps(schematic, names):
-    folder = ROOT / "build" / "schematic" / schematic.stem
-    folder.mkdir(parents=True, exist_ok=True)
-    output = (folder / "nodemap.txt").resolve()
-    if output.exists():
-        output.unlink()
+    """Pin and net pairs of every named instance, as xschem connects them."""
+    with tempfile.TemporaryDirectory() as folder:
+        return read_nodemaps(schematic, names, Path(folder) / "nodemap.txt")
+
+
+def read_nodemaps(schematic, names, output):
+    xschem.require("xschem")
     Path.home().joinpath(".xschem").mkdir(exist_ok=True)
     script = [f"set out [open {{{output}}} w]"]
     script += [f"puts $out [xschem instance_nodemap {{{name}}}]" for name in names]

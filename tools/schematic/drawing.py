@@ -208,7 +208,7 @@ class Drawing:
             self.place_symbol(f"port {port.net}", PORT_SYMBOLS[port.kind], x, y, rot, flip,
                               {"p": port.net}, lambda text: text.replace("@lab", port.net))
 
-    # Labels
+    # Place labels
 
     def label_run(self, point, direction, net):
         return [(point[0] + direction[0] * step, point[1] + direction[1] * step)
@@ -235,7 +235,7 @@ class Drawing:
             for beside in ((p[0] + side[0], p[1] + side[1]), (p[0] - side[0], p[1] - side[1])):
                 self.board.soft[beside] = max(self.board.soft.get(beside, 0), NOTE_COST)
 
-    # Routing
+    # Route wires
 
     def allowed(self, net, point, step, arrival, targets):
         """Whether a wire of net may step from point; returns the next point or None."""
@@ -495,7 +495,7 @@ class Drawing:
         self.route()
         return self
 
-    # Output
+    # Write the sheet
 
     def wires(self):
         """Straight wire segments of every net, split at the net's own nodes."""
