@@ -3,7 +3,7 @@
 PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 CAP = "sg13g2_pr/cap_cpara.sym"
-PITCH = 150
+PITCH = 160
 STEP = 110
 
 

@@ -74,8 +74,9 @@ class Board:
 
     def add_soft(self, box, cost):
         left, top, right, bottom = box
-        for x in range(math.floor(left / GRID), math.ceil(right / GRID) + 1):
-            for y in range(math.floor(top / GRID), math.ceil(bottom / GRID) + 1):
+        margin = 3
+        for x in range(math.ceil((left - margin) / GRID), math.floor((right + margin) / GRID) + 1):
+            for y in range(math.ceil((top - margin) / GRID), math.floor((bottom + margin) / GRID) + 1):
                 self.soft[(x, y)] = max(self.soft.get((x, y), 0), cost)
 
 
