@@ -18,7 +18,7 @@ A description is `cells/drawing/CELL.py`. The tool runs it with a ready-made obj
 
 Positions are in sheet units and must be multiples of 10, so that every pin lands on the grid. `rot` and `flip` follow xschem, which flips first and then turns in quarter turns. A signal net whose pins lie farther apart than `sheet.far` (500 units) is split into groups, and each group gets a label. A description may import shared blocks from its own folder, as `cells/drawing/tspc.py` does for the TSPC flip-flops of both counters, and a repeated block such as one bit of a counter is written once as a function.
 
-Place the devices the way the signal flows, from left to right, with PMOS above NMOS and each stack in one column. Leave about 150 units between columns and 110 between rows of a stack so that the parameters, labels and notes have room. If two labels of one net sit close together, move the pins closer or raise `label_reach`. If a wire wanders, give the net to `sheet.label` or move the devices.
+Place the devices the way the signal flows, from left to right, with PMOS above NMOS and each stack in one column. Leave about 160 units between columns and 110 between rows of a stack so that the parameters, labels and notes have room. If two labels of one net sit close together, move the pins closer or raise `label_reach`. If a wire wanders, give the net to `sheet.label` or move the devices.
 
 A first description can be written from an existing sheet. It lists every device with its parameters, the net on each pin (asked from xschem, so wires and labels are both understood) and the texts, each attached to the nearest device. Only the placement then needs hand work.
 
