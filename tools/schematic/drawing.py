@@ -17,6 +17,7 @@ NEIGHBOUR_COST = 3
 TEXT_COST = 3
 NOTE_COST = 8
 LABEL_SIZE = 0.33
+TAG_SIZE = 0.27
 NOTE_SIZE = 0.15
 SEARCH_MARGIN = 25
 SEARCH_LIMIT = 400000
@@ -73,8 +74,9 @@ class Board:
 
     def add_soft(self, box, cost):
         left, top, right, bottom = box
-        for x in range(math.floor(left / GRID), math.ceil(right / GRID) + 1):
-            for y in range(math.floor(top / GRID), math.ceil(bottom / GRID) + 1):
+        margin = 3
+        for x in range(math.ceil((left - margin) / GRID), math.floor((right + margin) / GRID) + 1):
+            for y in range(math.ceil((top - margin) / GRID), math.floor((bottom + margin) / GRID) + 1):
                 self.soft[(x, y)] = max(self.soft.get((x, y), 0), cost)
 
 
@@ -90,6 +92,7 @@ class Drawing:
         self.board = Board()
         self.terminals = {}
         self.labels = []
+        self.tags = []
         self.labelled_devices = set()
         self.instances = []
         self.notes = []
@@ -206,7 +209,7 @@ class Drawing:
             self.place_symbol(f"port {port.net}", PORT_SYMBOLS[port.kind], x, y, rot, flip,
                               {"p": port.net}, lambda text: text.replace("@lab", port.net))
 
-    # Labels
+    # Place labels
 
     def label_run(self, point, direction, net):
         return [(point[0] + direction[0] * step, point[1] + direction[1] * step)
@@ -233,7 +236,7 @@ class Drawing:
             for beside in ((p[0] + side[0], p[1] + side[1]), (p[0] - side[0], p[1] - side[1])):
                 self.board.soft[beside] = max(self.board.soft.get(beside, 0), NOTE_COST)
 
-    # Routing
+    # Route wires
 
     def allowed(self, net, point, step, arrival, targets):
         """Whether a wire of net may step from point; returns the next point or None."""
@@ -394,7 +397,26 @@ class Drawing:
             for tree, members in groups:
                 if not any(m.owner.startswith("port ") for m in members):
                     self.label_group(net, tree, members)
+        elif not any(m.owner.startswith("port ") for m in groups[0][1]):
+            self.name_group(net, *groups[0])
         return groups
+
+    def name_group(self, net, tree, members):
+        """Tag a wired net that has no label or port with its name, so that benches can still probe it."""
+        board = self.board
+        length = math.ceil(len(net) * CHAR_WIDTH * TAG_SIZE / GRID) + 1
+        for point in sorted(tree, key=lambda p: (p[1], p[0])):
+            if board.passing.get(point) != {0: net} or point in board.node:
+                continue
+            area = [(point[0] - step, point[1] - 1) for step in range(length + 1)]
+            if all(p not in board.blocked and p not in board.node and p not in board.passing
+                   and p not in board.reserved and board.soft.get(p, 0) < TEXT_COST for p in area):
+                board.node[point] = net
+                self.tags.append(Label(net, point, (-1, 0)))
+                for p in area:
+                    board.soft[p] = max(board.soft.get(p, 0), NOTE_COST)
+                return
+        self.label_group(net, tree, members)
 
     def label_steps(self, point, net):
         """Free directions from a wire point, the wire's own continuation first."""
@@ -474,7 +496,7 @@ class Drawing:
         self.route()
         return self
 
-    # Output
+    # Write the sheet
 
     def wires(self):
         """Straight wire segments of every net, split at the net's own nodes."""
@@ -509,6 +531,9 @@ class Drawing:
             rot, flip = orientation[label.direction]
             lines.append(f"C {{lab_pin.sym}} {label.point[0] * GRID} {label.point[1] * GRID} {rot} {flip} "
                          f"{{name=l{index + 1} lab={label.net}}}")
+        for index, tag in enumerate(self.tags):
+            lines.append(f"C {{lab_wire.sym}} {tag.point[0] * GRID} {tag.point[1] * GRID} 0 0 "
+                         f"{{name=t{index + 1} lab={tag.net}}}")
         for text, x, y, size in self.notes:
             escaped = text.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
             lines.append(f"T {{{escaped}}} {x} {y} 0 0 {size} {size} {{}}")

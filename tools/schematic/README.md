@@ -18,7 +18,7 @@ A description is `cells/drawing/CELL.py`. The tool runs it with a ready-made obj
 
 Positions are in sheet units and must be multiples of 10, so that every pin lands on the grid. `rot` and `flip` follow xschem, which flips first and then turns in quarter turns. A signal net whose pins lie farther apart than `sheet.far` (500 units) is split into groups, and each group gets a label. A description may import shared blocks from its own folder, as `cells/drawing/tspc.py` does for the TSPC flip-flops of both counters, and a repeated block such as one bit of a counter is written once as a function.
 
-Place the devices the way the signal flows, from left to right, with PMOS above NMOS and each stack in one column. Leave about 150 units between columns and 110 between rows of a stack so that the parameters, labels and notes have room. If two labels of one net sit close together, move the pins closer or raise `label_reach`. If a wire wanders, give the net to `sheet.label` or move the devices.
+Place the devices the way the signal flows, from left to right, with PMOS above NMOS and each stack in one column. Leave about 160 units between columns and 110 between rows of a stack so that the parameters, labels and notes have room. If two labels of one net sit close together, move the pins closer or raise `label_reach`. If a wire wanders, give the net to `sheet.label` or move the devices.
 
 A first description can be written from an existing sheet. It lists every device with its parameters, the net on each pin (asked from xschem, so wires and labels are both understood) and the texts, each attached to the nearest device. Only the placement then needs hand work.
 
@@ -32,7 +32,7 @@ python3 tools/schematic/draw.py start cells/pcounter.sch -o cells/drawing/pcount
 python3 tools/schematic/draw.py draw pcounter
 ```
 
-The tool writes `build/schematic/pcounter/pcounter.sch` and netlists it and the current `cells/pcounter.sch` with the same xschem command as the Makefile. It compares the two netlists with netgen and the kit's setup file, and then instance by instance. The second comparison is needed because the kit's netgen setup ignores `cparasitic` devices, so a wire-load capacitor on the wrong net or with the wrong value would pass netgen. It also checks the port order, which netgen does not. Only when everything matches is `cells/pcounter.sch` replaced, and the run ends with `PASS`. Otherwise it prints the differences, ends with `FAIL` and leaves the cell alone.
+The tool writes `build/schematic/pcounter/pcounter.sch` and netlists it and the current `cells/pcounter.sch` with the same xschem command as the Makefile. It compares the two netlists with netgen and the kit's setup file, and then instance by instance: every instance must keep its parameters and the names of its nets. The second comparison is needed because the kit's netgen setup ignores `cparasitic` devices, so a wire-load capacitor on the wrong net or with the wrong value would pass netgen, and because benches probe inner nets by name (`v(x1.a)`). A net that would otherwise carry no label gets a small name tag (`lab_wire.sym`) on one of its wires, so that xschem keeps its name. The port order is checked as well, since netgen matches ports by name. Only when everything matches is `cells/pcounter.sch` replaced, and the run ends with `PASS`. Otherwise it prints the differences, ends with `FAIL` and leaves the cell alone.
 
 | Option | Use |
 | --- | --- |
@@ -69,4 +69,4 @@ netgen -batch lvs "build/check/pcounter.spice pcounter" "build/netlist/pcounter.
 | pcounter | 125 | 77 | Circuits match uniquely. |
 | scounter | 63 | 42 | Circuits match uniquely. |
 
-The same commands with `scounter` give the second row. The 75 and 40 wire-load capacitors are not counted by netgen, and the tool's own instance comparison found them unchanged.
+The same commands with `scounter` give the second row. The 75 and 40 wire-load capacitors are not counted by netgen, and the tool's own instance comparison found every instance with the same nets and parameters.
