@@ -1,0 +1,94 @@
+# pcounter drawing
+
+from tspc import PITCH, STEP, flip_flop, inverter, nmos, pmos, wire_loads
+
+ROW = 780
+MUX_NOTES = ("stage 1 logic 1.2u: 3 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
+             "stage 1 logic 0.6u: stack of 2")
+BIT_INVERTER = "inverter 0.3u/0.6u, PMOS twice NMOS for equal edges"
+
+
+def counter_bit(bit, decrement, inverter_widths, inverter_note):
+    """Stage 1 loads p when tc is high and takes the decremented value otherwise."""
+    flop = f"c{bit}"
+    at = flip_flop(sheet, flop, [("tc", f"p{bit}"), ("tcb", decrement)], ("1.2u", "0.6u"), MUX_NOTES, f"cb{bit}")
+    inverter(sheet, flop, at, flop, f"cb{bit}", inverter_widths, inverter_note)
+
+
+def and_or_invert(gate, output, first, second, x):
+    """output = not (a1 b1 + a2 b2): two PMOS pairs in series over two NMOS stacks."""
+    (a1, b1), (a2, b2) = first, second
+    pmos(sheet, f"MP{gate}_00", (x, 0), f"{gate}_p0", a1, "vdd", "1.2u")
+    pmos(sheet, f"MP{gate}_01", (x + PITCH, 0), f"{gate}_p0", b1, "vdd", "1.2u")
+    pmos(sheet, f"MP{gate}_10", (x, STEP), output, a2, f"{gate}_p0", "1.2u")
+    pmos(sheet, f"MP{gate}_11", (x + PITCH, STEP), output, b2, f"{gate}_p0", "1.2u")
+    nmos(sheet, f"MN{gate}_00", (x, 3 * STEP), output, a1, f"{gate}_n00", "0.6u")
+    nmos(sheet, f"MN{gate}_01", (x, 4 * STEP), f"{gate}_n00", b1, "vss", "0.6u")
+    nmos(sheet, f"MN{gate}_10", (x + PITCH, 3 * STEP), output, a2, f"{gate}_n10", "0.6u")
+    nmos(sheet, f"MN{gate}_11", (x + PITCH, 4 * STEP), f"{gate}_n10", b2, "vss", "0.6u")
+    sheet.note("pull-up 1.2u: stack of 2", (x - 20, -130), width=34)
+    sheet.note("pull-down 0.6u: stack of 2", (x - 20, 5 * STEP + 20), width=34)
+
+
+def nor_or(gate, a, b, x):
+    """z = nor(a, b) and o = or(a, b), the borrow chain of the decrement."""
+    pmos(sheet, f"MPz{gate}_00", (x, 0), f"z{gate}_p0", a, "vdd", "1.2u")
+    pmos(sheet, f"MPz{gate}_10", (x, STEP), f"z{gate}", b, f"z{gate}_p0", "1.2u")
+    nmos(sheet, f"MNz{gate}_00", (x, 3 * STEP), f"z{gate}", a, "vss", "0.3u")
+    nmos(sheet, f"MNz{gate}_10", (x + PITCH, 3 * STEP), f"z{gate}", b, "vss", "0.3u")
+    sheet.note("pull-up 1.2u: stack of 2", (x - 20, -130), width=34)
+    sheet.note("pull-down 0.3u: stack of 1", (x - 20, 4 * STEP + 20), width=34)
+    inverter(sheet, f"o{gate}", (x + 2 * PITCH + 40, 2 * STEP), f"o{gate}", f"z{gate}", ("0.6u", "0.3u"),
+             "inverter 0.3u/0.6u, PMOS twice NMOS for equal edges")
+
+
+# Declare the ports and net styles
+sheet.port("clk", "in", at=(-480, 100))
+sheet.port("p3", "in", at=(-200, 3 * ROW + 440))
+sheet.port("p2", "in", at=(-200, 2 * ROW + 440))
+sheet.port("p1", "in", at=(-200, ROW + 440))
+sheet.port("p0", "in", at=(-200, 440))
+sheet.port("out", "out", at=(1460, 4 * ROW + 270))
+sheet.port("vdd", "inout", at=(-480, -240))
+sheet.port("vss", "inout", at=(-480, -200))
+sheet.supply("vdd", "vss")
+sheet.label("clki", "tc", "tcb", "c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3")
+sheet.wire("tc_n1")
+
+# Place the clock inverter
+inverter(sheet, "ck", (-320, 30), "clki", "clk", ("2u", "1u"),
+         "one inverter: flip-flops take the falling edge of clk, 3 input periods before the prescaler samples mc")
+
+# Draw the counter bits, each with its decrement logic to the right
+sheet.note("TSPC: stage 2 wider than stage 3 keeps the qb dip at the clock edge small; stage 1 is the load mux",
+           (-20, -200), width=70)
+counter_bit(0, "cb0", ("0.6u", "0.3u"), "minimum: 3 gate loads")
+with sheet.shift(0, ROW):
+    counter_bit(1, "dec1", ("0.6u", "0.3u"), BIT_INVERTER)
+    sheet.note("XNOR as AOI22: stacks doubled", (1080, -200), width=34)
+    and_or_invert("x1", "dec1", ("c1", "cb0"), ("cb1", "c0"), 1100)
+    nor_or("01", "c0", "c1", 1450)
+with sheet.shift(0, 2 * ROW):
+    counter_bit(2, "dec2", ("0.6u", "0.3u"), BIT_INVERTER)
+    and_or_invert("x2", "dec2", ("c2", "z01"), ("cb2", "o01"), 1100)
+    nor_or("012", "o01", "c2", 1450)
+with sheet.shift(0, 3 * ROW):
+    counter_bit(3, "dec3", ("0.6u", "0.3u"), BIT_INVERTER)
+    and_or_invert("x3", "dec3", ("c3", "z012"), ("cb3", "o012"), 1100)
+
+# Draw the terminal count flip-flop and the output driver
+with sheet.shift(0, 4 * ROW + 120):
+    at = flip_flop(sheet, "tc", [("cb0", "c1", "cb2", "cb3")], ("0.6u", "1.2u"),
+                   ("stage 1 logic 0.6u: 2 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
+                    "stage 1 logic 1.2u: stack of 4"), "tcb")
+    sheet.note("stage 1 is a NAND4: 4 stacked NMOS doubled", (170, 2 * STEP + 60), width=22)
+    inverter(sheet, "tc", at, "tc", "tcb", ("1u", "0.5u"), "drives 4 mux inputs")
+    inverter(sheet, "out", (at[0] + 200, at[1]), "out", "tcb", ("2u", "1u"), "drives scounter, retime and wire")
+
+# List the wire loads
+loads = ("clk p3 p2 p1 p0 out c0 c0_b c0_c c0_n00 c0_n1 c0_n10 c0_n2 c0_p0 c0_p1 c1 c1_b c1_c c1_n00 c1_n1 "
+         "c1_n10 c1_n2 c1_p0 c1_p1 c2 c2_b c2_c c2_n00 c2_n1 c2_n10 c2_n2 c2_p0 c2_p1 c3 c3_b c3_c c3_n00 "
+         "c3_n1 c3_n10 c3_n2 c3_p0 c3_p1 cb0 cb1 cb2 cb3 clki dec1 dec2 dec3 o01 o012 tc tc_b tc_c tc_n00 "
+         "tc_n01 tc_n02 tc_n1 tc_n2 tc_p0 tcb x1_n00 x1_n10 x1_p0 x2_n00 x2_n10 x2_p0 x3_n00 x3_n10 x3_p0 "
+         "z01 z012 z012_p0 z01_p0").split()
+wire_loads(sheet, [(net, "20f" if index < 6 else "1f") for index, net in enumerate(loads)], (-300, 5 * ROW + 500))
