@@ -21,8 +21,8 @@ MODULI = {
     31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 935e-9),
 }
 
-# The count window is a whole number of prescaler cycles, opened 20 ns after power-up.
-COUNT_CYCLES = 150
+# The count window is a whole number of prescaler cycles, opened 12 ns after power-up.
+COUNT_CYCLES = 100
 
 
 def main():
@@ -45,8 +45,8 @@ def main():
         params = {"fin": FIN, "tstep": step, "tstop": stop, **bits}
         jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
     window = COUNT_CYCLES * 4 / FIN
-    params = {"fin": FIN, "tstep": step, "tclear": 10e-9, "tgate": 20e-9, "window": window,
-              "tstop": 20e-9 + window + 15e-9}
+    params = {"fin": FIN, "tstep": step, "tclear": 6e-9, "tgate": 12e-9, "window": window,
+              "tstop": 12e-9 + window + 10e-9}
     jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
 
     # run and judge

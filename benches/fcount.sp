@@ -33,7 +33,9 @@ Vgate gate_source 0 pwl(0 0 {tgate} 0 {tgate+100p} {vdd} {tgate+window} {vdd} {t
 Xgate1 gate_b gate_source vdd 0 sg13g2_inv_1
 Xgate2 gate gate_b vdd 0 sg13g2_inv_2
 
-Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 fcount
+* fcount on a supply of its own, to weigh its power
+Vfcount vdd_fcount 0 pwl(0 0 2n {vdd})
+Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd_fcount 0 fcount
 
 * logic inputs on every count bit
 Xload10 load10 q10 vdd 0 sg13g2_inv_1
@@ -48,7 +50,7 @@ Xload2 load2 q2 vdd 0 sg13g2_inv_1
 Xload1 load1 q1 vdd 0 sg13g2_inv_1
 Xload0 load0 q0 vdd 0 sg13g2_inv_1
 
-.save v(pre) v(gate) v(xfcount.gclk) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.save i(vfcount) v(pre) v(gate) v(xfcount.gclk) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
 .control
 set num_threads=1
@@ -56,6 +58,7 @@ set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop 0 $&tstep uic
 let gclk = v(xfcount.gclk)
-wrdata fcount.txt v(pre) v(gate) gclk v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+let supply = -i(vfcount)
+wrdata fcount.txt v(pre) v(gate) gclk supply v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 .endc
 .end

@@ -88,25 +88,25 @@ C {lab_pin.sym} 820 280 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 780 250 0 0 {name=l51 lab=f_qb}
 C {lab_pin.sym} 820 250 0 0 {name=l52 lab=vss}
 T {frame inverter 1u/0.5u: two gates of the gating stage} 780 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPc1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPc1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 280 0 0 {name=l54 lab=ckb}
 C {lab_pin.sym} 980 250 0 0 {name=l55 lab=clk}
 C {lab_pin.sym} 1020 250 0 0 {name=l56 lab=vdd}
-T {first clock inverter 1u/0.5u: light load on the prescaler's clock net} 980 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNc1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first clock inverter 1.5u/0.75u} 980 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 250 0 0 {name=MNc1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l57 lab=ckb}
 C {lab_pin.sym} 1220 280 0 0 {name=l58 lab=vss}
 C {lab_pin.sym} 1180 250 0 0 {name=l59 lab=clk}
 C {lab_pin.sym} 1220 250 0 0 {name=l60 lab=vss}
-T {first clock inverter 1u/0.5u: light load on the prescaler's clock net} 1180 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 250 0 0 {name=MPc2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first clock inverter 1.5u/0.75u} 1180 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 250 0 0 {name=MPc2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1420 280 0 0 {name=l62 lab=ck}
 C {lab_pin.sym} 1380 250 0 0 {name=l63 lab=ckb}
 C {lab_pin.sym} 1420 250 0 0 {name=l64 lab=vdd}
 T {second clock inverter 2u/1u: drives six clock gates; the pair delays the sampling edge past the slow corner's pre edge} 1380 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNc2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MNc2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=ck}
 C {lab_pin.sym} 20 530 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} -20 500 0 0 {name=l67 lab=ckb}
@@ -142,49 +142,49 @@ C {lab_pin.sym} 1020 530 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=l87 lab=frame}
 C {lab_pin.sym} 1020 500 0 0 {name=l88 lab=vss}
 T {stage 1 NAND pull-down 1u: stack of 2} 980 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPr2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MPr2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1220 530 0 0 {name=l90 lab=r_y}
 C {lab_pin.sym} 1180 500 0 0 {name=l91 lab=ck}
 C {lab_pin.sym} 1220 500 0 0 {name=l92 lab=vdd}
 T {precharge 1u: high within half an oscillator cycle at slow} 1180 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNr2a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MNr2a l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=l93 lab=r_y}
 C {lab_pin.sym} 1420 530 0 0 {name=l94 lab=r_b}
 C {lab_pin.sym} 1380 500 0 0 {name=l95 lab=r_x}
 C {lab_pin.sym} 1420 500 0 0 {name=l96 lab=vss}
 T {evaluate 1.5u: part of the clock-to-div delay} 1380 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNr2b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MNr2b l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l97 lab=r_b}
 C {lab_pin.sym} 20 780 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} -20 750 0 0 {name=l99 lab=ck}
 C {lab_pin.sym} 20 750 0 0 {name=l100 lab=vss}
 T {evaluate 1.5u: part of the clock-to-div delay} -20 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MPr3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 750 0 0 {name=MPr3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 720 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 220 780 0 0 {name=l102 lab=r_qb}
 C {lab_pin.sym} 180 750 0 0 {name=l103 lab=r_y}
 C {lab_pin.sym} 220 750 0 0 {name=l104 lab=vdd}
 T {stage 3 pull-up 2u against the 1.2u stack} 180 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNr3a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MNr3a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 720 0 0 {name=l105 lab=r_qb}
 C {lab_pin.sym} 420 780 0 0 {name=l106 lab=r_c}
 C {lab_pin.sym} 380 750 0 0 {name=l107 lab=ck}
 C {lab_pin.sym} 420 750 0 0 {name=l108 lab=vss}
 T {stage 3 1.2u, weaker than stage 2} 380 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNr3b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 750 0 0 {name=MNr3b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 0 {name=l109 lab=r_c}
 C {lab_pin.sym} 620 780 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 580 750 0 0 {name=l111 lab=r_y}
 C {lab_pin.sym} 620 750 0 0 {name=l112 lab=vss}
 T {stage 3 1.2u, weaker than stage 2} 580 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 750 0 0 {name=MPq l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 750 0 0 {name=MPq l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 720 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 820 780 0 0 {name=l114 lab=q}
 C {lab_pin.sym} 780 750 0 0 {name=l115 lab=r_qb}
 C {lab_pin.sym} 820 750 0 0 {name=l116 lab=vdd}
 T {output inverter 2u/1u: PFD input and 20 fF of wire} 780 800 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNq l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=MNq l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 0 {name=l117 lab=q}
 C {lab_pin.sym} 1020 780 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 980 750 0 0 {name=l119 lab=r_qb}

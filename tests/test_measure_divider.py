@@ -32,7 +32,9 @@ def write_margins(path, data_delay, frames=4):
     ck = square(time, np.arange(count) * PERIOD, PERIOD / 2)
     pre = square(time, np.arange(0, count, 4) * PERIOD + data_delay, 2 * PERIOD)
     frame = square(time, np.arange(2, count, 16) * PERIOD - PERIOD / 2, PRE)
-    np.savetxt(path, np.column_stack([time, ck, pre, frame]), header="time ck v(pre) frame", comments="")
+    div = square(time, np.arange(3, count, 16) * PERIOD, 2 * PERIOD)
+    np.savetxt(path, np.column_stack([time, ck, pre, frame, div]), header="time ck v(pre) frame v(div)",
+               comments="")
 
 
 def write_count(path, cycles, offset, bits=None, runt=False):
@@ -49,7 +51,8 @@ def write_count(path, cycles, offset, bits=None, runt=False):
         gclk = np.maximum(gclk, square(time, [kept[-1] + PRE], 60e-12))
     value = cycles if bits is None else bits
     columns = [time, pre, gate, gclk]
-    names = ["time", "v(pre)", "v(gate)", "gclk"]
+    columns.append(np.full_like(time, 80e-6))
+    names = ["time", "v(pre)", "v(gate)", "gclk", "supply"]
     for bit in range(11):
         columns.append(np.full_like(time, VDD * ((value >> bit) & 1)))
         names.append(f"v(q{bit})")
@@ -137,13 +140,26 @@ def test_half_and_double_rate_fail(good):
 def test_margins_on_both_sides(tmp_path):
     print("checking retime margins with the data 100 ps and 300 ps after a sampling edge")
     write_margins(tmp_path / "m.txt", 100e-12)
-    after, before = divider.margins(tmp_path / "m.txt", VDD)
+    after, before = divider.margins(tmp_path / "m.txt", VDD, 0)
     assert after == pytest.approx(100e-12, abs=3e-12)
     assert before == pytest.approx(PERIOD - 100e-12, abs=3e-12)
     write_margins(tmp_path / "m.txt", 300e-12)
-    after, before = divider.margins(tmp_path / "m.txt", VDD)
+    after, before = divider.margins(tmp_path / "m.txt", VDD, 0)
     assert after == pytest.approx(300e-12, abs=3e-12)
     assert before == pytest.approx(PERIOD - 300e-12, abs=3e-12)
+
+
+def test_margins_skip_the_settling_periods(tmp_path):
+    print("checking that a data edge before the judged periods is left out, and too few periods fail")
+    write_margins(tmp_path / "m.txt", 100e-12)
+    time, columns = waves.read(tmp_path / "m.txt")
+    pre = columns["v(pre)"].copy()
+    pre[(time > 1.5 * PERIOD) & (time < 1.5 * PERIOD + 200e-12)] = VDD
+    data = np.column_stack([time, columns["ck"], pre, columns["frame"], columns["v(div)"]])
+    np.savetxt(tmp_path / "m.txt", data, header="time ck v(pre) frame v(div)", comments="")
+    assert divider.margins(tmp_path / "m.txt", VDD, 0)[1] == pytest.approx(PERIOD - 100e-12, abs=3e-12)
+    with pytest.raises(waves.MeasureError):
+        divider.margins(tmp_path / "m.txt", VDD, 10)
 
 
 def test_margins_take_the_worst_run(good):
@@ -163,9 +179,10 @@ def test_margins_take_the_worst_run(good):
 def test_count_exact(tmp_path):
     print("checking a count of 150 in a 150-cycle window")
     write_count(tmp_path / "c.txt", 150, 0.4 * PRE)
-    found, expected, narrowest = divider.count(tmp_path / "c.txt", VDD)
+    found, expected, narrowest, power = divider.count(tmp_path / "c.txt", VDD)
     assert (found, expected) == (150, 150)
     assert narrowest == pytest.approx(PRE / 2, abs=20e-12)
+    assert power == pytest.approx(96e-6, rel=1e-6)
 
 
 def test_count_off_by_one_and_high_bit(tmp_path):

@@ -44,19 +44,22 @@ def periods(path, modulus, vdd, skip):
     return int(wrong.sum()), int(div_periods.size)
 
 
-def margins(path, vdd):
+def margins(path, vdd, skip):
     """Least time from a sampling edge of retime to a data edge after it, and from a data edge to
-    the next sampling edge.
+    the next sampling edge, after the first skip div periods.
 
     The data edges are the edges of pre while the frame marker is high, which are the only ones
     that reach the retiming stage.
     """
     time, columns = waves.read(path)
+    div = waves.edges(time, waves.column(columns, "div"), vdd)
+    if div.size <= skip:
+        raise waves.MeasureError(f"{path}: {div.size} div edges, more than {skip} needed")
     pre = waves.column(columns, "pre")
     frame = waves.column(columns, "frame")
     sampling = waves.crossings(time, waves.column(columns, "ck"), 0.5 * vdd)
     data = np.concatenate([waves.crossings(time, pre, 0.5 * vdd, rising) for rising in (True, False)])
-    data = np.sort(data[np.interp(data, time, frame) > 0.5 * vdd])
+    data = np.sort(data[(np.interp(data, time, frame) > 0.5 * vdd) & (data > div[skip])])
     data = data[(data > sampling[0]) & (data < sampling[-1])] if sampling.size else data[:0]
     if data.size == 0:
         raise waves.MeasureError(f"{path}: no data edge between two sampling edges")
@@ -102,9 +105,12 @@ def count(path, vdd):
     falls = falls[falls > rises[0]]
     pulses = min(rises.size, falls.size)
     narrowest = float(np.min(falls[:pulses] - rises[:pulses])) if pulses else 0.0
+    # mean power while the window is open
+    inside = (time > opened[0]) & (time < closed[0])
+    power = float(np.mean(waves.column(columns, "supply")[inside])) * vdd
     print(f"count: {expected} clock edges in the window, {found} counted, {rises.size} gated pulses",
           flush=True)
-    return found, expected, narrowest
+    return found, expected, narrowest, power
 
 
 def measure(options):
@@ -120,15 +126,16 @@ def measure(options):
     figures["periods_checked"] = min(results[32][1], results[31][1])
 
     # retime margins over both runs
-    found = [margins(files[modulus], vdd) for modulus in MODULI]
+    found = [margins(files[modulus], vdd, options.skip) for modulus in MODULI]
     figures["retime_after_ps"] = min(after for after, _ in found) * 1e12
     figures["retime_before_ps"] = min(before for _, before in found) * 1e12
 
     # frequency count
     count_file = waves.run_file(argparse.Namespace(file=options.count_file), os.path.join("count", "fcount.txt"))
-    counted, expected, narrowest = count(count_file, vdd)
+    counted, expected, narrowest, power = count(count_file, vdd)
     figures["fcount_count"] = counted
     figures["fcount_expected"] = expected
     figures["fcount_error"] = counted - expected
     figures["fcount_narrowest_ps"] = narrowest * 1e12
+    figures["fcount_power_uw"] = power * 1e6
     return figures

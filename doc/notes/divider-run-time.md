@@ -12,7 +12,7 @@ hand run of 20 ns at tt took 26 s, which puts the whole deck near 40 minutes at 
 Loosening reltol, vntol and abstol saved 7 % and KLU saved nothing. A sine source in place of the
 pulse saved a fifth, because it sets no breakpoints.
 
-Fix: none within the cells yet. The N = 31 half alone took 20 minutes at the fast corner, so the
-bench needs `minutes = 75` in its entry of signoff/pll.toml.
-The N = 31 half of the slow corner was run by hand from the deck that signoff wrote (see the
-measured table of the divider document).
+Fix: the bench is now a command bench (benches/divider.py) that runs N = 32 and N = 31 as two
+ngspice runs at once, each on one thread, and the frequency count run after the shorter of the
+two. The number of judged periods and the time step are unchanged, so the wall time is about that
+of the longer run plus the count run.
