@@ -54,7 +54,8 @@ def main():
         decks.run_all(jobs, options.jobs)
         figures = divider_measure.measure(argparse.Namespace(
             file=str(setup["dir"] / "n32" / "divider.txt"), file31=str(setup["dir"] / "n31" / "divider.txt"),
-            count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=4))
+            count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=4,
+            cycles=COUNT_CYCLES))
     except (decks.SimulationError, MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

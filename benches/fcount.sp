@@ -50,7 +50,7 @@ Xload2 load2 q2 vdd 0 sg13g2_inv_1
 Xload1 load1 q1 vdd 0 sg13g2_inv_1
 Xload0 load0 q0 vdd 0 sg13g2_inv_1
 
-.save i(vfcount) v(pre) v(gate) v(xfcount.gclk) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.save i(vfcount) v(pre) v(gate) v(xfcount.gate1) v(xfcount.gclk) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
 .control
 set num_threads=1
@@ -58,7 +58,8 @@ set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop 0 $&tstep uic
 let gclk = v(xfcount.gclk)
+let gate1 = v(xfcount.gate1)
 let supply = -i(vfcount)
-wrdata fcount.txt v(pre) v(gate) gclk supply v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+wrdata fcount.txt v(pre) v(gate) gate1 gclk supply v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 .endc
 .end

@@ -37,22 +37,26 @@ def write_margins(path, data_delay, frames=4):
                comments="")
 
 
-def write_count(path, cycles, offset, bits=None, runt=False):
-    """A gated count run: pre, a gate window of whole pre cycles, the gated clock and the bits."""
+def write_count(path, cycles, offset, bits=None, runt=False, taken=None):
+    """A gated count run: pre, a gate window of whole pre cycles, the first synchroniser stage, the
+    gated clock and the bits. taken gives the synchroniser's window in pre cycles if it differs."""
     step = 10e-12
     time = np.arange(0, (cycles + 20) * PRE, step)
     pre = square(time, np.arange(cycles + 20) * PRE, PRE / 2)
     opened, closed = 5 * PRE + offset, (5 + cycles) * PRE + offset
     gate = square(time, [opened], closed - opened)
     rises = np.arange(cycles + 20) * PRE
-    kept = rises[(rises > opened) & (rises < closed)] + 3 * PRE
+    first = rises[rises >= opened][0]
+    last = rises[rises >= closed][0] if taken is None else first + taken * PRE
+    gate1 = square(time, [first + 150e-12], last - first)
+    kept = rises[(rises >= first) & (rises < last)] + 3 * PRE
     gclk = square(time, kept, PRE / 2)
     if runt:
         gclk = np.maximum(gclk, square(time, [kept[-1] + PRE], 60e-12))
     value = cycles if bits is None else bits
-    columns = [time, pre, gate, gclk]
+    columns = [time, pre, gate, gate1, gclk]
     columns.append(np.full_like(time, 80e-6))
-    names = ["time", "v(pre)", "v(gate)", "gclk", "supply"]
+    names = ["time", "v(pre)", "v(gate)", "gate1", "gclk", "supply"]
     for bit in range(11):
         columns.append(np.full_like(time, VDD * ((value >> bit) & 1)))
         names.append(f"v(q{bit})")
@@ -68,8 +72,8 @@ def run(first, second, count, *extra):
 
 @pytest.fixture
 def good(tmp_path):
-    """Margin columns added to the period files, and a count file of 150 cycles."""
-    write_count(tmp_path / "count.txt", 150, 0.4 * PRE)
+    """Margin columns added to the period files, and a count file of 100 cycles."""
+    write_count(tmp_path / "count.txt", 100, 0.4 * PRE)
     return tmp_path
 
 
@@ -179,7 +183,7 @@ def test_margins_take_the_worst_run(good):
 def test_count_exact(tmp_path):
     print("checking a count of 150 in a 150-cycle window")
     write_count(tmp_path / "c.txt", 150, 0.4 * PRE)
-    found, expected, narrowest, power = divider.count(tmp_path / "c.txt", VDD)
+    found, expected, narrowest, power = divider.count(tmp_path / "c.txt", VDD, 150)
     assert (found, expected) == (150, 150)
     assert narrowest == pytest.approx(PRE / 2, abs=20e-12)
     assert power == pytest.approx(96e-6, rel=1e-6)
@@ -188,22 +192,31 @@ def test_count_exact(tmp_path):
 def test_count_off_by_one_and_high_bit(tmp_path):
     print("checking a count one short, and one with bit 10 wrongly set")
     write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=149)
-    assert divider.count(tmp_path / "c.txt", VDD)[:2] == (149, 150)
+    assert divider.count(tmp_path / "c.txt", VDD, 150)[:2] == (149, 150)
     write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=150 + 1024)
-    assert divider.count(tmp_path / "c.txt", VDD)[:2] == (1174, 150)
+    assert divider.count(tmp_path / "c.txt", VDD, 150)[:2] == (1174, 150)
 
 
 def test_runt_is_reported(tmp_path):
     print("checking that a 60 ps gated pulse is the narrowest")
     write_count(tmp_path / "c.txt", 150, 0.4 * PRE, runt=True)
-    assert divider.count(tmp_path / "c.txt", VDD)[2] == pytest.approx(60e-12, abs=20e-12)
+    assert divider.count(tmp_path / "c.txt", VDD, 150)[2] == pytest.approx(60e-12, abs=20e-12)
 
 
-def test_gate_on_a_clock_edge_fails(tmp_path):
-    print("checking that a gate edge on a clock edge fails")
+def test_gate_on_a_clock_edge_counts_the_synchronised_window(tmp_path):
+    print("checking a gate edge 10 ps after a clock edge, which the synchroniser decides")
     write_count(tmp_path / "c.txt", 150, 10e-12)
-    with pytest.raises(waves.MeasureError):
-        divider.count(tmp_path / "c.txt", VDD)
+    assert divider.count(tmp_path / "c.txt", VDD, 150)[:2] == (150, 150)
+
+
+def test_synchronised_window_two_cycles_off_fails(tmp_path):
+    print("checking that a synchronised window two cycles longer or shorter fails")
+    for length in (152, 148):
+        write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=length, taken=length)
+        with pytest.raises(waves.MeasureError):
+            divider.count(tmp_path / "c.txt", VDD, 150)
+    write_count(tmp_path / "c.txt", 150, 0.4 * PRE, bits=151, taken=151)
+    assert divider.count(tmp_path / "c.txt", VDD, 150)[:2] == (151, 151)
 
 
 def test_missing_file_fails(good):
@@ -243,4 +256,4 @@ def test_count_file_without_window_fails(tmp_path):
     data = np.column_stack([time] + [np.zeros_like(time) if name == "v(gate)" else columns[name] for name in names[1:]])
     np.savetxt(tmp_path / "c.txt", data, header=" ".join(names), comments="")
     with pytest.raises(waves.MeasureError):
-        divider.count(tmp_path / "c.txt", VDD)
+        divider.count(tmp_path / "c.txt", VDD, 150)

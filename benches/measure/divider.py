@@ -11,9 +11,6 @@ from . import waves
 MODULI = (32, 31)
 BITS = 11
 
-# A gate edge closer than this to a counted clock edge leaves the expected count open by one.
-CLEARANCE = 50e-12
-
 
 def arguments(parser):
     parser.add_argument("--file", default=None, help="wrdata file of the N = 32 run")
@@ -22,6 +19,7 @@ def arguments(parser):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--skip", type=int, default=4,
                         help="div periods dropped at the start while the counters settle")
+    parser.add_argument("--cycles", type=int, default=100, help="length of the gate window in clock cycles")
 
 
 def periods(path, modulus, vdd, skip):
@@ -69,24 +67,32 @@ def margins(path, vdd, skip):
     return float(after.min()), float(before.min())
 
 
-def count(path, vdd):
-    """The count left in the counter after one gate window, and the clock edges inside that window."""
+def count(path, vdd, cycles):
+    """The count left in the counter after one gate window, and the clock edges inside the window
+    that the synchroniser saw.
+
+    The first synchroniser stage (gate1) changes a clock-to-output delay after the clock edge that
+    took the gate, so the clock edges between its two changes are the ones that must be counted.
+    That window must be the gate window to within one cycle of the given length.
+    """
     time, columns = waves.read(path)
     clock = waves.column(columns, "pre")
-    gate = waves.column(columns, "gate")
-    opened = waves.crossings(time, gate, 0.5 * vdd, True)
-    closed = waves.crossings(time, gate, 0.5 * vdd, False)
+    opened = waves.crossings(time, waves.column(columns, "gate"), 0.5 * vdd, True)
+    closed = waves.crossings(time, waves.column(columns, "gate"), 0.5 * vdd, False)
     if opened.size != 1 or closed.size != 1 or closed[0] <= opened[0]:
         raise waves.MeasureError(f"{path}: expected one gate window, found {opened.size} openings "
                                  f"and {closed.size} closings")
+    taken = waves.crossings(time, waves.column(columns, "gate1"), 0.5 * vdd, True)
+    dropped = waves.crossings(time, waves.column(columns, "gate1"), 0.5 * vdd, False)
+    if taken.size != 1 or dropped.size != 1 or dropped[0] <= taken[0]:
+        raise waves.MeasureError(f"{path}: the synchroniser did not take one window")
 
-    # expected count: clock edges inside the window
+    # expected count: clock edges inside the synchronised window
     edges = waves.crossings(time, clock, 0.5 * vdd, True)
-    clearance = np.min(np.abs(edges[:, None] - np.array([opened[0], closed[0]])[None, :])) if edges.size else 0.0
-    if clearance < CLEARANCE:
-        raise waves.MeasureError(f"{path}: a gate edge lies {clearance * 1e12:.0f} ps from a clock edge, "
-                                 "so the expected count is open by one")
-    expected = int(np.sum((edges > opened[0]) & (edges < closed[0])))
+    expected = int(np.sum((edges > taken[0]) & (edges <= dropped[0])))
+    if abs(expected - cycles) > 1:
+        raise waves.MeasureError(f"{path}: the synchroniser kept {expected} clock edges of a "
+                                 f"{cycles}-cycle gate window")
 
     # read the bits at the end of the run
     found = 0
@@ -132,7 +138,7 @@ def measure(options):
 
     # frequency count
     count_file = waves.run_file(argparse.Namespace(file=options.count_file), os.path.join("count", "fcount.txt"))
-    counted, expected, narrowest, power = count(count_file, vdd)
+    counted, expected, narrowest, power = count(count_file, vdd, options.cycles)
     figures["fcount_count"] = counted
     figures["fcount_expected"] = expected
     figures["fcount_error"] = counted - expected
