@@ -112,31 +112,31 @@ C {lab_pin.sym} 20 530 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} -20 500 0 0 {name=l67 lab=ckb}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
 T {second clock inverter 2u/1u: drives six clock gates} -20 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPr1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 470 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 220 530 0 0 {name=l70 lab=r_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPr1a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l69 lab=r_a}
+C {lab_pin.sym} 220 530 0 0 {name=l70 lab=r_x}
 C {lab_pin.sym} 180 500 0 0 {name=l71 lab=frame}
 C {lab_pin.sym} 220 500 0 0 {name=l72 lab=vdd}
 T {stage 1 NAND pull-up 1u: parallel PMOS in series with the clock PMOS} 180 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPr1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 420 530 0 0 {name=l74 lab=r_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPr1b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 470 0 0 {name=l73 lab=r_a}
+C {lab_pin.sym} 420 530 0 0 {name=l74 lab=r_x}
 C {lab_pin.sym} 380 500 0 0 {name=l75 lab=pre}
 C {lab_pin.sym} 420 500 0 0 {name=l76 lab=vdd}
 T {stage 1 NAND pull-up 1u} 380 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPr1c l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l77 lab=r_a}
-C {lab_pin.sym} 620 530 0 0 {name=l78 lab=r_x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPr1c l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 620 530 0 0 {name=l78 lab=r_a}
 C {lab_pin.sym} 580 500 0 0 {name=l79 lab=ck}
 C {lab_pin.sym} 620 500 0 0 {name=l80 lab=vdd}
 T {stage 1 clock PMOS 2u: in series with the NAND pull-up} 580 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNr1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MNr1a l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l81 lab=r_x}
 C {lab_pin.sym} 820 530 0 0 {name=l82 lab=r_m}
 C {lab_pin.sym} 780 500 0 0 {name=l83 lab=pre}
 C {lab_pin.sym} 820 500 0 0 {name=l84 lab=vss}
 T {stage 1 NAND pull-down 1u: pre, the late input, sits at the output} 780 550 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MNr1b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MNr1b l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l85 lab=r_m}
 C {lab_pin.sym} 1020 530 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=l87 lab=frame}

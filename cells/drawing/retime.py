@@ -73,12 +73,13 @@ with sheet.shift(0, ROW):
     inverter("c2", PITCH, "ck", "ckb", ("3u", "1.5u"),
              "second clock inverter 3u/1.5u: six clock gates; the pair puts the sampling edge past the slow corner's pre edge")
     x = 2 * PITCH
-    pmos("MPr1a", (x, 0), "r_a", "frame", "vdd", "1u")
-    pmos("MPr1b", (x + 160, 0), "r_a", "pre", "vdd", "1u")
-    pmos("MPr1c", (x, STEP), "r_x", "ck", "r_a", "2u")
-    nmos("MNr1a", (x, 2 * STEP + 30), "r_x", "pre", "r_m", "1u")
-    nmos("MNr1b", (x, 3 * STEP + 30), "r_m", "frame", "vss", "1u")
-    sheet.note("stage 1 NAND: 1u PMOS pair in series with the 2u clock PMOS; 1u NMOS stack, pre at the output as the late input",
+    pmos("MPr1c", (x, 0), "r_a", "ck", "vdd", "3u")
+    pmos("MPr1a", (x, STEP), "r_x", "frame", "r_a", "1.5u")
+    pmos("MPr1b", (x + 160, STEP), "r_x", "pre", "r_a", "1.5u")
+    nmos("MNr1a", (x, 2 * STEP + 30), "r_x", "pre", "r_m", "2u")
+    nmos("MNr1b", (x, 3 * STEP + 30), "r_m", "frame", "vss", "2u")
+    sheet.note("stage 1 NAND: 3u clock PMOS at the top, so a data edge does not swing its channel and "
+               "kick ck; 1.5u PMOS pair; 2u NMOS stack with pre, the late input, at the output",
                (x - 20, 4 * STEP + 40), width=30)
     latch("r", x + 350, "ck", "r_x", "r_qb", ("1.5u", "2.5u", "3u", "1.8u"),
           ("precharge 1.5u; evaluate 2.5u, so r_y falls before stage 3 pulls r_qb",
