@@ -57,7 +57,7 @@ def write_deck(folder, deck, params, setup, extra=""):
     lines += [setup.get("kit", ""), extra]
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}"
               for name, value in params.items()]
-    lines += [f".csparam {name}={{{name}}}" for name in params if name.startswith(("tstop", "tstep"))]
+    lines += [f".csparam {name}={{{name}}}" for name in params if name.startswith(("tstop", "tstep", "power_up"))]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
 
 

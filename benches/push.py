@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,14 @@ from benches.measure.waves import MeasureError, column, read  # noqa: E402
 
 DECK = "benches/push.sp"
 TARGET = 2.0e9
+
+# Operating-point aids, tried in turn; a 1 GOhm shunt draws 1 nA at 1 V. The last resort is a
+# power-up from a 2 ns supply ramp with uic. Its oscillator still drifts by about 0.4 MHz in 10 ns
+# when it is measured, because the varactor bias network settles slowly, so the bench counts the
+# runs that needed it.
+AIDS = [".option rshunt=1e9", ""]
+SETTLE = 25e-9
+STARTS = {"power_up": False}
 
 # Nets of the bench for every port name that the oscillator and the bias may have. The
 # instances are built from the cells' own port lists, so the bench runs on the first cut's
@@ -38,9 +47,27 @@ def instance(netlist, cell, name):
     return f"{name} {' '.join(NETS[port.lower()] for port in ports)} {cell}"
 
 
-def tank_frequency(folder):
+def simulate(folder, params, setup, extra, minutes, power_up=False):
+    """Run the deck from an operating point, or else from power-up; return the settling time used.
+
+    Once one run of the corner has needed a power-up, the later ones start from power-up too,
+    since each failed operating point can cost minutes.
+    """
+    if not (power_up or STARTS["power_up"]):
+        for aid in AIDS:
+            try:
+                decks.run(folder, DECK, dict(params, power_up=0), setup, extra + "\n" + aid, minutes)
+                return 0.0
+            except decks.SimulationError as error:
+                print(f"  {error}", flush=True)
+    STARTS["power_up"] = True
+    decks.run(folder, DECK, dict(params, tstop=params["tstop"] + SETTLE, power_up=1), setup, extra, minutes)
+    return SETTLE
+
+
+def tank_frequency(folder, settle):
     time, columns = read(folder / "push.txt")
-    return push_measure.frequency(time, column(columns, "lp") - column(columns, "ln"), 6e-9)
+    return push_measure.frequency(time, column(columns, "lp") - column(columns, "ln"), 6e-9 + settle)
 
 
 def main():
@@ -52,8 +79,7 @@ def main():
     try:
         setup = decks.environment("push")
         setup["kit"] = decks.kit_cells(setup["netlist"], [DECK, "benches/drivers.spice", "spice/divider.spice"])
-        extra = "\n".join([instance(setup["netlist"], "bias", "Xbias"), instance(setup["netlist"], "vco", "Xvco"),
-                           ".option rshunt=1e9"])
+        extra = "\n".join([instance(setup["netlist"], "bias", "Xbias"), instance(setup["netlist"], "vco", "Xvco")])
     except decks.SimulationError as error:
         print(error, file=sys.stderr)
         return 2
@@ -66,14 +92,16 @@ def main():
     try:
         # find the band nearest 2.0 GHz at mid-window, most significant bit first
         band = options.band
+        power_ups = []
         if band is None:
             found = {}
 
             def trial(value):
                 if value not in found:
                     folder = setup["dir"] / f"band{value}"
-                    decks.run(folder, DECK, params(value, vdd, 14e-9), setup, extra, minutes=5)
-                    found[value] = tank_frequency(folder)
+                    settle = simulate(folder, params(value, vdd, 14e-9), setup, extra, 2)
+                    power_ups.append(settle > 0)
+                    found[value] = tank_frequency(folder, settle)
                     print(f"  band {value}: {found[value] / 1e9:.4f} GHz", flush=True)
                 return found[value]
 
@@ -85,17 +113,24 @@ def main():
                 band += 1
 
         # the supply 12 mV below and above nominal
-        jobs = [(setup["dir"] / name, DECK, params(band, vdd + sign * push_measure.STEP_V, 55e-9), setup, extra, 15)
+        jobs = [(setup["dir"] / name, params(band, vdd + sign * push_measure.STEP_V, 55e-9), setup, extra, 5)
                 for name, sign in (("low", -1), ("high", 1))]
-        decks.run_all(jobs, options.jobs)
+        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            settles = list(pool.map(lambda job: simulate(*job), jobs))
+
+            # both runs of the pair must start alike, so a lone power-up sends the other one after it
+            if settles[0] != settles[1]:
+                settles = list(pool.map(lambda job: simulate(*job, power_up=True), jobs))
+        power_ups += [settle > 0 for settle in settles]
         figures = push_measure.measure(argparse.Namespace(
             low=str(setup["dir"] / "low" / "push.txt"), high=str(setup["dir"] / "high" / "push.txt"),
-            vdd=vdd, start=15e-9))
+            vdd=vdd, start=15e-9 + settles[0]))
     except (decks.SimulationError, MeasureError) as error:
         print(f"push: {error}", file=sys.stderr)
         return 1
 
     print(f"band = {band}")
+    print(f"power_up_runs = {sum(power_ups)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,7 @@
 
 * The whole block, bias included, hangs on the stepped supply. Every logic level comes from a
 * kit inverter on that supply.
-Vdd vdd 0 {vsup}
+Vdd vdd 0 pwl(0 {vsup*(1-power_up)} 2n {vsup})
 Xen en vdd 0 bit level=1
 Xlow low vdd 0 bit level=0
 Xband band3 band2 band1 band0 vdd 0 code4 value={band}
@@ -37,15 +37,20 @@ Xload_pre1 pre_q1 pre_qn1 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre2 pre_q2 pre_qn2 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre3 pre_g pre 0 vdd 0 sg13g2_lgcp_1
 
-* kick the tank once; an .ic on it stalls the operating point
-Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
+* kick the tank once, after the supply ramp of a power-up run; an .ic on it stalls the
+* operating point
+Ikick lp ln pulse(0 200u 2.5n 10p 10p 200p 1)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lp) v(ln) v(clk) v(div)
-tran $&tstep $&tstop 0 $&tstep
+if $&power_up > 0
+  tran $&tstep $&tstop 0 $&tstep uic
+else
+  tran $&tstep $&tstop 0 $&tstep
+end
 wrdata push.txt v(lp) v(ln) v(clk) v(div)
 .endc
 .end

@@ -68,7 +68,10 @@ sheet.port("clk", "in", at=(-400, -300))
 sheet.port("gate", "in", at=(-400, -280 + 20))
 sheet.port("clear", "in", at=(-400, ROW + 200))
 for bit in range(10, -1, -1):
-    sheet.port(f"q{bit}", "out")
+    if bit < 4:
+        sheet.port(f"q{bit}", "out", at=(700 + bit * BLOCK + 3 * PITCH + 160 + 90, -100))
+    else:
+        sheet.port(f"q{bit}", "out", at=(200 + (bit - 4) * 400 + 150, ROW + 90))
 sheet.port("vdd", "inout", at=(-400, -500))
 sheet.port("vss", "inout", at=(-400, -460))
 sheet.supply("vdd", "vss")
