@@ -112,10 +112,82 @@ The following are not met:
 
 ## Supply sensitivity
 
-A node-by-node split of the ±12 mV steps on a hand-run copy of the testbench at the slow corner
-puts almost all of the remaining delay change in the final inverter (0.09 ps/mV on the rising edge
-and 0.12 ps/mV on the falling edge). The CML stages and the pre-driver move by 0.01 ps/mV or less.
-The final inverter is driven by a pre-driver edge of about 100 ps, so it switches while its input
-is still ramping, and that delay follows its drive. A sharper pre-driver edge needs more current
-than the 3 mW allows. Note that the budget that uses ps_per_mv must take the measured figure until
-this is solved.
+The buffers move with the supply mostly in their CMOS stages. A hand-run copy of the testbench at
+the slow corner, timing each node at fixed levels for both supply steps, shows two causes. On the
+falling output edge, the pre-driver's PMOS pulls mid up 2 ps earlier over the 24 mV step, because
+its drain-source voltage grows with the supply at 0.13 µm length. On the rising output edge, the
+final PMOS gains 24 mV of gate drive as mid falls to ground and its edge comes 4.7 ps earlier, of
+which the later start of mid, falling from a higher rail, gives back 1.9 ps. The CML stages and
+the AC-coupled gate biases move by well under 0.01 ps/mV.
+
+Sizing the pre-driver or the final inverter, longer channels in the pre-driver and supply-dependent
+currents in its bias diodes did not lower these figures without breaking the duty cycle or the
+60 ps edge limit. The note 'Buffer supply sensitivity not reduced further' lists the attempts, and
+the cells are unchanged in this revision. A final inverter whose gates are driven between fixed
+levels (ground to a fixed voltage for the NMOS, vdd to vdd less a fixed voltage for the PMOS) would
+remove both causes, but it needs references that can carry the pre-driver's idle current.
+
+## Supply pushing
+
+benches/push.py measures how the clock paths move with the supply. It is a command bench with no
+row, so you run it by hand:
+
+```
+make netlists
+signoff sim signoff/pll.toml push --corner tt
+```
+
+The deck (benches/push.sp) holds the oscillator, the bank, coil_pi and the bias block as in the
+loop, with clkbuf into its 150 fF sampling-switch load and divbuf into the whole divider at N = 32.
+Every block, the bias included, hangs on one supply, and every logic level comes from a kit
+inverter on that supply. vctrl is held at half the nominal supply, referred to ground, through
+5 kΩ of rppd. The oscillator and bias instances are built from the port names of the cells'
+netlists, so the bench runs on the first cut's cells and on those with vtemp, presel and vpre.
+
+The bench first finds the band nearest 2.0 GHz at that vctrl, most significant bit first, and
+then runs 55 ns with the supply 12 mV below and 12 mV above nominal. Each figure compares the
+two runs after 15 ns. Each run starts from an operating point (with a 1 GΩ shunt on every node,
+then without). Where neither converges, as at the slow corner, the run starts from a 2 ns supply
+ramp with uic and lasts 25 ns longer, and every later run of that corner does the same. Both runs
+of a supply pair always start alike. The oscillator of a power-up run still drifts by about
+0.4 MHz in 10 ns while it is measured, because its varactor bias network settles slowly, so
+vco_mhz_per_v from such runs is rough (-58.5 MHz/V at tt against -65.9 MHz/V from an operating
+point), while the delay slopes agree within 1 %. power_up_runs counts them. A delay is taken from the latest tank zero crossing of the same direction
+to the output's crossing of half the supply, and the divider delay is taken on the rising edge of
+div. A positive slope means the delay grows with the supply.
+
+| figure | meaning |
+|---|---|
+| band, f_ghz | band used and its mean frequency |
+| power_up_runs | runs of the corner that started from power-up |
+| vco_mhz_per_v | oscillator pushing, signed |
+| clkbuf_rise_ps_per_mv, clkbuf_fall_ps_per_mv | clkbuf delay slope on each output edge |
+| clkbuf_ps_per_mv | the larger of the two, with its sign |
+| divider_ps_per_mv | slope of the delay from the tank to div, through divbuf, the prescaler, the counters and retime |
+
+The measurement is benches/measure/push.py, with its tests in tests/test_measure_push.py.
+
+### Results
+
+The figures come from `signoff sim signoff/pll.toml push --corner tt,slow,fast` on the schematics
+of this revision, with the first cut's oscillator and bias (the cells with vtemp are on another
+branch). A corner takes about 4 minutes on two cores where the operating point converges, and
+SLOW_MIN minutes at the slow corner.
+
+| figure | tt | slow | fast | budget |
+|---|---|---|---|---|
+| band | 9 | SLOW_BAND | 5 | |
+| f_ghz | 1.9988 | SLOW_F | 2.0009 | |
+| vco_mhz_per_v | -65.9 | SLOW_VCO (power-up) | -68.2 | 1.5 MHz/V |
+| clkbuf_rise_ps_per_mv | -0.090 | SLOW_CR | -0.074 | |
+| clkbuf_fall_ps_per_mv | -0.128 | SLOW_CF | -0.102 | |
+| clkbuf_ps_per_mv | -0.128 | SLOW_C | -0.102 | 0.05 ps/mV |
+| divider_ps_per_mv | -0.431 | SLOW_D | -0.295 | 0.08 ps/mV |
+| power_up_runs | 0 | SLOW_PU | 0 | |
+
+Every figure misses its budget. The clkbuf slopes are larger here than in the buffer testbench
+(-0.128 against 0.073 ps/mV at tt), because the bias block and the tank now move with the supply
+as well. A split of the divider chain at tt, timing each node of the two supply runs, gives
+SPLIT. The retime stages, which are plain CMOS, therefore carry most of the chain's slope, and a
+retiming stage clocked from divbuf's CML outputs, or a regulated supply for divbuf and retime, is
+what the 0.08 ps/mV budget needs.

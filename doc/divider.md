@@ -2,9 +2,11 @@
 
 The feedback divider divides the oscillator by N = 4P + S. It is made of the prescaler (the
 divide-by-4/5 counter of the letter 'High-speed divide-by-4/5 counter for a dual-modulus
-prescaler', Electronics Letters, 1997, Fig. 1), a program counter (pcounter), a swallow counter (scounter) and a
-retiming flip-flop (retime). The three counter cells are TSPC logic of their own transistors and
-are joined to the prescaler in spice/divider.spice. The prescaler is described in its own document.
+prescaler', Electronics Letters, 1997, Fig. 1), a program counter (pcounter), a swallow counter
+(scounter) and a retiming cell (retime). The three counter cells are TSPC logic of their own
+transistors and are joined to the prescaler in spice/divider.spice. The prescaler is described in
+its own document. The frequency counter (fcount), which counts the prescaler output for the band
+search, is described at the end of this page.
 
 ## Pulse swallowing
 
@@ -64,16 +66,92 @@ a single inverter, because mc is the one timing-critical path.
 
 ## Retime
 
-retime is one TSPC flip-flop with its own clock inverter. It samples pcounter's out on the next
-falling edge of the prescaler output, so the div edge follows the prescaler, the clock buffer and
-one flip-flop, and none of the counter logic.
+retime turns pcounter's out into one rising edge of div per frame, timed by the oscillator clock
+alone. Its clk is divbuf's output, the 2 GHz clock that also drives the prescaler. It holds two
+TSPC flip-flops.
+
+The frame flip-flop takes out (port d) on the falling edge of pre through its own clock inverter,
+as the counters do. Its output, frame, is high during the first prescaler cycle of each frame.
+
+The retiming flip-flop is clocked by clk through two inverters. Its first stage is a NAND of frame
+and pre, so the data that it samples is high while pre is high in the first prescaler cycle of the
+frame. Both edges of that data are edges of pre, which follow an input edge by the prescaler's
+delay alone (193 to 421 ps at 2.4 GHz over the three corners). The counters, the kit clock buffer
+and the frame flip-flop stay outside the timing of div, because frame changes 99 to 255 ps after
+pre falls, while pre is still low, and has settled at least 574 ps before pre rises (hand runs at
+2.4 GHz, N = 31). The note 'Counter output too spread to sample on the oscillator clock' gives the
+first attempt, which sampled out directly.
+
+div rises on the first sampling edge after pre rises in the frame's first cycle and falls on the
+first one after pre falls at the end of that cycle. It is high for 2 input periods at S = 0 and 3
+otherwise, and its period is N input periods. The div edge passes divbuf, the two clock inverters,
+stage 3 and the output inverter. The two inverters put the sampling edge about 100 ps after the
+input edge at tt, so that at the slow corner and 2.4 GHz the data edge, up to 421 ps after an
+input edge, is still clear of the next sampling edge.
+
+### Timing margins
+
+The divider testbench prints the least time from a sampling edge (ck at half the supply) to the
+next data edge (retime_after_ps), and from a data edge to the next sampling edge
+(retime_before_ps), over both runs at 2.4 GHz. The data edges are the edges of pre while frame is
+high. The 2.0 GHz rows come from hand runs of spice/divider.spice at N = 31 with the bench's input
+stage.
+
+| margin | tt | slow | fast | command |
+|---|---|---|---|---|
+| after a sampling edge, 2.4 GHz | 204 ps | 242 ps | 156 ps | divider bench |
+| before the next sampling edge, 2.4 GHz | 188 ps | 118 ps | 243 ps | divider bench |
+| after a sampling edge, 2.0 GHz | 221 ps | 292 ps | 153 ps | hand run |
+| before the next sampling edge, 2.0 GHz | 269 ps | 200 ps | 328 ps | hand run |
+
+The retiming flip-flop's own window comes from a hand sweep of a pre edge in 10 ps steps across
+one sampling edge of a lone retime cell at 2.4 GHz, with frame high. A rising pre edge 2 ps (slow)
+or 13 ps (fast) before a sampling edge is still taken by it, and one that arrives after it is
+left to the next, so the hold time is zero or less. The clock-to-div delay grows by more than
+5 ps once the edge arrives within 95 ps of the sampling edge at slow, and by 4 ps at most at fast.
+It grows by 3 ps at the 118 ps that the slow corner leaves at 2.4 GHz, and by under 1 ps at the
+200 ps it leaves at 2.0 GHz.
+
+## Frequency counter
+
+fcount counts the prescaler output (clk) while gate is high. The logic raises gate for 128
+reference cycles (2.048 µs), during which the prescaler divides by exactly 4, so the count is
+1,024 at N = 32 and 992 at N = 31. clear zeroes the count before each window, and the logic reads
+q only once the window has closed and the ripple has settled.
+
+gate is timed by the reference and is asynchronous to clk. Two kit flip-flops (sg13g2_dfrbp_1)
+clocked by clk synchronise it, and a kit latch-based clock gate (sg13g2_lgcp_1) passes clk to the
+counter only while the synchronised gate is high. The latch follows the gate only while clk is
+low, so the gated clock starts and stops with whole pulses. Opening and closing pass through the
+same two flip-flops, so the count is the number of clk edges in a window of the gate's length,
+give or take one where a gate edge meets a clk edge.
+
+Bits 0 to 3 are TSPC toggle flip-flops, because bit 0 sees clocks up to 600 MHz. Each bit's stage 3
+feeds its own stage 1, and an inverter on the output clocks the next bit, so each bit toggles when
+the bit below falls (an up count). Bits 4 to 10 are kit flip-flops (sg13g2_dfrbp_1), each toggling
+on the rise of the Q_N of the bit below, and they hold their state for as long as the window stays
+shut. clear resets the kit bits through RESET_B. In each TSPC bit it cuts the precharge and pulls
+stage 2 low, so stage 3 drives q to 0 whatever the clock level. The 11 bits hold counts up to
+2,047, which covers the 1,008 counts of a window at 2.015 GHz.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | prescaler output (pre) |
+| gate | in | count window, high for 128 reference cycles, from the logic |
+| clear | in | high zeroes the count, from the logic |
+| q10 to q0 | out | count, q0 least significant |
+| vdd, vss | supply | 1.2 V ±5 % |
+
+The TSPC bits keep their state on dynamic nodes once the window has closed. A hand run at the slow
+corner (ss, 1.14 V, 125 °C) held a count of HOLD_COUNT unchanged for HOLD_US µs with clk running and
+gate low, so the logic must read q within that time of the window's end.
 
 ## Dynamic nodes
 
-Every TSPC node is evaluated again on each prescaler cycle. The longest that any node floats is
-the longest clock phase, 3 input periods or 1.56 ns at 1.925 GHz, so no keepers are fitted. If
-the oscillator stops, the count is lost, and the counters return to their frame within 16 cycles
-of the restart.
+Every TSPC node of the counters and retime is evaluated again on each prescaler cycle, and the
+retiming flip-flop on each oscillator cycle. The longest that any node floats is the longest clock
+phase, 3 input periods or 1.56 ns at 1.925 GHz, so no keepers are fitted. If the oscillator stops,
+the count is lost, and the counters return to their frame within 16 cycles of the restart.
 
 ## Ports
 
@@ -87,14 +165,17 @@ of the restart.
 | scounter | s1, s0 | in | S, static |
 | scounter | mc | out | prescaler modulus control, high for S cycles after load |
 | retime | d | in | pcounter's out |
-| retime | clk | in | as pcounter |
+| retime | pre | in | prescaler output, unbuffered |
+| retime | clk | in | oscillator clock from divbuf, rising edge active |
 | retime | q | out | div, to the PFD |
 | divider | in | in | oscillator clock from divbuf |
 | divider | p3 to p0, s1, s0 | in | P and S |
 | divider | pre | out | prescaler output, for the frequency counter |
 | divider | div | out | divided clock |
 
-Every cell also has vdd and vss.
+Every cell also has vdd and vss. retime gained the port pre in this revision, and the ports of
+spice/divider.spice are unchanged. fcount is not part of spice/divider.spice, and its clk is the
+divider's pre.
 
 ## Sizes
 
@@ -102,7 +183,7 @@ All devices are sg13_lv at the least length of 0.13 µm.
 
 | element | NMOS W | PMOS W | reason |
 |---|---|---|---|
-| clock inverter, each cell | 1 µm | 2 µm | drives up to 5 flip-flops' clock gates |
+| clock inverter, each counter cell | 1 µm | 2 µm | drives up to 5 flip-flops' clock gates |
 | TSPC stage 1, plain | 0.5 µm | 1 µm | two PMOS in series |
 | TSPC stage 1 with logic | 0.6 to 1.2 µm | 0.6 to 1.8 µm | NMOS stacks of 2 to 4 and PMOS stacks of 2 to 3, plus the clock PMOS |
 | precharge (stage 2) | | 0.8 µm | node is high well within half a clock |
@@ -110,69 +191,116 @@ All devices are sg13_lv at the least length of 0.13 µm.
 | stage 3 | 0.6 µm each | 1.2 µm | weaker than stage 2, so the output dips little at the clock edge |
 | count inverters | 0.3 µm | 0.6 µm | two or three gate loads |
 | AOI22 and NOR2 of the borrow chain | 0.3 to 0.6 µm | 1.2 µm | stacks of 2 |
-| out, mc and q inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
+| out and mc inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
+| retime: frame clock inverter and frame inverter | 0.5 µm | 1 µm | small loads at 600 MHz |
+| retime: first and second clock inverters | 0.75 and 1.5 µm | 1.5 and 3 µm | a small load on divbuf's output, then six clock gates |
+| retime: NAND stage 1 | 2 µm each | 1.5 µm each, 3 µm clock | clock PMOS next to vdd, so a data edge does not kick ck; pre at the output as the late input |
+| retime: precharge and evaluate | 2.5 µm each | 1.5 µm | r_y falls before stage 3 pulls r_qb |
+| retime: stage 3 | 1.8 µm each | 3 µm | weaker than stage 2, so div stays low at the clock edge |
+| retime: output inverter | 2 µm | 4 µm | PFD input and 20 fF of wire |
+| fcount: TSPC bits | 0.5 to 1 µm | 1 to 1.6 µm | as the counters, with a 1.6 µm clear cut-off in series with a 1.6 µm precharge |
+| fcount: clear pull-down | 0.5 µm | | holds stage 2 low during clear |
 
-Until the cells are drawn, each carries 20 fF of wire load on each signal port and 1 fF on each
-inner node (cparasitic), and spice/divider.spice adds 20 fF on each net between cells. Device
-counts are 125 (pcounter), 63 (scounter) and 13 (retime).
+Until the cells are drawn in layout, each carries 20 fF of wire load on each signal port and 1 fF
+on each inner node (cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
+Device counts are 125 (pcounter), 63 (scounter), 30 (retime) and 60 transistors plus 11 kit cells
+(fcount).
 
 ## Testbench
 
-benches/divider.sp drives the divider from a 2.4 GHz sine squared by sg13g2_inv_1 and
-sg13g2_inv_4, and sets P and S from DC sources through one sg13g2_inv_1 each. A sg13g2_inv_1
-loads div (the PFD's clock pin) and another loads pre (the frequency counter). It runs N = 32 for
-950 ns, then changes the bits with alterparam and reset and runs N = 31 for 920 ns, at 50 steps
-an input cycle. Each run writes the input and div to divider_n32.txt or divider_n31.txt in the
-run folder.
+benches/divider.py is a command bench. It runs three ngspice decks in folders of their own, two at
+a time (`--jobs 2`, one thread each):
 
-`python3 -m benches.measure divider` drops the first two div periods of each run while the
-counters settle. It counts a period as wrong when it differs from N times the mean input period
-by a quarter of an input period or more, and reports the smaller of the two period counts as
-periods_checked. Its tests are in tests/test_measure_divider.py.
+| run | deck | what it does |
+|---|---|---|
+| n32 | benches/divider.sp | P 8, S 0 for 960 ns |
+| n31 | benches/divider.sp | P 7, S 3 for 935 ns |
+| count | benches/fcount.sp | P 8, S 0, clear, then a gate window of 100 prescaler cycles, with fcount on its own supply |
+
+Each deck drives the divider from a 2.4 GHz sine squared by sg13g2_inv_1 and sg13g2_inv_4, sets P
+and S through one sg13g2_inv_1 each, starts with uic from a 2 ns supply ramp and runs at 50 steps
+an input cycle. A sg13g2_inv_1 loads div (the PFD's clock pin). In the n32 and n31 runs, pre is
+loaded by a copy of fcount's input stage (two sg13g2_dfrbp_1 clock pins and one sg13g2_lgcp_1). In
+the count run, fcount itself hangs on pre, and gate and clear come through kit inverters.
+
+The measurement (benches/measure/divider.py) drops the first four div periods of each run while
+the counters settle. It counts a period as wrong when it differs from N times the mean input
+period by a quarter of an input period or more, and reports the smaller of the two period counts
+as periods_checked. The expected count is the number of rising edges of pre inside the gate
+window, and the measurement fails when a gate edge lies within 50 ps of such an edge. Its tests
+are in tests/test_measure_divider.py.
+
+| figure | meaning |
+|---|---|
+| n32_errors, n31_errors | wrong div periods at each N |
+| periods_checked | smaller number of judged periods |
+| retime_after_ps, retime_before_ps | retime margins, as in the table above |
+| fcount_count, fcount_expected, fcount_error | count read from q at the end of the count run, rising edges of pre inside the window, and their difference |
+| fcount_narrowest_ps | narrowest pulse of the gated clock, half the supply to half the supply |
+| fcount_power_uw | mean power of fcount while the window is open |
+| count_cycles | length of the window in prescaler cycles |
 
 You run the bench at one corner, and the tests of its measurement, with:
 
 ```
-make build/netlist/prescaler.spice build/netlist/pcounter.spice build/netlist/scounter.spice build/netlist/retime.spice
+make netlists
 signoff sim signoff/pll.toml divider --corner slow
 python3 -m pytest -v tests/test_measure_divider.py
 ```
 
-Note that the bench runs for about 36 minutes at the slow corner (20 for N = 32, 16 for N = 31)
-and longer at the fast corner (20 minutes for N = 31 alone),
-because each PSP device costs about 13 µs an iteration and the deck holds about 260 of them. Its
-entry in signoff/pll.toml therefore needs `minutes = 75`.
+The runs at tt, slow and fast took 13 to 18 minutes of wall time each on two cores, and the entry in
+signoff/pll.toml allows 45 minutes. `python3 -m benches.measure divider --file N32 --file31 N31
+--count-file COUNT --vdd VDD` judges the files of a run again.
 
 ## Measured results
 
-| figure | corner | value | command |
+Every figure is from the schematics with wire-load estimates, from
+`signoff sim signoff/pll.toml divider --corner CORNER` on this revision.
+
+| figure | tt | slow | fast |
 |---|---|---|---|
-| divider.n32_errors | slow | 0 | run 1 |
-| divider.n31_errors | slow | 0 | run 2 |
-| divider.periods_checked | slow | 67 | runs 1 and 2 |
-| divider.n31_errors | fast | 0 (67 periods) | run 3 |
-| divider.n32_errors | fast | not run | |
-| every figure | tt | not run | |
+| n32_errors | 0 | 0 | 0 |
+| n31_errors | 0 | 0 | 0 |
+| periods_checked | 65 | 65 | 65 |
+| retime_after_ps | 204 | 242 | 156 |
+| retime_before_ps | 188 | 118 | 243 |
+| fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) |
+| fcount_narrowest_ps | 700 | 566 | 766 |
+| fcount_power_uw | 101 | 94 | 113 |
+| wall time | 18 min | 15 min | 18 min |
 
-Run 1 is `signoff sim signoff/pll.toml divider --corner slow`. It wrote divider_n32.txt after
-about 20 minutes and was stopped during the N = 31 half, which would have passed the bench's
-30-minute time-out. Run 2 is `ngspice -b run.sp` on a copy of the deck that run 1 wrote, with the
-N = 32 transient and its wrdata line removed, and took 16 minutes. Both files were judged by
-`SIGNOFF_VDD=1.14 python3 -m benches.measure divider --file N32_FILE --file31 N31_FILE`. Run 3
-is run 2 with the model, temperature and supply lines of signoff's fast corner (ff, 1.26 V,
--40 °C, best-case passives), and took 20 minutes. Its file was judged by the same period check.
+A hand run of fcount alone, clocked at 600 MHz through two kit inverters and gated for 2.048 µs,
+gave FULL_COUNT at tt, FULL_SLOW at slow and FULL_FAST at fast, so all 11 bits count. A sweep of the
+gate's phase over one clk period in 16 steps at the slow corner gave no gated pulse narrower than
+811 ps.
 
-The power figures come from a hand run at tt (1.2 V, 27 °C), not from signoff. Its deck held the
-same four cells and buffer with a separate supply for each counter cell, ran N = 31 from a 2.0 GHz
-input, and averaged each supply current over one div period. That deck is not part of the
-project.
+The power figures of the counters come from an earlier hand run at tt (1.2 V, 27 °C), not from
+signoff. Its deck held the four counter cells and the kit buffer with a separate supply for each
+counter cell, ran N = 31 from a 2.0 GHz input, and averaged each supply current over one div
+period. That deck is not part of the project, and it ran before retime was changed.
 
 | cell | power at tt | budget |
 |---|---|---|
 | pcounter | 0.080 mW | 0.6 mW |
 | scounter | 0.045 mW | 0.4 mW |
-| retime | 0.016 mW | 0.2 mW |
+| fcount, counting at 600 MHz | 101 µW | 0.1 mW |
 
-Hand runs of spice/divider.spice at tt with a 2.4 GHz input also gave div periods of 19 input
-periods at P 4, S 3 and 61 at P 15, S 1, and a hand run at ff (1.26 V, -40 °C) gave 31 at P 7,
-S 3. These checks are not part of the testbench.
+## Drawn schematics
+
+retime and fcount are drawn with wires by the schematic drawing tool from cells/drawing/retime.py
+and cells/drawing/fcount.py. The tool compared each drawn sheet with the label-style sheet that
+every run on this page simulated, and the drawn netlists were compared again with those netlists
+(kept as build/check/CELL_simulated.spice) by:
+
+```
+netgen -batch lvs "build/check/retime_simulated.spice retime" "build/netlist/retime.spice retime" \
+  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/retime.out
+```
+
+| cell | devices (netgen) | nets | netgen final result |
+|---|---|---|---|
+| retime | 30 | 23 | Circuits match uniquely. |
+| fcount | 71 (60 MOS, 11 kit cells) | 61 | Circuits match uniquely. |
+
+The kit's netgen setup ignores cparasitic devices, and the tool's own instance comparison found
+every wire-load capacitor on the same net with the same value.
