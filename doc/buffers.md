@@ -84,7 +84,7 @@ that is not rail to rail does not void the clkbuf rows.
 ## Results
 
 All figures are from the schematics with wire-load estimates, from `signoff sim signoff/pll.toml
-buffer --corner CORNER`.
+buffer --corner tt,slow,fast`, run again on this revision with the same results.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ buffer --corner CORNER`.
 | cload_ff | | 151.6 | 166.7 | 136.6 |
 | div_duty_pct | | 49.5 | 52.5 | 48.6 |
 | div_edge_ps | at most 40 ps at slow | 38.8 | 61.1 | 27.4 |
-| div_ps_per_mv | at most 0.05 | 0.083 | 0.162 | 0.048 |
+| div_ps_per_mv | part of 0.08 for the divider chain | 0.083 | 0.162 | 0.048 |
 | div_power_mw | 1.5 mW at tt | 1.50 | 1.10 | 1.98 |
 | div_cin_ff | | 32.2 | 33.7 | 30.6 |
 
@@ -107,7 +107,9 @@ at the slow corner. The wire estimate on inp is 20 fF at tt and follows the capa
 
 The following are not met:
 
-- ps_per_mv and div_ps_per_mv at tt and slow, by up to 2.7 and 3.2 times.
+- ps_per_mv at tt and slow, by up to 2.7 times, and div_ps_per_mv at slow, where divbuf alone uses
+  twice the 0.08 ps/mV that the plan gives the whole divider chain, and at tt, where it uses all of
+  it.
 - div_edge_ps at the slow corner (61.1 ps against 40 ps).
 
 ## Supply sensitivity
@@ -169,25 +171,29 @@ The measurement is benches/measure/push.py, with its tests in tests/test_measure
 
 ### Results
 
-The figures come from `signoff sim signoff/pll.toml push --corner tt,slow,fast` on the schematics
-of this revision, with the first cut's oscillator and bias (the cells with vtemp are on another
-branch). A corner takes about 4 minutes on two cores where the operating point converges, and
-SLOW_MIN minutes at the slow corner.
+The figures come from `signoff sim signoff/pll.toml push --corner CORNER` on the schematics of
+this revision, with the first cut's oscillator and bias (the cells with vtemp are on another
+branch). The tt and fast runs came before the last change to the bench, which only makes a corner
+keep to power-up runs once one has needed it, and neither needed one. A corner takes about 4
+minutes on two cores where the operating point converges, and 8 minutes at the slow corner.
 
 | figure | tt | slow | fast | budget |
 |---|---|---|---|---|
-| band | 9 | SLOW_BAND | 5 | |
-| f_ghz | 1.9988 | SLOW_F | 2.0009 | |
-| vco_mhz_per_v | -65.9 | SLOW_VCO (power-up) | -68.2 | 1.5 MHz/V |
-| clkbuf_rise_ps_per_mv | -0.090 | SLOW_CR | -0.074 | |
-| clkbuf_fall_ps_per_mv | -0.128 | SLOW_CF | -0.102 | |
-| clkbuf_ps_per_mv | -0.128 | SLOW_C | -0.102 | 0.05 ps/mV |
-| divider_ps_per_mv | -0.431 | SLOW_D | -0.295 | 0.08 ps/mV |
-| power_up_runs | 0 | SLOW_PU | 0 | |
+| band | 9 | 12 | 5 | |
+| f_ghz | 1.9988 | 1.9901 | 2.0009 | |
+| vco_mhz_per_v | -65.9 | -74.3 (power-up) | -68.2 | 1.5 MHz/V |
+| clkbuf_rise_ps_per_mv | -0.090 | -0.135 | -0.074 | |
+| clkbuf_fall_ps_per_mv | -0.128 | -0.206 | -0.102 | |
+| clkbuf_ps_per_mv | -0.128 | -0.206 | -0.102 | 0.05 ps/mV |
+| divider_ps_per_mv | -0.431 | -0.690 | -0.295 | 0.08 ps/mV |
+| power_up_runs | 0 | 6 | 0 | |
 
 Every figure misses its budget. The clkbuf slopes are larger here than in the buffer testbench
 (-0.128 against 0.073 ps/mV at tt), because the bias block and the tank now move with the supply
 as well. A split of the divider chain at tt, timing each node of the two supply runs, gives
-SPLIT. The retime stages, which are plain CMOS, therefore carry most of the chain's slope, and a
-retiming stage clocked from divbuf's CML outputs, or a regulated supply for divbuf and retime, is
-what the 0.08 ps/mV budget needs.
+-0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its final inverter), -0.156 in
+retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output inverter, out of
+-0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of the chain's
+slope. A retiming stage clocked from divbuf's CML outputs, or a regulated supply for divbuf and
+retime, is what the 0.08 ps/mV budget needs. For comparison, the first cut's path through the
+prescaler, the kit buffer and the counters took about 900 ps at tt before retime.

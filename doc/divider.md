@@ -99,8 +99,8 @@ stage.
 
 | margin | tt | slow | fast | command |
 |---|---|---|---|---|
-| after a sampling edge, 2.4 GHz | 204 ps | 242 ps | 156 ps | divider bench |
-| before the next sampling edge, 2.4 GHz | 188 ps | 118 ps | 243 ps | divider bench |
+| after a sampling edge, 2.4 GHz | 204 ps | 242 ps | 154 ps | divider bench |
+| before the next sampling edge, 2.4 GHz | 188 ps | 118 ps | 244 ps | divider bench |
 | after a sampling edge, 2.0 GHz | 221 ps | 292 ps | 153 ps | hand run |
 | before the next sampling edge, 2.0 GHz | 269 ps | 200 ps | 328 ps | hand run |
 
@@ -143,8 +143,9 @@ stage 2 low, so stage 3 drives q to 0 whatever the clock level. The 11 bits hold
 | vdd, vss | supply | 1.2 V ±5 % |
 
 The TSPC bits keep their state on dynamic nodes once the window has closed. A hand run at the slow
-corner (ss, 1.14 V, 125 °C) held a count of HOLD_COUNT unchanged for HOLD_US µs with clk running and
-gate low, so the logic must read q within that time of the window's end.
+corner (ss, 1.14 V, 125 °C) held a count of 1,024 (bits 0 to 3 at 0) unchanged for 1.0 µs after
+the window with clk running and gate low, so the logic should read q within 1 µs of the window's
+end. The hold of a 1 in the TSPC bits was not run.
 
 ## Dynamic nodes
 
@@ -262,15 +263,15 @@ Every figure is from the schematics with wire-load estimates, from
 | n32_errors | 0 | 0 | 0 |
 | n31_errors | 0 | 0 | 0 |
 | periods_checked | 65 | 65 | 65 |
-| retime_after_ps | 204 | 242 | 156 |
-| retime_before_ps | 188 | 118 | 243 |
+| retime_after_ps | 204 | 242 | 154 |
+| retime_before_ps | 188 | 118 | 244 |
 | fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) |
-| fcount_narrowest_ps | 700 | 566 | 766 |
+| fcount_narrowest_ps | 700 | 566 | 764 |
 | fcount_power_uw | 101 | 94 | 113 |
-| wall time | 18 min | 15 min | 18 min |
+| wall time | 18 min | 15 min | 17 min |
 
-A hand run of fcount alone, clocked at 600 MHz through two kit inverters and gated for 2.048 µs,
-gave FULL_COUNT at tt, FULL_SLOW at slow and FULL_FAST at fast, so all 11 bits count. A sweep of the
+A hand run of fcount alone, clocked at 500 MHz (2.0 GHz divided by 4) through two kit inverters
+and gated for 2.048 µs, counted exactly 1,024 at tt, slow and fast, so bit 10 is reached. A sweep of the
 gate's phase over one clk period in 16 steps at the slow corner gave no gated pulse narrower than
 811 ps.
 
@@ -289,13 +290,15 @@ period. That deck is not part of the project, and it ran before retime was chang
 
 retime and fcount are drawn with wires by the schematic drawing tool from cells/drawing/retime.py
 and cells/drawing/fcount.py. The tool compared each drawn sheet with the label-style sheet that
-every run on this page simulated, and the drawn netlists were compared again with those netlists
-(kept as build/check/CELL_simulated.spice) by:
+every run on this page simulated. The drawn netlists were then compared again with the simulated
+ones (copied from build/netlist before drawing to build/check/CELL_simulated.spice) by:
 
 ```
 netgen -batch lvs "build/check/retime_simulated.spice retime" "build/netlist/retime.spice retime" \
   $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/retime.out
 ```
+
+and the same command with fcount.
 
 | cell | devices (netgen) | nets | netgen final result |
 |---|---|---|---|
