@@ -24,9 +24,9 @@ and retime turns that mark into one rising edge of div per frame. S must be smal
 
 Every flip-flop is the nine-transistor positive-edge TSPC flip-flop of 'High-speed CMOS circuit
 technique' (IEEE Journal of Solid-State Circuits, 1989), with logic merged into its first stage
-where the cell needs it. Each cell
-clocks its flip-flops through one inverter, so the whole divider switches on the falling edge of
-the prescaler output. The prescaler samples mc through MCx = NAND(mc, out, out2) when out2 rises
+where the cell needs it. The counters and retime's frame flip-flop
+take their clock through one inverter, so they switch on the falling edge of the prescaler
+output. Only retime's last flip-flop runs on the oscillator clock. The prescaler samples mc through MCx = NAND(mc, out, out2) when out2 rises
 while out is high, which is one input period after out rises. Out is low for 2 input periods in
 both modes, so mc has 3 input periods (1.25 ns at 2.4 GHz) from the falling edge of out before it
 is sampled. On the rising edge it would have one input period (417 ps), which the counters cannot
@@ -227,16 +227,18 @@ the count run, fcount itself hangs on pre, and gate and clear come through kit i
 The measurement (benches/measure/divider.py) drops the first four div periods of each run while
 the counters settle. It counts a period as wrong when it differs from N times the mean input
 period by a quarter of an input period or more, and reports the smaller of the two period counts
-as periods_checked. The expected count is the number of rising edges of pre inside the gate
-window, and the measurement fails when a gate edge lies within 50 ps of such an edge. Its tests
-are in tests/test_measure_divider.py.
+as periods_checked. The expected count is the number of rising edges of pre between the two
+changes of fcount's first synchroniser stage (xfcount.gate1), because a gate edge can land on a
+clock edge, and the synchroniser then decides which edge takes it. The measurement fails when that
+number differs from the window's length by more than one cycle. Its tests are in
+tests/test_measure_divider.py.
 
 | figure | meaning |
 |---|---|
 | n32_errors, n31_errors | wrong div periods at each N |
 | periods_checked | smaller number of judged periods |
 | retime_after_ps, retime_before_ps | retime margins, as in the table above |
-| fcount_count, fcount_expected, fcount_error | count read from q at the end of the count run, rising edges of pre inside the window, and their difference |
+| fcount_count, fcount_expected, fcount_error | count read from q at the end of the count run, rising edges of pre inside the synchronised window, and their difference |
 | fcount_narrowest_ps | narrowest pulse of the gated clock, half the supply to half the supply |
 | fcount_power_uw | mean power of fcount while the window is open |
 | count_cycles | length of the window in prescaler cycles |
@@ -249,7 +251,7 @@ signoff sim signoff/pll.toml divider --corner slow
 python3 -m pytest -v tests/test_measure_divider.py
 ```
 
-The runs at tt, slow and fast took 13 to 18 minutes of wall time each on two cores, and the entry in
+The runs at tt, slow and fast took 15 to 18 minutes of wall time each on two cores, and the entry in
 signoff/pll.toml allows 45 minutes. `python3 -m benches.measure divider --file N32 --file31 N31
 --count-file COUNT --vdd VDD` judges the files of a run again.
 
@@ -271,11 +273,11 @@ Every figure is from the schematics with wire-load estimates, from
 | wall time | 18 min | 15 min | 17 min |
 
 A hand run of fcount alone, clocked at 500 MHz (2.0 GHz divided by 4) through two kit inverters
-and gated for 2.048 µs, counted exactly 1,024 at tt, slow and fast, so bit 10 is reached. A sweep of the
-gate's phase over one clk period in 16 steps at the slow corner gave no gated pulse narrower than
-811 ps.
+and gated for 2.048 µs, counted exactly 1,024 at tt, slow and fast, so bit 10 is reached. A sweep
+of the gate's phase over one period of a 600 MHz clk in 16 steps, with a 30 ns window, at the slow
+corner counted 18 every time and gave no gated pulse narrower than 811 ps.
 
-The power figures of the counters come from an earlier hand run at tt (1.2 V, 27 °C), not from
+The power figures of pcounter and scounter come from an earlier hand run at tt (1.2 V, 27 °C), not from
 signoff. Its deck held the four counter cells and the kit buffer with a separate supply for each
 counter cell, ran N = 31 from a 2.0 GHz input, and averaged each supply current over one div
 period. That deck is not part of the project, and it ran before retime was changed.
@@ -284,7 +286,8 @@ period. That deck is not part of the project, and it ran before retime was chang
 |---|---|---|
 | pcounter | 0.080 mW | 0.6 mW |
 | scounter | 0.045 mW | 0.4 mW |
-| fcount, counting at 600 MHz | 101 µW | 0.1 mW |
+| retime | not run | 0.3 mW |
+| fcount, counting at 600 MHz (divider testbench) | 101 µW | 0.1 mW |
 
 ## Drawn schematics
 
