@@ -1,0 +1,278 @@
+# Loop budget tests
+
+import math
+
+import numpy as np
+import pytest
+
+from model import budget
+
+FREF = 62.5e6
+
+
+def second_order_filter(c1=57e-12, c2=1.5e-12, r1=8.5e3):
+    return budget.Filter(r1, c1, c2, 0.0, 0.0)
+
+
+def loop_at_optimum(ratio=32, kvco=60e6, sampling=False, **values):
+    """A loop whose crossover sits at 1/sqrt(tz tp), where the phase margin has a closed form."""
+    filter_ = second_order_filter(**values)
+    zero = filter_.r1 * filter_.c1
+    pole = filter_.r1 * filter_.c1 * filter_.c2 / (filter_.c1 + filter_.c2)
+    omega = 1 / math.sqrt(zero * pole)
+    ratio_b = 1 + filter_.c1 / filter_.c2
+    icp = omega**2 / math.sqrt(ratio_b) * ratio * (filter_.c1 + filter_.c2) / kvco
+    return budget.Loop(icp, kvco, ratio, filter_, sampling=sampling), omega / (2 * math.pi), ratio_b
+
+
+def plan_loop(kvco=60e6, ratio=32):
+    return budget.Loop(800e-6, kvco, ratio, budget.Filter(8.5e3, 57e-12, 0.25e-12, 5e3, 0.85e-12))
+
+
+def test_phase_margin_closed_form():
+    print("third-order loop at its optimum crossover, no sampling lag")
+    loop, crossover, ratio_b = loop_at_optimum()
+    expected = math.degrees(math.atan(math.sqrt(ratio_b)) - math.atan(1 / math.sqrt(ratio_b)))
+    assert loop.bandwidth() == pytest.approx(crossover, rel=1e-4)
+    assert loop.phase_margin() == pytest.approx(expected, abs=0.01)
+
+
+def test_sampling_lag_costs_half_a_reference_period():
+    print("same loop with the sampling lag")
+    loop, crossover, ratio_b = loop_at_optimum(sampling=True)
+    expected = math.degrees(math.atan(math.sqrt(ratio_b)) - math.atan(1 / math.sqrt(ratio_b)))
+    assert loop.bandwidth() == pytest.approx(crossover, rel=1e-4)
+    assert loop.phase_margin() == pytest.approx(expected - 180 * crossover / FREF, abs=0.01)
+
+
+def test_gain_scales_bandwidth():
+    print("above the zero the open loop falls as 1/f, so the crossover follows the gain")
+    base = plan_loop()
+    doubled = budget.Loop(2 * base.icp, base.kvco, base.ratio, base.filter)
+    ratio = doubled.bandwidth() / base.bandwidth()
+    assert 1.8 < ratio < 2.0
+    assert plan_loop(ratio=31).bandwidth() == pytest.approx(base.bandwidth() * 32 / 31, rel=0.02)
+
+
+def test_plan_filter_figures():
+    print("the plan's first cut at 60 MHz/V: about 2 MHz and above 60 degrees")
+    loop = plan_loop()
+    assert loop.bandwidth() == pytest.approx(2.0e6, rel=0.05)
+    assert 60 < loop.phase_margin() < 70
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_in_either_order(order):
+    print(f"worst of two loops, order {order}")
+    loops = [("weak", plan_loop(kvco=45e6)), ("strong", plan_loop(kvco=95e6))][::order]
+    found = budget.worst(loops)
+    assert found["bandwidth_low"][1] == "weak"
+    assert found["bandwidth_high"][1] == "strong"
+    assert found["phase_margin"][1] == "strong"
+    assert found["bandwidth_high"][0] > 1.8 * found["bandwidth_low"][0]
+
+
+def test_worst_needs_a_loop():
+    with pytest.raises(budget.BudgetError):
+        budget.worst([])
+
+
+@pytest.mark.parametrize("values", [dict(r1=0.0), dict(c1=-1e-12), dict(c2=math.nan)])
+def test_garbled_filter_fails(values):
+    print(f"filter with {values}")
+    good = dict(r1=8.5e3, c1=57e-12, c2=0.25e-12, r3=5e3, c3=0.85e-12)
+    with pytest.raises(budget.BudgetError):
+        budget.Filter(**(good | values))
+
+
+def test_garbled_loop_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.Loop(800e-6, -60e6, 32, plan_loop().filter)
+    with pytest.raises(budget.BudgetError):
+        budget.Loop(math.nan, 60e6, 32, plan_loop().filter)
+
+
+def test_resistor_transfer_at_low_frequency():
+    print("at low frequency each resistor's noise splits across the capacitors on its two sides")
+    filter_ = plan_loop().filter
+    low = filter_.resistor_transfers(2j * math.pi * 1e3)
+    # at low frequency R1's series voltage splits between C1 and C2 + C3
+    share = filter_.c1 / (filter_.c1 + filter_.c2 + filter_.c3)
+    assert abs(low["r1"][0]) == pytest.approx(share, rel=1e-3)
+    assert abs(low["r3"][0]) == pytest.approx((filter_.c1 + filter_.c2) / (filter_.c1 + filter_.c2 + filter_.c3), rel=1e-3)
+    high = filter_.resistor_transfers(2j * math.pi * 1e9)
+    assert abs(high["r3"][0]) < 0.1
+
+
+# jitter
+
+def test_output_source_integrates_flat():
+    print("white output timing integrates over the band alone")
+    source = budget.Source("output", budget.Spectrum.white(1e-30))
+    found = budget.jitter(plan_loop(), 2e9, {"clkbuf": source})
+    assert found["clkbuf"] == pytest.approx(math.sqrt(1e-30 * (31e6 - 10e3)), rel=1e-3)
+    assert found["total"] == pytest.approx(found["clkbuf"])
+
+
+def test_oscillator_source_far_outside_the_loop():
+    print("a 1/f^2 oscillator far above a narrow loop gives its open-loop jitter")
+    narrow = budget.Loop(1e-9, 1e3, 32, plan_loop().filter)
+    level = 1e-3  # rad^2/Hz at 1 Hz, falling as 1/f^2
+    grid = np.geomspace(1e3, 1e8, 50)
+    source = budget.Source("oscillator", budget.Spectrum(grid, level / grid**2))
+    found = budget.jitter(narrow, 2e9, {"vco": source})
+    expected = math.sqrt(level * (1 / 10e3 - 1 / 31e6)) / (2 * math.pi * 2e9)
+    assert found["vco"] == pytest.approx(expected, rel=0.01)
+
+
+def test_reference_source_is_low_passed():
+    print("reference timing passes below the bandwidth and is cut above it")
+    loop = plan_loop()
+    source = budget.Source("reference", budget.Spectrum.white(1.0))
+    low = budget.output_timing(loop, 2e9, source, np.array([10e3]))[0]
+    high = budget.output_timing(loop, 2e9, source, np.array([30e6]))[0]
+    assert low == pytest.approx(1.0, rel=0.01)
+    assert high < 0.01
+
+
+def test_pump_source_scaling():
+    print("pump noise: white part by the duty, referred through Icp and fref")
+    white = budget.Spectrum.white(1e-22)
+    none = budget.Spectrum.white(0.0)
+    source = budget.pump_source(white, none, 0.5e-9, 800e-6)
+    duty = 0.5e-9 * FREF
+    assert source.spectrum(np.array([1e6]))[0] == pytest.approx(duty * 1e-22 / (800e-6 * FREF) ** 2, rel=1e-6)
+    doubled = budget.pump_source(white, none, 1.0e-9, 800e-6)
+    assert doubled.spectrum(np.array([1e6]))[0] == pytest.approx(2 * source.spectrum(np.array([1e6]))[0], rel=1e-6)
+
+
+def test_filter_noise_grows_with_r1():
+    loop = plan_loop()
+    base = budget.jitter(loop, 2e9, budget.filter_sources(loop, 27))
+    bigger = budget.Loop(loop.icp, loop.kvco, loop.ratio, budget.Filter(2 * 8.5e3, 57e-12, 0.25e-12, 5e3, 0.85e-12))
+    larger = budget.jitter(bigger, 2e9, budget.filter_sources(bigger, 27))
+    assert larger["r1"] > base["r1"]
+    assert 10e-15 < base["total"] < 1e-12
+
+
+@pytest.mark.parametrize("where", ["sideways", ""])
+def test_unknown_entry_fails(where):
+    with pytest.raises(budget.BudgetError):
+        budget.jitter(plan_loop(), 2e9, {"x": budget.Source(where, budget.Spectrum.white(1.0))})
+
+
+def test_garbled_spectrum_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.Spectrum([1e3, 1e4], [1e-20])
+    with pytest.raises(budget.BudgetError):
+        budget.Spectrum([1e3, 1e4], [1e-20, math.nan])
+    with pytest.raises(budget.BudgetError):
+        budget.edge_source(-1e-12, 62.5e6, "reference")
+
+
+# impulse sensitivity
+
+def synthetic_crossings(period, steps, kicks, drift=0.0, count=400):
+    times = np.arange(count) * period * (1 + drift * np.arange(count) / count)
+    for step, kick in zip(steps, kicks):
+        times = np.where(times > kick, times + step, times)
+    return times
+
+
+def test_isf_recovers_known_steps():
+    print("crossings with known steps and a drifting frequency")
+    period = 500e-12
+    kicks = np.array([20.3, 60.55, 100.8, 141.05]) * period
+    steps = np.array([-0.4e-12, 0.25e-12, 0.0, 0.6e-12])
+    steady = synthetic_crossings(period, steps, kicks)
+    phase, _, found_period = budget.isf_from_kicks(steady, kicks, 40e-15)
+    assert found_period == pytest.approx(period, rel=1e-3)
+    assert phase == pytest.approx(2 * math.pi * np.array([0.3, 0.55, 0.8, 0.05]), abs=0.01)
+
+    crossings = synthetic_crossings(period, steps, kicks, drift=2e-4)
+    _, sensitivity, _ = budget.isf_from_kicks(crossings, kicks, 40e-15)
+    # an earlier crossing is a phase advance: a negative step gives a positive sensitivity
+    expected = -2 * math.pi * steps / period / 40e-15
+    assert sensitivity == pytest.approx(expected, abs=0.02 * np.max(np.abs(expected)))
+
+
+def test_isf_rejects_bad_input():
+    period = 500e-12
+    crossings = synthetic_crossings(period, [], [])
+    with pytest.raises(budget.BudgetError):
+        budget.isf_from_kicks(crossings, [], 40e-15)
+    with pytest.raises(budget.BudgetError):
+        budget.isf_from_kicks(np.delete(crossings, 50), [100 * period], 40e-15)
+    with pytest.raises(budget.BudgetError):
+        budget.isf_from_kicks(crossings, [crossings[-1] + 1e-9], 40e-15)
+
+
+def test_oscillator_source_from_constant_isf():
+    print("a flat ISF and white noise: S = h^2 S_i / (2 pi f)^2")
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    none = [budget.Spectrum.white(0.0)] * 8
+    source = budget.oscillator_source(phases, np.full(8, 1e10), phases, np.full(8, 1e-22), none)
+    assert source.spectrum(np.array([1e6]))[0] == pytest.approx(1e20 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-3)
+
+    # a sine ISF averages to half its square, and a flicker excess meets only its mean
+    sine = np.sin(phases)
+    flat = [budget.Spectrum.white(4e-22)] * 8
+    folded = budget.oscillator_source(phases, 1e10 * sine, phases, np.full(8, 1e-22), flat)
+    assert folded.spectrum(np.array([1e6]))[0] == pytest.approx(0.5e20 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-3)
+
+
+# supply ripple
+
+SENSITIVITY = 0.05e-12 / 1e-3
+
+
+def test_clkbuf_alone_passes_the_ripple_whole():
+    print("clkbuf alone: 0.05 ps/mV of 24 mV pp")
+    pp, _ = budget.ripple_jitter(plan_loop(), 2e9, 0.0, SENSITIVITY, 0.0)
+    assert pp == pytest.approx(1.2e-12, rel=0.02)
+
+
+def test_matched_pair_is_worse_than_one_buffer():
+    print("divider path matched to clkbuf: about 2.3 times one buffer")
+    loop = plan_loop()
+    one, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, 0.0)
+    pair, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
+    assert 2.0 < pair / one < 2.5
+
+    # the loop removes the matched pair's step once it has settled, so late in each half
+    # period the output is back near zero; with the divider's sign swapped it would stay at
+    # twice the buffer's step
+    time, waves = budget.ripple_response(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
+    total = waves["clkbuf"] + waves["divider"]
+    late = np.argmin(np.abs(time - 0.48 / 1.5e6))
+    assert abs(total[late]) < 0.25 * one
+    swapped = waves["clkbuf"] - waves["divider"]
+    assert abs(swapped[late]) > 0.8 * one
+
+
+def test_pushing_sign_and_worst_of_both():
+    print("pushing: sign of the output step, worst of both signs in either order")
+    loop = plan_loop()
+    time, waves = budget.ripple_response(loop, 2e9, 1.5e6, 0.0, 0.0)
+    # a rising supply raises the frequency, so the output runs early through the first half period
+    quarter = np.argmin(np.abs(time - 0.25 / 1.5e6))
+    assert waves["supply"][quarter] > 0
+    assert waves["push"][quarter] < 0
+
+    def total(push):
+        waves = budget.ripple_response(loop, 2e9, push, SENSITIVITY, 1.6 * SENSITIVITY)[1]
+        return np.ptp(waves["push"] + waves["clkbuf"] + waves["divider"])
+
+    plus, minus = total(1.5e6), total(-1.5e6)
+    assert abs(plus - minus) > 0.05 * max(plus, minus)
+    for sign in (1, -1):
+        pp, worst_sign = budget.ripple_jitter(loop, 2e9, sign * 1.5e6, SENSITIVITY, 1.6 * SENSITIVITY)
+        assert pp == pytest.approx(max(plus, minus), rel=1e-9)
+        assert worst_sign == (1 if plus > minus else -1)
+
+
+def test_ripple_rejects_garbled_input():
+    with pytest.raises(budget.BudgetError):
+        budget.ripple_jitter(plan_loop(), 2e9, math.nan, 0.0, 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.ripple_jitter(plan_loop(), 0.0, 1e6, 0.0, 0.0)
