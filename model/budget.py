@@ -131,6 +131,22 @@ def worst(loops):
     }
 
 
+def design_filter(icp, kvco, ratio, c2, r3, c3, bandwidth=2.0e6, zero_ratio=6.0, fref=FREF):
+    """R1 and C1 that put the crossover at the bandwidth with the zero at bandwidth/zero_ratio."""
+    positive(bandwidth=bandwidth, zero_ratio=zero_ratio)
+
+    def miss(log_r1):
+        r1 = math.exp(log_r1)
+        c1 = zero_ratio / (2 * math.pi * bandwidth * r1)
+        return math.log(Loop(icp, kvco, ratio, Filter(r1, c1, c2, r3, c3), fref).bandwidth() / bandwidth)
+
+    try:
+        r1 = math.exp(optimize.brentq(miss, math.log(100.0), math.log(1e6), xtol=1e-6))
+    except ValueError:
+        raise BudgetError("no R1 between 100 ohm and 1 Mohm gives that bandwidth") from None
+    return r1, zero_ratio / (2 * math.pi * bandwidth * r1)
+
+
 # noise
 
 class Spectrum:
@@ -285,21 +301,24 @@ def isf_from_kicks(crossings, kicks, charge, skip=3):
 def oscillator_source(isf_phase, isf, noise_phase, white, flicker):
     """Phase noise of the free-running oscillator (rad^2/Hz) from its ISF and cyclostationary noise.
 
-    white[k] is the white density (A^2/Hz) of the differential tank current at noise_phase[k];
-    flicker[k] is a Spectrum of its low-frequency excess there. White noise folds from every
-    harmonic (mean of h^2 S); low-frequency noise is converted by the mean of h sqrt(S).
+    white[k] is the density (A^2/Hz) of the differential tank current near the carrier at
+    noise_phase[k], which folds from every harmonic (mean of h^2 S). flicker holds one entry per
+    device: its baseband excess as a Spectrum at each noise phase. A device injects at a fixed
+    node, so its baseband noise is converted by the mean of h sqrt(S) over the cycle, and the
+    devices add in power.
     """
     order = np.argsort(isf_phase)
     wrapped_phase = np.concatenate([isf_phase[order] - 2 * np.pi, isf_phase[order], isf_phase[order] + 2 * np.pi])
     wrapped = np.tile(np.asarray(isf)[order], 3)
     sensitivity = np.interp(np.asarray(noise_phase), wrapped_phase, wrapped)
     white = np.asarray(white, dtype=float)
-    if sensitivity.size != white.size or len(flicker) != white.size:
-        raise BudgetError("one white density and one flicker spectrum are needed at each noise phase")
+    if sensitivity.size != white.size or any(len(device) != white.size for device in flicker):
+        raise BudgetError("one white density and one flicker spectrum per device are needed at each noise phase")
     grid = np.geomspace(JITTER_BAND[0] / 2, JITTER_BAND[1] * 2, 200)
-    rate_white = np.mean(sensitivity**2 * white)
-    rate_flicker = np.mean([h * np.sqrt(spectrum(grid)) for h, spectrum in zip(sensitivity, flicker)], axis=0) ** 2
-    return Source("oscillator", Spectrum(grid, (rate_white + rate_flicker) / (2 * np.pi * grid) ** 2))
+    rate = np.full_like(grid, np.mean(sensitivity**2 * white))
+    for device in flicker:
+        rate += np.mean([h * np.sqrt(spectrum(grid)) for h, spectrum in zip(sensitivity, device)], axis=0) ** 2
+    return Source("oscillator", Spectrum(grid, rate / (2 * np.pi * grid) ** 2))
 
 
 # supply ripple

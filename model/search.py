@@ -56,14 +56,16 @@ def search(frequency_at, ratio, fref=FREF):
 
 
 def lock_point(volts, hertz, target):
-    """Control voltage at which a falling tuning curve meets the target, by linear interpolation."""
+    """Control voltage at which a monotonic tuning curve meets the target, by linear interpolation."""
     volts = np.asarray(volts, dtype=float)
     hertz = np.asarray(hertz, dtype=float)
-    if np.any(np.diff(hertz) >= 0):
-        raise SearchError("the tuning curve must fall as vctrl rises")
-    if not hertz[-1] <= target <= hertz[0]:
-        raise SearchError(f"{target / 1e9:.4f} GHz is outside the band's {hertz[-1] / 1e9:.4f} to {hertz[0] / 1e9:.4f} GHz")
-    return float(np.interp(target, hertz[::-1], volts[::-1]))
+    if np.all(np.diff(hertz) < 0):
+        volts, hertz = volts[::-1], hertz[::-1]
+    elif not np.all(np.diff(hertz) > 0):
+        raise SearchError("the tuning curve is not monotonic")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise SearchError(f"{target / 1e9:.4f} GHz is outside the band's {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, hertz, volts))
 
 
 def slope(volts, hertz, where):

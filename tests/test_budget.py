@@ -72,6 +72,17 @@ def test_worst_picks_in_either_order(order):
     assert found["bandwidth_high"][0] > 1.8 * found["bandwidth_low"][0]
 
 
+def test_design_filter_meets_its_bandwidth():
+    print("R1 and C1 for 2 MHz at 75 MHz/V, zero at fc/6")
+    r1, c1 = budget.design_filter(800e-6, 75e6, 32, 0.25e-12, 5e3, 0.85e-12)
+    loop = budget.Loop(800e-6, 75e6, 32, budget.Filter(r1, c1, 0.25e-12, 5e3, 0.85e-12))
+    assert loop.bandwidth() == pytest.approx(2.0e6, rel=1e-4)
+    assert 1 / (2 * math.pi * r1 * c1) == pytest.approx(2.0e6 / 6, rel=1e-9)
+    assert r1 < 8.5e3
+    with pytest.raises(budget.BudgetError):
+        budget.design_filter(800e-6, 75e6, 32, 0.25e-12, 5e3, 0.85e-12, bandwidth=40e6)
+
+
 def test_worst_needs_a_loop():
     with pytest.raises(budget.BudgetError):
         budget.worst([])
@@ -210,15 +221,39 @@ def test_isf_rejects_bad_input():
 def test_oscillator_source_from_constant_isf():
     print("a flat ISF and white noise: S = h^2 S_i / (2 pi f)^2")
     phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
-    none = [budget.Spectrum.white(0.0)] * 8
-    source = budget.oscillator_source(phases, np.full(8, 1e10), phases, np.full(8, 1e-22), none)
+    source = budget.oscillator_source(phases, np.full(8, 1e10), phases, np.full(8, 1e-22), [])
     assert source.spectrum(np.array([1e6]))[0] == pytest.approx(1e20 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-3)
 
-    # a sine ISF averages to half its square, and a flicker excess meets only its mean
+    # a sine ISF averages to half its square
     sine = np.sin(phases)
-    flat = [budget.Spectrum.white(4e-22)] * 8
-    folded = budget.oscillator_source(phases, 1e10 * sine, phases, np.full(8, 1e-22), flat)
+    folded = budget.oscillator_source(phases, 1e10 * sine, phases, np.full(8, 1e-22), [])
     assert folded.spectrum(np.array([1e6]))[0] == pytest.approx(0.5e20 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-3)
+
+
+def test_baseband_noise_is_converted_device_by_device():
+    print("two devices, each noisy in its own half cycle, against a sine ISF")
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    sine = np.sin(phases)
+    quiet = budget.Spectrum.white(0.0)
+    noisy = budget.Spectrum.white(4e-22)
+    first = [noisy if value > 1e-9 else quiet for value in sine]
+    second = [noisy if value < -1e-9 else quiet for value in sine]
+    source = budget.oscillator_source(phases, 1e10 * sine, phases, np.zeros(8), [first, second])
+    # each device: mean of h sqrt(S) = 1e10 * 2e-11 * (sum of |sin| over its half) / 8
+    half = np.sum(np.abs(sine[sine > 1e-9]))
+    expected = 2 * (1e10 * 2e-11 * half / 8) ** 2 / (2 * math.pi * 1e6) ** 2
+    assert source.spectrum(np.array([1e6]))[0] == pytest.approx(expected, rel=1e-3)
+    # summed before conversion the two halves would cancel
+    summed = budget.oscillator_source(phases, 1e10 * sine, phases, np.zeros(8), [[noisy] * 8])
+    assert summed.spectrum(np.array([1e6]))[0] < 1e-3 * expected
+
+
+def test_oscillator_source_needs_every_phase():
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False)
+    with pytest.raises(budget.BudgetError):
+        budget.oscillator_source(phases, np.ones(8), phases, np.ones(7), [])
+    with pytest.raises(budget.BudgetError):
+        budget.oscillator_source(phases, np.ones(8), phases, np.ones(8), [[budget.Spectrum.white(1.0)] * 7])
 
 
 # supply ripple

@@ -1,0 +1,1159 @@
+#!/usr/bin/env python3
+# Block measurements and the model's parameters
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import budget, params, search  # noqa: E402
+
+FREF = 62.5e6
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Older cells name a few ports differently; each old name stands for the shared one.
+ALIASES = {"vpre": ["vmid"]}
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    temp: float
+    header: str
+    netlist: Path
+    folder: Path
+    ports: dict = field(default_factory=dict)
+    kit: str = ""
+
+    @property
+    def window(self):
+        return 0.3, self.vdd - 0.3
+
+
+def environment_setup(folder=None):
+    """Corner, supply, header and cells from the variables that signoff sets."""
+    try:
+        setup = Setup(
+            corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]), header=os.environ["SIGNOFF_HEADER"],
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]), folder=Path(folder or os.environ["SIGNOFF_DIR"]),
+        )
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"signoff environment missing or garbled ({error})") from None
+    return prepare(setup)
+
+
+def prepare(setup):
+    """Read the cells' port lists and add the kit cells that the decks use."""
+    try:
+        text = setup.netlist.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {setup.netlist}: {error.strerror}") from None
+    setup.ports = cell_ports(text)
+    used = {name.lower() for name in re.findall(r"\bsg13g2_\w+", text)}
+    setup.kit = kit_cells(text, sorted(used | {"sg13g2_inv_1", "sg13g2_inv_4"}))
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    return setup
+
+
+def cell_ports(text):
+    """Port names of every subcircuit in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    ports = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def kit_cells(text, wanted):
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    library = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS).read_text()
+    parts = []
+    for name in wanted:
+        if name in have:
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", library)
+        if not match:
+            raise SimulationError(f"kit cell {name} not found")
+        parts.append(match.group(0))
+    return "".join(parts)
+
+
+def instance(setup, name, cell, nets):
+    """An instance line that connects nets by port name, whatever the cell's port order.
+
+    A port the cell lacks is left out, and an old port name is connected to its shared net.
+    """
+    try:
+        ports = setup.ports[cell]
+    except KeyError:
+        raise SimulationError(f"cell {cell} is not in {setup.netlist}") from None
+    connected = []
+    for port in ports:
+        if port in nets:
+            connected.append(nets[port])
+            continue
+        shared = [new for new, old in ALIASES.items() if port in old and new in nets]
+        if not shared:
+            raise SimulationError(f"no net given for port {port} of {cell}")
+        connected.append(nets[shared[0]])
+    return f"X{name} {' '.join(connected)} {cell}"
+
+
+def has_port(setup, cell, port):
+    return port in setup.ports.get(cell, [])
+
+
+def run_deck(setup, name, body, minutes=5, title=None):
+    """Run one deck in a folder of its own with one ngspice thread; return the folder and log."""
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" + "".join(f"osdi {pdk / osdi}\n" for osdi in OSDI)
+    )
+    lines = [f"* {title or name} at {setup.corner}", f".include {setup.header}", f".include {setup.netlist}", setup.kit, body, ".end", ""]
+    (folder / "run.sp").write_text("\n".join(lines))
+    started = clock.time()
+    print(f"  {name}: running", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: no result after {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: |run simulation\(s\) aborted", log):
+        raise SimulationError(f"{name} failed; see {folder}/run.log")
+    print(f"  {name}: {clock.time() - started:.0f} s", flush=True)
+    return folder, log
+
+
+def results(log, key):
+    """Rows 'key a b c ...' that a deck echoed, as float arrays."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == key:
+            try:
+                rows.append(np.array([float(word) for word in words[1:]]))
+            except ValueError:
+                raise SimulationError(f"garbled result line: {line}") from None
+    return rows
+
+
+DRIVERS = """
+.subckt level out vdd vss value=0
+Vin in vss {vdd*(1-value)}
+Xinv out in vdd vss sg13g2_inv_1
+.ends level
+"""
+
+
+def static_bits(prefix, nets, values):
+    """Kit inverters that hold each net at its logic value."""
+    return "\n".join(f"X{prefix}{index} {net} vdd 0 level value={value}" for index, (net, value) in enumerate(zip(nets, values)))
+
+
+def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True):
+    """Bias, oscillator, bank and coil, loaded by both buffers as in the loop."""
+    bits = [f"{{floor({band_param}/{2 ** bit})-2*floor({band_param}/{2 ** (bit + 1)})}}" for bit in (3, 2, 1, 0)]
+    lines = [
+        DRIVERS,
+        f"Vdd vdd 0 {{{supply}}}",
+        static_bits("Len", ["en"], [1]),
+        static_bits("Lsel", ["presel1", "presel0"], [0, 0]),
+        "\n".join(f"Xband{bit} band{bit} vdd 0 level value={value}" for bit, value in zip((3, 2, 1, 0), bits)),
+        instance(setup, "bias", "bias", {"en": "en", "presel1": "presel1", "presel0": "presel0", "iref_cp": "iref_cp",
+                                         "vtail": "vtail", "ibuf": "ibuf", "idiv": "idiv", "vtemp": "vtemp", "vpre": "vpre",
+                                         "vdd": "vdd", "vss": "0"}),
+        "Viref iref_load iref_cp 0\nRiref vdd iref_load 2k",
+        instance(setup, "vco", "vco", {"lp": "lp", "ln": "ln", "vctrl": "vctrl", "vtail": "vtail", "vtemp": "vtemp",
+                                       "en": "en", "vdd": "vdd", "vss": "0"}),
+        instance(setup, "bank", "capbank", {"lp": "lp", "ln": "ln", "band3": "band3", "band2": "band2", "band1": "band1",
+                                            "band0": "band0", "vdd": "vdd", "vss": "0"}),
+        "Xcoil lp ln 0 coil_pi" if coil else "",
+    ]
+    if not buffers:
+        # the buffers' reference currents go to resistors in their place
+        return "\n".join(lines + ["Ribuf vdd ibuf 5k", "Ridiv vdd idiv 5k"])
+    lines += [
+        instance(setup, "clkbuf", "clkbuf", {"inp": "lp", "inn": "ln", "out": "clk", "ibuf": "ibuf", "en": "en", "vdd": "vdd", "vss": "0"}),
+        "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1",
+        instance(setup, "divbuf", "divbuf", {"inp": "lp", "inn": "ln", "out": "vin_div", "idiv": "idiv", "en": "en", "vdd": "vdd", "vss": "0"}),
+        "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4",
+    ]
+    return "\n".join(lines)
+
+
+SETTLE = 30e-9
+PERIODS = 12
+
+
+@dataclass
+class Point:
+    band: int
+    vctrl: float
+    temp: float = None
+    supply_step: float = 0.0
+    vctrl_step: float = 0.0
+    max_step: float = 10e-12
+    extend: bool = False
+
+
+def control_vectors(table):
+    """Control-block vectors filled one element at a time; compose reads '0.01 -0.01' as a difference."""
+    lines = []
+    for key, values in table.items():
+        lines.append(f"let {key} = vector({max(2, len(values))})")
+        lines += [f"let {key}[{index}] = {value:.9g}" for index, value in enumerate(values)]
+    return "\n".join(lines)
+
+
+def oscillator_points(setup, name, points, minutes=15):
+    """Run the oscillator once for each point and read its waveforms.
+
+    The varactor bias network settles for about 30 ns after the kick, so the periods are counted
+    after that. A vctrl step, where asked for, comes after the counted periods.
+    """
+    stop = SETTLE + (PERIODS + 2) / 1.85e9
+    step_at = stop
+    table = {
+        "bands": [point.band for point in points], "volts": [point.vctrl for point in points],
+        "temps": [setup.temp if point.temp is None else point.temp for point in points],
+        "supplies": [point.supply_step for point in points], "steps": [point.vctrl_step for point in points],
+        "stops": [stop + (8e-9 if point.vctrl_step or point.extend else 0.0) for point in points],
+        "maxsteps": [point.max_step for point in points],
+    }
+    vectors = control_vectors(table)
+    body = f"""
+.param band=0 vc=0.6 dvdd=0 dvc=0
+{oscillator_core(setup, supply="vdd+dvdd")}
+Vctrl vctrl 0 pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.5e-9:.6g} {{vc+dvc}})
+Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
+
+* retime clocked by divbuf, data toggling every 1.1 ns
+Vdata data_n 0 pulse(0 {{vdd+dvdd}} 2n 50p 50p 1.05n 2.2n)
+Xdata data data_n vdd 0 sg13g2_inv_1
+{instance(setup, "retime", "retime", {"d": "data", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})}
+Xq_load q_n q vdd 0 sg13g2_inv_1
+
+.control
+option method=trap
+set wr_singlescale
+set wr_vecnames
+{vectors}
+foreach job {' '.join(str(index) for index in range(len(points)))}
+  let band_now = bands[$job]
+  let volt_now = volts[$job]
+  let supply_now = supplies[$job]
+  let step_now = steps[$job]
+  let stop_now = stops[$job]
+  let max_now = maxsteps[$job]
+  let temp_now = temps[$job]
+  alterparam band=$&band_now
+  alterparam vc=$&volt_now
+  alterparam dvdd=$&supply_now
+  alterparam dvc=$&step_now
+  reset
+  option temp=$&temp_now
+  tran $&max_now $&stop_now 0 $&max_now
+  wrdata point$job v(lp) v(ln) v(clk) v(vin_div) v(q) i(vctrl)
+  echo "point $job"
+  destroy all
+end
+.endc
+"""
+    folder, log = run_deck(setup, name, body, minutes=minutes)
+    done = results(log, "point")
+    if len(done) != len(points):
+        raise SimulationError(f"{name}: {len(done)} of {len(points)} oscillator points ran")
+    return [measure_point(folder / f"point{index}", point, setup, step_at) for index, point in enumerate(points)]
+
+
+def warped(frequency, steps):
+    """Undo the trapezoidal rule's frequency warping of an LC tank.
+
+    The rule maps the tank's frequency f to f_n with tan(pi f_n h) = pi f h, for a step h. With a
+    varying step, h is the step's time-weighted rms. At 10 ps and 2 GHz this moves the frequency
+    by about 0.13 %.
+    """
+    steps = steps[steps > 0]
+    step = math.sqrt(np.sum(steps**3) / np.sum(steps))
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
+def measure_point(path, point, setup, step_at):
+    from benches.measure.waves import MeasureError, column, crossings, edges, read
+
+    try:
+        time, columns = read(path)
+        difference = column(columns, "lp") - column(columns, "ln")
+        keep = (time >= SETTLE) & (time <= step_at)
+        rising = crossings(time[keep], difference[keep], 0.0)
+        if rising.size < PERIODS // 2:
+            raise MeasureError(f"the oscillator did not run at band {point.band}, {point.vctrl:.3f} V")
+        counted = (rising.size - 1) / (rising[-1] - rising[0])
+        inside = (time >= rising[0]) & (time <= rising[-1])
+        found = {
+            "frequency": warped(counted, np.diff(time[inside])),
+            "amplitude": float(np.ptp(difference[keep])) / 2,
+            "common_mode": float(np.mean((column(columns, "lp") + column(columns, "ln"))[keep])) / 2,
+        }
+        vdd = setup.vdd + point.supply_step
+        period = 1 / counted
+        found["clkbuf_delay"] = edge_delay(rising, edges(time[keep], column(columns, "clk")[keep], vdd), period)
+        clock_edges = edges(time[keep], column(columns, "vin_div")[keep], vdd)
+        found["divider_delay"] = retime_delay(rising, clock_edges, time[keep], column(columns, "q")[keep], vdd, period)
+        charge_window = time >= step_at - 1e-9
+        found["charge"] = float(np.trapezoid(column(columns, "i(vctrl)")[charge_window], time[charge_window]))
+        return found
+    except MeasureError as error:
+        raise SimulationError(f"{path}: {error}") from None
+
+
+def edge_delay(tank, output, period):
+    """Mean delay from each tank rising crossing to the next output edge."""
+    from benches.measure.waves import MeasureError
+
+    if output.size < 4:
+        raise MeasureError("too few output edges")
+    index = np.searchsorted(tank, output) - 1
+    valid = index >= 0
+    delays = output[valid] - tank[index[valid]]
+    if np.ptp(delays) > 0.3 * period:
+        raise MeasureError("the output edges are not locked to the tank")
+    return float(np.mean(delays))
+
+
+def retime_delay(tank, clock, time, q, vdd, period):
+    """Delay from the tank crossing behind each retime clock edge to the q edge it gives."""
+    from benches.measure.waves import MeasureError, edges
+
+    q_edges = np.sort(np.concatenate([edges(time, q, vdd, True), edges(time, q, vdd, False)]))
+    if q_edges.size < 2 or clock.size < 4:
+        raise MeasureError("retime did not switch")
+    launch = clock[np.searchsorted(clock, q_edges) - 1]
+    source = tank[np.searchsorted(tank, launch) - 1]
+    valid = (np.searchsorted(clock, q_edges) > 0) & (np.searchsorted(tank, launch) > 0)
+    if np.count_nonzero(valid) < 2:
+        raise MeasureError("no retimed edge follows a counted tank crossing")
+    # a data edge that lands on a clock edge gives one slow q edge, so take the median
+    return float(np.median(q_edges[valid] - source[valid]))
+
+
+# loop filter
+
+def filter_values(setup):
+    """R1, C1, C2, R3 and the filter's own capacitance at vctrl, fitted to its AC impedances.
+
+    The cell is driven by an AC current at in with vctrl open and preset low. Its input
+    impedance and the transfer to vctrl are fitted to the filter's topology, which folds the
+    resistors' and switches' parasitic capacitance into the nearest element.
+    """
+    from scipy import optimize
+
+    nets = {"in": "in", "vctrl": "vctrl", "mid": "mid", "preset": "preset", "vpre": "vpre", "vss": "0"}
+    body = f"""
+{DRIVERS}
+Vdd vdd 0 {{vdd}}
+{static_bits("Lpre", ["preset"], [0])}
+Vpre vpre 0 {{vdd/2}}
+{instance(setup, "lf", "lf", nets)}
+Iin 0 in dc 0 ac 1
+Rbias in vpre 1e12
+.control
+ac dec 4 1e3 1e9
+let zin = v(in)
+let tv = v(vctrl) / v(in)
+echo "columns frequency real_zin imag_zin real_tv imag_tv"
+let k = 0
+let count = length(frequency)
+while k < count
+  let f = real(frequency[k])
+  let a = real(zin[k])
+  let b = imag(zin[k])
+  let c = real(tv[k])
+  let d = imag(tv[k])
+  echo "impedance $&f $&a $&b $&c $&d"
+  let k = k + 1
+end
+.endc
+"""
+    _, log = run_deck(setup, "filter", body, minutes=2)
+    rows = np.array(results(log, "impedance"))
+    if rows.ndim != 2 or rows.shape[0] < 10:
+        raise SimulationError("filter: too few AC points")
+    frequency, measured_z, measured_t = rows[:, 0], rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]
+    s = 2j * np.pi * frequency
+
+    def model(values):
+        r1, c1, c2, r3, c3 = np.exp(values)
+        branch = budget.Filter(r1, c1, c2, r3, c3)
+        transfer = 1 / (1 + s * r3 * c3)
+        return branch.transimpedance(s) / transfer, transfer
+
+    def residual(values):
+        z, t = model(values)
+        return np.concatenate([np.abs(np.log(z / measured_z)), np.abs(np.log(t / measured_t))])
+
+    start = np.log([8.5e3, 57e-12, 0.25e-12, 5e3, 0.1e-12])
+    fitted = optimize.least_squares(residual, start, x_scale=1.0, max_nfev=4000)
+    worst = float(np.max(residual(fitted.x)))
+    if worst > 0.02:
+        raise SimulationError(f"filter: the R1-C1-C2-R3-C3 fit misses the cell by {worst * 100:.1f} %")
+    r1, c1, c2, r3, c3 = np.exp(fitted.x)
+    print(f"  filter: R1 {r1 / 1e3:.3f} k, C1 {c1 * 1e12:.2f} p, C2 {c2 * 1e12:.3f} p, R3 {r3 / 1e3:.3f} k, "
+          f"own C3 {c3 * 1e15:.0f} f, fit within {worst * 100:.2f} %", flush=True)
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3_filter": c3, "fit_error": worst}
+
+
+# bias levels
+
+def preset_levels(setup):
+    """vpre at each presel code; a bias without presel gives its one level for every code."""
+    levels = {}
+    body_lines = [DRIVERS, "Vdd vdd 0 {vdd}"]
+    for name, code in (("mid", (0, 0)), ("low", (0, 1)), ("high", (1, 0))):
+        body_lines += [
+            static_bits(f"L{name}", [f"en_{name}", f"p1_{name}", f"p0_{name}"], [1, *code]),
+            instance(setup, f"bias_{name}", "bias", {
+                "en": f"en_{name}", "presel1": f"p1_{name}", "presel0": f"p0_{name}", "iref_cp": f"iref_{name}",
+                "vtail": f"vtail_{name}", "ibuf": f"ibuf_{name}", "idiv": f"idiv_{name}", "vtemp": f"vtemp_{name}",
+                "vpre": f"vpre_{name}", "vdd": "vdd", "vss": "0"}),
+            f"Riref_{name} vdd iref_{name} 2k\nRtail_{name} vdd vtail_{name} 3k",
+            f"Ribuf_{name} vdd ibuf_{name} 5k\nRidiv_{name} vdd idiv_{name} 5k",
+            # the filter's 57 pF reaches vpre only through the preset switches; at dc it is open
+            f"Rpre_{name} vpre_{name} 0 1e9",
+        ]
+    body_lines.append(".control\nop\n" + "\n".join(f"let level = v(vpre_{name})\necho \"vpre {index} $&level\"" for index, name in enumerate(("mid", "low", "high"))) + "\n.endc")
+    _, log = run_deck(setup, "preset_levels", "\n".join(body_lines), minutes=2)
+    rows = results(log, "vpre")
+    if len(rows) != 3:
+        raise SimulationError("preset_levels: not every level was printed")
+    for row, name in zip(rows, ("mid", "low", "high")):
+        levels[name] = float(row[1])
+    levels["selectable"] = has_port(setup, "bias", "presel0")
+    return levels
+
+
+# pump
+
+PUMP_CODE = 3
+
+
+def pump_copy(setup, name, hold, up=0, dn=0, switches=None):
+    """A pump at code 3 with its own bias, its output on a held node.
+
+    The switches are held at up and dn by kit inverters unless their nets are given.
+    """
+    code = [(PUMP_CODE >> bit) & 1 for bit in (2, 1, 0)]
+    nets = {"code2": f"c2_{name}", "code1": f"c1_{name}", "code0": f"c0_{name}", "iref": f"iref_{name}",
+            "out": f"out_{name}", "mid": hold, "vdd": "vdd", "vss": "0"}
+    levels = [static_bits(f"L{name}", [f"c2_{name}", f"c1_{name}", f"c0_{name}", f"en_{name}"], [*code, 1])]
+    if switches:
+        nets |= switches
+    else:
+        nets |= {"up": f"up_{name}", "upb": f"upb_{name}", "dn": f"dn_{name}", "dnb": f"dnb_{name}"}
+        levels.append(static_bits(f"S{name}", [f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}"], [up, 1 - up, dn, 1 - dn]))
+    return "\n".join([
+        *levels,
+        instance(setup, f"bias_{name}", "bias", {
+            "en": f"en_{name}", "presel1": "0", "presel0": "0", "iref_cp": f"iref_{name}", "vtail": f"vtail_{name}",
+            "ibuf": f"ibuf_{name}", "idiv": f"idiv_{name}", "vtemp": f"vtemp_{name}", "vpre": f"vpre_{name}",
+            "vdd": "vdd", "vss": "0"}),
+        f"Rtail_{name} vdd vtail_{name} 3k\nRibuf_{name} vdd ibuf_{name} 5k\nRidiv_{name} vdd idiv_{name} 5k\nRpre_{name} vpre_{name} 0 1e9",
+        instance(setup, f"cp_{name}", "cp", nets),
+    ])
+
+
+def pump(setup):
+    """Up and down currents over the window at code 3, the leak with both off, and the noise with both on."""
+    low, high = setup.window
+    body = f"""
+{DRIVERS}
+Vdd vdd 0 {{vdd}}
+Vhold hold 0 {{vdd/2}} ac 1
+{pump_copy(setup, "up", "hold", up=1)}
+* each ammeter reads the current that leaves the pump
+Vup out_up hold 0
+{pump_copy(setup, "dn", "hold", dn=1)}
+Vdn out_dn hold 0
+{pump_copy(setup, "off", "hold")}
+Voff out_off hold 0
+{pump_copy(setup, "both", "hold", up=1, dn=1)}
+Rboth out_both hold 1 noisy=0
+
+.control
+dc Vhold {low:.4f} {high:.4f} 0.025
+let k = 0
+let count = length(v(hold))
+while k < count
+  let volt = v(hold)[k]
+  let source = i(vup)[k]
+  let sink = -i(vdn)[k]
+  let leak = i(voff)[k]
+  echo "pump $&volt $&source $&sink $&leak"
+  let k = k + 1
+end
+noise v(out_both,hold) Vhold dec 4 1e3 1e9 1
+setplot noise1
+set wr_vecnames
+wrdata pump_noise all
+.endc
+"""
+    folder, log = run_deck(setup, "pump", body, minutes=3)
+    rows = np.array(results(log, "pump"))
+    if rows.ndim != 2 or rows.shape[0] < 5:
+        raise SimulationError("pump: the dc sweep did not run")
+    volts, source, sink, leak = rows.T
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise SimulationError("pump: a current has the wrong sign; check up and dn")
+    frequency, groups = noise_groups(folder / "pump_noise", {"bias": ".xbias_both."}, "pump")
+    # the held node is 1 ohm, so the output voltage density is the current density
+    return {"volts": volts, "up": source, "down": sink, "leak": leak, "noise_frequency": frequency, "noise": groups}
+
+
+def noise_devices(path):
+    """Each device's noise density (V^2/Hz) from an ngspice noise plot, and the total.
+
+    wrdata writes each vector beside its own frequency column, and device names may hold
+    spaces, so the header is split at the frequency columns. A device's own vector holds its
+    total, and its generators follow as DEVICE_suffix, which are left out.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read noise file {path}: {error}") from None
+    names = [part.strip() for part in re.split(r"(?:^|\s)frequency(?=\s|$)", header) if part.strip()]
+    names = ["frequency"] + names
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    every = set(names)
+    devices, total = {}, None
+    for index, name in enumerate(names):
+        if name == "onoise_spectrum":
+            total = data[:, 2 * index + 1] ** 2
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        cuts = [position for position, letter in enumerate(name) if letter == "_" and position > len("onoise_")]
+        if any(name[:position] in every for position in cuts):
+            continue
+        devices[name[len("onoise_"):]] = data[:, 2 * index + 1] ** 2
+    if not devices:
+        raise SimulationError(f"{path}: no device noise; was the noise summary asked for?")
+    if total is not None and not np.allclose(sum(devices.values()), total, rtol=0.02, atol=0.0):
+        raise SimulationError(f"{path}: the device noise does not add up to the total")
+    return data[:, 0], devices
+
+
+def group_of(device, prefixes, rest):
+    return next((key for key, prefix in prefixes.items() if prefix in device.lower()), rest)
+
+
+def noise_groups(path, prefixes, rest):
+    """Noise densities summed in groups by instance path."""
+    frequency, devices = noise_devices(path)
+    groups = {name: np.zeros_like(frequency) for name in [*prefixes, rest]}
+    for device, density in devices.items():
+        groups[group_of(device, prefixes, rest)] += density
+    return frequency, groups
+
+
+# phase detector and lock detector
+
+def pfd_overlap(setup):
+    """Both outputs' pulse width with the reference and divider edges together, the pump as load."""
+    body = f"""
+{DRIVERS}
+Vdd vdd 0 {{vdd}}
+Vsrc src 0 pulse(0 {{vdd}} 2n 100p 100p 7.9n 16n)
+Xr1 ref_n src vdd 0 sg13g2_inv_1
+Xr2 ref ref_n vdd 0 sg13g2_inv_4
+Xd1 div_n src vdd 0 sg13g2_inv_1
+Xd2 div div_n vdd 0 sg13g2_inv_4
+{static_bits("Len", ["en"], [1])}
+{instance(setup, "pfd", "pfd", {"ref": "ref", "div": "div", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"})}
+* the detector's up drives the pump's down switches, as at the top level
+{pump_copy(setup, "load", "hold", switches={"up": "dn", "upb": "dnb", "dn": "up", "dnb": "upb"})}
+Vhold hold 0 {{vdd/2}} ac 1
+Vout out_load hold 0
+.control
+option method=trap
+set wr_singlescale
+set wr_vecnames
+tran 5p 52n 0 5p
+wrdata pfd v(up) v(dn)
+.endc
+"""
+    folder, _ = run_deck(setup, "pfd", body, minutes=3)
+    from benches.measure.waves import MeasureError, column, edges, read
+
+    try:
+        time, columns = read(folder / "pfd")
+        widths = []
+        for name in ("up", "dn"):
+            rise = edges(time, column(columns, name), setup.vdd, True)
+            fall = edges(time, column(columns, name), setup.vdd, False)
+            rise = rise[rise > 17e-9]
+            pairs = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
+            if len(pairs) < 2:
+                raise MeasureError(f"{name} gave fewer than two pulses")
+            widths.append(np.mean(pairs))
+    except MeasureError as error:
+        raise SimulationError(f"pfd: {error}") from None
+    return float(np.mean(widths)), widths
+
+
+def lockdet_delay(setup, overlap):
+    """The lock detector's delay D behind ref: the static phase error at which sample sets, plus the overlap.
+
+    Returns None where the netlist has no lock detector.
+    """
+    if "lockdet" not in setup.ports:
+        return None
+    offsets = np.concatenate([np.arange(0.2e-9, 2.4e-9, 0.2e-9)])
+    found = lockdet_runs(setup, "lockdet_coarse", offsets)
+    first = next((offset for offset, sampled in zip(offsets, found) if sampled), None)
+    if first is None or first == offsets[0]:
+        raise SimulationError("lockdet: sample never sets, or sets at every offset tried")
+    fine = np.arange(first - 0.2e-9, first + 1e-12, 0.02e-9)
+    found = lockdet_runs(setup, "lockdet_fine", fine)
+    threshold = next(offset for offset, sampled in zip(fine, found) if sampled)
+    return float(threshold + overlap)
+
+
+def lockdet_runs(setup, name, offsets):
+    """For each offset of the reference ahead of div, whether sample is set on the last cycles."""
+    table = control_vectors({"offsets": list(offsets)})
+    body = f"""
+.param lead=1n
+{DRIVERS}
+Vdd vdd 0 {{vdd}}
+Vref_src ref_src 0 pulse(0 {{vdd}} {{4n-lead}} 100p 100p 7.9n 16n)
+Vdiv_src div_src 0 pulse(0 {{vdd}} 4n 100p 100p 7.9n 16n)
+Xr1 ref_n ref_src vdd 0 sg13g2_inv_1
+Xr2 ref ref_n vdd 0 sg13g2_inv_4
+Xd1 div_n div_src vdd 0 sg13g2_inv_1
+Xd2 div div_n vdd 0 sg13g2_inv_4
+{static_bits("Len", ["en"], [1])}
+{instance(setup, "pfd", "pfd", {"ref": "ref", "div": "div", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"})}
+{instance(setup, "lockdet", "lockdet", {"ref": "ref", "div": "div", "up": "up", "dn": "dn", "sample": "sample", "vdd": "vdd", "vss": "0"})}
+Csample sample 0 20f
+.control
+option method=trap
+{table}
+foreach job {' '.join(str(index) for index in range(len(offsets)))}
+  let lead_now = offsets[$job]
+  alterparam lead=$&lead_now
+  reset
+  tran 10p 54n 0 10p
+  meas tran high avg v(sample) from=37n to=52n > /dev/null
+  echo "sampled $job $&high"
+  destroy all
+end
+.endc
+"""
+    _, log = run_deck(setup, name, body, minutes=5)
+    rows = results(log, "sampled")
+    if len(rows) != len(offsets):
+        raise SimulationError(f"{name}: {len(rows)} of {len(offsets)} runs")
+    return [row[1] > setup.vdd / 2 for row in rows]
+
+
+# oscillator noise
+
+KICKS = 24
+KICK_SPACING = 6
+KICK_CHARGE = 50e-15
+NOISE_PHASES = 12
+
+
+def isf(setup, band, vctrl, frequency):
+    """Impulse sensitivity from small charge kicks in one transient at 200 steps a cycle.
+
+    The kicks step through the cycle, one every KICK_SPACING periods, so the amplitude recovers
+    between them. One quiet cycle after the last kick gives the bias points for the noise runs.
+    """
+    period = 1 / frequency
+    start = SETTLE
+    kicks = start + np.arange(KICKS) * KICK_SPACING * period + np.arange(KICKS) / KICKS * period
+    stop = kicks[-1] + (KICK_SPACING + 3) * period
+    width, edge = 20e-12, 5e-12
+    amplitude = KICK_CHARGE / (width + edge)
+    corners = [(0.0, 0.0)]
+    for kick in kicks:
+        corners += [(kick, 0.0), (kick + edge, amplitude), (kick + edge + width, amplitude), (kick + 2 * edge + width, 0.0)]
+    pwl = " ".join(f"{time:.6e} {value:.6e}" for time, value in corners)
+    body = f"""
+.param band={band}
+{oscillator_core(setup, buffers=False)}
+Vctrl vctrl 0 {vctrl:.6f}
+Istart lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
+Ikick ln lp pwl({pwl})
+.control
+option method=trap
+set wr_singlescale
+set wr_vecnames
+tran 2.5p {stop:.6e} 0 2.5p
+wrdata isf v(lp) v(ln)
+.endc
+"""
+    folder, _ = run_deck(setup, "isf", body, minutes=10)
+    from benches.measure.waves import MeasureError, column, crossings, read
+
+    try:
+        time, columns = read(folder / "isf")
+    except MeasureError as error:
+        raise SimulationError(f"isf: {error}") from None
+    difference = column(columns, "lp") - column(columns, "ln")
+    keep = time > start - 8 * period
+    rising = crossings(time[keep], difference[keep], 0.0)
+    try:
+        phase, sensitivity, measured_period = budget.isf_from_kicks(rising, kicks, KICK_CHARGE)
+    except budget.BudgetError as error:
+        raise SimulationError(f"isf: {error}") from None
+
+    # take the bias points from the quiet cycle after the last kick's recovery
+    quiet = rising[rising > kicks[-1] + (KICK_SPACING - 1) * period]
+    if quiet.size < 2:
+        raise SimulationError("isf: no quiet cycle after the last kick")
+    times = quiet[0] + np.arange(NOISE_PHASES) / NOISE_PHASES * (quiet[1] - quiet[0])
+    bias_points = [(float(np.interp(t, time, column(columns, "lp"))), float(np.interp(t, time, column(columns, "ln")))) for t in times]
+    return {
+        "phase": phase, "sensitivity": sensitivity, "period": measured_period,
+        "noise_phase": 2 * np.pi * np.arange(NOISE_PHASES) / NOISE_PHASES, "bias_points": bias_points,
+    }
+
+
+def tank_noise(setup, band, vctrl, bias_points, carrier):
+    """Differential noise current into the tank at each bias point of the cycle, by device group.
+
+    lp and ln are held at the cycle's voltages through noiseless 1 ohm resistors, so the voltage
+    between them is the short-circuit noise current times 2 ohm. The coil is left out because it
+    shorts the held nodes at dc; its own noise is found alone at the carrier.
+    """
+    table = control_vectors({"plus": [point[0] for point in bias_points], "minus": [point[1] for point in bias_points]})
+    high = f"{carrier:.6e}"
+    body = f"""
+.param band={band} vlp=0.6 vln=0.6
+{oscillator_core(setup, buffers=False, coil=False)}
+Vctrl vctrl 0 {vctrl:.6f}
+Vlp lp_hold 0 {{vlp}} ac 1
+Vln ln_hold 0 {{vln}}
+Rlp lp_hold lp 1 noisy=0
+Rln ln_hold ln 1 noisy=0
+
+* the coil alone, its nodes held the same way
+Xcoil_alone cp cn 0 coil_pi
+Rcp cp 0 1 noisy=0
+Rcn cn 0 1 noisy=0
+Vcoil_in cq 0 0 ac 1
+Rcq cq 0 1
+
+.control
+set wr_vecnames
+{table}
+foreach job {' '.join(str(index) for index in range(len(bias_points)))}
+  let plus_now = plus[$job]
+  let minus_now = minus[$job]
+  alterparam vlp=$&plus_now
+  alterparam vln=$&minus_now
+  reset
+  noise v(lp,ln) Vlp dec 3 5e3 62e6 1
+  setplot noise1
+  wrdata tank_low$job all
+  destroy all
+  noise v(lp,ln) Vlp lin 2 {high} {float(high) * 1.05:.6e} 1
+  setplot noise1
+  wrdata tank_high$job all
+  destroy all
+  echo "tank $job"
+end
+noise v(cp,cn) Vcoil_in lin 2 {high} {float(high) * 1.05:.6e} 1
+setplot noise1
+wrdata coil all
+.endc
+"""
+    folder, log = run_deck(setup, "tank_noise", body, minutes=10)
+    if len(results(log, "tank")) != len(bias_points):
+        raise SimulationError("tank_noise: not every bias point ran")
+    groups = {"bias": ".xbias."}
+    white = {"oscillator": [], "bias": []}
+    baseband = {}
+    for index in range(len(bias_points)):
+        low_frequency, low = noise_devices(folder / f"tank_low{index}")
+        _, top = noise_devices(folder / f"tank_high{index}")
+        level = {name: 0.0 for name in white}
+        for device, density in top.items():
+            # the held nodes turn the 2 ohm voltage density into current: divide by 4
+            level[group_of(device, groups, "oscillator")] += float(density[0]) / 4
+            excess = np.maximum(low[device] / 4 - float(density[0]) / 4, 0.0)
+            baseband.setdefault(device, []).append(excess)
+        for name in white:
+            white[name].append(level[name])
+
+    # keep the devices whose baseband noise matters, each with its own spectrum at every phase
+    flicker = {"oscillator": [], "bias": []}
+    largest = max(float(np.max(values)) for values in baseband.values())
+    for device, values in baseband.items():
+        if float(np.max(values)) > 1e-6 * largest:
+            flicker[group_of(device, groups, "oscillator")].append([budget.Spectrum(low_frequency, each) for each in values])
+    _, coil = noise_groups(folder / "coil", {}, "coil")
+    white["coil"] = [float(coil["coil"][0]) / 4] * len(bias_points)
+    flicker["coil"] = []
+    return white, flicker
+
+
+# buffer edge noise
+
+def buffer_noise(setup, common_mode, amplitude, carrier):
+    """Edge jitter of clkbuf and divbuf, estimated from .noise at the dc bias point.
+
+    Both buffers couple their inputs and their last stages by capacitors, so no dc input holds
+    them at their switching point. Their output noise, integrated over frequency and referred to
+    the input by the gain at the carrier, is taken as the input noise at an edge, and the tank's
+    differential slew at its crossing turns it into time. Both buffers carry their next stage as
+    load.
+    """
+    found = {}
+    for name, output, nets, load in (
+        ("clkbuf", "clk", {"out": "clk", "ibuf": "ibuf"}, "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1\nRidiv vdd idiv 5k"),
+        ("divbuf", "vin_div", {"out": "vin_div", "idiv": "idiv"},
+         "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4\nVdata data 0 0\nRibuf vdd ibuf 5k\n" + instance(
+             setup, "retime", "retime", {"d": "data", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})),
+    ):
+        body = f"""
+{DRIVERS}
+Vdd vdd 0 {{vdd}}
+{static_bits("Len", ["en", "presel1", "presel0"], [1, 0, 0])}
+{instance(setup, "bias", "bias", {"en": "en", "presel1": "presel1", "presel0": "presel0", "iref_cp": "iref_cp",
+                                   "vtail": "vtail", "ibuf": "ibuf", "idiv": "idiv", "vtemp": "vtemp", "vpre": "vpre",
+                                   "vdd": "vdd", "vss": "0"})}
+Riref vdd iref_cp 2k
+Rtail vdd vtail 3k
+Rpre vpre 0 1e9
+
+* a differential input about the tank's common mode
+Vcm cm 0 {common_mode:.6f}
+Vd d 0 0 ac 1
+Ep inp cm d 0 0.5
+En inn cm d 0 -0.5
+{instance(setup, name, name, {"inp": "inp", "inn": "inn", "en": "en", "vdd": "vdd", "vss": "0", "ibuf": "ibuf", "idiv": "idiv"} | nets)}
+{load}
+
+.control
+set wr_vecnames
+set wr_singlescale
+ac lin 1 {carrier:.6e} {carrier:.6e}
+let gain = abs(v({output}))
+echo "gain $&gain"
+noise v({output}) Vd dec 10 1e5 1e11
+setplot noise1
+wrdata {name}_noise onoise_spectrum
+.endc
+"""
+        folder, log = run_deck(setup, f"{name}_noise", body, minutes=3)
+        rows = results(log, "gain")
+        if len(rows) != 1 or not rows[0][0] > 0:
+            raise SimulationError(f"{name}_noise: no gain at the carrier")
+        gain = float(rows[0][0])
+        from benches.measure.waves import MeasureError, read
+
+        try:
+            frequency, columns = read(folder / f"{name}_noise")
+        except MeasureError as error:
+            raise SimulationError(f"{name}_noise: {error}") from None
+        sigma_v = math.sqrt(float(np.trapezoid(columns["onoise_spectrum"] ** 2, frequency)))
+        slew = 2 * math.pi * carrier * amplitude
+        found[name] = sigma_v / gain / slew
+        print(f"  {name}: gain {gain:.1f} at the carrier, input noise {sigma_v / gain * 1e6:.1f} uV rms, "
+              f"edge jitter {found[name] * 1e15:.1f} fs rms (estimate)", flush=True)
+    return found
+
+
+# tuning curves
+
+CURVE_POINTS = 7
+BASIS_BANDS = (0, 1, 2, 4, 8, 15)
+SUPPLY_STEP = 12e-3
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+
+class BankModel:
+    """1/f^2 of every band as a varactor term at each curve voltage plus one term per bank bit.
+
+    The tank is an LC, so its 1/f^2 is L times the sum of the capacitances; each bank bit adds
+    its own, and the varactors add the same at a given vctrl in every band.
+    """
+
+    def __init__(self, volts):
+        self.volts = np.asarray(volts, dtype=float)
+        self.varactor = None
+        self.bits = None
+        self.residual = None
+
+    def _column(self, volt):
+        matches = np.nonzero(np.isclose(self.volts, volt, atol=1e-6))[0]
+        return int(matches[0]) if matches.size else None
+
+    def fit(self, measured):
+        """measured: (band, vctrl, frequency) on the curve voltages; returns the largest miss (Hz)."""
+        rows, values = [], []
+        for band, volt, frequency in measured:
+            column = self._column(volt)
+            if column is None:
+                continue
+            row = np.zeros(self.volts.size + 4)
+            row[column] = 1.0
+            row[self.volts.size:] = [(band >> bit) & 1 for bit in range(4)]
+            rows.append(row)
+            values.append(1 / frequency**2)
+        design = np.array(rows)
+        used = np.any(design[:, : self.volts.size] != 0, axis=0)
+        if np.linalg.matrix_rank(design[:, np.concatenate([used, [True] * 4])]) < np.count_nonzero(used) + 4:
+            raise SimulationError("the bank fit lacks a band for some bit or a point at some voltage")
+        solution, *_ = np.linalg.lstsq(design, np.array(values), rcond=None)
+        self.varactor = np.where(used, solution[: self.volts.size], np.nan)
+        self.bits = solution[self.volts.size:]
+        # fill voltages without a point from their neighbours
+        known = ~np.isnan(self.varactor)
+        self.varactor = np.interp(self.volts, self.volts[known], self.varactor[known])
+        misses = [abs(self.frequency(band, volt) - frequency) for band, volt, frequency in measured if self._column(volt) is not None]
+        self.residual = float(max(misses))
+        return self.residual
+
+    def frequency(self, band, volt):
+        bank = sum(self.bits[bit] * ((band >> bit) & 1) for bit in range(4))
+        return float(1 / math.sqrt(np.interp(volt, self.volts, self.varactor) + bank))
+
+    def curve(self, band):
+        return np.array([self.frequency(band, volt) for volt in self.volts])
+
+
+@dataclass
+class Tuning:
+    volts: np.ndarray
+    curves: np.ndarray
+    measured_bands: list
+    residual: float
+    drift: dict
+    lock_vctrl: float
+    lock_band: int
+    pushing: float
+    cvctrl: float
+    clkbuf_sensitivity: float
+    divider_sensitivity: float
+    divider_delay: float
+    clkbuf_delay: float
+    amplitude: float
+    common_mode: float
+    frequency: float
+
+
+def search_frequency(curves, volts, levels, drift=None):
+    """The search's view of the bands: frequency at each preset level, shifted by a drift per band."""
+    def frequency_at(band, level):
+        shift = drift(band) if drift else 0.0
+        return float(np.interp(levels[level], volts, curves[band])) + shift
+    return frequency_at
+
+
+def tuning(setup, levels):
+    """Tuning curves of every band, fine where the search lands and fitted elsewhere."""
+    low, high = setup.window
+    volts = np.linspace(low, high, CURVE_POINTS)
+    middle = volts[CURVE_POINTS // 2]
+
+    # count the basis bands at mid-window and the edge bands at the far ends
+    basis = [Point(band, middle) for band in BASIS_BANDS] + [Point(0, high), Point(15, low)]
+    found = oscillator_points(setup, "tuning_basis", basis)
+    measured = [(point.band, point.vctrl, result["frequency"]) for point, result in zip(basis, found)]
+    bank = BankModel(volts)
+    bank.fit(measured)
+    first = np.array([bank.curve(band) for band in range(16)])
+    chosen = {ratio: search.search(search_frequency(first, volts, levels), ratio)[0] for ratio in (31, 32)}
+    print(f"  search on the basis fit: band {chosen[32]} at N = 32, band {chosen[31]} at N = 31", flush=True)
+
+    # run the chosen bands across the window, at the other temperatures, and around the lock point
+    fine_bands = sorted(set(chosen.values()))
+    have = {(band, round(volt, 6)) for band, volt, _ in measured}
+    fine = [Point(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in have]
+    band = chosen[32]
+    try:
+        lock = search.lock_point(volts, first[band], 32 * FREF)
+    except search.SearchError as error:
+        raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
+    lock = round(lock, 2)
+    around = [
+        Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
+        Point(band, lock, supply_step=SUPPLY_STEP, max_step=5e-12), Point(band, lock, supply_step=-SUPPLY_STEP, max_step=5e-12),
+    ]
+    ends = [temp for temp in TEMPERATURE_ENDS if abs(temp - setup.temp) > 1]
+    heat = [Point(band, middle, temp=temp) for temp in ends for band in fine_bands]
+    points = fine + around + heat
+    results_fine = oscillator_points(setup, "tuning_fine", points, minutes=20)
+
+    # fit every band again with the fine points
+    measured += [(point.band, point.vctrl, result["frequency"]) for point, result in zip(fine, results_fine[: len(fine)])]
+    residual = bank.fit(measured)
+    curves = np.array([bank.curve(band) for band in range(16)])
+    for band_measured in fine_bands:
+        for band_now, volt, frequency in measured:
+            if band_now == band_measured:
+                curves[band_measured, int(np.argmin(np.abs(volts - volt)))] = frequency
+    print(f"  bank fit: worst miss {residual / 1e6:.2f} MHz over {len(measured)} points", flush=True)
+
+    # drift of the chosen bands between this temperature and each end
+    at_middle = {band_now: frequency for band_now, volt, frequency in measured if abs(volt - middle) < 1e-6}
+    drift = {}
+    for temp in ends:
+        drift[temp] = {point.band: result["frequency"] - at_middle[point.band]
+                       for point, result in zip(heat, results_fine[len(fine) + len(around):]) if point.temp == temp}
+
+    flat, stepped, plus, minus = results_fine[len(fine): len(fine) + 4]
+    cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
+    if not 0 < cvctrl < 20e-12:
+        raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
+    return Tuning(
+        volts=volts, curves=curves, measured_bands=fine_bands, residual=residual, drift=drift,
+        lock_vctrl=lock, lock_band=band,
+        pushing=(plus["frequency"] - minus["frequency"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
+        clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
+        divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
+        divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
+        amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
+    )
+
+
+# every block at the corner
+
+@dataclass
+class Blocks:
+    setup: Setup
+    filter: dict
+    levels: dict
+    pump: dict
+    overlap: float
+    lockdet: float
+    tuning: Tuning
+    isf: dict
+    tank_white: dict
+    tank_flicker: dict
+    buffers: dict
+    notes: list
+
+
+def measure(setup, noise=True):
+    """Measure every block that the model needs, at the setup's corner.
+
+    With noise off, only what the parameter file needs is measured (about half the time).
+    """
+    notes = []
+    started = clock.time()
+    filter_ = filter_values(setup)
+    levels = preset_levels(setup)
+    if not levels["selectable"]:
+        low, high = setup.window
+        levels["low"], levels["high"] = low, high
+        notes.append("the bias cell has no presel: vpre_low and vpre_high are the window ends, not measured")
+    pumped = pump(setup)
+    overlap, _ = pfd_overlap(setup)
+    delay = lockdet_delay(setup, overlap)
+    if delay is None:
+        delay = overlap + 1e-9
+        notes.append("the netlist has no lockdet: lockdet_delay is the overlap plus 1 ns, not measured")
+    tuned = tuning(setup, levels)
+    kicks, white, flicker, buffers = None, None, None, None
+    if noise:
+        kicks = isf(setup, tuned.lock_band, tuned.lock_vctrl, tuned.frequency)
+        white, flicker = tank_noise(setup, tuned.lock_band, tuned.lock_vctrl, kicks["bias_points"], tuned.frequency)
+        buffers = buffer_noise(setup, tuned.common_mode, tuned.amplitude, tuned.frequency)
+    print(f"  blocks measured in {clock.time() - started:.0f} s", flush=True)
+    return Blocks(setup, filter_, levels, pumped, overlap, delay, tuned, kicks, white, flicker, buffers, notes)
+
+
+def pump_at(blocks, vctrl):
+    """Up and down currents (A) at a control voltage."""
+    pumped = blocks.pump
+    return float(np.interp(vctrl, pumped["volts"], pumped["up"])), float(np.interp(vctrl, pumped["volts"], pumped["down"]))
+
+
+def parameters(blocks):
+    """The model's parameters at this corner."""
+    setup, tuned = blocks.setup, blocks.tuning
+    up, down = pump_at(blocks, tuned.lock_vctrl)
+    scalars = {
+        "fref": FREF, "vdd": setup.vdd, "icp_unit": up / (PUMP_CODE + 1), "icp_mismatch": down / up - 1,
+        "icp_leak": float(np.interp(tuned.lock_vctrl, blocks.pump["volts"], blocks.pump["leak"])),
+        "overlap": blocks.overlap, "r1": blocks.filter["r1"], "c1": blocks.filter["c1"], "c2": blocks.filter["c2"],
+        "r3": blocks.filter["r3"], "c3": blocks.filter["c3_filter"] + tuned.cvctrl,
+        "vpre_mid": blocks.levels["mid"], "vpre_low": blocks.levels["low"], "vpre_high": blocks.levels["high"],
+        "push": tuned.pushing, "div_delay": tuned.divider_delay, "lockdet_delay": blocks.lockdet,
+    }
+    return params.check(params.Parameters(scalars, tuned.volts, tuned.curves))
+
+
+def write_parameters(path, blocks):
+    setup = blocks.setup
+    comments = [
+        f"Fitted by benches/blocks.py at {setup.corner} ({setup.vdd} V, {setup.temp:g} C) from transistor runs of every block.",
+        f"Bands {', '.join(str(band) for band in blocks.tuning.measured_bands)} are measured across the window; "
+        f"the others come from a fit of 1/f^2 to the bank bits (worst miss {blocks.tuning.residual / 1e6:.2f} MHz).",
+        *blocks.notes,
+    ]
+    params.write(path, parameters(blocks), comments)
+    return path
+
+
+def lock_points(blocks):
+    """Where lock can fall at this temperature: the band that the search picks here or at either
+    temperature end, for N = 31 and 32, with the gain and pump current there."""
+    setup, tuned = blocks.setup, blocks.tuning
+    found = []
+    for ratio in (31, 32):
+        for temp in [setup.temp, *tuned.drift]:
+            drift = None
+            if temp in tuned.drift:
+                shifts = tuned.drift[temp]
+                bands = sorted(shifts)
+                drift = lambda band, shifts=shifts, bands=bands: float(np.interp(band, bands, [shifts[b] for b in bands]))
+            band, error = search.search(search_frequency(tuned.curves, tuned.volts, blocks.levels, drift), ratio)
+            label = f"N = {ratio}, band {band} searched at {temp:g} C"
+            if error:
+                raise SimulationError(f"{label}: band_error")
+            try:
+                vctrl = search.lock_point(tuned.volts, tuned.curves[band], ratio * FREF)
+            except search.SearchError as error_text:
+                raise SimulationError(f"{label}: no lock at {setup.temp:g} C: {error_text}") from None
+            up, down = pump_at(blocks, vctrl)
+            found.append({"label": label, "ratio": ratio, "band": band, "vctrl": vctrl,
+                          "kvco": search.slope(tuned.volts, tuned.curves[band], vctrl), "icp": (up + down) / 2,
+                          "measured_band": band in tuned.measured_bands})
+    return found
+
+
+def loops(blocks):
+    """One loop for every lock point, with the filter and the capacitance at vctrl as measured."""
+    fitted = blocks.filter
+    filter_ = budget.Filter(fitted["r1"], fitted["c1"], fitted["c2"], fitted["r3"], fitted["c3_filter"] + blocks.tuning.cvctrl)
+    return [(point["label"], budget.Loop(point["icp"], point["kvco"], point["ratio"], filter_)) for point in lock_points(blocks)]

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# Model bench: block fit, loop budget and the real-number loop
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import blocks  # noqa: E402
+from model import budget, params  # noqa: E402
+
+FREF = 62.5e6
+RNM_LIST = "model/rnm/rnm.f"
+RNM_STOP_US = 40.0
+RNM_MINUTES = 10
+SETTLED_PS = 50.0
+
+
+class ModelError(Exception):
+    pass
+
+
+def dry_run_reasons(setup):
+    """Shared ports that the netlist's cells do not have yet."""
+    wanted = {"vco": ["vtemp"], "cp": ["mid"], "lf": ["mid", "vpre"], "bias": ["presel0", "vtemp", "vpre"]}
+    reasons = [f"{cell} has no {port}" for cell, ports in wanted.items() for port in ports if not blocks.has_port(setup, cell, port)]
+    if "lockdet" not in setup.ports:
+        reasons.append("there is no lockdet")
+    return reasons
+
+
+def rising(measured):
+    curves = measured.tuning.curves
+    return bool(np.all(np.diff(curves, axis=1) > 0))
+
+
+# noise
+
+def split_pump_noise(frequency, density):
+    """White floor and low-frequency excess of a current density measured with both sources on."""
+    floor = float(np.min(density[frequency >= 1e6]))
+    return budget.Spectrum.white(floor), budget.Spectrum(frequency, np.maximum(density - floor, 0.0))
+
+
+def noise_sources(measured, loop):
+    tuned, kicks = measured.tuning, measured.isf
+    white, flicker = measured.tank_white, measured.tank_flicker
+    sources = {
+        "oscillator": budget.oscillator_source(
+            kicks["phase"], kicks["sensitivity"], kicks["noise_phase"],
+            np.array(white["oscillator"]) + np.array(white["coil"]), flicker["oscillator"]),
+        "bias_oscillator": budget.oscillator_source(
+            kicks["phase"], kicks["sensitivity"], kicks["noise_phase"], np.array(white["bias"]), flicker["bias"]),
+    }
+    pumped = measured.pump
+    for group, name in (("pump", "pump"), ("bias", "bias_pump")):
+        floor, excess = split_pump_noise(pumped["noise_frequency"], pumped["noise"][group])
+        sources[name] = budget.pump_source(floor, excess, measured.overlap, loop.icp)
+    sources |= budget.filter_sources(loop, measured.setup.temp)
+    sources["divider"] = budget.edge_source(measured.buffers["divbuf"], FREF, "reference")
+    sources["clkbuf"] = budget.edge_source(measured.buffers["clkbuf"], tuned.frequency, "output")
+    return sources
+
+
+def jitter_groups(found):
+    """The plan's rows: the bias reaches the output through both the oscillator and the pump."""
+    groups = {name: found[name] for name in ("oscillator", "pump", "r1", "r3", "divider", "clkbuf")}
+    groups["bias"] = math.hypot(found["bias_oscillator"], found["bias_pump"])
+    groups["total"] = found["total"]
+    return groups
+
+
+# real-number loop
+
+def compile_rnm(folder):
+    listing = ROOT / RNM_LIST
+    if not listing.exists():
+        raise ModelError(f"{RNM_LIST} is missing, so the real-number loop cannot run")
+    files = [str(ROOT / line.strip()) for line in listing.read_text().splitlines() if line.strip() and not line.startswith("//")]
+    binary = folder / "rnm.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *files], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()[:400]}")
+    return binary
+
+
+def rnm_run(binary, params_path, ratio, folder):
+    """A cold start at N; returns the printed figures."""
+    trace = folder / f"cold_n{ratio}.trace"
+    command = ["vvp", "-n", str(binary), f"+params={params_path}", f"+n={ratio}", "+mode=cold",
+               f"+tstop_us={RNM_STOP_US}", f"+trace={trace}"]
+    started = clock.time()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=RNM_MINUTES * 60, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"the real-number loop at N = {ratio} gave no result in {RNM_MINUTES} minutes") from None
+    (folder / f"cold_n{ratio}.log").write_text(result.stdout + result.stderr)
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
+    if result.returncode != 0 or "lock_time_us" not in figures or "locked" not in figures:
+        raise ModelError(f"the real-number loop at N = {ratio} failed; see {folder}/cold_n{ratio}.log")
+    try:
+        found = {name: float(value) for name, value in figures.items()}
+    except ValueError:
+        raise ModelError(f"the real-number loop at N = {ratio} printed a garbled figure") from None
+    print(f"  real-number loop at N = {ratio}: {clock.time() - started:.0f} s, locked {found['locked']:.0f}, "
+          f"band {found.get('band', -1):.0f}, lock time {found['lock_time_us']:.2f} us", flush=True)
+    return found
+
+
+def lock_time(found_by_ratio):
+    """Worst lock time over N; a run that never locked counts as the whole run and says so."""
+    worst = None
+    for ratio, found in sorted(found_by_ratio.items()):
+        value = found["lock_time_us"] if found["locked"] >= 1 else RNM_STOP_US
+        if found["locked"] < 1:
+            print(f"model: no lock within {RNM_STOP_US:g} us at N = {ratio}; lock_time_us is the run's length", flush=True)
+        if worst is None or value > worst[0]:
+            worst = (value, ratio)
+    if worst is None:
+        raise ModelError("no real-number run to judge")
+    return worst
+
+
+# figures
+
+def figures(measured, loop_set, params_path, rnm):
+    found = {}
+    worst = budget.worst(loop_set)
+    labels = {}
+    for key in ("bandwidth_low", "bandwidth_high", "phase_margin"):
+        labels[key] = worst[key][1]
+    found["bandwidth_mhz"] = [worst["bandwidth_low"][0] / 1e6, worst["bandwidth_high"][0] / 1e6]
+    found["phase_margin_deg"] = worst["phase_margin"][0]
+
+    # jitter and ripple at every lock point; the worst is judged
+    tuned = measured.tuning
+    jitters, ripples = [], []
+    for label, loop in loop_set:
+        jitters.append((jitter_groups(budget.jitter(loop, tuned.frequency, noise_sources(measured, loop))), label))
+        ripples.append((budget.ripple_jitter(loop, tuned.frequency, tuned.pushing, tuned.clkbuf_sensitivity, tuned.divider_sensitivity), label))
+    noisiest = max(jitters, key=lambda item: item[0]["total"])
+    rippled = max(ripples, key=lambda item: item[0][0])
+    found["jitter_fs"] = noisiest[0]["total"] * 1e15
+    found["supply_dj_ps"] = rippled[0][0] * 1e12
+    labels["jitter"], labels["supply_dj"] = noisiest[1], rippled[1]
+    found |= {f"jitter_{name}_fs": value * 1e15 for name, value in noisiest[0].items() if name != "total"}
+    found["supply_dj_push_sign"] = rippled[0][1]
+    if rnm is not None:
+        found["lock_time_us"], ratio = lock_time(rnm)
+        labels["lock_time"] = f"N = {ratio}"
+
+    # the fitted parameters that the model used
+    fitted = params.read(params_path)
+    scalars = fitted.scalars
+    found |= {
+        "fit_icp_ua": scalars["icp_unit"] * (blocks.PUMP_CODE + 1) * 1e6, "fit_mismatch_pct": scalars["icp_mismatch"] * 100,
+        "fit_leak_na": scalars["icp_leak"] * 1e9, "fit_overlap_ps": scalars["overlap"] * 1e12,
+        "fit_r1_kohm": scalars["r1"] / 1e3, "fit_c1_pf": scalars["c1"] * 1e12, "fit_c2_pf": scalars["c2"] * 1e12,
+        "fit_r3_kohm": scalars["r3"] / 1e3, "fit_c3_pf": scalars["c3"] * 1e12, "fit_cvctrl_pf": tuned.cvctrl * 1e12,
+        "fit_vpre_mid_v": scalars["vpre_mid"], "fit_vpre_low_v": scalars["vpre_low"], "fit_vpre_high_v": scalars["vpre_high"],
+        "fit_push_mhz_per_v": scalars["push"] / 1e6, "fit_div_delay_ps": scalars["div_delay"] * 1e12,
+        "fit_lockdet_delay_ps": scalars["lockdet_delay"] * 1e12,
+        "fit_clkbuf_ps_per_mv": tuned.clkbuf_sensitivity * 1e9, "fit_divider_ps_per_mv": tuned.divider_sensitivity * 1e9,
+        "fit_bank_miss_mhz": tuned.residual / 1e6, "fit_lock_band_n32": tuned.lock_band,
+    }
+    gains = [loop.kvco for _, loop in loop_set]
+    found["kvco_least_mhz_per_v"] = min(gains) / 1e6
+    found["kvco_greatest_mhz_per_v"] = max(gains) / 1e6
+    return found, labels
+
+
+def main():
+    parser = argparse.ArgumentParser(description="measure the blocks, fit the model and print the model rows")
+    parser.add_argument("--no-rnm", action="store_true", help="leave out the real-number loop (no lock_time_us)")
+    options = parser.parse_args()
+
+    try:
+        setup = blocks.environment_setup()
+    except blocks.SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    print(f"model at {setup.corner}: {setup.vdd} V, {setup.temp:g} C", flush=True)
+    for reason in dry_run_reasons(setup):
+        print(f"model: dry run, {reason}", flush=True)
+    try:
+        measured = blocks.measure(setup)
+        params_path = blocks.write_parameters(setup.folder / f"{setup.corner}.params", measured)
+        print(f"  parameters in {params_path}", flush=True)
+        loop_set = blocks.loops(measured)
+        for label, loop in loop_set:
+            print(f"  {label}: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.0f} uA, "
+                  f"bandwidth {loop.bandwidth() / 1e6:.3f} MHz, phase margin {loop.phase_margin():.1f} deg", flush=True)
+        rnm = None
+        if rising(measured):
+            print("model: dry run, the oscillator's frequency rises with vctrl, so the real-number loop "
+                  "(built for a falling curve) is not run and lock_time_us is not printed", flush=True)
+        elif not options.no_rnm:
+            binary = compile_rnm(setup.folder)
+            rnm = {ratio: rnm_run(binary, params_path, ratio, setup.folder) for ratio in (31, 32)}
+        found, labels = figures(measured, loop_set, params_path, rnm)
+    except (blocks.SimulationError, budget.BudgetError, params.ParameterError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for key, label in labels.items():
+        print(f"  worst {key.replace('_', ' ')}: {label}", flush=True)
+    print("  jitter figures are estimates from the impulse sensitivity and .noise at the cycle's bias points", flush=True)
+    for name, value in found.items():
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

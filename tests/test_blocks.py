@@ -1,0 +1,175 @@
+# Block measurement tests
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.measure.waves import MeasureError
+
+NETLIST = """* cells
+.subckt bias en iref_cp vtail ibuf idiv vmid vdd vss
+.ends bias
+.subckt vco lp ln vctrl vtail vtemp en
++ vdd vss
+.ends vco
+"""
+
+
+def setup_for(text):
+    setup = blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path("."))
+    setup.ports = blocks.cell_ports(text)
+    return setup
+
+
+def test_ports_and_instances():
+    print("instances connect by port name, old names through their shared net")
+    setup = setup_for(NETLIST)
+    assert setup.ports["vco"] == ["lp", "ln", "vctrl", "vtail", "vtemp", "en", "vdd", "vss"]
+    nets = {"en": "e", "presel1": "p1", "presel0": "p0", "iref_cp": "i", "vtail": "t", "ibuf": "b", "idiv": "d",
+            "vtemp": "vt", "vpre": "vp", "vdd": "vdd", "vss": "0"}
+    assert blocks.instance(setup, "bias", "bias", nets) == "Xbias e i t b d vp vdd 0 bias"
+    assert blocks.has_port(setup, "vco", "vtemp")
+    assert not blocks.has_port(setup, "bias", "presel0")
+
+
+def test_instance_failures():
+    setup = setup_for(NETLIST)
+    with pytest.raises(blocks.SimulationError):
+        blocks.instance(setup, "x", "lockdet", {})
+    with pytest.raises(blocks.SimulationError):
+        blocks.instance(setup, "x", "vco", {"lp": "a"})
+
+
+def test_results_lines():
+    log = "noise\npoint 0\nfound 1 2.5e-3 -4\nfound 2 1 1\n"
+    rows = blocks.results(log, "found")
+    assert [list(row) for row in rows] == [[1, 2.5e-3, -4], [2, 1, 1]]
+    with pytest.raises(blocks.SimulationError):
+        blocks.results("found 1 two\n", "found")
+
+
+def test_control_vectors_keep_negative_values():
+    text = blocks.control_vectors({"steps": [0.012, -0.012]})
+    assert "let steps[1] = -0.012" in text
+    assert "let one = vector(2)" in blocks.control_vectors({"one": [1.0]})
+
+
+def test_warping_undoes_the_trapezoidal_rule():
+    print("a tank at 2 GHz run at 10 ps steps reads low by the bilinear map")
+    true, step = 2.0e9, 10e-12
+    read = math.atan(math.pi * true * step) / (math.pi * step)
+    assert read < 0.9988 * true
+    assert blocks.warped(read, np.full(100, step)) == pytest.approx(true, rel=1e-9)
+    assert blocks.warped(read, np.full(100, step / 2)) < true
+
+
+def test_edge_delays():
+    print("tank crossings every 500 ps, outputs 160 ps behind, retime 420 ps behind")
+    period = 500e-12
+    tank = np.arange(40) * period
+    assert blocks.edge_delay(tank, tank[3:30] + 160e-12, period) == pytest.approx(160e-12)
+    clock = tank + 100e-12
+    time = np.arange(0, 20e-9, 1e-12)
+    # q toggles 320 ps after the clock edges at indices 5, 12 and 20
+    q = np.zeros_like(time)
+    for start, stop in ((5, 12), (20, 30)):
+        q[(time >= clock[start] + 320e-12) & (time < clock[stop] + 320e-12)] = 1.2
+    assert blocks.retime_delay(tank, clock, time, q, 1.2, period) == pytest.approx(420e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.edge_delay(tank, tank[:2], period)
+
+
+def synthetic_bank(volts, bits=(-2e-21, -4e-21, -8e-21, -16e-21)):
+    varactor = 1 / 1.9e9**2 + 3e-21 * (volts - 0.3)
+    def frequency(band, volt):
+        return 1 / math.sqrt(np.interp(volt, volts, varactor) + sum(bits[bit] * ((band >> bit) & 1) for bit in range(4)))
+    return frequency
+
+
+def test_bank_model_recovers_an_lc_bank():
+    print("1/f^2 linear in the bits and in the varactor term: the fit is exact")
+    volts = np.linspace(0.3, 0.9, 7)
+    truth = synthetic_bank(volts)
+    measured = [(band, volts[3], truth(band, volts[3])) for band in blocks.BASIS_BANDS]
+    measured += [(9, volt, truth(9, volt)) for volt in volts]
+    model = blocks.BankModel(volts)
+    assert model.fit(measured) < 1.0
+    for band in (3, 6, 9, 14):
+        assert model.curve(band) == pytest.approx([truth(band, volt) for volt in volts], rel=1e-9)
+
+
+def test_bank_model_needs_every_bit():
+    volts = np.linspace(0.3, 0.9, 7)
+    truth = synthetic_bank(volts)
+    measured = [(band, volts[3], truth(band, volts[3])) for band in (0, 1, 2, 4)]
+    with pytest.raises(blocks.SimulationError):
+        blocks.BankModel(volts).fit(measured)
+
+
+NOISE_HEADER = (" frequency       frequency       frequency       inoise_spectrum frequency       "
+                "onoise_n.xbias.xm1.nsg13_lv_nmos frequency       onoise_n.xbias.xm1.nsg13_lv_nmos_flicker frequency       "
+                "onoise_n.xcp.xr1.nr1_body 1/f noise frequency       onoise_spectrum\n")
+
+
+def write_noise(path, bias=3e-9, pump=4e-9, total=5e-9):
+    # the flicker generator repeats part of the device's own total and must not count twice
+    rows = [f"{f:.6e} {f:.6e} {f:.6e} 1e-9 {f:.6e} {bias:.6e} {f:.6e} {bias * 0.9:.6e} {f:.6e} {pump:.6e} {f:.6e} {total:.6e}"
+            for f in (1e3, 1e6)]
+    path.write_text(NOISE_HEADER + "\n".join(rows) + "\n")
+    return path
+
+
+def test_noise_groups(tmp_path):
+    print("device densities summed in power, names with spaces")
+    frequency, groups = blocks.noise_groups(write_noise(tmp_path / "n"), {"bias": ".xbias."}, "pump")
+    assert frequency == pytest.approx([1e3, 1e6])
+    assert groups["bias"] == pytest.approx([9e-18, 9e-18])
+    assert groups["pump"] == pytest.approx([16e-18, 16e-18])
+
+
+def test_noise_groups_failures(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        blocks.noise_groups(write_noise(tmp_path / "n", total=7e-9), {"bias": ".xbias."}, "pump")
+    with pytest.raises(blocks.SimulationError):
+        blocks.noise_groups(tmp_path / "missing", {}, "pump")
+    bad = tmp_path / "bad"
+    bad.write_text(NOISE_HEADER + "1e3 1e3 1e3 1e-9\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.noise_groups(bad, {}, "pump")
+
+
+def write_point(path, frequency=2.0e9, stop=48e-9, step=5e-12, delay=150e-12):
+    time = np.arange(0, stop, step)
+    lp = 0.45 + 0.35 * np.sin(2 * math.pi * frequency * time)
+    ln = 0.45 - 0.35 * np.sin(2 * math.pi * frequency * time)
+    clk = 0.6 + 0.6 * np.tanh(8 * np.sin(2 * math.pi * frequency * (time - delay)))
+    q = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 62.5e6 * 4 * (time - delay - 300e-12)) + 1e-9)
+    current = np.zeros_like(time)
+    data = np.column_stack([time, lp, ln, clk, clk, q, current])
+    header = "time v(lp) v(ln) v(clk) v(vin_div) v(q) i(vctrl)"
+    np.savetxt(path, data, header=header, comments="", fmt="%.9e")
+    return path
+
+
+def test_measure_point_reads_frequency_and_delay(tmp_path):
+    print("a 2 GHz tank sampled at 5 ps; no solver warping in the data, so the reading is high by the map")
+    point = blocks.Point(9, 0.6)
+    setup = setup_for(NETLIST)
+    found = blocks.measure_point(write_point(tmp_path / "p"), point, setup, 48e-9)
+    expected = math.tan(math.pi * 2.0e9 * 5e-12) / (math.pi * 5e-12)
+    assert found["frequency"] == pytest.approx(expected, rel=2e-5)
+    assert found["amplitude"] == pytest.approx(0.7, rel=1e-3)
+    assert found["clkbuf_delay"] == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_measure_point_failures(tmp_path):
+    setup = setup_for(NETLIST)
+    with pytest.raises(blocks.SimulationError):
+        blocks.measure_point(tmp_path / "missing", blocks.Point(9, 0.6), setup, 48e-9)
+    flat = tmp_path / "flat"
+    write_point(flat, frequency=1e3)
+    with pytest.raises(blocks.SimulationError):
+        blocks.measure_point(flat, blocks.Point(9, 0.6), setup, 48e-9)

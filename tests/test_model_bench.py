@@ -1,0 +1,85 @@
+# Model bench tests
+
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import model as bench
+from model import budget
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_time_takes_the_slower_ratio(order):
+    print(f"lock times of N = 31 and 32, order {order}")
+    runs = {31: {"lock_time_us": 14.2, "locked": 1.0}, 32: {"lock_time_us": 11.0, "locked": 1.0}}
+    runs = dict(sorted(runs.items(), reverse=order < 0))
+    assert bench.lock_time(runs) == (14.2, 31)
+
+
+def test_lock_time_counts_a_missed_lock_as_the_whole_run():
+    runs = {31: {"lock_time_us": 3.0, "locked": 0.0}, 32: {"lock_time_us": 11.0, "locked": 1.0}}
+    assert bench.lock_time(runs) == (bench.RNM_STOP_US, 31)
+    with pytest.raises(bench.ModelError):
+        bench.lock_time({})
+
+
+def test_jitter_groups_add_the_bias_paths():
+    found = {"oscillator": 3e-13, "pump": 4e-13, "r1": 1e-13, "r3": 1e-13, "divider": 1e-13, "clkbuf": 1e-13,
+             "bias_oscillator": 3e-13, "bias_pump": 4e-13, "total": 8e-13}
+    groups = bench.jitter_groups(found)
+    assert groups["bias"] == pytest.approx(5e-13)
+    assert groups["total"] == 8e-13
+    assert "bias_pump" not in groups
+
+
+def test_pump_noise_floor_and_excess():
+    frequency = np.geomspace(1e3, 1e9, 19)
+    density = 1e-22 + 1e-16 / frequency
+    floor, excess = bench.split_pump_noise(frequency, density)
+    assert floor(np.array([1e5]))[0] == pytest.approx(density[-1], rel=1e-9)
+    assert excess(np.array([1e3]))[0] == pytest.approx(1e-19, rel=1e-3)
+
+
+def test_missing_model_sources_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "RNM_LIST", "model/rnm/none.f")
+    with pytest.raises(bench.ModelError):
+        bench.compile_rnm(tmp_path)
+
+
+FAKE = """module fake;
+  initial begin
+    $display("lock_time_us = %s", "{value}");
+    $display("locked = 1");
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("value, good", [("12.5", True), ("twelve", False)])
+def test_rnm_output_is_read_or_refused(tmp_path, value, good):
+    print(f"a fake loop printing lock_time_us = {value}")
+    source = tmp_path / "fake.sv"
+    source.write_text(FAKE.replace("{value}", value))
+    binary = tmp_path / "fake.vvp"
+    import subprocess
+
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(source)], check=True)
+    params_path = tmp_path / "x.params"
+    params_path.write_text("")
+    if good:
+        assert bench.rnm_run(binary, params_path, 32, tmp_path)["lock_time_us"] == 12.5
+    else:
+        with pytest.raises(bench.ModelError):
+            bench.rnm_run(binary, params_path, 32, tmp_path)
+
+
+def test_worst_figures_in_either_order():
+    print("two loops: the bench prints the lower and the higher bandwidth")
+    filter_ = budget.Filter(8.5e3, 57e-12, 0.25e-12, 5e3, 0.85e-12)
+    loops = [("weak", budget.Loop(800e-6, 50e6, 32, filter_)), ("strong", budget.Loop(800e-6, 90e6, 31, filter_))]
+    for order in (1, -1):
+        worst = budget.worst(loops[::order])
+        assert worst["bandwidth_low"][1] == "weak" and worst["bandwidth_high"][1] == "strong"
