@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# run as a script, this folder comes first on the path, and its model.py would hide the model package
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from model import budget, params, search  # noqa: E402
 
@@ -1144,7 +1145,11 @@ def lock_points(blocks):
             try:
                 vctrl = search.lock_point(tuned.volts, tuned.curves[band], ratio * FREF)
             except search.SearchError as error_text:
-                raise SimulationError(f"{label}: no lock at {setup.temp:g} C: {error_text}") from None
+                if temp == setup.temp:
+                    raise SimulationError(f"{label}: no lock: {error_text}") from None
+                # a band that no longer holds its target belongs to row band_temperature_hold
+                print(f"  {label} holds no lock at {setup.temp:g} C ({error_text}); left out", flush=True)
+                continue
             up, down = pump_at(blocks, vctrl)
             found.append({"label": label, "ratio": ratio, "band": band, "vctrl": vctrl,
                           "kvco": search.slope(tuned.volts, tuned.curves[band], vctrl), "icp": (up + down) / 2,
@@ -1152,8 +1157,31 @@ def lock_points(blocks):
     return found
 
 
-def loops(blocks):
+def loops(blocks, points=None):
     """One loop for every lock point, with the filter and the capacitance at vctrl as measured."""
     fitted = blocks.filter
     filter_ = budget.Filter(fitted["r1"], fitted["c1"], fitted["c2"], fitted["r3"], fitted["c3_filter"] + blocks.tuning.cvctrl)
-    return [(point["label"], budget.Loop(point["icp"], point["kvco"], point["ratio"], filter_)) for point in lock_points(blocks)]
+    points = lock_points(blocks) if points is None else points
+    if not points:
+        raise SimulationError("no band holds lock at this temperature")
+    return [(point["label"], budget.Loop(point["icp"], point["kvco"], point["ratio"], filter_)) for point in points]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="measure the blocks at the signoff corner and write the model's parameters")
+    parser.add_argument("--out", help="parameter file (default: CORNER.params in the run folder)")
+    parser.add_argument("--noise", action="store_true", help="measure the noise sources too")
+    options = parser.parse_args()
+    try:
+        setup = environment_setup()
+        measured = measure(setup, noise=options.noise)
+        path = write_parameters(Path(options.out or setup.folder / f"{setup.corner}.params"), measured)
+    except (SimulationError, params.ParameterError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    print(f"  parameters in {path}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# run as a script, this folder comes first on the path, and its model.py would hide the model package
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from benches import blocks  # noqa: E402
 from model import budget, params  # noqa: E402
@@ -82,12 +83,11 @@ def jitter_groups(found):
 # real-number loop
 
 def compile_rnm(folder):
-    listing = ROOT / RNM_LIST
-    if not listing.exists():
+    if not (ROOT / RNM_LIST).exists():
         raise ModelError(f"{RNM_LIST} is missing, so the real-number loop cannot run")
-    files = [str(ROOT / line.strip()) for line in listing.read_text().splitlines() if line.strip() and not line.startswith("//")]
     binary = folder / "rnm.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *files], capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-s", "pll_rnm_top", "-o", str(binary), "-c", RNM_LIST]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()[:400]}")
     return binary
@@ -117,11 +117,15 @@ def rnm_run(binary, params_path, ratio, folder):
 
 
 def lock_time(found_by_ratio):
-    """Worst lock time over N; a run that never locked counts as the whole run and says so."""
+    """Worst lock time over N; a run that never locked counts as the whole run and says so.
+
+    The loop prints lock_time_us = -1 where the flag never rose or the phase never settled.
+    """
     worst = None
     for ratio, found in sorted(found_by_ratio.items()):
-        value = found["lock_time_us"] if found["locked"] >= 1 else RNM_STOP_US
-        if found["locked"] < 1:
+        missed = found["locked"] < 1 or found["lock_time_us"] < 0
+        value = RNM_STOP_US if missed else found["lock_time_us"]
+        if missed:
             print(f"model: no lock within {RNM_STOP_US:g} us at N = {ratio}; lock_time_us is the run's length", flush=True)
         if worst is None or value > worst[0]:
             worst = (value, ratio)

@@ -56,16 +56,21 @@ def search(frequency_at, ratio, fref=FREF):
 
 
 def lock_point(volts, hertz, target):
-    """Control voltage at which a monotonic tuning curve meets the target, by linear interpolation."""
+    """Control voltage at which a tuning curve meets the target, by linear interpolation.
+
+    The curve may rise or fall, and may flatten, but must meet the target exactly once.
+    """
     volts = np.asarray(volts, dtype=float)
-    hertz = np.asarray(hertz, dtype=float)
-    if np.all(np.diff(hertz) < 0):
-        volts, hertz = volts[::-1], hertz[::-1]
-    elif not np.all(np.diff(hertz) > 0):
-        raise SearchError("the tuning curve is not monotonic")
-    if not hertz[0] <= target <= hertz[-1]:
-        raise SearchError(f"{target / 1e9:.4f} GHz is outside the band's {hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
-    return float(np.interp(target, hertz, volts))
+    hertz = np.asarray(hertz, dtype=float) - target
+    crossing = np.nonzero((hertz[:-1] <= 0) != (hertz[1:] <= 0))[0]
+    if crossing.size == 0:
+        raise SearchError(f"{target / 1e9:.4f} GHz is outside the band's {(hertz.min() + target) / 1e9:.4f} "
+                          f"to {(hertz.max() + target) / 1e9:.4f} GHz")
+    if crossing.size > 1:
+        raise SearchError(f"the tuning curve meets {target / 1e9:.4f} GHz {crossing.size} times")
+    index = crossing[0]
+    share = hertz[index] / (hertz[index] - hertz[index + 1])
+    return float(volts[index] + share * (volts[index + 1] - volts[index]))
 
 
 def slope(volts, hertz, where):

@@ -73,7 +73,13 @@ def test_lock_point_failures():
     hertz = 2.02e9 - 75e6 * (volts - 0.3)
     with pytest.raises(search.SearchError):
         search.lock_point(volts, hertz, 2.1e9)
+    assert search.lock_point(volts, hertz[::-1], 2.0e9) == pytest.approx(0.9 - 20e6 / 75e6, abs=1e-9)
+    bent = hertz.copy()
+    bent[4:] = bent[4] + (bent[4] - bent[4:])
     with pytest.raises(search.SearchError):
-        search.lock_point(volts, hertz[::-1], 2.0e9)
+        search.lock_point(volts, bent, bent[4] + 3e6)
+    flat = hertz.copy()
+    flat[-2:] = flat[-3]
+    assert search.lock_point(volts, flat, 2.0e9) == pytest.approx(0.3 + 20e6 / 75e6, abs=1e-9)
     with pytest.raises(search.SearchError):
         search.slope(volts[:2], hertz[:2], 0.5)

@@ -20,6 +20,8 @@ def test_lock_time_takes_the_slower_ratio(order):
 def test_lock_time_counts_a_missed_lock_as_the_whole_run():
     runs = {31: {"lock_time_us": 3.0, "locked": 0.0}, 32: {"lock_time_us": 11.0, "locked": 1.0}}
     assert bench.lock_time(runs) == (bench.RNM_STOP_US, 31)
+    unsettled = {31: {"lock_time_us": 9.0, "locked": 1.0}, 32: {"lock_time_us": -1.0, "locked": 1.0}}
+    assert bench.lock_time(unsettled) == (bench.RNM_STOP_US, 32)
     with pytest.raises(bench.ModelError):
         bench.lock_time({})
 
