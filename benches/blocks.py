@@ -123,8 +123,11 @@ def has_port(setup, cell, port):
     return port in setup.ports.get(cell, [])
 
 
-def run_deck(setup, name, body, minutes=5, title=None):
-    """Run one deck in a folder of its own with one ngspice thread; return the folder and log."""
+def run_deck(setup, name, body, minutes=5, title=None, judge=True):
+    """Run one deck in a folder of its own with one ngspice thread; return the folder and log.
+
+    With judge off, an aborted analysis is left to the caller, which checks each result itself.
+    """
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -141,7 +144,8 @@ def run_deck(setup, name, body, minutes=5, title=None):
         raise SimulationError(f"{name}: no result after {minutes} minutes") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: |run simulation\(s\) aborted", log):
+    aborted = re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: |run simulation\(s\) aborted", log)
+    if result.returncode != 0 or (aborted and judge):
         raise SimulationError(f"{name} failed; see {folder}/run.log")
     print(f"  {name}: {clock.time() - started:.0f} s", flush=True)
     return folder, log
@@ -173,8 +177,12 @@ def static_bits(prefix, nets, values):
     return "\n".join(f"X{prefix}{index} {net} vdd 0 level value={value}" for index, (net, value) in enumerate(zip(nets, values)))
 
 
-def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True):
-    """Bias, oscillator, bank and coil, loaded by both buffers as in the loop."""
+def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True, chain=False):
+    """Bias, oscillator, bank and coil, loaded by both buffers as in the loop.
+
+    With chain, divbuf drives the prescaler and retime, which the divider's delay needs;
+    otherwise a kit inverter stands in for the prescaler's input.
+    """
     bits = [f"{{floor({band_param}/{2 ** bit})-2*floor({band_param}/{2 ** (bit + 1)})}}" for bit in (3, 2, 1, 0)]
     lines = [
         DRIVERS,
@@ -199,7 +207,16 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
         instance(setup, "clkbuf", "clkbuf", {"inp": "lp", "inn": "ln", "out": "clk", "ibuf": "ibuf", "en": "en", "vdd": "vdd", "vss": "0"}),
         "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1",
         instance(setup, "divbuf", "divbuf", {"inp": "lp", "inn": "ln", "out": "vin_div", "idiv": "idiv", "en": "en", "vdd": "vdd", "vss": "0"}),
-        "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4",
+    ]
+    if not chain:
+        return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
+    lines += [
+        instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
+        "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
+        f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
+        "Xdata data data_n vdd 0 sg13g2_inv_1",
+        instance(setup, "retime", "retime", {"d": "data", "pre": "pre", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"}),
+        "Xq_load q_n q vdd 0 sg13g2_inv_1",
     ]
     return "\n".join(lines)
 
@@ -228,7 +245,7 @@ def control_vectors(table):
     return "\n".join(lines)
 
 
-def oscillator_points(setup, name, points, minutes=15):
+def oscillator_points(setup, name, points, minutes=15, chain=False):
     """Run the oscillator once for each point and read its waveforms.
 
     The varactor bias network settles for about 30 ns after the kick, so the periods are counted
@@ -246,15 +263,9 @@ def oscillator_points(setup, name, points, minutes=15):
     vectors = control_vectors(table)
     body = f"""
 .param band=0 vc=0.6 dvdd=0 dvc=0
-{oscillator_core(setup, supply="vdd+dvdd")}
+{oscillator_core(setup, supply="vdd+dvdd", chain=chain)}
 Vctrl vctrl 0 pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.5e-9:.6g} {{vc+dvc}})
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
-
-* retime clocked by divbuf, data toggling every 1.1 ns
-Vdata data_n 0 pulse(0 {{vdd+dvdd}} 2n 50p 50p 1.05n 2.2n)
-Xdata data data_n vdd 0 sg13g2_inv_1
-{instance(setup, "retime", "retime", {"d": "data", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})}
-Xq_load q_n q vdd 0 sg13g2_inv_1
 
 .control
 option method=trap
@@ -276,13 +287,13 @@ foreach job {' '.join(str(index) for index in range(len(points)))}
   reset
   option temp=$&temp_now
   tran $&max_now $&stop_now 0 $&max_now
-  wrdata point$job v(lp) v(ln) v(clk) v(vin_div) v(q) i(vctrl)
+  wrdata point$job v(lp) v(ln) v(clk) v(vin_div) {"v(q) " if chain else ""}i(vctrl)
   echo "point $job"
   destroy all
 end
 .endc
 """
-    folder, log = run_deck(setup, name, body, minutes=minutes)
+    folder, log = run_deck(setup, name, body, minutes=minutes, judge=False)
     done = results(log, "point")
     if len(done) != len(points):
         raise SimulationError(f"{name}: {len(done)} of {len(points)} oscillator points ran")
@@ -306,6 +317,8 @@ def measure_point(path, point, setup, step_at):
 
     try:
         time, columns = read(path)
+        if time[-1] < 0.99 * step_at:
+            raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.3f} ns")
         difference = column(columns, "lp") - column(columns, "ln")
         keep = (time >= SETTLE) & (time <= step_at)
         rising = crossings(time[keep], difference[keep], 0.0)
@@ -318,16 +331,22 @@ def measure_point(path, point, setup, step_at):
             "amplitude": float(np.ptp(difference[keep])) / 2,
             "common_mode": float(np.mean((column(columns, "lp") + column(columns, "ln"))[keep])) / 2,
         }
+        # time the buffers over the whole run unless vctrl was stepped
         vdd = setup.vdd + point.supply_step
         period = 1 / counted
-        found["clkbuf_delay"] = edge_delay(rising, edges(time[keep], column(columns, "clk")[keep], vdd), period)
-        clock_edges = edges(time[keep], column(columns, "vin_div")[keep], vdd)
-        found["divider_delay"] = retime_delay(rising, clock_edges, time[keep], column(columns, "q")[keep], vdd, period)
+        timed = keep if point.vctrl_step else time >= SETTLE
+        tank = crossings(time[timed], difference[timed], 0.0)
+        found["clkbuf_delay"] = edge_delay(tank, edges(time[timed], column(columns, "clk")[timed], vdd), period)
+        found["divider_delay"] = math.nan
+        if "v(q)" in columns:
+            clock_edges = edges(time[timed], column(columns, "vin_div")[timed], vdd)
+            found["divider_delay"] = retime_delay(tank, clock_edges, time[timed], column(columns, "q")[timed], vdd, period)
         charge_window = time >= step_at - 1e-9
         found["charge"] = float(np.trapezoid(column(columns, "i(vctrl)")[charge_window], time[charge_window]))
         return found
     except MeasureError as error:
-        raise SimulationError(f"{path}: {error}") from None
+        where = f"band {point.band}, {point.vctrl:.3f} V" + (f", {point.temp:g} C" if point.temp is not None else "")
+        raise SimulationError(f"{path} ({where}): {error}") from None
 
 
 def edge_delay(tank, output, period):
@@ -348,7 +367,8 @@ def retime_delay(tank, clock, time, q, vdd, period):
     """Delay from the tank crossing behind each retime clock edge to the q edge it gives."""
     from benches.measure.waves import MeasureError, edges
 
-    q_edges = np.sort(np.concatenate([edges(time, q, vdd, True), edges(time, q, vdd, False)]))
+    # the PFD times div's rising edge, and q's two edges differ in delay
+    q_edges = edges(time, q, vdd, True)
     if q_edges.size < 2 or clock.size < 4:
         raise MeasureError("retime did not switch")
     launch = clock[np.searchsorted(clock, q_edges) - 1]
@@ -371,7 +391,7 @@ def filter_values(setup):
     """
     from scipy import optimize
 
-    nets = {"in": "in", "vctrl": "vctrl", "mid": "mid", "preset": "preset", "vpre": "vpre", "vss": "0"}
+    nets = {"in": "in", "vctrl": "vctrl", "mid": "mid", "preset": "preset", "vpre": "vpre", "vdd": "vdd", "vss": "0"}
     body = f"""
 {DRIVERS}
 Vdd vdd 0 {{vdd}}
@@ -840,8 +860,9 @@ def buffer_noise(setup, common_mode, amplitude, carrier):
     for name, output, nets, load in (
         ("clkbuf", "clk", {"out": "clk", "ibuf": "ibuf"}, "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1\nRidiv vdd idiv 5k"),
         ("divbuf", "vin_div", {"out": "vin_div", "idiv": "idiv"},
-         "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4\nVdata data 0 0\nRibuf vdd ibuf 5k\n" + instance(
-             setup, "retime", "retime", {"d": "data", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})),
+         # the prescaler's dynamic nodes have no dc path, so a kit inverter stands in for its input
+         "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4\nVdata data 0 0\nRibuf vdd ibuf 5k\n"
+         + instance(setup, "retime", "retime", {"d": "data", "pre": "0", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})),
     ):
         body = f"""
 {DRIVERS}
@@ -995,24 +1016,13 @@ def tuning(setup, levels):
     chosen = {ratio: search.search(search_frequency(first, volts, levels), ratio)[0] for ratio in (31, 32)}
     print(f"  search on the basis fit: band {chosen[32]} at N = 32, band {chosen[31]} at N = 31", flush=True)
 
-    # run the chosen bands across the window, at the other temperatures, and around the lock point
+    # run the chosen bands across the window and at the other temperatures
     fine_bands = sorted(set(chosen.values()))
     have = {(band, round(volt, 6)) for band, volt, _ in measured}
     fine = [Point(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in have]
-    band = chosen[32]
-    try:
-        lock = search.lock_point(volts, first[band], 32 * FREF)
-    except search.SearchError as error:
-        raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
-    lock = round(lock, 2)
-    around = [
-        Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
-        Point(band, lock, supply_step=SUPPLY_STEP, max_step=5e-12), Point(band, lock, supply_step=-SUPPLY_STEP, max_step=5e-12),
-    ]
     ends = [temp for temp in TEMPERATURE_ENDS if abs(temp - setup.temp) > 1]
     heat = [Point(band, middle, temp=temp) for temp in ends for band in fine_bands]
-    points = fine + around + heat
-    results_fine = oscillator_points(setup, "tuning_fine", points, minutes=20)
+    results_fine = oscillator_points(setup, "tuning_fine", fine + heat, minutes=20)
 
     # fit every band again with the fine points
     measured += [(point.band, point.vctrl, result["frequency"]) for point, result in zip(fine, results_fine[: len(fine)])]
@@ -1029,9 +1039,20 @@ def tuning(setup, levels):
     drift = {}
     for temp in ends:
         drift[temp] = {point.band: result["frequency"] - at_middle[point.band]
-                       for point, result in zip(heat, results_fine[len(fine) + len(around):]) if point.temp == temp}
+                       for point, result in zip(heat, results_fine[len(fine):]) if point.temp == temp}
 
-    flat, stepped, plus, minus = results_fine[len(fine): len(fine) + 4]
+    # pushing, buffer delays and the capacitance at vctrl where N = 32 locks
+    band = chosen[32]
+    try:
+        lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
+    except search.SearchError as error:
+        raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
+    around = [
+        Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
+        Point(band, lock, supply_step=SUPPLY_STEP, max_step=5e-12, extend=True),
+        Point(band, lock, supply_step=-SUPPLY_STEP, max_step=5e-12, extend=True),
+    ]
+    flat, stepped, plus, minus = oscillator_points(setup, "tuning_lock", around, chain=True)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")

@@ -73,10 +73,10 @@ def test_edge_delays():
     assert blocks.edge_delay(tank, tank[3:30] + 160e-12, period) == pytest.approx(160e-12)
     clock = tank + 100e-12
     time = np.arange(0, 20e-9, 1e-12)
-    # q toggles 320 ps after the clock edges at indices 5, 12 and 20
+    # q rises 320 ps after the clock edges at indices 5 and 20, and falls 250 ps after 12 and 30
     q = np.zeros_like(time)
     for start, stop in ((5, 12), (20, 30)):
-        q[(time >= clock[start] + 320e-12) & (time < clock[stop] + 320e-12)] = 1.2
+        q[(time >= clock[start] + 320e-12) & (time < clock[stop] + 250e-12)] = 1.2
     assert blocks.retime_delay(tank, clock, time, q, 1.2, period) == pytest.approx(420e-12, abs=2e-12)
     with pytest.raises(MeasureError):
         blocks.edge_delay(tank, tank[:2], period)
@@ -173,3 +173,11 @@ def test_measure_point_failures(tmp_path):
     write_point(flat, frequency=1e3)
     with pytest.raises(blocks.SimulationError):
         blocks.measure_point(flat, blocks.Point(9, 0.6), setup, 48e-9)
+
+
+def test_measure_point_refuses_a_stopped_transient(tmp_path):
+    print("a run that aborted after 20 ns")
+    setup = setup_for(NETLIST)
+    short = write_point(tmp_path / "short", stop=20e-9)
+    with pytest.raises(blocks.SimulationError, match="stopped"):
+        blocks.measure_point(short, blocks.Point(9, 0.6, temp=125.0), setup, 48e-9)
