@@ -331,6 +331,12 @@ def measure_point(path, point, setup, step_at):
             "amplitude": float(np.ptp(difference[keep])) / 2,
             "common_mode": float(np.mean((column(columns, "lp") + column(columns, "ln"))[keep])) / 2,
         }
+        # compare the two halves of the count, which shows a bias that has not settled
+        half = rising.size // 2
+        early = half / (rising[half] - rising[0])
+        late = (rising.size - 1 - half) / (rising[-1] - rising[half])
+        found["drift"] = (late - early) / (0.5 * (rising[-1] - rising[0]))
+
         # time the buffers over the whole run unless vctrl was stepped
         vdd = setup.vdd + point.supply_step
         period = 1 / counted
@@ -990,6 +996,7 @@ class Tuning:
     amplitude: float
     common_mode: float
     frequency: float
+    settling: float
 
 
 def search_frequency(curves, volts, levels, drift=None):
@@ -1064,6 +1071,7 @@ def tuning(setup, levels):
         divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
         divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
+        settling=flat["drift"],
     )
 
 

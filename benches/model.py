@@ -40,8 +40,9 @@ def dry_run_reasons(setup):
 
 
 def rising(measured):
+    """Whether the tuning curves rise from one window end to the other, as the first cut's did."""
     curves = measured.tuning.curves
-    return bool(np.all(np.diff(curves, axis=1) > 0))
+    return bool(np.all(curves[:, -1] > curves[:, 0]))
 
 
 # noise
@@ -175,6 +176,7 @@ def figures(measured, loop_set, params_path, rnm):
         "fit_lockdet_delay_ps": scalars["lockdet_delay"] * 1e12,
         "fit_clkbuf_ps_per_mv": tuned.clkbuf_sensitivity * 1e9, "fit_divider_ps_per_mv": tuned.divider_sensitivity * 1e9,
         "fit_bank_miss_mhz": tuned.residual / 1e6, "fit_lock_band_n32": tuned.lock_band,
+        "fit_settling_mhz_per_us": tuned.settling / 1e6 * 1e-6,
     }
     gains = [loop.kvco for _, loop in loop_set]
     found["kvco_least_mhz_per_v"] = min(gains) / 1e6

@@ -163,6 +163,7 @@ def test_measure_point_reads_frequency_and_delay(tmp_path):
     assert found["frequency"] == pytest.approx(expected, rel=2e-5)
     assert found["amplitude"] == pytest.approx(0.7, rel=1e-3)
     assert found["clkbuf_delay"] == pytest.approx(150e-12, abs=1e-12)
+    assert abs(found["drift"]) < 1e12
 
 
 def test_measure_point_failures(tmp_path):

@@ -85,3 +85,15 @@ def test_worst_figures_in_either_order():
     for order in (1, -1):
         worst = budget.worst(loops[::order])
         assert worst["bandwidth_low"][1] == "weak" and worst["bandwidth_high"][1] == "strong"
+
+
+def test_rising_curves_are_told_apart():
+    from types import SimpleNamespace
+
+    volts = np.linspace(0.3, 0.9, 7)
+    falling = np.array([2.0e9 + 17e6 * band - 75e6 * volts for band in range(16)])
+    rising = falling[:, ::-1].copy()
+    # a first-cut curve that rises and flattens with a small dip at the top still counts as rising
+    rising[:, -1] = rising[:, -2] - 1e5
+    assert bench.rising(SimpleNamespace(tuning=SimpleNamespace(curves=rising)))
+    assert not bench.rising(SimpleNamespace(tuning=SimpleNamespace(curves=falling)))
