@@ -222,7 +222,8 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
 
 
 SETTLE = 30e-9
-PERIODS = 12
+PERIODS = 16
+LONG_STOP = 200e-9
 
 
 @dataclass
@@ -234,6 +235,7 @@ class Point:
     vctrl_step: float = 0.0
     max_step: float = 10e-12
     extend: bool = False
+    long: bool = False
 
 
 def control_vectors(table):
@@ -248,8 +250,9 @@ def control_vectors(table):
 def oscillator_points(setup, name, points, minutes=15, chain=False):
     """Run the oscillator once for each point and read its waveforms.
 
-    The varactor bias network settles for about 30 ns after the kick, so the periods are counted
-    after that. A vctrl step, where asked for, comes after the counted periods.
+    The periods are counted from 30 ns after the kick, while the oscillator's bias may still
+    settle; a long point runs on to LONG_STOP to show where it settles. A vctrl step, where asked
+    for, comes after the counted periods.
     """
     stop = SETTLE + (PERIODS + 2) / 1.85e9
     step_at = stop
@@ -257,7 +260,7 @@ def oscillator_points(setup, name, points, minutes=15, chain=False):
         "bands": [point.band for point in points], "volts": [point.vctrl for point in points],
         "temps": [setup.temp if point.temp is None else point.temp for point in points],
         "supplies": [point.supply_step for point in points], "steps": [point.vctrl_step for point in points],
-        "stops": [stop + (8e-9 if point.vctrl_step or point.extend else 0.0) for point in points],
+        "stops": [LONG_STOP if point.long else stop + (8e-9 if point.vctrl_step or point.extend else 0.0) for point in points],
         "maxsteps": [point.max_step for point in points],
     }
     vectors = control_vectors(table)
@@ -336,6 +339,12 @@ def measure_point(path, point, setup, step_at):
         early = half / (rising[half] - rising[0])
         late = (rising.size - 1 - half) / (rising[-1] - rising[half])
         found["drift"] = (late - early) / (0.5 * (rising[-1] - rising[0]))
+        if point.long:
+            tail = time >= time[-1] - 20e-9
+            ending = crossings(time[tail], difference[tail], 0.0)
+            found["settled"] = warped((ending.size - 1) / (ending[-1] - ending[0]), np.diff(time[tail]))
+            middle = ending.size // 2
+            found["final_drift"] = (middle / (ending[middle] - ending[0]) - (ending.size - 1 - middle) / (ending[-1] - ending[middle])) / -10e-9
 
         # time the buffers over the whole run unless vctrl was stepped
         vdd = setup.vdd + point.supply_step
@@ -997,6 +1006,8 @@ class Tuning:
     common_mode: float
     frequency: float
     settling: float
+    settle_gap: float
+    settle_time: float
 
 
 def search_frequency(curves, volts, levels, drift=None):
@@ -1007,15 +1018,43 @@ def search_frequency(curves, volts, levels, drift=None):
     return frequency_at
 
 
+def settling(reference):
+    """The time constant that carries a point's counted frequency to its settled one.
+
+    The long reference point gives the gap between its count at 30 ns and its frequency at the
+    end of the run; the gap over its drift rate at the count is the time constant. Every point is
+    then moved by its own drift rate times that constant.
+    """
+    gap = reference["settled"] - reference["frequency"]
+    if abs(gap) < 0.2e6:
+        return 0.0, gap
+    tau = gap / reference["drift"] if reference["drift"] else math.inf
+    if not 0 < tau < LONG_STOP:
+        raise SimulationError(f"the oscillator moves {gap / 1e6:.2f} MHz after the count but not as one time constant "
+                              f"({tau * 1e9:.0f} ns); the count needs a later start")
+    return tau, gap
+
+
+def settle_all(found, tau):
+    for result in found:
+        result["counted"] = result["frequency"]
+        result["frequency"] = result["frequency"] + tau * result["drift"]
+    return found
+
+
 def tuning(setup, levels):
     """Tuning curves of every band, fine where the search lands and fitted elsewhere."""
     low, high = setup.window
     volts = np.linspace(low, high, CURVE_POINTS)
     middle = volts[CURVE_POINTS // 2]
 
-    # count the basis bands at mid-window and the edge bands at the far ends
-    basis = [Point(band, middle) for band in BASIS_BANDS] + [Point(0, high), Point(15, low)]
+    # count the basis bands at mid-window, one of them long enough to settle
+    basis = [Point(band, middle, long=band == 8) for band in BASIS_BANDS]
     found = oscillator_points(setup, "tuning_basis", basis)
+    tau, gap = settling(found[BASIS_BANDS.index(8)])
+    print(f"  settling: {gap / 1e6:.2f} MHz after the count, time constant {tau * 1e9:.0f} ns", flush=True)
+    found = settle_all(found, tau)
+    reference = found[BASIS_BANDS.index(8)]
     measured = [(point.band, point.vctrl, result["frequency"]) for point, result in zip(basis, found)]
     bank = BankModel(volts)
     bank.fit(measured)
@@ -1029,7 +1068,7 @@ def tuning(setup, levels):
     fine = [Point(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in have]
     ends = [temp for temp in TEMPERATURE_ENDS if abs(temp - setup.temp) > 1]
     heat = [Point(band, middle, temp=temp) for temp in ends for band in fine_bands]
-    results_fine = oscillator_points(setup, "tuning_fine", fine + heat, minutes=20)
+    results_fine = settle_all(oscillator_points(setup, "tuning_fine", fine + heat, minutes=20), tau)
 
     # fit every band again with the fine points
     measured += [(point.band, point.vctrl, result["frequency"]) for point, result in zip(fine, results_fine[: len(fine)])]
@@ -1059,7 +1098,7 @@ def tuning(setup, levels):
         Point(band, lock, supply_step=SUPPLY_STEP, max_step=5e-12, extend=True),
         Point(band, lock, supply_step=-SUPPLY_STEP, max_step=5e-12, extend=True),
     ]
-    flat, stepped, plus, minus = oscillator_points(setup, "tuning_lock", around, chain=True)
+    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around, chain=True), tau)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
@@ -1071,7 +1110,7 @@ def tuning(setup, levels):
         divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
         divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
-        settling=flat["drift"],
+        settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
     )
 
 

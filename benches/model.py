@@ -176,7 +176,8 @@ def figures(measured, loop_set, params_path, rnm):
         "fit_lockdet_delay_ps": scalars["lockdet_delay"] * 1e12,
         "fit_clkbuf_ps_per_mv": tuned.clkbuf_sensitivity * 1e9, "fit_divider_ps_per_mv": tuned.divider_sensitivity * 1e9,
         "fit_bank_miss_mhz": tuned.residual / 1e6, "fit_lock_band_n32": tuned.lock_band,
-        "fit_settling_mhz_per_us": tuned.settling / 1e6 * 1e-6,
+        "fit_settling_mhz_per_us": tuned.settling / 1e6 * 1e-6, "fit_settle_gap_mhz": tuned.settle_gap / 1e6,
+        "fit_settle_time_ns": tuned.settle_time * 1e9,
     }
     gains = [loop.kvco for _, loop in loop_set]
     found["kvco_least_mhz_per_v"] = min(gains) / 1e6

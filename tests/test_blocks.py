@@ -182,3 +182,21 @@ def test_measure_point_refuses_a_stopped_transient(tmp_path):
     short = write_point(tmp_path / "short", stop=20e-9)
     with pytest.raises(blocks.SimulationError, match="stopped"):
         blocks.measure_point(short, blocks.Point(9, 0.6, temp=125.0), setup, 48e-9)
+
+
+def test_settling_carries_each_point_by_its_drift():
+    print("reference 7 MHz short of its settled value, drifting 0.18 MHz/ns: 39 ns")
+    reference = {"frequency": 1.9966e9, "settled": 2.0036e9, "drift": 0.18e6 / 1e-9}
+    tau, gap = blocks.settling(reference)
+    assert gap == pytest.approx(7e6)
+    assert tau == pytest.approx(7e6 / 0.18e15)
+    points = blocks.settle_all([dict(reference), {"frequency": 1.98e9, "drift": 0.09e15}], tau)
+    assert points[0]["frequency"] == pytest.approx(2.0036e9)
+    assert points[1]["frequency"] == pytest.approx(1.98e9 + 3.5e6)
+    assert points[1]["counted"] == 1.98e9
+
+
+def test_settling_refuses_a_drift_of_the_wrong_sign():
+    assert blocks.settling({"frequency": 2.0e9, "settled": 2.0e9 + 1e5, "drift": 1e14}) == (0.0, pytest.approx(1e5))
+    with pytest.raises(blocks.SimulationError):
+        blocks.settling({"frequency": 2.0e9, "settled": 2.005e9, "drift": -1e14})
