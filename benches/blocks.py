@@ -222,7 +222,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
 
 
 SETTLE = 30e-9
-PERIODS = 16
+PERIODS = 12
 LONG_STOP = 200e-9
 
 
@@ -637,7 +637,7 @@ Vout out_load hold 0
 option method=trap
 set wr_singlescale
 set wr_vecnames
-tran 5p 52n 0 5p
+tran 5p 36n 0 5p
 wrdata pfd v(up) v(dn)
 .endc
 """
@@ -718,7 +718,7 @@ end
 
 # oscillator noise
 
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 6
 KICK_CHARGE = 50e-15
 NOISE_PHASES = 12
@@ -1087,7 +1087,8 @@ def tuning(setup, levels):
         drift[temp] = {point.band: result["frequency"] - at_middle[point.band]
                        for point, result in zip(heat, results_fine[len(fine):]) if point.temp == temp}
 
-    # pushing, buffer delays and the capacitance at vctrl where N = 32 locks
+    # pushing, buffer delays and the capacitance at vctrl where N = 32 locks; the supply steps
+    # run long, since the ripple's half period leaves the bias time to settle
     band = chosen[32]
     try:
         lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
@@ -1095,8 +1096,7 @@ def tuning(setup, levels):
         raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
     around = [
         Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
-        Point(band, lock, supply_step=SUPPLY_STEP, max_step=5e-12, extend=True),
-        Point(band, lock, supply_step=-SUPPLY_STEP, max_step=5e-12, extend=True),
+        Point(band, lock, supply_step=SUPPLY_STEP, long=True), Point(band, lock, supply_step=-SUPPLY_STEP, long=True),
     ]
     flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around, chain=True), tau)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
@@ -1105,7 +1105,7 @@ def tuning(setup, levels):
     return Tuning(
         volts=volts, curves=curves, measured_bands=fine_bands, residual=residual, drift=drift,
         lock_vctrl=lock, lock_band=band,
-        pushing=(plus["frequency"] - minus["frequency"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
+        pushing=(plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
         clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
         divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
         divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],

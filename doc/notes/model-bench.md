@@ -34,17 +34,20 @@ The oscillator runs use 10 ps steps. The trapezoidal rule reads an LC tank's fre
 bilinear warping (0.13 % at 2 GHz and 10 ps), which the bench undoes from the steps that the run
 took. In a hand run at tt (band 9, 0.6 V, the first-cut oscillator) a 5 ps and a 10 ps run read 1.9975 and 1.9955 GHz, and 1.99813 and 1.99810 GHz after the correction.
 
-The tuning curves are measured in three steps, which keeps a corner condition near 8 minutes of
+The tuning curves are measured in three steps, which keeps a corner condition near 10 minutes of
 one core:
 
-1. Bands 0, 1, 2, 4, 8 and 15 at mid-window, and the two edge bands at their far window ends.
-   1/f² is fitted as a varactor term at each vctrl plus one term for each bank bit, and the search
-   rule is run on the fit for N = 31 and 32.
+1. Bands 0, 1, 2, 4, 8 and 15 at mid-window. Band 8 runs to 200 ns, and every count is carried to
+   its settled frequency from it (see the note on oscillator settling). 1/f² is fitted as a
+   varactor term at each vctrl plus one term for each bank bit, and the search rule is run on the
+   fit for N = 31 and 32.
 2. The two chosen bands at seven points from 0.3 V to vdd - 0.3 V, and at mid-window at each
    temperature end. The fit is repeated with these points. The chosen bands keep their measured
    curves, and the other bands take the fit's.
-3. The N = 32 band at its lock point, supply stepped by ±12 mV (pushing, clkbuf and divider delay
-   sensitivity), and vctrl stepped by 20 mV against an unstepped run (capacitance at vctrl).
+3. The N = 32 band at its lock point, with divbuf driving the prescaler and retime: the supply
+   stepped by ±12 mV for 200 ns (pushing from the last 20 ns, clkbuf and divider delay
+   sensitivity over the whole run), and vctrl stepped by 20 mV against an unstepped run
+   (capacitance at vctrl).
 
 ## Loop figures
 
@@ -61,8 +64,8 @@ loop_bandwidth_low and loop_bandwidth_high each judge their worst. phase_margin_
 
 ## Jitter estimate
 
-The jitter figures are estimates. The oscillator's impulse sensitivity comes from 24 kicks of 50 fC
-into the tank, one every six periods and each a 24th of a cycle later, in one transient at 2.5 ps
+The jitter figures are estimates. The oscillator's impulse sensitivity comes from 20 kicks of 50 fC
+into the tank, one every six periods and each a 20th of a cycle later, in one transient at 2.5 ps
 steps (200 a cycle). The crossing times are fitted as a smooth drift plus a step at every kick. The
 noise is found by .noise at 12 bias points of one quiet cycle, with lp and ln held at the cycle's
 voltages through noiseless 1 Ω resistors, so that the voltage between them is the short-circuit
