@@ -101,6 +101,12 @@ module lf;
     step_time = dt;
   endtask
 
+  function automatic real clamp(input real voltage);
+    if (voltage < PUMP_HEADROOM) return PUMP_HEADROOM;
+    if (voltage > vdd - PUMP_HEADROOM) return vdd - PUMP_HEADROOM;
+    return voltage;
+  endfunction
+
   task automatic start(input real voltage);
     vin = voltage;
     vmid = voltage;
@@ -120,9 +126,11 @@ module lf;
       next[0] = transition[0][0] * vin + transition[0][1] * vmid + transition[0][2] * vctrl + input_gain[0] * current;
       next[1] = transition[1][0] * vin + transition[1][1] * vmid + transition[1][2] * vctrl + input_gain[1] * current;
       next[2] = transition[2][0] * vin + transition[2][1] * vmid + transition[2][2] * vctrl + input_gain[2] * current;
-      vin = next[0] < 0.0 ? 0.0 : next[0] > vdd ? vdd : next[0];
-      vmid = next[1];
-      vctrl = next[2] < 0.0 ? 0.0 : next[2] > vdd ? vdd : next[2];
+      // Clamp where the pump saturates, which drops the charge it could not deliver. The
+      // passive nodes behind vin are held to the same range, as the step can overshoot.
+      vin = clamp(next[0]);
+      vmid = clamp(next[1]);
+      vctrl = clamp(next[2]);
     end
   endtask
 

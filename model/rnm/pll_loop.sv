@@ -190,7 +190,7 @@ module pll_loop;
     real phase_start;
     wait (running);
     forever begin
-      pump.take(filter.vin, charge);
+      pump.take(charge);
       filter.step(charge, preset, vpre());
       freq = oscillator.frequency(filter.vctrl, supply($realtime));
       phase_start = oscillator.phase;

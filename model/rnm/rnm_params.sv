@@ -6,6 +6,9 @@ package rnm_params;
   localparam int BANDS      = 16;
   localparam int SCALARS    = 19;
 
+  // The pump leaves saturation within this margin of either rail, so vin is held inside it
+  localparam real PUMP_HEADROOM = 0.15;
+
   real fref;
   real vdd;
   real icp_unit;
