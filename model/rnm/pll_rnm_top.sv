@@ -22,9 +22,12 @@ module pll_rnm_top;
   real   release_us;
   real   shift_hz;
   real   ripple_mv;
+  real   release_ns;
   real   error_sum;
   int    error_count;
   logic [15:0] status;
+
+  always @(negedge loop.preset) release_ns = $realtime;
 
   // Average the phase error over the last 32 div edges
   always @(posedge loop.div) begin
@@ -51,6 +54,7 @@ module pll_rnm_top;
     if (start_band < 0 || start_band > 15) $fatal(1, "pll_rnm_top: +band must be 0 to 15");
     error_sum = 0.0;
     error_count = 0;
+    release_ns = -1.0;
 
     load(params_file, shift_hz);
     loop.ripple_pp = ripple_mv * 1e-3;
@@ -85,6 +89,7 @@ module pll_rnm_top;
 
     $display("lock_time_us = %.3f", loop.lock_time_us());
     $display("locked = %0d", loop.locked);
+    $display("release_us = %.3f", release_ns * 1e-3);
     $display("band = %0d", loop.band);
     $display("band_error = %0d", status[2]);
     $display("phase_error_ps = %.2f", error_count > 0 ? error_sum / error_count : 0.0);
