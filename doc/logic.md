@@ -1,31 +1,288 @@
-# Logic rules
+# Logic and loop model
 
-The logic (sequencer, band search, lock detection and registers) is not built yet. These rules
-bind it when it is, and the frequency counter (fcount) with it. Each comes from a case in the
-design review table and is listed on the pending list until a test covers it.
+The logic is synthesisable SystemVerilog in rtl/, clocked by the 62.5 MHz reference. It starts the
+bias and the oscillator, picks the oscillator band by counting the prescaler output, closes the loop
+and watches for lock. The real-number models in model/rnm/ close the loop around the same RTL in
+Icarus, so the band search, the lock detector and a cold start can be run in seconds.
 
-## Band search
+## Logic
 
-- The search drives S = 0 to scounter for its whole length, so that the prescaler divides by
-  exactly 4 while fcount counts. The programmed P and S are applied together, while the loop is
-  still open, before preset is released. The cold-start model runs at N = 31 with this mc
-  sequence.
-- fcount is 11 bits wide. A 2 µs window at 2.015 GHz holds 1008 prescaler pulses, so a 6-bit count
-  would wrap about 15 times and a wrap-aware difference would only serve within ±32 counts. The
-  slow upper bits use static flip-flops. The model uses the same width, and the divider bench
-  counts with it.
-- The band margin rule is e ≤ (R - s)/2 - 2 MHz - d, where d is the oscillator's fixed-band drift
-  between -40 and 125 °C measured by the oscillator bench. A band chosen at either temperature
-  end must lock inside the control window at the other.
+pll_logic contains four parts:
 
-## Lock detection
+- reset_sync, which releases the asynchronous active-low reset (rst_n) on ref after two flip-flops;
+- pll_registers, the register block;
+- pll_lock_monitor, which brings the div count and the lockdet sample into the ref domain;
+- pll_sequencer, the start-up sequence, the band search and the lock and loss-of-lock rules.
 
-- Lock needs both 64 reference cycles of equal ref and div counts and a reference-to-divider phase
-  error below a stated limit over 64 consecutive cycles. Equal counts alone pass a loop that is
-  up to 1/64 off in frequency.
-- lock_time ends only when the flag is set and the model's phase has settled.
-- The div count crosses into the ref domain as a Gray code captured on the falling edge of ref,
-  half a cycle from its transition, before the two-flop synchroniser. In lock the two rising
-  edges are aligned within tens of picoseconds, so a capture on the rising edge would dither
-  between two counts and raise a false loss of lock. A logic test sweeps the div edge slowly
-  through the ref edge.
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | in | reference clock, 62.5 MHz |
+| rst_n | in | asynchronous reset, active low, released on ref |
+| reg_addr[2:0], reg_wdata[15:0], reg_we | in | register write, taken on the rising edge of ref |
+| reg_rdata[15:0] | out | register read, combinational from reg_addr |
+| div | in | copy of the retimed divider output |
+| sample | in | lockdet output |
+| fcount_q[10:0] | in | frequency counter value |
+| en | out | bias and oscillator enable |
+| band[3:0] | out | capacitor bank code, band 0 lowest in frequency |
+| p[3:0], s[1:0] | out | program and swallow counts |
+| code[2:0] | out | pump code |
+| preset | out | holds the filter at vpre while high |
+| presel[1:0] | out | vpre select: 00 vdd/2, 01 about 0.3 V, 10 about vdd - 0.3 V |
+| pfd_en | out | PFD enable |
+| fcount_gate, fcount_clear | out | counting window and counter clear |
+| locked | out | lock flag, as in the status register |
+| state[3:0] | out | sequencer state, for traces |
+
+### Registers
+
+| address | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | divide | [3:0] P, [5:4] S | P 8, S 0 (N = 32) | read and write |
+| 1 | band | [3:0] override value, [4] override enable, [11:8] search result | 0 | result read only |
+| 2 | pump | [2:0] code | 3 | read and write |
+| 3 | control | [0] enable, [1] auto-relock, [2] start in locking | enable 1, others 0 | read and write |
+| 4 | status | [0] locked, [1] lost, [2] band_error, [3] write_error | 0 | lost and write_error clear when you write 1 |
+
+A divide write is taken only when N = 4P + S is 31 or 32 and S < P, which leaves P 8, S 0 and
+P 7, S 3. Any other value is refused: the old value is kept and write_error is set. A write to an
+address above 4 also sets write_error. lost is set on every loss of lock and stays set until you
+clear it.
+
+### Sequence
+
+After reset, enable is already set, so the sequencer raises en and waits 64 reference cycles
+(1.02 µs) for the bias and the oscillator. It then opens the loop (preset high, pfd_en low, vpre at
+vdd/2) and searches. During the whole search s is held at 0, so fcount sees the oscillator divided
+by exactly 4.
+
+Each band is judged by one count. The sequencer sets the band, holds fcount_clear for 8 cycles
+(32 cycles for the first count of a search and for a recount at another vpre, which lets vpre and
+the filter settle), drops it for one cycle, raises fcount_gate for exactly 128 cycles and reads
+fcount_q 4 cycles after the gate falls. The target is 32·N counts (1,024 at N = 32, 992 at
+N = 31).
+
+The search is a successive approximation over band[3:0], MSB first, that keeps a trial bit when the
+count is at most the target. The band above the result is counted too, and the band whose count is
+nearer the target is chosen, ties to the lower band. Counts already made during the approximation
+are reused, so a search takes 4 or 5 windows (9.5 to 11.8 µs with the settling time), and a
+recount at an edge band adds 2.7 µs.
+
+At an edge band the count is made again with vctrl at the far end of the window, because the
+frequency falls as vctrl rises:
+
+| choice | recount when | presel | band_error when the recount gives |
+|---|---|---|---|
+| band 0 | its count is above the target | 10 (vdd - 0.3 V) | a count still above the target |
+| band 15 | its count is below the target | 01 (0.3 V) | a count still below the target |
+
+A band chosen at one temperature end must still lock inside the control window at the other. With
+h the smaller half-span of a band over the window, s the band step and D the fixed-band drift over
+-40 to 125 °C, the count's error e must satisfy e ≤ h - s/2 - 2 MHz - D.
+
+presel stays at the recount level until the next search, so the loop starts from the end of the
+window where it will lock. After band_error the loop is still closed on the edge band, and the flag
+stays set.
+
+The sequencer then applies the programmed P and S together and waits 4 cycles with the loop still
+open, so the counters load both at their next period. It then drops preset and raises pfd_en.
+
+### Lock
+
+A reference cycle is good when div advanced by exactly one count in it and the lockdet sample is
+clear. The flag is set on the 64th good cycle in a row. Equal counts alone would pass a loop that is
+up to 1/64 off in frequency, and lockdet's sample, taken a delay D after both ref and div, catches
+any phase error above about 1 ns of either sign.
+
+div clocks a 4-bit Gray counter. Its value is captured on the falling edge of ref and then passed
+through two flip-flops on the rising edge. In lock the div edge sits within tens of picoseconds of
+the rising ref edge, so a capture on that edge would dither between two counts as the edge wanders.
+The capture on the falling edge is half a period from the count's own transition.
+
+fcount must be 11 bits wide. A window at 2.015 GHz holds 1,031 prescaler pulses, which a narrower
+counter would wrap. Its slow upper bits use static flip-flops. fcount_q is a ripple count that is
+stable a few cycles after the gate closes, so it is read without a synchroniser.
+
+Lock is lost on one cycle whose div advance is not one, or on 4 lockdet samples in a row. lost is
+set and the sequencer returns to locking with the loop closed, or to a new search when auto-relock
+is set.
+
+### Writes and restarts
+
+Every accepted write of the divide or band register starts a new search, whatever the sequencer is
+doing, except during the start-up wait, which ends in a search anyway. When the override is
+enabled, the search is skipped and the override band is applied, so a band write can force a band
+while the loop is locked. Writes of the pump code and the control register do not restart.
+
+Clearing enable returns the sequencer to its off state (en low, preset high). When you set enable
+again with start in locking and the override both set, the sequencer skips the start-up wait and
+the search and closes the loop on the override band after the 4-cycle apply. The transistor loop
+starts this way from a preset band: write control = 0x0000, band = 0x0010 + B, then
+control = 0x0005.
+
+## Loop model
+
+The models read their parameters from one text file, load the RTL and run it with a fixed time step
+of 100 ps for the filter. The pump's charge is integrated exactly from the PFD's edge times and
+spread over the step in which it falls, the filter's three nodes are advanced with the exact
+step matrices of R1-C1, C2 and R3-C3, and the oscillator's phase is integrated in cycles, from which
+each prescaler and div edge is placed to the femtosecond. No event is made per oscillator cycle.
+
+| model | file | what it contains |
+|---|---|---|
+| pfd | pfd.sv | two set flip-flops, cleared together a time `overlap` after both are set; edges during the clear are lost |
+| cp | cp.sv | up current icp_unit·(code+1), down current larger by icp_mismatch, icp_leak into the filter |
+| lf | lf.sv | R1-C1 with C2 across, R3 to C3 at vctrl; preset holds in and vctrl at vpre while mid charges through R1 |
+| vco | vco.sv | the curves f(vctrl, band) and pushing; no oscillation while en is low |
+| divider | divider.sv | pulse swallowing with P and S loaded together at each period, mc high for the first S prescaler cycles, the prescaler output for fcount, div a time div_delay after its oscillator edge |
+| lockdet | lockdet.sv | up or dn sampled lockdet_delay after ref and after div, ORed |
+| fcount | fcount.sv | 11-bit counter of the prescaler output while the gate is high, settled 0.6 ns after each edge |
+
+The pump saturates within 0.15 V of either rail. The model holds vin, mid and vctrl inside that
+range and drops the charge that the pump could not deliver (see the note on the model's pump
+saturation).
+
+### Parameter file
+
+Comment lines start with `#`. Each scalar stands on its own line as `name value` in SI units, and
+the oscillator's curves follow.
+
+| name | unit | meaning |
+|---|---|---|
+| fref | Hz | reference frequency |
+| vdd | V | supply |
+| icp_unit | A | source current per code step |
+| icp_mismatch | | down current over up current, less 1 |
+| icp_leak | A | current into the filter input, positive raises vctrl |
+| overlap | s | PFD reset delay, the time both outputs are high at zero error |
+| r1, c1, c2, r3, c3 | Ω, F | filter, c3 being all capacitance at vctrl |
+| vpre_mid, vpre_low, vpre_high | V | vpre for presel 00, 01 and 10 |
+| push | Hz/V | oscillator frequency change per volt of supply |
+| div_delay | s | oscillator edge to div edge |
+| lockdet_delay | s | lockdet's delay D |
+| curve_points K | | number of vctrl points |
+| curve_v v0 ... vK-1 | V | rising vctrl points |
+| curve B f0 ... fK-1 | Hz | band B at those points, one line for each of the 16 bands |
+
+The frequency is interpolated linearly and held flat outside the points. An unknown name, a missing
+name or band, a repeated name or band, or a line that is not numbers stops the run with an error and
+exit code 1.
+
+tests/cases/logic_tt.params is written by hand from the first-cut figures. Its oscillator is the
+turned-round one that is not measured yet: band B is centred on 1.850 GHz + B·17 MHz at vctrl 0.6 V
+and falls by 75 MHz/V across the window, so the bands cover about 1.83 to 2.13 GHz.
+
+### Running the model
+
+Compile once and run from the project root:
+
+```
+iverilog -g2012 -s pll_rnm_top -o build/rnm.vvp -c model/rnm/rnm.f
+vvp -n build/rnm.vvp +params=tests/cases/logic_tt.params +n=32 +mode=cold +tstop_us=30
+```
+
+| plusarg | default | meaning |
+|---|---|---|
+| +params=FILE | required | parameter file |
+| +n=31 or 32 | 32 | channel |
+| +mode=cold | cold | power-up with the filter discharged, start-up wait, search and lock |
+| +mode=step | | start in locking on +band with the filter at vpre_mid, preset released after +release_us with ref ahead of div by +step_ps |
+| +band=B | 8 | band for step mode |
+| +step_ps | 2000 | phase error at release, positive when ref leads |
+| +release_us | 0.5 | when step mode sets enable with start in locking; preset falls about 6 cycles later |
+| +tstop_us | 30 | end of the run |
+| +trace=FILE | none | one line per div edge: time_s, phase_error_ps, vctrl_v, locked, band, state |
+| +shift_hz | 0 | moves every curve, to place the target within a band |
+| +ripple_mv | 0 | peak-to-peak square ripple on the oscillator's supply, at 1.5 MHz |
+| +step_ns | 0.1 | solver time step |
+
+The run prints these figures:
+
+| figure | meaning |
+|---|---|
+| lock_time_us | from power-up to the later of the lock flag and the phase error staying within 50 ps up to the end, or -1 when either is missing |
+| locked | lock flag at the end |
+| release_us | last fall of preset |
+| band | band at the end |
+| band_error | status bit at the end |
+| phase_error_ps | mean phase error over the last 32 div edges, positive when ref leads |
+| vctrl_v | vctrl at the end |
+| div_edges | div edges in the run |
+
+A 30 µs cold start takes about 4 s of one core.
+
+| run (model, tests/cases/logic_tt.params) | lock_time_us | band | phase_error_ps |
+|---|---|---|---|
+| `+n=32` | 12.4 | 9 | -6.7 |
+| `+n=31` | 15.1 | 5 | -6.7 |
+| `+mode=step +band=9 +tstop_us=10` | 1.79 (release at 0.59) | 9 | -6.7 |
+
+## Benches
+
+### Logic bench
+
+benches/logic.py compiles two testbenches and runs each case in its own Icarus simulation.
+benches/logic/loop_tb.sv runs the loop model around the RTL, and benches/logic/open_tb.sv drives
+the RTL, the PFD model and the lockdet model with ref and div edges placed by the testbench. Each
+case prints one line per check, and the bench prints `failures`, `checks` and `band_miss_flagged`
+(1 when both cases in which every band misses raise band_error).
+
+| case | testbench | what it does |
+|---|---|---|
+| cold32, cold31 | loop | cold start at each N with the real mc sequence; lock, band, vctrl in the window, phase settled, P and S applied, S = 0 during the search, P and S changed only with the loop open, 128-cycle windows with a clear before each, lock_time |
+| miss_high, miss_low | loop | curves moved by ±400 MHz so that every band misses; band_error, the edge band and its recount |
+| edge0_inside, edge0_outside, edge15_inside, edge15_outside | loop | target 3 MHz inside or outside the far end of band 0 or band 15 |
+| margin_above, margin_below, margin_n31 | loop | target h - s/2 above or below a band centre, with h the smaller half-span and s the band step of the loaded curves |
+| margin_between | loop | target halfway between two band centres |
+| write_n | loop | N = 31 written while locked at 32: new search, relock within 25 µs on band 5 |
+| write_band | loop | band override written while locked, then released |
+| refused | loop | four refused divide writes while locked: write_error, old value kept, no new search |
+| relock, relock_auto | loop | a 5 ns reference phase jump while locked: loss, lost sticky, back to locking or to a new search |
+| count_loss | loop | one div pulse left out of the logic's copy: loss from the count alone |
+| leak_source, leak_sink | loop | ±16 µA of pump leakage: a static phase error of each sign inside the lockdet window, still locked |
+| offset_fast, offset_slow | loop | oscillator 1 MHz above or below the target on a railed vctrl: lock never held past 2 ns of error, and for under a fifth of the time |
+| static_lead, static_lag | open | div 3 ns behind or ahead of ref: never locked |
+| static_small_lead, static_small_lag | open | div 300 ps behind or ahead: locked |
+| sweep_rising, sweep_falling | open | div swept over 4,000 cycles from -600 to +600 ps and back through the ref edge: no loss |
+| run_63, run_64 | open | a sample every 64 cycles never lets lock be set, one every 65 cycles does |
+| loss | open | 3 samples in a row keep lock, 4 lose it, one missing div pulse loses it |
+
+Run it with
+
+```
+signoff sim signoff/pll.toml logic --corner tt
+```
+
+or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 95 s. With
+the RTL and models of this page it gave failures = 0, checks = 176 and band_miss_flagged = 1. No
+case is a known miss.
+
+### Reset bench
+
+benches/logic_reset.py reads the ports of pll_logic, writes an Icarus testbench that holds every
+input at 0 and checks every output for x and z with reset held before any clock edge and again 200
+cycles after release, and prints `unknown_outputs`, the number of outputs found unknown. It exits
+non-zero when the testbench cannot be built or run.
+`signoff sim signoff/pll.toml logic_reset --corner tt` gave unknown_outputs = 0.
+
+### Planted fault
+
+tests/faults/gray_capture_rising_edge.patch moves the Gray capture to the rising edge of ref. Applied
+by hand to a copy of the project (`patch -p1 < tests/faults/gray_capture_rising_edge.patch`, then
+`python3 benches/logic.py`), the logic bench gave failures = 2: both sweeps lose lock as the div
+edge crosses the ref edge.
+
+### Synthesis
+
+`yosys -p "read_slang rtl/reset_sync.sv rtl/pll_registers.sv rtl/pll_lock_monitor.sv rtl/pll_sequencer.sv rtl/pll_logic.sv --top pll_logic; synth -top pll_logic; stat"`
+gave 819 generic cells, of which 147 are flip-flops, and no problem from its check pass. The
+OpenROAD flow of the logic is not built.
+
+## Limits of the model
+
+The curves in tests/cases/logic_tt.params are first-cut figures, not measured ones. The models take
+no noise, and the pump has no dependence on its output voltage other than saturation. The filter's
+preset switches are ideal in the model. The model bench fits a parameter file at each corner from
+the block benches.
