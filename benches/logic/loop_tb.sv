@@ -14,12 +14,10 @@ module loop_tb;
   localparam logic [15:0] DIVIDE_31 = 16'h0037;
 
   // Sequencer states as numbered in the RTL
-  localparam int STARTUP = 1;
   localparam int TRIAL   = 3;
   localparam int EDGE    = 7;
   localparam int APPLY   = 8;
   localparam int LOCKING = 9;
-  localparam int LOCKED  = 10;
 
   // Limits the cases judge against
   localparam real LOCK_LIMIT_US = 25.0;
@@ -165,14 +163,6 @@ module loop_tb;
     end
   endtask
 
-  task automatic wait_state(input int wanted, input real limit_us, output bit found);
-    found = 0;
-    while (!found && $realtime < limit_us * 1e3) begin
-      @(posedge loop.ref_clk);
-      found = loop.state == wanted;
-    end
-  endtask
-
   // Load the parameters with the curves moved by shift_hz, and release reset
   task automatic power_up(input real shift_hz, input real initial_voltage);
     load(params_file, shift_hz);
@@ -194,7 +184,7 @@ module loop_tb;
   endtask
 
   // Common checks of a run that should have locked
-  task automatic check_locked_run(input string label, input int n, input real start_us);
+  task automatic check_locked_run(input string label, input int n);
     real error;
     logic [15:0] status;
     check(loop.locked == 1'b1, {label, "_locked"}, $sformatf("locked = %0d at %.1f us", loop.locked, now_us()));
@@ -225,7 +215,7 @@ module loop_tb;
     if (n == 31) loop.write_register(ADDR_DIVIDE, DIVIDE_31);
     wait_locked(LOCK_LIMIT_US, found);
     wait_until_us(LOCK_LIMIT_US + 2.0);
-    check_locked_run(label, n, 0.0);
+    check_locked_run(label, n);
     check_search(label);
     lock_us = loop.lock_time_us();
     check(lock_us > 0.0 && lock_us <= LOCK_LIMIT_US, {label, "_lock_time"}, $sformatf("lock_time %.2f us", lock_us));
@@ -273,23 +263,24 @@ module loop_tb;
     real step;
     real margin;
     real target;
-    real nearest;
+    real shift;
     real distance;
     load(params_file, 0.0);
     step = centre(band + 1) - centre(band);
     margin = half_span(band) - step / 2.0;
     target = target_hz(n);
-    cold_start(label, n, target - centre(band) - offset_steps * step - offset_margins * margin, -1);
-    distance = centre(loop.band) - target - (target - centre(band) - offset_steps * step - offset_margins * margin);
-    nearest = distance < 0 ? -distance : distance;
-    check(nearest <= step / 2.0 + 2e6, {label, "_band_nearest"},
+    shift = target - centre(band) - offset_steps * step - offset_margins * margin;
+    cold_start(label, n, shift, -1);
+
+    // The curves are loaded with the shift by now
+    distance = centre(loop.band) - target;
+    check((distance < 0 ? -distance : distance) <= step / 2.0 + 2e6, {label, "_band_nearest"},
           $sformatf("band %0d centre %.1f MHz from the target, step %.1f MHz, margin %.1f MHz",
                     loop.band, distance * 1e-6, step * 1e-6, margin * 1e-6));
   endtask
 
   // Every band misses the target
   task automatic miss_case(input string label, input real shift_hz, input int expected_band, output bit flagged);
-    bit found;
     logic [15:0] status;
     power_up(shift_hz, 0.0);
     wait_until_us(LOCK_LIMIT_US);
@@ -355,7 +346,7 @@ module loop_tb;
     check(found && now_us() - write_us <= LOCK_LIMIT_US, "relock_time",
           $sformatf("locked %.2f us after the write", now_us() - write_us));
     wait_until_us(write_us + LOCK_LIMIT_US + 2.0);
-    check_locked_run("n31", 31, write_us);
+    check_locked_run("n31", 31);
     check(loop.band == 5, "n31_band", $sformatf("band %0d", loop.band));
     check(search_s_faults == 0, "s_zero_in_search", $sformatf("%0d cycles with S not 0", search_s_faults));
     check(closed_ps_changes == 0, "ps_only_while_open", $sformatf("%0d changes with preset low", closed_ps_changes));
