@@ -122,6 +122,19 @@ the search and closes the loop on the override band after the 4-cycle apply. The
 starts this way from a preset band: write control = 0x0000, band = 0x0010 + B, then
 control = 0x0005.
 
+### Timing
+
+The logic has two clocks, ref and div, both at 62.5 MHz and asynchronous to each other. When you
+constrain it, note these paths:
+
+| path | treatment |
+|---|---|
+| div Gray counter to the capture flip-flop (falling edge of ref) | asynchronous, one bit changes at a time |
+| capture flip-flop to the first synchroniser stage | half a ref period (8 ns) |
+| sample to its first synchroniser stage | asynchronous |
+| fcount_q to the count register | false path: read 4 cycles after the gate closes |
+| rst_n to the reset synchroniser | asynchronous assertion |
+
 ## Loop model
 
 The models read their parameters from one text file, load the RTL and run it with a fixed time step
