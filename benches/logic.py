@@ -79,7 +79,7 @@ def run_case(program, case, params, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--params", default=str(ROOT / PARAMS))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/logic")))
     parser.add_argument("--case", action="append", help="run only these cases")

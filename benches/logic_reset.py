@@ -85,7 +85,7 @@ def unknown_outputs(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/logic_reset")))
     options = parser.parse_args(argv)
     folder = Path(options.out).resolve()
