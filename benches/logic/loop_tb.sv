@@ -179,8 +179,7 @@ module loop_tb;
     loop.write_register(ADDR_DIVIDE, divide);
     loop.write_register(ADDR_CONTROL, 16'h0005);
     @(negedge loop.preset);
-    loop.divide.align(loop.oscillator.phase, loop.oscillator.frequency(loop.filter.vctrl, vdd),
-                      loop.last_ref_ns + loop.period_ns + lead_ps * 1e-3);
+    loop.align_divider(loop.last_ref_ns + loop.period_ns + lead_ps * 1e-3);
   endtask
 
   // Common checks of a run that should have locked

@@ -9,14 +9,19 @@ module cp (
 
   import rnm_params::*;
 
+  localparam int MAX_CHANGES = 64;
+
+  // Current at the start of the step and each change within it (times in s)
+  real start_current;
   real current;
-  real charge;
-  real last_time;
+  real change_time [0:MAX_CHANGES-1];
+  real change_current [0:MAX_CHANGES-1];
+  int  changes;
 
   initial begin
+    start_current = 0.0;
     current = 0.0;
-    charge = 0.0;
-    last_time = 0.0;
+    changes = 0;
   end
 
   function automatic real output_current();
@@ -27,22 +32,46 @@ module cp (
     return source - sink + icp_leak;
   endfunction
 
-  // Integrate the current up to now, then take the new one
-  task automatic settle();
-    real now;
-    now = $realtime * 1e-9;
-    charge = charge + current * (now - last_time);
-    last_time = now;
+  // Record each change of the current
+  always @(up, dn, code) begin
     current = output_current();
-  endtask
+    if (changes == MAX_CHANGES) $fatal(1, "cp: more than %0d current changes in one step", MAX_CHANGES);
+    change_time[changes] = $realtime * 1e-9;
+    change_current[changes] = current;
+    changes++;
+  end
 
-  always @(up, dn, code) settle();
+  // True when the current changed or flowed during the step
+  function automatic bit active();
+    return changes > 0 || start_current != icp_leak;
+  endfunction
 
-  // Hand over the charge delivered since the last call
-  task automatic take(output real delivered);
-    settle();
-    delivered = charge;
-    charge = 0.0;
+  // Charge delivered between two times within the step (s)
+  function automatic real charge(input real from, input real to);
+    real total;
+    real level;
+    real moment;
+    real last;
+    total = 0.0;
+    level = start_current;
+    last = from;
+    for (int i = 0; i < changes; i++) begin
+      moment = change_time[i];
+      if (moment > last) begin
+        total = total + level * ((moment < to ? moment : to) - last);
+        last = moment < to ? moment : to;
+      end
+      level = change_current[i];
+    end
+    if (to > last) total = total + level * (to - last);
+    return total;
+  endfunction
+
+  // Start the next step from the present current
+  task automatic next_step();
+    current = output_current();
+    start_current = current;
+    changes = 0;
   endtask
 
 endmodule

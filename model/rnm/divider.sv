@@ -11,6 +11,8 @@ module divider (
   import rnm_params::*;
 
   // Oscillator phase of the next prescaler output edge, and the count within a div period
+  logic   div_pulse;
+  real    quiet_until;
   real    boundary;
   int     count;
   int     p_loaded;
@@ -21,6 +23,8 @@ module divider (
   initial begin
     prescaled = 1'b0;
     div = 1'b0;
+    div_pulse = 1'b0;
+    quiet_until = -1.0;
     boundary = 4.0;
     count = 0;
     p_loaded = 8;
@@ -48,8 +52,8 @@ module divider (
           dropping = 0;
           swallowed++;
         end else begin
-          div <= #(delay + div_delay * 1e9) 1'b1;
-          div <= #(delay + div_delay * 1e9 + 0.5e9 / fref) 1'b0;
+          div_pulse <= #(delay + div_delay * 1e9) 1'b1;
+          div_pulse <= #(delay + div_delay * 1e9 + 0.5e9 / fref) 1'b0;
         end
         count = 0;
         p_loaded = p;
@@ -59,10 +63,20 @@ module divider (
     end
   endtask
 
-  // Restart the period so that the next div edge falls at edge_time (ns)
-  task automatic align(input real phase_now, input real freq, input real edge_time);
+  // Pass div edges except those already in flight when the divider was realigned
+  always @(posedge div_pulse) begin
+    if ($realtime >= quiet_until) begin
+      div = 1'b1;
+      div <= #(0.5e9 / fref) 1'b0;
+    end
+  end
+
+  // Restart the period so that the next div edge falls at edge_time. The phase has been
+  // integrated up to phase_time; both times are in ns.
+  task automatic align(input real phase, input real phase_time, input real freq, input real edge_time);
     count = p_loaded - 1;
-    boundary = phase_now + (edge_time - $realtime - div_delay * 1e9) * 1e-9 * freq;
+    boundary = phase + (edge_time - div_delay * 1e9 - phase_time) * 1e-9 * freq;
+    quiet_until = phase_time + div_delay * 1e9 + 1e-3;
   endtask
 
   // Leave out the next div edge, as a lost count would

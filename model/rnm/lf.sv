@@ -9,9 +9,11 @@ module lf;
   real vmid;
   real vctrl;
 
-  // Step matrices for the node voltages (vin, vmid, vctrl)
-  real transition [0:2][0:2];
-  real input_gain [0:2];
+  // Step matrices for the node voltages (vin, vmid, vctrl), for the whole step and a part of it
+  localparam int PARTS = 10;
+
+  real transition [0:1][0:2][0:2];
+  real input_gain [0:1][0:2];
   real step_time;
 
   initial begin
@@ -20,8 +22,14 @@ module lf;
     vctrl = 0.0;
   end
 
-  // Exponential of the augmented matrix [A B; 0 0] times dt, by scaling and squaring
   task automatic prepare(input real dt);
+    exponential(0, dt);
+    exponential(1, dt / PARTS);
+    step_time = dt;
+  endtask
+
+  // Exponential of the augmented matrix [A B; 0 0] times dt, by scaling and squaring
+  task automatic exponential(input int set, input real dt);
     real m [0:3][0:3];
     real term [0:3][0:3];
     real sum [0:3][0:3];
@@ -95,10 +103,9 @@ module lf;
     end
 
     for (i = 0; i < 3; i++) begin
-      for (j = 0; j < 3; j++) transition[i][j] = sum[i][j];
-      input_gain[i] = sum[i][3];
+      for (j = 0; j < 3; j++) transition[set][i][j] = sum[i][j];
+      input_gain[set][i] = sum[i][3];
     end
-    step_time = dt;
   endtask
 
   function automatic real clamp(input real voltage);
@@ -113,25 +120,25 @@ module lf;
     vctrl = voltage;
   endtask
 
-  // Advance one step with the pump's charge spread evenly over it
-  task automatic step(input real charge, input logic preset, input real vpre);
-    real current;
+  // Hold vin and vctrl at vpre while mid charges through R1
+  task automatic hold(input real vpre);
+    vin = vpre;
+    vctrl = vpre;
+    vmid = vpre + (vmid - vpre) * $exp(-step_time / (r1 * c1));
+  endtask
+
+  // Advance the whole step (set 0) or one part of it (set 1) at a constant current
+  task automatic advance(input int set, input real current);
     real next [0:2];
-    if (preset) begin
-      vin = vpre;
-      vctrl = vpre;
-      vmid = vpre + (vmid - vpre) * $exp(-step_time / (r1 * c1));
-    end else begin
-      current = charge / step_time;
-      next[0] = transition[0][0] * vin + transition[0][1] * vmid + transition[0][2] * vctrl + input_gain[0] * current;
-      next[1] = transition[1][0] * vin + transition[1][1] * vmid + transition[1][2] * vctrl + input_gain[1] * current;
-      next[2] = transition[2][0] * vin + transition[2][1] * vmid + transition[2][2] * vctrl + input_gain[2] * current;
-      // Clamp where the pump saturates, which drops the charge it could not deliver. The
-      // passive nodes behind vin are held to the same range, as the step can overshoot.
-      vin = clamp(next[0]);
-      vmid = clamp(next[1]);
-      vctrl = clamp(next[2]);
-    end
+    for (int i = 0; i < 3; i++)
+      next[i] = transition[set][i][0] * vin + transition[set][i][1] * vmid + transition[set][i][2] * vctrl
+                + input_gain[set][i] * current;
+
+    // Clamp where the pump saturates, which drops the charge it could not deliver. The
+    // passive nodes behind vin are held to the same range, as the step can overshoot.
+    vin = clamp(next[0]);
+    vmid = clamp(next[1]);
+    vctrl = clamp(next[2]);
   endtask
 
 endmodule

@@ -37,6 +37,8 @@ module pll_loop;
   logic [10:0] fcount_q;
 
   real  step_ns;
+  real  phase_time_ns;
+  real  frequency_now;
   real  period_ns;
   real  ref_shift_ns;
   real  ripple_pp;
@@ -128,6 +130,8 @@ module pll_loop;
     reg_wdata = 16'd0;
     reg_we = 1'b0;
     step_ns = 0.1;
+    phase_time_ns = 0.0;
+    frequency_now = 0.0;
     ref_shift_ns = 0.0;
     ripple_pp = 0.0;
     ripple_hz = 1.5e6;
@@ -183,18 +187,31 @@ module pll_loop;
     end
   end
 
-  // Solve the filter and move the oscillator's phase one step ahead
+  // Solve the filter over the step just ended and move the oscillator's phase one step ahead.
+  // Steps with pump pulses are split in parts, because a pulse moves vin by volts per ns.
   initial begin
-    real charge;
+    real start;
+    real part;
     real freq;
     real phase_start;
     wait (running);
     forever begin
-      pump.take(charge);
-      filter.step(charge, preset, vpre());
+      start = ($realtime - step_ns) * 1e-9;
+      part = step_ns * 1e-9 / filter.PARTS;
+      if (preset) begin
+        filter.hold(vpre());
+      end else if (!pump.active()) begin
+        filter.advance(0, icp_leak);
+      end else begin
+        for (int i = 0; i < filter.PARTS; i++)
+          filter.advance(1, pump.charge(start + i * part, start + (i + 1) * part) / part);
+      end
+      pump.next_step();
       freq = oscillator.frequency(filter.vctrl, supply($realtime));
       phase_start = oscillator.phase;
       oscillator.phase = oscillator.phase + freq * step_ns * 1e-9;
+      frequency_now = freq;
+      phase_time_ns = $realtime + step_ns;
       divide.step(phase_start, oscillator.phase, freq);
       #(step_ns);
     end
@@ -227,6 +244,11 @@ module pll_loop;
 
   task automatic drop_logic_div();
     copy_drop_pending = 1;
+  endtask
+
+  // Place the next div edge at edge_time (ns)
+  task automatic align_divider(input real edge_time);
+    divide.align(oscillator.phase, phase_time_ns, frequency_now, edge_time);
   endtask
 
   // Shift every later reference edge (ns)

@@ -80,8 +80,7 @@ module pll_rnm_top;
       if ($realtime < release_us * 1e3) #(release_us * 1e3 - $realtime);
       loop.write_register(ADDR_CONTROL, 16'h0005);
       @(negedge loop.preset);
-      loop.divide.align(loop.oscillator.phase, loop.oscillator.frequency(loop.filter.vctrl, vdd),
-                        loop.last_ref_ns + loop.period_ns + step_ps * 1e-3);
+      loop.align_divider(loop.last_ref_ns + loop.period_ns + step_ps * 1e-3);
     end
 
     if ($realtime < tstop_us * 1e3) #(tstop_us * 1e3 - $realtime);

@@ -138,10 +138,12 @@ constrain it, note these paths:
 ## Loop model
 
 The models read their parameters from one text file, load the RTL and run it with a fixed time step
-of 100 ps for the filter. The pump's charge is integrated exactly from the PFD's edge times and
-spread over the step in which it falls, the filter's three nodes are advanced with the exact
-step matrices of R1-C1, C2 and R3-C3, and the oscillator's phase is integrated in cycles, from which
-each prescaler and div edge is placed to the femtosecond. No event is made per oscillator cycle.
+of 100 ps for the filter. The filter's three nodes are advanced with the exact step matrices of
+R1-C1, C2 and R3-C3. A step in which the pump current changes or flows is solved in 10 parts, each
+with the charge that the pump delivered in it, taken exactly from the PFD's edge times, because a
+pump pulse moves the pump node by volts per nanosecond. The oscillator's phase is integrated in
+cycles, and each prescaler and div edge is placed from it to the femtosecond. No event is made per
+oscillator cycle.
 
 | model | file | what it contains |
 |---|---|---|
@@ -224,13 +226,16 @@ The run prints these figures:
 | vctrl_v | vctrl at the end |
 | div_edges | div edges in the run |
 
-A 30 µs cold start takes about 4 s of one core.
+A 30 µs cold start takes about 6 s of one core.
 
 | run (model, tests/cases/logic_tt.params) | lock_time_us | band | phase_error_ps |
 |---|---|---|---|
-| `+n=32` | 12.4 | 9 | -6.7 |
-| `+n=31` | 15.1 | 5 | -6.7 |
-| `+mode=step +band=9 +tstop_us=10` | 1.79 (release at 0.59) | 9 | -6.7 |
+| `+n=32` | 12.5 | 9 | -6.7 |
+| `+n=31` | 15.2 | 5 | -6.7 |
+| `+mode=step +band=9 +tstop_us=10` | 1.81 (release at 0.59) | 9 | -6.7 |
+
+The static error of -6.7 ps is what the pump's mismatch gives over the overlap. The step run with
++step_ns=0.025 follows the one at 0.1 within 15 ps over the whole 2000 ps step.
 
 ## Benches
 
