@@ -26,7 +26,7 @@ OPEN_CASES = [
 ]
 MISS_CASES = ["miss_high", "miss_low"]
 
-CHECK = re.compile(r"^check (\S+) = (pass|FAIL) \((.*)\)$")
+CHECK = re.compile(r"^check (\w+)\.(\w+) = (pass|FAIL) \((.*)\)$")
 DONE = re.compile(r"^case (\S+) done: (\d+) checks, (\d+) failed$")
 FLAG = re.compile(r"^band_miss_flagged = ([01])$")
 
@@ -42,7 +42,9 @@ def parse(text, case):
     done = None
     for line in text.splitlines():
         if match := CHECK.match(line):
-            checks.append((match[1], match[2] == "pass", match[3]))
+            if match[1] != case:
+                raise BenchError(f"case {case} printed a check of case {match[1]}")
+            checks.append((f"{match[1]}.{match[2]}", match[3] == "pass", match[4]))
         elif match := FLAG.match(line):
             flagged = int(match[1])
         elif match := DONE.match(line):
@@ -54,6 +56,9 @@ def parse(text, case):
         raise BenchError(f"case {case}: closing line says {done[1]} checks and {done[2]} failed, found {len(checks)} and {failed}")
     if not checks:
         raise BenchError(f"case {case} made no check")
+    names = [name for name, _, _ in checks]
+    if len(set(names)) != len(names):
+        raise BenchError(f"case {case} printed a check name twice")
     return checks, flagged
 
 

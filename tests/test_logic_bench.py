@@ -43,6 +43,9 @@ def test_parse_without_flag():
     CASE_OUTPUT.replace("3 checks, 1 failed", "3 checks, 0 failed"),
     CASE_OUTPUT.replace("3 checks, 1 failed", "4 checks, 1 failed"),
     CASE_OUTPUT.replace("= pass (locked = 1)", "= maybe (locked = 1)"),
+    CASE_OUTPUT.replace("check cold32.locked", "check cold32."),
+    CASE_OUTPUT.replace("check cold32.lock_time", "check cold32.locked"),
+    CASE_OUTPUT.replace("check cold32.band", "check cold31.band"),
     "case cold32 done: 0 checks, 0 failed\n",
     "",
 ])

@@ -59,7 +59,7 @@ module loop_tb;
     end
   endtask
 
-  // Watch SR1: S held at 0 through the search and P, S never changed with the loop closed
+  // Watch that S stays 0 through the search and that P and S change only with the loop open
   always @(posedge loop.ref_clk) begin
     if (loop.state >= TRIAL && loop.state <= EDGE && loop.s != 2'd0) search_s_faults++;
   end
@@ -119,6 +119,14 @@ module loop_tb;
       if ((last_error_ps[i] < 0 ? -last_error_ps[i] : last_error_ps[i]) > largest)
         largest = last_error_ps[i] < 0 ? -last_error_ps[i] : last_error_ps[i];
     return largest;
+  endfunction
+
+  // Name a check, prefixed by its part of the case where the case has several
+  function automatic string named(input string label, input string name);
+    string result;
+    if (label == case_name) result = name;
+    else result = {label, "_", name};
+    return result;
   endfunction
 
   function automatic real now_us();
@@ -186,24 +194,24 @@ module loop_tb;
   task automatic check_locked_run(input string label, input int n);
     real error;
     logic [15:0] status;
-    check(loop.locked == 1'b1, {label, "_locked"}, $sformatf("locked = %0d at %.1f us", loop.locked, now_us()));
-    check(inside_window(loop.filter.vctrl), {label, "_vctrl_in_window"},
+    check(loop.locked == 1'b1, named(label, "locked"), $sformatf("locked = %0d at %.1f us", loop.locked, now_us()));
+    check(inside_window(loop.filter.vctrl), named(label, "vctrl_in_window"),
           $sformatf("vctrl %.3f V, window %.2f to %.2f V", loop.filter.vctrl, vpre_low, vpre_high));
     error = largest_error_ps();
-    check(error <= SETTLED_PS, {label, "_phase_settled"}, $sformatf("largest of the last 32 errors %.1f ps", error));
-    check(loop.p == (n == 31 ? 4'd7 : 4'd8) && loop.s == (n == 31 ? 2'd3 : 2'd0), {label, "_divide_applied"},
+    check(error <= SETTLED_PS, named(label, "phase_settled"), $sformatf("largest of the last 32 errors %.1f ps", error));
+    check(loop.p == (n == 31 ? 4'd7 : 4'd8) && loop.s == (n == 31 ? 2'd3 : 2'd0), named(label, "divide_applied"),
           $sformatf("p %0d s %0d", loop.p, loop.s));
     loop.read_register(ADDR_STATUS, status);
-    check(status[2] == 1'b0, {label, "_no_band_error"}, $sformatf("status 0x%h", status));
+    check(status[2] == 1'b0, named(label, "no_band_error"), $sformatf("status 0x%h", status));
   endtask
 
   // Checks of the search itself
   task automatic check_search(input string label);
-    check(search_s_faults == 0, {label, "_s_zero_in_search"}, $sformatf("%0d cycles with S not 0", search_s_faults));
-    check(closed_ps_changes == 0, {label, "_ps_only_while_open"}, $sformatf("%0d changes with preset low", closed_ps_changes));
-    check(gate_windows >= 4 && gate_length_faults == 0, {label, "_window_128_cycles"},
+    check(search_s_faults == 0, named(label, "s_zero_in_search"), $sformatf("%0d cycles with S not 0", search_s_faults));
+    check(closed_ps_changes == 0, named(label, "ps_only_while_open"), $sformatf("%0d changes with preset low", closed_ps_changes));
+    check(gate_windows >= 4 && gate_length_faults == 0, named(label, "window_128_cycles"),
           $sformatf("%0d windows, %0d not 128 cycles", gate_windows, gate_length_faults));
-    check(gate_without_clear == 0, {label, "_clear_before_window"}, $sformatf("%0d windows without a clear", gate_without_clear));
+    check(gate_without_clear == 0, named(label, "clear_before_window"), $sformatf("%0d windows without a clear", gate_without_clear));
   endtask
 
   // Cold start at one target, the curves moved so that it falls where wanted
@@ -217,9 +225,9 @@ module loop_tb;
     check_locked_run(label, n);
     check_search(label);
     lock_us = loop.lock_time_us();
-    check(lock_us > 0.0 && lock_us <= LOCK_LIMIT_US, {label, "_lock_time"}, $sformatf("lock_time %.2f us", lock_us));
+    check(lock_us > 0.0 && lock_us <= LOCK_LIMIT_US, named(label, "lock_time"), $sformatf("lock_time %.2f us", lock_us));
     if (expected_band >= 0)
-      check(loop.band == expected_band, {label, "_band"}, $sformatf("band %0d, expected %0d", loop.band, expected_band));
+      check(loop.band == expected_band, named(label, "band"), $sformatf("band %0d, expected %0d", loop.band, expected_band));
   endtask
 
   // Edge band 3 MHz inside or outside its far end
@@ -242,18 +250,18 @@ module loop_tb;
     wait_locked(LOCK_LIMIT_US, found);
     wait_until_us(LOCK_LIMIT_US + 2.0);
     loop.read_register(ADDR_STATUS, status);
-    check(loop.band == edge_band, {label, "_band"}, $sformatf("band %0d", loop.band));
+    check(loop.band == edge_band, named(label, "band"), $sformatf("band %0d", loop.band));
     if (edge_band == 0)
-      check(presel_high_seen, {label, "_recount_high"}, "band 0 counted again with vpre at vdd - 0.3 V");
+      check(presel_high_seen, named(label, "recount_high"), "band 0 counted again with vpre at vdd - 0.3 V");
     else
-      check(presel_low_seen, {label, "_recount_low"}, "band 15 counted again with vpre at 0.3 V");
+      check(presel_low_seen, named(label, "recount_low"), "band 15 counted again with vpre at 0.3 V");
     if (in_range) begin
-      check(status[2] == 1'b0, {label, "_no_band_error"}, $sformatf("status 0x%h", status));
-      check(loop.locked == 1'b1, {label, "_locked"}, $sformatf("locked = %0d", loop.locked));
-      check(inside_window(loop.filter.vctrl), {label, "_vctrl_in_window"}, $sformatf("vctrl %.3f V", loop.filter.vctrl));
+      check(status[2] == 1'b0, named(label, "no_band_error"), $sformatf("status 0x%h", status));
+      check(loop.locked == 1'b1, named(label, "locked"), $sformatf("locked = %0d", loop.locked));
+      check(inside_window(loop.filter.vctrl), named(label, "vctrl_in_window"), $sformatf("vctrl %.3f V", loop.filter.vctrl));
     end else begin
-      check(status[2] == 1'b1, {label, "_band_error"}, $sformatf("status 0x%h", status));
-      check(loop.state >= APPLY, {label, "_edge_band_released"}, $sformatf("state %0d", loop.state));
+      check(status[2] == 1'b1, named(label, "band_error"), $sformatf("status 0x%h", status));
+      check(loop.state >= APPLY, named(label, "edge_band_released"), $sformatf("state %0d", loop.state));
     end
   endtask
 
@@ -273,7 +281,7 @@ module loop_tb;
 
     // The curves are loaded with the shift by now
     distance = centre(loop.band) - target;
-    check((distance < 0 ? -distance : distance) <= step / 2.0 + 2e6, {label, "_band_nearest"},
+    check((distance < 0 ? -distance : distance) <= step / 2.0 + 2e6, named(label, "band_nearest"),
           $sformatf("band %0d centre %.1f MHz from the target, step %.1f MHz, margin %.1f MHz",
                     loop.band, distance * 1e-6, step * 1e-6, margin * 1e-6));
   endtask
@@ -285,10 +293,10 @@ module loop_tb;
     wait_until_us(LOCK_LIMIT_US);
     loop.read_register(ADDR_STATUS, status);
     flagged = status[2];
-    check(status[2] == 1'b1, {label, "_band_error"}, $sformatf("status 0x%h", status));
-    check(loop.locked == 1'b0, {label, "_not_locked"}, $sformatf("locked = %0d", loop.locked));
-    check(loop.band == expected_band, {label, "_edge_band"}, $sformatf("band %0d", loop.band));
-    check(expected_band == 0 ? presel_high_seen : presel_low_seen, {label, "_recount"}, "edge band counted again");
+    check(status[2] == 1'b1, named(label, "band_error"), $sformatf("status 0x%h", status));
+    check(loop.locked == 1'b0, named(label, "not_locked"), $sformatf("locked = %0d", loop.locked));
+    check(loop.band == expected_band, named(label, "edge_band"), $sformatf("band %0d", loop.band));
+    check(expected_band == 0 ? presel_high_seen : presel_low_seen, named(label, "recount"), "edge band counted again");
   endtask
 
   // Lock at N = 32 from a cold start and return the time
@@ -296,7 +304,7 @@ module loop_tb;
     bit found;
     power_up(0.0, 0.0);
     wait_locked(LOCK_LIMIT_US, found);
-    check(found, {label, "_first_lock"}, $sformatf("locked at %.2f us", now_us()));
+    check(found, named(label, "first_lock"), $sformatf("locked at %.2f us", now_us()));
     lock_us = now_us();
     wait_us(2.0);
   endtask
