@@ -26,7 +26,8 @@ module pll_lock_monitor (
       gray_to_binary[i] = gray_to_binary[i + 1] ^ gray[i];
   endfunction
 
-  // Count div in Gray code
+  // Count div in Gray code. The reset is released asynchronously to div, and a count upset by
+  // it only delays lock, which needs 64 good cycles.
   assign div_next = div_binary + 4'd1;
 
   always_ff @(posedge div or negedge rst_n) begin
