@@ -17,7 +17,7 @@ LOOP_CASES = [
     "cold32", "cold31", "miss_high", "miss_low",
     "edge0_inside", "edge0_outside", "edge15_inside", "edge15_outside",
     "margin_above", "margin_below", "margin_between", "margin_n31",
-    "write_n", "write_band", "refused", "relock", "relock_auto", "count_loss",
+    "write_n", "write_band", "write_in_search", "enable", "pump_code", "refused", "relock", "relock_auto", "count_loss",
     "leak_source", "leak_sink", "offset_fast", "offset_slow",
 ]
 OPEN_CASES = [

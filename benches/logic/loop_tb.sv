@@ -38,6 +38,7 @@ module loop_tb;
   int    gate_without_clear;
   bit    cleared;
   int    gate_cycles;
+  int    last_window;
   bit    presel_high_seen;
   bit    presel_low_seen;
   int    preset_rises;
@@ -78,11 +79,12 @@ module loop_tb;
     gate_cycles = 0;
   end
 
-  always @(negedge loop.fcount_gate) begin
-    if (loop.rst_n) begin
-      gate_windows++;
-      if (gate_cycles != 128) gate_length_faults++;
-    end
+  always @(negedge loop.fcount_gate) if (loop.rst_n) last_window = gate_cycles;
+
+  // Judge each window whose count the logic reads; a restart may cut one short unread
+  always @(posedge loop.logic_block.sequencer.measure_done) begin
+    gate_windows++;
+    if (last_window != 128) gate_length_faults++;
   end
 
   always @(loop.presel) begin
@@ -210,7 +212,7 @@ module loop_tb;
     check(search_s_faults == 0, named(label, "s_zero_in_search"), $sformatf("%0d cycles with S not 0", search_s_faults));
     check(closed_ps_changes == 0, named(label, "ps_only_while_open"), $sformatf("%0d changes with preset low", closed_ps_changes));
     check(gate_windows >= 4 && gate_length_faults == 0, named(label, "window_128_cycles"),
-          $sformatf("%0d windows, %0d not 128 cycles", gate_windows, gate_length_faults));
+          $sformatf("%0d windows read, %0d not 128 cycles", gate_windows, gate_length_faults));
     check(gate_without_clear == 0, named(label, "clear_before_window"), $sformatf("%0d windows without a clear", gate_without_clear));
   endtask
 
@@ -388,6 +390,55 @@ module loop_tb;
     check(found && loop.band == 9, "release_locked", $sformatf("locked %0d on band %0d", found, loop.band));
   endtask
 
+  // N written in the middle of a counting window
+  task automatic write_in_search_case();
+    bit found;
+    power_up(0.0, 0.0);
+    wait_until_us(5.0);
+    check(loop.fcount_gate && loop.preset, "in_window", $sformatf("gate %0d preset %0d at %.1f us", loop.fcount_gate, loop.preset, now_us()));
+    gate_windows = 0;
+    gate_length_faults = 0;
+    loop.write_register(ADDR_DIVIDE, DIVIDE_31);
+    wait_locked(5.0 + LOCK_LIMIT_US, found);
+    wait_us(2.0);
+    check_locked_run("n31", 31);
+    check(loop.band == 5, "band", $sformatf("band %0d", loop.band));
+    check(gate_windows >= 4 && gate_length_faults == 0, "windows_read_whole",
+          $sformatf("%0d of %0d windows read not 128 cycles", gate_length_faults, gate_windows));
+  endtask
+
+  // Enable cleared while locked and set again
+  task automatic enable_case();
+    real lock_us;
+    real enable_us;
+    bit found;
+    lock_first("enable", lock_us);
+    loop.write_register(ADDR_CONTROL, 16'h0000);
+    repeat (4) @(posedge loop.ref_clk);
+    check(!loop.en && loop.preset && !loop.pfd_en && !loop.locked, "off",
+          $sformatf("en %0d preset %0d pfd_en %0d locked %0d", loop.en, loop.preset, loop.pfd_en, loop.locked));
+    wait_us(2.0);
+    loop.write_register(ADDR_CONTROL, 16'h0001);
+    enable_us = now_us();
+    wait_locked(enable_us + LOCK_LIMIT_US, found);
+    check(found && loop.band == 9, "relocked", $sformatf("locked %0d on band %0d, %.2f us after enable", found, loop.band, now_us() - enable_us));
+  endtask
+
+  // Pump code written while locked
+  task automatic pump_code_case();
+    real lock_us;
+    int rises;
+    logic [15:0] value;
+    lock_first("pump_code", lock_us);
+    rises = preset_rises;
+    loop.write_register(3'd2, 16'h0005);
+    loop.read_register(3'd2, value);
+    check(loop.code == 3'd5 && value == 16'h0005, "code_applied", $sformatf("code %0d, register 0x%h", loop.code, value));
+    wait_us(5.0);
+    check(preset_rises == rises && loop.locked, "no_new_search", $sformatf("%0d preset rises, locked %0d", preset_rises - rises, loop.locked));
+    check(largest_error_ps() <= SETTLED_PS, "phase_settled", $sformatf("largest of the last 32 errors %.1f ps", largest_error_ps()));
+  endtask
+
   // Loss of lock from a reference phase jump, with and without auto-relock
   task automatic relock_case(input bit auto_relock);
     real lock_us;
@@ -494,6 +545,7 @@ module loop_tb;
     gate_without_clear = 0;
     cleared = 0;
     gate_cycles = 0;
+    last_window = 0;
     presel_high_seen = 0;
     presel_low_seen = 0;
     preset_rises = 0;
@@ -538,6 +590,12 @@ module loop_tb;
       write_n_case();
     end else if (case_name == "write_band") begin
       write_band_case();
+    end else if (case_name == "write_in_search") begin
+      write_in_search_case();
+    end else if (case_name == "enable") begin
+      enable_case();
+    end else if (case_name == "pump_code") begin
+      pump_code_case();
     end else if (case_name == "refused") begin
       refused_case();
     end else if (case_name == "relock") begin

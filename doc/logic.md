@@ -112,7 +112,8 @@ is set.
 ### Writes and restarts
 
 Every accepted write of the divide or band register starts a new search, whatever the sequencer is
-doing, except during the start-up wait, which ends in a search anyway. When the override is
+doing, except during the start-up wait, which ends in a search anyway. A restart during a counting
+window cuts its gate short, and that count is never read. When the override is
 enabled, the search is skipped and the override band is applied, so a band write can force a band
 while the loop is locked. Writes of the pump code and the control register do not restart.
 
@@ -256,6 +257,9 @@ case prints one line per check, and the bench prints `failures`, `checks` and `b
 | margin_between | loop | target halfway between two band centres |
 | write_n | loop | N = 31 written while locked at 32: new search, relock within 25 µs on band 5 |
 | write_band | loop | band override written while locked, then released |
+| write_in_search | loop | N = 31 written while the gate is high: a new search from the start, lock on band 5 |
+| enable | loop | enable cleared while locked (en low, preset high) and set again: start-up, search and lock |
+| pump_code | loop | pump code written while locked: applied without a new search, lock kept |
 | refused | loop | four refused divide writes while locked: write_error, old value kept, no new search |
 | relock, relock_auto | loop | a 5 ns reference phase jump while locked: loss, lost sticky, back to locking or to a new search |
 | count_loss | loop | one div pulse left out of the logic's copy: loss from the count alone |
@@ -274,7 +278,7 @@ signoff sim signoff/pll.toml logic --corner tt
 ```
 
 or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 95 s. With
-the RTL and models of this page it gave failures = 0, checks = 176 and band_miss_flagged = 1. No
+the RTL and models of this page it gave failures = 0, checks = 191 and band_miss_flagged = 1. No
 case is a known miss.
 
 ### Reset bench
