@@ -9,10 +9,10 @@ Icarus, so the band search, the lock detector and a cold start can be run in sec
 
 pll_logic contains four parts:
 
-- reset_sync, which releases the asynchronous active-low reset (rst_n) on ref after two flip-flops;
-- pll_registers, the register block;
-- pll_lock_monitor, which brings the div count and the lockdet sample into the ref domain;
-- pll_sequencer, the start-up sequence, the band search and the lock and loss-of-lock rules.
+- reset_sync, which releases the asynchronous active-low reset (rst_n) on ref after two flip-flops
+- pll_registers, the register block
+- pll_lock_monitor, which brings the div count and the lockdet sample into the ref domain
+- pll_sequencer, the start-up sequence, the band search and the lock and loss-of-lock rules
 
 ### Ports
 
@@ -30,7 +30,7 @@ pll_logic contains four parts:
 | p[3:0], s[1:0] | out | program and swallow counts |
 | code[2:0] | out | pump code |
 | preset | out | holds the filter at vpre while high |
-| presel[1:0] | out | vpre select: 00 vdd/2, 01 about 0.3 V, 10 about vdd - 0.3 V |
+| presel[1:0] | out | vpre select, 00 for vdd/2, 01 for about 0.3 V, 10 for about vdd - 0.3 V |
 | pfd_en | out | PFD enable |
 | fcount_gate, fcount_clear | out | counting window and counter clear |
 | locked | out | lock flag, as in the status register |
@@ -47,7 +47,7 @@ pll_logic contains four parts:
 | 4 | status | [0] locked, [1] lost, [2] band_error, [3] write_error | 0 | lost and write_error clear when you write 1 |
 
 A divide write is taken only when N = 4P + S is 31 or 32 and S < P, which leaves P 8, S 0 and
-P 7, S 3. Any other value is refused: the old value is kept and write_error is set. A write to an
+P 7, S 3. Any other value is refused. The old value is kept and write_error is set. A write to an
 address above 4 also sets write_error. lost is set on every loss of lock and stays set until you
 clear it.
 
@@ -120,7 +120,7 @@ while the loop is locked. Writes of the pump code and the control register do no
 Clearing enable returns the sequencer to its off state (en low, preset high). When you set enable
 again with start in locking and the override both set, the sequencer skips the start-up wait and
 the search and closes the loop on the override band after the 4-cycle apply. The transistor loop
-starts this way from a preset band: write control = 0x0000, band = 0x0010 + B, then
+starts this way from a preset band B when you write control = 0x0000, band = 0x0010 + B and then
 control = 0x0005.
 
 ### Timing
@@ -133,7 +133,7 @@ constrain it, note these paths:
 | div Gray counter to the capture flip-flop (falling edge of ref) | asynchronous, one bit changes at a time |
 | capture flip-flop to the first synchroniser stage | half a ref period (8 ns) |
 | sample to its first synchroniser stage | asynchronous |
-| fcount_q to the count register | false path: read 4 cycles after the gate closes |
+| fcount_q to the count register | false path, read 4 cycles after the gate closes |
 | rst_n to the reset synchroniser | asynchronous assertion |
 
 ## Loop model
@@ -148,10 +148,10 @@ oscillator cycle.
 
 | model | file | what it contains |
 |---|---|---|
-| pfd | pfd.sv | two set flip-flops, cleared together a time `overlap` after both are set; edges during the clear are lost |
+| pfd | pfd.sv | two set flip-flops, cleared together a time `overlap` after both are set, ignoring edges during the clear |
 | cp | cp.sv | up current icp_unit·(code+1), down current larger by icp_mismatch, icp_leak into the filter |
-| lf | lf.sv | R1-C1 with C2 across, R3 to C3 at vctrl; preset holds in and vctrl at vpre while mid charges through R1 |
-| vco | vco.sv | the curves f(vctrl, band) and pushing; no oscillation while en is low |
+| lf | lf.sv | R1-C1 with C2 across and R3 to C3 at vctrl, with in and vctrl held at vpre while preset is high and mid charging through R1 |
+| vco | vco.sv | the curves f(vctrl, band) and pushing, with no oscillation while en is low |
 | divider | divider.sv | pulse swallowing with P and S loaded together at each period, mc high for the first S prescaler cycles, the prescaler output for fcount, div a time div_delay after its oscillator edge |
 | lockdet | lockdet.sv | up or dn sampled lockdet_delay after ref and after div, ORed |
 | fcount | fcount.sv | 11-bit counter of the prescaler output while the gate is high, settled 0.6 ns after each edge |
@@ -187,7 +187,7 @@ name or band, a repeated name or band, or a line that is not numbers stops the r
 exit code 1.
 
 tests/cases/logic_tt.params is written by hand from the first-cut figures. Its oscillator is the
-turned-round one that is not measured yet: band B is centred on 1.850 GHz + B·17 MHz at vctrl 0.6 V
+turned-round one that is not measured yet. Band B is centred on 1.850 GHz + B·17 MHz at vctrl 0.6 V
 and falls by 75 MHz/V across the window, so the bands cover about 1.83 to 2.13 GHz.
 
 ### Running the model
@@ -207,9 +207,9 @@ vvp -n build/rnm.vvp +params=tests/cases/logic_tt.params +n=32 +mode=cold +tstop
 | +mode=step | | start in locking on +band with the filter at vpre_mid, preset released after +release_us with ref ahead of div by +step_ps |
 | +band=B | 8 | band for step mode |
 | +step_ps | 2000 | phase error at release, positive when ref leads |
-| +release_us | 0.5 | when step mode sets enable with start in locking; preset falls about 6 cycles later |
+| +release_us | 0.5 | when step mode sets enable with start in locking, about 6 cycles before preset falls |
 | +tstop_us | 30 | end of the run |
-| +trace=FILE | none | one line per div edge: time_s, phase_error_ps, vctrl_v, locked, band, state |
+| +trace=FILE | none | one line per div edge with time_s, phase_error_ps, vctrl_v, locked, band and state |
 | +shift_hz | 0 | moves every curve, to place the target within a band |
 | +ripple_mv | 0 | peak-to-peak square ripple on the oscillator's supply, at 1.5 MHz |
 | +step_ns | 0.1 | solver time step |
@@ -248,28 +248,28 @@ the RTL, the PFD model and the lockdet model with ref and div edges placed by th
 case prints one line per check, and the bench prints `failures`, `checks` and `band_miss_flagged`
 (1 when both cases in which every band misses raise band_error).
 
-| case | testbench | what it does |
-|---|---|---|
-| cold32, cold31 | loop | cold start at each N with the real mc sequence; lock, band, vctrl in the window, phase settled, P and S applied, S = 0 during the search, P and S changed only with the loop open, 128-cycle windows with a clear before each, lock_time |
-| miss_high, miss_low | loop | curves moved by ±400 MHz so that every band misses; band_error, the edge band and its recount |
-| edge0_inside, edge0_outside, edge15_inside, edge15_outside | loop | target 3 MHz inside or outside the far end of band 0 or band 15 |
-| margin_above, margin_below, margin_n31 | loop | target h - s/2 above or below a band centre, with h the smaller half-span and s the band step of the loaded curves |
-| margin_between | loop | target halfway between two band centres |
-| write_n | loop | N = 31 written while locked at 32: new search, relock within 25 µs on band 5 |
-| write_band | loop | band override written while locked, then released |
-| write_in_search | loop | N = 31 written while the gate is high: a new search from the start, lock on band 5 |
-| enable | loop | enable cleared while locked (en low, preset high) and set again: start-up, search and lock |
-| pump_code | loop | pump code written while locked: applied without a new search, lock kept |
-| refused | loop | four refused divide writes while locked: write_error, old value kept, no new search |
-| relock, relock_auto | loop | a 5 ns reference phase jump while locked: loss, lost sticky, back to locking or to a new search |
-| count_loss | loop | one div pulse left out of the logic's copy: loss from the count alone |
-| leak_source, leak_sink | loop | ±16 µA of pump leakage: a static phase error of each sign inside the lockdet window, still locked |
-| offset_fast, offset_slow | loop | oscillator 1 MHz above or below the target on a railed vctrl: lock never held past 2 ns of error, and for under a fifth of the time |
-| static_lead, static_lag | open | div 3 ns behind or ahead of ref: never locked |
-| static_small_lead, static_small_lag | open | div 300 ps behind or ahead: locked |
-| sweep_rising, sweep_falling | open | div swept over 4,000 cycles from -600 to +600 ps and back through the ref edge: no loss |
-| run_63, run_64 | open | a sample every 64 cycles never lets lock be set, one every 65 cycles does |
-| loss | open | 3 samples in a row keep lock, 4 lose it, one missing div pulse loses it |
+| case | testbench | stimulus | passes when |
+|---|---|---|---|
+| cold32, cold31 | loop | cold start at each N, with the real mc sequence at 31 | locked with the phase settled and vctrl in the window, on the nearest band, P and S applied, S = 0 through the search, P and S changed only with the loop open, every window read 128 cycles long after a clear, lock_time at most 25 µs |
+| miss_high, miss_low | loop | curves moved by ±400 MHz so that every band misses | band_error set on the edge band after its recount |
+| edge0_inside, edge0_outside, edge15_inside, edge15_outside | loop | target 3 MHz inside or outside the far end of band 0 or band 15 | recount made, and lock inside the window or band_error |
+| margin_above, margin_below, margin_n31 | loop | target h - s/2 above or below a band centre, with h and s from the loaded curves | as cold32, on a band whose centre is within s/2 + 2 MHz of the target |
+| margin_between | loop | target halfway between two band centres | as margin_above |
+| write_n | loop | N = 31 written while locked at 32 | new search, lock on band 5 within 25 µs of the write |
+| write_band | loop | band override written while locked, then released | a new search each time, lock on the override band and then on the searched one |
+| write_in_search | loop | N = 31 written while the gate is high | a new search from the start, lock on band 5 |
+| enable | loop | enable cleared while locked and set again | en low and preset high while off, then start-up, search and lock |
+| pump_code | loop | pump code written while locked | code applied, no new search, lock kept |
+| refused | loop | four refused divide writes while locked | write_error set and clearable, old value kept, no new search |
+| relock, relock_auto | loop | a 5 ns reference phase jump while locked | loss, lost sticky, back to locking or to a new search, lock again |
+| count_loss | loop | one div pulse left out of the logic's copy | loss within 8 cycles with no lockdet sample |
+| leak_source, leak_sink | loop | ±16 µA of pump leakage | static phase error of the leakage's sign inside the lockdet window, still locked |
+| offset_fast, offset_slow | loop | oscillator 1 MHz above or below the target on a railed vctrl | lock never held past 2 ns of error, and held for under a fifth of the time |
+| static_lead, static_lag | open | div 3 ns behind or ahead of ref | never locked |
+| static_small_lead, static_small_lag | open | div 300 ps behind or ahead of ref | locked |
+| sweep_rising, sweep_falling | open | div swept over 4,000 cycles from -600 to +600 ps and back, through the ref edge | no loss |
+| run_63, run_64 | open | a sample every 64 or every 65 cycles | never locked with 63 good cycles in a row, locked with 64 |
+| loss | open | 3 and then 4 samples in a row, then one missing div pulse | lock kept after 3, lost after 4 and after the missing pulse |
 
 Run it with
 
@@ -293,7 +293,7 @@ non-zero when the testbench cannot be built or run.
 
 tests/faults/gray_capture_rising_edge.patch moves the Gray capture to the rising edge of ref. Applied
 by hand to a copy of the project (`patch -p1 < tests/faults/gray_capture_rising_edge.patch`, then
-`python3 benches/logic.py`), the logic bench gave failures = 2: both sweeps lose lock as the div
+`python3 benches/logic.py`), the logic bench gave failures = 2, because both sweeps lose lock as the div
 edge crosses the ref edge.
 
 ### Synthesis
