@@ -277,7 +277,7 @@ Run it with
 signoff sim signoff/pll.toml logic --corner tt
 ```
 
-or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 95 s. With
+or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 100 s. With
 the RTL and models of this page it gave failures = 0, checks = 191 and band_miss_flagged = 1. No
 case is a known miss.
 
@@ -306,5 +306,5 @@ OpenROAD flow of the logic is not built.
 
 The curves in tests/cases/logic_tt.params are first-cut figures, not measured ones. The models take
 no noise, and the pump has no dependence on its output voltage other than saturation. The filter's
-preset switches are ideal in the model. The model bench fits a parameter file at each corner from
-the block benches.
+preset switches are ideal in the model. Parameters fitted from the block benches at each corner are
+to replace this file's figures.
