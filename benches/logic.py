@@ -122,7 +122,7 @@ def main(argv=None):
         start = clock.time()
         try:
             found, flagged = run_case(folder / f"{bench}.vvp", case, params, folder)
-        except (BenchError, subprocess.TimeoutExpired) as error:
+        except (BenchError, OSError, subprocess.TimeoutExpired) as error:
             print(f"  {case}: {error}", flush=True)
             broken.append(case)
             checks += 1

@@ -5,6 +5,7 @@ package rnm_params;
   localparam int MAX_POINTS = 64;
   localparam int BANDS      = 16;
   localparam int SCALARS    = 19;
+  localparam int LINE_CHARS = 4096;
 
   // The pump leaves saturation within this margin of either rail, so vin is held inside it
   localparam real PUMP_HEADROOM = 0.15;
@@ -31,11 +32,33 @@ package rnm_params;
   real curve_v [0:MAX_POINTS-1];
   real curve_f [0:BANDS-1][0:MAX_POINTS-1];
 
-  string scalar_names [0:SCALARS-1] = '{
-    "fref", "vdd", "icp_unit", "icp_mismatch", "icp_leak", "overlap", "r1", "c1", "c2", "r3",
-    "c3", "vpre_mid", "vpre_low", "vpre_high", "push", "div_delay", "lockdet_delay",
-    "curve_points", "curve_v"
-  };
+  // Names that a parameter file must give, in the order of the seen flags
+  function automatic string scalar_name(input int index);
+    string name;
+    case (index)
+      0: name = "fref";
+      1: name = "vdd";
+      2: name = "icp_unit";
+      3: name = "icp_mismatch";
+      4: name = "icp_leak";
+      5: name = "overlap";
+      6: name = "r1";
+      7: name = "c1";
+      8: name = "c2";
+      9: name = "r3";
+      10: name = "c3";
+      11: name = "vpre_mid";
+      12: name = "vpre_low";
+      13: name = "vpre_high";
+      14: name = "push";
+      15: name = "div_delay";
+      16: name = "lockdet_delay";
+      17: name = "curve_points";
+      18: name = "curve_v";
+      default: name = "";
+    endcase
+    return name;
+  endfunction
 
   function automatic bit is_space(input byte c);
     return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
@@ -91,6 +114,7 @@ package rnm_params;
   task automatic load(input string file, input real shift_hz);
     int    fd;
     int    line_number;
+    reg [8*LINE_CHARS-1:0] buffer;
     string line;
     string name;
     string word;
@@ -113,8 +137,10 @@ package rnm_params;
     if (fd == 0) fail(file, 0, "cannot open the file");
     line_number = 0;
 
-    while ($fgets(line, fd)) begin
+    while ($fgets(buffer, fd)) begin
       line_number++;
+      line = string'(buffer);
+      if (line.len() >= LINE_CHARS - 1) fail(file, line_number, "line too long");
 
       // Split the line into words
       count = 0;
@@ -132,56 +158,58 @@ package rnm_params;
           start = i;
         end
       end
-      if (count == 0 || line[first[0]] == "#") continue;
 
-      // Convert the values
-      name = line.substr(first[0], last[0]);
-      for (i = 1; i < count; i++) begin
-        word = line.substr(first[i], last[i]);
-        if (!is_number(word)) fail(file, line_number, {"not a number: ", word});
-        values[i - 1] = word.atoreal();
-      end
-
-      // Store the curve header and curves
-      if (name == "curve_points") begin
-        if (count != 2) fail(file, line_number, "curve_points takes one value");
-        curve_points = $rtoi(values[0]);
-        if (curve_points < 2 || curve_points > MAX_POINTS || values[0] != curve_points)
-          fail(file, line_number, "curve_points must be a whole number from 2 to 64");
-        seen[17] = 1;
-      end else if (name == "curve_v") begin
-        if (curve_points == 0) fail(file, line_number, "curve_v before curve_points");
-        if (count != curve_points + 1) fail(file, line_number, "curve_v needs curve_points values");
-        for (i = 0; i < curve_points; i++) begin
-          curve_v[i] = values[i];
-          if (i > 0 && curve_v[i] <= curve_v[i - 1]) fail(file, line_number, "curve_v must rise");
+      // Skip blank and comment lines
+      if (count > 0 && line[first[0]] != "#") begin
+        // Convert the values
+        name = line.substr(first[0], last[0]);
+        for (i = 1; i < count; i++) begin
+          word = line.substr(first[i], last[i]);
+          if (!is_number(word)) fail(file, line_number, {"not a number: ", word});
+          values[i - 1] = word.atoreal();
         end
-        seen[18] = 1;
-      end else if (name == "curve") begin
-        if (curve_points == 0) fail(file, line_number, "curve before curve_points");
-        if (count != curve_points + 2) fail(file, line_number, "curve needs a band and curve_points values");
-        band = $rtoi(values[0]);
-        if (band < 0 || band >= BANDS || values[0] != band) fail(file, line_number, "band must be 0 to 15");
-        if (band_seen[band]) fail(file, line_number, "band given twice");
-        band_seen[band] = 1;
-        for (i = 0; i < curve_points; i++)
-          curve_f[band][i] = values[i + 1] + shift_hz;
-      end else begin
-        if (count != 2) fail(file, line_number, {"expected a name and one value: ", name});
-        set_scalar(name, values[0], known);
-        if (!known) fail(file, line_number, {"unknown name: ", name});
-        for (i = 0; i < SCALARS; i++)
-          if (scalar_names[i] == name) begin
-            if (seen[i]) fail(file, line_number, {"name given twice: ", name});
-            seen[i] = 1;
+
+        // Store the curve header and curves
+        if (name == "curve_points") begin
+          if (count != 2) fail(file, line_number, "curve_points takes one value");
+          curve_points = $rtoi(values[0]);
+          if (curve_points < 2 || curve_points > MAX_POINTS || values[0] != curve_points)
+            fail(file, line_number, "curve_points must be a whole number from 2 to 64");
+          seen[17] = 1;
+        end else if (name == "curve_v") begin
+          if (curve_points == 0) fail(file, line_number, "curve_v before curve_points");
+          if (count != curve_points + 1) fail(file, line_number, "curve_v needs curve_points values");
+          for (i = 0; i < curve_points; i++) begin
+            curve_v[i] = values[i];
+            if (i > 0 && curve_v[i] <= curve_v[i - 1]) fail(file, line_number, "curve_v must rise");
           end
+          seen[18] = 1;
+        end else if (name == "curve") begin
+          if (curve_points == 0) fail(file, line_number, "curve before curve_points");
+          if (count != curve_points + 2) fail(file, line_number, "curve needs a band and curve_points values");
+          band = $rtoi(values[0]);
+          if (band < 0 || band >= BANDS || values[0] != band) fail(file, line_number, "band must be 0 to 15");
+          if (band_seen[band]) fail(file, line_number, "band given twice");
+          band_seen[band] = 1;
+          for (i = 0; i < curve_points; i++)
+            curve_f[band][i] = values[i + 1] + shift_hz;
+        end else begin
+          if (count != 2) fail(file, line_number, {"expected a name and one value: ", name});
+          set_scalar(name, values[0], known);
+          if (!known) fail(file, line_number, {"unknown name: ", name});
+          for (i = 0; i < SCALARS; i++)
+            if (scalar_name(i) == name) begin
+              if (seen[i]) fail(file, line_number, {"name given twice: ", name});
+              seen[i] = 1;
+            end
+        end
       end
     end
     $fclose(fd);
 
     // Check that nothing is missing
     for (i = 0; i < SCALARS; i++)
-      if (!seen[i]) fail(file, line_number, {"missing: ", scalar_names[i]});
+      if (!seen[i]) fail(file, line_number, {"missing: ", scalar_name(i)});
     for (i = 0; i < BANDS; i++)
       if (!band_seen[i]) fail(file, line_number, $sformatf("missing: curve %0d", i));
     if (fref <= 0 || vdd <= 0 || r1 <= 0 || c1 <= 0 || c2 <= 0 || r3 <= 0 || c3 <= 0 || overlap <= 0)
