@@ -145,7 +145,7 @@ module open_tb;
     data = reg_rdata;
   endtask
 
-  // Hold a lockdet sample for the next n whole ref cycles
+  // Hold a lockdet sample over a number of whole ref cycles
   task automatic inject(input int cycles);
     @(negedge ref_clk);
     injected = 1'b1;
@@ -157,7 +157,9 @@ module open_tb;
     repeat (cycles) @(posedge ref_clk);
   endtask
 
-  // Reset and start in locking on band 8 with the edges aligned, then move div to offset
+  // Reset and start in locking on band 8 with the edges aligned, then move div to offset. The
+  // move takes 100 cycles within 1 ns of ref and is made at once beyond, so that the PFD pairs
+  // each div edge with its own ref edge.
   task automatic start(input real offset);
     offset_ps = 0.0;
     rst_n = 1'b0;
