@@ -223,7 +223,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
 
 SETTLE = 30e-9
 PERIODS = 12
-LONG_STOP = 200e-9
+LONG_STOP = 160e-9
 
 
 @dataclass

@@ -37,7 +37,7 @@ took. In a hand run at tt (band 9, 0.6 V, the first-cut oscillator) a 5 ps and a
 The tuning curves are measured in three steps, which keeps a corner condition near 10 minutes of
 one core:
 
-1. Bands 0, 1, 2, 4, 8 and 15 at mid-window. Band 8 runs to 200 ns, and every count is carried to
+1. Bands 0, 1, 2, 4, 8 and 15 at mid-window. Band 8 runs to 160 ns, and every count is carried to
    its settled frequency from it (see the note on oscillator settling). 1/f² is fitted as a
    varactor term at each vctrl plus one term for each bank bit, and the search rule is run on the
    fit for N = 31 and 32.
@@ -45,7 +45,7 @@ one core:
    temperature end. The fit is repeated with these points. The chosen bands keep their measured
    curves, and the other bands take the fit's.
 3. The N = 32 band at its lock point, with divbuf driving the prescaler and retime: the supply
-   stepped by ±12 mV for 200 ns (pushing from the last 20 ns, clkbuf and divider delay
+   stepped by ±12 mV for 160 ns (pushing from the last 20 ns, clkbuf and divider delay
    sensitivity over the whole run), and vctrl stepped by 20 mV against an unstepped run
    (capacitance at vctrl).
 
