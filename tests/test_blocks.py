@@ -200,3 +200,38 @@ def test_settling_refuses_a_drift_of_the_wrong_sign():
     assert blocks.settling({"frequency": 2.0e9, "settled": 2.0e9 + 1e5, "drift": 1e14}) == (0.0, pytest.approx(1e5))
     with pytest.raises(blocks.SimulationError):
         blocks.settling({"frequency": 2.0e9, "settled": 2.005e9, "drift": -1e14})
+
+
+def synthetic_blocks(drift):
+    """Falling bands 17 MHz apart, 75 MHz/V, band 8 centred on 2.0 GHz at 0.6 V."""
+    from types import SimpleNamespace
+
+    volts = np.linspace(0.3, 0.9, 7)
+    curves = np.array([2.0e9 + 17e6 * (band - 8) - 75e6 * (volts - 0.6) for band in range(16)])
+    tuning = SimpleNamespace(volts=volts, curves=curves, drift=drift, measured_bands=[6, 8])
+    pump = {"volts": volts, "up": np.full(7, 800e-6), "down": np.full(7, 820e-6)}
+    setup = setup_for(NETLIST)
+    levels = {"mid": 0.6, "low": 0.3, "high": 0.9}
+    return SimpleNamespace(setup=setup, tuning=tuning, pump=pump, levels=levels)
+
+
+def test_lock_points_follow_the_search_at_each_temperature():
+    print("a search at 125 C, where the bands sit 20 MHz lower, picks a band above")
+    measured = synthetic_blocks({125.0: {6: -20e6, 8: -20e6}})
+    points = blocks.lock_points(measured)
+    bands = {(point["ratio"], point["label"].split("at ")[1]): point["band"] for point in points}
+    assert bands[(32, "27 C")] == 8 and bands[(32, "125 C")] == 9
+    here = next(point for point in points if point["ratio"] == 32 and point["band"] == 8)
+    assert here["vctrl"] == pytest.approx(0.6, abs=1e-6)
+    assert here["kvco"] == pytest.approx(75e6, rel=1e-6)
+    assert here["icp"] == pytest.approx(810e-6)
+    moved = next(point for point in points if point["ratio"] == 32 and point["band"] == 9)
+    assert moved["vctrl"] == pytest.approx(0.6 + 17 / 75, abs=1e-6)
+
+
+def test_lock_points_leave_out_a_band_that_cannot_hold():
+    print("a drift of 60 MHz puts the band searched at 125 C out of reach at 27 C")
+    measured = synthetic_blocks({125.0: {6: -60e6, 8: -60e6}})
+    points = blocks.lock_points(measured)
+    assert all("125 C" not in point["label"] for point in points)
+    assert len(points) == 2
