@@ -2,7 +2,9 @@
 # Tuning curve plot
 
 import argparse
-import re
+import glob
+import os
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -10,36 +12,43 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RUN = re.compile(r"run band (\d+) vctrl ([\d.eE+-]+) step ([\d.eE+-]+) f ([\d.eE+-]+) GHz")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.measure import vco  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("log", help="run.log of the oscillator bench")
+    parser.add_argument("run", help="run folder of the oscillator bench, holding vco_tTEMP files")
     parser.add_argument("png")
-    parser.add_argument("--title", default="oscillator bands at tt, schematic")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--title", default="oscillator bands, schematic")
     options = parser.parse_args()
 
-    # collect band frequencies at each control voltage
-    print(f"reading {options.log}")
-    bands = {}
-    for match in RUN.finditer(Path(options.log).read_text()):
-        band, vctrl, step, frequency = int(match[1]), float(match[2]), float(match[3]), float(match[4])
-        if step == 0 and frequency > 0:
-            bands.setdefault(band, {})[vctrl] = frequency
-    if not bands:
-        raise SystemExit("no band runs found")
+    # read the sweeps at both temperature ends
+    runs = {}
+    for path in sorted(glob.glob(os.path.join(options.run, "vco_t*"))):
+        temperature, table = vco.sweep(path, options.vdd)
+        runs[round(temperature)] = table
+    ends = [t for t in (-40, 125) if t in runs]
+    if len(ends) != 2:
+        raise SystemExit(f"{options.run} lacks a run at -40 C or 125 C")
 
-    # draw each band across the window
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for band in sorted(bands):
-        points = sorted(bands[band].items())
-        axes.plot([v for v, _ in points], [f for _, f in points], marker=".", linewidth=0.8, label=str(band))
+    # draw each band across the window, cold solid and hot dashed
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    colours = plt.cm.viridis([b / (vco.BANDS - 1) for b in range(vco.BANDS)])
+    for band in range(vco.BANDS):
+        for temperature, style in zip(ends, ("-", "--")):
+            run = runs[temperature]
+            axes.plot(run.points, run.curve(band) / 1e9, style, color=colours[band], linewidth=0.8, marker=".", markersize=3)
     axes.axhspan(1.925, 2.015, color="gray", alpha=0.15)
+    for target in (1.9375, 2.0):
+        axes.axhline(target, color="black", linewidth=0.5)
+    axes.plot([], [], "k-", label="-40 C")
+    axes.plot([], [], "k--", label="125 C")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(options.title)
-    axes.legend(ncol=4, fontsize=6, title="band", title_fontsize=7)
+    axes.set_title(options.title, fontsize=9)
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     Path(options.png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.png)
