@@ -2,14 +2,16 @@
 
 * Schedule: vctrl is held at each of five points (three at the temperature ends) in turn, and at
 * each point every band is visited in Gray order, forwards and backwards in turn, so that one band
-* bit toggles at a time and vctrl steps only at the band where the last pass ended.
-.param points=5 start=180n hold=40n dwell=14n
-.param pass={hold+16*dwell} stop={start+points*pass-hold}
+* bit toggles at a time and vctrl steps only at the band where the last pass ended. The band after
+* the band3 toggle in the middle of each pass gets extra time, because its plates settle slowest.
+.param points=5 start=150n hold=36n dwell=12n extra=24n
+.param pass={hold+16*dwell+extra} stop={start+points*pass-hold}
 .param vlow=0.3 step={(vdd-0.6)/(points-1)}
 .csparam stop={stop}
 .csparam halfsupply={vdd/2}
 .func level(t) {min(max(floor((t-start+hold)/pass),0),points-1)}
-.func slot(t) {min(max(floor((t-start+hold-level(t)*pass-hold)/dwell),0),15)}
+.func elapsed(t) {t-start-level(t)*pass}
+.func slot(t) {min(max(min(floor(elapsed(t)/dwell),8)+max(floor((elapsed(t)-8*dwell-extra)/dwell),0),0),15)}
 .func order(t) {slot(t)+(level(t)-2*floor(level(t)/2))*(15-2*slot(t))}
 .func odd(x) {x-2*floor(x/2)}
 .func gray(t,d) {odd(floor(order(t)/d)+floor(order(t)/(2*d)))}

@@ -27,12 +27,15 @@ CVCTRL = 1.5e-12
 
 
 def write_run(path, temperature, law, skip=None, count=5):
-    """One run of the serpentine schedule with a sine of the law's frequency in each dwell."""
+    """One run of the bench's schedule with a sine of the law's frequency in each dwell.
+
+    vctrl is held at each point in turn while every band is visited in Gray order, forwards and backwards.
+    """
     points = vco.grid(VDD, count)
     schedule = []
-    for slot in range(vco.BANDS):
-        order = range(count) if slot % 2 == 0 else reversed(range(count))
-        schedule += [(gray(slot), p) for p in order]
+    for level in range(count):
+        order = range(vco.BANDS) if level % 2 == 0 else reversed(range(vco.BANDS))
+        schedule += [(gray(slot), level) for slot in order]
     samples = int(round(DWELL / STEP))
     rows = []
     phase = 0.0
@@ -78,7 +81,9 @@ def test_known_range_and_overlap(tmp_path):
     assert figures["overlap_min_mhz"] == pytest.approx(75 * 0.6 - 17, abs=0.3)
     assert figures["band_step_max_mhz"] == pytest.approx(17, abs=0.2)
     assert figures["kvco_min_mhz_per_v"] == pytest.approx(75, abs=1.5)
-    assert figures["kvco_half_min_mhz_per_v"] == pytest.approx(75, abs=1.5)
+    assert figures["kvco_half_n32_mhz_per_v"] == pytest.approx(75, abs=1.5)
+    assert figures["kvco_half_n31_mhz_per_v"] == pytest.approx(75, abs=1.5)
+    assert figures["half_span_n32_mhz"] == pytest.approx(75 * 0.3, abs=0.3)
     assert figures["cvctrl_ff"] == pytest.approx(CVCTRL * 1e15, rel=0.05)
     assert figures["cvctrl_min_ff"] == pytest.approx(CVCTRL * 1e15, rel=0.05)
 
@@ -125,6 +130,19 @@ def test_drift_at_a_hot_corner(tmp_path):
     figures = run(tmp_path, temperature=125)
     assert figures["drift_mid_mhz"] == pytest.approx(3.3, abs=0.3)
     assert figures["drift_max_mhz"] == pytest.approx(3.3, abs=0.3)
+
+
+def test_weaker_half_found_on_either_side(tmp_path):
+    print("checking that the weaker half of the window is found whether it lies low or high")
+    for bend in (-40e6, 40e6):
+        folder = tmp_path / f"bend{bend:+.0f}"
+        folder.mkdir()
+        law = lambda band, vctrl, temperature, k=bend: tuning(band, vctrl, temperature) - k * (vctrl - 0.6) ** 2  # noqa: E731
+        write_corner(folder, law)
+        figures = run(folder)
+        # the halves are 22.5 MHz - 0.09 k below mid-window and 22.5 MHz + 0.09 k above it
+        assert figures["half_span_n32_mhz"] == pytest.approx(22.5 - 3.6, abs=0.3)
+        assert figures["kvco_half_n32_mhz_per_v"] == pytest.approx((22.5 - 3.6) / 0.3, abs=1.0)
 
 
 def test_weak_band_found_in_either_position(tmp_path):

@@ -232,10 +232,10 @@ def measure(options):
     picks = {n: search(own, n)[0] for n in (32, 31)}
     figures["kvco_band_n32"] = picks[32]
     figures["kvco_band_n31"] = picks[31]
-    halves = {n: [half_gain(run, band) for run in (own, cold, hot)] for n, band in picks.items()}
-    figures["half_span_n32_mhz"] = min(h for h, _ in halves[32])
-    figures["half_span_n31_mhz"] = min(h for h, _ in halves[31])
-    figures["kvco_half_min_mhz_per_v"] = min(gain for n in halves for _, gain in halves[n])
+    figures["kvco_half_n32_mhz_per_v"] = half_gain(own, picks[32])[1]
+    figures["kvco_half_n31_mhz_per_v"] = half_gain(own, picks[31])[1]
+    figures["half_span_n32_mhz"] = min(half_gain(run, picks[32])[0] for run in (own, cold, hot))
+    figures["half_span_n31_mhz"] = min(half_gain(run, picks[31])[0] for run in (own, cold, hot))
     segments = slopes(own, picks[32])
     figures["kvco_min_mhz_per_v"] = float(segments.min())
     figures["kvco_max_mhz_per_v"] = float(segments.max())
@@ -249,17 +249,22 @@ def measure(options):
 
     # gain ratio where lock can fall: mid-window plus half a step, the count resolution and the drift
     near_steps = [steps[b + side] for b in picks.values() for side in (-1, 0) if 0 <= b + side < BANDS - 1]
-    reach = (max(near_steps) / 2e6 + 2.0 + figures["drift_max_mhz"]) / figures["kvco_half_min_mhz_per_v"]
+    weaker = min(figures["kvco_half_n32_mhz_per_v"], figures["kvco_half_n31_mhz_per_v"])
+    reach = (max(near_steps) / 2e6 + 2.0 + figures["drift_max_mhz"]) / weaker
     figures["lock_reach_v"] = reach
     figures["kvco_lock_ratio"] = max(gain_ratio(own, b, reach) for b in picks.values())
 
     # vctrl capacitance, swing and power at the corner
     caps = [entry["cap"] for entry in own.table.values() if entry["cap"]]
-    middle = [entry["cap"][1] for (b, p), entry in own.table.items()
-              if b == picks[32] and entry["cap"] and abs(entry["cap"][0] - own.points[own.mid]) < own.points[1] - own.points[0]]
+    middle = [c for v, c in caps if abs(v - own.points[own.mid]) < own.points[1] - own.points[0]]
+    if not middle:
+        raise waves.MeasureError("no vctrl step next to mid-window")
     figures["cvctrl_ff"] = float(np.mean(middle)) * 1e15
     figures["cvctrl_min_ff"] = min(c for _, c in caps) * 1e15
     figures["cvctrl_max_ff"] = max(c for _, c in caps) * 1e15
     figures["amplitude_v"] = min(entry["swing"] for entry in own.table.values())
     figures["power_mw"] = own.table[(picks[32], own.mid)]["current"] * vdd * 1e3
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise waves.MeasureError(f"{name} is not a number")
     return figures
