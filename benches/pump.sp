@@ -1,38 +1,74 @@
-* pump bench: pfd and cp at zero phase error, cp currents held at dc
+* pump bench: pfd, cp and lf wired as at the top level
 
-.param tref=16n
+.param tref=16n tedge=60p
 
-* reference and divider edges through kit inverters
+* reference and zero-error divider through kit inverters
 Vdrv drv 0 {vdd}
-Vref refsrc 0 PULSE(0 {vdd} 1n 60p 60p {tref/2-60p} {tref})
-Vdiv divsrc 0 PULSE(0 {vdd} 1n 60p 60p {tref/2-60p} {tref})
+Vref refsrc 0 PULSE(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv divsrc 0 PULSE(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 Xr1 refi refsrc drv 0 sg13g2_inv_1
-Xr2 ref refi drv 0 sg13g2_inv_1
+Xr2 ref refi drv 0 sg13g2_inv_4
 Xd1 divi divsrc drv 0 sg13g2_inv_1
-Xd2 div divi drv 0 sg13g2_inv_1
+Xd2 div divi drv 0 sg13g2_inv_4
 
-* pfd and cp at code 3, each on its own supply
+* an edge 8 ns late for three cycles, then aligned with ref
+Vlate latesrc 0 PWL(0 0 9n 0 9.06n {vdd} 13n {vdd} 13.06n 0 25n 0 25.06n {vdd} 29n {vdd} 29.06n 0 41n 0 41.06n {vdd} 45n {vdd} 45.06n 0 49n 0 49.06n {vdd} 53n {vdd} 53.06n 0 65n 0 65.06n {vdd} 69n {vdd} 69.06n 0 81n 0 81.06n {vdd} 85n {vdd} 85.06n 0 97n 0 97.06n {vdd} 101n {vdd} 101.06n 0 113n 0 113.06n {vdd} 117n {vdd} 117.06n 0 129n 0 129.06n {vdd} 133n {vdd} 133.06n 0 145n 0 145.06n {vdd} 149n {vdd} 149.06n 0 161n 0 161.06n {vdd} 165n {vdd} 165.06n 0)
+Xl1 latei latesrc drv 0 sg13g2_inv_1
+Xl2 late latei drv 0 sg13g2_inv_4
+
+* shared levels: code 3, preset low, vpre at vdd/2
+Vdd vdd 0 {vdd}
+Vpre vpre 0 {vdd/2}
+
+* loops at zero phase error, filter started at the window ends and in the middle;
+* the PFD's up drives the pump's down inputs and its dn the pump's up inputs
+Xpfd_lo ref div vdd up_lo upb_lo dn_lo dnb_lo vdd 0 pfd
+Xcp_lo dn_lo dnb_lo up_lo upb_lo 0 vdd vdd iref_lo out_lo mid_lo vdd 0 cp
+XRref_lo iref_lo 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vq_lo out_lo in_lo 0
+Xlf_lo in_lo vctrl_lo mid_lo 0 vpre vdd 0 lf
+Cvar_lo vctrl_lo 0 1p
+Xpfd_md ref div vdd up_md upb_md dn_md dnb_md vpfd 0 pfd
+Xcp_md dn_md dnb_md up_md upb_md 0 vdd vdd iref_md out_md mid_md vcp 0 cp
+XRref_md iref_md 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vq_md out_md in_md 0
+Xlf_md in_md vctrl_md mid_md 0 vpre vdd 0 lf
+Cvar_md vctrl_md 0 1p
 Vpfd vpfd 0 {vdd}
-Vcp vdd 0 {vdd}
-Xpfd ref div vpfd up upb dn dnb vpfd 0 pfd
-Xcp up upb dn dnb 0 vdd vdd iref out vdd 0 cp
-Viref iref irefr 0
-XRref irefr 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vcp vcp 0 {vdd}
+Xpfd_hi ref div vdd up_hi upb_hi dn_hi dnb_hi vdd 0 pfd
+Xcp_hi dn_hi dnb_hi up_hi upb_hi 0 vdd vdd iref_hi out_hi mid_hi vdd 0 cp
+XRref_hi iref_hi 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vq_hi out_hi in_hi 0
+Xlf_hi in_hi vctrl_hi mid_hi 0 vpre vdd 0 lf
+Cvar_hi vctrl_hi 0 1p
 
-* filter: R1 and C1 with C2 across, C1 starts at the hold voltage
-XRr1 out mid 0 rppd w=2e-6 l=65e-6 m=1 b=0
-XC1a mid 0 cap_cmim w=97e-6 l=97e-6 m=1
-XC1b mid 0 cap_cmim w=97e-6 l=97e-6 m=1
-XC1c mid 0 cap_cmim w=97e-6 l=97e-6 m=1
-XC2 out 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
-.ic v(out)=0.6 v(mid)=0.6
+* acquisition: ref 8 ns ahead from near the top, 8 ns behind from near the bottom
+Xpfd_ld ref late vdd up_ld upb_ld dn_ld dnb_ld vdd 0 pfd
+Xcp_ld dn_ld dnb_ld up_ld upb_ld 0 vdd vdd iref_ld out_ld mid_ld vdd 0 cp
+XRref_ld iref_ld 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vq_ld out_ld in_ld 0
+Xlf_ld in_ld vctrl_ld mid_ld 0 vpre vdd 0 lf
+Cvar_ld vctrl_ld 0 1p
+Xpfd_lg late div vdd up_lg upb_lg dn_lg dnb_lg vdd 0 pfd
+Xcp_lg dn_lg dnb_lg up_lg upb_lg 0 vdd vdd iref_lg out_lg mid_lg vdd 0 cp
+XRref_lg iref_lg 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Vq_lg out_lg in_lg 0
+Xlf_lg in_lg vctrl_lg mid_lg 0 vpre vdd 0 lf
+Cvar_lg vctrl_lg 0 1p
+.ic v(in_lo)=0.3 v(mid_lo)=0.3 v(vctrl_lo)=0.3
+.ic v(in_md)={vdd/2} v(mid_md)={vdd/2} v(vctrl_md)={vdd/2}
+.ic v(in_hi)={vdd-0.3} v(mid_hi)={vdd-0.3} v(vctrl_hi)={vdd-0.3}
+.ic v(in_ld)=0.78 v(mid_ld)=0.78 v(vctrl_ld)=0.78
+.ic v(in_lg)=0.42 v(mid_lg)=0.42 v(vctrl_lg)=0.42
 
-* static copies of cp, one sourcing and one sinking into a held output
+* static copies, one sourcing and one sinking, output and mid held together
 Vstatic vdds 0 {vdd}
-Xup vdds 0 0 vdds 0 vdds vdds irefu outu vdds 0 cp
+Xup vdds 0 0 vdds 0 vdds vdds irefu outu hold vdds 0 cp
 XRrefu irefu 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
-Xdn 0 vdds vdds 0 0 vdds vdds irefd outd vdds 0 cp
-XRrefd irefd 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Xdn 0 vdds vdds 0 0 vdds vdds irefd outd hold vdds 0 cp
+XRrefd irefr 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
+Viref irefd irefr 0
 Vhold hold 0 0.6
 Vup outu hold 0
 Vdn outd hold 0
@@ -43,58 +79,139 @@ option method=trap
 
 * held-output currents over the control window
 op
-let top = v(vdd) - 0.3
-set topv = $&top
 let iref = i(viref) * 1e6
 echo "iref_ua = $&iref"
+let top = v(vdds) - 0.3
+let mid = v(vdds) / 2
+set topv = $&top
+set midv = $&mid
 dc vhold 0.3 $topv 0.01
 let iu = i(vup) * 1e6
 let id = -i(vdn) * 1e6
 let mm = 200 * (iu - id) / (iu + id)
 let worst = vecmax(abs(mm))
 meas dc up_lo find iu at=0.3
-meas dc up_mid find iu at=0.6
+meas dc up_md find iu at=$midv
 meas dc up_hi find iu at=$topv
 meas dc dn_lo find id at=0.3
-meas dc dn_mid find id at=0.6
+meas dc dn_md find id at=$midv
 meas dc dn_hi find id at=$topv
-echo "up_ua_0v3 = $&up_lo"
-echo "up_ua_0v6 = $&up_mid"
-echo "up_ua_top = $&up_hi"
-echo "down_ua_0v3 = $&dn_lo"
-echo "down_ua_0v6 = $&dn_mid"
-echo "down_ua_top = $&dn_hi"
-echo "mismatch_pct = $&worst"
+set icp_lo = $&up_lo
+set icp_md = $&up_md
+set icp_hi = $&up_hi
+if length(mm) > 40
+  echo "up_ua_0v3 = $&up_lo"
+  echo "up_ua_mid = $&up_md"
+  echo "up_ua_top = $&up_hi"
+  echo "down_ua_0v3 = $&dn_lo"
+  echo "down_ua_mid = $&dn_md"
+  echo "down_ua_top = $&dn_hi"
+  echo "mismatch_pct = $&worst"
+end
 
-* zero phase error with the filter load
+* zero phase error and acquisition
 tran 5p 160n 0 20p
-let half = v(vpfd)[0] / 2
-meas tran uprise when v(up)=$&half rise=8
-meas tran upfall when v(up)=$&half fall=8
-meas tran dnrise when v(dn)=$&half rise=8
-meas tran dnfall when v(dn)=$&half fall=8
+let half = v(vdd)[0] / 2
+let low = v(vdd)[0] * 0.2
+let high = v(vdd)[0] * 0.8
+
+* reset pulse at the flip-flops, judged against the slow Liberty: RESET_B minimum
+* pulse width 0.1695 ns at 18.6 ps and 0.852 ns at 516.4 ps of transition (20 to 80 %)
+meas tran rfall when v(xpfd_md.resetb)=$&half fall=1 td=125n
+meas tran rrise when v(xpfd_md.resetb)=$&half rise=1 td=125n
+meas tran r80 when v(xpfd_md.resetb)=$&high fall=1 td=125n
+meas tran r20 when v(xpfd_md.resetb)=$&low fall=1 td=125n
+let reset_ps = (rrise - rfall) * 1e12
+let slew_ps = (r20 - r80) * 1e12
+let mpw_ps = 169.5 + (852.1 - 169.5) * (slew_ps - 18.6) / (516.4 - 18.6)
+let ratio = reset_ps / mpw_ps
+if reset_ps > 0
+  echo "reset_low_ps = $&reset_ps"
+  echo "reset_transition_ps = $&slew_ps"
+  echo "reset_min_pulse_ps = $&mpw_ps"
+  echo "reset_ratio = $&ratio"
+end
+
+* overlap of the PFD outputs at zero phase error
+meas tran uprise when v(up_md)=$&half rise=1 td=125n
+meas tran upfall when v(up_md)=$&half fall=1 td=125n
+meas tran dnrise when v(dn_md)=$&half rise=1 td=125n
+meas tran dnfall when v(dn_md)=$&half fall=1 td=125n
 let upw = (upfall - uprise) * 1e12
 let dnw = (dnfall - dnrise) * 1e12
-let overlap = upw
-if dnw < upw
-  let overlap = dnw
+let overlap = (min(upfall, dnfall) - max(uprise, dnrise)) * 1e12
+if overlap > 0
+  echo "up_width_ps = $&upw"
+  echo "down_width_ps = $&dnw"
+  echo "overlap_ps = $&overlap"
 end
-echo "up_width_ps = $&upw"
-echo "down_width_ps = $&dnw"
-echo "overlap_ps = $&overlap"
 
-* supply power over the last five reference cycles
+* net charge into the filter per cycle over cycles 6 to 8, and the phase
+* offset that cancels it (positive: ref ahead of div)
+meas tran qlo integ i(vq_lo) from=95n to=143n
+meas tran qmd integ i(vq_md) from=95n to=143n
+meas tran qhi integ i(vq_hi) from=95n to=143n
+meas tran vlo find v(vctrl_lo) at=143n
+meas tran vmd find v(vctrl_md) at=143n
+meas tran vhi find v(vctrl_hi) at=143n
+let q_lo = qlo / 3 * 1e15
+let q_md = qmd / 3 * 1e15
+let q_hi = qhi / 3 * 1e15
+let off_lo = q_lo / $icp_lo * 1e3
+let off_md = q_md / $icp_md * 1e3
+let off_hi = q_hi / $icp_hi * 1e3
+if $icp_md > 0
+  echo "vctrl_low_v = $&vlo"
+  echo "vctrl_mid_v = $&vmd"
+  echo "vctrl_top_v = $&vhi"
+  echo "charge_low_fc = $&q_lo"
+  echo "charge_mid_fc = $&q_md"
+  echo "charge_top_fc = $&q_hi"
+  echo "offset_low_ps = $&off_lo"
+  echo "offset_mid_ps = $&off_md"
+  echo "offset_top_ps = $&off_hi"
+end
+
+* trim after acquisition: the sink reference between pulses, 14.5 ns after the
+* last error pulse ends and one cycle later, against its settled value
+* (1 mV of nref moves the sink by 1.1 to 1.8 %)
+meas tran nld1 find v(xcp_ld.nref) at=56n
+meas tran nld2 find v(xcp_ld.nref) at=72n
+meas tran nldf find v(xcp_ld.nref) at=152n
+meas tran nlg1 find v(xcp_lg.nref) at=56n
+meas tran nlg2 find v(xcp_lg.nref) at=72n
+meas tran nlgf find v(xcp_lg.nref) at=152n
+meas tran nldx max v(xcp_ld.nref) from=1n to=56n
+meas tran nldn min v(xcp_ld.nref) from=1n to=56n
+meas tran nlgx max v(xcp_lg.nref) from=1n to=56n
+meas tran nlgn min v(xcp_lg.nref) from=1n to=56n
+meas tran mld find v(mid_ld) at=152n
+meas tran mlg find v(mid_lg) at=152n
+let trim_ld1 = (nld1 - nldf) * 1e3
+let trim_ld2 = (nld2 - nldf) * 1e3
+let trim_lg1 = (nlg1 - nlgf) * 1e3
+let trim_lg2 = (nlg2 - nlgf) * 1e3
+let swing_ld = (nldx - nldn) * 1e3
+let swing_lg = (nlgx - nlgn) * 1e3
+if nldf > 0
+  echo "acq_lead_mid_v = $&mld"
+  echo "acq_lag_mid_v = $&mlg"
+  echo "acq_lead_trim_swing_mv = $&swing_ld"
+  echo "acq_lag_trim_swing_mv = $&swing_lg"
+  echo "acq_lead_trim_after_cycle_mv = $&trim_ld1"
+  echo "acq_lag_trim_after_cycle_mv = $&trim_lg1"
+  echo "acq_lead_trim_after_two_mv = $&trim_ld2"
+  echo "acq_lag_trim_after_two_mv = $&trim_lg2"
+end
+
+* supply power of one loop over the last three cycles
 meas tran ipfd avg i(vpfd) from=112n to=160n
 meas tran icp avg i(vcp) from=112n to=160n
-let pfd_mw = -ipfd * v(vpfd)[0] * 1e3
-let cp_mw = -icp * v(vpfd)[0] * 1e3
-let power = pfd_mw + cp_mw
-echo "pfd_mw = $&pfd_mw"
-echo "cp_mw = $&cp_mw"
-echo "power_mw = $&power"
-meas tran vout find v(out) at=160n
-meas tran vdummy find v(xcp.dummy) at=160n
-echo "out_v = $&vout"
-echo "dummy_v = $&vdummy"
+let pfd_mw = -ipfd * v(vdd)[0] * 1e3
+let cp_mw = -icp * v(vdd)[0] * 1e3
+if cp_mw > 0
+  echo "pfd_mw = $&pfd_mw"
+  echo "cp_mw = $&cp_mw"
+end
 .endc
 .end
