@@ -1,0 +1,265 @@
+* lock detector bench: pfd, pump inputs and lockdet at static and sliding phase errors
+
+.param tref=16n tedge=60p
+
+* reference and divider edges through kit inverters; a positive error puts div behind ref
+Vdrv drv 0 {vdd}
+Vdd vdd 0 {vdd}
+Vref refsrc 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref/2-tedge} {tref})
+Xr1 refi refsrc drv 0 sg13g2_inv_1
+Xr2 ref refi drv 0 sg13g2_inv_4
+Vdiv_z divsrc_z 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_pa divsrc_pa 0 PULSE(0 {vdd} 17.5n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_na divsrc_na 0 PULSE(0 {vdd} 16.5n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_pb divsrc_pb 0 PULSE(0 {vdd} 18.5n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_nb divsrc_nb 0 PULSE(0 {vdd} 15.5n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_pc divsrc_pc 0 PULSE(0 {vdd} 21n {tedge} {tedge} {tref/2-tedge} {tref})
+Vdiv_nc divsrc_nc 0 PULSE(0 {vdd} 13n {tedge} {tedge} {tref/2-tedge} {tref})
+
+* dividers 0.5 % slow and 0.5 % fast: the error grows by 80 ps a cycle
+Vdiv_fs divsrc_fs 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*1.005/2-tedge} {tref*1.005})
+Vdiv_ff divsrc_ff 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*0.995/2-tedge} {tref*0.995})
+Xd1_z divi_z divsrc_z drv 0 sg13g2_inv_1
+Xd2_z div_z divi_z drv 0 sg13g2_inv_4
+Xd1_pa divi_pa divsrc_pa drv 0 sg13g2_inv_1
+Xd2_pa div_pa divi_pa drv 0 sg13g2_inv_4
+Xd1_na divi_na divsrc_na drv 0 sg13g2_inv_1
+Xd2_na div_na divi_na drv 0 sg13g2_inv_4
+Xd1_pb divi_pb divsrc_pb drv 0 sg13g2_inv_1
+Xd2_pb div_pb divi_pb drv 0 sg13g2_inv_4
+Xd1_nb divi_nb divsrc_nb drv 0 sg13g2_inv_1
+Xd2_nb div_nb divi_nb drv 0 sg13g2_inv_4
+Xd1_pc divi_pc divsrc_pc drv 0 sg13g2_inv_1
+Xd2_pc div_pc divi_pc drv 0 sg13g2_inv_4
+Xd1_nc divi_nc divsrc_nc drv 0 sg13g2_inv_1
+Xd2_nc div_nc divi_nc drv 0 sg13g2_inv_4
+Xd1_fs divi_fs divsrc_fs drv 0 sg13g2_inv_1
+Xd2_fs div_fs divi_fs drv 0 sg13g2_inv_4
+Xd1_ff divi_ff divsrc_ff drv 0 sg13g2_inv_1
+Xd2_ff div_ff divi_ff drv 0 sg13g2_inv_4
+
+* each PFD drives the pump's four steering switches, crossed as at the top level,
+* with their channels at the pump's cascode and output levels; lockdet's sample
+* goes to a kit flip-flop as in the logic's synchroniser
+Vhold hold 0 {vdd/2}
+Vpcas pcas 0 {vdd-0.2}
+Vncas ncas 0 0.2
+Xpfd_z ref div_z vdd up_z upb_z dn_z dnb_z vdd 0 pfd
+XMso_z hold dnb_z pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_z hold dn_z pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_z hold up_z ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_z hold upb_z ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_z ref div_z up_z dn_z sample_z vdd 0 lockdet
+Xsy_z sq_z sqn_z ref sample_z vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_pa ref div_pa vdd up_pa upb_pa dn_pa dnb_pa vdd 0 pfd
+XMso_pa hold dnb_pa pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pa hold dn_pa pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_pa hold up_pa ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_pa hold upb_pa ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_pa ref div_pa up_pa dn_pa sample_pa vdd 0 lockdet
+Xsy_pa sq_pa sqn_pa ref sample_pa vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_na ref div_na vdd up_na upb_na dn_na dnb_na vdd 0 pfd
+XMso_na hold dnb_na pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_na hold dn_na pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_na hold up_na ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_na hold upb_na ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_na ref div_na up_na dn_na sample_na vdd 0 lockdet
+Xsy_na sq_na sqn_na ref sample_na vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_pb ref div_pb vdd up_pb upb_pb dn_pb dnb_pb vdd 0 pfd
+XMso_pb hold dnb_pb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pb hold dn_pb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_pb hold up_pb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_pb hold upb_pb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_pb ref div_pb up_pb dn_pb sample_pb vdd 0 lockdet
+Xsy_pb sq_pb sqn_pb ref sample_pb vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_nb ref div_nb vdd up_nb upb_nb dn_nb dnb_nb vdd 0 pfd
+XMso_nb hold dnb_nb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_nb hold dn_nb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_nb hold up_nb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_nb hold upb_nb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_nb ref div_nb up_nb dn_nb sample_nb vdd 0 lockdet
+Xsy_nb sq_nb sqn_nb ref sample_nb vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_pc ref div_pc vdd up_pc upb_pc dn_pc dnb_pc vdd 0 pfd
+XMso_pc hold dnb_pc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pc hold dn_pc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_pc hold up_pc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_pc hold upb_pc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_pc ref div_pc up_pc dn_pc sample_pc vdd 0 lockdet
+Xsy_pc sq_pc sqn_pc ref sample_pc vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_nc ref div_nc vdd up_nc upb_nc dn_nc dnb_nc vdd 0 pfd
+XMso_nc hold dnb_nc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_nc hold dn_nc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_nc hold up_nc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_nc hold upb_nc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_nc ref div_nc up_nc dn_nc sample_nc vdd 0 lockdet
+Xsy_nc sq_nc sqn_nc ref sample_nc vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_fs ref div_fs vdd up_fs upb_fs dn_fs dnb_fs vdd 0 pfd
+XMso_fs hold dnb_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_fs hold dn_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_fs hold up_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_fs hold upb_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_fs ref div_fs up_fs dn_fs sample_fs vdd 0 lockdet
+Xsy_fs sq_fs sqn_fs ref sample_fs vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_ff ref div_ff vdd up_ff upb_ff dn_ff dnb_ff vdd 0 pfd
+XMso_ff hold dnb_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_ff hold dn_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMno_ff hold up_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+XMnd_ff hold upb_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
+Xld_ff ref div_ff up_ff dn_ff sample_ff vdd 0 lockdet
+Xsy_ff sq_ff sqn_ff ref sample_ff vdd vdd 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+option method=trap
+tran 20p 0.76u 0 40p
+let half = v(vdd)[0] / 2
+
+* static errors: sample just before the ref edges of cycles 4 to 7
+let n_z = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_z) at=$&tk
+  if sv > half
+    let n_z = n_z + 1
+  end
+  let k = k + 1
+end
+echo "static_zero_set_of_4 = $&n_z"
+let n_pa = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_pa) at=$&tk
+  if sv > half
+    let n_pa = n_pa + 1
+  end
+  let k = k + 1
+end
+echo "static_plus_0.5ns_set_of_4 = $&n_pa"
+let n_na = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_na) at=$&tk
+  if sv > half
+    let n_na = n_na + 1
+  end
+  let k = k + 1
+end
+echo "static_minus_0.5ns_set_of_4 = $&n_na"
+let n_pb = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_pb) at=$&tk
+  if sv > half
+    let n_pb = n_pb + 1
+  end
+  let k = k + 1
+end
+echo "static_plus_1.5ns_set_of_4 = $&n_pb"
+let n_nb = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_nb) at=$&tk
+  if sv > half
+    let n_nb = n_nb + 1
+  end
+  let k = k + 1
+end
+echo "static_minus_1.5ns_set_of_4 = $&n_nb"
+let n_pc = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_pc) at=$&tk
+  if sv > half
+    let n_pc = n_pc + 1
+  end
+  let k = k + 1
+end
+echo "static_plus_4ns_set_of_4 = $&n_pc"
+let n_nc = 0
+let k = 4
+while k < 8
+  let tk = 17n + k * 16n - 0.3n
+  meas tran sv find v(sample_nc) at=$&tk
+  if sv > half
+    let n_nc = n_nc + 1
+  end
+  let k = k + 1
+end
+echo "static_minus_4ns_set_of_4 = $&n_nc"
+
+* sliding errors: each cycle's error at the PFD inputs against the sample that
+* follows it; counts cycles above 1.5 ns left unset and cycles below 0.5 ns set
+let miss_fs = 0
+let false_fs = 0
+let first_fs = 0
+let big_fs = 0
+let k = 1
+while k < 45
+  meas tran tr when v(ref)=$&half rise=$&k
+  meas tran td when v(div_fs)=$&half rise=$&k
+  let err = (td - tr) * 1e9
+  let tk = tr + 16n - 0.3n
+  meas tran sv find v(sample_fs) at=$&tk
+  if abs(err) > 1.5
+    let big_fs = big_fs + 1
+    if sv < half
+      let miss_fs = miss_fs + 1
+    end
+  end
+  if abs(err) < 0.5
+    if sv > half
+      let false_fs = false_fs + 1
+    end
+  end
+  if first_fs = 0
+    if sv > half
+      let first_fs = err
+    end
+  end
+  let k = k + 1
+end
+echo "divider_slow_cycles_above_1n5 = $&big_fs"
+echo "divider_slow_missed = $&miss_fs"
+echo "divider_slow_false = $&false_fs"
+echo "divider_slow_first_error_ns = $&first_fs"
+let miss_ff = 0
+let false_ff = 0
+let first_ff = 0
+let big_ff = 0
+let k = 1
+while k < 45
+  meas tran tr when v(ref)=$&half rise=$&k
+  meas tran td when v(div_ff)=$&half rise=$&k
+  let err = (td - tr) * 1e9
+  let tk = tr + 16n - 0.3n
+  meas tran sv find v(sample_ff) at=$&tk
+  if abs(err) > 1.5
+    let big_ff = big_ff + 1
+    if sv < half
+      let miss_ff = miss_ff + 1
+    end
+  end
+  if abs(err) < 0.5
+    if sv > half
+      let false_ff = false_ff + 1
+    end
+  end
+  if first_ff = 0
+    if sv > half
+      let first_ff = err
+    end
+  end
+  let k = k + 1
+end
+echo "divider_fast_cycles_above_1n5 = $&big_ff"
+echo "divider_fast_missed = $&miss_ff"
+echo "divider_fast_false = $&false_ff"
+echo "divider_fast_first_error_ns = $&first_ff"
+.endc
+.end
