@@ -110,6 +110,8 @@ if length(mm) > 40
 end
 
 * zero phase error and acquisition
+save all @n.xcp_ld.xmup2.nsg13_lv_pmos[ids] @n.xcp_ld.xmpa.nsg13_lv_pmos[ids] @n.xcp_ld.xmdn2.nsg13_lv_nmos[ids] @n.xcp_ld.xmpx.nsg13_lv_pmos[ids]
+save @n.xcp_lg.xmup2.nsg13_lv_pmos[ids] @n.xcp_lg.xmpa.nsg13_lv_pmos[ids] @n.xcp_lg.xmdn2.nsg13_lv_nmos[ids] @n.xcp_lg.xmpx.nsg13_lv_pmos[ids]
 tran 5p 160n 0 20p
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.2
@@ -172,36 +174,48 @@ if $icp_md > 0
   echo "offset_top_ps = $&off_hi"
 end
 
-* trim after acquisition: the sink reference between pulses, 14.5 ns after the
-* last error pulse ends and one cycle later, against its settled value
-* (1 mV of nref moves the sink by 1.1 to 1.8 %)
+* trim after acquisition, between pulses: 14.5 ns after the last error pulse
+* ends and one cycle later, against its settled value. The trim is the current
+* that the amplifier adds to the sink reference, as a share of the reference copy.
+let trim_ld = 100 * (abs(@n.xcp_ld.xmup2.nsg13_lv_pmos[ids]) + abs(@n.xcp_ld.xmpa.nsg13_lv_pmos[ids]) - abs(@n.xcp_ld.xmdn2.nsg13_lv_nmos[ids])) / abs(@n.xcp_ld.xmpx.nsg13_lv_pmos[ids])
+let trim_lg = 100 * (abs(@n.xcp_lg.xmup2.nsg13_lv_pmos[ids]) + abs(@n.xcp_lg.xmpa.nsg13_lv_pmos[ids]) - abs(@n.xcp_lg.xmdn2.nsg13_lv_nmos[ids])) / abs(@n.xcp_lg.xmpx.nsg13_lv_pmos[ids])
+meas tran tld1 find trim_ld at=56n
+meas tran tld2 find trim_ld at=72n
+meas tran tldf find trim_ld at=152n
+meas tran tlg1 find trim_lg at=56n
+meas tran tlg2 find trim_lg at=72n
+meas tran tlgf find trim_lg at=152n
+meas tran tldx max trim_ld from=1n to=56n
+meas tran tldn min trim_ld from=1n to=56n
+meas tran tlgx max trim_lg from=1n to=56n
+meas tran tlgn min trim_lg from=1n to=56n
 meas tran nld1 find v(xcp_ld.nref) at=56n
-meas tran nld2 find v(xcp_ld.nref) at=72n
 meas tran nldf find v(xcp_ld.nref) at=152n
 meas tran nlg1 find v(xcp_lg.nref) at=56n
-meas tran nlg2 find v(xcp_lg.nref) at=72n
 meas tran nlgf find v(xcp_lg.nref) at=152n
-meas tran nldx max v(xcp_ld.nref) from=1n to=56n
-meas tran nldn min v(xcp_ld.nref) from=1n to=56n
-meas tran nlgx max v(xcp_lg.nref) from=1n to=56n
-meas tran nlgn min v(xcp_lg.nref) from=1n to=56n
 meas tran mld find v(mid_ld) at=152n
 meas tran mlg find v(mid_lg) at=152n
-let trim_ld1 = (nld1 - nldf) * 1e3
-let trim_ld2 = (nld2 - nldf) * 1e3
-let trim_lg1 = (nlg1 - nlgf) * 1e3
-let trim_lg2 = (nlg2 - nlgf) * 1e3
-let swing_ld = (nldx - nldn) * 1e3
-let swing_lg = (nlgx - nlgn) * 1e3
+let back_ld1 = tld1 - tldf
+let back_ld2 = tld2 - tldf
+let back_lg1 = tlg1 - tlgf
+let back_lg2 = tlg2 - tlgf
+let span_ld = tldx - tldn
+let span_lg = tlgx - tlgn
+let kick_ld = (nld1 - nldf) * 1e3
+let kick_lg = (nlg1 - nlgf) * 1e3
 if nldf > 0
   echo "acq_lead_mid_v = $&mld"
   echo "acq_lag_mid_v = $&mlg"
-  echo "acq_lead_trim_swing_mv = $&swing_ld"
-  echo "acq_lag_trim_swing_mv = $&swing_lg"
-  echo "acq_lead_trim_after_cycle_mv = $&trim_ld1"
-  echo "acq_lag_trim_after_cycle_mv = $&trim_lg1"
-  echo "acq_lead_trim_after_two_mv = $&trim_ld2"
-  echo "acq_lag_trim_after_two_mv = $&trim_lg2"
+  echo "acq_lead_trim_settled_pct = $&tldf"
+  echo "acq_lag_trim_settled_pct = $&tlgf"
+  echo "acq_lead_trim_span_pct = $&span_ld"
+  echo "acq_lag_trim_span_pct = $&span_lg"
+  echo "acq_lead_trim_after_cycle_pct = $&back_ld1"
+  echo "acq_lag_trim_after_cycle_pct = $&back_lg1"
+  echo "acq_lead_trim_after_two_pct = $&back_ld2"
+  echo "acq_lag_trim_after_two_pct = $&back_lg2"
+  echo "acq_lead_nref_after_cycle_mv = $&kick_ld"
+  echo "acq_lag_nref_after_cycle_mv = $&kick_lg"
 end
 
 * supply power of one loop over the last three cycles

@@ -478,10 +478,10 @@ C {lab_pin.sym} 1520 3530 0 0 {name=l324 lab=vss}
 C {lab_pin.sym} 1480 3500 0 0 {name=l325 lab=nref}
 C {lab_pin.sym} 1520 3500 0 0 {name=l326 lab=vss}
 T {quarter sink unit} 1550 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 3500 0 0 {name=Crep model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 3500 0 0 {name=Crep model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 3470 0 0 {name=l327 lab=rep}
 C {lab_pin.sym} 1800 3530 0 0 {name=l328 lab=vss}
-T {0.86 pF: sets the trim loop near 10 MHz, and the trim back within a cycle after acquisition} 1850 3430 0 0 0.2 0.2 {}
+T {0.38 pF: the trim follows mid during acquisition yet rides out the bias kicks} 1850 3430 0 0 0.2 0.2 {}
 T {trim amplifier: rep against mid, output clamped by the tails} 0 3700 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=Mtp l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3830 0 0 {name=l329 lab=tpt}

@@ -28,11 +28,11 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 300 300 0 0 {name=xrb VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 260 300 0 0 {name=l8 lab=ra}
 C {lab_pin.sym} 340 300 0 0 {name=l9 lab=rb}
 T {copy of the reset delay} 350 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rr w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=Rdr w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 0 {name=l10 lab=rb}
 C {lab_pin.sym} 600 330 0 0 {name=l11 lab=rc}
 T {RC of about 1 ns: rppd and MIM track far less over corners than gate delay} 650 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=Cr model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=Cdr model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l12 lab=rc}
 C {lab_pin.sym} 900 330 0 0 {name=l13 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 300 0 0 {name=xrc VDD=vdd VSS=vss prefix=sg13g2_}
@@ -61,11 +61,11 @@ C {sg13g2_stdcells/sg13g2_buf_1.sym} 300 600 0 0 {name=xdb VDD=vdd VSS=vss prefi
 C {lab_pin.sym} 260 600 0 0 {name=l27 lab=da}
 C {lab_pin.sym} 340 600 0 0 {name=l28 lab=db}
 T {copy of the reset delay} 350 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=Rd w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=Rdd w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l29 lab=db}
 C {lab_pin.sym} 600 630 0 0 {name=l30 lab=dc}
-T {as Rr} 650 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=Cd model=cap_cmim w=9.8u l=9.8u m=1 spiceprefix=X}
+T {as Rdr} 650 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=Cdd model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l31 lab=dc}
 C {lab_pin.sym} 900 630 0 0 {name=l32 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 600 0 0 {name=xdc VDD=vdd VSS=vss prefix=sg13g2_}
