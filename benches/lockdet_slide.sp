@@ -9,7 +9,8 @@ Vref refsrc 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref/2-tedge} {tref})
 Xr1 refi refsrc drv 0 sg13g2_inv_1
 Xr2 ref refi drv 0 sg13g2_inv_4
 
-* dividers 0.5 % slow and 0.5 % fast: the error grows by 80 ps a cycle
+* dividers 0.5 % slow (ref pulls ahead) and 0.5 % fast (div pulls ahead): the error
+* grows by 80 ps a cycle
 Vdiv_fs divsrc_fs 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*1.005/2-tedge} {tref*1.005})
 Vdiv_ff divsrc_ff 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*0.995/2-tedge} {tref*0.995})
 Xd1_fs divi_fs divsrc_fs drv 0 sg13g2_inv_1
@@ -75,10 +76,10 @@ while k < 45
   end
   let k = k + 1
 end
-echo "divider_slow_cycles_above_1n5 = $&big_fs"
-echo "divider_slow_missed = $&miss_fs"
-echo "divider_slow_false = $&false_fs"
-echo "divider_slow_first_error_ns = $&first_fs"
+echo "ref_ahead_cycles_above_1n5 = $&big_fs"
+echo "ref_ahead_missed = $&miss_fs"
+echo "ref_ahead_false = $&false_fs"
+echo "ref_ahead_first_error_ns = $&first_fs"
 let miss_ff = 0
 let false_ff = 0
 let first_ff = 0
@@ -108,9 +109,9 @@ while k < 45
   end
   let k = k + 1
 end
-echo "divider_fast_cycles_above_1n5 = $&big_ff"
-echo "divider_fast_missed = $&miss_ff"
-echo "divider_fast_false = $&false_ff"
-echo "divider_fast_first_error_ns = $&first_ff"
+echo "div_ahead_cycles_above_1n5 = $&big_ff"
+echo "div_ahead_missed = $&miss_ff"
+echo "div_ahead_false = $&false_ff"
+echo "div_ahead_first_error_ns = $&first_ff"
 .endc
 .end
