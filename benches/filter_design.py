@@ -50,9 +50,9 @@ def main(argv=None):
     parser.add_argument("--zero-ratio", type=float, default=6.0)
     parser.add_argument("--icp", type=float, default=800e-6)
     parser.add_argument("--kvco", type=float, default=75e6)
-    parser.add_argument("--c2", type=float, default=0.25e-12)
-    parser.add_argument("--r3", type=float, default=5e3)
-    parser.add_argument("--c3", type=float, nargs=2, default=[0.6e-12, 1.2e-12])
+    parser.add_argument("--c2", type=float, default=0.1e-12)
+    parser.add_argument("--r3", type=float, default=500.0)
+    parser.add_argument("--c3", type=float, nargs=2, default=[1.2e-12, 2.1e-12])
     parser.add_argument("--tref", type=float, default=16e-9)
     args = parser.parse_args(argv)
 

@@ -27,13 +27,13 @@ Xcp_lo dn_lo dnb_lo up_lo upb_lo 0 vdd vdd iref_lo out_lo mid_lo vdd 0 cp
 XRref_lo iref_lo 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
 Vq_lo out_lo in_lo 0
 Xlf_lo in_lo vctrl_lo mid_lo 0 vpre vdd 0 lf
-Cvar_lo vctrl_lo 0 1p
+Cvar_lo vctrl_lo 0 1.5p
 Xpfd_md ref div vdd up_md upb_md dn_md dnb_md vpfd 0 pfd
 Xcp_md dn_md dnb_md up_md upb_md 0 vdd vdd iref_md out_md mid_md vcp 0 cp
 XRref_md iref_md 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
 Vq_md out_md in_md 0
 Xlf_md in_md vctrl_md mid_md 0 vpre vdd 0 lf
-Cvar_md vctrl_md 0 1p
+Cvar_md vctrl_md 0 1.5p
 Vpfd vpfd 0 {vdd}
 Vcp vcp 0 {vdd}
 Xpfd_hi ref div vdd up_hi upb_hi dn_hi dnb_hi vdd 0 pfd
@@ -41,7 +41,7 @@ Xcp_hi dn_hi dnb_hi up_hi upb_hi 0 vdd vdd iref_hi out_hi mid_hi vdd 0 cp
 XRref_hi iref_hi 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
 Vq_hi out_hi in_hi 0
 Xlf_hi in_hi vctrl_hi mid_hi 0 vpre vdd 0 lf
-Cvar_hi vctrl_hi 0 1p
+Cvar_hi vctrl_hi 0 1.5p
 
 * acquisition: ref 8 ns ahead from near the top, 8 ns behind from near the bottom
 Xpfd_ld ref late vdd up_ld upb_ld dn_ld dnb_ld vdd 0 pfd
@@ -49,13 +49,13 @@ Xcp_ld dn_ld dnb_ld up_ld upb_ld 0 vdd vdd iref_ld out_ld mid_ld vdd 0 cp
 XRref_ld iref_ld 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
 Vq_ld out_ld in_ld 0
 Xlf_ld in_ld vctrl_ld mid_ld 0 vpre vdd 0 lf
-Cvar_ld vctrl_ld 0 1p
+Cvar_ld vctrl_ld 0 1.5p
 Xpfd_lg late div vdd up_lg upb_lg dn_lg dnb_lg vdd 0 pfd
 Xcp_lg dn_lg dnb_lg up_lg upb_lg 0 vdd vdd iref_lg out_lg mid_lg vdd 0 cp
 XRref_lg iref_lg 0 0 rppd w=2e-6 l=101e-6 m=1 b=0
 Vq_lg out_lg in_lg 0
 Xlf_lg in_lg vctrl_lg mid_lg 0 vpre vdd 0 lf
-Cvar_lg vctrl_lg 0 1p
+Cvar_lg vctrl_lg 0 1.5p
 .ic v(in_lo)=0.3 v(mid_lo)=0.3 v(vctrl_lo)=0.3
 .ic v(in_md)={vdd/2} v(mid_md)={vdd/2} v(vctrl_md)={vdd/2}
 .ic v(in_hi)={vdd-0.3} v(mid_hi)={vdd-0.3} v(vctrl_hi)={vdd-0.3}

@@ -17,7 +17,7 @@ Xlf out vctrl mid 0 vpre vdd 0 lf
 
 * oscillator: excess phase in divider cycles, frequency falling as vctrl rises;
 * the divider edge is squared by kit inverters like the reference
-Cvar vctrl 0 1p
+Cvar vctrl 0 1.5p
 Gosc excess 0 cur={kvco/ndiv}*(v(vctrl)-v0)
 Cphase excess 0 1
 Bdivider div_src 0 v={vdd/2}*(1 + tanh(20*sin(2*pi*(time*fref + v(excess)))))

@@ -344,13 +344,13 @@ C {lab_pin.sym} 2120 2130 0 0 {name=l234 lab=nsum}
 C {lab_pin.sym} 2080 2100 0 0 {name=l235 lab=vcasn}
 C {lab_pin.sym} 2120 2100 0 0 {name=l236 lab=vss}
 T {steering switches} 0 2550 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=Mso l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=Mso l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2680 0 0 {name=l237 lab=out}
 C {lab_pin.sym} 20 2620 0 0 {name=l238 lab=pcas}
 C {lab_pin.sym} -20 2650 0 0 {name=l239 lab=upb}
 C {lab_pin.sym} 20 2650 0 0 {name=l240 lab=vdd}
-T {34 mV at 800 uA leaves the cascode its headroom} 50 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=Msd l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {17 mV at 800 uA: the source keeps its headroom at the window top when hot} 50 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=Msd l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2680 0 0 {name=l241 lab=dummy}
 C {lab_pin.sym} 320 2620 0 0 {name=l242 lab=pcas}
 C {lab_pin.sym} 280 2650 0 0 {name=l243 lab=up}
@@ -454,7 +454,7 @@ C {lab_pin.sym} 320 3470 0 0 {name=l308 lab=rps}
 C {lab_pin.sym} 280 3500 0 0 {name=l309 lab=vcasp}
 C {lab_pin.sym} 320 3500 0 0 {name=l310 lab=vdd}
 T {quarter cascode} 350 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3500 0 0 {name=Mrss l=0.13u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3500 0 0 {name=Mrss l=0.13u w=12.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3530 0 0 {name=l311 lab=rep}
 C {lab_pin.sym} 620 3470 0 0 {name=l312 lab=rpc}
 C {lab_pin.sym} 580 3500 0 0 {name=l313 lab=vss}
@@ -478,214 +478,226 @@ C {lab_pin.sym} 1520 3530 0 0 {name=l324 lab=vss}
 C {lab_pin.sym} 1480 3500 0 0 {name=l325 lab=nref}
 C {lab_pin.sym} 1520 3500 0 0 {name=l326 lab=vss}
 T {quarter sink unit} 1550 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 3500 0 0 {name=Crep model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 3470 0 0 {name=l327 lab=rep}
-C {lab_pin.sym} 1800 3530 0 0 {name=l328 lab=vss}
-T {0.38 pF: the trim follows mid during acquisition yet rides out the bias kicks} 1850 3430 0 0 0.2 0.2 {}
-T {trim amplifier: rep against mid, output clamped by the tails} 0 3700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=Mtp l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3830 0 0 {name=l329 lab=tpt}
-C {lab_pin.sym} 20 3770 0 0 {name=l330 lab=vdd}
-C {lab_pin.sym} -20 3800 0 0 {name=l331 lab=iref}
-C {lab_pin.sym} 20 3800 0 0 {name=l332 lab=vdd}
-T {1 uA tail: the PMOS half trims at most 2 %} 50 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=Mpa l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 3830 0 0 {name=l333 lab=nref}
-C {lab_pin.sym} 320 3770 0 0 {name=l334 lab=tpt}
-C {lab_pin.sym} 280 3800 0 0 {name=l335 lab=mid}
-C {lab_pin.sym} 320 3800 0 0 {name=l336 lab=vdd}
-T {weak inversion, most gm for the tail} 350 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3800 0 0 {name=Mpb l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3830 0 0 {name=l337 lab=tdn}
-C {lab_pin.sym} 620 3770 0 0 {name=l338 lab=tpt}
-C {lab_pin.sym} 580 3800 0 0 {name=l339 lab=rep}
-C {lab_pin.sym} 620 3800 0 0 {name=l340 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 3800 0 0 {name=Mtn l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3770 0 0 {name=l341 lab=tnt}
-C {lab_pin.sym} 920 3830 0 0 {name=l342 lab=vss}
-C {lab_pin.sym} 880 3800 0 0 {name=l343 lab=nref}
-C {lab_pin.sym} 920 3800 0 0 {name=l344 lab=vss}
-T {NMOS tail, about 2 uA} 950 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3800 0 0 {name=Mnc l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 3770 0 0 {name=l345 lab=tup}
-C {lab_pin.sym} 1220 3830 0 0 {name=l346 lab=tnt}
-C {lab_pin.sym} 1180 3800 0 0 {name=l347 lab=rep}
-C {lab_pin.sym} 1220 3800 0 0 {name=l348 lab=vss}
-T {weak inversion} 1250 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3800 0 0 {name=Mnd2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 3770 0 0 {name=l349 lab=tdp}
-C {lab_pin.sym} 1520 3830 0 0 {name=l350 lab=tnt}
-C {lab_pin.sym} 1480 3800 0 0 {name=l351 lab=mid}
-C {lab_pin.sym} 1520 3800 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3800 0 0 {name=Mup1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 3830 0 0 {name=l353 lab=tup}
-C {lab_pin.sym} 1820 3770 0 0 {name=l354 lab=vdd}
-C {lab_pin.sym} 1780 3800 0 0 {name=l355 lab=tup}
-C {lab_pin.sym} 1820 3800 0 0 {name=l356 lab=vdd}
-T {long: Vds differs across the mirror} 1850 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3800 0 0 {name=Mup2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 3830 0 0 {name=l357 lab=nref}
-C {lab_pin.sym} 2120 3770 0 0 {name=l358 lab=vdd}
-C {lab_pin.sym} 2080 3800 0 0 {name=l359 lab=tup}
-C {lab_pin.sym} 2120 3800 0 0 {name=l360 lab=vdd}
-T {adds to the sink reference} 2150 3730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4050 0 0 {name=Mdp1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4080 0 0 {name=l361 lab=tdp}
-C {lab_pin.sym} 20 4020 0 0 {name=l362 lab=vdd}
-C {lab_pin.sym} -20 4050 0 0 {name=l363 lab=tdp}
-C {lab_pin.sym} 20 4050 0 0 {name=l364 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4050 0 0 {name=Mdp2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4080 0 0 {name=l365 lab=tdn}
-C {lab_pin.sym} 320 4020 0 0 {name=l366 lab=vdd}
-C {lab_pin.sym} 280 4050 0 0 {name=l367 lab=tdp}
-C {lab_pin.sym} 320 4050 0 0 {name=l368 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4050 0 0 {name=Mdn1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 4020 0 0 {name=l369 lab=tdn}
-C {lab_pin.sym} 620 4080 0 0 {name=l370 lab=vss}
-C {lab_pin.sym} 580 4050 0 0 {name=l371 lab=tdn}
-C {lab_pin.sym} 620 4050 0 0 {name=l372 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 4050 0 0 {name=Mdn2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 4020 0 0 {name=l373 lab=nref}
-C {lab_pin.sym} 920 4080 0 0 {name=l374 lab=vss}
-C {lab_pin.sym} 880 4050 0 0 {name=l375 lab=tdn}
-C {lab_pin.sym} 920 4050 0 0 {name=l376 lab=vss}
-T {takes from the sink reference} 950 3980 0 0 0.2 0.2 {}
-T {estimated wire loads, removed once drawn} 0 4250 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4350 0 0 {name=Cw1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4320 0 0 {name=l377 lab=natg}
-C {lab_pin.sym} 0 4380 0 0 {name=l378 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 4350 0 0 {name=Cw2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 4320 0 0 {name=l379 lab=patg}
-C {lab_pin.sym} 300 4380 0 0 {name=l380 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 4350 0 0 {name=Cw3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 4320 0 0 {name=l381 lab=prm}
-C {lab_pin.sym} 600 4380 0 0 {name=l382 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 4350 0 0 {name=Cw4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 4320 0 0 {name=l383 lab=pxm}
-C {lab_pin.sym} 900 4380 0 0 {name=l384 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 4350 0 0 {name=Cw5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 4320 0 0 {name=l385 lab=nrm}
-C {lab_pin.sym} 1200 4380 0 0 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 4350 0 0 {name=Cw6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4320 0 0 {name=l387 lab=nref}
-C {lab_pin.sym} 1500 4380 0 0 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 4350 0 0 {name=Cw7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 4320 0 0 {name=l389 lab=vcasp}
-C {lab_pin.sym} 1800 4380 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 4350 0 0 {name=Cw8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 4320 0 0 {name=l391 lab=vcasn}
-C {lab_pin.sym} 2100 4380 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4600 0 0 {name=Cw9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4570 0 0 {name=l393 lab=codeb0}
-C {lab_pin.sym} 0 4630 0 0 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 4600 0 0 {name=Cw10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 4570 0 0 {name=l395 lab=codeb1}
-C {lab_pin.sym} 300 4630 0 0 {name=l396 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 4600 0 0 {name=Cw11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 4570 0 0 {name=l397 lab=codeb2}
-C {lab_pin.sym} 600 4630 0 0 {name=l398 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 4600 0 0 {name=Cw12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 4570 0 0 {name=l399 lab=gp0}
-C {lab_pin.sym} 900 4630 0 0 {name=l400 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 4600 0 0 {name=Cw13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 4570 0 0 {name=l401 lab=gp1}
-C {lab_pin.sym} 1200 4630 0 0 {name=l402 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 4600 0 0 {name=Cw14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4570 0 0 {name=l403 lab=gp2}
-C {lab_pin.sym} 1500 4630 0 0 {name=l404 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 4600 0 0 {name=Cw15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 4570 0 0 {name=l405 lab=gn0}
-C {lab_pin.sym} 1800 4630 0 0 {name=l406 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 4600 0 0 {name=Cw16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 4570 0 0 {name=l407 lab=gn1}
-C {lab_pin.sym} 2100 4630 0 0 {name=l408 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 4850 0 0 {name=Cw17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4820 0 0 {name=l409 lab=gn2}
-C {lab_pin.sym} 0 4880 0 0 {name=l410 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 4850 0 0 {name=Cw18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 4820 0 0 {name=l411 lab=psum}
-C {lab_pin.sym} 300 4880 0 0 {name=l412 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 4850 0 0 {name=Cw19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 4820 0 0 {name=l413 lab=nsum}
-C {lab_pin.sym} 600 4880 0 0 {name=l414 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 4850 0 0 {name=Cw20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 4820 0 0 {name=l415 lab=pcas}
-C {lab_pin.sym} 900 4880 0 0 {name=l416 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 4850 0 0 {name=Cw21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 4820 0 0 {name=l417 lab=ncas}
-C {lab_pin.sym} 1200 4880 0 0 {name=l418 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 4850 0 0 {name=Cw22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 4820 0 0 {name=l419 lab=atn}
-C {lab_pin.sym} 1500 4880 0 0 {name=l420 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 4850 0 0 {name=Cw23 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 4820 0 0 {name=l421 lab=ana}
-C {lab_pin.sym} 1800 4880 0 0 {name=l422 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 4850 0 0 {name=Cw24 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 4820 0 0 {name=l423 lab=atp}
-C {lab_pin.sym} 2100 4880 0 0 {name=l424 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 5100 0 0 {name=Cw25 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 5070 0 0 {name=l425 lab=anb}
-C {lab_pin.sym} 0 5130 0 0 {name=l426 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 5100 0 0 {name=Cw26 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 5070 0 0 {name=l427 lab=dummy}
-C {lab_pin.sym} 300 5130 0 0 {name=l428 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 5100 0 0 {name=Cw27 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 5070 0 0 {name=l429 lab=rps}
-C {lab_pin.sym} 600 5130 0 0 {name=l430 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 5100 0 0 {name=Cw28 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 5070 0 0 {name=l431 lab=rpc}
-C {lab_pin.sym} 900 5130 0 0 {name=l432 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 5100 0 0 {name=Cw29 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 5070 0 0 {name=l433 lab=rep}
-C {lab_pin.sym} 1200 5130 0 0 {name=l434 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 5100 0 0 {name=Cw30 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 5070 0 0 {name=l435 lab=rnc}
-C {lab_pin.sym} 1500 5130 0 0 {name=l436 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 5100 0 0 {name=Cw31 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 5070 0 0 {name=l437 lab=rns}
-C {lab_pin.sym} 1800 5130 0 0 {name=l438 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 5100 0 0 {name=Cw32 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 5070 0 0 {name=l439 lab=tpt}
-C {lab_pin.sym} 2100 5130 0 0 {name=l440 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 5350 0 0 {name=Cw33 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 5320 0 0 {name=l441 lab=tnt}
-C {lab_pin.sym} 0 5380 0 0 {name=l442 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 5350 0 0 {name=Cw34 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 5320 0 0 {name=l443 lab=tup}
-C {lab_pin.sym} 300 5380 0 0 {name=l444 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 5350 0 0 {name=Cw35 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 5320 0 0 {name=l445 lab=tdp}
-C {lab_pin.sym} 600 5380 0 0 {name=l446 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 5350 0 0 {name=Cw36 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 5320 0 0 {name=l447 lab=tdn}
-C {lab_pin.sym} 900 5380 0 0 {name=l448 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 5350 0 0 {name=Cw37 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 5320 0 0 {name=l449 lab=up}
-C {lab_pin.sym} 1200 5380 0 0 {name=l450 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 5350 0 0 {name=Cw38 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 5320 0 0 {name=l451 lab=upb}
-C {lab_pin.sym} 1500 5380 0 0 {name=l452 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 5350 0 0 {name=Cw39 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1800 5320 0 0 {name=l453 lab=dn}
-C {lab_pin.sym} 1800 5380 0 0 {name=l454 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 5350 0 0 {name=Cw40 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 5320 0 0 {name=l455 lab=dnb}
-C {lab_pin.sym} 2100 5380 0 0 {name=l456 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 5600 0 0 {name=Cw41 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 5570 0 0 {name=l457 lab=code2}
-C {lab_pin.sym} 0 5630 0 0 {name=l458 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 5600 0 0 {name=Cw42 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 5570 0 0 {name=l459 lab=code1}
-C {lab_pin.sym} 300 5630 0 0 {name=l460 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 5600 0 0 {name=Cw43 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 5570 0 0 {name=l461 lab=code0}
-C {lab_pin.sym} 600 5630 0 0 {name=l462 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 5600 0 0 {name=Cw44 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 5570 0 0 {name=l463 lab=iref}
-C {lab_pin.sym} 900 5630 0 0 {name=l464 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 5600 0 0 {name=Cw45 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 5570 0 0 {name=l465 lab=out}
-C {lab_pin.sym} 1200 5630 0 0 {name=l466 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 5600 0 0 {name=Cw46 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 5570 0 0 {name=l467 lab=mid}
-C {lab_pin.sym} 1500 5630 0 0 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3500 0 0 {name=Mro l=0.52u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3530 0 0 {name=l327 lab=rps}
+C {lab_pin.sym} 1820 3470 0 0 {name=l328 lab=vdd}
+C {lab_pin.sym} 1780 3500 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 1820 3500 0 0 {name=l330 lab=vdd}
+T {the four units off at code 3, scaled: their leakage at 125 C is part of the main current} 1850 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3500 0 0 {name=Mrko l=0.52u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 3470 0 0 {name=l331 lab=rns}
+C {lab_pin.sym} 2120 3530 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 2080 3500 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 2120 3500 0 0 {name=l334 lab=vss}
+T {as Mro} 2150 3430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3750 0 0 {name=Crep model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3720 0 0 {name=l335 lab=rep}
+C {lab_pin.sym} 0 3780 0 0 {name=l336 lab=vss}
+T {0.38 pF: the trim follows mid during acquisition yet rides out the bias kicks} 50 3680 0 0 0.2 0.2 {}
+T {trim amplifier: rep against mid, output clamped by the tails} 0 3950 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4050 0 0 {name=Mtp l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4080 0 0 {name=l337 lab=tpt}
+C {lab_pin.sym} 20 4020 0 0 {name=l338 lab=vdd}
+C {lab_pin.sym} -20 4050 0 0 {name=l339 lab=iref}
+C {lab_pin.sym} 20 4050 0 0 {name=l340 lab=vdd}
+T {1 uA tail: the PMOS half trims at most 2 %} 50 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4050 0 0 {name=Mpa l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4080 0 0 {name=l341 lab=nref}
+C {lab_pin.sym} 320 4020 0 0 {name=l342 lab=tpt}
+C {lab_pin.sym} 280 4050 0 0 {name=l343 lab=mid}
+C {lab_pin.sym} 320 4050 0 0 {name=l344 lab=vdd}
+T {weak inversion, most gm for the tail} 350 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 4050 0 0 {name=Mpb l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 4080 0 0 {name=l345 lab=tdn}
+C {lab_pin.sym} 620 4020 0 0 {name=l346 lab=tpt}
+C {lab_pin.sym} 580 4050 0 0 {name=l347 lab=rep}
+C {lab_pin.sym} 620 4050 0 0 {name=l348 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4050 0 0 {name=Mtn l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4020 0 0 {name=l349 lab=tnt}
+C {lab_pin.sym} 920 4080 0 0 {name=l350 lab=vss}
+C {lab_pin.sym} 880 4050 0 0 {name=l351 lab=nref}
+C {lab_pin.sym} 920 4050 0 0 {name=l352 lab=vss}
+T {NMOS tail, about 2 uA} 950 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4050 0 0 {name=Mnc l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4020 0 0 {name=l353 lab=tup}
+C {lab_pin.sym} 1220 4080 0 0 {name=l354 lab=tnt}
+C {lab_pin.sym} 1180 4050 0 0 {name=l355 lab=rep}
+C {lab_pin.sym} 1220 4050 0 0 {name=l356 lab=vss}
+T {weak inversion} 1250 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4050 0 0 {name=Mnd2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 4020 0 0 {name=l357 lab=tdp}
+C {lab_pin.sym} 1520 4080 0 0 {name=l358 lab=tnt}
+C {lab_pin.sym} 1480 4050 0 0 {name=l359 lab=mid}
+C {lab_pin.sym} 1520 4050 0 0 {name=l360 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4050 0 0 {name=Mup1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 4080 0 0 {name=l361 lab=tup}
+C {lab_pin.sym} 1820 4020 0 0 {name=l362 lab=vdd}
+C {lab_pin.sym} 1780 4050 0 0 {name=l363 lab=tup}
+C {lab_pin.sym} 1820 4050 0 0 {name=l364 lab=vdd}
+T {long: Vds differs across the mirror} 1850 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4050 0 0 {name=Mup2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 4080 0 0 {name=l365 lab=nref}
+C {lab_pin.sym} 2120 4020 0 0 {name=l366 lab=vdd}
+C {lab_pin.sym} 2080 4050 0 0 {name=l367 lab=tup}
+C {lab_pin.sym} 2120 4050 0 0 {name=l368 lab=vdd}
+T {adds to the sink reference} 2150 3980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=Mdp1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4330 0 0 {name=l369 lab=tdp}
+C {lab_pin.sym} 20 4270 0 0 {name=l370 lab=vdd}
+C {lab_pin.sym} -20 4300 0 0 {name=l371 lab=tdp}
+C {lab_pin.sym} 20 4300 0 0 {name=l372 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4300 0 0 {name=Mdp2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 4330 0 0 {name=l373 lab=tdn}
+C {lab_pin.sym} 320 4270 0 0 {name=l374 lab=vdd}
+C {lab_pin.sym} 280 4300 0 0 {name=l375 lab=tdp}
+C {lab_pin.sym} 320 4300 0 0 {name=l376 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4300 0 0 {name=Mdn1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4270 0 0 {name=l377 lab=tdn}
+C {lab_pin.sym} 620 4330 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 580 4300 0 0 {name=l379 lab=tdn}
+C {lab_pin.sym} 620 4300 0 0 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4300 0 0 {name=Mdn2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 4270 0 0 {name=l381 lab=nref}
+C {lab_pin.sym} 920 4330 0 0 {name=l382 lab=vss}
+C {lab_pin.sym} 880 4300 0 0 {name=l383 lab=tdn}
+C {lab_pin.sym} 920 4300 0 0 {name=l384 lab=vss}
+T {takes from the sink reference} 950 4230 0 0 0.2 0.2 {}
+T {estimated wire loads, removed once drawn} 0 4500 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 4600 0 0 {name=Cw1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4570 0 0 {name=l385 lab=natg}
+C {lab_pin.sym} 0 4630 0 0 {name=l386 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 4600 0 0 {name=Cw2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 4570 0 0 {name=l387 lab=patg}
+C {lab_pin.sym} 300 4630 0 0 {name=l388 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 4600 0 0 {name=Cw3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 4570 0 0 {name=l389 lab=prm}
+C {lab_pin.sym} 600 4630 0 0 {name=l390 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 4600 0 0 {name=Cw4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 4570 0 0 {name=l391 lab=pxm}
+C {lab_pin.sym} 900 4630 0 0 {name=l392 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 4600 0 0 {name=Cw5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 4570 0 0 {name=l393 lab=nrm}
+C {lab_pin.sym} 1200 4630 0 0 {name=l394 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 4600 0 0 {name=Cw6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4570 0 0 {name=l395 lab=nref}
+C {lab_pin.sym} 1500 4630 0 0 {name=l396 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 4600 0 0 {name=Cw7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 4570 0 0 {name=l397 lab=vcasp}
+C {lab_pin.sym} 1800 4630 0 0 {name=l398 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 4600 0 0 {name=Cw8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 4570 0 0 {name=l399 lab=vcasn}
+C {lab_pin.sym} 2100 4630 0 0 {name=l400 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4850 0 0 {name=Cw9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4820 0 0 {name=l401 lab=codeb0}
+C {lab_pin.sym} 0 4880 0 0 {name=l402 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 4850 0 0 {name=Cw10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 4820 0 0 {name=l403 lab=codeb1}
+C {lab_pin.sym} 300 4880 0 0 {name=l404 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 4850 0 0 {name=Cw11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 4820 0 0 {name=l405 lab=codeb2}
+C {lab_pin.sym} 600 4880 0 0 {name=l406 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 4850 0 0 {name=Cw12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 4820 0 0 {name=l407 lab=gp0}
+C {lab_pin.sym} 900 4880 0 0 {name=l408 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 4850 0 0 {name=Cw13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 4820 0 0 {name=l409 lab=gp1}
+C {lab_pin.sym} 1200 4880 0 0 {name=l410 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 4850 0 0 {name=Cw14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 4820 0 0 {name=l411 lab=gp2}
+C {lab_pin.sym} 1500 4880 0 0 {name=l412 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 4850 0 0 {name=Cw15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 4820 0 0 {name=l413 lab=gn0}
+C {lab_pin.sym} 1800 4880 0 0 {name=l414 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 4850 0 0 {name=Cw16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 4820 0 0 {name=l415 lab=gn1}
+C {lab_pin.sym} 2100 4880 0 0 {name=l416 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5100 0 0 {name=Cw17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5070 0 0 {name=l417 lab=gn2}
+C {lab_pin.sym} 0 5130 0 0 {name=l418 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 5100 0 0 {name=Cw18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 5070 0 0 {name=l419 lab=psum}
+C {lab_pin.sym} 300 5130 0 0 {name=l420 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5100 0 0 {name=Cw19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 5070 0 0 {name=l421 lab=nsum}
+C {lab_pin.sym} 600 5130 0 0 {name=l422 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 5100 0 0 {name=Cw20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 5070 0 0 {name=l423 lab=pcas}
+C {lab_pin.sym} 900 5130 0 0 {name=l424 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5100 0 0 {name=Cw21 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 5070 0 0 {name=l425 lab=ncas}
+C {lab_pin.sym} 1200 5130 0 0 {name=l426 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 5100 0 0 {name=Cw22 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 5070 0 0 {name=l427 lab=atn}
+C {lab_pin.sym} 1500 5130 0 0 {name=l428 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 5100 0 0 {name=Cw23 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 5070 0 0 {name=l429 lab=ana}
+C {lab_pin.sym} 1800 5130 0 0 {name=l430 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 5100 0 0 {name=Cw24 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 5070 0 0 {name=l431 lab=atp}
+C {lab_pin.sym} 2100 5130 0 0 {name=l432 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5350 0 0 {name=Cw25 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5320 0 0 {name=l433 lab=anb}
+C {lab_pin.sym} 0 5380 0 0 {name=l434 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 5350 0 0 {name=Cw26 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 5320 0 0 {name=l435 lab=dummy}
+C {lab_pin.sym} 300 5380 0 0 {name=l436 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5350 0 0 {name=Cw27 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 5320 0 0 {name=l437 lab=rps}
+C {lab_pin.sym} 600 5380 0 0 {name=l438 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 5350 0 0 {name=Cw28 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 5320 0 0 {name=l439 lab=rpc}
+C {lab_pin.sym} 900 5380 0 0 {name=l440 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5350 0 0 {name=Cw29 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 5320 0 0 {name=l441 lab=rep}
+C {lab_pin.sym} 1200 5380 0 0 {name=l442 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 5350 0 0 {name=Cw30 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1500 5320 0 0 {name=l443 lab=rnc}
+C {lab_pin.sym} 1500 5380 0 0 {name=l444 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 5350 0 0 {name=Cw31 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 5320 0 0 {name=l445 lab=rns}
+C {lab_pin.sym} 1800 5380 0 0 {name=l446 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 5350 0 0 {name=Cw32 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 5320 0 0 {name=l447 lab=tpt}
+C {lab_pin.sym} 2100 5380 0 0 {name=l448 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5600 0 0 {name=Cw33 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 5570 0 0 {name=l449 lab=tnt}
+C {lab_pin.sym} 0 5630 0 0 {name=l450 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 5600 0 0 {name=Cw34 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 5570 0 0 {name=l451 lab=tup}
+C {lab_pin.sym} 300 5630 0 0 {name=l452 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5600 0 0 {name=Cw35 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 5570 0 0 {name=l453 lab=tdp}
+C {lab_pin.sym} 600 5630 0 0 {name=l454 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 5600 0 0 {name=Cw36 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 5570 0 0 {name=l455 lab=tdn}
+C {lab_pin.sym} 900 5630 0 0 {name=l456 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5600 0 0 {name=Cw37 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 5570 0 0 {name=l457 lab=up}
+C {lab_pin.sym} 1200 5630 0 0 {name=l458 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 5600 0 0 {name=Cw38 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 5570 0 0 {name=l459 lab=upb}
+C {lab_pin.sym} 1500 5630 0 0 {name=l460 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 5600 0 0 {name=Cw39 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1800 5570 0 0 {name=l461 lab=dn}
+C {lab_pin.sym} 1800 5630 0 0 {name=l462 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 5600 0 0 {name=Cw40 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2100 5570 0 0 {name=l463 lab=dnb}
+C {lab_pin.sym} 2100 5630 0 0 {name=l464 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 5850 0 0 {name=Cw41 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 5820 0 0 {name=l465 lab=code2}
+C {lab_pin.sym} 0 5880 0 0 {name=l466 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 5850 0 0 {name=Cw42 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 300 5820 0 0 {name=l467 lab=code1}
+C {lab_pin.sym} 300 5880 0 0 {name=l468 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 5850 0 0 {name=Cw43 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 600 5820 0 0 {name=l469 lab=code0}
+C {lab_pin.sym} 600 5880 0 0 {name=l470 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 5850 0 0 {name=Cw44 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 900 5820 0 0 {name=l471 lab=iref}
+C {lab_pin.sym} 900 5880 0 0 {name=l472 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 5850 0 0 {name=Cw45 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1200 5820 0 0 {name=l473 lab=out}
+C {lab_pin.sym} 1200 5880 0 0 {name=l474 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 5850 0 0 {name=Cw46 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 5820 0 0 {name=l475 lab=mid}
+C {lab_pin.sym} 1500 5880 0 0 {name=l476 lab=vss}

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/schematic/draw.py from cells/drawing/lf.py. Edit the description and draw again, not this file.} -530 -340 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 240 120 0 0 {name=R1 w=2e-6 l=52.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=C1a model=cap_cmim w=108.2e-6 l=108.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 360 300 0 0 {name=C1b model=cap_cmim w=108.2e-6 l=108.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C1c model=cap_cmim w=108.2e-6 l=108.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1d model=cap_cmim w=108.2e-6 l=108.2e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 720 0 3 0 {name=R3 w=2e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Drawn by tools/schematic/draw.py from cells/drawing/lf.py. Edit the description and draw again, not this file.} -510 -340 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 140 0 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 240 120 0 0 {name=R1 w=2e-6 l=52.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=C1a model=cap_cmim w=107.6e-6 l=107.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 300 0 0 {name=C1b model=cap_cmim w=107.6e-6 l=107.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C1c model=cap_cmim w=107.6e-6 l=107.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C1d model=cap_cmim w=107.6e-6 l=107.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 720 0 3 0 {name=R3 w=2e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -80 700 0 0 {name=xinv VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 640 0 0 {name=M1 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 480 0 0 {name=M3 l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,20 +43,18 @@ N -130 700 -120 700 {lab=preset}
 N -40 700 -30 700 {lab=presetb}
 N -30 700 50 700 {lab=presetb}
 N 0 20 0 80 {lab=in}
-N 0 80 120 80 {lab=in}
+N 0 80 90 80 {lab=in}
 N 0 80 0 110 {lab=in}
 N 50 480 140 480 {lab=presetb}
 N 50 480 50 520 {lab=presetb}
 N 50 520 270 520 {lab=presetb}
 N 50 520 50 700 {lab=presetb}
+N 90 80 240 80 {lab=in}
+N 90 80 90 540 {lab=in}
+N 90 540 180 540 {lab=in}
 N 110 440 180 440 {lab=vpre}
 N 110 440 110 700 {lab=vpre}
 N 110 700 180 700 {lab=vpre}
-N 120 80 240 80 {lab=in}
-N 120 80 120 130 {lab=in}
-N 120 130 130 130 {lab=in}
-N 130 130 130 540 {lab=in}
-N 130 540 180 540 {lab=in}
 N 130 640 140 640 {lab=preset}
 N 130 640 130 680 {lab=preset}
 N 130 680 270 680 {lab=preset}
@@ -124,15 +122,16 @@ C {lab_pin.sym} -30 700 3 0 {name=l16 lab=presetb}
 C {lab_pin.sym} 260 1010 1 0 {name=l17 lab=preset}
 C {lab_pin.sym} 390 1010 1 0 {name=l18 lab=vpre}
 C {lab_pin.sym} 0 1010 1 0 {name=l19 lab=in}
-T {0.25 pF: ripple pole,
-largest that keeps 60 deg} 130 110 0 0 0.15 0.15 {}
-T {6.79 k: 2.0 MHz crossover at
+T {0.1 pF: the varactors (1.2
+to 2.1 pF) already load the
+pump node} 120 110 0 0 0.15 0.15 {}
+T {6.86 k: 2.0 MHz crossover at
 800 uA and 75 MHz/V, rppd of
-the pump reference width} 400 90 0 0 0.15 0.15 {}
-T {C1 70.3 pF in four plates:
+the pump reference width} 390 90 0 0 0.15 0.15 {}
+T {C1 69.6 pF in four plates:
 zero at fc/6} 380 270 0 0 0.15 0.15 {}
-T {5 k: pole near 27 MHz with
-1.2 pF of varactors} 770 -140 0 0 0.15 0.15 {}
+T {500 ohm: more costs margin
+against 2.1 pF of varactors} 770 -140 0 0 0.15 0.15 {}
 T {PMOS gate drive} -30 680 0 0 0.15 0.15 {}
 T {passes 0.3 V, holds C1
 within 5 mV in 2.6 us at

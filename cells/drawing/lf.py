@@ -19,16 +19,16 @@ sheet.supply('vdd', 'vss')
 sheet.wire('in', 'vctrl', 'mid', 'vpre', 'preset', 'presetb')
 
 # Place the filter: R1 and C1 down from in, C2 across, R3 on to vctrl
-sheet.device('C2', MIM, (0, 140), 'c0=in c1=vss', 'model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X',
-             note='0.25 pF: ripple pole, largest that keeps 60 deg')
-sheet.device('R1', RPPD, (240, 120), 'P=in M=mid', 'w=2e-6 l=52.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1',
-             note='6.79 k: 2.0 MHz crossover at 800 uA and 75 MHz/V, rppd of the pump reference width')
+sheet.device('C2', MIM, (0, 140), 'c0=in c1=vss', 'model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X',
+             note='0.1 pF: the varactors (1.2 to 2.1 pF) already load the pump node')
+sheet.device('R1', RPPD, (240, 120), 'P=in M=mid', 'w=2e-6 l=52.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1',
+             note='6.86 k: 2.0 MHz crossover at 800 uA and 75 MHz/V, rppd of the pump reference width')
 for index, name in enumerate(['C1a', 'C1b', 'C1c', 'C1d']):
     sheet.device(name, MIM, (240 + 120 * index, 300), 'c0=mid c1=vss',
-                 'model=cap_cmim w=108.2e-6 l=108.2e-6 m=1 spiceprefix=X',
-                 note='C1 70.3 pF in four plates: zero at fc/6' if index == 0 else None)
-sheet.device('R3', RPPD, (720, 0), 'P=in M=vctrl', 'w=2e-6 l=38.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1',
-             rot=3, note='5 k: pole near 27 MHz with 1.2 pF of varactors')
+                 'model=cap_cmim w=107.6e-6 l=107.6e-6 m=1 spiceprefix=X',
+                 note='C1 69.6 pF in four plates: zero at fc/6' if index == 0 else None)
+sheet.device('R3', RPPD, (720, 0), 'P=in M=vctrl', 'w=2e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1',
+             rot=3, note='500 ohm: more costs margin against 2.1 pF of varactors')
 
 # Place the preset gates below, in and vctrl each tied to vpre
 sheet.device('xinv', INV1, (-80, 700), 'A=preset Y=presetb', 'VDD=vdd VSS=vss prefix=sg13g2_',
