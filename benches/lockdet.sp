@@ -37,50 +37,50 @@ Vhold hold 0 {vdd/2}
 Vpcas pcas 0 {vdd-0.2}
 Vncas ncas 0 0.2
 Xpfd_z ref div_z vdd up_z upb_z dn_z dnb_z vdd 0 pfd
-XMso_z hold dnb_z pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_z hold dn_z pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_z hold dnb_z pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_z hold dn_z pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_z hold up_z ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_z hold upb_z ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_z ref div_z up_z dn_z sample_z vdd 0 lockdet
 Xsy_z sq_z sqn_z ref sample_z vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_pa ref div_pa vdd up_pa upb_pa dn_pa dnb_pa vdd 0 pfd
-XMso_pa hold dnb_pa pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_pa hold dn_pa pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_pa hold dnb_pa pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pa hold dn_pa pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_pa hold up_pa ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_pa hold upb_pa ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_pa ref div_pa up_pa dn_pa sample_pa vdd 0 lockdet
 Xsy_pa sq_pa sqn_pa ref sample_pa vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_na ref div_na vdd up_na upb_na dn_na dnb_na vdd 0 pfd
-XMso_na hold dnb_na pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_na hold dn_na pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_na hold dnb_na pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_na hold dn_na pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_na hold up_na ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_na hold upb_na ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_na ref div_na up_na dn_na sample_na vdd 0 lockdet
 Xsy_na sq_na sqn_na ref sample_na vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_pb ref div_pb vdd up_pb upb_pb dn_pb dnb_pb vdd 0 pfd
-XMso_pb hold dnb_pb pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_pb hold dn_pb pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_pb hold dnb_pb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pb hold dn_pb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_pb hold up_pb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_pb hold upb_pb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_pb ref div_pb up_pb dn_pb sample_pb vdd 0 lockdet
 Xsy_pb sq_pb sqn_pb ref sample_pb vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_nb ref div_nb vdd up_nb upb_nb dn_nb dnb_nb vdd 0 pfd
-XMso_nb hold dnb_nb pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_nb hold dn_nb pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_nb hold dnb_nb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_nb hold dn_nb pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_nb hold up_nb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_nb hold upb_nb ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_nb ref div_nb up_nb dn_nb sample_nb vdd 0 lockdet
 Xsy_nb sq_nb sqn_nb ref sample_nb vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_pc ref div_pc vdd up_pc upb_pc dn_pc dnb_pc vdd 0 pfd
-XMso_pc hold dnb_pc pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_pc hold dn_pc pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_pc hold dnb_pc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_pc hold dn_pc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_pc hold up_pc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_pc hold upb_pc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_pc ref div_pc up_pc dn_pc sample_pc vdd 0 lockdet
 Xsy_pc sq_pc sqn_pc ref sample_pc vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_nc ref div_nc vdd up_nc upb_nc dn_nc dnb_nc vdd 0 pfd
-XMso_nc hold dnb_nc pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_nc hold dn_nc pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_nc hold dnb_nc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_nc hold dn_nc pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_nc hold up_nc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_nc hold upb_nc ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_nc ref div_nc up_nc dn_nc sample_nc vdd 0 lockdet

@@ -25,15 +25,15 @@ Vhold hold 0 {vdd/2}
 Vpcas pcas 0 {vdd-0.2}
 Vncas ncas 0 0.2
 Xpfd_fs ref div_fs vdd up_fs upb_fs dn_fs dnb_fs vdd 0 pfd
-XMso_fs hold dnb_fs pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_fs hold dn_fs pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_fs hold dnb_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_fs hold dn_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_fs hold up_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_fs hold upb_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_fs ref div_fs up_fs dn_fs sample_fs vdd 0 lockdet
 Xsy_fs sq_fs sqn_fs ref sample_fs vdd vdd 0 sg13g2_dfrbp_1
 Xpfd_ff ref div_ff vdd up_ff upb_ff dn_ff dnb_ff vdd 0 pfd
-XMso_ff hold dnb_ff pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
-XMsd_ff hold dn_ff pcas vdd sg13_lv_pmos w=200u l=0.13u ng=20 m=1
+XMso_ff hold dnb_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
+XMsd_ff hold dn_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_ff hold up_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_ff hold upb_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 Xld_ff ref div_ff up_ff dn_ff sample_ff vdd 0 lockdet

@@ -344,13 +344,13 @@ C {lab_pin.sym} 2120 2130 0 0 {name=l234 lab=nsum}
 C {lab_pin.sym} 2080 2100 0 0 {name=l235 lab=vcasn}
 C {lab_pin.sym} 2120 2100 0 0 {name=l236 lab=vss}
 T {steering switches} 0 2550 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=Mso l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2650 0 0 {name=Mso l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2680 0 0 {name=l237 lab=out}
 C {lab_pin.sym} 20 2620 0 0 {name=l238 lab=pcas}
 C {lab_pin.sym} -20 2650 0 0 {name=l239 lab=upb}
 C {lab_pin.sym} 20 2650 0 0 {name=l240 lab=vdd}
-T {17 mV at 800 uA: the source keeps its headroom at the window top when hot} 50 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=Msd l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {34 mV at 800 uA; wider injects more charge into out} 50 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2650 0 0 {name=Msd l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2680 0 0 {name=l241 lab=dummy}
 C {lab_pin.sym} 320 2620 0 0 {name=l242 lab=pcas}
 C {lab_pin.sym} 280 2650 0 0 {name=l243 lab=up}
@@ -454,7 +454,7 @@ C {lab_pin.sym} 320 3470 0 0 {name=l308 lab=rps}
 C {lab_pin.sym} 280 3500 0 0 {name=l309 lab=vcasp}
 C {lab_pin.sym} 320 3500 0 0 {name=l310 lab=vdd}
 T {quarter cascode} 350 3430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3500 0 0 {name=Mrss l=0.13u w=12.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3500 0 0 {name=Mrss l=0.13u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3530 0 0 {name=l311 lab=rep}
 C {lab_pin.sym} 620 3470 0 0 {name=l312 lab=rpc}
 C {lab_pin.sym} 580 3500 0 0 {name=l313 lab=vss}

@@ -151,10 +151,10 @@ sheet.device('Mpc2', PMOS, (1620, 130), 'D=pcas G=vcasp S=psum B=vdd',
 sheet.device('Mpc3', PMOS, (1940, 130), 'D=pcas G=vcasp S=psum B=vdd',
              'l=0.26u w=120u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X')
 sheet.device('Mso', PMOS, (1300, 300), 'D=out G=upb S=pcas B=vdd',
-             'l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X',
+             'l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X',
              note='steering switches')
 sheet.device('Msd', PMOS, (1620, 300), 'D=dummy G=up S=pcas B=vdd',
-             'l=0.13u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X',
+             'l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X',
              note='as Mso')
 sheet.device('Mno', NMOS, (1300, 470), 'D=out G=dn S=ncas B=vss',
              'l=0.13u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X',
@@ -239,7 +239,7 @@ sheet.device('Mrsc', PMOS, (3300, 110), 'D=rpc G=vcasp S=rps B=vdd',
              'l=0.26u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X',
              note='quarter cascode')
 sheet.device('Mrss', PMOS, (3300, 220), 'D=rep G=vss S=rpc B=vdd',
-             'l=0.13u w=12.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
+             'l=0.13u w=6.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
              note='Mso at the same density')
 sheet.device('Mrks', NMOS, (3300, 440), 'D=rep G=vdd S=rnc B=vss',
              'l=0.13u w=3.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X',

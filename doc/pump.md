@@ -51,7 +51,9 @@ absorbs the switch edges.
 ### Replica and trim
 
 The replica is a quarter of one unit on each side (50 µA), with its own cascodes and switches held
-on at the main switches' current density, and its node rep carries 0.86 pF. The trim amplifier
+on at the main switches' current density, and its node rep carries 0.38 pF. A further quarter unit
+on each side of the replica has its gate at the off level. It stands for the four units that are
+off at code 3, whose leakage at 125 °C is part of the main currents. The trim amplifier
 compares rep with mid, the filter's R1-C1 node. mid only moves with the charge on C1, so unlike
 out it stays inside the window during acquisition. The amplifier has a PMOS pair (1 µA tail) for
 the lower part of the window and an NMOS pair (about 2 µA tail) for the upper part. Their outputs
@@ -83,15 +85,114 @@ vcasp carry 4 pF each.
 
 The lock detector samples (up or dn) a delay D after each ref edge and after each div edge, in two
 sg13g2_dfrbp_1 flip-flops, and ORs the two results into sample. A flip-flop is set when the PFD's
-pulse outlasts D, which happens when the phase error of either sign exceeds about 1 ns. D starts
-with copies of the reset path's own cells (an sg13g2_a21oi_1 and an sg13g2_buf_1), so it tracks
-the in-lock pulse. An rppd-MIM delay of about 1 ns follows (49 kΩ... see the table below), squared
-by an inverter and a buffer. The RC moves far less over the corners than a chain of delay cells,
-whose delay spreads by more than 2:1 between the fast and the slow Liberty.
+pulse outlasts D, which happens when the phase error of either sign exceeds about 1 ns. The
+flip-flop on the div side catches a leading divider, which a detector clocked by ref alone misses.
+
+D starts with copies of the reset path's own cells (an sg13g2_a21oi_1 wired as an inverter and an
+sg13g2_buf_1), so it follows the in-lock pulse over the corners. An rppd of 0.5 × 19.2 µm (about
+10 kΩ) into a cap_cmim of 12 × 12 µm (0.22 pF) adds about 1 ns, and an sg13g2_inv_1 and an
+sg13g2_buf_1 square the edge for the flip-flop. The RC spreads far less over the corners than a
+chain of delay cells, whose delay differs by more than 2:1 between the fast and the slow Liberty.
 
 | port | direction | function |
 |---|---|---|
 | ref, div | in | the PFD's clocks |
 | up, dn | in | the PFD's outputs |
-| sample | out | high for a cycle after an error of more than about 1 ns |
+| sample | out | high for a cycle after an error of more than about 1 ns, either sign |
 | vdd, vss | supply | |
+
+The logic must synchronise sample on ref. It changes a delay D after either edge.
+
+## Testbenches
+
+benches/pump.sp runs five loops of pfd, cp and lf, each wired as at the top level and loaded by
+1.5 pF on vctrl (the oscillator's varactors in the middle of the window). ref and div are 62.5 MHz sources squared by an sg13g2_inv_1 and an sg13g2_inv_4.
+Three loops see no phase error and start with the filter at 0.3 V, vdd/2 and vdd - 0.3 V. The
+charge that each pump delivers into its filter is integrated over cycles 6 to 8 and divided by
+three, and the static offset is the phase error that cancels it at the measured up current. The
+middle loop also gives the reset pulse at the flip-flops' RESET_B pins, the overlap of the PFD's
+up and dn at vdd/2, and the power of the PFD and the pump from their own supplies. The other two
+loops start near the top and the bottom of the window and see 8 ns of error for three cycles (ref
+ahead, and ref behind), then none. The bench prints the trim, which is the current that the
+amplifier adds to the sink reference as a share of the reference copy, between pulses 14.5 ns and
+30.5 ns after the last error pulse ends, against its value at the end of the run. Two static
+copies of cp, one sourcing and one sinking, with out and mid held together by one source, give the
+up and down currents over the control window. iref is an rppd of 2 × 101 µm to vss in every copy,
+about 50 µA at tt.
+
+The reset pulse is judged against the RESET_B minimum pulse width of sg13g2_dfrbp_1 in the slow
+Liberty (0.1695 ns at a 20 to 80 % transition of 18.6 ps and 0.852 ns at 516 ps), interpolated
+at the transition that the bench measures. The bench prints the ratio at every corner, and the
+rule (at least 1.5) applies at the slow corner.
+
+benches/lockdet.sp drives seven PFDs and lock detectors with static errors of 0, ±0.5, ±1.5 and
+±4 ns and reads sample before the ref edges of cycles 4 to 7. benches/lockdet_slide.sp runs two
+with a divider 0.5 % slow and 0.5 % fast, so the error grows by 80 ps a cycle, and reads every
+cycle's error at the PFD's inputs against the sample that follows it. In both, each PFD drives
+the pump's four steering switches (crossed as at the top level, channels at the pump's cascode
+and output levels) and sample drives an sg13g2_dfrbp_1.
+
+benches/pump_loop.sp closes a loop of pfd, cp and lf on transistors around a phase-domain
+oscillator of 75 MHz/V at N = 32, started with every filter node at vdd/2, and prints the offset
+(div ahead of ref) every eight cycles for 4 µs.
+
+Run them with
+
+    signoff sim signoff/pll.toml pump --corner tt
+    signoff sim signoff/pll.toml pump --corner tt --at temp=-40
+    signoff sim signoff/pll.toml lockdet --corner slow
+    signoff sim signoff/pll.toml lockdet_slide --corner fast
+    signoff sim signoff/pll.toml pump_loop --corner tt
+
+No row of the specification uses these benches yet, so `signoff run` does not run them and every
+figure below is from a run of the commands above on the schematics.
+
+## Results
+
+Code 3, at the three corners (pump bench).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| iref (µA) | 52.5 | 43.9 | 65.1 |
+| up at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 840.9 / 840.0 / 830.3 | 702.2 / 701.6 / 689.7 | 1043.0 / 1041.7 / 1030.3 |
+| down at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 837.3 / 840.5 / 832.0 | 697.6 / 703.1 / 694.5 | 1040.3 / 1042.0 / 1031.9 |
+| worst up/down mismatch over the window (%) | 0.42 | 0.70 | 0.26 |
+| RESET_B low (ps) | 403 | 567 | 292 |
+| RESET_B transition, 20 to 80 % (ps) | 39 | 55 | 32 |
+| slow Liberty minimum pulse width at that transition (ps) | 197 | 219 | 188 |
+| ratio | 2.04 | 2.58 | 1.55 |
+| overlap of up and dn (ps) | 391 | 555 | 287 |
+| net charge at 0.3 V / vdd/2 / vdd - 0.3 V (fC a cycle) | -0.5 / -6.1 / -1.3 | +0.8 / -7.7 / -6.8 | -2.5 / -2.7 / +3.8 |
+| static offset, ref ahead (ps) | -0.6 / -7.3 / -1.6 | +1.1 / -11.0 / -9.8 | -2.4 / -2.6 / +3.7 |
+| trim settled, ref ahead / ref behind (%) | 0.93 / 1.77 | 0.63 / 1.63 | 0.91 / 1.72 |
+| trim span during the error (%) | 3.6 / 2.5 | 2.1 / 1.8 | 6.5 / 3.3 |
+| trim 14.5 ns after the error, from settled (%) | -1.10 / -1.17 | -0.49 / -1.10 | -1.10 / -1.08 |
+| trim 30.5 ns after the error, from settled (%) | -0.06 / -0.43 | -0.38 / -0.80 | +0.31 / 0.00 |
+| pfd power (mW) | 0.063 | 0.056 | 0.070 |
+| cp power (mW) | 1.73 | 1.35 | 2.31 |
+
+TEMPERATURE
+
+Lock detector (lockdet and lockdet_slide benches). A static error sets sample in the given number
+of the four cycles read. The threshold is the error of the first set cycle while the error grows
+by 80 ps a cycle.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static 0, +0.5, -0.5 ns | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| static +1.5, -1.5, +4, -4 ns | 4, 4, 4, 4 | 4, 4, 4, 4 | 4, 4, 4, 4 |
+| threshold, ref ahead / div ahead (ns) | +1.10 / -1.06 | +1.17 / -1.15 | +0.94 / -0.98 |
+| cycles above 1.5 ns left unset, of 24 to 25 | 0 / 0 | 0 / 0 | 0 / 0 |
+| cycles below 0.5 ns set | 0 / 0 | 0 / 0 | 0 / 0 |
+
+## Open points
+
+The trim never reaches its clamp during the acquisition case, which was the first pump's
+failure. One cycle after the error ends it is still up to 1.2 % of the sink from its settled value
+at every corner, and within 0.8 % a cycle later. Most of that is the replica node following mid,
+which moves about 50 mV during the error: 0.38 pF on rep moving at 1 mV/ns needs about 1 % of the
+reference current. A smaller capacitor on rep lets the bias kicks of a railed output through
+instead (0.22 pF gave 1.6 % at slow).
+
+The pump's power at the fast corner (2.31 mW) is above the plan's 2.0 mW, which is stated at tt
+(1.73 mW). The follower's two 200 µA tails take 0.5 mW of it.

@@ -16,7 +16,8 @@ Causes:
 
 Fix: the replica carries a quarter unit on each side with its gate at the off level (the four off
 units of code 3, scaled to the replica), which brings the ideal-trim mismatch to 0.2 % at the fast
-process and 125 °C. The source's steering switches are 200 µm instead of 100 µm (the replica's 12.5
-instead of 6.25 µm), which halves their drop. The worst mismatch is now 0.91 % at tt and 125 °C.
-The fast process at 125 °C, which is not one of the three corners, still reaches 1.66 % at
-vdd - 0.3 V.
+process and 125 °C. The worst mismatch is now 1.20 % at tt and 125 °C and 2.03 % at the fast process
+and 125 °C, both at vdd - 0.3 V only. Source switches of 200 µm halved their drop and gave 0.91 %
+and 1.66 %, but they put 12 fC more into out a cycle at zero phase error (-19.8 against -8.1 fC at
+tt, hand run of the pump bench's middle loop with the new filter), so they were not kept. Neither
+condition is one of the three corners, where the worst mismatch stays at 0.76 %.
