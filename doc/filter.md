@@ -103,3 +103,12 @@ corner, and mid within 5 mV in 1.6 to 2.6 µs. The first cut used single NMOS sw
 vdd. With vpre at vdd - 0.3 V they stay near threshold, and mid reached only 0.77 V of 0.84 V after
 6 µs at the slow corner. The gates are 0.26 µm long to keep their leakage low at 125 °C, since
 while the loop is locked the off gates sit between in or vctrl and vpre.
+
+## Drawn schematic
+
+lf is drawn with tools/schematic/draw.py from cells/drawing/lf.py. The drawing was compared with
+the label-grid sheet of the same values that it replaced, by the tool (netgen and its own
+instance-by-instance check, which covers the wire loads) and again by netgen alone with the kit's
+setup file (`netgen -batch lvs "build/check/lf.spice lf" "build/netlist/lf.spice lf"
+$PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl`). netgen merges the four C1 plates and
+reports 9 devices and 8 nets on each side, and "Circuits match uniquely."

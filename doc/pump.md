@@ -15,10 +15,12 @@ en is low, so both outputs stay inactive.
 The buffer is the reset delay. It is the least delay of kit cells that meets the rule for the
 reset pulse: RESET_B must stay low for 1.5 times the flip-flop's minimum pulse width in the slow
 Liberty (sg13g2_stdcell_slow_1p08V_125C), read at the transition that RESET_B really has. Without
-the buffer the a21oi drives both RESET_B pins itself. Its 20 to 80 % fall then takes 108 ps at the
-slow corner, where the Liberty asks for 292 ps, and the pulse is 497 ps long (1.70 times). The
-buffer sharpens the edge to 55 ps, which lowers the requirement to 219 ps, and lengthens the pulse
-to 567 ps (2.6 times). It adds about 40 ps to the overlap.
+the buffer the a21oi drives both RESET_B pins itself. In a hand run of the PFD at the slow corner,
+with 0.2 pF on each output, its 20 to 80 % fall took 108 ps, where the Liberty asks for 292 ps,
+and the pulse was 497 ps long (1.70 times). The buffer sharpens the edge, which lowers the
+requirement, and it lengthened the overlap by 33 ps (tt) to 47 ps (slow) in the same hand run. In
+the pump bench at the slow corner the pulse is 567 ps at a 55 ps transition, 2.6 times the
+required 219 ps.
 
 up and upb come from Q and Q_N through an sg13g2_inv_1 and an sg13g2_inv_4 each. dn is a single
 sg13g2_inv_4 from Q_N and dnb one from Q. With the crossed loop, dn and dnb drive the pump's source
@@ -106,8 +108,8 @@ The logic must synchronise sample on ref. It changes a delay D after either edge
 ## Testbenches
 
 benches/pump.sp runs five loops of pfd, cp and lf, each wired as at the top level and loaded by
-1.5 pF on vctrl (the oscillator's varactors in the middle of the window). ref and div are 62.5 MHz sources squared by an sg13g2_inv_1 and an sg13g2_inv_4.
-Three loops see no phase error and start with the filter at 0.3 V, vdd/2 and vdd - 0.3 V. The
+1.5 pF on vctrl (the oscillator's varactors in the middle of the window). ref and div are 62.5 MHz
+sources squared by an sg13g2_inv_1 and an sg13g2_inv_4. Three loops see no phase error and start with the filter at 0.3 V, vdd/2 and vdd - 0.3 V. The
 charge that each pump delivers into its filter is integrated over cycles 6 to 8 and divided by
 three, and the static offset is the phase error that cancels it at the measured up current. The
 middle loop also gives the reset pulse at the flip-flops' RESET_B pins, the overlap of the PFD's
@@ -154,24 +156,36 @@ Code 3, at the three corners (pump bench).
 | figure | tt | slow | fast |
 |---|---|---|---|
 | iref (µA) | 52.5 | 43.9 | 65.1 |
-| up at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 840.9 / 840.0 / 830.3 | 702.2 / 701.6 / 689.7 | 1043.0 / 1041.7 / 1030.3 |
-| down at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 837.3 / 840.5 / 832.0 | 697.6 / 703.1 / 694.5 | 1040.3 / 1042.0 / 1031.9 |
-| worst up/down mismatch over the window (%) | 0.42 | 0.70 | 0.26 |
+| up at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 840.9 / 840.0 / 830.3 | 702.2 / 701.5 / 689.7 | 1043.0 / 1041.7 / 1030.3 |
+| down at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 837.2 / 840.5 / 832.0 | 696.9 / 702.1 / 693.8 | 1040.3 / 1042.0 / 1031.9 |
+| worst up/down mismatch over the window (%) | 0.43 | 0.77 | 0.26 |
 | RESET_B low (ps) | 403 | 567 | 292 |
 | RESET_B transition, 20 to 80 % (ps) | 39 | 55 | 32 |
 | slow Liberty minimum pulse width at that transition (ps) | 197 | 219 | 188 |
 | ratio | 2.04 | 2.58 | 1.55 |
-| overlap of up and dn (ps) | 391 | 555 | 287 |
-| net charge at 0.3 V / vdd/2 / vdd - 0.3 V (fC a cycle) | -0.5 / -6.1 / -1.3 | +0.8 / -7.7 / -6.8 | -2.5 / -2.7 / +3.8 |
-| static offset, ref ahead (ps) | -0.6 / -7.3 / -1.6 | +1.1 / -11.0 / -9.8 | -2.4 / -2.6 / +3.7 |
-| trim settled, ref ahead / ref behind (%) | 0.93 / 1.77 | 0.63 / 1.63 | 0.91 / 1.72 |
-| trim span during the error (%) | 3.6 / 2.5 | 2.1 / 1.8 | 6.5 / 3.3 |
-| trim 14.5 ns after the error, from settled (%) | -1.10 / -1.17 | -0.49 / -1.10 | -1.10 / -1.08 |
-| trim 30.5 ns after the error, from settled (%) | -0.06 / -0.43 | -0.38 / -0.80 | +0.31 / 0.00 |
+| overlap of up and dn (ps) | 391 | 554 | 287 |
+| net charge at 0.3 V / vdd/2 / vdd - 0.3 V (fC a cycle) | +4.8 / -7.9 / -12.8 | +7.9 / -8.0 / -18.1 | +2.6 / -6.6 / -8.4 |
+| static offset, ref ahead (ps) | +5.7 / -9.5 / -15.4 | +11.3 / -11.4 / -26.2 | +2.5 / -6.4 / -8.1 |
+| trim settled, ref ahead / ref behind (%) | 0.93 / 1.72 | 0.51 / 1.47 | 0.93 / 1.67 |
+| trim span during the error (%) | 3.5 / 2.6 | 2.2 / 1.9 | 6.1 / 3.4 |
+| trim 14.5 ns after the error, from settled (%) | -0.91 / -1.22 | -0.26 / -1.18 | -1.05 / -1.14 |
+| trim 30.5 ns after the error, from settled (%) | -0.05 / -0.49 | -0.31 / -0.85 | +0.30 / -0.03 |
 | pfd power (mW) | 0.063 | 0.056 | 0.070 |
 | cp power (mW) | 1.73 | 1.35 | 2.31 |
 
-TEMPERATURE
+At the temperature ends of the typical corner (`--at temp=-40` and `--at temp=125`):
+
+| figure | tt, -40 °C | tt, 27 °C | tt, 125 °C |
+|---|---|---|---|
+| worst up/down mismatch over the window (%) | 0.34 | 0.43 | 1.19 |
+| RESET_B low (ps), ratio to the slow Liberty width | 395, 2.03 | 403, 2.04 | 414, 2.02 |
+| overlap of up and dn (ps) | 386 | 391 | 408 |
+| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +3.6 / -8.6 / -14.9 | +5.7 / -9.5 / -15.4 | +8.1 / -10.5 / -18.3 |
+| trim 14.5 ns after the error, from settled (%) | -0.63 / -1.25 | -0.91 / -1.22 | -1.22 / -1.11 |
+| cp power (mW) | 1.70 | 1.73 | 1.83 |
+
+At 125 °C the mismatch exceeds 1 % only between 0.88 V and the top of the window (see the note
+on the hot mismatch).
 
 Lock detector (lockdet and lockdet_slide benches). A static error sets sample in the given number
 of the four cycles read. The threshold is the error of the first set cycle while the error grows
@@ -185,6 +199,27 @@ by 80 ps a cycle.
 | cycles above 1.5 ns left unset, of 24 to 25 | 0 / 0 | 0 / 0 | 0 / 0 |
 | cycles below 0.5 ns set | 0 / 0 | 0 / 0 | 0 / 0 |
 
+## Drawn schematics
+
+pfd, cp and lockdet are drawn with tools/schematic/draw.py from their descriptions in
+cells/drawing/. Each drawing was compared with the label-grid sheet that it replaced, by the tool
+itself (netgen and its own instance-by-instance check) and again by netgen alone:
+
+    netgen -batch lvs "build/check/CELL.spice CELL" "build/netlist/CELL.spice CELL" \
+      $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/CELL.out
+
+where build/check/CELL.spice is the xschem netlist of the sheet before drawing (`git show` of
+commit c30893b for pfd, 6e2690a for lockdet and eee5b47 for cp).
+
+| cell | devices after merging | nets | netgen final result |
+|---|---|---|---|
+| pfd | 11 | 18 | Circuits match uniquely. |
+| cp | 86 | 48 | Circuits match uniquely. |
+| lockdet | 16 | 22 | Circuits match uniquely. |
+
+The kit's netgen setup ignores the cparasitic wire loads, so the tool's instance check, which
+passed for every cell, is the one that covers them.
+
 ## Open points
 
 The trim never reaches its clamp during the acquisition case, which was the first pump's
@@ -194,5 +229,5 @@ which moves about 50 mV during the error: 0.38 pF on rep moving at 1 mV/ns needs
 reference current. A smaller capacitor on rep lets the bias kicks of a railed output through
 instead (0.22 pF gave 1.6 % at slow).
 
-The pump's power at the fast corner (2.31 mW) is above the plan's 2.0 mW, which is stated at tt
-(1.73 mW). The follower's two 200 µA tails take 0.5 mW of it.
+The plan gives the pump 2.0 mW at tt, where it takes 1.73 mW. At the fast corner it takes
+2.31 mW, of which the follower's two 200 µA tails are about 0.6 mW.
