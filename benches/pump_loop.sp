@@ -28,12 +28,12 @@ Xdiv2 div div_n vdd 0 sg13g2_inv_4
 .control
 set num_threads=1
 option method=trap
-save v(ref) v(div) v(vctrl) v(mid) v(xcp.dummy) v(xcp.nref)
+save v(vdd) v(ref) v(div) v(vctrl) v(mid) v(xcp.dummy) v(xcp.nref)
 tran 20p 4u 0 50p
 
 * offset as div ahead of ref, averaged over eight cycles
 let half = v(vdd)[0] / 2
-let last = 0
+let last = -1e9
 let top = -1e9
 let bottom = 1e9
 let k = 2

@@ -15,7 +15,8 @@ Cause: the creep is the loop's own slow pole next to the zero at fc/6. After a s
 start that is not the locked state, the charge on C1 settles through R1 over several R1 · C1, and
 the static offset settles with it. No node of the pump is slow.
 
-Fix: none in the pump. The same hand run with the new pfd, cp and lf (4 µs, `build/hand` deck
-described in the pump guide) held the offset at 24.3 ± 0.4 ps over the last microsecond. A
-settling run must run for about five R1 · C1 (2.4 µs) after its step, or start with mid at vctrl,
-before its static offset is read.
+Fix: none in the pump. The same loop with the new pfd, cp and lf (`signoff sim signoff/pll.toml
+pump_loop --corner tt`, 4 µs) creeps the same way until about 2.7 µs (mid - vctrl 3.6 mV at
+1.0 µs, below 0.2 mV after 2.7 µs) and then holds the offset at 25 to 26 ps, div ahead of ref,
+over the last microsecond, with vctrl within 0.1 mV. A settling run must run for about five R1 · C1
+(2.4 µs) after its step, or start with mid at vctrl, before its static offset is read.
