@@ -8,8 +8,8 @@ A pump-and-filter loop was run by hand at tt: the first-cut pfd, cp and lf on tr
 vctrl and a phase-domain oscillator of 75 MHz/V at N = 32, started with every filter node at 0.6 V
 and no phase error. The offset moved 33 ps between 1.0 and 2.0 µs as well. Over the same time the
 follower held the dummy node within 0.4 mV of its final offset from vctrl, and nref, vcasp and
-vcasn stayed within 10 µV. The node that moved was mid: mid - vctrl fell from 6.4 mV at 1.0 µs to
-0.3 mV at 2.0 µs, with the time constant of R1 · C1 (485 ns in the first cut).
+vcasn stayed within 50 µV. The node that moved was mid: mid - vctrl fell from 6.4 mV at 1.0 µs to
+0.3 mV at 2.0 µs, on the time scale of R1 · C1 (485 ns in the first cut).
 
 Cause: the creep is the loop's own slow pole next to the zero at fc/6. After a step, or from a
 start that is not the locked state, the charge on C1 settles through R1 over several R1 · C1, and
