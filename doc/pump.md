@@ -184,8 +184,19 @@ At the temperature ends of the typical corner (`--at temp=-40` and `--at temp=12
 | trim 14.5 ns after the error, from settled (%) | -0.63 / -1.25 | -0.91 / -1.22 | -1.22 / -1.11 |
 | cp power (mW) | 1.70 | 1.73 | 1.83 |
 
-At 125 °C the mismatch exceeds 1 % only between 0.88 V and the top of the window (see the note
-on the hot mismatch).
+At the other temperature end of the slow and fast corners:
+
+| figure | slow, -40 °C | fast, 125 °C |
+|---|---|---|
+| worst up/down mismatch over the window (%) | 0.41 | 2.00 |
+| RESET_B low (ps), ratio to the slow Liberty width | 550, 2.62 | 312, 1.59 |
+| overlap of up and dn (ps) | 535 | 312 |
+| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +9.1 / -8.2 / -22.7 | +5.7 / -8.9 / -13.5 |
+| trim 14.5 ns after the error, from settled (%) | +0.63 / -1.63 | -1.68 / -1.14 |
+| cp power (mW) | 1.20 | 2.43 |
+
+At 125 °C the mismatch exceeds 1 % only near the top of the window: above 0.88 V at tt and above
+about 0.9 V at the fast process (see the note on the hot mismatch).
 
 Lock detector (lockdet and lockdet_slide benches). A static error sets sample in the given number
 of the four cycles read. The threshold is the error of the first set cycle while the error grows
@@ -198,6 +209,9 @@ by 80 ps a cycle.
 | threshold, ref ahead / div ahead (ns) | +1.10 / -1.06 | +1.17 / -1.15 | +0.94 / -0.98 |
 | cycles above 1.5 ns left unset, of 24 to 25 | 0 / 0 | 0 / 0 | 0 / 0 |
 | cycles below 0.5 ns set | 0 / 0 | 0 / 0 | 0 / 0 |
+
+At tt the thresholds are +1.10 / -1.14 ns at -40 °C and +1.09 / -1.06 ns at 125 °C, again with no
+missed and no false cycle (lockdet_slide with `--at temp=-40` and `--at temp=125`).
 
 ## Drawn schematics
 
@@ -224,10 +238,20 @@ passed for every cell, is the one that covers them.
 
 The trim never reaches its clamp during the acquisition case, which was the first pump's
 failure. One cycle after the error ends it is still up to 1.2 % of the sink from its settled value
-at every corner, and within 0.8 % a cycle later. Most of that is the replica node following mid,
-which moves about 50 mV during the error: 0.38 pF on rep moving at 1 mV/ns needs about 1 % of the
-reference current. A smaller capacitor on rep lets the bias kicks of a railed output through
-instead (0.22 pF gave 1.6 % at slow).
+at the three corners (1.7 % at the fast process and 125 °C), and within 0.9 % a cycle later. Most
+of that is the replica node following mid, which moves about 50 mV during the error: 0.38 pF on
+rep moving at 1 mV/ns needs about 1 % of the reference current, and the trim loop returns with a
+time constant of about 25 ns. A smaller capacitor on rep lets the bias kicks of a railed output
+through instead (0.22 pF gave 1.6 % at slow), and a replica of twice the size gave 2.0 % for the
+leading case (hand runs of the pump bench's acquisition loops at slow).
+
+The pump loop bench settles at 25 to 26 ps with div ahead of ref at tt, where the pump bench's
+zero-error charge predicts 9.5 ps. The two runs differ in the divider edge (a behavioural
+oscillator's edge squared by kit inverters against a pulse source) and in the largest time step
+(50 ps against 20 ps), and the cause is not settled.
+
+The overlap is 287 ps at the fast corner, below the aim of 0.4 to 0.6 ns, because the reset path
+follows the kit cells' delay over the corners.
 
 The plan gives the pump 2.0 mW at tt, where it takes 1.73 mW. At the fast corner it takes
 2.31 mW, of which the follower's two 200 µA tails are about 0.6 mW.
