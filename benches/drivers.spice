@@ -27,3 +27,10 @@ Vsource in vss pwl(0 {vdd*from} {at} {vdd*from} {at+100p} {vdd*to})
 X1 mid in vdd vss sg13g2_inv_1
 X2 out mid vdd vss sg13g2_inv_1
 .ends step
+
+* a low pulse, for a reset that the logic sees fall
+.subckt pulse_low out vdd vss start=0 stop=1n
+Vsource in vss pwl(0 {vdd} {start} {vdd} {start+100p} 0 {stop} 0 {stop+100p} {vdd})
+X1 mid in vdd vss sg13g2_inv_1
+X2 out mid vdd vss sg13g2_inv_1
+.ends pulse_low

@@ -25,11 +25,17 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # setting found the operating point of every deck at every corner. A 1 GOhm shunt draws 1 nA at 1 V.
 CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1e-5"]
 
-# The whole loop's operating point failed at the slow corner with every aid above. Its last resort
-# is a power-up with uic, the filter's nodes (the plates' inner nodes too) held at the start value.
-POWER_UP = """.ic v(xpll.xlf.xc1a.1)={vlock} v(xpll.xlf.xc1b.1)={vlock} v(xpll.xlf.xc1c.1)={vlock}
-.ic v(xpll.xlf.xc1d.1)={vlock} v(xpll.xlf.xc2.1)={vlock}
-"""
+# The whole loop's operating point failed at the slow corner with every aid above, so the cycle
+# runs end with a power-up (uic) that holds the filter's plates at the start value.
+POWER_UP = "uic"
+WORKED = {}
+LOGIC = ["benches/cosim/loop_logic.v", "benches/cosim/pll_logic_standin.v"]
+
+# The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
+# bias settles, so the fit counts late in each run and the cycle runs wait as long.
+FIT_FROM, FIT_STOP = 30e-9, 50e-9
+CYCLE_WAIT = 90e-9
+
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
@@ -54,17 +60,33 @@ def kit_cells(netlist):
     return "".join(parts)
 
 
-def simulate(folder, deck, params, setup, extra="", minutes=10):
-    """Run one deck in its own folder with the corner's header and cells; return its wall time.
+def filter_plates(netlist):
+    """Kit capacitors of the filter cell, whose inner plate nodes a power-up must hold."""
+    match = re.search(r"(?ims)^\.subckt\s+lf\s.*?^\.ends", netlist.read_text())
+    if not match:
+        raise SimulationError(f"no filter cell in {netlist}")
+    names = re.findall(r"(?im)^(x\S+)\s.*\scap_cmim\s", match.group(0))
+    if not names:
+        raise SimulationError("the filter cell has no cap_cmim")
+    return [name.lower() for name in names]
 
-    Each convergence aid is tried in turn until one run ends cleanly within its time limit.
+
+def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None):
+    """Run one deck in its own folder with the corner's header and cells; return wall time and aid.
+
+    Each convergence aid is tried in turn until one run ends cleanly within its time limit, the
+    one that last served the same deck first.
     """
-    aids = CONVERGENCE + (["uic"] if deck == "benches/loop_cycles.sp" else [])
+    if aids is None:
+        aids = sorted(CONVERGENCE, key=lambda aid: aid != WORKED.get(deck))
     for aid in aids:
         try:
-            return run_deck(folder, deck, params, setup, extra, aid, minutes)
+            elapsed = run_deck(folder, deck, params, setup, extra, aid, minutes)
         except SimulationError as error:
             print(f"  {deck}: {error}", flush=True)
+            continue
+        WORKED[deck] = aid
+        return elapsed, aid
     raise SimulationError(f"{deck} failed with every convergence aid in {folder}")
 
 
@@ -75,11 +97,14 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes):
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}\n" for name in OSDI)
     )
     body = (ROOT / deck).read_text().split("\n", 1)[1]
-    if aid == "uic":
-        body = body.replace("$&tstop_cycles", "$&tstop_cycles uic").replace("\n.control\n", "\n" + POWER_UP + ".control\n", 1)
+    if aid == POWER_UP:
+        body = re.sub(r"(?m)^(tran\s+\S+\s+\$&\w+)", r"\1 uic", body)
+        if deck == "benches/loop_cycles.sp":
+            held = "".join(f".ic v(xpll.xlf.{name}.1)={{vlock}}\n" for name in filter_plates(Path(setup["netlist"])))
+            body = body.replace("\n.control\n", "\n" + held + ".control\n", 1)
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    lines += [setup["kit"], extra, f".option {aid}" if aid and aid != "uic" else ""]
+    lines += [setup["kit"], extra, f".option {aid}" if aid and aid != POWER_UP else ""]
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
@@ -114,10 +139,10 @@ def step_charge(folder, setup, band, vfit):
     """
     found = []
     for name, step in (("step", 0.02), ("flat", 0.0)):
-        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": 12e-9, "tstop_fit": 44e-9}
-        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=3)
+        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_fit": FIT_STOP + 32e-9}
+        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=4)
         time, columns = read(folder / name / "fit.txt")
-        keep = time >= 11e-9
+        keep = time >= FIT_STOP - 1e-9
         found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
     # the source current is negative while it charges the node
     return -(found[0] - found[1]) / 0.02, folder / "flat" / "fit.txt"
@@ -132,104 +157,128 @@ def fit_oscillator(options, setup):
     for index, vfit in enumerate(points):
         folder = setup["dir"] / f"fit{index}"
         if index == 3:
-            # the charge runs go on past the 30 ns of the varactor gates' bias network
             charge, path = step_charge(folder, setup, options.band, vfit)
         else:
-            params = {"band": options.band, "vfit": float(vfit), "vstep": 0.0, "tstep": 12e-9, "tstop_fit": 16e-9}
-            simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
+            params = {"band": options.band, "vfit": float(vfit), "vstep": 0.0, "tstep": FIT_STOP, "tstop_fit": FIT_STOP}
+            simulate(folder, "benches/loop_fit.sp", params, setup, minutes=3)
             path = folder / "fit.txt"
         time, columns = read(path)
         difference = column(columns, "lp") - column(columns, "ln")
-        keep = time < 12e-9
-        found.append(frequency(time[keep], difference[keep], 6e-9))
+        keep = time < FIT_STOP
+        found.append(frequency(time[keep], difference[keep], FIT_FROM))
     print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, found)), flush=True)
     return points, np.array(found), charge
 
 
+def build_logic(folder):
+    """Compile the logic and its d_cosim wrapper for Icarus in the run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / name for name in LOGIC]
+    missing = [str(path) for path in sources if not path.exists()]
+    if missing:
+        raise SimulationError(f"logic sources missing: {', '.join(missing)}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "logic"), *map(str, sources)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+
+
 def settle(options, setup, points, found, cvctrl):
     folder = setup["dir"] / "settle"
+    build_logic(folder)
     tref = 4e-9
     params = {
-        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "trelease": 20e-9,
-        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref - options.phase_error) * FREF),
+        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "treset": 2e-9,
+        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref + options.phase_error) * FREF),
         "tstop_settle": options.settle_us * 1e-6,
     }
 
-    # write the fitted curve, held flat beyond the fitted points
+    # write the fitted curve, held flat beyond the fitted points; the phase is held during preset
     curve = [(0.0, found[0]), *zip(points, found), (setup["vdd"], found[-1])]
     table = ", ".join(f"{volts:.6g}, {hertz:.9g}" for volts, hertz in curve)
     model = (
-        ".subckt fitted_oscillator vctrl excess\n"
-        f"Bphase 0 excess i=pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g}\n"
+        ".subckt fitted_oscillator vctrl excess preset\n"
+        f"Bphase 0 excess i=(pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g})"
+        f" * max(0, 1 - v(preset)/{setup['vdd']})\n"
         ".ends fitted_oscillator\n"
     )
-    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=15)
+    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=20)
     return folder / "settle.txt"
 
 
-def cycles(options, setup, vlock):
-    """Ten reference cycles on transistors, the reference placed just ahead of a divider edge."""
-    base = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
-            "fref": FREF, "vlock": float(vlock)}
+def release_time(time, columns, vdd):
+    falls = edges(time, column(columns, "preset"), vdd, rising=False)
+    if falls.size == 0:
+        raise MeasureError("the logic never released preset")
+    return float(falls[0])
 
-    # find the divider edges with the detector held off
-    first = setup["dir"] / "cycles_find"
-    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 110e-9}, setup, minutes=10)
-    time, columns = read(first / "cycles.txt")
+
+def start_voltage(options, setup, vlock, slope, aids=None):
+    """Control voltage at which the oscillator runs at N times the reference over the cycle window.
+
+    The frequency still drifts while the cycle runs, so one fit run at the settled voltage spans
+    the same window and the start moves by the frequency error over the fitted gain.
+    """
+    folder = setup["dir"] / ("start_power_up" if aids == [POWER_UP] else "start")
+    stop = CYCLE_WAIT + 10.2 / FREF
+    params = {"band": options.band, "vfit": float(vlock), "vstep": 0.0, "tstep": stop, "tstop_fit": stop}
+    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=10, aids=aids)
+    time, columns = read(folder / "fit.txt")
+    found = frequency(time, column(columns, "lp") - column(columns, "ln"), CYCLE_WAIT)
+    error = found - options.ratio * FREF
+    start = vlock - error / slope
+    print(f"  start: {found / 1e9:.5f} GHz at {vlock:.3f} V over the cycle window, start at {start:.3f} V", flush=True)
+    return start, error / (options.ratio * FREF) * 1e6
+
+
+def cycles(options, setup, vlock, slope):
+    """Ten reference cycles on transistors, the reference placed just ahead of a divider edge.
+
+    The edge is found in a run with the detector held off. The cycle run must take the same
+    convergence aid, because another operating point moves the divider's edges, and a power-up
+    start needs a start voltage found from a power-up too.
+    """
     vdd = setup["vdd"]
-    div = edges(time, column(columns, "div"), vdd)
-    ref = edges(time, column(columns, "ref"), vdd)
-    # a power-up start needs about 30 ns before the oscillator runs and more for its varactor bias
-    div = div[div > 90e-9]
-    if div.size == 0 or ref.size == 0:
-        raise MeasureError("no divider edge after 90 ns with the detector off")
-    chain = ref[0] - 1e-9
-    target = div[0]
-    lead = options.cycle_lead
-    tref = (target - lead - chain) % (1 / FREF)
-    tenable = target - 8e-9
+    found = {}
+    for aid in CONVERGENCE + [POWER_UP]:
+        key = aid == POWER_UP
+        if key not in found:
+            found[key] = start_voltage(options, setup, vlock, slope, [POWER_UP] if key else None)
+        vstart, window_ppm = found[key]
+        base = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
+                "fref": FREF, "vlock": float(vstart)}
 
-    # run ten cycles from that edge
-    second = setup["dir"] / "cycles"
-    stop = target + 10.2 / FREF
-    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup, minutes=25)
-    return second / "cycles.txt", target, elapsed / stop
+        # find the divider edges with the detector held off
+        first = setup["dir"] / "cycles_find"
+        params = base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": CYCLE_WAIT + 20e-9}
+        try:
+            simulate(first, "benches/loop_cycles.sp", params, setup, minutes=15, aids=[aid])
+        except SimulationError:
+            continue
+        time, columns = read(first / "cycles.txt")
+        div = edges(time, column(columns, "div"), vdd)
+        ref = edges(time, column(columns, "ref"), vdd)
+        clock = edges(time, column(columns, "clk"), vdd)
+        div = div[div > CYCLE_WAIT]
+        if div.size == 0 or ref.size == 0:
+            raise MeasureError(f"no divider edge after {CYCLE_WAIT * 1e9:.0f} ns with the detector off")
+        settled = clock[clock > CYCLE_WAIT - 40e-9]
+        start_ppm = ((settled.size - 1) / (settled[-1] - settled[0]) / (options.ratio * FREF) - 1) * 1e6
+        chain = ref[0] - 1e-9
+        target = div[0]
+        tref = (target - options.cycle_lead - chain) % (1 / FREF)
 
-
-def judge_cycles(path, target, options, vdd):
-    time, columns = read(path)
-    ref = edges(time, column(columns, "ref"), vdd)
-    div = edges(time, column(columns, "div"), vdd)
-    clk = edges(time, column(columns, "clk"), vdd)
-    div = div[div >= target - 1e-12]
-    if div.size < 11:
-        raise MeasureError(f"{div.size} divider edges in the transistor run, 11 needed")
-
-    # count output cycles in each divider period
-    counts = np.array([np.count_nonzero((clk >= a) & (clk < b)) for a, b in zip(div[:-1], div[1:])])
-    ref = ref[ref >= target - 2e-9]
-    phase = loop_measure.offsets(ref[: div.size], div)
-    # judge the pump's first kick, before the frequency error of the start moves vctrl
-    vctrl = column(columns, "vctrl")
-    first = ref[0]
-    before = np.interp(first - 0.5e-9, time, vctrl)
-    after = np.interp(first + 2e-9, time, vctrl)
-    start = np.interp(target, time, vctrl)
-    end = np.interp(div[-1], time, vctrl)
-    moved_right = np.sign(after - before) == np.sign(phase[0]) and abs(phase[-1]) < abs(phase[0])
-    supply = column(columns, "supply")
-    window = time >= target
-    power = -np.trapezoid(supply[window], time[window]) / (time[-1] - target) * vdd
-    return {
-        "count_errors": float(np.count_nonzero(counts != options.ratio)),
-        "cycles_counted": float(counts.size),
-        "correction_ok": float(moved_right),
-        "first_offset_ps": phase[0] * 1e12,
-        "last_offset_ps": phase[-1] * 1e12,
-        "first_kick_mv": (after - before) * 1e3,
-        "vctrl_move_mv": (end - start) * 1e3,
-        "power_mw": power * 1e3,
-    }
+        # run ten cycles from that edge with the same aid
+        second = setup["dir"] / "cycles"
+        stop = target + 10.2 / FREF
+        params = base | {"tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
+        try:
+            elapsed, _ = simulate(second, "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid])
+        except SimulationError:
+            continue
+        figures = {"vstart_v": vstart, "fit_window_error_ppm": window_ppm, "start_freq_error_ppm": start_ppm,
+                   "power_up_start": float(key), "wall_s_per_us": elapsed / stop * 1e-6}
+        return second / "cycles.txt", target, figures
+    raise SimulationError("the cycle runs failed with every convergence aid")
 
 
 def main():
@@ -241,6 +290,7 @@ def main():
     parser.add_argument("--phase-error", type=float, default=2e-9)
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
+    parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
     options = parser.parse_args()
     options.ratio = 4 * options.pval + options.sval
 
@@ -261,6 +311,7 @@ def main():
         print(f"loop: no preset band for corner {setup['corner']}", file=sys.stderr)
         return 2
 
+    started = clock.time()
     try:
         setup["kit"] = kit_cells(Path(setup["netlist"]))
         print(f"loop at {setup['corner']}: N = {options.ratio}, band {options.band}, code {options.code}", flush=True)
@@ -269,25 +320,35 @@ def main():
         points, found, cvctrl = fit_oscillator(options, setup)
         figures = {"fit_cvctrl_ff": cvctrl * 1e15}
 
-        # settle with the behavioural oscillator and divider
+        # settle with the behavioural oscillator and divider, the logic in the loop
         data = settle(options, setup, points, found, cvctrl)
         options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, "ref", "div"
         options.settled, options.counted = 32, 64
         figures |= loop_measure.measure(options)
         time, columns = read(data)
+        release = release_time(time, columns, setup["vdd"])
+        figures["release_ns"] = release * 1e9
+        flag, flagged = loop_measure.lock_flag(time, column(columns, "locked"), setup["vdd"], release)
+        figures["lock_flag"] = flag
+        if flag:
+            figures["lock_flag_us"] = flagged * 1e6
         vlock = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
         figures["vlock_v"] = vlock
         slopes = np.diff(found) / np.diff(points)
-        figures["fit_kvco_mhz_per_v"] = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)]) / 1e6
+        slope = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)])
+        figures["fit_kvco_mhz_per_v"] = slope / 1e6
+        print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {vlock:.3f} V", flush=True)
 
         # ten cycles on transistors from the settled control voltage
-        path, start, seconds = cycles(options, setup, vlock)
-        figures |= judge_cycles(path, start, options, setup["vdd"])
-        figures["wall_s_per_us"] = seconds * 1e-6
+        if not options.no_cycles:
+            path, target, found = cycles(options, setup, vlock, slope)
+            time, columns = read(path)
+            figures |= found | loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1)
     except (SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    figures["bench_minutes"] = (clock.time() - started) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -4,9 +4,9 @@
 
 Vdd vdd 0 {vdd}
 Xen en vdd 0 bit level=1
-Xpfd_en pfd_en vdd 0 step at={trelease} from=0 to=1
-Xpreset preset vdd 0 step at={trelease} from=1 to=0
+Xreset rst_n vdd 0 pulse_low start=0.5n stop={treset}
 Xcode code3 code2 code1 code0 vdd 0 code4 value={code}
+Xsample sample vdd 0 bit level=0
 Xref ref vdd 0 clock delay={tref} period={1/fref}
 
 * bias, detector, pump and filter on transistors
@@ -15,10 +15,24 @@ Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb code2 code1 code0 iref_cp pump vdd 0 cp
 Xlf pump vctrl preset vmid 0 lf
 
-* oscillator fitted at this corner: excess phase in divider cycles. The divider
-* edge is kept soft so that the time step resolves it; the kit inverters square it.
+* logic on copies of ref and div; it releases preset and enables the detector
+Ain [rst_n sample div ref] [d_rst_n d_sample d_div d_ref] to_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+Alogic [d_rst_n d_sample d_div d_ref] [d_locked d_pfd_en d_preset_n] logic
+.model logic d_cosim simulation="ivlng" sim_args=["logic"] delay=1e-11
+Aout [d_locked d_pfd_en d_preset_n] [locked_src pfd_en_src preset_src] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12)
+Xpfd_en1 pfd_en_n pfd_en_src vdd 0 sg13g2_inv_1
+Xpfd_en2 pfd_en pfd_en_n vdd 0 sg13g2_inv_1
+Xpreset preset preset_src vdd 0 sg13g2_inv_1
+Xlocked1 locked_n locked_src vdd 0 sg13g2_inv_1
+Xlocked2 locked locked_n vdd 0 sg13g2_inv_1
+
+* oscillator fitted at this corner: excess phase in divider cycles. The phase is held while
+* preset is high, so that the step at the release is the bench's whenever the logic releases.
+* The divider edge is kept soft so that the time step resolves it; kit inverters square it.
 Cvaractor vctrl 0 {cvctrl}
-Xoscillator vctrl excess fitted_oscillator
+Xoscillator vctrl excess preset fitted_oscillator
 Cphase excess 0 1
 Bdivider div_src 0 v={vdd/2*(1 + tanh(3*sin(2*pi*(time*fref + v(excess)))))}
 Xdiv1 div_n div_src vdd 0 sg13g2_inv_1
@@ -30,8 +44,8 @@ Xdiv2 div div_n vdd 0 sg13g2_inv_4
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save v(ref) v(div) v(vctrl) v(excess)
+save v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
 tran 50p $&tstop_settle 0 100p
-wrdata settle.txt v(ref) v(div) v(vctrl) v(excess)
+wrdata settle.txt v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
 .endc
 .end

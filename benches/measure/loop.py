@@ -69,3 +69,131 @@ def measure(options):
         "freq_error_ppm": abs(error_ppm),
         "settle_time_ns": float(settled_at) * 1e9,
     }
+
+
+def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
+    """Count and correction of the transistor cycle run from the divider edge at target.
+
+    tuning_sign is +1 where the oscillator's frequency rises with vctrl and -1 where it falls.
+    """
+    if tuning_sign not in (1, -1):
+        raise MeasureError(f"tuning sign {tuning_sign} is not +1 or -1")
+    ref = edges(time, column(columns, "ref"), vdd)
+    div = edges(time, column(columns, "div"), vdd)
+    clock = edges(time, column(columns, "clk"), vdd)
+    div = div[div >= target - 1e-12]
+    ref = ref[ref >= target - 2e-9]
+    if div.size < 11 or ref.size < 11:
+        raise MeasureError(f"{div.size} divider and {ref.size} reference edges in the cycle run, 11 of each needed")
+
+    # count output cycles in each divider period
+    div = div[:11]
+    counts = np.array([np.count_nonzero((clock >= start) & (clock < stop)) for start, stop in zip(div[:-1], div[1:])])
+
+    # phase error at each reference edge, positive with the divider late
+    phase = offsets(ref[:11], div)
+
+    # the first kick must raise the frequency while the divider is late
+    vctrl = column(columns, "vctrl")
+    kick = np.interp(ref[0] + 2e-9, time, vctrl) - np.interp(ref[0] - 0.5e-9, time, vctrl)
+    kick_right = np.sign(kick) * tuning_sign == np.sign(phase[0]) and kick != 0
+    shrinks = abs(phase[1]) < abs(phase[0]) and abs(phase[10]) < abs(phase[0])
+    correction = phase[0] > 0 and kick_right and shrinks
+
+    # supply power over the ten periods
+    supply = column(columns, "supply")
+    window = (time >= div[0]) & (time <= div[-1])
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no supply samples in the cycle window")
+    power = -np.trapezoid(supply[window], time[window]) / (div[-1] - div[0]) * vdd
+
+    return {
+        "count_errors": float(np.count_nonzero(counts != ratio)),
+        "cycles_counted": float(counts.size),
+        "correction_ok": float(correction),
+        "first_offset_ps": phase[0] * 1e12,
+        "second_offset_ps": phase[1] * 1e12,
+        "last_offset_ps": phase[10] * 1e12,
+        "first_kick_mv": kick * 1e3,
+        "vctrl_move_mv": (np.interp(div[-1], time, vctrl) - np.interp(div[0], time, vctrl)) * 1e3,
+        "power_mw": power * 1e3,
+    }
+
+
+def step_response(time, columns, vdd, release):
+    """Phase error (divider late positive) at each reference edge after release.
+
+    Time counts from the first reference edge after release, where the step is applied.
+    """
+    ref = edges(time, column(columns, "ref"), vdd)
+    div = edges(time, column(columns, "div"), vdd)
+    ref = ref[ref > release]
+    if ref.size < 2:
+        raise MeasureError("fewer than two reference edges after the release")
+    return ref - ref[0], offsets(ref, div)
+
+
+def model_trace(path, locking_state):
+    """Phase-step response of the loop model from its trace, on the same time axis as step_response.
+
+    Each trace row is a divider edge: time (s), phase error (ps, positive with the divider late),
+    vctrl, locked, band and the logic's state. The response starts at the reference edge ahead of
+    the first divider edge in the locking state.
+    """
+    try:
+        rows = np.loadtxt(path, comments="#", ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled rows ({error})") from error
+    if rows.size == 0 or rows.shape[1] < 6:
+        raise MeasureError(f"{path}: no trace rows of six columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    locking = np.nonzero(rows[:, 5] == locking_state)[0]
+    if locking.size == 0:
+        raise MeasureError(f"{path}: the model never entered the locking state")
+    rows = rows[locking[0]:]
+    phase = rows[:, 1] * 1e-12
+    ref = rows[:, 0] - phase
+    return ref - ref[0], phase
+
+
+def model_error(transistor, model, step):
+    """Largest difference of the model's phase-step response from the transistors', in % of the step.
+
+    Each response is a pair (time since preset release, phase error). The model's response is
+    interpolated at the transistor run's reference edges, and it must span all of them.
+    """
+    time, phase = (np.asarray(part, dtype=float) for part in transistor)
+    model_time, model_phase = (np.asarray(part, dtype=float) for part in model)
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError("the phase step is zero or not finite")
+    for name, values in (("transistor", time), ("transistor", phase), ("model", model_time), ("model", model_phase)):
+        if values.size < 2 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"the {name} response is empty or not finite")
+    if time.size != phase.size or model_time.size != model_phase.size:
+        raise MeasureError("a response has unequal time and phase lengths")
+    if np.any(np.diff(model_time) <= 0):
+        raise MeasureError("the model's time does not increase")
+    if model_time[0] > time[0] or model_time[-1] < time[-1]:
+        raise MeasureError(
+            f"the model spans {model_time[0] * 1e9:.1f} to {model_time[-1] * 1e9:.1f} ns, "
+            f"the transistor run {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns"
+        )
+    difference = np.abs(np.interp(time, model_time, model_phase) - phase)
+    return float(np.max(difference) / abs(step) * 100)
+
+
+def lock_flag(time, flag, vdd, release, period=1 / REFERENCE_HZ):
+    """1 where the flag is high over the last reference period and rose after release, and when it rose."""
+    if time.size < 2 or time[-1] - time[0] < period:
+        raise MeasureError("the run is shorter than one reference period")
+    high = flag > 0.5 * vdd
+    last = time >= time[-1] - period
+    if not np.all(high[last]):
+        return 0.0, float("nan")
+    low = np.nonzero(~high)[0]
+    if low.size == 0 or time[low[-1]] < release:
+        raise MeasureError("the lock flag was already high at the release")
+    return 1.0, float(time[low[-1] + 1])

@@ -1,0 +1,184 @@
+# Cycle run, phase step and lock flag tests
+
+import numpy as np
+import pytest
+
+from benches.measure import loop
+from benches.measure.waves import MeasureError
+
+VDD = 1.2
+PERIOD = 16e-9
+STEP = 5e-12
+
+
+def square(time, rises, width):
+    """Logic level high for width after each rise, with 20 ps edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / 20e-12, 0, 1) - np.clip((time - rise - width) / 20e-12, 0, 1)
+    return VDD * level
+
+
+def cycle_columns(phases, kick=-0.03, ratio=32, extra_clock=None, power_ma=10.0):
+    """Ten reference periods with the divider late by phases[k] at reference edge k."""
+    print(f"cycle run: phases {phases[0] * 1e12:.0f} to {phases[-1] * 1e12:.0f} ps, kick {kick * 1e3:.0f} mV")
+    time = np.arange(0, 12 * PERIOD, STEP)
+    ref_rises = 5e-9 + PERIOD * np.arange(11)
+    div_rises = ref_rises + np.asarray(phases)
+    clock_rises = np.concatenate([a + (b - a) * np.arange(ratio) / ratio for a, b in zip(div_rises[:-1], div_rises[1:])])
+    if extra_clock is not None:
+        clock_rises = np.sort(np.append(clock_rises, extra_clock))
+    vctrl = 0.6 + kick * (time > ref_rises[0] + 0.2e-9)
+    columns = {
+        "ref": square(time, ref_rises, PERIOD / 2),
+        "div": square(time, div_rises, PERIOD / 2),
+        "clk": square(time, clock_rises, 0.1e-9),
+        "vctrl": vctrl,
+        "supply": np.full_like(time, -power_ma * 1e-3),
+    }
+    return time, columns, div_rises[0]
+
+
+def shrinking(first=150e-12, factor=0.8):
+    return first * factor ** np.arange(11)
+
+
+def test_locked_loop_with_falling_tuning():
+    time, columns, target = cycle_columns(shrinking(), kick=-0.03)
+    found = loop.cycle_run(time, columns, target, 32, VDD, -1)
+    assert found["count_errors"] == 0
+    assert found["cycles_counted"] == 10
+    assert found["correction_ok"] == 1
+    assert found["first_offset_ps"] == pytest.approx(150, abs=1)
+    assert found["last_offset_ps"] == pytest.approx(150 * 0.8**10, abs=1)
+    assert found["first_kick_mv"] == pytest.approx(-30, abs=0.1)
+    assert found["power_mw"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_kick_sign_follows_tuning():
+    # the same falling kick is wrong for an oscillator whose frequency rises with vctrl
+    time, columns, target = cycle_columns(shrinking(), kick=-0.03)
+    assert loop.cycle_run(time, columns, target, 32, VDD, 1)["correction_ok"] == 0
+    time, columns, target = cycle_columns(shrinking(), kick=0.03)
+    assert loop.cycle_run(time, columns, target, 32, VDD, 1)["correction_ok"] == 1
+
+
+def test_growing_or_leading_error_fails():
+    time, columns, target = cycle_columns(shrinking(factor=1.05))
+    assert loop.cycle_run(time, columns, target, 32, VDD, -1)["correction_ok"] == 0
+
+    # the reference behind the divider is not the case the row asks for
+    time, columns, target = cycle_columns(-shrinking(), kick=0.03)
+    assert loop.cycle_run(time, columns, target, 32, VDD, -1)["correction_ok"] == 0
+
+    # a first step that grows, then shrinks below the start
+    phases = shrinking()
+    phases[1] = 160e-12
+    time, columns, target = cycle_columns(phases)
+    assert loop.cycle_run(time, columns, target, 32, VDD, -1)["correction_ok"] == 0
+
+
+def test_wrong_count_is_found():
+    time, columns, target = cycle_columns(shrinking(), extra_clock=5e-9 + 3.5 * PERIOD + 0.25e-9)
+    found = loop.cycle_run(time, columns, target, 32, VDD, -1)
+    assert found["count_errors"] == 1
+    assert loop.cycle_run(time, columns, target, 31, VDD, -1)["count_errors"] == 10
+
+
+def test_short_or_bad_cycle_runs_fail():
+    time, columns, target = cycle_columns(shrinking())
+    with pytest.raises(MeasureError):
+        loop.cycle_run(time, columns, target + 8 * PERIOD, 32, VDD, -1)
+    with pytest.raises(MeasureError):
+        loop.cycle_run(time, columns, target, 32, VDD, 0)
+    del columns["supply"]
+    with pytest.raises(MeasureError):
+        loop.cycle_run(time, columns, target, 32, VDD, -1)
+
+
+def settling(tau=200e-9, step=2e-9, stop=1.5e-6):
+    time = np.arange(0, stop, 2 * PERIOD)
+    return time, step * np.exp(-time / tau)
+
+
+def test_model_error_known_answer():
+    print("model against transistors: equal, slower, sign swapped")
+    transistor = settling()
+    assert loop.model_error(transistor, settling(stop=2e-6), 2e-9) == pytest.approx(0, abs=1e-9)
+
+    # a model twice as slow differs most at t = tau ln 2: 25 % of the step
+    slow = settling(tau=400e-9, stop=2e-6)
+    assert loop.model_error(transistor, slow, 2e-9) == pytest.approx(25, abs=0.5)
+    assert loop.model_error(slow, settling(stop=2e-6), 2e-9) == pytest.approx(25, abs=0.5)
+
+    # a response of the wrong sign is 200 % off at the step
+    time, phase = settling(stop=2e-6)
+    assert loop.model_error(transistor, (time, -phase), 2e-9) == pytest.approx(200, abs=0.5)
+    assert loop.model_error(transistor, (time, phase / 2), -2e-9) == pytest.approx(50, abs=0.5)
+
+
+def test_model_error_rejects_bad_inputs():
+    transistor = settling()
+    with pytest.raises(MeasureError):
+        loop.model_error(transistor, settling(stop=1e-6), 2e-9)
+    with pytest.raises(MeasureError):
+        loop.model_error(transistor, settling(stop=2e-6), 0.0)
+    time, phase = settling(stop=2e-6)
+    phase[5] = np.nan
+    with pytest.raises(MeasureError):
+        loop.model_error(transistor, (time, phase), 2e-9)
+    with pytest.raises(MeasureError):
+        loop.model_error(transistor, (time[::-1], phase[::-1]), 2e-9)
+    with pytest.raises(MeasureError):
+        loop.model_error(transistor, (np.array([]), np.array([])), 2e-9)
+
+
+def test_step_response_from_edges():
+    time = np.arange(0, 200e-9, STEP)
+    ref_rises = 4e-9 + PERIOD * np.arange(12)
+    late = np.array([2e-9, 1e-9, 0.5e-9] + [0.1e-9] * 9)
+    columns = {"ref": square(time, ref_rises, PERIOD / 2), "div": square(time, ref_rises + late, PERIOD / 2)}
+    since, phase = loop.step_response(time, columns, VDD, 15e-9)
+    assert since[:2] == pytest.approx([0, PERIOD], abs=1e-12)
+    assert phase[:3] * 1e9 == pytest.approx([1.0, 0.5, 0.1], abs=2e-3)
+    with pytest.raises(MeasureError):
+        loop.step_response(time, columns, VDD, 190e-9)
+
+
+def test_lock_flag():
+    time = np.arange(0, 4e-6, 1e-9)
+    rising = VDD * (time > 2.5e-6)
+    assert loop.lock_flag(time, rising, VDD, 20e-9) == pytest.approx((1.0, 2.501e-6))
+
+    # lost again before the end
+    lost = VDD * ((time > 2.5e-6) & (time < 3.99e-6))
+    assert loop.lock_flag(time, lost, VDD, 20e-9)[0] == 0
+    assert loop.lock_flag(time, np.zeros_like(time), VDD, 20e-9)[0] == 0
+
+    # high from the start is not a lock
+    with pytest.raises(MeasureError):
+        loop.lock_flag(time, np.full_like(time, VDD), VDD, 20e-9)
+    with pytest.raises(MeasureError):
+        loop.lock_flag(time[:5], rising[:5], VDD, 0.0)
+
+
+def test_model_trace(tmp_path):
+    print("model trace: rows before the locking state are left out")
+    path = tmp_path / "trace.txt"
+    rows = ["# time_s phase_error_ps vctrl_v locked band state"]
+    for k in range(6):
+        state = 7 if k < 2 else 9
+        phase = 2000.0 * 0.5 ** max(k - 2, 0) if k >= 2 else -300.0
+        rows.append(f"{1e-6 + k * PERIOD + phase * 1e-12:.6e} {phase:.3f} 0.6 0 10 {state}")
+    path.write_text("\n".join(rows) + "\n")
+    since, phase = loop.model_trace(path, 9)
+    assert since == pytest.approx(PERIOD * np.arange(4), abs=1e-15)
+    assert phase * 1e12 == pytest.approx([2000, 1000, 500, 250])
+
+    with pytest.raises(MeasureError):
+        loop.model_trace(path, 3)
+    with pytest.raises(MeasureError):
+        loop.model_trace(tmp_path / "absent.txt", 9)
+    path.write_text("# header\n1e-6 12.0 0.6 zero 10 9\n")
+    with pytest.raises(MeasureError):
+        loop.model_trace(path, 9)
