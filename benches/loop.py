@@ -29,12 +29,15 @@ CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1
 # runs end with a power-up (uic) that holds the filter's plates at the start value.
 POWER_UP = "uic"
 WORKED = {}
-LOGIC = ["benches/cosim/loop_logic.v", "benches/cosim/pll_logic_standin.v"]
+LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 
 # The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
 # bias settles, so the fit counts late in each run and the cycle runs wait as long.
 FIT_FROM, FIT_STOP = 30e-9, 50e-9
 CYCLE_WAIT = 90e-9
+
+MODEL = "model/rnm/rnm.f"
+MODEL_RELEASE = 0.5e-6
 
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
@@ -230,6 +233,35 @@ def start_voltage(options, setup, vlock, slope, aids=None):
     return start, error / (options.ratio * FREF) * 1e6
 
 
+def locking_state():
+    """Code of the sequencer's locking state, read from the RTL."""
+    path = ROOT / "rtl/pll_sequencer.sv"
+    match = re.search(r"\bLOCKING\s*=\s*\d*'d(\d+)", path.read_text()) if path.exists() else None
+    if not match:
+        raise SimulationError(f"no locking state in {path}")
+    return int(match.group(1))
+
+
+def model_step(options, setup, params, step):
+    """The loop model's response to the settling run's phase step, from the same band."""
+    folder = setup["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary, trace = (folder / "rnm.vvp").resolve(), (folder / "trace.txt").resolve()
+    built = subprocess.run(["iverilog", "-g2012", "-s", "pll_rnm_top", "-o", str(binary), "-c", MODEL], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SimulationError(f"the loop model did not compile: {built.stderr.strip()}")
+    arguments = [f"+params={params}", f"+n={options.ratio}", "+mode=step", f"+band={options.band}",
+                 f"+step_ps={step * 1e12:.1f}", f"+release_us={MODEL_RELEASE * 1e6:g}",
+                 f"+tstop_us={(MODEL_RELEASE + options.settle_us * 1e-6 + 0.5e-6) * 1e6:g}", f"+trace={trace}"]
+    started = clock.time()
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", result.stdout + result.stderr):
+        raise SimulationError(f"the loop model failed; see {folder}/run.log")
+    print(f"  loop model: {clock.time() - started:.0f} s, step {step * 1e12:.0f} ps", flush=True)
+    return loop_measure.model_trace(trace, locking_state())
+
+
 def cycles(options, setup, vlock, slope):
     """Ten reference cycles on transistors, the reference placed just ahead of a divider edge.
 
@@ -291,6 +323,7 @@ def main():
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
+    parser.add_argument("--model-params", help="the loop model's parameter file for this corner")
     options = parser.parse_args()
     options.ratio = 4 * options.pval + options.sval
 
@@ -332,6 +365,16 @@ def main():
         figures["lock_flag"] = flag
         if flag:
             figures["lock_flag_us"] = flagged * 1e6
+        # compare the loop model's response to the same step
+        transistor = loop_measure.step_response(time, columns, setup["vdd"], release)
+        step = float(transistor[1][0])
+        figures["step_ps"] = step * 1e12
+        if options.model_params:
+            model = model_step(options, setup, Path(options.model_params).resolve(), step)
+            figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
+        else:
+            print("loop: no model parameters given, so model_error_pct is not printed", file=sys.stderr)
+
         vlock = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
         figures["vlock_v"] = vlock
         slopes = np.diff(found) / np.diff(points)

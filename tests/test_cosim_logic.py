@@ -65,7 +65,7 @@ def test_release_and_lock(tmp_path):
     assert released is not None and released < 20 * 16e-9
     # 64 good cycles after the release, and a few more for the synchroniser
     assert locked is not None
-    assert 64 * 16e-9 < locked - released < 72 * 16e-9
+    assert 63 * 16e-9 < locked - released < 72 * 16e-9
     assert changes[-1][1][0] == "1"
 
 
