@@ -39,7 +39,7 @@ CYCLE_WAIT = 90e-9
 MODEL = "model/rnm/rnm.f"
 MODEL_RELEASE = 0.5e-6
 
-LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
+LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_charge.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
 class SimulationError(Exception):
@@ -142,35 +142,43 @@ def step_charge(folder, setup, band, vfit):
     """
     found = []
     for name, step in (("step", 0.02), ("flat", 0.0)):
-        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_fit": FIT_STOP + 32e-9}
-        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=4)
-        time, columns = read(folder / name / "fit.txt")
+        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_charge": FIT_STOP + 32e-9}
+        simulate(folder / name, "benches/loop_charge.sp", params, setup, minutes=4)
+        time, columns = read(folder / name / "charge.txt")
         keep = time >= FIT_STOP - 1e-9
         found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
     # the source current is negative while it charges the node
-    return -(found[0] - found[1]) / 0.02, folder / "flat" / "fit.txt"
+    return -(found[0] - found[1]) / 0.02
+
+
+def fit_frequency(folder, setup, band, vfit, stop=FIT_STOP, start=FIT_FROM):
+    """Oscillator frequency at one control voltage, held through the filter cell."""
+    params = {"band": band, "vfit": float(vfit), "tstop_fit": stop}
+    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
+    time, columns = read(folder / "fit.txt")
+    return frequency(time, column(columns, "lp") - column(columns, "ln"), start)
+
+
+def band_count(options, setup, band):
+    """The prescaler count of the band search's window at preset (vctrl at vdd/2)."""
+    found = fit_frequency(setup["dir"] / f"band{band}", setup, band, setup["vdd"] / 2)
+    count = loop_measure.window_count(found, FREF)
+    print(f"  band {band}: {found / 1e9:.4f} GHz, count {count}", flush=True)
+    return count
+
+
+def search_band(options, setup):
+    """The band that the logic's search picks for N, from short oscillator runs."""
+    return loop_measure.search_band(lambda band: band_count(options, setup, band), options.ratio)
 
 
 def fit_oscillator(options, setup):
-    """Frequency against vctrl at the preset band, and the charge that vctrl draws."""
-    vdd = setup["vdd"]
-    points = np.linspace(0.25, vdd - 0.25, 6)
-    found = []
-    charge = None
-    for index, vfit in enumerate(points):
-        folder = setup["dir"] / f"fit{index}"
-        if index == 3:
-            charge, path = step_charge(folder, setup, options.band, vfit)
-        else:
-            params = {"band": options.band, "vfit": float(vfit), "vstep": 0.0, "tstep": FIT_STOP, "tstop_fit": FIT_STOP}
-            simulate(folder, "benches/loop_fit.sp", params, setup, minutes=3)
-            path = folder / "fit.txt"
-        time, columns = read(path)
-        difference = column(columns, "lp") - column(columns, "ln")
-        keep = time < FIT_STOP
-        found.append(frequency(time[keep], difference[keep], FIT_FROM))
+    """Frequency against vctrl at the preset band, and the capacitance at vctrl."""
+    points = np.linspace(0.25, setup["vdd"] - 0.25, 6)
+    found = np.array([fit_frequency(setup["dir"] / f"fit{index}", setup, options.band, vfit) for index, vfit in enumerate(points)])
     print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, found)), flush=True)
-    return points, np.array(found), charge
+    charge = step_charge(setup["dir"] / "charge", setup, options.band, points[3])
+    return points, found, charge
 
 
 def build_logic(folder):
@@ -191,7 +199,7 @@ def settle(options, setup, points, found, cvctrl):
     tref = 4e-9
     params = {
         "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "treset": 2e-9,
-        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref + options.phase_error) * FREF),
+        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref + options.step) * FREF),
         "tstop_settle": options.settle_us * 1e-6,
     }
 
@@ -213,24 +221,6 @@ def release_time(time, columns, vdd):
     if falls.size == 0:
         raise MeasureError("the logic never released preset")
     return float(falls[0])
-
-
-def start_voltage(options, setup, vlock, slope, aids=None):
-    """Control voltage at which the oscillator runs at N times the reference over the cycle window.
-
-    The frequency still drifts while the cycle runs, so one fit run at the settled voltage spans
-    the same window and the start moves by the frequency error over the fitted gain.
-    """
-    folder = setup["dir"] / ("start_power_up" if aids == [POWER_UP] else "start")
-    stop = CYCLE_WAIT + 10.2 / FREF
-    params = {"band": options.band, "vfit": float(vlock), "vstep": 0.0, "tstep": stop, "tstop_fit": stop}
-    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=10, aids=aids)
-    time, columns = read(folder / "fit.txt")
-    found = frequency(time, column(columns, "lp") - column(columns, "ln"), CYCLE_WAIT)
-    error = found - options.ratio * FREF
-    start = vlock - error / slope
-    print(f"  start: {found / 1e9:.5f} GHz at {vlock:.3f} V over the cycle window, start at {start:.3f} V", flush=True)
-    return start, error / (options.ratio * FREF) * 1e6
 
 
 def locking_state():
@@ -262,64 +252,88 @@ def model_step(options, setup, params, step):
     return loop_measure.model_trace(trace, locking_state())
 
 
+def clock_frequency(time, columns, vdd, start, stop):
+    found = edges(time, column(columns, "clk"), vdd)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 10:
+        raise MeasureError(f"the output clock did not run from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return (found.size - 1) / (found[-1] - found[0])
+
+
+def free_run(options, setup, name, vstart, stop, aid):
+    """The whole loop with the detector held off, from vstart; its waveforms."""
+    params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
+              "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=[aid])
+    return read(setup["dir"] / name / "cycles.txt")
+
+
 def cycles(options, setup, vlock, slope):
-    """Ten reference cycles on transistors, the reference placed just ahead of a divider edge.
+    """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
-    The edge is found in a run with the detector held off. The cycle run must take the same
-    convergence aid, because another operating point moves the divider's edges, and a power-up
-    start needs a start voltage found from a power-up too.
+    The whole loop is first run free over the cycle window from the settled voltage, and the start
+    moves by its frequency error over the fitted gain. A short free run from there finds the
+    divider edges and the local gain for a last small step. Every run takes the same convergence
+    aid, because another operating point moves the divider's edges.
     """
-    vdd = setup["vdd"]
-    found = {}
+    vdd, target_hz = setup["vdd"], options.ratio * FREF
+    window = (CYCLE_WAIT, CYCLE_WAIT + 10.2 / FREF)
+    early = (CYCLE_WAIT - 40e-9, CYCLE_WAIT + 20e-9)
     for aid in CONVERGENCE + [POWER_UP]:
-        key = aid == POWER_UP
-        if key not in found:
-            found[key] = start_voltage(options, setup, vlock, slope, [POWER_UP] if key else None)
-        vstart, window_ppm = found[key]
-        base = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
-                "fref": FREF, "vlock": float(vstart)}
-
-        # find the divider edges with the detector held off
-        first = setup["dir"] / "cycles_find"
-        params = base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": CYCLE_WAIT + 20e-9}
         try:
-            simulate(first, "benches/loop_cycles.sp", params, setup, minutes=15, aids=[aid])
+            # run free over the whole window from the settled voltage
+            time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid)
+            window_hz = clock_frequency(time, columns, vdd, *window)
+            early_hz = clock_frequency(time, columns, vdd, *early)
+            first = vlock - (window_hz - target_hz) / slope
+            print(f"  free run: {(window_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
+
+            # find the divider edges from the moved start
+            time, columns = free_run(options, setup, "cycles_find", first, early[1], aid)
         except SimulationError:
             continue
-        time, columns = read(first / "cycles.txt")
+        moved_hz = clock_frequency(time, columns, vdd, *early)
+        gain = (moved_hz - early_hz) / (first - vlock) if abs(first - vlock) > 1e-3 else slope
+        predicted = window_hz + moved_hz - early_hz
+        if gain * slope <= 0 or not 0.3 < gain / slope < 3:
+            gain, predicted = slope, window_hz + slope * (first - vlock)
+        vstart = first - (predicted - target_hz) / gain
+        print(f"  find run: {(predicted / target_hz - 1) * 1e6:.0f} ppm predicted at {first:.3f} V, start at {vstart:.3f} V", flush=True)
+
+        # place the reference ahead of the first divider edge after the wait, moved for the last step
         div = edges(time, column(columns, "div"), vdd)
         ref = edges(time, column(columns, "ref"), vdd)
-        clock = edges(time, column(columns, "clk"), vdd)
         div = div[div > CYCLE_WAIT]
         if div.size == 0 or ref.size == 0:
             raise MeasureError(f"no divider edge after {CYCLE_WAIT * 1e9:.0f} ns with the detector off")
-        settled = clock[clock > CYCLE_WAIT - 40e-9]
-        start_ppm = ((settled.size - 1) / (settled[-1] - settled[0]) / (options.ratio * FREF) - 1) * 1e6
-        chain = ref[0] - 1e-9
-        target = div[0]
-        tref = (target - options.cycle_lead - chain) % (1 / FREF)
+        target = div[0] * (1 - gain * (vstart - first) / target_hz)
+        tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 
         # run ten cycles from that edge with the same aid
-        second = setup["dir"] / "cycles"
         stop = target + 10.2 / FREF
-        params = base | {"tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
+        params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
+                  "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         try:
-            elapsed, _ = simulate(second, "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid])
+            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid])
         except SimulationError:
             continue
-        figures = {"vstart_v": vstart, "fit_window_error_ppm": window_ppm, "start_freq_error_ppm": start_ppm,
-                   "power_up_start": float(key), "wall_s_per_us": elapsed / stop * 1e-6}
-        return second / "cycles.txt", target, figures
+        figures = {"vstart_v": vstart, "free_run_error_ppm": (window_hz / target_hz - 1) * 1e6,
+                   "start_gain_mhz_per_v": gain / 1e6, "power_up_start": float(aid == POWER_UP),
+                   "wall_s_per_us": elapsed / stop * 1e-6}
+        return setup["dir"] / "cycles" / "cycles.txt", target, figures
     raise SimulationError("the cycle runs failed with every convergence aid")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", default="8", help="preset band, or CORNER:BAND,... for each corner")
+    parser.add_argument("--band", default="search", help="preset band or 'search', or CORNER:BAND,... for each corner")
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--pval", type=int, default=8)
     parser.add_argument("--sval", type=int, default=0)
-    parser.add_argument("--phase-error", type=float, default=2e-9)
+    # The logic releases the loop just after a reference edge, so a late divider would reach the
+    # detector first and open a pump pulse of the wrong sign for most of a period. The step is
+    # therefore the divider early.
+    parser.add_argument("--step", type=float, default=-2e-9, help="divider edge after the reference edge at the release (s)")
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
@@ -338,9 +352,8 @@ def main():
         return 2
 
     bands = dict(item.split(":") for item in options.band.split(",")) if ":" in options.band else {}
-    try:
-        options.band = int(bands.get(setup["corner"], options.band))
-    except ValueError:
+    options.band = bands.get(setup["corner"], options.band)
+    if options.band != "search" and not options.band.isdigit():
         print(f"loop: no preset band for corner {setup['corner']}", file=sys.stderr)
         return 2
 
@@ -349,9 +362,12 @@ def main():
         setup["kit"] = kit_cells(Path(setup["netlist"]))
         print(f"loop at {setup['corner']}: N = {options.ratio}, band {options.band}, code {options.code}", flush=True)
 
+        # pick the band by the search rule where none is given
+        options.band = search_band(options, setup) if options.band == "search" else int(options.band)
+
         # fit the oscillator at this corner
         points, found, cvctrl = fit_oscillator(options, setup)
-        figures = {"fit_cvctrl_ff": cvctrl * 1e15}
+        figures = {"band": float(options.band), "fit_cvctrl_ff": cvctrl * 1e15}
 
         # settle with the behavioural oscillator and divider, the logic in the loop
         data = settle(options, setup, points, found, cvctrl)

@@ -17,8 +17,10 @@ Xprescaler vin_div 0 pre vdd 0 prescaler
 XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 Xpre_load pre_n pre vdd 0 sg13g2_inv_1
 
-* control voltage, stepped at the end to weigh its charge
-Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+vstep})
+* control voltage through the filter, whose impedance carries the varactors' ripple
+Xpreset preset vdd 0 bit level=0
+Vctrl vin 0 {vfit}
+Xlf vin vctrl preset vmid 0 lf
 
 * kick the tank once; an .ic on it stalls the operating point
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
@@ -27,9 +29,8 @@ Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save v(lp) v(ln) i(vctrl)
+save v(lp) v(ln) v(vctrl)
 tran 5p $&tstop_fit
-let charge = i(vctrl)
-wrdata fit.txt v(lp) v(ln) charge
+wrdata fit.txt v(lp) v(ln) v(vctrl)
 .endc
 .end

@@ -19,7 +19,7 @@ def square(time, rises, width):
     return VDD * level
 
 
-def cycle_columns(phases, kick=-0.03, ratio=32, extra_clock=None, power_ma=10.0):
+def cycle_columns(phases, kick=-0.03, ratio=32, extra_clock=None, power_ma=10.0, ripple=0.0):
     """Ten reference periods with the divider late by phases[k] at reference edge k."""
     print(f"cycle run: phases {phases[0] * 1e12:.0f} to {phases[-1] * 1e12:.0f} ps, kick {kick * 1e3:.0f} mV")
     time = np.arange(0, 12 * PERIOD, STEP)
@@ -28,7 +28,7 @@ def cycle_columns(phases, kick=-0.03, ratio=32, extra_clock=None, power_ma=10.0)
     clock_rises = np.concatenate([a + (b - a) * np.arange(ratio) / ratio for a, b in zip(div_rises[:-1], div_rises[1:])])
     if extra_clock is not None:
         clock_rises = np.sort(np.append(clock_rises, extra_clock))
-    vctrl = 0.6 + kick * (time > ref_rises[0] + 0.2e-9)
+    vctrl = 0.6 + kick * (time > ref_rises[0] + 0.2e-9) + ripple / 2 * np.sin(2 * np.pi * 2e9 * time)
     columns = {
         "ref": square(time, ref_rises, PERIOD / 2),
         "div": square(time, div_rises, PERIOD / 2),
@@ -53,6 +53,14 @@ def test_locked_loop_with_falling_tuning():
     assert found["last_offset_ps"] == pytest.approx(150 * 0.8**10, abs=1)
     assert found["first_kick_mv"] == pytest.approx(-30, abs=0.1)
     assert found["power_mw"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_kick_under_ripple():
+    # a 4 mV kick under 140 mV of ripple at the oscillator frequency
+    time, columns, target = cycle_columns(shrinking(), kick=-0.004, ripple=0.14)
+    found = loop.cycle_run(time, columns, target, 32, VDD, -1)
+    assert found["first_kick_mv"] == pytest.approx(-4, abs=0.2)
+    assert found["correction_ok"] == 1
 
 
 def test_kick_sign_follows_tuning():
@@ -182,3 +190,43 @@ def test_model_trace(tmp_path):
     path.write_text("# header\n1e-6 12.0 0.6 zero 10 9\n")
     with pytest.raises(MeasureError):
         loop.model_trace(path, 9)
+
+
+def bands(start, step):
+    """Count of each band for a bank whose band b runs at start + b * step."""
+    counted = []
+
+    def count(band):
+        counted.append(band)
+        return loop.window_count(start + band * step)
+
+    return count, counted
+
+
+def test_window_count():
+    assert loop.window_count(2.0e9) == 1024
+    assert loop.window_count(2.0e9 - 1e3) == 1023
+    assert loop.window_count(1.9375e9) == 992
+
+
+def test_band_search_rule():
+    print("band search on a linear bank, 17 MHz a band")
+    count, counted = bands(1.9e9, 17e6)
+    assert loop.search_band(count, 32) == 6
+    assert sorted(set(counted)) == sorted(counted)
+    count, _ = bands(1.9e9, 17e6)
+    assert loop.search_band(count, 31) == 2
+
+    # targets beyond either end of the bank
+    count, _ = bands(2.1e9, 17e6)
+    assert loop.search_band(count, 32) == 0
+    count, _ = bands(1.5e9, 17e6)
+    assert loop.search_band(count, 32) == 15
+
+
+def test_band_search_tie_goes_low():
+    # bands 3 and 4 count 1020 and 1028 against 1024
+    counts = {band: 996 + 8 * band for band in range(16)}
+    assert loop.search_band(counts.get, 32) == 3
+    counts[4] = 1027
+    assert loop.search_band(counts.get, 32) == 4

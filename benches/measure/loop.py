@@ -71,6 +71,13 @@ def measure(options):
     }
 
 
+def mean(time, values, start, stop):
+    """Time average of values from start to stop."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
 def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
     """Count and correction of the transistor cycle run from the divider edge at target.
 
@@ -93,9 +100,10 @@ def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
     # phase error at each reference edge, positive with the divider late
     phase = offsets(ref[:11], div)
 
-    # the first kick must raise the frequency while the divider is late
+    # the first kick must raise the frequency while the divider is late; vctrl carries the
+    # varactors' ripple at the oscillator frequency, so it is averaged over 2 ns
     vctrl = column(columns, "vctrl")
-    kick = np.interp(ref[0] + 2e-9, time, vctrl) - np.interp(ref[0] - 0.5e-9, time, vctrl)
+    kick = mean(time, vctrl, ref[0] + 1e-9, ref[0] + 3e-9) - mean(time, vctrl, ref[0] - 2.5e-9, ref[0] - 0.5e-9)
     kick_right = np.sign(kick) * tuning_sign == np.sign(phase[0]) and kick != 0
     shrinks = abs(phase[1]) < abs(phase[0]) and abs(phase[10]) < abs(phase[0])
     correction = phase[0] > 0 and kick_right and shrinks
@@ -115,7 +123,7 @@ def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
         "second_offset_ps": phase[1] * 1e12,
         "last_offset_ps": phase[10] * 1e12,
         "first_kick_mv": kick * 1e3,
-        "vctrl_move_mv": (np.interp(div[-1], time, vctrl) - np.interp(div[0], time, vctrl)) * 1e3,
+        "vctrl_move_mv": (mean(time, vctrl, div[-1] - 2e-9, div[-1]) - mean(time, vctrl, div[0] - 2e-9, div[0])) * 1e3,
         "power_mw": power * 1e3,
     }
 
@@ -197,3 +205,35 @@ def lock_flag(time, flag, vdd, release, period=1 / REFERENCE_HZ):
     if low.size == 0 or time[low[-1]] < release:
         raise MeasureError("the lock flag was already high at the release")
     return 1.0, float(time[low[-1] + 1])
+
+
+def window_count(frequency, reference=REFERENCE_HZ):
+    """Prescaler pulses (the oscillator divided by 4) in the search's window of 128 reference cycles."""
+    return int(np.floor(frequency * 128 / (4 * reference)))
+
+
+def search_band(count, ratio):
+    """Band picked by the search rule, given count(band) at preset.
+
+    A successive approximation over band[3:0], MSB first, keeps a trial bit where the count is
+    at most the target 32 N. The band above is counted too, and the nearer of the two is picked,
+    the lower one on a tie.
+    """
+    target = 32 * ratio
+    found = {}
+
+    def counted(band):
+        if band not in found:
+            found[band] = count(band)
+        return found[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if counted(band | bit) <= target:
+            band |= bit
+    if band == 0 and counted(0) > target:
+        return 0
+    if band == 15:
+        return 15
+    below, above = abs(counted(band) - target), abs(counted(band + 1) - target)
+    return band if below <= above else band + 1

@@ -1,0 +1,35 @@
+* capacitance at vctrl
+
+.include benches/drivers.spice
+
+Vdd vdd 0 {vdd}
+Xen en vdd 0 bit level=1
+Xband band3 band2 band1 band0 vdd 0 code4 value={band}
+
+* oscillator with its buffers and their loads
+Xbias en iref_cp vtail ibuf idiv vmid vdd 0 bias
+Xvco lp ln vctrl vtail en vdd 0 vco
+Xbank lp ln band3 band2 band1 band0 vdd 0 capbank
+Xcoil lp ln 0 coil_pi
+Xclkbuf lp ln clk ibuf en vdd 0 clkbuf
+Xdivbuf lp ln vin_div idiv en vdd 0 divbuf
+Xprescaler vin_div 0 pre vdd 0 prescaler
+XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
+Xpre_load pre_n pre vdd 0 sg13g2_inv_1
+
+* control voltage, stepped at the end to weigh its charge
+Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+vstep})
+
+* kick the tank once; an .ic on it stalls the operating point
+Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option method=trap
+save i(vctrl)
+tran 5p $&tstop_charge
+let charge = i(vctrl)
+wrdata charge.txt charge
+.endc
+.end
