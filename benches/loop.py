@@ -143,7 +143,7 @@ def step_charge(folder, setup, band, vfit):
     found = []
     for name, step in (("step", 0.02), ("flat", 0.0)):
         params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_charge": FIT_STOP + 32e-9}
-        simulate(folder / name, "benches/loop_charge.sp", params, setup, minutes=4)
+        simulate(folder / name, "benches/loop_charge.sp", params, setup, minutes=2)
         time, columns = read(folder / name / "charge.txt")
         keep = time >= FIT_STOP - 1e-9
         found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
@@ -223,6 +223,23 @@ def release_time(time, columns, vdd):
     return float(falls[0])
 
 
+def model_parameters(setup):
+    """The loop model's parameters, measured at this corner by the block measurements."""
+    try:
+        from benches import blocks
+    except ImportError as error:
+        raise SimulationError(f"the block measurements cannot be loaded ({error})") from None
+    folder = setup["dir"] / "blocks"
+    started = clock.time()
+    try:
+        measured = blocks.measure(blocks.environment_setup(folder), noise=False)
+        path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
+    except blocks.SimulationError as error:
+        raise SimulationError(f"the block measurements failed: {error}") from None
+    print(f"  block measurements: {(clock.time() - started) / 60:.1f} minutes", flush=True)
+    return Path(path)
+
+
 def locking_state():
     """Code of the sequencer's locking state, read from the RTL."""
     path = ROOT / "rtl/pll_sequencer.sv"
@@ -271,36 +288,31 @@ def free_run(options, setup, name, vstart, stop, aid):
 def cycles(options, setup, vlock, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
-    The whole loop is first run free over the cycle window from the settled voltage, and the start
-    moves by its frequency error over the fitted gain. A short free run from there finds the
-    divider edges and the local gain for a last small step. Every run takes the same convergence
-    aid, because another operating point moves the divider's edges.
+    Two free runs of the whole loop with the detector off span the cycle window, one from the
+    settled voltage and one moved by its frequency error over the fitted gain. Their secant gives
+    the start, and the second run's divider edges place the reference. Every run takes the same
+    convergence aid, because another operating point moves the divider's edges.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
     window = (CYCLE_WAIT, CYCLE_WAIT + 10.2 / FREF)
-    early = (CYCLE_WAIT - 40e-9, CYCLE_WAIT + 20e-9)
     for aid in CONVERGENCE + [POWER_UP]:
         try:
-            # run free over the whole window from the settled voltage
+            # run free over the whole window from the settled voltage, then from the moved one
             time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid)
-            window_hz = clock_frequency(time, columns, vdd, *window)
-            early_hz = clock_frequency(time, columns, vdd, *early)
-            first = vlock - (window_hz - target_hz) / slope
-            print(f"  free run: {(window_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
-
-            # find the divider edges from the moved start
-            time, columns = free_run(options, setup, "cycles_find", first, early[1], aid)
+            settled_hz = clock_frequency(time, columns, vdd, *window)
+            first = vlock - (settled_hz - target_hz) / slope
+            print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
+            time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid)
         except SimulationError:
             continue
-        moved_hz = clock_frequency(time, columns, vdd, *early)
-        gain = (moved_hz - early_hz) / (first - vlock) if abs(first - vlock) > 1e-3 else slope
-        predicted = window_hz + moved_hz - early_hz
+        moved_hz = clock_frequency(time, columns, vdd, *window)
+        gain = (moved_hz - settled_hz) / (first - vlock) if abs(first - vlock) > 1e-3 else slope
         if gain * slope <= 0 or not 0.3 < gain / slope < 3:
-            gain, predicted = slope, window_hz + slope * (first - vlock)
-        vstart = first - (predicted - target_hz) / gain
-        print(f"  find run: {(predicted / target_hz - 1) * 1e6:.0f} ppm predicted at {first:.3f} V, start at {vstart:.3f} V", flush=True)
+            gain = slope
+        vstart = first - (moved_hz - target_hz) / gain
+        print(f"  find run: {(moved_hz / target_hz - 1) * 1e6:.0f} ppm at {first:.3f} V, start at {vstart:.3f} V", flush=True)
 
-        # place the reference ahead of the first divider edge after the wait, moved for the last step
+        # place the reference ahead of the first divider edge of the window, moved for the last step
         div = edges(time, column(columns, "div"), vdd)
         ref = edges(time, column(columns, "ref"), vdd)
         div = div[div > CYCLE_WAIT]
@@ -310,16 +322,16 @@ def cycles(options, setup, vlock, slope):
         tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 
         # run ten cycles from that edge with the same aid
-        stop = target + 10.2 / FREF
+        stop = target + 10.5 / FREF
         params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
                   "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         try:
             elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid])
         except SimulationError:
             continue
-        figures = {"vstart_v": vstart, "free_run_error_ppm": (window_hz / target_hz - 1) * 1e6,
-                   "start_gain_mhz_per_v": gain / 1e6, "power_up_start": float(aid == POWER_UP),
-                   "wall_s_per_us": elapsed / stop * 1e-6}
+        figures = {"vstart_v": vstart, "free_run_error_ppm": (settled_hz / target_hz - 1) * 1e6,
+                   "moved_run_error_ppm": (moved_hz / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
+                   "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
         return setup["dir"] / "cycles" / "cycles.txt", target, figures
     raise SimulationError("the cycle runs failed with every convergence aid")
 
@@ -337,7 +349,7 @@ def main():
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
-    parser.add_argument("--model-params", help="the loop model's parameter file for this corner")
+    parser.add_argument("--model-params", help="the loop model's parameters (default: measured at the corner)")
     options = parser.parse_args()
     options.ratio = 4 * options.pval + options.sval
 
@@ -385,11 +397,12 @@ def main():
         transistor = loop_measure.step_response(time, columns, setup["vdd"], release)
         step = float(transistor[1][0])
         figures["step_ps"] = step * 1e12
-        if options.model_params:
-            model = model_step(options, setup, Path(options.model_params).resolve(), step)
+        try:
+            params = Path(options.model_params).resolve() if options.model_params else model_parameters(setup)
+            model = model_step(options, setup, params, step)
             figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
-        else:
-            print("loop: no model parameters given, so model_error_pct is not printed", file=sys.stderr)
+        except (SimulationError, MeasureError) as error:
+            print(f"loop: no model comparison, {error}", file=sys.stderr)
 
         vlock = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
         figures["vlock_v"] = vlock

@@ -93,10 +93,20 @@ def test_wrong_count_is_found():
     assert loop.cycle_run(time, columns, target, 31, VDD, -1)["count_errors"] == 10
 
 
+def test_target_edge_found_near_prediction():
+    # the divider edge arrives 17 ps before the predicted one
+    time, columns, target = cycle_columns(shrinking())
+    found = loop.cycle_run(time, columns, target + 17e-12, 32, VDD, -1)
+    assert found["first_offset_ps"] == pytest.approx(150, abs=1)
+    assert found["cycles_counted"] == 10
+
+
 def test_short_or_bad_cycle_runs_fail():
     time, columns, target = cycle_columns(shrinking())
     with pytest.raises(MeasureError):
         loop.cycle_run(time, columns, target + 8 * PERIOD, 32, VDD, -1)
+    with pytest.raises(MeasureError):
+        loop.cycle_run(time, columns, target + 3e-9, 32, VDD, -1)
     with pytest.raises(MeasureError):
         loop.cycle_run(time, columns, target, 32, VDD, 0)
     del columns["supply"]

@@ -79,7 +79,7 @@ def mean(time, values, start, stop):
 
 
 def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
-    """Count and correction of the transistor cycle run from the divider edge at target.
+    """Count and correction of the transistor cycle run from the divider edge nearest target.
 
     tuning_sign is +1 where the oscillator's frequency rises with vctrl and -1 where it falls.
     """
@@ -88,8 +88,10 @@ def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
     ref = edges(time, column(columns, "ref"), vdd)
     div = edges(time, column(columns, "div"), vdd)
     clock = edges(time, column(columns, "clk"), vdd)
-    div = div[div >= target - 1e-12]
-    ref = ref[ref >= target - 2e-9]
+    if div.size == 0 or np.min(np.abs(div - target)) > 2e-9:
+        raise MeasureError(f"no divider edge within 2 ns of {target * 1e9:.3f} ns")
+    div = div[np.argmin(np.abs(div - target)):]
+    ref = ref[ref >= div[0] - 4e-9]
     if div.size < 11 or ref.size < 11:
         raise MeasureError(f"{div.size} divider and {ref.size} reference edges in the cycle run, 11 of each needed")
 
