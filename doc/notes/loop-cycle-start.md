@@ -19,8 +19,10 @@ Cause: three effects, each of a few MHz, all seen by hand runs at tt on the firs
 
 Fix: the fit drives vctrl through the filter cell, and counts from 30 to 50 ns. The cycle start is
 then found on the whole loop itself. A free run with the detector off spans the cycle window from
-the settled control voltage, and the start moves by its frequency error over the fitted gain. A
-short free run from there finds the divider edges and the local gain for a last small step, and
-the reference is placed ahead of the edge that the last step moves. Every one of these runs, and
-the cycle run, takes the same convergence aid, because another operating point moves the
-divider's edges. Where the cycle runs must start from a power-up, the free runs are power-ups too.
+the settled control voltage, and a second one from that voltage moved by the frequency error over
+the fitted gain. The start is the secant's zero, and the reference is placed ahead of the second
+run's divider edge, moved by the secant's last small step. Every one of these runs, and the cycle
+run, takes the same convergence aid, because another operating point moves the divider's edges.
+Where the cycle run must start from a power-up, the free runs are power-ups too. A shorter second
+run (to 110 ns) gave a wrong local gain at the slow corner's power-up, where the early frequency
+still moves with the start, so both runs span the whole window.
