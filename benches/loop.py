@@ -32,9 +32,11 @@ WORKED = {}
 LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 
 # The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
-# bias settles, so the fit counts late in each run and the cycle runs wait as long.
+# bias settles, so the fit counts late in each run and the cycle runs wait longer. The free runs
+# that set the cycle start span the first half of the cycle window, to save time.
 FIT_FROM, FIT_STOP = 30e-9, 50e-9
 CYCLE_WAIT = 90e-9
+FREE_PERIODS = 5
 
 MODEL = "model/rnm/rnm.f"
 MODEL_RELEASE = 0.5e-6
@@ -74,7 +76,7 @@ def filter_plates(netlist):
     return [name.lower() for name in names]
 
 
-def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None):
+def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None, held_nodes=""):
     """Run one deck in its own folder with the corner's header and cells; return wall time and aid.
 
     Each convergence aid is tried in turn until one run ends cleanly within its time limit, the
@@ -84,7 +86,7 @@ def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None):
         aids = sorted(CONVERGENCE, key=lambda aid: aid != WORKED.get(deck))
     for aid in aids:
         try:
-            elapsed = run_deck(folder, deck, params, setup, extra, aid, minutes)
+            elapsed = run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes)
         except SimulationError as error:
             print(f"  {deck}: {error}", flush=True)
             continue
@@ -93,7 +95,7 @@ def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None):
     raise SimulationError(f"{deck} failed with every convergence aid in {folder}")
 
 
-def run_deck(folder, deck, params, setup, extra, aid, minutes):
+def run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes=""):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
@@ -105,6 +107,10 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes):
         if deck == "benches/loop_cycles.sp":
             held = "".join(f".ic v(xpll.xlf.{name}.1)={{vlock}}\n" for name in filter_plates(Path(setup["netlist"])))
             body = body.replace("\n.control\n", "\n" + held + ".control\n", 1)
+    elif deck == "benches/loop_cycles.sp":
+        # keep the start of this run for a later run of the same loop
+        body = re.sub(r"(?m)^(tran\s+(\S+)\s+\$&\w+)", r"tran \2 \2\nwrnodev nodes.txt\n\1", body)
+        body = body.replace("\n.control\n", "\n" + held_nodes + ".control\n", 1)
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
     lines += [setup["kit"], extra, f".option {aid}" if aid and aid != POWER_UP else ""]
@@ -277,24 +283,51 @@ def clock_frequency(time, columns, vdd, start, stop):
     return (found.size - 1) / (found[-1] - found[0])
 
 
-def free_run(options, setup, name, vstart, stop, aid):
+def held_operating_point(folder, shift):
+    """The start that a run wrote, as .ic lines, with the filter's nodes moved by shift.
+
+    The dynamic nodes of the counters make the whole loop's operating point close to singular:
+    a run one millivolt of vctrl away can fail to converge, or converge with the counters in
+    another state, which moves every divider edge. The cycle run's operating point is therefore
+    held at the find run's first time point, with only the filter moved to the new start.
+    """
+    path = folder / "nodes.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"no start in {folder}: {error.strerror}") from None
+    held = []
+    for line in lines:
+        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)$", line)
+        if not match:
+            continue
+        node, value = match[1], float(match[2])
+        if re.match(r"(vctrl|xpll\.(pump|mid|xlf\..*))$", node):
+            value += shift
+        held.append(f".ic v({node})={value:.9g}")
+    if not held:
+        raise SimulationError(f"{path} holds no node voltages")
+    return "\n".join(held) + "\n"
+
+
+def free_run(options, setup, name, vstart, stop, aid, held=""):
     """The whole loop with the detector held off, from vstart; its waveforms."""
     params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
               "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
-    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=[aid])
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=[aid], held_nodes=held)
     return read(setup["dir"] / name / "cycles.txt")
 
 
 def cycles(options, setup, vlock, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
-    Two free runs of the whole loop with the detector off span the cycle window, one from the
-    settled voltage and one moved by its frequency error over the fitted gain. Their secant gives
-    the start, and the second run's divider edges place the reference. Every run takes the same
-    convergence aid, because another operating point moves the divider's edges.
+    Two free runs of the whole loop with the detector off span the first half of the cycle window,
+    one from the settled voltage and one moved by its frequency error over the fitted gain. Their
+    secant gives the start, and the second run's divider edges place the reference. Every run
+    takes the same convergence aid, because another operating point moves the divider's edges.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
-    window = (CYCLE_WAIT, CYCLE_WAIT + 10.2 / FREF)
+    window = (CYCLE_WAIT, CYCLE_WAIT + FREE_PERIODS / FREF)
     for aid in CONVERGENCE + [POWER_UP]:
         try:
             # run free over the whole window from the settled voltage, then from the moved one
@@ -302,7 +335,8 @@ def cycles(options, setup, vlock, slope):
             settled_hz = clock_frequency(time, columns, vdd, *window)
             first = vlock - (settled_hz - target_hz) / slope
             print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
-            time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid)
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_free", first - vlock)
+            time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid, held)
         except SimulationError:
             continue
         moved_hz = clock_frequency(time, columns, vdd, *window)
@@ -326,7 +360,8 @@ def cycles(options, setup, vlock, slope):
         params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
                   "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         try:
-            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid])
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_find", vstart - first)
+            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
         except SimulationError:
             continue
         figures = {"vstart_v": vstart, "free_run_error_ppm": (settled_hz / target_hz - 1) * 1e6,
