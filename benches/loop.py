@@ -25,12 +25,23 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # setting found the operating point of every deck at every corner. A 1 GOhm shunt draws 1 nA at 1 V.
 CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1e-5"]
 
-# The whole loop's operating point failed at the slow corner with every aid above. Its last resort
-# is a power-up with uic, the filter's nodes (the plates' inner nodes too) held at the start value.
-POWER_UP = """.ic v(xpll.xlf.xc1a.1)={vlock} v(xpll.xlf.xc1b.1)={vlock} v(xpll.xlf.xc1c.1)={vlock}
-.ic v(xpll.xlf.xc1d.1)={vlock} v(xpll.xlf.xc2.1)={vlock}
-"""
-LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
+# The whole loop's operating point failed at the slow corner with every aid above, so the cycle
+# runs end with a power-up (uic) that holds the filter's plates at the start value.
+POWER_UP = "uic"
+WORKED = {}
+LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
+
+# The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
+# bias settles, so the fit counts late in each run and the cycle runs wait longer. The free runs
+# that set the cycle start span the first half of the cycle window, to save time.
+FIT_FROM, FIT_STOP = 30e-9, 50e-9
+CYCLE_WAIT = 90e-9
+FREE_PERIODS = 5
+
+MODEL = "model/rnm/rnm.f"
+MODEL_RELEASE = 0.5e-6
+
+LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_charge.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
 
 class SimulationError(Exception):
@@ -54,32 +65,55 @@ def kit_cells(netlist):
     return "".join(parts)
 
 
-def simulate(folder, deck, params, setup, extra="", minutes=10):
-    """Run one deck in its own folder with the corner's header and cells; return its wall time.
+def filter_plates(netlist):
+    """Kit capacitors of the filter cell, whose inner plate nodes a power-up must hold."""
+    match = re.search(r"(?ims)^\.subckt\s+lf\s.*?^\.ends", netlist.read_text())
+    if not match:
+        raise SimulationError(f"no filter cell in {netlist}")
+    names = re.findall(r"(?im)^(x\S+)\s.*\scap_cmim\s", match.group(0))
+    if not names:
+        raise SimulationError("the filter cell has no cap_cmim")
+    return [name.lower() for name in names]
 
-    Each convergence aid is tried in turn until one run ends cleanly within its time limit.
+
+def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None, held_nodes=""):
+    """Run one deck in its own folder with the corner's header and cells; return wall time and aid.
+
+    Each convergence aid is tried in turn until one run ends cleanly within its time limit, the
+    one that last served the same deck first.
     """
-    aids = CONVERGENCE + (["uic"] if deck == "benches/loop_cycles.sp" else [])
+    if aids is None:
+        aids = sorted(CONVERGENCE, key=lambda aid: aid != WORKED.get(deck))
     for aid in aids:
         try:
-            return run_deck(folder, deck, params, setup, extra, aid, minutes)
+            elapsed = run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes)
         except SimulationError as error:
             print(f"  {deck}: {error}", flush=True)
+            continue
+        WORKED[deck] = aid
+        return elapsed, aid
     raise SimulationError(f"{deck} failed with every convergence aid in {folder}")
 
 
-def run_deck(folder, deck, params, setup, extra, aid, minutes):
+def run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes=""):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}\n" for name in OSDI)
     )
     body = (ROOT / deck).read_text().split("\n", 1)[1]
-    if aid == "uic":
-        body = body.replace("$&tstop_cycles", "$&tstop_cycles uic").replace("\n.control\n", "\n" + POWER_UP + ".control\n", 1)
+    if aid == POWER_UP:
+        body = re.sub(r"(?m)^(tran\s+\S+\s+\$&\w+)", r"\1 uic", body)
+        if deck == "benches/loop_cycles.sp":
+            held = "".join(f".ic v(xpll.xlf.{name}.1)={{vlock}}\n" for name in filter_plates(Path(setup["netlist"])))
+            body = body.replace("\n.control\n", "\n" + held + ".control\n", 1)
+    elif deck == "benches/loop_cycles.sp":
+        # keep the start of this run for a later run of the same loop
+        body = re.sub(r"(?m)^(tran\s+(\S+)\s+\$&\w+)", r"tran \2 \2\nwrnodev nodes.txt\n\1", body)
+        body = body.replace("\n.control\n", "\n" + held_nodes + ".control\n", 1)
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
-    lines += [setup["kit"], extra, f".option {aid}" if aid and aid != "uic" else ""]
+    lines += [setup["kit"], extra, f".option {aid}" if aid and aid != POWER_UP else ""]
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
@@ -114,133 +148,243 @@ def step_charge(folder, setup, band, vfit):
     """
     found = []
     for name, step in (("step", 0.02), ("flat", 0.0)):
-        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": 12e-9, "tstop_fit": 44e-9}
-        simulate(folder / name, "benches/loop_fit.sp", params, setup, minutes=3)
-        time, columns = read(folder / name / "fit.txt")
-        keep = time >= 11e-9
+        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_charge": FIT_STOP + 32e-9}
+        simulate(folder / name, "benches/loop_charge.sp", params, setup, minutes=2)
+        time, columns = read(folder / name / "charge.txt")
+        keep = time >= FIT_STOP - 1e-9
         found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
     # the source current is negative while it charges the node
-    return -(found[0] - found[1]) / 0.02, folder / "flat" / "fit.txt"
+    return -(found[0] - found[1]) / 0.02
+
+
+def fit_frequency(folder, setup, band, vfit, stop=FIT_STOP, start=FIT_FROM):
+    """Oscillator frequency at one control voltage, held through the filter cell."""
+    params = {"band": band, "vfit": float(vfit), "tstop_fit": stop}
+    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
+    time, columns = read(folder / "fit.txt")
+    return frequency(time, column(columns, "lp") - column(columns, "ln"), start)
+
+
+def band_count(options, setup, band):
+    """The prescaler count of the band search's window at preset (vctrl at vdd/2)."""
+    found = fit_frequency(setup["dir"] / f"band{band}", setup, band, setup["vdd"] / 2)
+    count = loop_measure.window_count(found, FREF)
+    print(f"  band {band}: {found / 1e9:.4f} GHz, count {count}", flush=True)
+    return count
+
+
+def search_band(options, setup):
+    """The band that the logic's search picks for N, from short oscillator runs."""
+    return loop_measure.search_band(lambda band: band_count(options, setup, band), options.ratio)
 
 
 def fit_oscillator(options, setup):
-    """Frequency against vctrl at the preset band, and the charge that vctrl draws."""
-    vdd = setup["vdd"]
-    points = np.linspace(0.25, vdd - 0.25, 6)
-    found = []
-    charge = None
-    for index, vfit in enumerate(points):
-        folder = setup["dir"] / f"fit{index}"
-        if index == 3:
-            # the charge runs go on past the 30 ns of the varactor gates' bias network
-            charge, path = step_charge(folder, setup, options.band, vfit)
-        else:
-            params = {"band": options.band, "vfit": float(vfit), "vstep": 0.0, "tstep": 12e-9, "tstop_fit": 16e-9}
-            simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
-            path = folder / "fit.txt"
-        time, columns = read(path)
-        difference = column(columns, "lp") - column(columns, "ln")
-        keep = time < 12e-9
-        found.append(frequency(time[keep], difference[keep], 6e-9))
+    """Frequency against vctrl at the preset band, and the capacitance at vctrl."""
+    points = np.linspace(0.25, setup["vdd"] - 0.25, 6)
+    found = np.array([fit_frequency(setup["dir"] / f"fit{index}", setup, options.band, vfit) for index, vfit in enumerate(points)])
     print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, found)), flush=True)
-    return points, np.array(found), charge
+    charge = step_charge(setup["dir"] / "charge", setup, options.band, points[3])
+    return points, found, charge
+
+
+def build_logic(folder):
+    """Compile the logic and its d_cosim wrapper for Icarus in the run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / name for name in LOGIC]
+    missing = [str(path) for path in sources if not path.exists()]
+    if missing:
+        raise SimulationError(f"logic sources missing: {', '.join(missing)}")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "logic"), *map(str, sources)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
 
 
 def settle(options, setup, points, found, cvctrl):
     folder = setup["dir"] / "settle"
+    build_logic(folder)
     tref = 4e-9
     params = {
-        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "trelease": 20e-9,
-        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref - options.phase_error) * FREF),
+        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "treset": 2e-9,
+        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref + options.step) * FREF),
         "tstop_settle": options.settle_us * 1e-6,
     }
 
-    # write the fitted curve, held flat beyond the fitted points
+    # write the fitted curve, held flat beyond the fitted points; the phase is held during preset
     curve = [(0.0, found[0]), *zip(points, found), (setup["vdd"], found[-1])]
     table = ", ".join(f"{volts:.6g}, {hertz:.9g}" for volts, hertz in curve)
     model = (
-        ".subckt fitted_oscillator vctrl excess\n"
-        f"Bphase 0 excess i=pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g}\n"
+        ".subckt fitted_oscillator vctrl excess preset\n"
+        f"Bphase 0 excess i=(pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g})"
+        f" * max(0, 1 - v(preset)/{setup['vdd']})\n"
         ".ends fitted_oscillator\n"
     )
-    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=15)
+    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=20)
     return folder / "settle.txt"
 
 
-def cycles(options, setup, vlock):
-    """Ten reference cycles on transistors, the reference placed just ahead of a divider edge."""
-    base = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
-            "fref": FREF, "vlock": float(vlock)}
-
-    # find the divider edges with the detector held off
-    first = setup["dir"] / "cycles_find"
-    simulate(first, "benches/loop_cycles.sp", base | {"tref": 1e-9, "tenable": 1.0, "tstop_cycles": 110e-9}, setup, minutes=10)
-    time, columns = read(first / "cycles.txt")
-    vdd = setup["vdd"]
-    div = edges(time, column(columns, "div"), vdd)
-    ref = edges(time, column(columns, "ref"), vdd)
-    # a power-up start needs about 30 ns before the oscillator runs and more for its varactor bias
-    div = div[div > 90e-9]
-    if div.size == 0 or ref.size == 0:
-        raise MeasureError("no divider edge after 90 ns with the detector off")
-    chain = ref[0] - 1e-9
-    target = div[0]
-    lead = options.cycle_lead
-    tref = (target - lead - chain) % (1 / FREF)
-    tenable = target - 8e-9
-
-    # run ten cycles from that edge
-    second = setup["dir"] / "cycles"
-    stop = target + 10.2 / FREF
-    elapsed = simulate(second, "benches/loop_cycles.sp", base | {"tref": float(tref), "tenable": float(tenable), "tstop_cycles": float(stop)}, setup, minutes=25)
-    return second / "cycles.txt", target, elapsed / stop
+def release_time(time, columns, vdd):
+    falls = edges(time, column(columns, "preset"), vdd, rising=False)
+    if falls.size == 0:
+        raise MeasureError("the logic never released preset")
+    return float(falls[0])
 
 
-def judge_cycles(path, target, options, vdd):
-    time, columns = read(path)
-    ref = edges(time, column(columns, "ref"), vdd)
-    div = edges(time, column(columns, "div"), vdd)
-    clk = edges(time, column(columns, "clk"), vdd)
-    div = div[div >= target - 1e-12]
-    if div.size < 11:
-        raise MeasureError(f"{div.size} divider edges in the transistor run, 11 needed")
+def model_parameters(setup):
+    """The loop model's parameters, measured at this corner by the block measurements."""
+    try:
+        from benches import blocks
+    except ImportError as error:
+        raise SimulationError(f"the block measurements cannot be loaded ({error})") from None
+    folder = setup["dir"] / "blocks"
+    started = clock.time()
+    try:
+        measured = blocks.measure(blocks.environment_setup(folder), noise=False)
+        path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
+    except blocks.SimulationError as error:
+        raise SimulationError(f"the block measurements failed: {error}") from None
+    print(f"  block measurements: {(clock.time() - started) / 60:.1f} minutes", flush=True)
+    return Path(path)
 
-    # count output cycles in each divider period
-    counts = np.array([np.count_nonzero((clk >= a) & (clk < b)) for a, b in zip(div[:-1], div[1:])])
-    ref = ref[ref >= target - 2e-9]
-    phase = loop_measure.offsets(ref[: div.size], div)
-    # judge the pump's first kick, before the frequency error of the start moves vctrl
-    vctrl = column(columns, "vctrl")
-    first = ref[0]
-    before = np.interp(first - 0.5e-9, time, vctrl)
-    after = np.interp(first + 2e-9, time, vctrl)
-    start = np.interp(target, time, vctrl)
-    end = np.interp(div[-1], time, vctrl)
-    moved_right = np.sign(after - before) == np.sign(phase[0]) and abs(phase[-1]) < abs(phase[0])
-    supply = column(columns, "supply")
-    window = time >= target
-    power = -np.trapezoid(supply[window], time[window]) / (time[-1] - target) * vdd
-    return {
-        "count_errors": float(np.count_nonzero(counts != options.ratio)),
-        "cycles_counted": float(counts.size),
-        "correction_ok": float(moved_right),
-        "first_offset_ps": phase[0] * 1e12,
-        "last_offset_ps": phase[-1] * 1e12,
-        "first_kick_mv": (after - before) * 1e3,
-        "vctrl_move_mv": (end - start) * 1e3,
-        "power_mw": power * 1e3,
-    }
+
+def locking_state():
+    """Code of the sequencer's locking state, read from the RTL."""
+    path = ROOT / "rtl/pll_sequencer.sv"
+    match = re.search(r"\bLOCKING\s*=\s*\d*'d(\d+)", path.read_text()) if path.exists() else None
+    if not match:
+        raise SimulationError(f"no locking state in {path}")
+    return int(match.group(1))
+
+
+def model_step(options, setup, params, step):
+    """The loop model's response to the settling run's phase step, from the same band."""
+    folder = setup["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary, trace = (folder / "rnm.vvp").resolve(), (folder / "trace.txt").resolve()
+    built = subprocess.run(["iverilog", "-g2012", "-s", "pll_rnm_top", "-o", str(binary), "-c", MODEL], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SimulationError(f"the loop model did not compile: {built.stderr.strip()}")
+    arguments = [f"+params={params}", f"+n={options.ratio}", "+mode=step", f"+band={options.band}",
+                 f"+step_ps={step * 1e12:.1f}", f"+release_us={MODEL_RELEASE * 1e6:g}",
+                 f"+tstop_us={(MODEL_RELEASE + options.settle_us * 1e-6 + 0.5e-6) * 1e6:g}", f"+trace={trace}"]
+    started = clock.time()
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", result.stdout + result.stderr):
+        raise SimulationError(f"the loop model failed; see {folder}/run.log")
+    print(f"  loop model: {clock.time() - started:.0f} s, step {step * 1e12:.0f} ps", flush=True)
+    return loop_measure.model_trace(trace, locking_state())
+
+
+def clock_frequency(time, columns, vdd, start, stop):
+    found = edges(time, column(columns, "clk"), vdd)
+    found = found[(found >= start) & (found <= stop)]
+    if found.size < 10:
+        raise MeasureError(f"the output clock did not run from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    return (found.size - 1) / (found[-1] - found[0])
+
+
+def held_operating_point(folder, shift):
+    """The start that a run wrote, as .ic lines, with the filter's nodes moved by shift.
+
+    The dynamic nodes of the counters make the whole loop's operating point close to singular:
+    a run one millivolt of vctrl away can fail to converge, or converge with the counters in
+    another state, which moves every divider edge. The cycle run's operating point is therefore
+    held at the find run's first time point, with only the filter moved to the new start.
+    """
+    path = folder / "nodes.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"no start in {folder}: {error.strerror}") from None
+    held = []
+    for line in lines:
+        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)$", line)
+        if not match:
+            continue
+        node, value = match[1], float(match[2])
+        if re.match(r"(vctrl|xpll\.(pump|mid|xlf\..*))$", node):
+            value += shift
+        held.append(f".ic v({node})={value:.9g}")
+    if not held:
+        raise SimulationError(f"{path} holds no node voltages")
+    return "\n".join(held) + "\n"
+
+
+def free_run(options, setup, name, vstart, stop, aid, held=""):
+    """The whole loop with the detector held off, from vstart; its waveforms."""
+    params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
+              "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=[aid], held_nodes=held)
+    return read(setup["dir"] / name / "cycles.txt")
+
+
+def cycles(options, setup, vlock, slope):
+    """Ten reference cycles on transistors, started in lock with the reference just ahead.
+
+    Two free runs of the whole loop with the detector off span the first half of the cycle window,
+    one from the settled voltage and one moved by its frequency error over the fitted gain. Their
+    secant gives the start, and the second run's divider edges place the reference. Every run
+    takes the same convergence aid, because another operating point moves the divider's edges.
+    """
+    vdd, target_hz = setup["vdd"], options.ratio * FREF
+    window = (CYCLE_WAIT, CYCLE_WAIT + FREE_PERIODS / FREF)
+    for aid in CONVERGENCE + [POWER_UP]:
+        try:
+            # run free over the whole window from the settled voltage, then from the moved one
+            time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid)
+            settled_hz = clock_frequency(time, columns, vdd, *window)
+            first = vlock - (settled_hz - target_hz) / slope
+            print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_free", first - vlock)
+            time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid, held)
+        except SimulationError:
+            continue
+        moved_hz = clock_frequency(time, columns, vdd, *window)
+        gain = (moved_hz - settled_hz) / (first - vlock) if abs(first - vlock) > 1e-3 else slope
+        if gain * slope <= 0 or not 0.3 < gain / slope < 3:
+            gain = slope
+        vstart = first - (moved_hz - target_hz) / gain
+        print(f"  find run: {(moved_hz / target_hz - 1) * 1e6:.0f} ppm at {first:.3f} V, start at {vstart:.3f} V", flush=True)
+
+        # place the reference ahead of the first divider edge of the window, moved for the last step
+        div = edges(time, column(columns, "div"), vdd)
+        ref = edges(time, column(columns, "ref"), vdd)
+        div = div[div > CYCLE_WAIT]
+        if div.size == 0 or ref.size == 0:
+            raise MeasureError(f"no divider edge after {CYCLE_WAIT * 1e9:.0f} ns with the detector off")
+        target = div[0] * (1 - gain * (vstart - first) / target_hz)
+        tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
+
+        # run ten cycles from that edge with the same aid
+        stop = target + 10.5 / FREF
+        params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
+                  "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
+        try:
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_find", vstart - first)
+            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
+        except SimulationError:
+            continue
+        figures = {"vstart_v": vstart, "free_run_error_ppm": (settled_hz / target_hz - 1) * 1e6,
+                   "moved_run_error_ppm": (moved_hz / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
+                   "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
+        return setup["dir"] / "cycles" / "cycles.txt", target, figures
+    raise SimulationError("the cycle runs failed with every convergence aid")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", default="8", help="preset band, or CORNER:BAND,... for each corner")
+    parser.add_argument("--band", default="search", help="preset band or 'search', or CORNER:BAND,... for each corner")
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--pval", type=int, default=8)
     parser.add_argument("--sval", type=int, default=0)
-    parser.add_argument("--phase-error", type=float, default=2e-9)
+    # The logic releases the loop just after a reference edge, so a late divider would reach the
+    # detector first and open a pump pulse of the wrong sign for most of a period. The step is
+    # therefore the divider early.
+    parser.add_argument("--step", type=float, default=-2e-9, help="divider edge after the reference edge at the release (s)")
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
+    parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
+    parser.add_argument("--model-params", help="the loop model's parameters (default: measured at the corner)")
     options = parser.parse_args()
     options.ratio = 4 * options.pval + options.sval
 
@@ -255,39 +399,63 @@ def main():
         return 2
 
     bands = dict(item.split(":") for item in options.band.split(",")) if ":" in options.band else {}
-    try:
-        options.band = int(bands.get(setup["corner"], options.band))
-    except ValueError:
+    options.band = bands.get(setup["corner"], options.band)
+    if options.band != "search" and not options.band.isdigit():
         print(f"loop: no preset band for corner {setup['corner']}", file=sys.stderr)
         return 2
 
+    started = clock.time()
     try:
         setup["kit"] = kit_cells(Path(setup["netlist"]))
         print(f"loop at {setup['corner']}: N = {options.ratio}, band {options.band}, code {options.code}", flush=True)
 
+        # pick the band by the search rule where none is given
+        options.band = search_band(options, setup) if options.band == "search" else int(options.band)
+
         # fit the oscillator at this corner
         points, found, cvctrl = fit_oscillator(options, setup)
-        figures = {"fit_cvctrl_ff": cvctrl * 1e15}
+        figures = {"band": float(options.band), "fit_cvctrl_ff": cvctrl * 1e15}
 
-        # settle with the behavioural oscillator and divider
+        # settle with the behavioural oscillator and divider, the logic in the loop
         data = settle(options, setup, points, found, cvctrl)
         options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, "ref", "div"
         options.settled, options.counted = 32, 64
         figures |= loop_measure.measure(options)
         time, columns = read(data)
+        release = release_time(time, columns, setup["vdd"])
+        figures["release_ns"] = release * 1e9
+        flag, flagged = loop_measure.lock_flag(time, column(columns, "locked"), setup["vdd"], release)
+        figures["lock_flag"] = flag
+        if flag:
+            figures["lock_flag_us"] = flagged * 1e6
+        # compare the loop model's response to the same step
+        transistor = loop_measure.step_response(time, columns, setup["vdd"], release)
+        step = float(transistor[1][0])
+        figures["step_ps"] = step * 1e12
+        try:
+            params = Path(options.model_params).resolve() if options.model_params else model_parameters(setup)
+            model = model_step(options, setup, params, step)
+            figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
+        except (SimulationError, MeasureError) as error:
+            print(f"loop: no model comparison, {error}", file=sys.stderr)
+
         vlock = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
         figures["vlock_v"] = vlock
         slopes = np.diff(found) / np.diff(points)
-        figures["fit_kvco_mhz_per_v"] = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)]) / 1e6
+        slope = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)])
+        figures["fit_kvco_mhz_per_v"] = slope / 1e6
+        print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {vlock:.3f} V", flush=True)
 
         # ten cycles on transistors from the settled control voltage
-        path, start, seconds = cycles(options, setup, vlock)
-        figures |= judge_cycles(path, start, options, setup["vdd"])
-        figures["wall_s_per_us"] = seconds * 1e-6
+        if not options.no_cycles:
+            path, target, found = cycles(options, setup, vlock, slope)
+            time, columns = read(path)
+            figures |= found | loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1)
     except (SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    figures["bench_minutes"] = (clock.time() - started) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
