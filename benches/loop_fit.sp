@@ -5,10 +5,12 @@
 Vdd vdd 0 {vdd}
 Xen en vdd 0 bit level=1
 Xband band3 band2 band1 band0 vdd 0 code4 value={band}
+Xpresel1 presel1 vdd 0 bit level=0
+Xpresel0 presel0 vdd 0 bit level=0
 
 * oscillator with its buffers and their loads
-Xbias en iref_cp vtail ibuf idiv vmid vdd 0 bias
-Xvco lp ln vctrl vtail en vdd 0 vco
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xvco lp ln vctrl vtail vtemp en vdd 0 vco
 Xbank lp ln band3 band2 band1 band0 vdd 0 capbank
 Xcoil lp ln 0 coil_pi
 Xclkbuf lp ln clk ibuf en vdd 0 clkbuf
@@ -20,7 +22,7 @@ Xpre_load pre_n pre vdd 0 sg13g2_inv_1
 * control voltage through the filter, whose impedance carries the varactors' ripple
 Xpreset preset vdd 0 bit level=0
 Vctrl vin 0 {vfit}
-Xlf vin vctrl preset vmid 0 lf
+Xlf vin vctrl mid preset vpre vdd 0 lf
 
 * kick the tank once; an .ic on it stalls the operating point
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)

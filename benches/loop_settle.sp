@@ -6,14 +6,17 @@ Vdd vdd 0 {vdd}
 Xen en vdd 0 bit level=1
 Xreset rst_n vdd 0 pulse_low start=0.5n stop={treset}
 Xcode code3 code2 code1 code0 vdd 0 code4 value={code}
-Xsample sample vdd 0 bit level=0
+Xpresel1 presel1 vdd 0 bit level=0
+Xpresel0 presel0 vdd 0 bit level=0
 Xref ref vdd 0 clock delay={tref} period={1/fref}
 
-* bias, detector, pump and filter on transistors
-Xbias en iref_cp vtail ibuf idiv vmid vdd 0 bias
+* bias, detector, pump, filter and lock detector on transistors; the oscillator's frequency
+* falls as vctrl rises, so the detector's up drives the pump's down inputs
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
 Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb code2 code1 code0 iref_cp pump vdd 0 cp
-Xlf pump vctrl preset vmid 0 lf
+Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd 0 cp
+Xlf pump vctrl mid preset vpre vdd 0 lf
+Xlockdet ref div up dn sample vdd 0 lockdet
 
 * logic on copies of ref and div; it releases preset and enables the detector
 Ain [rst_n sample div ref] [d_rst_n d_sample d_div d_ref] to_logic

@@ -1,18 +1,21 @@
 * pll
 
-.subckt pll ref en pfd_en preset band3 band2 band1 band0 code2 code1 code0 p3 p2 p1 p0 s1 s0
-+ clk_out div pre vctrl lp ln vdd vss
+.subckt pll ref en presel1 presel0 pfd_en preset band3 band2 band1 band0 code2 code1 code0
++ p3 p2 p1 p0 s1 s0 gate clear clk_out div pre sample q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ vctrl lp ln vdd vss
 
 * bias
-Xbias en iref_cp vtail ibuf idiv vmid vdd vss bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd vss bias
 
-* phase detector, pump and filter
+* detector, pump and filter
+* The oscillator's frequency falls as vctrl rises, so the detector's up drives the pump's down
+* inputs and its dn the pump's up inputs.
 Xpfd ref div pfd_en up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb code2 code1 code0 iref_cp pump vdd vss cp
-Xlf pump vctrl preset vmid vss lf
+Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd vss cp
+Xlf pump vctrl mid preset vpre vdd vss lf
 
 * oscillator, bank and coil
-Xvco lp ln vctrl vtail en vdd vss vco
+Xvco lp ln vctrl vtail vtemp en vdd vss vco
 Xbank lp ln band3 band2 band1 band0 vdd vss capbank
 Xcoil lp ln vss coil_pi
 
@@ -20,7 +23,11 @@ Xcoil lp ln vss coil_pi
 Xclkbuf lp ln clk_out ibuf en vdd vss clkbuf
 Xdivbuf lp ln vin_div idiv en vdd vss divbuf
 
-* feedback divider
+* feedback divider and frequency counter
 Xdivider vin_div p3 p2 p1 p0 s1 s0 pre div vdd vss divider
+Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount
+
+* lock detector
+Xlockdet ref div up dn sample vdd vss lockdet
 
 .ends pll
