@@ -245,6 +245,10 @@ time constant of about 25 ns. A smaller capacitor on rep lets the bias kicks of 
 through instead (0.22 pF gave 1.6 % at slow), and a replica of twice the size gave 2.0 % for the
 leading case (hand runs of the pump bench's acquisition loops at slow).
 
+The ±1 % match holds at the corners without device mismatch. Ten DC runs at tt with the kit's
+mismatch models spread the up/down mismatch from -3.9 to +3.9 % (see the note on the mismatch
+spread), mostly from the quarter-unit replica.
+
 The pump loop bench settles at 25 to 26 ps with div ahead of ref at tt, where the pump bench's
 zero-error charge predicts 9.5 ps. The two runs differ in the divider edge (a behavioural
 oscillator's edge squared by kit inverters against a pulse source) and in the largest time step
