@@ -3,10 +3,9 @@
 The trim makes the replica's sink equal its source, so any mismatch between the replica and the
 main units is not corrected. Ten hand DC runs at tt with the kit's mismatch models (mos_tt_mismatch,
 seeds 1 to 10), each of a pump with both currents steered to a held out and mid, gave a net current
-of -3.9 to +3.9 % of Icp at 0.3, 0.6 and 0.9 V, about 2.4 % standard deviation. The replica's
-devices are a quarter of one unit (7.8 µm² of sink gate), so their threshold mismatch alone is
-about 2 % of current, and in some seeds the untrimmed reference copy pushes the trim towards its
-clamp.
+of -3.9 to +3.9 % of Icp at 0.3, 0.6 and 0.9 V, a standard deviation of 2.3 % over the ten seeds. The replica's
+devices are a quarter of one unit (7.8 µm² of sink gate), the smallest matched devices in the
+path, and the spread shrank with a larger replica (below).
 
 A replica of a full unit, with the reference copy Mpx re-centred at 29.0 µm, narrowed the same ten
 seeds to -1.6 to +4.1 % and also brought tt at 125 °C under 1 %. It was not kept: in the
