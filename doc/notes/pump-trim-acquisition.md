@@ -12,5 +12,8 @@ the trim amplifier, whose output is clamped to a few microamperes, needs several
 it back.
 
 Fix: the follower tails take their gates through 49 kΩ and 1 pF, and vcasn and vcasp carry 4 pF
-each. The sink reference is now 0.78 and 0.66 mV off after one cycle at tt and 1.8 to 2.0 mV at
-slow, and within 0.3 mV after two cycles at both.
+each. The trim, read as the current that the amplifier adds to the sink reference, never reaches
+its clamp in the acquisition case. One cycle after the error it is still up to 1.2 % of the sink
+from its settled value at the three corners, and within 0.9 % a cycle later (pump bench). That
+remainder is left open: it comes mostly from the replica node following mid during the error, and
+neither a smaller capacitor on rep nor a larger replica reduced it.

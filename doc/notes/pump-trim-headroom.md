@@ -10,4 +10,5 @@ too low to pull the replica onto mid where the trim is far from its centre.
 
 Fix: the sink reference copy (Mpx) is 4 % narrower than the reference diode, so the untrimmed sink
 balances near the top of the window, where the source's slope makes an offset of the replica node
-costly. The worst mismatch is now 0.70 % at slow and 0.42 % at tt.
+costly. The worst mismatch is now 0.77 % at slow, 0.43 % at tt and 0.26 % at fast (pump bench, with the
+replica's off units of the hot-mismatch note).
