@@ -172,28 +172,36 @@ The measurement is benches/measure/push.py, with its tests in tests/test_measure
 ### Results
 
 The figures come from `signoff sim signoff/pll.toml push --corner CORNER` on the schematics of
-this revision, with the first cut's oscillator and bias (the cells with vtemp are on another
-branch). The tt and fast runs came before the last change to the bench, which only makes a corner
-keep to power-up runs once one has needed it, and neither needed one. A corner takes about 4
-minutes on two cores where the operating point converges, and 8 minutes at the slow corner.
+this revision, with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
+takes about 4 minutes on two cores where the operating point converges. At the slow corner no
+operating point converged, and in a power-up run the integrated oscillator had not started
+160 ns after the supply ramp (the tank's common mode was still rising through 0.39 V, and a kick
+at 80 ns died away), so the slow corner has no figures on the integrated cells.
 
 | figure | tt | slow | fast | budget |
 |---|---|---|---|---|
-| band | 9 | 12 | 5 | |
-| f_ghz | 1.9988 | 1.9901 | 2.0009 | |
-| vco_mhz_per_v | -65.9 | -74.3 (power-up) | -68.2 | 1.5 MHz/V |
-| clkbuf_rise_ps_per_mv | -0.090 | -0.135 | -0.074 | |
-| clkbuf_fall_ps_per_mv | -0.128 | -0.206 | -0.102 | |
-| clkbuf_ps_per_mv | -0.128 | -0.206 | -0.102 | 0.05 ps/mV |
-| divider_ps_per_mv | -0.431 | -0.690 | -0.295 | 0.08 ps/mV |
-| power_up_runs | 0 | 6 | 0 | |
+| band | 11 | not measured | 9 | |
+| f_ghz | 1.9991 | not measured | 2.0122 | |
+| vco_mhz_per_v | +0.55 | not measured | +35.8 | 1.5 MHz/V |
+| clkbuf_rise_ps_per_mv | -0.063 | not measured | -0.043 | |
+| clkbuf_fall_ps_per_mv | -0.092 | not measured | -0.066 | |
+| clkbuf_ps_per_mv | -0.092 | not measured | -0.066 | 0.05 ps/mV |
+| divider_ps_per_mv | -0.388 | not measured | -0.252 | 0.08 ps/mV |
+| power_up_runs | 0 | not measured | 0 | |
 
-Every figure misses its budget. The clkbuf slopes are larger here than in the buffer testbench
-(-0.128 against 0.073 ps/mV at tt), because the bias block and the tank now move with the supply
-as well. A split of the divider chain at tt, timing each node of the two supply runs, gives
+Before the merge, with the first cut's oscillator and bias, the same bench gave -66 (tt), -74
+(slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128, -0.206 and -0.102 ps/mV and the
+divider chain -0.431, -0.690 and -0.295 ps/mV.
+
+The delay slopes miss their budgets at every corner. The clkbuf slopes differ from the buffer
+testbench's (0.073 ps/mV at tt, unsigned), because the bias block and the tank now move with the
+supply as well. A split of the divider chain at tt, on the first cut's oscillator, timing each node of the two supply runs, gives
 -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its final inverter), -0.156 in
 retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output inverter, out of
 -0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of the chain's
-slope. A retiming stage clocked from divbuf's CML outputs, or a regulated supply for divbuf and
-retime, is what the 0.08 ps/mV budget needs. For comparison, the first cut's path through the
+slope. The note 'Divider chain still moves with the supply' records three attempts on retime.
+The best, its first clock inverter on fixed currents, gave -0.295 against -0.388 ps/mV at tt on
+the integrated cells, but it needs bias lines that retime does not have yet. A retiming stage
+clocked from divbuf's CML outputs, or a regulated supply for divbuf and retime, is what the
+0.08 ps/mV budget needs. For comparison, the first cut's path through the
 prescaler, the kit buffer and the counters took about 900 ps at tt before retime.
