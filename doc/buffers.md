@@ -189,7 +189,9 @@ at 80 ns died away), so the slow corner has no figures on the integrated cells.
 | divider_ps_per_mv | -0.388 | not measured | -0.252 | 0.08 ps/mV |
 | power_up_runs | 0 | not measured | 0 | |
 
-Before the merge, with the first cut's oscillator and bias, the same bench gave -66 (tt), -74
+The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the
+oscillator's own bench is the reference for pushing. Before the merge, with the first cut's
+oscillator and bias, the same bench gave -66 (tt), -74
 (slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128, -0.206 and -0.102 ps/mV and the
 divider chain -0.431, -0.690 and -0.295 ps/mV.
 

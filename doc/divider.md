@@ -87,7 +87,8 @@ first one after pre falls at the end of that cycle. It is high for 2 input perio
 otherwise, and its period is N input periods. The div edge passes divbuf, the two clock inverters,
 stage 3 and the output inverter. The two inverters put the sampling edge about 100 ps after the
 input edge at tt, so that at the slow corner and 2.4 GHz the data edge, up to 421 ps after an
-input edge, is still clear of the next sampling edge.
+input edge, is still clear of the next sampling edge. How far the div edge moves with the supply is
+given in the clock buffers document, under Supply pushing.
 
 ### Timing margins
 
