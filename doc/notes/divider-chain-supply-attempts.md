@@ -10,8 +10,8 @@ swings rail to rail, and about 350 ps of such delay lie in the path. Retime need
 clock delay after divbuf's output, so that the slow corner's prescaler edge (up to 421 ps after an
 input edge at 2.4 GHz) is clear of the next sampling edge.
 
-Tried, each as a hand copy of the bench's two supply runs at tt (±12 mV, integrated cells) with
-only the retime subcircuit replaced, judged by
+Tried, each as a hand copy of the bench's two supply runs at tt (±12 mV, integrated cells, and at
+fast where given) with only the retime subcircuit or the divider's last stage replaced, judged by
 `python3 -m benches.measure push --low LOW/push.txt --high HIGH/push.txt --vdd 1.2`:
 
 | attempt | change in retime | divider_ps_per_mv at tt |
@@ -22,14 +22,29 @@ only the retime subcircuit replaced, judged by
 | clock inverters on fixed currents | first clock inverter between an NMOS (1 µm) and a PMOS (2 µm) current source, gates held 0.8 V from ground and from vdd by stand-in sources | -0.295 |
 | both clock inverters on fixed currents | as above, and the second inverter between 3 µm and 6 µm sources | -0.293 |
 | the first, with 0.6 and 1.2 µm sources | | div stops, the clock edge is too slow |
+| CML retiming flip-flop, first clock phase | see below | -0.472 |
+| CML retiming flip-flop, other clock phase | see below | -0.237 |
+| CML flip-flop, faster CML-to-CMOS stage | see below | -0.072 (tt), -0.050 (fast) |
+
+The CML rows replace retime's oscillator-clocked flip-flop by a master-slave pair of CML latches
+(4 µm clock pairs, 2 µm data and hold pairs, 2 kΩ rppd loads, 4 µm by 0.5 µm tails) clocked by
+divbuf's second CML stage (o2p, o2n, brought out as ports in the hand copy), with the CMOS data
+NAND(frame, pre) and its complement on the master's input pair. The slave drives an NMOS pair with
+a PMOS mirror load (6 µm, 16 µm by 0.5 µm tail), whose output drives one 4/2 µm inverter to div.
+The tails' gates are held at 0.65 V by a stand-in source. On the first clock phase the data arrives
+while the slave is transparent, so the prescaler's timing reaches div (-0.369 ps/mV from clock to
+slave output). On the other phase the latches move by under 0.005 ps/mV, and the slope left is the
+CML-to-CMOS stage's. div kept 32 input periods in every run. The slow corner was not run, because
+at that corner the integrated block finds no operating point and does not start from a power-up
+within 160 ns, and the retime margins of the CML flip-flop were not checked.
 
 The starved first inverter also held the retime margins in hand runs of spice/divider.spice at
 2.4 GHz, N = 31: 284 ps after and 134 ps before the sampling edge at slow, 106 and 310 ps at fast.
 Its delay grows with the supply (C·V/I with a fixed I), which offsets part of the other stages.
 
-Fix: none in the cells yet, so the best figure, -0.295 ps/mV, needs a bias that this revision does
-not have. Starving retime's clock inverters needs two bias lines (an NMOS gate voltage and a PMOS
-gate voltage from diodes on a supply-insensitive current, for example divbuf's own nb and pb), so
-retime, spice/divider.spice and the top level gain ports. The plan's 0.08 ps/mV needs more: a
-retiming latch pair in current-mode logic clocked straight from divbuf's second CML stage, with
-one CML-to-CMOS stage after it, would leave about divbuf's own -0.12 ps/mV. That was not tried.
+Fix: none in the cells yet. The best figure, -0.072 ps/mV at tt and -0.050 at fast with the CML
+flip-flop, meets the plan's 0.08 ps/mV there. Building it needs divbuf to bring out o2p and o2n
+and a tail bias (for example its own nb), retime to take them, and spice/divider.spice and the top
+level to carry three more nets. Its margins at 2.4 GHz and the slow corner must then be shown by
+the divider testbench, which will need a CML clock source. The fixed-current clock inverters
+(-0.295 ps/mV) need two bias lines and the same port changes, for a smaller gain.
