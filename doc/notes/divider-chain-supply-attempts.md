@@ -36,7 +36,10 @@ while the slave is transparent, so the prescaler's timing reaches div (-0.369 ps
 slave output). On the other phase the latches move by under 0.005 ps/mV, and the slope left is the
 CML-to-CMOS stage's. div kept 32 input periods in every run. The slow corner was not run, because
 at that corner the integrated block finds no operating point and does not start from a power-up
-within 160 ns, and the retime margins of the CML flip-flop were not checked.
+within 160 ns. On the good phase at tt and 2.0 GHz the data edges lay at least 306 ps after the
+sampling crossing and 120 ps before the next, so at 2.4 GHz and the slow corner (83 ps less period,
+about 100 ps more prescaler delay) the sampling crossing would have to move later, for example by a
+CML delay stage, which moves little with the supply.
 
 The starved first inverter also held the retime margins in hand runs of spice/divider.spice at
 2.4 GHz, N = 31: 284 ps after and 134 ps before the sampling edge at slow, 106 and 310 ps at fast.
