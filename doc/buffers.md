@@ -201,9 +201,9 @@ supply as well. A split of the divider chain at tt, on the first cut's oscillato
 -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its final inverter), -0.156 in
 retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output inverter, out of
 -0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of the chain's
-slope. The note 'Divider chain still moves with the supply' records three attempts on retime.
-The best, its first clock inverter on fixed currents, gave -0.295 against -0.388 ps/mV at tt on
-the integrated cells, but it needs bias lines that retime does not have yet. A retiming stage
-clocked from divbuf's CML outputs, or a regulated supply for divbuf and retime, is what the
-0.08 ps/mV budget needs. For comparison, the first cut's path through the
+slope. The note 'Divider chain still moves with the supply' records the attempts on retime. In
+hand copies of the bench's runs on the integrated cells, a CML retiming flip-flop clocked from
+divbuf's second CML stage, with a stand-in tail bias, gave -0.072 ps/mV at tt and -0.050 at fast,
+against -0.388 and -0.252 for the cells as committed. It needs new ports on divbuf, retime and the
+divider, and its timing at 2.4 GHz and the slow corner is not yet shown, so it is not built here. For comparison, the first cut's path through the
 prescaler, the kit buffer and the counters took about 900 ps at tt before retime.
