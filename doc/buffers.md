@@ -146,17 +146,17 @@ inverter on that supply. vctrl is held at half the nominal supply, referred to g
 5 kΩ of rppd. The oscillator and bias instances are built from the port names of the cells'
 netlists, so the bench runs on the first cut's cells and on those with vtemp, presel and vpre.
 
-The bench first finds the band nearest 2.0 GHz at that vctrl, most significant bit first, and
-then runs 55 ns with the supply 12 mV below and 12 mV above nominal. Each figure compares the
-two runs after 15 ns. Each run starts from an operating point (with a 1 GΩ shunt on every node,
-then without). Where neither converges, as at the slow corner, the run starts from a 2 ns supply
-ramp with uic and lasts 25 ns longer, and every later run of that corner does the same. Both runs
-of a supply pair always start alike. The oscillator of a power-up run still drifts by about
-0.4 MHz in 10 ns while it is measured, because its varactor bias network settles slowly, so
-vco_mhz_per_v from such runs is rough (-58.5 MHz/V at tt against -65.9 MHz/V from an operating
-point), while the delay slopes agree within 1 %. power_up_runs counts them. A delay is taken from the latest tank zero crossing of the same direction
-to the output's crossing of half the supply, and the divider delay is taken on the rising edge of
-div. A positive slope means the delay grows with the supply.
+The bench first finds the band nearest 2.0 GHz at that vctrl, most significant bit first, and then
+runs 55 ns with the supply 12 mV below and 12 mV above nominal. Each figure compares the two runs
+after 15 ns. A delay is taken from the latest tank zero crossing of the same direction to the
+output's crossing of half the supply, and the divider delay is taken on the rising edge of div. A
+positive slope means the delay grows with the supply.  Each run starts from an operating point (with
+a 1 GΩ shunt on every node, then without). Where neither converges, the run starts from a 2 ns
+supply ramp with uic and lasts 25 ns longer, and every later run of that corner does the same. Both
+runs of a supply pair always start alike. The oscillator of a power-up run still drifts by about 0.4
+MHz in 10 ns while it is measured, because its varactor bias network settles slowly, so
+vco_mhz_per_v from such runs is rough (-58.5 MHz/V against -65.9 MHz/V from an operating point,
+first cut's oscillator at tt), while the delay slopes agree within 1 %. power_up_runs counts them.
 
 | figure | meaning |
 |---|---|
@@ -189,21 +189,21 @@ at 80 ns died away), so the slow corner has no figures on the integrated cells.
 | divider_ps_per_mv | -0.388 | not measured | -0.252 | 0.08 ps/mV |
 | power_up_runs | 0 | not measured | 0 | |
 
-The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the
-oscillator's own bench is the reference for pushing. Before the merge, with the first cut's
-oscillator and bias, the same bench gave -66 (tt), -74
-(slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128, -0.206 and -0.102 ps/mV and the
-divider chain -0.431, -0.690 and -0.295 ps/mV.
+The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the oscillator's
+own bench is the reference for pushing. Before the merge, with the first cut's oscillator and bias,
+the same bench gave -66 (tt), -74 (slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128,
+-0.206 and -0.102 ps/mV and the divider chain -0.431, -0.690 and -0.295 ps/mV.
 
 The delay slopes miss their budgets at every corner. The clkbuf slopes differ from the buffer
 testbench's (0.073 ps/mV at tt, unsigned), because the bias block and the tank now move with the
-supply as well. A split of the divider chain at tt, on the first cut's oscillator, timing each node of the two supply runs, gives
--0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its final inverter), -0.156 in
-retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output inverter, out of
--0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of the chain's
-slope. The note 'Divider chain still moves with the supply' records the attempts on retime. In
-hand copies of the bench's runs on the integrated cells, a CML retiming flip-flop clocked from
-divbuf's second CML stage, with a stand-in tail bias, gave -0.072 ps/mV at tt and -0.050 at fast,
-against -0.388 and -0.252 for the cells as committed. It needs new ports on divbuf, retime and the
-divider, and its timing at 2.4 GHz and the slow corner is not yet shown, so it is not built here. For comparison, the first cut's path through the
-prescaler, the kit buffer and the counters took about 900 ps at tt before retime.
+supply as well. A split of the divider chain at tt on the first cut's oscillator, timing each node
+of the two supply runs, gives -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its
+final inverter), -0.156 in retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output
+inverter, out of -0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of
+the chain's slope, although the chain is much shorter than the first cut's path through the
+prescaler, the kit buffer and the counters (about 900 ps at tt).  The note 'Divider chain still
+moves with the supply' records the attempts on retime. In hand copies of the bench's runs on the
+integrated cells, a CML retiming flip-flop clocked from divbuf's second CML stage, with a stand-in
+tail bias, gave -0.072 ps/mV at tt and -0.050 at fast, against -0.388 and -0.252 for the cells as
+committed. It needs new ports on divbuf, retime and the divider, and its timing at 2.4 GHz and the
+slow corner is not yet shown, so it is not built here.
