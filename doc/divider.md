@@ -22,14 +22,14 @@ and retime turns that mark into one rising edge of div per frame. S must be smal
 
 ## Clocking and the mc loop
 
-Every flip-flop is the nine-transistor positive-edge TSPC flip-flop of 'High-speed CMOS circuit
+Every flip-flop of the divider is the nine-transistor positive-edge TSPC flip-flop of 'High-speed CMOS circuit
 technique' (IEEE Journal of Solid-State Circuits, 1989), with logic merged into its first stage
-where the cell needs it. The counters and retime's frame flip-flop
-take their clock through one inverter, so they switch on the falling edge of the prescaler
-output. Only retime's last flip-flop runs on the oscillator clock. The prescaler samples mc through MCx = NAND(mc, out, out2) when out2 rises
-while out is high, which is one input period after out rises. Out is low for 2 input periods in
-both modes, so mc has 3 input periods (1.25 ns at 2.4 GHz) from the falling edge of out before it
-is sampled. On the rising edge it would have one input period (417 ps), which the counters cannot
+where the cell needs it. The counters and retime's frame flip-flop take their clock through one
+inverter, so they switch on the falling edge of the prescaler output. Only retime's last
+flip-flop runs on the oscillator clock. The prescaler samples mc through MCx = NAND(mc, out, out2)
+when out2 rises while out is high, which is one input period after out rises. Out is low for 2
+input periods in both modes, so mc has 3 input periods (1.25 ns at 2.4 GHz) from the falling edge
+of out before it is sampled. On the rising edge it would have one input period (417 ps), which the counters cannot
 meet at the slow corner.
 
 The prescaler output cannot drive the 80 fF of estimated wire on the counters' clock net, so a
