@@ -23,11 +23,10 @@ Vp0 np0 0 PWL(0 {vdd} 112u {vdd} 112.1u 0 115u 0 115.1u {vdd} 118u {vdd} 118.1u 
 XIp1 presel1 np1 vlogic 0 sg13g2_inv_1
 XIp0 presel0 np0 vlogic 0 sg13g2_inv_1
 
-* filter C1 on vpre, as while preset is high, and a 10 uA test current near the end
-XC1a vpre 0 cap_cmim w=97.5e-6 l=97.5e-6 m=1
-XC1b vpre 0 cap_cmim w=97.5e-6 l=97.5e-6 m=1
-XC1c vpre 0 cap_cmim w=97.5e-6 l=97.5e-6 m=1
-XC1d vpre 0 cap_cmim w=97.5e-6 l=97.5e-6 m=1
+* loop filter held at vpre by its preset gates, and a 10 uA test current near the end
+Xlf in vctrl mid preset vpre vl 0 lf
+Vpr npr 0 0
+XIpr preset npr vl 0 sg13g2_inv_1
 Itest vpre 0 PWL(0 0 121u 0 121.01u 10u)
 
 * copy of R1 to read its resistance at this corner
@@ -80,7 +79,7 @@ echo "ibuf_ua = $&ibuf_ua"
 meas tran vtemp_v avg v(vtemp) from=111u to=112u
 echo "vtemp_v = $&vtemp_v"
 
-* vpre into C1 after the fast ramp, within 5 %
+* vpre after the fast ramp, within 5 %
 meas tran vpre_end find v(vpre) at=2.9u
 let vpre_lo = 0.95 * vpre_end
 let vpre_at = 0
@@ -99,6 +98,19 @@ echo "vpre_mid_v = $&vpre_mid_v"
 echo "vpre_low_v = $&vpre_low_v"
 echo "vpre_high_v = $&vpre_high_v"
 echo "vpre_back_v = $&vpre_back_v"
+
+* errors of vpre and vctrl 1 us after each change, in mV
+meas tran e_low find v(vpre) at=113u
+meas tran e_high find v(vpre) at=116u
+meas tran e_back find v(vpre) at=119u
+meas tran c_low find v(vctrl) at=113u
+meas tran c_high find v(vctrl) at=116u
+meas tran c_back find v(vctrl) at=119u
+let vpre_error_mv = 1e3 * max(abs(vecmax(e_low - vpre_low_v)), max(abs(vecmax(e_high - vpre_high_v)), abs(vecmax(e_back - vpre_back_v))))
+let vctrl_error_mv = 1e3 * max(abs(vecmax(c_low - vpre_low_v)), max(abs(vecmax(c_high - vpre_high_v)), abs(vecmax(c_back - vpre_back_v))))
+echo "vpre_error_1us_mv = $&vpre_error_mv"
+echo "vctrl_error_1us_mv = $&vctrl_error_mv"
+
 * A failed meas keeps its old value, so each time is preset and checked.
 let t_low = 0
 let t_high = 0
@@ -124,8 +136,8 @@ end
 
 * source impedance from the 10 uA test current
 meas tran vpre_loaded find v(vpre) at=123.9u
-let vpre_source_kohm = (vpre_back_v - vpre_loaded) / 10u / 1000
-echo "vpre_source_kohm = $&vpre_source_kohm"
+let vpre_source_ohm = (vpre_back_v - vpre_loaded) / 10u
+echo "vpre_source_ohm = $&vpre_source_ohm"
 
 * bias supply power, settled
 meas tran isup avg i(vramp) from=111u to=112u

@@ -89,6 +89,7 @@ foreach temperature $corner -40 125
     set stoptime = "$&stop"
     set half = "$&halfsupply"
     set temp = $temperature
+    * Start with a 1 ps step: with 10 ps the first step failed to converge at some vctrl values.
     tran 1p $stoptime 0 10p
     let vd = v(lp) - v(ln)
     let band = 8 * (v(band3) gt $half) + 4 * (v(band2) gt $half) + 2 * (v(band1) gt $half) + (v(band0) gt $half)

@@ -82,7 +82,7 @@ def sweep(path, vdd):
     table = {}
     charge = np.concatenate([[0.0], np.cumsum(0.5 * (charge_current[1:] + charge_current[:-1]) * np.diff(time))])
     last = None
-    for number, (b, p, start, stop) in enumerate(intervals(time, band, point)):
+    for b, p, start, stop in intervals(time, band, point):
         if stop - start < SHORTEST:
             continue
         if (b, p) in table:

@@ -1,24 +1,26 @@
 # Bias
 
 The bias block holds two references. A constant-gm core gives the buffer currents and vtemp, and a
-current-mode bandgap built on rppd units equal to the filter's R1 gives the pump reference and the
-oscillator's tail reference. A resistor string with a small multiplexer gives vpre, the preset
-level of the loop filter.
+current-mode bandgap built on rppd units gives the pump reference and the oscillator's tail
+reference. A resistor string, a small multiplexer and an amplifier give vpre, the preset level of the
+loop filter.
 
 ## Constant-gm core
 
 The core is two NMOS devices (M2 four times M1, 1 µm long) with an rppd of 2 × 34.5 µm in M2's
-source and a PMOS mirror on top, about 21 µA a side at tt. Both mirrors are cascoded and
-self-biased: R3 lifts the PMOS cascode gate pbc below pb, and Rn lifts the NMOS cascode gate nbc
-above nb, so M1 to M4 keep their drain-source voltages when vdd moves. Without the cascodes the core
-current followed vdd at about 43 %/V, which moved vtemp and through it the oscillator. A weak PMOS
-(0.5 / 8 µm) pulls a start-up node high while the core is off, and that node pulls pb low until
-M1's gate rises. ibuf and idiv are NMOS drains on M1's gate.
+source and a PMOS mirror on top (24 µm by 1 µm), about 22 µA a side at tt. Both mirrors are
+cascoded and self-biased: R3 puts the PMOS cascode gate pbc below pb, and Rn puts the NMOS cascode
+gate nbc above nb, so M1 to M4 keep their drain-source voltages when vdd moves. The PMOS mirror is
+wide so that the stack still leaves the NMOS cascode some headroom at 1.14 V and 125 °C. Without
+the cascodes the core current followed vdd at about 43 %/V, which moved vtemp and through it the
+oscillator. A weak PMOS (0.5 / 8 µm) pulls a start-up node high while the core is off, and that node
+pulls pb low until M1's gate rises. ibuf and idiv are NMOS drains on M1's gate.
 
 vtemp is a cascoded PMOS copy of the core current into about 20 kΩ of rppd, followed by about
 100 kΩ and a 2 pF cap_cmim (0.24 µs). The core current goes as 1/(µR²), so vtemp rises with
-temperature close to proportionally at tt (ratio 1.78 from -40 to 125 °C against 1.71 for an exact
-PTAT voltage). It only drives the compensation varactors of the oscillator, which draw no DC current.
+temperature close to proportionally (see Results). It only drives the compensation varactors of the
+oscillator, which draw no DC current. Its supply sensitivity is what remains of the core's, about
+40 mV/V at tt and up to 90 mV/V at slow.
 
 ## Pump and oscillator reference
 
@@ -46,9 +48,10 @@ flat within about 2 % over temperature, and its cascode keeps it within 0.02 %/V
 
 ## vpre
 
-vpre is the filter's preset level. A string of four equal rppd resistors (6 kΩ each) from vdd to an
-NMOS switch on en gives vdd/4, vdd/2 and 3vdd/4. Two levels of transmission gates pick one of them:
-presel0 chooses within a pair, presel1 chooses the pair.
+vpre is the filter's preset level. A string of rppd from vdd to an NMOS switch on en gives taps at
+vdd/12, vdd/6 and vdd/4 (one 54 kΩ resistor over three of 6 kΩ). Two levels of transmission gates
+pick one of them, presel0 within a pair and presel1 between the pairs, and an amplifier with a gain
+of three drives vpre:
 
 | presel1 | presel0 | vpre |
 |---|---|---|
@@ -57,10 +60,17 @@ presel0 chooses within a pair, presel1 chooses the pair.
 | 1 | 0 | 3 vdd/4, about vdd - 0.3 V |
 | 1 | 1 | vdd/2 |
 
-The ends follow vdd in ratio, so at 1.14 V they are 0.285 V and 0.855 V, and at 1.26 V 0.315 V and
-0.945 V, 15 mV beyond the control window at the low supply. The source impedance is about 7 kΩ, so
-the filter's 57 pF settles with a time constant near 0.4 µs. Allow 2.5 µs after a change of presel
-before a count that depends on vpre (see Results).
+The amplifier has a PMOS input pair (40 µm by 1 µm), whose inputs of 0.1 to 0.3 V stay inside its
+common-mode range at 1.14 V, an NMOS mirror load, an NMOS output stage with a PMOS current source of
+about 115 µA, Miller compensation of 1.35 pF with a 1 kΩ zero resistor, and a 20 kΩ and 10 kΩ
+feedback divider. It carries the current that charges the filter's C1 through R1 while preset is
+high, and its output resistance is 60 to 100 Ω (see Results). The levels follow vdd in ratio, so
+at 1.14 V they are 0.285 V and 0.855 V nominally, and at 1.26 V 0.315 V and 0.945 V. When en is low,
+vpre is pulled to vss.
+
+Note that vctrl under preset also depends on the filter's own preset gates. R1's charging current
+passes the gate on in, and R3 passes part of that drop to vctrl, so vctrl can lag vpre by several
+millivolts for a microsecond or two after a change of presel (see Results).
 
 ## Ports
 
@@ -73,16 +83,18 @@ before a count that depends on vpre (see Results).
 | ibuf | out (sink) | 50 µA for clkbuf |
 | idiv | out (sink) | 50 µA for divbuf |
 | vtemp | out | about 0.35 to 0.63 V from -40 to 125 °C at tt, for the compensation varactors |
-| vpre | out | filter preset level |
+| vpre | out | filter preset level, low impedance |
 | vdd, vss | supply | |
 
 ## Testbench
 
 benches/bias.sp ramps the supply through a 5 Ω rppd, first in 100 ns, then off for 5 µs, then in
 100 µs. Each current output sinks from a diode-connected PMOS of its consumer's size on a steady
-supply, and vpre carries the filter's 57 pF. A current passes when it is within 5 % of its settled
-value 2 µs after each ramp. After the second ramp presel steps through 00, 01, 10 and 11, three
-microseconds apart, and a 10 µA test current on vpre gives its source impedance. iref_cp × R1 uses
+supply, and vpre drives the loop filter (lf) with its preset gates on. A current passes when it is
+within 5 % of its settled value 2 µs after each ramp. After the second ramp presel steps through 00,
+01, 10 and 11, three microseconds apart. The testbench prints the levels, the time each takes to come
+within 1 mV, the largest error of vpre and of vctrl 1 µs after a change, and the output impedance
+from a 10 µA test current. iref_cp × R1 uses
 the resistance of an R1 copy read in the same run. The testbench then repeats the fast ramp at -40
 and 125 °C and prints iref_cp × R1 and vtemp at both ends. Run it with
 
@@ -90,7 +102,34 @@ and 125 °C and prints iref_cp × R1 and vtemp at both ends. Run it with
 
 ## Results
 
-RESULTS_TABLE
+Schematic with wire loads, `signoff sim signoff/pll.toml bias --corner NAME` (tt, slow, fast); the
+temperature ends are the testbench's own runs at -40 and 125 °C with the corner's process, supply and
+passives.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| startup_ok | 1 | 1 | 1 |
+| iref_cp (µA) | 49.8 | 44.2 | 56.1 |
+| R1 copy (Ω) | 8486 | 9519 | 7570 |
+| iref_cp × R1 at the corner (V) | 0.4225 | 0.4211 | 0.4250 |
+| iref_cp × R1 at -40 °C (V) | 0.4224 | 0.4208 | 0.4250 |
+| iref_cp × R1 at 125 °C (V) | 0.4302 | 0.4211 | 0.4388 |
+| vtail (µA) | 199.7 | 178.0 | 224.9 |
+| ibuf (µA) | 53.1 | 61.5 | 51.1 |
+| vtemp at -40 / corner / 125 °C (V) | 0.327 / 0.433 / 0.647 | 0.313 / 0.612 / 0.612 | 0.343 / 0.343 / 0.688 |
+| vpre at 00, 01, 10 (V) | 0.598, 0.299, 0.897 | 0.564, 0.276, 0.849 | 0.630, 0.316, 0.944 |
+| vpre within 5 % after the 100 ns ramp (ns) | 7 | 26 | 6 |
+| vpre within 1 mV after presel 01, 10, 11 (ns) | 498, 127, 423 | 867, 1050, 583 | 397, 142, 96 |
+| largest vpre error 1 µs after a change (mV) | 0.70 | 1.09 | 0.46 |
+| largest vctrl error 1 µs after a change (mV) | 5.2 | 9.1 | 2.7 |
+| vpre output resistance (Ω) | 74 | 96 | 64 |
+| power (mW) | 0.42 | 0.44 | 0.43 |
+
+iref_cp × R1 stays within -0.4 % and +3.9 % of tt over every corner and both temperature ends, so
+the rest of the ±8 % window is left for the pump. The vctrl error 1 µs after a change is the drop of
+R1's charging current across the filter's preset gates, which are part of lf. vpre sits 3 to 9 mV
+below vdd/4, vdd/2 and 3 vdd/4 at slow and 2 to 3 mV below at tt, the amplifier's offset times its
+gain of three.
 
 ## Drawing
 

@@ -3,8 +3,9 @@
 ## Seen
 
 With the turned-round varactors, a single-band run at tt gave 1.9670 GHz when read 15 ns after the
-kick, 1.9688 GHz at 25 ns, 1.9691 GHz at 40 ns and 1.9692 GHz at 60 ns. A staircase of vctrl steps
-12 ns apart gave gains that differed by up to 15 % from single runs at each point.
+kick, 1.9688 GHz at 25 ns, 1.9691 GHz at 40 ns and 1.9692 GHz at 60 ns. Later, a staircase of
+vctrl steps 10 ns apart read band 12 at slow up to 1.4 MHz away from one with 40 ns steps, and the
+first bands after a band3 toggle read 2 to 15 MHz off.
 
 ## Cause
 
@@ -16,14 +17,14 @@ the regulated tail cascode each took 100 to 200 ns from the operating point.
 
 ## Fix
 
-The bank plates are biased through 5 kΩ (8 ns) and the varactor sources and drains through 2 kΩ
-(4 ns). The offset ladder and the gc stack run at about 150 µA and 45 µA, so that their taps
-recover within a few tens of nanoseconds. The bench now starts the oscillator once per temperature,
-waits 200 ns, and then walks every band and vctrl point in one transient, 25 ns after a band change
-and 10 ns after a vctrl step, so that only small steps have to settle.
+The bank plates are biased through 5 kΩ from a buffer and pulled down while switched in, and the
+varactor sources and drains through 2 kΩ (4 ns). The offset ladder and the gc stack run at about
+150 µA and 45 µA, so that their taps recover within a few tens of nanoseconds. The bench starts the
+oscillator once per temperature and holds vctrl at each point while it walks every band, so that
+vctrl steps only four times a run. It reads the first band 150 ns after the kick, each band 12 ns
+after it is selected (36 ns after the band3 toggle) and each vctrl point 48 ns after its step.
 
 ## Run
 
-Hand runs of a single band with reads 15 to 90 ns after the kick at tt; then
-`signoff sim signoff/pll.toml vco --corner tt` against single-band runs with 15 ns steps after a
-200 ns start (bands 3 and 4 at slow).
+Hand runs of a single band with reads 15 to 90 ns after the kick at tt; staircases with 10, 20 and
+40 ns steps at band 12, slow; `signoff sim signoff/pll.toml vco --corner slow` against those.
