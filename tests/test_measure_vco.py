@@ -94,16 +94,11 @@ def test_search_and_hold(tmp_path):
     write_corner(tmp_path, law)
     figures = run(tmp_path)
 
-    # at mid-window (0.6 V) band b runs at 1.7775 GHz + 17 MHz b + 0.1 MHz/K (T - 27)
-    cold_mid = [law(b, 0.6, -40) for b in range(16)]
-    nearest = min(range(16), key=lambda b: abs(cold_mid[b] - 2.0e9))
-    assert figures["kvco_band_n32"] == min(range(16), key=lambda b: abs(law(b, 0.6, 27) - 2.0e9))
-
-    # the band picked cold, judged hot, holds 2.0 GHz between its ends at 0.3 V and 0.9 V
-    high = law(nearest, 0.3, 125)
-    low = law(nearest, 0.9, 125)
-    hot_margin = min(high - 2.0e9, 2.0e9 - low) / 1e6
-    assert figures["temp_hold_margin_mhz"] <= hot_margin + 0.3
+    # At -40 C band b runs at 1.7708 GHz + 17 MHz b at 0.6 V: band 13 counts 1019 and band 14 counts
+    # 1028 against 1024, so the search takes band 14. At 125 C band 14 spans 2.0028 to 2.0478 GHz,
+    # 2.8 MHz above the target at its low end.
+    assert figures["temp_hold_margin_mhz"] == pytest.approx(-2.8, abs=0.2)
+    assert figures["kvco_band_n32"] == 13
     assert figures["drift_mid_mhz"] == pytest.approx(16.5, abs=0.3)
 
 

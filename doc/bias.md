@@ -27,7 +27,7 @@ oscillator, which draw no DC current. Its supply sensitivity is what remains of 
 The current-mode bandgap works on pnpMPA devices (one emitter against four). Three equal PMOS
 sources (4 / 2 µm) feed the single pnp with a string of twelve R1 units across it, and one R1 unit
 in series with the four pnp, also with twelve R1 units across. Every resistor is an rppd of
-2 × 65.4 µm. The branch current is Vbe/(12 R) + VT ln 4 / R, so the current times an R1 unit
+2 × 65.4 µm, in a fixed ratio to the filter's R1. The branch current is Vbe/(12 R) + VT ln 4 / R, so the current times an R1 unit
 depends only on resistor ratios, Vbe and VT, and with four emitters the two terms cancel in
 temperature. The amplifier compares taps four units above vss on both strings, and its output
 drives Mg into the master diode Mgd of the three sources. A second start-up pulls the master's gate
@@ -39,12 +39,13 @@ ratio at any output voltage:
 
 | output | copy of Mr | current at tt |
 |---|---|---|
-| iref_cp | 8 fingers of 4 µm | 49.6 µA |
-| vtail | 32 fingers of 4 µm | 198 µA |
+| iref_cp | 8 fingers of 4 µm | 49.8 µA |
+| vtail | 32 fingers of 4 µm | 199.7 µA |
 
 vtail used to come from the constant-gm core, whose current rises from about 155 to 268 µA between
 -40 and 125 °C. That moved the oscillator's amplitude and with it its frequency. The bandgap copy is
-flat within about 2 % over temperature, and its cascode keeps it within 0.02 %/V of the supply.
+flat within about 1 % from -40 to 125 °C, and with its cascode it moves by about 1 %/V with the
+supply.
 
 ## vpre
 
@@ -82,7 +83,7 @@ millivolts for a microsecond or two after a change of presel (see Results).
 | vtail | out (sink) | 200 µA into the oscillator's reference |
 | ibuf | out (sink) | 50 µA for clkbuf |
 | idiv | out (sink) | 50 µA for divbuf |
-| vtemp | out | about 0.35 to 0.63 V from -40 to 125 °C at tt, for the compensation varactors |
+| vtemp | out | about 0.33 to 0.65 V from -40 to 125 °C at tt, for the compensation varactors |
 | vpre | out | filter preset level, low impedance |
 | vdd, vss | supply | |
 
@@ -93,18 +94,18 @@ benches/bias.sp ramps the supply through a 5 Ω rppd, first in 100 ns, then off 
 supply, and vpre drives the loop filter (lf) with its preset gates on. A current passes when it is
 within 5 % of its settled value 2 µs after each ramp. After the second ramp presel steps through 00,
 01, 10 and 11, three microseconds apart. The testbench prints the levels, the time each takes to come
-within 1 mV, the largest error of vpre and of vctrl 1 µs after a change, and the output impedance
-from a 10 µA test current. iref_cp × R1 uses
-the resistance of an R1 copy read in the same run. The testbench then repeats the fast ramp at -40
-and 125 °C and prints iref_cp × R1 and vtemp at both ends. Run it with
+within 1 mV, the largest error of vpre and of vctrl 1 µs after a change, and the output resistance
+from a 10 µA test current. iref_cp × R1 uses the resistance of an R1 copy (2 × 65.4 µm) read in the
+same run. The testbench then repeats the fast ramp at -40 and 125 °C and prints iref_cp × R1 and
+vtemp at both ends. Run it with
 
     signoff sim signoff/pll.toml bias --corner tt
 
 ## Results
 
-Schematic with wire loads, `signoff sim signoff/pll.toml bias --corner NAME` (tt, slow, fast); the
-temperature ends are the testbench's own runs at -40 and 125 °C with the corner's process, supply and
-passives.
+Schematic with wire loads, `signoff sim signoff/pll.toml bias --corner NAME` at tt, slow and fast,
+on the cells of commit 9ea9cad. The temperature ends are the testbench's own runs at -40 and 125 °C
+with the corner's process, supply and passives.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -133,4 +134,13 @@ gain of three.
 
 ## Drawing
 
-DRAWING_RUN
+The sheet is drawn from cells/drawing/bias.py with the project's drawing tool:
+
+```
+python3 tools/schematic/draw.py draw bias
+```
+
+The run netlisted the drawn sheet and the sheet it replaced, which held the same devices joined
+only by labels, and compared them with netgen and the kit's setup ("Circuits match uniquely") and
+instance by instance (every instance kept its nets and parameters), before it replaced the sheet.
+The results above are from the drawn sheet.

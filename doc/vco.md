@@ -16,8 +16,10 @@ reference branch is a self-biased cascode: MD (280 µm by 0.5 µm) and its casco
 Only about 0.28 V is left above ptop at 1.14 V, which is too little for a plain cascode. The tail
 cascode MTC is therefore regulated. MR1 and MR2 (40 µm by 2 µm, gates on vtail) compare MT's drain
 pc with MD's drain x, and the mirror MN3 and MN4 (6 µm by 4 µm) drives MTC's gate vcg, so that MT
-keeps MD's drain-source voltage whatever the supply and the tank's common mode. MT then stays in
-saturation at 1.14 V even where MTC itself runs with less than 0.1 V. MCL holds vcg near 0.45 V
+keeps MD's drain-source voltage whatever the supply and the tank's common mode. At slow (1.14 V,
+125 °C) MT runs with 0.17 V across it, at the model's saturation voltage (0.17 V), and MTC with
+0.11 to 0.14 V, below its own. The regulation, not MTC's output resistance, holds the tail current,
+which moves by about 0.5 %/V with the supply. MCL holds vcg near 0.45 V
 while the oscillator starts, because the operating point puts ptop above x and would otherwise
 leave vcg at ground for several hundred nanoseconds.
 
@@ -47,12 +49,12 @@ that the taps recover quickly from the charge that each vctrl step pushes into t
 
 ## Temperature compensation
 
-With the offsets fixed and the tail flat, a fixed band still falls by about 11 MHz from -40 to
-125 °C at tt, mostly because the pairs' and the bank's capacitance grows with temperature and the
+With the offsets fixed and the tail flat, a fixed band still fell by about 11 MHz from -40 to
+125 °C at tt in hand runs without the pair, mostly because the pairs' and the bank's capacitance grows with temperature and the
 varactors' threshold falls. The compensation pair cancels this drift. Each side is an
-sg13_lv_nmos varactor (40 µm by 0.5 µm) with its source and drain on vtemp and its gate coupled to
+sg13_lv_nmos varactor (50 µm by 0.5 µm) with its source and drain on vtemp and its gate coupled to
 the tank through a 32 × 32 µm cap_cmim and biased from gc through 2 kΩ. gc is the top of two
-diode-connected NMOS devices fed by a cascoded copy of the reference (about 45 µA), so it falls
+diode-connected NMOS devices fed by a cascoded copy of the reference (about 40 µA), so it falls
 with temperature and follows the NMOS threshold over process. As the temperature rises, vtemp rises
 and gc falls, the pair's capacitance drops, and the frequency rises by about the amount the rest of
 the tank loses.
@@ -109,10 +111,12 @@ Each temperature is one transient with 10 ps steps (50 a 2 GHz cycle), started b
 kick. vctrl is held at each of five points from 0.3 V to vdd - 0.3 V in turn (three points at the
 temperature ends), and at each point every band is visited in Gray order, forwards and backwards in
 turn, so that only one band bit toggles at a time and vctrl steps only where a pass ends. The first
-band is read 150 ns after the kick, each band 12 ns after it is selected and each vctrl step 48 ns
-after it, and the frequency is taken over the last 5 ns of each dwell. The testbench runs the
-corner's own temperature and then whichever of -40 and 125 °C it is not, and writes one waveform
-file for each. Hand runs with 40 ns dwells agree with the testbench within 0.3 MHz.
+band is read 150 ns after the kick, each band 12 ns after it is selected (36 ns after the band3
+toggle in the middle of a pass) and each vctrl point 48 ns after its step, and the frequency is
+taken over the last 5 ns of each dwell. The testbench runs the corner's own temperature and then
+each of -40 and 125 °C that differs from it, and writes one waveform file for each. Hand runs of single bands that start 300 ns before the first reading and dwell
+40 ns at each point (band 13 at slow, band 8 at fast) agree with the testbench within 0.7 MHz, the
+testbench reading lower as its run goes on.
 
 The post-processing (benches/measure/vco.py) reads the files and prints:
 
@@ -154,17 +158,95 @@ make netlists
 signoff sim signoff/pll.toml vco --corner tt
 ```
 
-A corner takes about 11 minutes (tt, three temperatures) or 8 minutes (slow and fast, two) on one
-core of this machine.
+A corner takes 13 to 19 minutes at tt (three temperatures) and about 13 minutes at slow and fast
+(two) on one core of this machine while it is shared (see Measured results).
 
 ## Measured results
 
-MEASURED_TABLE
+Schematic with wire loads, `signoff sim signoff/pll.toml vco --corner NAME` on the cells of
+commit 9ea9cad. Each column is one run at the corner's process, supply and passives. Figures at the
+corner are at its own temperature. The hold margin, h and the drift also use the runs at -40 and
+125 °C.
+
+| figure | tt | slow | fast | limit or aim |
+|---|---|---|---|---|
+| fmin_ghz, band 0 at vdd - 0.3 V | 1.811 | 1.758 | 1.863 | at most 1.925 |
+| fmax_ghz, band 15 at 0.3 V | 2.114 | 2.063 | 2.158 | at least 2.015 |
+| overlap_min_mhz | 25.6 | 19.5 | 30.3 | at least 1 |
+| band step at mid-window (MHz) | 14.6 to 20.7 | 14.7 to 21.1 | 14.2 to 19.8 | |
+| temp_hold_margin_mhz | 13.4 | 16.9 | 16.9 | at least 0 |
+| band picked for N = 32, N = 31 | 10, 7 | 13, 10 | 8, 4 | |
+| gain over the weaker half, N = 32 (MHz/V) | 78.2 | 80.2 | 72.6 | at least 65 |
+| gain over the weaker half, N = 31 (MHz/V) | 74.5 | 75.8 | 68.1 | |
+| h, N = 32 and N = 31 (MHz) | 21.9, 20.5 | 18.7, 18.0 | 21.2, 19.5 | at least 15.6 and 14.7 |
+| gain between adjacent points, N = 32 band (MHz/V) | 69 to 87 | 72 to 88 | 66 to 86 | |
+| gain next to mid-window (MHz/V) | 84.8 | 85.7 | 82.6 | about 75 |
+| reach of lock from mid-window (V) | 0.18 | 0.20 | 0.19 | |
+| kvco_lock_ratio | 1.14 | 1.18 | 1.18 | at most 1.25 |
+| drift -40 to 125 °C, mid-window, N = 32 band (MHz) | -0.3 | +0.2 | -0.5 | |
+| drift, largest over both bands and window ends (MHz) | 2.4 | 3.1 | 2.2 | at most 4 |
+| cvctrl_ff, mid-window | 1647 | 1538 | 1829 | |
+| cvctrl over the window (fF) | 1219 to 2106 | 1149 to 1959 | 1300 to 2329 | |
+| amplitude_v, weakest band and point | 0.677 | 0.558 | 0.754 | |
+| power_mw, oscillator alone | 6.13 | 5.17 | 7.30 | about 6 at tt |
+| wall time of the run (s) | 1118 | 759 | 770 | |
+
+The gain falls as vctrl rises and peaks a little below mid-window. At tt the N = 32 band (band 10)
+runs at 2.0146, 2.0042, 1.9912, 1.9788 and 1.9676 GHz at vctrl 0.30, 0.45, 0.60, 0.75 and 0.90 V
+(segment gains 69, 87, 82 and 75 MHz/V).
+cvctrl rises with vctrl, from about 1.2 pF at 0.375 V to 2.1 pF at 0.825 V at tt, because more of
+each varactor is inverted. It is the average over the cycle while the oscillator runs, and it is
+the loop filter's last capacitor.
+
+doc/img/tuning_tt.png shows every band at -40 and 125 °C from the tt run, drawn by
+`python3 tools/plot_tuning.py build/sim-vco-tt/spec/vco/tt doc/img/tuning_tt.png --vdd 1.2`.
+
+The tt run took 1118 s on a machine with seven other simulations running; an earlier tt run of the
+same schedule took 830 s. The slow and fast corners run two temperatures and take about two
+thirds of that.
 
 ## Supply pushing
 
-PUSHING
+Hand runs of the testbench's circuit at the bands that the search picks at each corner, with
+vctrl held at mid-window and vdd stepped by ±12 mV, read 170 to 195 ns after the kick. The bias
+block was either on the same supply or held at the nominal supply, which separates its share. The
+cells are those of commit 9ea9cad.
+
+| corner | band (N) | pushing, bias on the same supply (MHz/V) | pushing, bias held (MHz/V) |
+|---|---|---|---|
+| tt | 11 (32) | 0.0 | -1.3 |
+| tt | 7 (31) | -1.3 | |
+| slow | 13 (32) | +2.7 | +1.3 |
+| slow | 10 (31) | +2.8 | |
+| fast | 8 (32) | +2.7 | -1.7 |
+| fast | 4 (31) | +0.3 | |
+
+The ripple budget allows 1.5 MHz/V at the locked band, so the slow corner and band 8 at the fast
+corner miss it. Three paths remain, and they partly cancel:
+
+- vtemp follows vdd by 40 to 90 mV/V through the constant-gm core, and the compensation varactors
+  turn that into +1.3 to +4.3 MHz/V.
+- A switched-in bank pair pushes negatively, because its switch gate sits at vdd and its resistance
+  falls as vdd rises.
+- A switched-out pair pushes positively, because its plates sit at vdd and their junction
+  capacitance falls as vdd rises.
+
+At tt band 0 gives -3.3 MHz/V and band 15 +2.9 MHz/V (bias on the same supply, before the last
+change of the bias core). The tail no longer contributes: the regulated cascode holds its current
+within 0.5 %/V. The next step is a supply-independent vtemp (for example from the pump reference's
+ΔVbe), which would remove the first path.
 
 ## Drawing
 
-DRAWING_RUN
+The sheets are drawn from cells/drawing/vco.py and cells/drawing/capbank.py with the project's
+drawing tool:
+
+```
+python3 tools/schematic/draw.py draw vco
+python3 tools/schematic/draw.py draw capbank
+```
+
+Each run netlisted the drawn sheet and the sheet it replaced, which held the same devices joined
+only by labels, and compared them with netgen and the kit's setup ("Circuits match uniquely") and
+instance by instance (every instance kept its nets and parameters), before it replaced the sheet.
+The results above are from the drawn sheets.
