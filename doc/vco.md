@@ -118,6 +118,12 @@ each of -40 and 125 °C that differs from it, and writes one waveform file for e
 40 ns at each point (band 13 at slow, band 8 at fast) agree with the testbench within 0.7 MHz, the
 testbench reading lower as its run goes on.
 
+After the kick the frequency comes within 0.5 MHz of its final value at 100 ns and within 0.1 MHz
+from 150 ns on (band 11, vctrl 0.6 V, tt, hand run of the testbench's circuit). The regulated tail
+cascode, gc and the offset taps set this time. Start a transient of the oscillator with a 1 ps step
+(`tran 1p T 0 10p`), because a first step of 10 ps fails to converge at some vctrl values and
+temperatures.
+
 The post-processing (benches/measure/vco.py) reads the files and prints:
 
 | figure | meaning |
