@@ -663,30 +663,17 @@ wrdata pfd v(up) v(dn)
 def lockdet_delay(setup, overlap):
     """The lock detector's delay D behind ref: the static phase error at which sample sets, plus the overlap.
 
-    Returns None where the netlist has no lock detector.
+    The error is found by bisection inside one deck, from 0.2 to 2.6 ns of reference lead, to
+    about 75 ps; the second reference cycle is judged. Returns None where the netlist has no lock detector.
     """
     if "lockdet" not in setup.ports:
         return None
-    offsets = np.concatenate([np.arange(0.2e-9, 2.4e-9, 0.2e-9)])
-    found = lockdet_runs(setup, "lockdet_coarse", offsets)
-    first = next((offset for offset, sampled in zip(offsets, found) if sampled), None)
-    if first is None or first == offsets[0]:
-        raise SimulationError("lockdet: sample never sets, or sets at every offset tried")
-    fine = np.arange(first - 0.2e-9, first + 1e-12, 0.02e-9)
-    found = lockdet_runs(setup, "lockdet_fine", fine)
-    threshold = next(offset for offset, sampled in zip(fine, found) if sampled)
-    return float(threshold + overlap)
-
-
-def lockdet_runs(setup, name, offsets):
-    """For each offset of the reference ahead of div, whether sample is set on the last cycles."""
-    table = control_vectors({"offsets": list(offsets)})
     body = f"""
 .param lead=1n
 {DRIVERS}
 Vdd vdd 0 {{vdd}}
-Vref_src ref_src 0 pulse(0 {{vdd}} {{4n-lead}} 100p 100p 7.9n 16n)
-Vdiv_src div_src 0 pulse(0 {{vdd}} 4n 100p 100p 7.9n 16n)
+Vref_src ref_src 0 pulse(0 {{vdd}} {{3n-lead}} 100p 100p 7.9n 16n)
+Vdiv_src div_src 0 pulse(0 {{vdd}} 3n 100p 100p 7.9n 16n)
 Xr1 ref_n ref_src vdd 0 sg13g2_inv_1
 Xr2 ref ref_n vdd 0 sg13g2_inv_4
 Xd1 div_n div_src vdd 0 sg13g2_inv_1
@@ -697,23 +684,46 @@ Xd2 div div_n vdd 0 sg13g2_inv_4
 Csample sample 0 20f
 .control
 option method=trap
-{table}
-foreach job {' '.join(str(index) for index in range(len(offsets)))}
-  let lead_now = offsets[$job]
+let low = 0.2n
+let high = 2.6n
+let tries = 0
+while tries < 7
+  if tries = 0
+    let lead_now = low
+  end
+  if tries = 1
+    let lead_now = high
+  end
+  if tries > 1
+    let lead_now = (low + high) / 2
+  end
   alterparam lead=$&lead_now
   reset
-  tran 10p 54n 0 10p
-  meas tran high avg v(sample) from=37n to=52n > /dev/null
-  echo "sampled $job $&high"
+  tran 20p 31n 0 20p
+  meas tran level avg v(sample) from=23n to=30n > /dev/null
+  let sampled_now = level gt {setup.vdd / 2:.4f}
+  echo "sampled $&tries $&lead_now $&sampled_now"
+  if tries > 1
+    if sampled_now
+      let high = lead_now
+    else
+      let low = lead_now
+    end
+  end
+  let tries = tries + 1
   destroy all
 end
+echo "threshold $&low $&high"
 .endc
 """
-    _, log = run_deck(setup, name, body, minutes=5)
+    _, log = run_deck(setup, "lockdet", body, minutes=6)
     rows = results(log, "sampled")
-    if len(rows) != len(offsets):
-        raise SimulationError(f"{name}: {len(rows)} of {len(offsets)} runs")
-    return [row[1] > setup.vdd / 2 for row in rows]
+    bounds = results(log, "threshold")
+    if len(rows) != 7 or len(bounds) != 1:
+        raise SimulationError("lockdet: the bisection did not finish")
+    if rows[0][2] or not rows[1][2]:
+        raise SimulationError("lockdet: sample must be clear at 0.2 ns of lead and set at 2.6 ns")
+    return float(np.mean(bounds[0]) + overlap)
 
 
 # oscillator noise
