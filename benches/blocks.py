@@ -1108,7 +1108,9 @@ def tuning(setup, levels):
         Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
         Point(band, lock, supply_step=SUPPLY_STEP, long=True), Point(band, lock, supply_step=-SUPPLY_STEP, long=True),
     ]
-    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around, chain=True), tau)
+    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around), tau)
+    chained = [Point(band, lock, supply_step=step, extend=True) for step in (0.0, SUPPLY_STEP, -SUPPLY_STEP)]
+    chain_flat, chain_plus, chain_minus = oscillator_points(setup, "tuning_chain", chained, chain=True)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
@@ -1117,8 +1119,8 @@ def tuning(setup, levels):
         lock_vctrl=lock, lock_band=band,
         pushing=(plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
         clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
-        divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
-        divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
+        divider_sensitivity=(chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP),
+        divider_delay=chain_flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
         settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
     )

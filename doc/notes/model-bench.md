@@ -44,10 +44,10 @@ one core:
 2. The two chosen bands at seven points from 0.3 V to vdd - 0.3 V, and at mid-window at each
    temperature end. The fit is repeated with these points. The chosen bands keep their measured
    curves, and the other bands take the fit's.
-3. The N = 32 band at its lock point, with divbuf driving the prescaler and retime: the supply
-   stepped by ±12 mV for 160 ns (pushing from the last 20 ns, clkbuf and divider delay
-   sensitivity over the whole run), and vctrl stepped by 20 mV against an unstepped run
-   (capacitance at vctrl).
+3. The N = 32 band at its lock point: the supply stepped by ±12 mV for 160 ns (pushing from the
+   last 20 ns, clkbuf's delay over the whole run), vctrl stepped by 20 mV against an unstepped run
+   (capacitance at vctrl), and three short runs at 0 and ±12 mV with divbuf driving the prescaler
+   and retime (the divider chain's delay and its sensitivity).
 
 ## Loop figures
 
