@@ -940,7 +940,7 @@ wrdata {name}_noise onoise_spectrum
 
 # tuning curves
 
-CURVE_POINTS = 7
+CURVE_POINTS = 5
 BASIS_BANDS = (0, 1, 2, 4, 8, 15)
 SUPPLY_STEP = 12e-3
 TEMPERATURE_ENDS = (-40.0, 125.0)

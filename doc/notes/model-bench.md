@@ -41,7 +41,7 @@ one core:
    its settled frequency from it (see the note on oscillator settling). 1/f² is fitted as a
    varactor term at each vctrl plus one term for each bank bit, and the search rule is run on the
    fit for N = 31 and 32.
-2. The two chosen bands at seven points from 0.3 V to vdd - 0.3 V, and at mid-window at each
+2. The two chosen bands at five points from 0.3 V to vdd - 0.3 V, and at mid-window at each
    temperature end. The fit is repeated with these points. The chosen bands keep their measured
    curves, and the other bands take the fit's.
 3. The N = 32 band at its lock point: the supply stepped by ±12 mV for 160 ns (pushing from the
