@@ -137,6 +137,17 @@ def lock_time(found_by_ratio):
 
 # figures
 
+def largest(items, key):
+    """The item with the largest key; the first of equals."""
+    if not items:
+        raise ModelError("nothing to judge")
+    best = items[0]
+    for item in items[1:]:
+        if key(item) > key(best):
+            best = item
+    return best
+
+
 def figures(measured, loop_set, params_path, rnm):
     found = {}
     worst = budget.worst(loop_set)
@@ -152,8 +163,8 @@ def figures(measured, loop_set, params_path, rnm):
     for label, loop in loop_set:
         jitters.append((jitter_groups(budget.jitter(loop, tuned.frequency, noise_sources(measured, loop))), label))
         ripples.append((budget.ripple_jitter(loop, tuned.frequency, tuned.pushing, tuned.clkbuf_sensitivity, tuned.divider_sensitivity), label))
-    noisiest = max(jitters, key=lambda item: item[0]["total"])
-    rippled = max(ripples, key=lambda item: item[0][0])
+    noisiest = largest(jitters, lambda item: item[0]["total"])
+    rippled = largest(ripples, lambda item: item[0][0])
     found["jitter_fs"] = noisiest[0]["total"] * 1e15
     found["supply_dj_ps"] = rippled[0][0] * 1e12
     labels["jitter"], labels["supply_dj"] = noisiest[1], rippled[1]

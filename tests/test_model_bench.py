@@ -97,3 +97,13 @@ def test_rising_curves_are_told_apart():
     rising[:, -1] = rising[:, -2] - 1e5
     assert bench.rising(SimpleNamespace(tuning=SimpleNamespace(curves=rising)))
     assert not bench.rising(SimpleNamespace(tuning=SimpleNamespace(curves=falling)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_jitter_and_ripple_in_either_order(order):
+    jitters = [({"total": 5e-13}, "N = 31"), ({"total": 6e-13}, "N = 32")][::order]
+    assert bench.largest(jitters, lambda item: item[0]["total"])[1] == "N = 32"
+    ripples = [((9e-12, 1), "N = 31"), ((4e-12, -1), "N = 32")][::order]
+    assert bench.largest(ripples, lambda item: item[0][0])[1] == "N = 31"
+    with pytest.raises(bench.ModelError):
+        bench.largest([], lambda item: item)
