@@ -147,6 +147,42 @@ def design_filter(icp, kvco, ratio, c2, r3, c3, bandwidth=2.0e6, zero_ratio=6.0,
     return r1, zero_ratio / (2 * math.pi * bandwidth * r1)
 
 
+def best_filter(cases, c2, r3, limits=(1.4e6, 2.8e6), margin=1.1, c1_most=100e-12, fref=FREF):
+    """R1 and C1 that give the most phase margin over a set of loops, with C2 and R3 kept.
+
+    cases are (icp, kvco, ratio, c3) where lock can fall. Each candidate puts the crossover of
+    the middle gain at a trial bandwidth with its zero a trial ratio below; it counts only where
+    every case keeps its bandwidth inside the limits by the margin. Returns r1, c1, the least
+    phase margin and the lowest and highest bandwidth.
+    """
+    if not cases:
+        raise BudgetError("no loop to design for")
+    gains = [icp * kvco / ratio for icp, kvco, ratio, _ in cases]
+    middle = cases[int(np.argsort(gains)[len(gains) // 2])]
+    found = None
+    for bandwidth in np.linspace(limits[0] * margin, limits[1] / margin, 25):
+        for zero_ratio in np.linspace(3.0, 10.0, 15):
+            try:
+                r1, c1 = design_filter(middle[0], middle[1], middle[2], c2, r3, middle[3], bandwidth, zero_ratio, fref)
+            except BudgetError:
+                continue
+            if c1 > c1_most:
+                continue
+            loops = [Loop(icp, kvco, ratio, Filter(r1, c1, c2, r3, c3), fref) for icp, kvco, ratio, c3 in cases]
+            try:
+                widths = [loop.bandwidth() for loop in loops]
+            except BudgetError:
+                continue
+            if min(widths) < limits[0] * margin or max(widths) > limits[1] / margin:
+                continue
+            margin_deg = min(loop.phase_margin() for loop in loops)
+            if found is None or margin_deg > found[2]:
+                found = (r1, c1, margin_deg, min(widths), max(widths))
+    if found is None:
+        raise BudgetError("no R1 and C1 keep every bandwidth inside the limits")
+    return found
+
+
 # noise
 
 class Spectrum:

@@ -83,6 +83,19 @@ def test_design_filter_meets_its_bandwidth():
         budget.design_filter(800e-6, 75e6, 32, 0.25e-12, 5e3, 0.85e-12, bandwidth=40e6)
 
 
+def test_best_filter_beats_the_first_cut():
+    print("a gain spread of 1.45:1 with 2 pF at vctrl")
+    cases = [(800e-6, kvco, ratio, 2e-12) for kvco in (62e6, 75e6, 90e6) for ratio in (31, 32)]
+    r1, c1, margin, low, high = budget.best_filter(cases, 0.25e-12, 5e3)
+    first = [budget.Loop(icp, kvco, ratio, budget.Filter(8.5e3, 57e-12, 0.25e-12, 5e3, c3)) for icp, kvco, ratio, c3 in cases]
+    assert margin > min(loop.phase_margin() for loop in first)
+    assert 1.4e6 * 1.1 <= low and high <= 2.8e6 / 1.1
+    loops = [budget.Loop(icp, kvco, ratio, budget.Filter(r1, c1, 0.25e-12, 5e3, c3)) for icp, kvco, ratio, c3 in cases]
+    assert min(loop.phase_margin() for loop in loops) == pytest.approx(margin)
+    with pytest.raises(budget.BudgetError):
+        budget.best_filter([(800e-6, 20e6, 32, 2e-12), (800e-6, 200e6, 32, 2e-12)], 0.25e-12, 5e3)
+
+
 def test_worst_needs_a_loop():
     with pytest.raises(budget.BudgetError):
         budget.worst([])
