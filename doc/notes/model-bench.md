@@ -66,7 +66,9 @@ loop_bandwidth_low and loop_bandwidth_high each judge their worst. phase_margin_
 
 The jitter figures are estimates. The oscillator's impulse sensitivity comes from 20 kicks of 50 fC
 into the tank, one every six periods and each a 20th of a cycle later, in one transient at 2.5 ps
-steps (200 a cycle). The crossing times are fitted as a smooth drift plus a step at every kick. The
+steps (200 a cycle). The crossing times are fitted as a smooth drift plus a step at every kick. In a
+hand run at tt (working copies of the reworked cells, band 11, 0.6 V) kicks of 25 fC and 50 fC gave
+rms sensitivities of 1.888e11 and 1.896e11 rad/C, so 50 fC is still a small signal. The
 noise is found by .noise at 12 bias points of one quiet cycle, with lp and ln held at the cycle's
 voltages through noiseless 1 Ω resistors, so that the voltage between them is the short-circuit
 noise current. Noise near the carrier folds from every harmonic (the mean of h² S). Each device's
