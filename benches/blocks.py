@@ -271,6 +271,8 @@ Vctrl vctrl 0 pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.5e-9:.6g} {{vc+dvc}
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
 .control
+* A first step of 10 ps stalls at 0.1 ps on the varactors' MIM series node at 125 C, so every run
+* starts from a 1 ps step.
 option method=trap
 set wr_singlescale
 set wr_vecnames
@@ -289,7 +291,7 @@ foreach job {' '.join(str(index) for index in range(len(points)))}
   alterparam dvc=$&step_now
   reset
   option temp=$&temp_now
-  tran $&max_now $&stop_now 0 $&max_now
+  tran 1p $&stop_now 0 $&max_now
   wrdata point$job v(lp) v(ln) v(clk) v(vin_div) {"v(q) " if chain else ""}i(vctrl)
   echo "point $job"
   destroy all
@@ -760,7 +762,7 @@ Ikick ln lp pwl({pwl})
 option method=trap
 set wr_singlescale
 set wr_vecnames
-tran 2.5p {stop:.6e} 0 2.5p
+tran 1p {stop:.6e} 0 2.5p
 wrdata isf v(lp) v(ln)
 .endc
 """
