@@ -403,8 +403,9 @@ def filter_values(setup):
     """R1, C1, C2, R3 and the filter's own capacitance at vctrl, fitted to its AC impedances.
 
     The cell is driven by an AC current at in with vctrl open and preset low. Its input
-    impedance and the transfer to vctrl are fitted to the filter's topology, which folds the
-    resistors' and switches' parasitic capacitance into the nearest element.
+    impedance and the transfer to vctrl are fitted to the filter's topology from 10 kHz up, which
+    folds the resistors' and switches' parasitic capacitance into the nearest element. Below
+    10 kHz the preset switches' leakage at 125 C moves the impedance by more than the fit's 2 %.
     """
     from scipy import optimize
 
@@ -418,7 +419,7 @@ Vpre vpre 0 {{vdd/2}}
 Iin 0 in dc 0 ac 1
 Rbias in vpre 1e12
 .control
-ac dec 4 1e3 1e9
+ac dec 4 1e4 1e9
 let zin = v(in)
 let tv = v(vctrl) / v(in)
 echo "columns frequency real_zin imag_zin real_tv imag_tv"
