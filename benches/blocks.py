@@ -405,7 +405,8 @@ def filter_values(setup):
     The cell is driven by an AC current at in with vctrl open and preset low. Its input
     impedance and the transfer to vctrl are fitted to the filter's topology from 10 kHz up, which
     folds the resistors' and switches' parasitic capacitance into the nearest element. Below
-    10 kHz the preset switches' leakage at 125 C moves the impedance by more than the fit's 2 %.
+    10 kHz the cell's leakage at 125 C (through the off preset gates, most likely) bent the fit to
+    1.9 % at tt, against 0.2 % from 10 kHz.
     """
     from scipy import optimize
 
