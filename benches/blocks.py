@@ -223,7 +223,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
 
 SETTLE = 30e-9
 PERIODS = 12
-LONG_STOP = 160e-9
+LONG_STOP = 140e-9
 
 
 @dataclass
@@ -1113,8 +1113,8 @@ def tuning(setup, levels):
         Point(band, lock, supply_step=SUPPLY_STEP, long=True), Point(band, lock, supply_step=-SUPPLY_STEP, long=True),
     ]
     flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around), tau)
-    chained = [Point(band, lock, supply_step=step, extend=True) for step in (0.0, SUPPLY_STEP, -SUPPLY_STEP)]
-    chain_flat, chain_plus, chain_minus = oscillator_points(setup, "tuning_chain", chained, chain=True)
+    chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+    chain_plus, chain_minus = oscillator_points(setup, "tuning_chain", chained, chain=True)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
@@ -1124,7 +1124,7 @@ def tuning(setup, levels):
         pushing=(plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
         clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
         divider_sensitivity=(chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP),
-        divider_delay=chain_flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
+        divider_delay=(chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2, clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
         settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
     )
