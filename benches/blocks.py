@@ -211,6 +211,8 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
     if not chain:
         return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
     lines += [
+        "* the prescaler's and retime's dynamic nodes have no dc path: 1 GOhm shunts find the operating point",
+        ".option rshunt=1e9",
         instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
         "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
         f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
