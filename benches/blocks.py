@@ -211,6 +211,8 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
     if not chain:
         return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
     lines += [
+        "* the prescaler's and retime's dynamic nodes have no dc path: 1 GOhm shunts find the operating point",
+        ".option rshunt=1e9",
         instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
         "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
         f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
@@ -223,7 +225,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
 
 SETTLE = 30e-9
 PERIODS = 12
-LONG_STOP = 160e-9
+LONG_STOP = 140e-9
 
 
 @dataclass
@@ -271,6 +273,8 @@ Vctrl vctrl 0 pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.5e-9:.6g} {{vc+dvc}
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
 .control
+* A first step of 10 ps stalls at 0.1 ps on the varactors' MIM series node at 125 C, so every run
+* starts from a 1 ps step.
 option method=trap
 set wr_singlescale
 set wr_vecnames
@@ -289,7 +293,7 @@ foreach job {' '.join(str(index) for index in range(len(points)))}
   alterparam dvc=$&step_now
   reset
   option temp=$&temp_now
-  tran $&max_now $&stop_now 0 $&max_now
+  tran 1p $&stop_now 0 $&max_now
   wrdata point$job v(lp) v(ln) v(clk) v(vin_div) {"v(q) " if chain else ""}i(vctrl)
   echo "point $job"
   destroy all
@@ -401,8 +405,10 @@ def filter_values(setup):
     """R1, C1, C2, R3 and the filter's own capacitance at vctrl, fitted to its AC impedances.
 
     The cell is driven by an AC current at in with vctrl open and preset low. Its input
-    impedance and the transfer to vctrl are fitted to the filter's topology, which folds the
-    resistors' and switches' parasitic capacitance into the nearest element.
+    impedance and the transfer to vctrl are fitted to the filter's topology from 10 kHz up, which
+    folds the resistors' and switches' parasitic capacitance into the nearest element. Below
+    10 kHz the cell's leakage at 125 C (through the off preset gates, most likely) bent the fit to
+    1.9 % at tt, against 0.2 % from 10 kHz.
     """
     from scipy import optimize
 
@@ -416,7 +422,7 @@ Vpre vpre 0 {{vdd/2}}
 Iin 0 in dc 0 ac 1
 Rbias in vpre 1e12
 .control
-ac dec 4 1e3 1e9
+ac dec 4 1e4 1e9
 let zin = v(in)
 let tv = v(vctrl) / v(in)
 echo "columns frequency real_zin imag_zin real_tv imag_tv"
@@ -663,30 +669,17 @@ wrdata pfd v(up) v(dn)
 def lockdet_delay(setup, overlap):
     """The lock detector's delay D behind ref: the static phase error at which sample sets, plus the overlap.
 
-    Returns None where the netlist has no lock detector.
+    The error is found by bisection inside one deck, from 0.2 to 2.6 ns of reference lead, to
+    about 75 ps; the second reference cycle is judged. Returns None where the netlist has no lock detector.
     """
     if "lockdet" not in setup.ports:
         return None
-    offsets = np.concatenate([np.arange(0.2e-9, 2.4e-9, 0.2e-9)])
-    found = lockdet_runs(setup, "lockdet_coarse", offsets)
-    first = next((offset for offset, sampled in zip(offsets, found) if sampled), None)
-    if first is None or first == offsets[0]:
-        raise SimulationError("lockdet: sample never sets, or sets at every offset tried")
-    fine = np.arange(first - 0.2e-9, first + 1e-12, 0.02e-9)
-    found = lockdet_runs(setup, "lockdet_fine", fine)
-    threshold = next(offset for offset, sampled in zip(fine, found) if sampled)
-    return float(threshold + overlap)
-
-
-def lockdet_runs(setup, name, offsets):
-    """For each offset of the reference ahead of div, whether sample is set on the last cycles."""
-    table = control_vectors({"offsets": list(offsets)})
     body = f"""
 .param lead=1n
 {DRIVERS}
 Vdd vdd 0 {{vdd}}
-Vref_src ref_src 0 pulse(0 {{vdd}} {{4n-lead}} 100p 100p 7.9n 16n)
-Vdiv_src div_src 0 pulse(0 {{vdd}} 4n 100p 100p 7.9n 16n)
+Vref_src ref_src 0 pulse(0 {{vdd}} {{3n-lead}} 100p 100p 7.9n 16n)
+Vdiv_src div_src 0 pulse(0 {{vdd}} 3n 100p 100p 7.9n 16n)
 Xr1 ref_n ref_src vdd 0 sg13g2_inv_1
 Xr2 ref ref_n vdd 0 sg13g2_inv_4
 Xd1 div_n div_src vdd 0 sg13g2_inv_1
@@ -697,23 +690,46 @@ Xd2 div div_n vdd 0 sg13g2_inv_4
 Csample sample 0 20f
 .control
 option method=trap
-{table}
-foreach job {' '.join(str(index) for index in range(len(offsets)))}
-  let lead_now = offsets[$job]
+let low = 0.2n
+let high = 2.6n
+let tries = 0
+while tries < 7
+  if tries = 0
+    let lead_now = low
+  end
+  if tries = 1
+    let lead_now = high
+  end
+  if tries > 1
+    let lead_now = (low + high) / 2
+  end
   alterparam lead=$&lead_now
   reset
-  tran 10p 54n 0 10p
-  meas tran high avg v(sample) from=37n to=52n > /dev/null
-  echo "sampled $job $&high"
+  tran 20p 31n 0 20p
+  meas tran level avg v(sample) from=23n to=30n > /dev/null
+  let sampled_now = level gt {setup.vdd / 2:.4f}
+  echo "sampled $&tries $&lead_now $&sampled_now"
+  if tries > 1
+    if sampled_now
+      let high = lead_now
+    else
+      let low = lead_now
+    end
+  end
+  let tries = tries + 1
   destroy all
 end
+echo "threshold $&low $&high"
 .endc
 """
-    _, log = run_deck(setup, name, body, minutes=5)
+    _, log = run_deck(setup, "lockdet", body, minutes=6)
     rows = results(log, "sampled")
-    if len(rows) != len(offsets):
-        raise SimulationError(f"{name}: {len(rows)} of {len(offsets)} runs")
-    return [row[1] > setup.vdd / 2 for row in rows]
+    bounds = results(log, "threshold")
+    if len(rows) != 7 or len(bounds) != 1:
+        raise SimulationError("lockdet: the bisection did not finish")
+    if rows[0][2] or not rows[1][2]:
+        raise SimulationError("lockdet: sample must be clear at 0.2 ns of lead and set at 2.6 ns")
+    return float(np.mean(bounds[0]) + overlap)
 
 
 # oscillator noise
@@ -750,7 +766,7 @@ Ikick ln lp pwl({pwl})
 option method=trap
 set wr_singlescale
 set wr_vecnames
-tran 2.5p {stop:.6e} 0 2.5p
+tran 1p {stop:.6e} 0 2.5p
 wrdata isf v(lp) v(ln)
 .endc
 """
@@ -930,7 +946,7 @@ wrdata {name}_noise onoise_spectrum
 
 # tuning curves
 
-CURVE_POINTS = 7
+CURVE_POINTS = 5
 BASIS_BANDS = (0, 1, 2, 4, 8, 15)
 SUPPLY_STEP = 12e-3
 TEMPERATURE_ENDS = (-40.0, 125.0)
@@ -1098,7 +1114,9 @@ def tuning(setup, levels):
         Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
         Point(band, lock, supply_step=SUPPLY_STEP, long=True), Point(band, lock, supply_step=-SUPPLY_STEP, long=True),
     ]
-    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around, chain=True), tau)
+    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around), tau)
+    chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+    chain_plus, chain_minus = oscillator_points(setup, "tuning_chain", chained, chain=True)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
@@ -1107,8 +1125,8 @@ def tuning(setup, levels):
         lock_vctrl=lock, lock_band=band,
         pushing=(plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
         clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
-        divider_sensitivity=(plus["divider_delay"] - minus["divider_delay"]) / (2 * SUPPLY_STEP),
-        divider_delay=flat["divider_delay"], clkbuf_delay=flat["clkbuf_delay"],
+        divider_sensitivity=(chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP),
+        divider_delay=(chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2, clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
         settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
     )
