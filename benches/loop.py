@@ -28,6 +28,11 @@ CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1
 # The whole loop's operating point failed at the slow corner with every aid above, so the cycle
 # runs end with a power-up (uic) that holds the filter's plates at the start value.
 POWER_UP = "uic"
+
+# The reworked divider's operating point failed at the slow corner with every aid above, and
+# converged with a 10 MOhm shunt. That shunt would load the counters' dynamic nodes, so it serves
+# only the first operating point, at which every later run is then held.
+START_AID = "rshunt=1e7"
 WORKED = {}
 LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 
@@ -278,7 +283,7 @@ def model_step(options, setup, params, step):
 def clock_frequency(time, columns, vdd, start, stop):
     found = edges(time, column(columns, "clk"), vdd)
     found = found[(found >= start) & (found <= stop)]
-    if found.size < 10:
+    if found.size < 10 or found[-1] - found[0] < 0.9 * (stop - start):
         raise MeasureError(f"the output clock did not run from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
     return (found.size - 1) / (found[-1] - found[0])
 
@@ -310,11 +315,11 @@ def held_operating_point(folder, shift):
     return "\n".join(held) + "\n"
 
 
-def free_run(options, setup, name, vstart, stop, aid, held=""):
+def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
     """The whole loop with the detector held off, from vstart; its waveforms."""
     params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
               "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
-    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=[aid], held_nodes=held)
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=aids or [aid], held_nodes=held)
     return read(setup["dir"] / name / "cycles.txt")
 
 
@@ -323,15 +328,22 @@ def cycles(options, setup, vlock, slope):
 
     Two free runs of the whole loop with the detector off span the first half of the cycle window,
     one from the settled voltage and one moved by its frequency error over the fitted gain. Their
-    secant gives the start, and the second run's divider edges place the reference. Every run
-    takes the same convergence aid, because another operating point moves the divider's edges.
+    secant gives the start, and the second run's divider edges place the reference. Every run is
+    held at the operating point of the one before it, because another operating point moves the
+    divider's edges.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
     window = (CYCLE_WAIT, CYCLE_WAIT + FREE_PERIODS / FREF)
     for aid in CONVERGENCE + [POWER_UP]:
         try:
-            # run free over the whole window from the settled voltage, then from the moved one
-            time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid)
+            # find one operating point, with a strong shunt where nothing else converges
+            held = ""
+            if aid != POWER_UP:
+                free_run(options, setup, "cycles_start", vlock, 20e-12, aid, aids=[aid, START_AID])
+                held = held_operating_point(setup["dir"] / "cycles_start", 0.0)
+
+            # run free over the window from the settled voltage, then from the moved one
+            time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid, held)
             settled_hz = clock_frequency(time, columns, vdd, *window)
             first = vlock - (settled_hz - target_hz) / slope
             print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
