@@ -294,7 +294,8 @@ def held_operating_point(folder, shift):
     The dynamic nodes of the counters make the whole loop's operating point close to singular:
     a run one millivolt of vctrl away can fail to converge, or converge with the counters in
     another state, which moves every divider edge. The cycle run's operating point is therefore
-    held at the find run's first time point, with only the filter moved to the new start.
+    held at the find run's first time point, with only the filter moved to the new start. The
+    oscillator's own nodes are left free: held, its varactor coupling stopped the first time step.
     """
     path = folder / "nodes.txt"
     try:
@@ -307,6 +308,8 @@ def held_operating_point(folder, shift):
         if not match:
             continue
         node, value = match[1], float(match[2])
+        if node.startswith("xpll.xvco."):
+            continue
         if re.match(r"(vctrl|xpll\.(pump|mid|xlf\..*))$", node):
             value += shift
         held.append(f".ic v({node})={value:.9g}")
