@@ -4,23 +4,31 @@ On the reworked cells at tt, both free runs of the whole loop found their operat
 1 GOhm shunt (vctrl 0.682 V and 0.718 V), and the cycle run from 0.717 V, with the same shunt,
 stopped with "Transient op failed, timestep too small" at the bias cell's PNP. The bench then
 started over with the next convergence aid, which costs two more free runs (25 minutes at tt).
+At the slow corner the reworked loop's operating point failed with every aid, also with nodesets
+taken from the oscillator deck's operating point.
 
-Cause: the counters' dynamic nodes leave the whole loop's operating point close to singular, so
-whether it converges changes with a millivolt of vctrl. A run that converges can also find the
-counters in another state and move every divider edge.
+Cause: the divider. With the divider and fcount left out, the same slow deck found its operating
+point in 3 s, and with fcount alone left out it still failed. The counters' dynamic nodes leave
+the operating point close to singular, so whether it converges changes with a millivolt of
+vctrl, and a run that converges can find the counters in another state and move every divider
+edge. A 10 MOhm shunt (`rshunt=1e7`) found the slow operating point in 8 s.
 
-Fix: each free run records its first time point (`wrnodev` after a one-step transient), and the
-next run holds every node there by `.ic`, with only the filter's nodes moved to the new start
-voltage. A hand run of the reworked cells at tt held at a find run's start, with vctrl 1 mV lower
-and the reference moved, converged and put the clock edges within 6 ps and the divider edges
-within 5 ps of the find run's after 37 ns. The same start taken with `uic` instead moved the
-divider edges by 2.5 ns, so the hold keeps the operating point solve.
+Fix: the cycle runs begin with a one-step run that finds an operating point, with the 10 MOhm
+shunt where no other aid converges. Each run records its first time point (`wrnodev` after a
+one-step transient), and the next run holds every node there by `.ic`, with only the filter's
+nodes moved to the new start voltage. The strong shunt therefore never loads the counters during
+a run. A hand run of the reworked cells at tt held at a find run's start, with vctrl 1 mV lower
+and the reference moved, put the clock edges within 6 ps and the divider edges within 5 ps of the
+find run's after 37 ns. The same start taken with `uic` instead moved the divider edges by 2.5 ns.
 
-## Slow corner, still open
+The oscillator's own nodes are left out of the hold. Held, the first time step of a cycle run at
+tt failed at the varactor coupling node (xvco.xcva0), and left free the same run went through.
+The block measurements' oscillator runs stopped at the same node at tt.
 
-At the slow corner the reworked loop's operating point fails with every aid (the same PNP), and
-also with nodesets taken from the oscillator deck's operating point. The power-up start then
-fails in another way: after a supply step with `uic` the oscillator runs but the divider never
-switches (div stays below 0.25 V for 270 ns), and after a 2 ns supply ramp the oscillator does not
-start, with the tank kicked at 0.1 ns or at 3 ns. The cycle rows at slow have no figure on the
-reworked cells until one of these starts works.
+## Power-up start at the slow corner
+
+The power-up start (`uic`) is the last resort, and on the reworked cells at slow it is too slow to
+serve. After a supply step the oscillator ran only from about 240 ns, and with a 2 ns supply ramp
+it had not started by 120 ns, with the tank kicked at 0.1, 3 or 30 ns, or started from a 0.6 V
+differential `.ic`. A free run whose window falls before the oscillator starts is now refused,
+since the clock must span its window.
