@@ -28,7 +28,7 @@ The block measurements' oscillator runs stopped at the same node at tt.
 ## Power-up start at the slow corner
 
 The power-up start (`uic`) is the last resort, and on the reworked cells at slow it is too slow to
-serve. After a supply step the oscillator ran only from about 240 ns, and with a 2 ns supply ramp
-it had not started by 120 ns, with the tank kicked at 0.1, 3 or 30 ns, or started from a 0.6 V
-differential `.ic`. A free run whose window falls before the oscillator starts is now refused,
-since the clock must span its window.
+serve. After a supply step the oscillator ran only from about 240 ns, also when the tank started
+from a 0.6 V differential `.ic`, and with a 2 ns supply ramp it had not started by 120 ns, with the
+tank kicked at 0.1, 3 or 30 ns. A free run whose window falls before the oscillator starts is now
+refused, since the clock must span its window.
