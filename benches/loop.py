@@ -288,14 +288,14 @@ def clock_frequency(time, columns, vdd, start, stop):
     return (found.size - 1) / (found[-1] - found[0])
 
 
-def held_operating_point(folder, shift):
-    """The start that a run wrote, as .ic lines, with the filter's nodes moved by shift.
+def held_operating_point(folder):
+    """The divider's and frequency counter's state that a run wrote at its start, as .ic lines.
 
-    The dynamic nodes of the counters make the whole loop's operating point close to singular:
-    a run one millivolt of vctrl away can fail to converge, or converge with the counters in
-    another state, which moves every divider edge. The cycle run's operating point is therefore
-    held at the find run's first time point, with only the filter moved to the new start. The
-    oscillator's own nodes are left free: held, its varactor coupling stopped the first time step.
+    The counters' dynamic nodes make the whole loop's operating point close to singular: a run one
+    millivolt of vctrl away can fail to converge, or converge with the counters in another state,
+    which moves every divider edge. Each later run therefore holds those two cells at the state
+    that the run before it started from. The rest of the loop is left to its own operating point,
+    since holding the oscillator's nodes stopped the first time step at its varactor coupling.
     """
     path = folder / "nodes.txt"
     try:
@@ -304,17 +304,11 @@ def held_operating_point(folder, shift):
         raise SimulationError(f"no start in {folder}: {error.strerror}") from None
     held = []
     for line in lines:
-        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)$", line)
-        if not match:
-            continue
-        node, value = match[1], float(match[2])
-        if node.startswith("xpll.xvco."):
-            continue
-        if re.match(r"(vctrl|xpll\.(pump|mid|xlf\..*))$", node):
-            value += shift
-        held.append(f".ic v({node})={value:.9g}")
+        match = re.match(r"\.ic v\((xpll\.(xdivider|xfcount)\.[^)]+)\)\s*=\s*(\S+)$", line)
+        if match:
+            held.append(f".ic v({match[1]})={float(match[3]):.9g}")
     if not held:
-        raise SimulationError(f"{path} holds no node voltages")
+        raise SimulationError(f"{path} holds no divider state")
     return "\n".join(held) + "\n"
 
 
@@ -343,14 +337,14 @@ def cycles(options, setup, vlock, slope):
             held = ""
             if aid != POWER_UP:
                 free_run(options, setup, "cycles_start", vlock, 20e-12, aid, aids=[aid, START_AID])
-                held = held_operating_point(setup["dir"] / "cycles_start", 0.0)
+                held = held_operating_point(setup["dir"] / "cycles_start")
 
             # run free over the window from the settled voltage, then from the moved one
             time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid, held)
             settled_hz = clock_frequency(time, columns, vdd, *window)
             first = vlock - (settled_hz - target_hz) / slope
             print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
-            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_free", first - vlock)
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_free")
             time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid, held)
         except SimulationError:
             continue
@@ -375,7 +369,7 @@ def cycles(options, setup, vlock, slope):
         params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
                   "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         try:
-            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_find", vstart - first)
+            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_find")
             elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
         except SimulationError:
             continue
