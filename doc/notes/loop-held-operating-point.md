@@ -15,15 +15,16 @@ edge. A 10 MOhm shunt (`rshunt=1e7`) found the slow operating point in 8 s.
 
 Fix: the cycle runs begin with a one-step run that finds an operating point, with the 10 MOhm
 shunt where no other aid converges. Each run records its first time point (`wrnodev` after a
-one-step transient), and the next run holds every node there by `.ic`, with only the filter's
-nodes moved to the new start voltage. The strong shunt therefore never loads the counters during
-a run. A hand run of the reworked cells at tt held at a find run's start, with vctrl 1 mV lower
-and the reference moved, put the clock edges within 6 ps and the divider edges within 5 ps of the
-find run's after 37 ns. The same start taken with `uic` instead moved the divider edges by 2.5 ns.
+one-step transient), and the next run holds the divider's and fcount's nodes there by `.ic`, so
+the strong shunt never loads the counters during a run and every run starts with the counters in
+the same state. A hand run of the reworked cells at tt held at a find run's start, with vctrl 1 mV
+lower and the reference moved, put the clock edges within 6 ps and the divider edges within 5 ps
+of the find run's after 37 ns. The same start taken with `uic` instead moved the divider edges by
+2.5 ns.
 
-The oscillator's own nodes are left out of the hold. Held, the first time step of a cycle run at
-tt failed at the varactor coupling node (xvco.xcva0), and left free the same run went through.
-The block measurements' oscillator runs stopped at the same node at tt.
+Only the counters are held. Holding every node stopped the first time step at the oscillator's
+varactor coupling node (xvco.xcva0) or at vtemp, in runs at tt. The block measurements'
+oscillator runs stopped at the same node at tt.
 
 ## Power-up start at the slow corner
 
