@@ -1,0 +1,135 @@
+# Corner crossings
+
+The sign-off corners put slow devices with the low supply, the heat and the worst-case passives
+(slow), and fast devices with the high supply, the cold and the best-case passives (fast). The
+specification's ranges also allow the other pairings, so each block's shortest bench is run once
+more, by hand and outside CI, at four crossings:
+
+| crossing | process | vdd | temperature | rppd, cap_cmim, hbt |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 °C | wcs |
+| fast_hot_low | ff | 1.14 V | 125 °C | bcs |
+| slow_best_passives | ss | 1.14 V | 125 °C | bcs |
+| fast_worst_passives | ff | 1.26 V | -40 °C | wcs |
+
+benches/crossings.toml includes signoff/pll.toml and adds these four corners, so every bench and
+row of the project runs there unchanged. Since the file lies outside signoff/, CI does not run it.
+You run one bench at all four crossings, two at a time, with
+
+    make netlists
+    signoff sim benches/crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_best_passives,fast_worst_passives -j 2 --out build/cross-BENCH
+
+Every figure on this page comes from such a run on the schematics with their wire-load estimates.
+A row of the specification is judged by signoff itself (its "row ... met" or "missed" lines), and
+the other limits are those of the block's own document. Where a block misses a limit at a
+crossing, a note in doc/notes/ gives what was seen and the likely cause. No design was changed to
+make a crossing pass.
+
+## Coil
+
+Command: the one above with BENCH = coil.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| q (row coil_q) | 9.9 to 10.1 | 9.9988 | 9.9988 | 9.9988 | 9.9988 | yes |
+
+The coil's pi model is made of ideal elements, so no corner moves it.
+
+## Phase detector and charge pump
+
+Command: the one above with BENCH = pump. No row of the specification uses this bench, so the
+limits are those of the plan and the pump's document.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| iref_ua | | 40.6 | 59.4 | 52.1 | 54.3 | |
+| up_ua_0v3 / _mid / _top | | 648.3 / 647.6 / 642.6 | 953.4 / 952.1 / 931.3 | 833.9 / 833.0 / 813.3 | 870.5 / 869.4 / 861.4 | |
+| down_ua_0v3 / _mid / _top | | 645.6 / 648.6 / 642.5 | 951.4 / 954.1 / 946.8 | 826.0 / 833.5 / 820.3 | 868.3 / 869.7 / 862.8 | |
+| mismatch_pct | at most 1 | 0.41 | 1.65 | 0.96 | 0.25 | no (fast_hot_low) |
+| reset_low_ps | | 550 | 365 | 562 | 294 | |
+| reset_transition_ps | | 48.1 | 42.6 | 53.3 | 32.1 | |
+| reset_min_pulse_ps | | 210 | 202 | 217 | 188 | |
+| reset_ratio | at least 1.5 | 2.62 | 1.80 | 2.59 | 1.56 | yes |
+| overlap_ps | aim 400 to 600 | 535 | 367 | 553 | 288 | no (fast_hot_low, fast_worst_passives) |
+| charge_low_fc / _mid / _top | | +5.9 / -5.3 / -14.6 | +4.4 / -10.4 / -16.3 | +10.2 / -9.3 / -22.6 | +1.7 / -3.9 / -6.0 | |
+| offset_low_ps / _mid / _top | | +9.1 / -8.2 / -22.7 | +4.7 / -10.9 / -17.5 | +12.2 / -11.2 / -27.8 | +1.9 / -4.4 / -6.9 | |
+| acq_lead / acq_lag_trim_after_cycle_pct | | +0.63 / -1.63 | -1.36 / -1.09 | -0.81 / -1.45 | -1.14 / -1.05 | |
+| acq_lead / acq_lag_trim_after_two_pct | | +0.53 / -0.85 | -0.60 / -0.52 | -0.40 / -0.68 | +0.23 / -0.33 | |
+| pfd_mw | | 0.056 | 0.058 | 0.054 | 0.073 | |
+| cp_mw | | 1.20 | 1.89 | 1.58 | 1.95 | |
+
+The mismatch at fast_hot_low lies at the top of the window only, as at the fast process and 125 °C
+at 1.26 V (see the note 'Pump: up and down part by 1.65 % when fast and hot at low supply'). The
+overlap follows the kit cells' delay, so both fast crossings fall below the aim, as the fast
+corner does (287 ps). The trim figures are the trim one and two reference cycles after the 8 ns
+error ends, taken from its settled value. The pump's document states no limit for them. One cycle
+after the error they reach 1.63 % at slow_cold, against at most 1.22 % at the three corners.
+
+### Pump loop
+
+Command: the one above with BENCH = pump_loop. It closes pfd, cp and lf around a phase-domain
+oscillator of 75 MHz/V for 4 µs and takes about 5 minutes a crossing.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| offset_ps (div ahead of ref) | | 11 | 18 | 13 | 8 | |
+| offset_last_us_pp_ps | | 0.75 | 0 | 0 | 0 | |
+
+Every crossing settles, with an offset below the 25 ps of tt, and holds it over the last
+microsecond. The bench prints the spread of the three flat crossings as about 5e-10 ps, which is
+zero.
+
+## Lock detector
+
+Command: the one above with BENCH = lockdet. Each figure is the number of the four cycles read in
+which sample is set. An error of 0.5 ns or less must leave sample clear, and one of 1.5 ns or
+more must set it in every cycle.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| static_zero_set_of_4 | 0 | 0 | 0 | 0 | 0 | yes |
+| static_plus_0.5ns_set_of_4 | 0 | 0 | 0 | 0 | 0 | yes |
+| static_minus_0.5ns_set_of_4 | 0 | 0 | 0 | 4 | 0 | no (slow_best_passives) |
+| static_plus_1.5ns_set_of_4 | 4 | 0 | 4 | 4 | 0 | no (slow_cold, fast_worst_passives) |
+| static_minus_1.5ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
+| static_plus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
+| static_minus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
+
+A positive error puts div behind ref. The detector's threshold moves out of the 0.5 to 1.5 ns
+window at three crossings.
+
+## Prescaler
+
+Commands: the one above with BENCH = prescaler_order and with BENCH = prescaler.
+
+The order bench runs at each crossing's own supply and temperature.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| mc0_ok (row prescaler_order_mc0) | 1 | 1 | 1 | 1 | 1 | yes |
+| mc1_ok (row prescaler_order_mc1) | 1 | 0 | 1 | 1 | 1 | no (slow_cold) |
+| mcx_delay_ps | | not printed | 221 | 315 | 184 | |
+| power_mc0_mw | | 0.295 | 0.360 | 0.296 | 0.434 | |
+| power_mc1_mw | | 0.252 | 0.304 | 0.252 | 0.365 | |
+
+At slow_cold every divide-by-5 period has OUT falling 11.3 ps after the next input rise (see the
+note 'Prescaler: OUT too late in divide-by-5 when slow and cold'). mcx_delay_ps is taken only from
+periods that keep the order, so slow_cold prints none. The same edge leads the input rise by only
+0.04 ps at the slow corner and 3.1 ps at slow_best_passives.
+
+The prescaler bench's rows carry their own conditions (1.14 V, 125 °C), which replace the
+crossing's supply and temperature. The crossing then changes only the models and the passives,
+and the prescaler holds no rppd or cap_cmim, only wire loads. slow_cold becomes the slow corner
+exactly and fast_hot_low the fast corner's row run, while slow_best_passives and
+fast_worst_passives differ from them in the wire loads alone.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| div4_errors (row prescaler_div4) | 0 | 0 | 0 | 0 | 0 | yes |
+| div5_errors (row prescaler_div5) | 0 | 0 | 0 | 0 | 0 | yes |
+| periods_checked (row prescaler_periods) | at least 64 | 66 | 66 | 66 | 66 | yes |
+
+## Blocks not run yet
+
+The bias, oscillator and bank, divider and buffer benches wait for the cells that are still
+changing. They are run at the crossings once those cells are final.
