@@ -95,8 +95,21 @@ more must set it in every cycle.
 | static_plus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
 | static_minus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
 
-A positive error puts div behind ref. The detector's threshold moves out of the 0.5 to 1.5 ns
-window at three crossings.
+A positive error puts div behind ref. Command: the one above with BENCH = lockdet_slide, which
+reads the error at the PFD's pins while it grows by 80 ps a cycle.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| ref_ahead_missed, div_ahead_missed | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | yes |
+| ref_ahead_false, div_ahead_false | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | yes |
+| ref_ahead_cycles_above_1n5, div_ahead_cycles_above_1n5 | | 24, 25 | 24, 25 | 24, 25 | 25, 25 | |
+| ref_ahead_first_error_ns | 0.5 to 1.5 | 1.33 | 0.86 | 0.69 | 1.42 | yes |
+| div_ahead_first_error_ns | -1.5 to -0.5 | -1.39 | -0.90 | -0.67 | -1.46 | yes |
+
+The threshold stays inside its window at every crossing, but it spreads from 0.67 to 1.46 ns,
+against 0.94 to 1.17 ns at the three corners. The three misses of the static bench come from its
+own ref buffer, which delays ref by 91 to 166 ps, together with that spread (see the note 'Lock
+detector: threshold spread at the crossings').
 
 ## Prescaler
 
@@ -128,6 +141,21 @@ fast_worst_passives differ from them in the wire loads alone.
 | div4_errors (row prescaler_div4) | 0 | 0 | 0 | 0 | 0 | yes |
 | div5_errors (row prescaler_div5) | 0 | 0 | 0 | 0 | 0 | yes |
 | periods_checked (row prescaler_periods) | at least 64 | 66 | 66 | 66 | 66 | yes |
+
+To see the crossings' own conditions as well, the two crossings whose supply or temperature
+differs from the rows' were run once more with `--at`:
+
+    signoff sim benches/crossings.toml prescaler --corner slow_cold --at vdd=1.14 --at temp=-40 -j 1 --out build/own-prescaler-slow_cold
+    signoff sim benches/crossings.toml prescaler --corner fast_worst_passives --at vdd=1.26 --at temp=-40 -j 1 --out build/own-prescaler-fast_worst_passives
+
+| figure | limit | slow_cold at -40 °C | fast_worst_passives at 1.26 V, -40 °C | met |
+|---|---|---|---|---|
+| div4_errors | 0 | 0 | 0 | yes |
+| div5_errors | 0 | 0 | 0 | yes |
+| periods_checked | at least 64 | 66 | 66 | yes |
+
+Note that `--at` takes one condition each time it is given. A single `--at vdd=1.14,temp=-40`
+stops with "at.vdd takes numbers".
 
 ## Blocks not run yet
 
