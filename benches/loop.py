@@ -393,6 +393,7 @@ def main():
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
+    parser.add_argument("--no-model", action="store_true", help="skip the loop model's comparison")
     parser.add_argument("--model-params", help="the loop model's parameters (default: measured at the corner)")
     options = parser.parse_args()
     options.ratio = 4 * options.pval + options.sval
@@ -442,9 +443,10 @@ def main():
         step = float(transistor[1][0])
         figures["step_ps"] = step * 1e12
         try:
-            params = Path(options.model_params).resolve() if options.model_params else model_parameters(setup)
-            model = model_step(options, setup, params, step)
-            figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
+            if not options.no_model:
+                params = Path(options.model_params).resolve() if options.model_params else model_parameters(setup)
+                model = model_step(options, setup, params, step)
+                figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
         except (SimulationError, MeasureError) as error:
             print(f"loop: no model comparison, {error}", file=sys.stderr)
 
