@@ -157,7 +157,56 @@ differs from the rows' were run once more with `--at`:
 Note that `--at` takes one condition each time it is given. A single `--at vdd=1.14,temp=-40`
 stops with "at.vdd takes numbers".
 
-## Blocks not run yet
+## Bias
 
-The bias, oscillator and bank, divider and buffer benches wait for the cells that are still
-changing. They are run at the crossings once those cells are final.
+Command: the one above with BENCH = bias, on the merged cells of the oscillator and bias rework.
+The temperature ends are the bench's own runs at -40 and 125 °C with the crossing's process,
+supply and passives.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| startup_ok (row bias_startup) | 1 | 1 | 1 | 1 | 1 | yes |
+| iref_ua | | 45.5 | 55.7 | 53.4 | 46.1 | |
+| r1_copy_ohm | | 9244 | 7794 | 7794 | 9244 | |
+| icp_r1_v at the crossing | 0.389 to 0.456 | 0.4208 | 0.4339 | 0.4161 | 0.4264 | yes |
+| icp_r1_cold_v / icp_r1_hot_v | 0.389 to 0.456 | 0.4208 / 0.4211 | 0.4384 / 0.4339 | 0.4248 / 0.4161 | 0.4264 / 0.4413 | yes |
+| vtail_ua | | 182.5 | 223.7 | 215.0 | 184.7 | |
+| ibuf_ua | | 37.0 | 83.4 | 80.2 | 39.6 | |
+| vtemp_cold_v / vtemp_v / vtemp_hot_v | | 0.313 / 0.313 / 0.612 | 0.340 / 0.679 / 0.679 | 0.346 / 0.675 / 0.675 | 0.311 / 0.311 / 0.613 | |
+| vpre_mid_v / vpre_low_v / vpre_high_v | | 0.571 / 0.287 / 0.855 | 0.558 / 0.258 / 0.843 | 0.562 / 0.262 / 0.848 | 0.630 / 0.315 / 0.944 | |
+| vpre_settle_ns | | 1.8 | 34.8 | 17.6 | 19.7 | |
+| vpre_to_low_ns / _to_high_ns / _to_mid_ns | | 453 / 161 / 356 | 847 / 1039 / 98 | 831 / 770 / 98 | 520 / 264 / 475 | |
+| vpre_error_1us_mv | | 0.81 | 1.10 | 0.67 | 1.02 | |
+| vctrl_error_1us_mv | | 9.5 | 4.5 | 5.7 | 4.8 | |
+| vpre_source_ohm | | 76 | 114 | 84 | 79 | |
+| power_mw | | 0.29 | 0.59 | 0.58 | 0.33 | |
+
+The limit on iref_cp × R1 is the plan's ±8 % about the 0.4225 V of tt. Over the crossings and
+their temperature ends it stays within -1.5 % and +4.4 %. Two figures move more than at the
+three corners, without a limit that they miss. At the hot crossings with best-case passives, vpre
+sits 23 to 27 mV below vdd/4 and 7 to 12 mV below vdd/2 and 3 vdd/4, against 3 to 9 mV at the slow
+corner, so the low recount level of the band search is 0.26 V. ibuf spreads from 37 to 83 µA, where
+the three corners give 51 to 62 µA.
+
+## Clock buffers
+
+Command: the one above with BENCH = buffer. The buffer bench biases both buffers from its own
+stand-in, so the spread of ibuf above is not part of these figures.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| duty_pct (row clock_duty) | 45 to 55 | 52.0 | 50.0 | 53.5 | 48.2 | yes |
+| edge_ps (row clock_edges) | at most 60 | 46.6 | 41.3 | 53.7 | 29.9 | yes |
+| ps_per_mv | at most 0.05 | 0.140 | 0.069 | 0.157 | 0.044 | no (three crossings) |
+| power_mw | 3 at tt | 2.41 | 2.79 | 2.35 | 3.57 | |
+| cin_ff | | 34.5 | 30.0 | 29.5 | 34.9 | |
+| cload_ff | | 166.6 | 136.7 | 136.7 | 166.6 | |
+| div_duty_pct | | 54.5 | 45.5 | 53.7 | 48.1 | |
+| div_edge_ps | at most 40 | 44.8 | 44.9 | 61.8 | 29.4 | no (three crossings) |
+| div_ps_per_mv | part of 0.08 for the chain | 0.172 | 0.067 | 0.189 | 0.049 | no (three crossings) |
+| div_power_mw | 1.5 at tt | 1.15 | 1.44 | 1.16 | 1.80 | |
+| div_cin_ff | | 34.3 | 29.9 | 29.4 | 35.0 | |
+
+The slow corner misses the same three limits. The crossings add the fast process at 1.14 V and
+125 °C, and the slow process with best-case passives, where divbuf's edge is the slowest of any
+condition (see the note 'Buffers at the crossings: supply slope and divbuf edges').
