@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and a second review of the plan followed.
-Every finding is kept below with its failing case, its severity, the fix and the test or run that
+The plan was reviewed before any circuit was designed, a second review of the plan followed, and a
+third review read the changes that the first loop's measurements made to the plan. Every finding is kept below with its failing case, its severity, the fix and the test or run that
 covers it. A status of *covered* means that the named run exists in this project and was run;
-*planned* means that the part it guards is not built yet, and the finding stands on the pending
-list until it is.
+*planned* means that the part it guards is not built yet, and *open, listed* that the finding is
+not closed and stands on the pending list. The runs named are those of the README's Results.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - New filter with the sampling lag in G(s), zero at fc/6, poles well above fc. R3 was
        lowered to 5 kΩ once the oscillator's vctrl capacitance was measured (DR11).
      - model rows at six conditions; budget.py test against a closed-form margin
-     - planned (model)
+     - covered in five of six runs (whole run of 2026-12-22: phase margin 60.6 to 67.7°, bandwidth 2.03 to 2.28 MHz; test_phase_margin_closed_form); the slow corner's run at -40 °C has no figure, listed
    * - DR2
      - A constant-gm pump current spreads Icp · R1 about 2.7:1 over the corners and
        temperature ends, against the 2:1 that 1.4 to 2.8 MHz allows.
@@ -40,26 +40,26 @@ First review
      - blocks lock_time
      - Count the prescaler output in a gated counter (fcount) over a 2 µs window.
      - logic-bench cases at s/2 + e from a band centre; lock_time at every corner
-     - planned (fcount, logic)
+     - covered (fcount in the divider bench; logic bench margin cases; lock_time 15.2 to 15.7 µs at the three corners, whole run of 2026-12-22)
    * - DR4
      - Judged at vmid, N = 31 ends at band 0 with a false band_error although 0.51 V would lock.
      - blocks lock at the range ends
      - At an edge band, count again with vctrl preset to that end of the window.
      - logic-bench cases 3 MHz inside and outside each edge band
-     - planned (logic)
+     - covered (logic bench edge0 and edge15 cases, failures = 0)
    * - DR5
      - A divider buffer matched to the output buffer doubles the ripple jitter to 9 to 10 ps pp.
      - blocks supply_dj
      - No matching. clkbuf of CML stages and one inverter, divbuf on its own bias, each at
        0.05 ps/mV or less.
      - buffer bench prints ps/mV; budget.py known-answer case; supply_dj at every corner
-     - open, listed (buffer bench: 0.073 to 0.16 ps/mV at tt and slow; budget.py planned)
+     - open, listed (buffer bench: 0.073 to 0.16 ps/mV at tt and slow; supply_dj 9.5 to 20.2 ps against 8, whole run of 2026-12-22; budget tests test_matched_pair_is_worse_than_one_buffer and test_clkbuf_alone_passes_the_ripple_whole)
    * - DR6
      - lock_flag cannot rise in the transistor loop, because the logic sees neither ref nor div.
      - blocks lock_flag
      - Copies of ref and div enter the logic's input vector, and a register starts in locking.
      - loop bench prints lock_flag
-     - planned (logic)
+     - covered (lock_flag = 1 at the three corners, whole run of 2026-12-22)
    * - DR7
      - The whole loop on transistors may take 15 to 50 minutes a corner, with no split planned.
      - costs CI time, risks time-outs
@@ -71,13 +71,13 @@ First review
      - blocks the 1.9375 GHz channel
      - Divider bench at N = 31 and 32, 2.4 GHz, every corner, and the whole loop at N = 31.
      - rows divider_n31, divider_n32, divider_periods, lock_n31
-     - covered for the divider rows; lock_n31 planned
+     - covered (divider rows at every corner; lock_n31 23.4 ps at tt, whole run of 2026-12-22)
    * - DR9
      - Writing N = 31 while locked at 32 rails vctrl and can load the old P with the new S.
      - functional hang
      - Any accepted write of N or band starts a search, and P and S reach the counters together.
      - logic-bench case; model relock at the slow corner
-     - planned (logic, model)
+     - covered by the logic bench (write_n, write_band, write_in_search); the model relock at slow is not run separately
    * - DR10
      - The kit's flip-flop gives a PFD overlap of 200 to 570 ps, not 150 to 250 ps.
      - costs margin
@@ -116,31 +116,102 @@ Second review
      - blocks the 1.9375 GHz channel from cold
      - The search drives S = 0, and P and S are applied together before preset is released.
      - cold-start model at N = 31 with the real mc sequence
-     - planned (logic, model)
+     - covered (logic bench case cold31)
    * - SR2
      - A 6-bit fcount wraps about 15 times in 2 µs, so a band 90 MHz low can read as too fast.
      - blocks the search at skewed corners
      - fcount of 11 bits, static flip-flops for the upper bits, the same width in the model.
      - fcount count in the divider bench
-     - planned (fcount)
+     - covered (fcount_count 100 of 100 at 2.4 GHz at the three corners and four crossings)
    * - SR3
      - Equal counts over 64 cycles flag lock up to 1/64 off in frequency, and lock_time stops
        at that flag.
      - false lock flag
      - Also require the phase error below a limit for 64 consecutive cycles.
      - logic bench; lock_time ends at flag and settled phase
-     - planned (logic)
+     - covered (logic bench cases offset_fast, offset_slow, run_63, run_64; the model's lock_time ends at both)
    * - SR4
      - In lock the div count is sampled on its own transition and dithers, giving a false loss
        of lock.
      - disturbs the converter's clock
      - Capture the Gray count on the falling edge of ref before synchronising it.
      - logic test sweeping the div edge through the ref edge
-     - planned (logic)
+     - covered (logic bench cases sweep_rising and sweep_falling; planted fault gray_capture_rising_edge caught)
    * - SR5
      - The band margin has no allowance for temperature drift after lock.
      - spur rise or loss of lock in use
      - Subtract the measured fixed-band drift from the margin rule.
      - oscillator bench at both temperature ends; check that a band chosen at one end locks
        at the other
-     - open, listed (oscillator bench at tt, -40 and 125 °C: a fixed band drifts 13 to 18 MHz, more than the margin that a 33 MHz window and a 15 to 19 MHz band step leave)
+     - covered (compensation varactor on vtemp: drift 2.2 to 3.1 MHz at the three corners; band_temperature_hold 13.4 to 16.9 MHz, whole run of 2026-12-22 and vco tt); 5.26 MHz at the slow_best_passives crossing is listed
+
+Review of the changes after the first loop
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - CR1
+     - lockdet sampled (up or dn) only after ref, so a divider that leads by up to about 14 ns
+       gives a sample of 0, and an oscillator 1 MHz fast on a railed vctrl still passes the
+       64-cycle rule in most cycles.
+     - false lock flag
+     - A second flip-flop samples (up or dn) a delay D after div, ORed with the first; D is the
+       reset path's own cells plus about 1 ns of rppd and cap_cmim.
+     - logic bench cases offset_fast, offset_slow, static_lead, static_lag, static_small_lead and
+       static_small_lag; lockdet and lockdet_slide benches
+     - covered (logic bench, failures = 0; lockdet thresholds 0.94 to 1.17 ns at the three corners by hand; the spread at the crossings is listed)
+   * - CR2
+     - The div edge also passes the prescaler, the counters' sg13g2_buf_4 and retime, about
+       8 to 10 ps pp at slow from the chain alone.
+     - blocks supply_dj
+     - div retimed on the oscillator clock from divbuf; chain budget 0.08 ps/mV.
+     - push bench (the whole divider chain's ps/mV at each corner); supply_dj at every corner
+     - open, listed (div retimed on the oscillator clock; the chain moves 0.25 to 0.63 ps/mV and supply_dj is 9.5 to 20.2 ps, whole run of 2026-12-22)
+   * - CR3
+     - The band rule goes negative with the plan's own figures at slow with MIM +10 %.
+     - blocks band_temperature_hold
+     - Rule on the smaller measured half-span h; Kvco at least 65 MHz/V over the weaker half;
+       drift D at most 4 MHz, with a compensation varactor on vtemp.
+     - band_temperature_hold at every corner; logic bench cases margin_above, margin_below,
+       margin_n31 and margin_between
+     - covered (band_temperature_hold met at the three corners and four crossings; Kvco over the weaker half 72.6 to 80.2 MHz/V; the gain ratio at slow_cold is listed)
+   * - CR4
+     - The replica amplifier sensed out, which only C2 holds, so during acquisition the trim rails.
+     - costs settling and lock_time
+     - Sense lf's mid node (R1-C1) and clamp the trim to a few percent.
+     - pump bench acquisition case from ±8 ns; lock_time
+     - open, listed (the trim never reaches its clamp, but it is still up to 1.2 % off one cycle after the acquisition case; pump bench by hand; lock_time met)
+   * - CR5
+     - The edge-band recount could not hold vctrl at a window end, and band 0's lowest frequency
+       lies at the high end of the falling tuning curve.
+     - false band_error at the range ends
+     - bias gives vpre at vdd/2, 0.3 V or vdd - 0.3 V (presel); lf holds in and vctrl at vpre
+       under preset; a target below band 0 is recounted with vctrl high.
+     - logic bench cases edge0_inside, edge0_outside, edge15_inside, edge15_outside, miss_high
+       and miss_low; bias bench (preset levels)
+     - covered (logic bench edge and miss cases, failures = 0; vpre levels in the bias bench at the three corners)
+
+The review's smaller points and where each stands:
+
+- The PFD's reset delay is the least explicit delay that keeps RESET_B low for 1.5 times the
+  flip-flop's minimum pulse width at slow; the pump bench prints the reset pulse and the overlap
+  at each corner (doc/pump.md).
+- lockdet's delay D is built from the reset path's own cells plus about 1 ns (CR1 above).
+- The static offset is measured at 0.3 V, mid-window and vdd - 0.3 V by the pump bench at each
+  corner (doc/pump.md).
+- vtemp is filtered, and its supply sensitivity is in the oscillator's pushing (doc/vco.md,
+  doc/bias.md).
+- The drift was measured again with the turned-round varactors before the compensation was sized
+  (doc/vco.md, Temperature compensation).
+- The count window is 128 reference cycles, and the divider bench checks fcount's count at
+  2.4 GHz (doc/divider.md).
+- R3 = 5 kΩ against the measured vctrl capacitance (doc/filter.md).
+- correction_ok is judged by the phase error, not by the sign of the kick (benches/loop.py).

@@ -8,9 +8,14 @@ the SoC's logic, over -40 to 125 °C. A complementary LC oscillator with a 4-bit
 rebuilt for this kit at 1.2 V, ahead of TSPC program and swallow counters, so N = 4P + S (N = 32
 gives 2.000 GHz and N = 31 gives 1.9375 GHz).
 
-Every analog block is a first-cut transistor schematic. The logic, the loop model and the
-prescaler's layout are not built yet, and signoff/pending lists every row, cell and fault that is
-still open.
+Every analog block is a transistor schematic, reworked after the first loop's review (turned-round
+varactors with temperature compensation, a replica-trimmed cascode pump, a PFD with its reset delay,
+preset levels, a lock detector and an 11-bit frequency counter). The logic (rtl/) picks the band,
+closes the loop and flags lock; it runs inside the transistor loop bench through ngspice's d_cosim,
+and around real-number models of every block (model/rnm/) in the logic and model benches.
+model/budget.py holds the loop equations, the noise and ripple budgets and the cold-start lock time.
+No block is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row,
+cell and fault that is still open, with its reason.
 
 ## Block diagram
 
@@ -20,25 +25,34 @@ ref ──► pfd ──► cp ──► lf ──► vctrl ──► vco + capb
          │ div                               ╠══► clkbuf ──► clk_out (150 fF)
        retime ◄── pcounter ◄── prescaler ◄── divbuf ◄══╝
                   scounter ── mc ──►┘
-bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkbuf, divbuf
+bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkbuf, divbuf,
+     and gives vtemp (oscillator compensation) and vpre (filter preset level)
+lockdet samples (up or dn) after ref and after div; fcount counts the prescaler for the search
+logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock and loss of lock
 ```
 
 | cell | function | document |
 |---|---|---|
-| pfd | tristate PFD of kit flip-flops | doc/pump.md |
-| cp | cascode pump steered to out or to a dummy held at out, 200 µA × (code + 1) | doc/pump.md |
-| lf | R1 8.5 kΩ and C1 57 pF with C2 0.25 pF, R3 5 kΩ into the varactors, preset switches | this page |
+| pfd | tristate PFD of kit flip-flops with the reset delay | doc/pump.md |
+| cp | cascode pump with a replica-biased dummy branch and a clamped trim, 200 µA × (code + 1) | doc/pump.md |
+| lf | R1 6.86 kΩ and C1 69.6 pF with C2 0.1 pF, R3 500 Ω into the varactors, preset gates to vpre | doc/filter.md |
+| lockdet | two kit flip-flops sampling (up or dn) a delay D after ref and after div | doc/pump.md |
 | vco, capbank | complementary LC oscillator, 4-bit cap_cmim bank | doc/vco.md |
 | coil_pi | 1.2 nH pi model, differential Q of 10.0 at 2.0 GHz, outside every cell | cells/coil_pi.spice |
 | bias | constant-gm core, pump reference from a bandgap on R1 units | doc/bias.md |
 | clkbuf, divbuf | differential-to-CMOS buffers | doc/buffers.md |
 | prescaler | the letter's divide-by-4/5 counter | doc/prescaler.md |
-| pcounter, scounter, retime | TSPC program and swallow counters, retiming flip-flop | doc/divider.md |
+| pcounter, scounter, retime | TSPC program and swallow counters, retiming on the oscillator clock | doc/divider.md |
+| fcount | 11-bit gated frequency counter, TSPC low bits and static upper bits | doc/divider.md |
+| rtl/ | the logic: sequencer, band search, lock monitor, registers | doc/logic.md |
+| model/ | real-number models (model/rnm/), the loop budget (model/budget.py) | doc/logic.md |
 
 The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
-device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The first
-drafts of the schematics were typed from netlists by short scripts that are not kept, and they
-have been edited as schematics since, so the .sch files are the sources.
+device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The cells
+vco, capbank, pfd, cp, lf, bias, lockdet, retime, fcount, pcounter and scounter are drawn with wires
+by tools/schematic/draw.py from a short description in cells/drawing/, and each .sch says so in its
+first text line; edit the description and draw again. clkbuf, divbuf and the prescaler are not
+redrawn yet and are still grids joined by net labels.
 
 Three ports differ from the plan's block table. clkbuf and divbuf take their bias currents through
 ports of their own (ibuf and idiv), bias has a separate idiv output for divbuf, and the loop has a
@@ -47,36 +61,55 @@ the logic can enable it when preset is released.
 
 ## Results
 
-Each row is the specification's limit. Every value comes from the schematic with estimated wire
-loads: no block is drawn yet, and the loop model is not built yet. *block* is `signoff run
-signoff/pll.toml` on 2026-12-21, *loop* is the loop bench at each corner (see below).
+Each row is the specification's limit. Every value comes from the schematics with estimated wire
+loads (no block is drawn yet) or from the loop model fitted to them, as the last column says.
+*whole run* is `signoff run signoff/pll.toml -j 6 --out build/signoff-full` on 2026-12-22, on the
+cells of commit bd6d42c, whose verdict was SIGNOFF FAIL for two reasons now mended or listed: the
+oscillator bench at tt stopped at its former 20-minute limit (it now has 40), and the model bench
+found no operating point at slow and -40 °C (listed on signoff/pending). *vco tt* is `signoff sim
+signoff/pll.toml vco --corner tt` on the same cells, run after it.
 
-| row | limit | value | run | from |
-|---|---|---|---|---|
-| vco_low_edge | ≤ 1.925 GHz | 1.831 (tt), 1.764 (slow), 1.883 GHz (fast) | block, vco | schematic |
-| vco_high_edge | ≥ 2.015 GHz | 2.114 (tt), 2.062 (slow), 2.160 GHz (fast) | block, vco | schematic |
-| vco_band_overlap | ≥ 1 MHz | 13.7 MHz at worst (slow) | block, vco | schematic |
-| coil_q | 9.9 to 10.1 | 9.999 | block, coil | the coil's pi model |
-| prescaler_div4, prescaler_div5 | 0 errors | 0 and 0 at every corner, 1.14 V, 125 °C | block, prescaler | schematic (no layout yet) |
-| prescaler_periods | ≥ 64 | 66 | block, prescaler | schematic (no layout yet) |
-| prescaler_order_mc0, _mc1 | met | met at every corner | block, prescaler_order | schematic |
-| divider_n32, divider_n31 | 0 errors | 0 and 0 at slow over 67 periods, 0 at N = 31 at fast | hand runs of the bench's deck, doc/divider.md; the signoff figures come from CI | schematic |
-| lock_typical | ≤ 50 ps | 36.6 ps | loop at tt, settling run | schematic, behavioural oscillator and divider |
-| lock_every_corner | ≤ 50 ps | 36.6 (tt), 35.6 (slow), 1.0 ps (fast) | loop, settling runs | schematic, behavioural oscillator and divider |
-| lock_frequency | ≤ 20 ppm | 0.06 (tt), 0.10 (slow), 0.06 ppm (fast) | loop, settling runs | schematic, behavioural oscillator and divider |
-| power | ≤ 36 mW | 12.2 mW at tt | loop at tt, transistor cycles | schematic |
-| clock_duty | 45 to 55 % | 49.1 to 52.4 % | block, buffer | schematic |
-| clock_edges | ≤ 60 ps | 58.2 ps at worst (slow) | block, buffer | schematic |
-| bias_startup | met | met at every corner | block, bias | schematic |
-| loop_bandwidth_low/high, phase_margin, jitter, supply_dj, lock_time, model_agreement | | not built | | the loop model |
-| ref_spur, lock_n31, lock_flag, logic rows | | not built | | |
+| row | limit | tt | slow | fast | run | from |
+|---|---|---|---|---|---|---|
+| vco_low_edge | ≤ 1.925 GHz | 1.811 | 1.758 | 1.863 GHz | whole run; vco tt | schematic |
+| vco_high_edge | ≥ 2.015 GHz | 2.114 | 2.063 | 2.158 GHz | whole run; vco tt | schematic |
+| vco_band_overlap | ≥ 1 MHz | 25.6 | 19.5 | 30.3 MHz | whole run; vco tt | schematic |
+| band_temperature_hold | ≥ 0 MHz | 13.4 | 16.9 | 16.9 MHz | whole run; vco tt | schematic |
+| coil_q | 9.9 to 10.1 | 9.999 | 9.999 | 9.999 | whole run | the coil's pi model |
+| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | whole run | schematic |
+| prescaler_periods | ≥ 64 | 66 | 66 | 66 | whole run | schematic |
+| prescaler_order_mc0, _mc1 | met | met | met | met | whole run | schematic |
+| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | whole run | schematic |
+| divider_periods | ≥ 64 | 65 | 65 | 65 | whole run | schematic |
+| loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.11 to 2.28 | 2.15 to 2.23 (125 °C only) | 2.03 to 2.18 MHz | whole run, model | model on the schematics' fit |
+| phase_margin (-40 and 125 °C) | ≥ 55° | 64.8, 67.7 | 63.9 (125 °C only) | 60.6, 64.4° | whole run, model | model |
+| jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 670 | 384 fs | whole run, model | model |
+| supply_dj | ≤ 8 ps | 13.8 | 20.2 | 9.5 ps | whole run, model | model; not met, pending |
+| lock_time, cold start with band search | ≤ 25 µs | 15.4 | 15.2 | 15.7 µs | whole run, model | model |
+| lock_typical, lock_every_corner | ≤ 50 ps | 26.0 | 20.6 | 23.3 ps | whole run, loop (settling run) | transistors, behavioural oscillator and divider |
+| lock_frequency | ≤ 20 ppm | 0.24 | 2.92 | 0.05 ppm | whole run, loop (settling run) | as above |
+| lock_flag | 1 | 1 | 1 | 1 | whole run, loop (settling run, logic by d_cosim) | as above |
+| model_agreement | ≤ 20 % | 6.3 | 9.3 | 12.7 % | whole run, loop | model against the settling run |
+| lock_cycles_count | 0 | 0 | 0 | 0 | whole run, loop (cycle run) | whole loop on transistors |
+| lock_cycles_correction | 1 | 1 | 1 | 1 | whole run, loop (cycle run) | whole loop on transistors |
+| lock_n31 | ≤ 50 ps | 23.4 ps | | | whole run, loop_n31 | as lock_typical |
+| power (row at tt only) | ≤ 36 mW | 13.6 mW | 11.9 mW | 15.7 mW | whole run, loop (cycle run) | whole loop on transistors |
+| clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | whole run, buffer | schematic |
+| clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | whole run, buffer | schematic |
+| bias_startup | met | met | met | met | whole run, bias | schematic |
+| logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | whole run, logic | RTL around the real-number models |
+| logic_reset | 0 | 0 | | | whole run, logic_reset | RTL |
+| ref_spur, logic_route, _setup, _hold, _drc, _lvs | | not built | | | | |
 
-At slow the cycle runs start from a power-up and show no correction of the right sign (see the
-loop bench below and signoff/pending). The transistor cycle runs show 32 output cycles in each of the ten divider periods at tt and fast, a first pump kick of the right sign (+35 mV at tt and +22 mV at fast for a reference 150 ps ahead) and a phase error that shrinks. The oscillator's bands at tt are drawn in
-doc/img/tuning_tt.png (made by tools/plot_tuning.py from the oscillator bench's log), and the lock
-transient of the settling run at tt in doc/img/lock_transient.png (tools/plot_lock.py). The
-datasheet (doc/datasheet.md) has the block figures at each corner, and doc/design_review.rst the
-review findings with their status.
+The slow corner's model run at -40 °C has no figure (see the note 'Model bench: no operating point
+for the oscillator and divider chain when slow and cold'), so loop_bandwidth_low, _high and
+phase_margin stay on the pending list although every run that gave a figure meets them. The two
+planted faults (nand_input_swapped, gray_capture_rising_edge) were caught in the whole run. The
+datasheet (doc/datasheet.md) has more figures of each block, doc/corners.md the runs at the corner
+crossings, and doc/design_review.rst the review findings with their status. The oscillator's bands
+at tt are drawn in doc/img/tuning_tt.png (tools/plot_tuning.py), and the lock transient of the
+settling run at tt in doc/img/lock_transient.png (tools/plot_lock.py); both plots come from runs
+of an earlier revision of the cells and are not redrawn from the whole run.
 
 ## Tools
 
@@ -102,39 +135,37 @@ prints signoff/pending and runs `signoff run` on every configuration.
 
 ## The loop bench
 
-A 199 ns run of the whole transistor deck at tt (the cycle run below) took 2,780 s of wall time
-on one thread per simulated microsecond, about 46 minutes, so a settled lock from a 2 ns phase
-error (about 3 µs) would need about 140 minutes a corner. The loop bench therefore uses the two
-runs that the specification allows in its place, and every lock figure names its run:
+The whole deck on transistors runs at about 6 to 7 minutes of wall time per 100 ns of loop, so a
+settled lock from a 2 ns phase error (about 3 µs) would take hours a corner. The loop bench
+(benches/loop.py, `signoff sim signoff/pll.toml loop --corner tt`) therefore uses the two runs that
+the specification allows in its place, and every lock figure names its run:
 
-- The settling run has the bias, PFD, pump and filter on transistors, and a behavioural oscillator
-  and divider fitted at that corner. The fit comes from six short runs of the transistor
-  oscillator, bank, coil and buffers at the preset band, from 0.25 to vdd - 0.25 V of vctrl, and
-  from the charge that vctrl draws. The run starts with preset high, releases it at 20 ns with a
-  2 ns reference phase error, and runs 4 µs. It gives settled_error_ps and freq_error_ppm.
-- The cycle run is the whole loop on transistors. The filter starts at the settled control
-  voltage, the reference is placed 150 ps ahead of a divider edge, and the PFD is enabled for ten
-  reference cycles. It gives count_errors (output cycles in each divider period that are not N),
-  correction_ok (the pump's first kick moves vctrl the right way and the phase error shrinks),
-  power_mw and wall_s_per_us.
+- The band is the one that the logic's search rule picks, from the prescaler count of short
+  transistor runs of the oscillator at each band with vctrl preset.
+- The settling run has the bias, PFD, pump, filter and lock detector on transistors, a behavioural
+  oscillator and divider fitted at the corner (six short transistor runs of the oscillator, bank,
+  coil and buffers at the band, and the charge that vctrl draws), and the logic of rtl/ through
+  ngspice's d_cosim, which takes copies of ref and div in its input vector and starts in locking
+  on the searched band. The logic releases preset with the divider 2 ns early, and the run lasts
+  4 µs. It gives settled_error_ps, freq_error_ppm and lock_flag. The loop model (model/rnm/, with
+  parameters measured at the corner) runs the same step, and model_error_pct is the largest
+  difference between the two responses, as a share of the step.
+- The cycle run is the whole loop on transistors, started in lock: two free runs with the PFD off
+  find the control voltage at which the oscillator runs at N × 62.5 MHz, the reference is placed
+  150 ps ahead of a divider edge, and the PFD is enabled for ten reference cycles. It gives
+  count_errors (divider periods that do not hold exactly N output cycles), correction_ok (1 when
+  the first pump kick moves the frequency the right way and the phase error after one and after
+  ten reference cycles is smaller than at the start) and
+  power_mw. Where the whole deck finds no operating point with a 1 GΩ shunt, its first operating
+  point is found with a 10 MΩ shunt and every later run is held at it.
 
-The preset band is a bench input for each corner (10 at tt, 13 at slow and 6 at fast), taken from
-the oscillator bench, until the band search exists.
+loop_n31 runs the settling run at N = 31 (P = 7, S = 3) at tt, without the cycle run.
 
-| corner | wall time of the loop bench | of which the transistor cycle runs | run |
-|---|---|---|---|
-| tt | 18.6 minutes | 8.5 minutes | CI run of .ci/run on a clean clone, 2026-12-21 |
-| slow | about 44 minutes (estimate) | about 20 minutes | see below |
-| fast | 19.6 minutes | 9.5 minutes | CI run of .ci/run on a clean clone, 2026-12-21 |
-
-The times come from the files that each run wrote, with the other benches running beside them on
-8 cores. In that CI run the slow corner's whole-loop operating point failed with every
-convergence aid, so the slow loop gave no figures. The cycle runs now fall back to a power-up
-start (uic, filter nodes held at the settled voltage) and look for the divider edge after 90 ns
-instead of 28 ns, which adds about 4 minutes at tt and fast. The slow estimate adds the four
-failed operating points of each cycle run (about 50 s each) and the power-up runs, which took 203
-s and 570 s by hand at slow. That hand run counted 32 in every divider period, but its oscillator
-had not reached the settled frequency, so the phase error grew and correction_ok was 0. The divider bench takes about 30 minutes a corner, and the whole CI run took 33 minutes.
+In the whole run each loop bench took about 75 minutes of wall time (75.3 at tt, 75.0 at slow and
+75.4 at fast), with other simulations beside it on 8 cores: about 12 minutes of block
+measurements for the model's parameters, the settling run, and four runs of the whole transistor
+deck of 12 to 13 minutes each for the cycle run (about 3,500 to 3,900 s of wall time per simulated
+microsecond). loop_n31 took 19 minutes. The spec check of the whole run took 6,789 s (113 minutes).
 
 ## Folders
 
@@ -146,4 +177,6 @@ had not reached the settled frequency, so the phase error grew and correction_ok
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | block documents, the design review and notes on each design failure |
 | tests/ | tests of the measurement code, and the planted faults |
-| tools/ | the lock transient plot |
+| rtl/ | the logic, synthesisable SystemVerilog |
+| model/ | the real-number models and the loop budget |
+| tools/ | the schematic drawing tool and the plots |

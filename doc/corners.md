@@ -157,6 +157,64 @@ differs from the rows' were run once more with `--at`:
 Note that `--at` takes one condition each time it is given. A single `--at vdd=1.14,temp=-40`
 stops with "at.vdd takes numbers".
 
+## Oscillator
+
+Command: the one above with BENCH = vco, run as two calls of two crossings each
+(`--corner slow_best_passives,fast_worst_passives` and `--corner slow_cold,fast_hot_low`) on the
+cells of commit bd6d42c, on 2026-12-22. The hold margin and the drift use the bench's own runs at
+-40 and 125 °C with the crossing's process, supply and passives; the other figures are at the
+crossing's own temperature. The limits without a row are those of the oscillator's document.
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| fmin_ghz (row vco_low_edge) | at most 1.925 | 1.7553 | 1.8707 | 1.8993 | 1.7326 | yes |
+| fmax_ghz (row vco_high_edge) | at least 2.015 | 2.0594 | 2.1592 | 2.2040 | 2.0331 | yes |
+| overlap_min_mhz (row vco_band_overlap) | at least 1 | 19.5 | 22.1 | 22.9 | 27.6 | yes |
+| temp_hold_margin_mhz (row band_temperature_hold) | at least 0 | 16.9 | 10.2 | 10.0 | 14.6 | yes |
+| band step, least and greatest (MHz) | | 14.7, 21.2 | 14.3, 19.9 | 14.9, 21.1 | 14.1, 20.2 | |
+| band picked for N = 32, N = 31 | | 13, 10 | 7, 3 | 5, 1 | 15, 12 | |
+| gain over the weaker half, N = 32 (MHz/V) | at least 65 | 70.0 | 71.9 | 75.0 | 79.9 | yes |
+| gain over the weaker half, N = 31 (MHz/V) | | 66.9 | 66.8 | 70.6 | 74.7 | |
+| h, N = 32 and N = 31 (MHz) | | 18.9, 18.1 | 19.4, 18.0 | 17.0, 16.1 | 22.8, 21.4 | |
+| kvco_min / _mid / _max (MHz/V) | | 59.6 / 85.0 / 89.5 | 65.3 / 78.9 / 81.0 | 69.6 / 80.6 / 80.7 | 72.8 / 90.2 / 93.3 | |
+| reach of lock from mid-window (V) | | 0.232 | 0.194 | 0.219 | 0.195 | |
+| kvco_lock_ratio | at most 1.25 | 1.67 | 1.21 | 1.21 | 1.17 | no (slow_cold) |
+| drift_mid_mhz, N = 32 band | | +0.66 | +0.95 | +2.02 | -1.85 | |
+| drift_max_mhz, both bands and window ends | at most 4 | 3.13 | 2.63 | 5.26 | 2.49 | no (slow_best_passives) |
+| cvctrl_ff, mid-window (over the window) | | 1351 (1056 to 1820) | 1821 (1382 to 2230) | 1516 (1171 to 1936) | 1830 (1279 to 2368) | |
+| amplitude_v, weakest band and point | | 0.652 | 0.653 | 0.722 | 0.608 | |
+| power_mw | about 6 at tt | 5.47 | 6.40 | 6.16 | 6.05 | |
+
+Every row of the bench is met at the four crossings. Two limits of the oscillator's document are
+missed. At slow_cold the gain falls at the bottom of the window (see the note 'Oscillator: gain
+falls at the bottom of the window when slow and cold'). At slow_best_passives the largest fixed-band
+drift between -40 and 125 °C is 5.26 MHz against 4 MHz, while the hold margin that it eats into
+is still 10.0 MHz (see the note 'Oscillator: drift over temperature at the slow process with
+best-case passives'). The compensation varactor was sized at the three corners, whose drift is
+2.2 to 3.1 MHz.
+
+## Divider
+
+Command: the one above with BENCH = divider, on the cells of commit bd6d42c, on 2026-12-22 (the
+prescaler, pcounter, scounter, retime and fcount on their schematics, at 2.4 GHz and N = 32 and 31).
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| n32_errors (row divider_n32) | 0 | 0 | 0 | 0 | 0 | yes |
+| n31_errors (row divider_n31) | 0 | 0 | 0 | 0 | 0 | yes |
+| periods_checked (row divider_periods) | at least 64 | 65 | 65 | 65 | 65 | yes |
+| retime_after_ps | | 246 | 178 | 250 | 154 | |
+| retime_before_ps | | 107 | 221 | 129 | 245 | |
+| fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) | 100 (100) | 100 (100) | yes |
+| fcount_narrowest_ps | | 396 | 759 | 636 | 749 | |
+| fcount_power_uw | | 89 | 98 | 89 | 118 | |
+
+Every row is met. The least margin before the next sampling edge is 107 ps at slow_cold, 11 ps
+less than the slow corner's 118 ps. By the divider document's sweep of the lone retime cell, the
+clock-to-div delay grows by about 3 ps at such a margin, so the retiming still takes every edge in
+the right cycle. The narrowest gated pulse into fcount's first stage, 396 ps at slow_cold, is the
+shortest of any condition; the count is still exact.
+
 ## Bias
 
 Command: the one above with BENCH = bias, on the merged cells of the oscillator and bias rework.

@@ -5,10 +5,11 @@ data converter. It runs from one 1.2 V ±5 % supply over -40 to 125 °C, locks a
 oscillator to a 62.5 MHz reference through the divide-by-4/5 counter of Yang, Dehng and Liu, and
 drives a 150 fF sampling-switch load.
 
-Every figure below comes from the schematic with estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout, and no figure comes from the loop model, which is not built
-yet. The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, worst-case resistors and
-capacitors) and fast (ff, 1.26 V, -40 °C, best-case resistors and capacitors).
+Every figure below comes from the schematics with estimated wire loads, or from the loop model
+fitted to them at the corner. No block is drawn yet, so no figure comes from an extracted layout.
+The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, worst-case resistors and capacitors)
+and fast (ff, 1.26 V, -40 °C, best-case resistors and capacitors); the rows that the specification
+judges at both temperature ends also run each corner at -40 and 125 °C.
 
 ## Operating conditions
 
@@ -23,56 +24,84 @@ capacitors) and fast (ff, 1.26 V, -40 °C, best-case resistors and capacitors).
 
 ## Figures
 
-Runs: *block* is `signoff run signoff/pll.toml` at the three corners, *loop* is the loop bench
-(`signoff sim signoff/pll.toml loop`) at each corner, *hand* is a run by hand named in the linked
-document.
+Runs: *whole run* is `signoff run signoff/pll.toml -j 6 --out build/signoff-full` on 2026-12-22 on
+the cells of commit bd6d42c; *vco tt* is `signoff sim signoff/pll.toml vco --corner tt` on the same
+cells, because the whole run's oscillator bench at tt stopped at its former time limit; *hand* is a
+run by hand named in the linked document (the pump, lockdet and push benches carry no row, so
+signoff does not run them).
+
+### Loop
+
+| figure | tt | slow | fast | limit | run, source |
+|---|---|---|---|---|---|
+| loop bandwidth, -40 °C and 125 °C | 2.21 to 2.28, 2.11 to 2.12 MHz | no figure, 2.15 to 2.23 MHz | 2.11 to 2.18, 2.03 to 2.12 MHz | 1.4 to 2.8 MHz | whole run, model |
+| phase margin, -40 °C and 125 °C | 67.7°, 64.8° | no figure, 63.9° | 60.6°, 64.4° | ≥ 55° | whole run, model |
+| jitter, 10 kHz to 31 MHz (estimate) | 491 fs | 670 fs | 384 fs | ≤ 1500 fs | whole run, model |
+| supply ripple jitter | 13.8 ps | 20.2 ps | 9.5 ps | ≤ 8 ps (not met) | whole run, model |
+| cold-start lock time with band search | 15.4 µs | 15.2 µs | 15.7 µs | ≤ 25 µs | whole run, model |
+| band searched, N = 32 | 11 | 13 | 8 | | whole run, loop |
+| settled edge offset, last 32 reference cycles | 26.0 ps | 20.6 ps | 23.3 ps | ≤ 50 ps | whole run, loop settling run |
+| settled edge offset at N = 31 | 23.4 ps | | | ≤ 50 ps | whole run, loop_n31 |
+| frequency error, last 64 reference cycles | 0.24 ppm | 2.92 ppm | 0.05 ppm | ≤ 20 ppm | whole run, loop settling run |
+| lock flag from the logic (d_cosim), time it rose (release at 0.21 µs) | 1.40 µs | 1.33 µs | 1.38 µs | flag set | whole run, loop settling run |
+| model against transistors, 2 ns step | 6.3 % | 9.3 % | 12.7 % | ≤ 20 % | whole run, loop |
+| control voltage in lock | 0.638 V | 0.479 V | 0.623 V | 0.3 to vdd - 0.3 V | whole run, loop settling run |
+| output cycles in each of ten divider periods | 32 | 32 | 32 | 32 | whole run, loop cycle run |
+| phase error, start / after one / after ten cycles | 150 / 131 / -39 ps | 150 / 128 / -33 ps | 150 / 130 / -21 ps | shrinking | whole run, loop cycle run |
+| whole loop power, locked | 13.6 mW | 11.9 mW | 15.7 mW | ≤ 36 mW at tt | whole run, loop cycle run |
+
+The settling run has the bias, PFD, pump, filter and lock detector on transistors, the logic
+through d_cosim, and the oscillator and divider behavioural, fitted at the corner. The cycle runs
+are the whole loop on transistors. At slow the model bench's run at -40 °C found no operating point
+for one of its decks (see the note 'Model bench: no operating point for the oscillator and divider
+chain when slow and cold'), so that run has no figure.
+
+### Blocks
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| settled edge offset, last 32 reference cycles | 36.6 ps | 35.6 ps | 1.0 ps | ≤ 50 ps | loop, settling run |
-| frequency error, last 64 reference cycles | 0.06 ppm | 0.10 ppm | 0.06 ppm | ≤ 20 ppm | loop, settling run |
-| time to stay within 50 ps after a 2 ns step | 0.77 µs | 1.17 µs | 0.71 µs | | loop, settling run |
-| output cycles in each divider period | 32 (10 periods) | | 32 (10 periods) | 32 | loop, transistor cycles |
-| control voltage in lock | 0.44 V | | 0.43 V | 0.3 to vdd - 0.3 V | loop, settling run |
-| capacitance at vctrl (fit) | 0.58 pF | 1.20 pF | 0.66 pF | | loop, oscillator fit |
+| lowest frequency, band 0 at vdd - 0.3 V | 1.811 GHz | 1.758 GHz | 1.863 GHz | ≤ 1.925 GHz | vco tt; whole run, vco |
+| highest frequency, band 15 at 0.3 V | 2.114 GHz | 2.063 GHz | 2.158 GHz | ≥ 2.015 GHz | vco tt; whole run, vco |
+| smallest band overlap | 25.6 MHz | 19.5 MHz | 30.3 MHz | ≥ 1 MHz | vco tt; whole run, vco |
+| band hold margin over temperature | 13.4 MHz | 16.9 MHz | 16.9 MHz | ≥ 0 MHz | vco tt; whole run, vco |
+| Kvco over the weaker half, N = 32 | 78.2 MHz/V | 80.2 MHz/V | 72.6 MHz/V | ≥ 65 MHz/V (plan) | vco tt; whole run, vco |
+| Kvco ratio where lock can fall | 1.14 | 1.18 | 1.18 | ≤ 1.25 (plan) | vco tt; whole run, vco |
+| fixed-band drift, -40 to 125 °C, largest | 2.4 MHz | 3.1 MHz | 2.2 MHz | ≤ 4 MHz (plan) | vco tt; whole run, vco |
+| capacitance at vctrl, mid-window | 1.65 pF | 1.54 pF | 1.83 pF | | vco tt; whole run, vco |
+| tank amplitude, weakest band (differential peak) | 0.68 V | 0.56 V | 0.75 V | | vco tt; whole run, vco |
+| coil Q at 2.0 GHz | 9.999 | 9.999 | 9.999 | 9.9 to 10.1 | whole run, coil |
+| prescaler errors at 2.4 GHz, 1.14 V, 125 °C, ÷4 and ÷5 | 0, 0 | 0, 0 | 0, 0 | 0 | whole run, prescaler (66 periods each) |
+| prescaler node order, MC = 0 and MC = 1 | met | met | met | the letter's order | whole run, prescaler_order |
+| MCx decision after its input edge | 245 ps | 317 ps | 184 ps | | whole run, prescaler_order |
+| divider errors at 2.4 GHz, N = 32 and 31 | 0, 0 | 0, 0 | 0, 0 | 0 | whole run, divider (65 periods) |
+| retime margin after / before a sampling edge, 2.4 GHz | 204 / 188 ps | 242 / 118 ps | 154 / 244 ps | | whole run, divider |
+| fcount count at 2.4 GHz (expected) | 100 (100) | 100 (100) | 100 (100) | exact | whole run, divider |
+| clock duty cycle at 150 fF | 50.4 % | 52.4 % | 49.1 % | 45 to 55 % | whole run, buffer |
+| clock 20-80 % edge at 150 fF | 38.2 ps | 58.2 ps | 26.8 ps | ≤ 60 ps | whole run, buffer |
+| clkbuf delay against supply | 0.073 ps/mV | 0.13 ps/mV | 0.043 ps/mV | 0.05 ps/mV (plan) | whole run, buffer |
+| divbuf delay against supply | 0.083 ps/mV | 0.16 ps/mV | 0.048 ps/mV | part of 0.08 ps/mV (plan) | whole run, buffer |
+| divbuf edge | 38.8 ps | 61.1 ps | 27.4 ps | 40 ps (document) | whole run, buffer |
+| bias start-up after 100 ns and 100 µs ramps | met | met | met | within 5 % | whole run, bias |
+| pump reference Icp · R1 | 0.423 V | 0.421 V | 0.425 V | ±8 % of tt (plan) | whole run, bias |
+| vpre at presel 00 / 01 / 10 | 0.598 / 0.299 / 0.897 V | 0.564 / 0.276 / 0.849 V | 0.630 / 0.316 / 0.944 V | vdd/2, 0.3 V, vdd - 0.3 V | whole run, bias |
+| pump current at code 3, vdd/2, up and down | 840, 841 µA | 702, 702 µA | 1042, 1042 µA | | hand, doc/pump.md |
+| worst up/down mismatch over the window | 0.43 % | 0.77 % | 0.26 % | ≤ 1 % | hand, doc/pump.md |
+| PFD overlap at zero phase error | 391 ps | 554 ps | 287 ps | | hand, doc/pump.md |
+| RESET_B low over the slow Liberty's minimum pulse | 2.04 | 2.58 | 1.55 | ≥ 1.5 | hand, doc/pump.md |
+| lockdet threshold, ref ahead / div ahead | +1.10 / -1.06 ns | +1.17 / -1.15 ns | +0.94 / -0.98 ns | about 1 ns | hand, doc/pump.md |
 
-The settling run has the bias, PFD, pump and filter on transistors and the oscillator and divider
-behavioural, fitted at the corner. The cycle runs are the whole loop on transistors.
-
-
-| figure | tt | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| lowest frequency, band 0 at vctrl 0.3 V | 1.831 GHz | 1.764 GHz | 1.883 GHz | ≤ 1.925 GHz | block, vco |
-| highest frequency, band 15 at vdd - 0.3 V | 2.114 GHz | 2.062 GHz | 2.160 GHz | ≥ 2.015 GHz | block, vco |
-| smallest band overlap | 14.2 MHz | 13.7 MHz | 16.2 MHz | ≥ 1 MHz | block, vco |
-| Kvco at mid-window (0.5 to 0.7 V) | 57.5 MHz/V | 57.2 MHz/V | 58.4 MHz/V | | block, vco |
-| Kvco, least and greatest over the window | 8.1, 91.7 MHz/V | 11.4, 101.3 MHz/V | 9.2, 83.3 MHz/V | | block, vco |
-| tank amplitude, weakest band (differential peak) | 0.69 V | 0.48 V | 0.86 V | | block, vco |
-| coil Q at 2.0 GHz | 9.999 | | | 9.9 to 10.1 | block, coil |
-| prescaler errors at 2.4 GHz, 1.14 V, 125 °C, ÷4 and ÷5 | 0, 0 | 0, 0 | 0, 0 | 0 | block, prescaler (66 periods each) |
-| prescaler node order, MC = 0 and MC = 1 | met | met | met | | block, prescaler_order |
-| MCx decision after its input edge | 245 ps | 317 ps | 184 ps | 417 ps | block, prescaler_order |
-| clock duty cycle at 150 fF | 50.4 % | 52.4 % | 49.1 % | 45 to 55 % | block, buffer |
-| clock 20-80 % edge at 150 fF | 38.2 ps | 58.2 ps | 26.8 ps | ≤ 60 ps | block, buffer |
-| clkbuf delay against supply | 0.073 ps/mV | 0.13 ps/mV | 0.043 ps/mV | 0.05 ps/mV (plan) | block, buffer |
-| divbuf delay against supply | 0.083 ps/mV | 0.16 ps/mV | 0.048 ps/mV | 0.05 ps/mV (plan) | block, buffer |
-| bias start-up after 100 ns and 100 µs ramps | met | met | met | within 5 % | block, bias |
-| pump reference Icp · R1 | 0.441 V | 0.423 V | 0.467 V | ±8 % of tt (plan) | block, bias |
-| pump current at code 3, out 0.6 V, up and down | 840, 855 µA | 702, 717 µA | 1042, 1060 µA | | hand, doc/pump.md |
-| PFD overlap at zero phase error | 396 ps | 524 ps | 277 ps | 200 to 450 ps (plan) | hand, doc/pump.md |
-
-The slow and fast overlaps were measured before the PFD's dn outputs were changed (see
-doc/notes/pump-static-offset.md). Icp · R1 also stays within -6.4 % and +6.2 % of tt at both
-temperature ends of every corner (hand runs of the bias bench, doc/bias.md).
+Misses of the plan's and the documents' own limits (not rows of the specification) are on
+signoff/pending, with those found at the corner crossings (doc/corners.md).
 
 ## Power at tt
 
 | block | power | run |
 |---|---|---|
-| whole loop, locked | 12.2 mW (limit 36 mW) | loop, transistor cycles |
-| oscillator | 5.9 mW | block, vco |
-| clkbuf | 3.0 mW | block, buffer |
-| divbuf | 1.5 mW | block, buffer |
-| pump and PFD | 1.7 mW | hand, doc/pump.md |
-| prescaler | 0.36 mW | block, prescaler_order |
-| bias | 0.21 mW | block, bias |
+| whole loop, locked | 13.6 mW (limit 36 mW) | whole run, loop cycle run |
+| oscillator | 6.1 mW | vco tt |
+| clkbuf | 3.0 mW | whole run, buffer |
+| divbuf | 1.5 mW | whole run, buffer |
+| pump | 1.73 mW | hand, doc/pump.md |
+| PFD | 0.063 mW | hand, doc/pump.md |
+| bias | 0.42 mW | whole run, bias |
+| fcount, counting at 600 MHz | 0.10 mW | whole run, divider |

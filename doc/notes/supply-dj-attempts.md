@@ -1,0 +1,33 @@
+# Supply ripple jitter above its limit
+
+Seen: the model bench in the whole sign-off run of 2026-12-22 (`signoff run signoff/pll.toml -j 6
+--out build/signoff-full`, schematics with wire loads, commit bd6d42c) gives supply_dj of
+13.8 ps at tt, 15.6 ps at tt and -40 °C, 20.2 ps at slow and 9.5 to 11.0 ps at fast, against
+8 ps. The bench takes the worse of both signs of the oscillator's pushing at each corner.
+
+| corner | oscillator pushing (MHz/V) | clkbuf (ps/mV) | divider chain (ps/mV) | supply_dj (ps) |
+|---|---|---|---|---|
+| tt, 27 °C | -2.34 | -0.062 | -0.383 | 13.8 |
+| tt, -40 °C | +3.07 | -0.069 | -0.423 | 15.6 |
+| slow | +0.56 | -0.116 | -0.630 | 20.2 |
+| fast, -40 °C | +1.90 | -0.043 | -0.248 | 9.5 |
+
+The plan's budget is 1.5 MHz/V for the oscillator, 0.05 ps/mV for clkbuf and 0.08 ps/mV for the
+divider chain. The divider chain (divbuf and retime on divbuf's clock) is five to eight times its
+share, and through the loop it is the larger part of the figure.
+
+Attempts, each recorded with its run:
+
+1. First-cut cells: 114 ps at tt (model bench, dry run before the rework; note 'Supply ripple on the
+   first-cut cells'). The tail and the varactor ladder followed the supply.
+2. Tail and varactor offsets referred to the constant-gm core, div retimed on the oscillator clock
+   (the cells now committed): 15.8 ps at tt by hand, and the sign-off figures above.
+3. The divider chain's CMOS stages, five changes in hand copies of the push bench at tt (note
+   'Divider chain still moves with the supply'): the best that keeps CMOS stages is -0.295 ps/mV,
+   and a CML retiming flip-flop on divbuf's CML clock gives -0.072 ps/mV at tt and -0.050 at fast.
+   None of them is built into the cells, so no supply_dj figure exists for them.
+
+Fix: not made yet. The CML retiming flip-flop meets the chain's 0.08 ps/mV at tt and fast in the
+hand copy; it needs divbuf to bring out its CML clock and a tail bias, three more nets through
+spice/divider.spice and the top level, and its timing margins at 2.4 GHz and slow shown by the
+divider bench. The row stays on the pending list with its best figure, 20.2 ps at slow.
