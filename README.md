@@ -163,9 +163,9 @@ loop_n31 runs the settling run at N = 31 (P = 7, S = 3) at tt, without the cycle
 
 In the whole run each loop bench took about 75 minutes of wall time (75.3 at tt, 75.0 at slow and
 75.4 at fast), with other simulations beside it on 8 cores: about 12 minutes of block
-measurements for the model's parameters, the settling run, and four runs of the whole transistor
-deck of 12 to 13 minutes each for the cycle run (about 3,500 to 3,900 s of wall time per simulated
-microsecond). loop_n31 took 19 minutes. The spec check of the whole run took 6,789 s (113 minutes).
+measurements for the model's parameters, the settling run, and for the cycle run a short run of
+the whole transistor deck for its operating point and three long ones of 13 to 18 minutes each
+(about 3,500 to 3,900 s of wall time per simulated microsecond, tt's log). loop_n31 took 19 minutes. The spec check of the whole run took 6,789 s (113 minutes).
 
 ## Folders
 

@@ -12,14 +12,18 @@ loop_bandwidth_high and phase_margin have no figure in that one of their six run
 meet them (bandwidth 2.03 to 2.28 MHz, phase margin 60.6 to 67.7°).
 
 Tried by hand on a copy of the failed deck, both points at -40 °C: 1 GOhm shunts removed, 10 GOhm,
-100 MOhm and 10 MOhm shunts, and more gmin and source steps. None found both operating points; with
-gmin raised to 1e-10 or 1e-11 one of the two points ran.
+100 MOhm and 10 MOhm shunts, and more gmin and source steps; none found both operating points.
+(Runs in which gmin alone was raised seemed to run one point, but their folders held the failed
+run's point file, so they are not counted.) In a clean folder, the deck's 1 GOhm shunts with gmin
+raised to 1e-10 S (100 pA at 1 V across each junction) ran both points without an error.
 
 Likely cause: not settled. The chain adds the prescaler's and retime's dynamic nodes, which have
-no dc path, to a deck that converges without them. The loop bench meets
-the same problem at the slow corner (125 °C) and solves it by finding one operating point with a
-10 MOhm shunt and holding every later run at it.
+no dc path, to a deck that converges without them. The loop bench meets the same problem at the
+slow corner (125 °C) and solves it by finding one operating point with a 10 MOhm shunt and holding
+every later run at it.
 
-Fix: not made yet. The same held-operating-point start as the loop bench's, or a power-up of the
-chain deck with the bias started first, are the next steps. The three rows stay on the pending list
-until the run at slow and -40 °C gives its figures.
+Fix: found, not yet on main. On a copy with `.option rshunt=1e9 gmin=1e-10` in the chain deck
+(benches/blocks.py), `signoff sim signoff/pll.toml model --corner slow --at temp=-40` met the three
+rows there: bandwidth 2.13 to 2.20 MHz and phase margin 67.8°. It changes a deck that all nine model
+runs and the loop bench's model parameters use, and no whole run has covered it at the other runs
+yet, so the three rows stay on the pending list until one does.
