@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -123,6 +124,13 @@ def has_port(setup, cell, port):
     return port in setup.ports.get(cell, [])
 
 
+def side_by_side(tasks, jobs):
+    """Run the tasks, at most jobs at once, each starting its own ngspice; their results in order."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+
+
 def run_deck(setup, name, body, minutes=5, title=None, judge=True):
     """Run one deck in a folder of its own with one ngspice thread; return the folder and log.
 
@@ -211,8 +219,9 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
     if not chain:
         return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
     lines += [
-        "* the prescaler's and retime's dynamic nodes have no dc path: 1 GOhm shunts find the operating point",
-        ".option rshunt=1e9",
+        "* The prescaler's and retime's dynamic nodes have no dc path, so 1 GOhm shunts find the operating",
+        "* point. At the slow corner and -40 C it also needs gmin raised to 1e-10 S (100 pA at 1 V).",
+        ".option rshunt=1e9 gmin=1e-10",
         instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
         "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
         f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
@@ -240,6 +249,27 @@ class Point:
     long: bool = False
 
 
+COUNT_STOP = SETTLE + (PERIODS + 2) / 1.85e9
+
+
+def point_stop(point):
+    """End of a point's transient: the counted periods, 8 ns more after a step, or LONG_STOP."""
+    if point.long:
+        return LONG_STOP
+    return COUNT_STOP + (8e-9 if point.vctrl_step or point.extend else 0.0)
+
+
+def share_out(points, jobs):
+    """Indices of the points in at most jobs parts of about equal simulated time, the longest first."""
+    parts = [[] for _ in range(min(jobs, len(points)))]
+    loads = [0.0] * len(parts)
+    for index in sorted(range(len(points)), key=lambda index: -point_stop(points[index])):
+        least = loads.index(min(loads))
+        parts[least].append(index)
+        loads[least] += point_stop(points[index])
+    return parts
+
+
 def control_vectors(table):
     """Control-block vectors filled one element at a time; compose reads '0.01 -0.01' as a difference."""
     lines = []
@@ -249,21 +279,30 @@ def control_vectors(table):
     return "\n".join(lines)
 
 
-def oscillator_points(setup, name, points, minutes=15, chain=False):
+def oscillator_points(setup, name, points, minutes=15, chain=False, jobs=1):
     """Run the oscillator once for each point and read its waveforms.
 
     The periods are counted from 30 ns after the kick, while the oscillator's bias may still
     settle; a long point runs on to LONG_STOP to show where it settles. A vctrl step, where asked
-    for, comes after the counted periods.
+    for, comes after the counted periods. With jobs above one the points are shared out over
+    that many decks, the longest first, which run side by side.
     """
-    stop = SETTLE + (PERIODS + 2) / 1.85e9
-    step_at = stop
+    if jobs > 1 and len(points) > 1:
+        parts = share_out(points, jobs)
+        found = side_by_side([lambda part=part, number=number: oscillator_points(
+            setup, f"{name}{number}", [points[index] for index in part], minutes, chain) for number, part in enumerate(parts)], jobs)
+        ordered = [None] * len(points)
+        for part, results_part in zip(parts, found):
+            for index, result in zip(part, results_part):
+                ordered[index] = result
+        return ordered
+
+    step_at = COUNT_STOP
     table = {
         "bands": [point.band for point in points], "volts": [point.vctrl for point in points],
         "temps": [setup.temp if point.temp is None else point.temp for point in points],
         "supplies": [point.supply_step for point in points], "steps": [point.vctrl_step for point in points],
-        "stops": [LONG_STOP if point.long else stop + (8e-9 if point.vctrl_step or point.extend else 0.0) for point in points],
-        "maxsteps": [point.max_step for point in points],
+        "stops": [point_stop(point) for point in points], "maxsteps": [point.max_step for point in points],
     }
     vectors = control_vectors(table)
     body = f"""
@@ -1058,15 +1097,26 @@ def settle_all(found, tau):
     return found
 
 
-def tuning(setup, levels):
-    """Tuning curves of every band, fine where the search lands and fitted elsewhere."""
+def tuning_basis(setup):
+    """The basis bands counted at mid-window, one of them long enough to settle."""
+    low, high = setup.window
+    middle = np.linspace(low, high, CURVE_POINTS)[CURVE_POINTS // 2]
+    basis = [Point(band, middle, long=band == 8) for band in BASIS_BANDS]
+    return basis, oscillator_points(setup, "tuning_basis", basis)
+
+
+def tuning(setup, levels, basis, loop_only=False, jobs=1):
+    """Tuning curves of every band, fine where the search lands and fitted elsewhere.
+
+    With loop_only, the supply steps and the divider chain, which only the ripple budget uses, are
+    left out.
+    """
     low, high = setup.window
     volts = np.linspace(low, high, CURVE_POINTS)
     middle = volts[CURVE_POINTS // 2]
 
-    # count the basis bands at mid-window, one of them long enough to settle
-    basis = [Point(band, middle, long=band == 8) for band in BASIS_BANDS]
-    found = oscillator_points(setup, "tuning_basis", basis)
+    # settle the basis counts and fit the bank
+    basis, found = basis
     tau, gap = settling(found[BASIS_BANDS.index(8)])
     print(f"  settling: {gap / 1e6:.2f} MHz after the count, time constant {tau * 1e9:.0f} ns", flush=True)
     found = settle_all(found, tau)
@@ -1084,7 +1134,7 @@ def tuning(setup, levels):
     fine = [Point(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in have]
     ends = [temp for temp in TEMPERATURE_ENDS if abs(temp - setup.temp) > 1]
     heat = [Point(band, middle, temp=temp) for temp in ends for band in fine_bands]
-    results_fine = settle_all(oscillator_points(setup, "tuning_fine", fine + heat, minutes=20), tau)
+    results_fine = settle_all(oscillator_points(setup, "tuning_fine", fine + heat, minutes=20, jobs=jobs), tau)
 
     # fit every band again with the fine points
     measured += [(point.band, point.vctrl, result["frequency"]) for point, result in zip(fine, results_fine[: len(fine)])]
@@ -1110,26 +1160,34 @@ def tuning(setup, levels):
         lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
     except search.SearchError as error:
         raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
-    around = [
-        Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02),
-        Point(band, lock, supply_step=SUPPLY_STEP, long=True), Point(band, lock, supply_step=-SUPPLY_STEP, long=True),
-    ]
-    flat, stepped, plus, minus = settle_all(oscillator_points(setup, "tuning_lock", around), tau)
-    chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
-    chain_plus, chain_minus = oscillator_points(setup, "tuning_chain", chained, chain=True)
+    around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02)]
+    tasks = [lambda: oscillator_points(setup, "tuning_lock", around, jobs=jobs)]
+    if not loop_only:
+        supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+        chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+        tasks += [lambda: oscillator_points(setup, "tuning_supply", supplied, jobs=jobs),
+                  lambda: oscillator_points(setup, "tuning_chain", chained, chain=True)]
+    ran = side_by_side(tasks, jobs)
+    flat, stepped = settle_all(ran[0], tau)
     cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
     if not 0 < cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
-    return Tuning(
+    tuned = Tuning(
         volts=volts, curves=curves, measured_bands=fine_bands, residual=residual, drift=drift,
-        lock_vctrl=lock, lock_band=band,
-        pushing=(plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP), cvctrl=cvctrl,
-        clkbuf_sensitivity=(plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP),
-        divider_sensitivity=(chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP),
-        divider_delay=(chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2, clkbuf_delay=flat["clkbuf_delay"],
+        lock_vctrl=lock, lock_band=band, pushing=math.nan, cvctrl=cvctrl,
+        clkbuf_sensitivity=math.nan, divider_sensitivity=math.nan, divider_delay=math.nan, clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
         settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
     )
+    if loop_only:
+        return tuned
+    plus, minus = settle_all(ran[1], tau)
+    chain_plus, chain_minus = ran[2]
+    tuned.pushing = (plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP)
+    tuned.clkbuf_sensitivity = (plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP)
+    tuned.divider_sensitivity = (chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP)
+    tuned.divider_delay = (chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2
+    return tuned
 
 
 # every block at the corner
@@ -1150,31 +1208,43 @@ class Blocks:
     notes: list
 
 
-def measure(setup, noise=True):
-    """Measure every block that the model needs, at the setup's corner.
+def measure(setup, noise=True, loop_only=False, jobs=1):
+    """Measure every block that the model needs, at the setup's corner, jobs decks at once.
 
-    With noise off, only what the parameter file needs is measured (about half the time).
+    With noise off, only what the parameter file needs is measured (about half the time). With
+    loop_only, only what the loop equations use: the filter, the preset levels, the pump's
+    currents and the tuning curves with the capacitance at vctrl.
     """
     notes = []
     started = clock.time()
-    filter_ = filter_values(setup)
-    levels = preset_levels(setup)
+
+    # run the static blocks beside the oscillator's basis bands
+    tasks = [lambda: tuning_basis(setup), lambda: filter_values(setup), lambda: preset_levels(setup), lambda: pump(setup)]
+    if not loop_only:
+        tasks += [lambda: pfd_overlap(setup)[0], lambda: lockdet_delay(setup, 0.0)]
+    basis, filter_, levels, pumped, *timing = side_by_side(tasks, jobs)
     if not levels["selectable"]:
         low, high = setup.window
         levels["low"], levels["high"] = low, high
         notes.append("the bias cell has no presel: vpre_low and vpre_high are the window ends, not measured")
-    pumped = pump(setup)
-    overlap, _ = pfd_overlap(setup)
-    delay = lockdet_delay(setup, overlap)
-    if delay is None:
-        delay = overlap + 1e-9
-        notes.append("the netlist has no lockdet: lockdet_delay is the overlap plus 1 ns, not measured")
-    tuned = tuning(setup, levels)
+    overlap, delay = math.nan, math.nan
+    if not loop_only:
+        overlap, threshold = timing
+        if threshold is None:
+            delay = overlap + 1e-9
+            notes.append("the netlist has no lockdet: lockdet_delay is the overlap plus 1 ns, not measured")
+        else:
+            delay = threshold + overlap
+    tuned = tuning(setup, levels, basis, loop_only, jobs)
+
+    # noise at the lock point, the tank's beside the buffers'
     kicks, white, flicker, buffers = None, None, None, None
-    if noise:
-        kicks = isf(setup, tuned.lock_band, tuned.lock_vctrl, tuned.frequency)
-        white, flicker = tank_noise(setup, tuned.lock_band, tuned.lock_vctrl, kicks["bias_points"], tuned.frequency)
-        buffers = buffer_noise(setup, tuned.common_mode, tuned.amplitude, tuned.frequency)
+    if noise and not loop_only:
+        def oscillator_noise():
+            found = isf(setup, tuned.lock_band, tuned.lock_vctrl, tuned.frequency)
+            return (found, *tank_noise(setup, tuned.lock_band, tuned.lock_vctrl, found["bias_points"], tuned.frequency))
+        (kicks, white, flicker), buffers = side_by_side(
+            [oscillator_noise, lambda: buffer_noise(setup, tuned.common_mode, tuned.amplitude, tuned.frequency)], jobs)
     print(f"  blocks measured in {clock.time() - started:.0f} s", flush=True)
     return Blocks(setup, filter_, levels, pumped, overlap, delay, tuned, kicks, white, flicker, buffers, notes)
 

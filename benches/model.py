@@ -148,14 +148,31 @@ def largest(items, key):
     return best
 
 
-def figures(measured, loop_set, params_path, rnm):
-    found = {}
+def loop_figures(measured, loop_set):
+    """Bandwidth and phase margin at the worst lock point, with the loop equations' inputs."""
     worst = budget.worst(loop_set)
-    labels = {}
-    for key in ("bandwidth_low", "bandwidth_high", "phase_margin"):
-        labels[key] = worst[key][1]
-    found["bandwidth_mhz"] = [worst["bandwidth_low"][0] / 1e6, worst["bandwidth_high"][0] / 1e6]
-    found["phase_margin_deg"] = worst["phase_margin"][0]
+    labels = {key: worst[key][1] for key in ("bandwidth_low", "bandwidth_high", "phase_margin")}
+    found = {
+        "bandwidth_mhz": [worst["bandwidth_low"][0] / 1e6, worst["bandwidth_high"][0] / 1e6],
+        "phase_margin_deg": worst["phase_margin"][0],
+    }
+    fitted, tuned = measured.filter, measured.tuning
+    found |= {
+        "fit_r1_kohm": fitted["r1"] / 1e3, "fit_c1_pf": fitted["c1"] * 1e12, "fit_c2_pf": fitted["c2"] * 1e12,
+        "fit_r3_kohm": fitted["r3"] / 1e3, "fit_cvctrl_pf": tuned.cvctrl * 1e12, "fit_lock_band_n32": tuned.lock_band,
+        "fit_lock_vctrl_v": tuned.lock_vctrl,
+    }
+    gains = [loop.kvco for _, loop in loop_set]
+    currents = [loop.icp for _, loop in loop_set]
+    found["kvco_least_mhz_per_v"] = min(gains) / 1e6
+    found["kvco_greatest_mhz_per_v"] = max(gains) / 1e6
+    found["icp_least_ua"] = min(currents) * 1e6
+    found["icp_greatest_ua"] = max(currents) * 1e6
+    return found, labels
+
+
+def figures(measured, loop_set, params_path, rnm):
+    found, labels = loop_figures(measured, loop_set)
 
     # jitter and ripple at every lock point; the worst is judged
     tuned = measured.tuning
@@ -180,26 +197,25 @@ def figures(measured, loop_set, params_path, rnm):
     found |= {
         "fit_icp_ua": scalars["icp_unit"] * (blocks.PUMP_CODE + 1) * 1e6, "fit_mismatch_pct": scalars["icp_mismatch"] * 100,
         "fit_leak_na": scalars["icp_leak"] * 1e9, "fit_overlap_ps": scalars["overlap"] * 1e12,
-        "fit_r1_kohm": scalars["r1"] / 1e3, "fit_c1_pf": scalars["c1"] * 1e12, "fit_c2_pf": scalars["c2"] * 1e12,
-        "fit_r3_kohm": scalars["r3"] / 1e3, "fit_c3_pf": scalars["c3"] * 1e12, "fit_cvctrl_pf": tuned.cvctrl * 1e12,
+        "fit_c3_pf": scalars["c3"] * 1e12,
         "fit_vpre_mid_v": scalars["vpre_mid"], "fit_vpre_low_v": scalars["vpre_low"], "fit_vpre_high_v": scalars["vpre_high"],
         "fit_push_mhz_per_v": scalars["push"] / 1e6, "fit_div_delay_ps": scalars["div_delay"] * 1e12,
         "fit_lockdet_delay_ps": scalars["lockdet_delay"] * 1e12,
         "fit_clkbuf_ps_per_mv": tuned.clkbuf_sensitivity * 1e9, "fit_divider_ps_per_mv": tuned.divider_sensitivity * 1e9,
-        "fit_bank_miss_mhz": tuned.residual / 1e6, "fit_lock_band_n32": tuned.lock_band,
+        "fit_bank_miss_mhz": tuned.residual / 1e6,
         "fit_settling_mhz_per_us": tuned.settling / 1e6 * 1e-6, "fit_settle_gap_mhz": tuned.settle_gap / 1e6,
         "fit_settle_time_ns": tuned.settle_time * 1e9,
     }
-    gains = [loop.kvco for _, loop in loop_set]
-    found["kvco_least_mhz_per_v"] = min(gains) / 1e6
-    found["kvco_greatest_mhz_per_v"] = max(gains) / 1e6
     return found, labels
 
 
 def main():
     parser = argparse.ArgumentParser(description="measure the blocks, fit the model and print the model rows")
     parser.add_argument("--no-rnm", action="store_true", help="leave out the real-number loop (no lock_time_us)")
+    parser.add_argument("--loop-only", action="store_true", help="measure only what the loop equations use, print bandwidth and phase margin")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     options = parser.parse_args()
+    started = clock.time()
 
     try:
         setup = blocks.environment_setup()
@@ -211,13 +227,15 @@ def main():
     for reason in dry_run_reasons(setup):
         print(f"model: dry run, {reason}", flush=True)
     try:
-        measured = blocks.measure(setup)
-        params_path = blocks.write_parameters(setup.folder / f"{setup.corner}.params", measured)
-        print(f"  parameters in {params_path}", flush=True)
+        measured = blocks.measure(setup, loop_only=options.loop_only, jobs=options.jobs)
         loop_set = blocks.loops(measured)
         for label, loop in loop_set:
             print(f"  {label}: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.0f} uA, "
                   f"bandwidth {loop.bandwidth() / 1e6:.3f} MHz, phase margin {loop.phase_margin():.1f} deg", flush=True)
+        if options.loop_only:
+            return report(*loop_figures(measured, loop_set), started)
+        params_path = blocks.write_parameters(setup.folder / f"{setup.corner}.params", measured)
+        print(f"  parameters in {params_path}", flush=True)
         rnm = None
         if rising(measured):
             print("model: dry run, the oscillator's frequency rises with vctrl, so the real-number loop "
@@ -230,9 +248,14 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    print("  jitter figures are estimates from the impulse sensitivity and .noise at the cycle's bias points", flush=True)
+    return report(found, labels, started)
+
+
+def report(found, labels, started):
     for key, label in labels.items():
         print(f"  worst {key.replace('_', ' ')}: {label}", flush=True)
-    print("  jitter figures are estimates from the impulse sensitivity and .noise at the cycle's bias points", flush=True)
+    found["bench_minutes"] = (clock.time() - started) / 60
     for name, value in found.items():
         for each in value if isinstance(value, list) else [value]:
             print(f"{name} = {each:.6g}")

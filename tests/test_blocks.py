@@ -235,3 +235,14 @@ def test_lock_points_leave_out_a_band_that_cannot_hold():
     points = blocks.lock_points(measured)
     assert all("125 C" not in point["label"] for point in points)
     assert len(points) == 2
+
+
+def test_points_shared_out():
+    print("oscillator points share out over decks of about equal length, each point once")
+    points = [blocks.Point(0, 0.6, long=True), *[blocks.Point(band, 0.6) for band in range(1, 6)], blocks.Point(8, 0.6, long=True)]
+    parts = blocks.share_out(points, 3)
+    assert sorted(index for part in parts for index in part) == list(range(len(points)))
+    assert len(parts) == 3
+    # the two long points never share a deck
+    assert not any({0, 6} <= set(part) for part in parts)
+    assert blocks.share_out(points[:2], 3) == [[0], [1]]
