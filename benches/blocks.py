@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # run as a script, this folder comes first on the path, and its model.py would hide the model package
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
+from benches.measure import charge  # noqa: E402
+from benches.measure.waves import MeasureError  # noqa: E402
 from model import budget, params, search  # noqa: E402
 
 FREF = 62.5e6
@@ -399,8 +401,10 @@ def measure_point(path, point, setup, step_at):
         if "v(q)" in columns:
             clock_edges = edges(time[timed], column(columns, "vin_div")[timed], vdd)
             found["divider_delay"] = retime_delay(tank, clock_edges, time[timed], column(columns, "q")[timed], vdd, period)
-        charge_window = time >= step_at - 1e-9
-        found["charge"] = float(np.trapezoid(column(columns, "i(vctrl)")[charge_window], time[charge_window]))
+        # keep what the capacitance at vctrl needs; the source current is negative while it charges
+        if point.vctrl_step or point.extend:
+            after = time >= SETTLE
+            found["charge_waves"] = (time[after], -column(columns, "i(vctrl)")[after], difference[after])
         return found
     except MeasureError as error:
         where = f"band {point.band}, {point.vctrl:.3f} V" + (f", {point.temp:g} C" if point.temp is not None else "")
@@ -988,6 +992,7 @@ wrdata {name}_noise onoise_spectrum
 CURVE_POINTS = 5
 BASIS_BANDS = (0, 1, 2, 4, 8, 15)
 SUPPLY_STEP = 12e-3
+VCTRL_STEP = 20e-3
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 
@@ -1160,7 +1165,7 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
     except search.SearchError as error:
         raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
-    around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=0.02)]
+    around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=VCTRL_STEP)]
     tasks = [lambda: oscillator_points(setup, "tuning_lock", around, jobs=jobs)]
     if not loop_only:
         supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
@@ -1169,8 +1174,11 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
                   lambda: oscillator_points(setup, "tuning_chain", chained, chain=True)]
     ran = side_by_side(tasks, jobs)
     flat, stepped = settle_all(ran[0], tau)
-    cvctrl = -(stepped["charge"] - flat["charge"]) / 0.02
-    if not 0 < cvctrl < 20e-12:
+    try:
+        cvctrl = charge.step_capacitance(*stepped["charge_waves"], VCTRL_STEP, COUNT_STOP, flat=flat["charge_waves"])
+    except MeasureError as error:
+        raise SimulationError(f"capacitance at vctrl: {error}") from None
+    if not cvctrl < 20e-12:
         raise SimulationError(f"the vctrl step drew {cvctrl * 1e15:.0f} fF; the charge run failed")
     tuned = Tuning(
         volts=volts, curves=curves, measured_bands=fine_bands, residual=residual, drift=drift,

@@ -22,8 +22,9 @@ no dc path, to a deck that converges without them. The loop bench meets the same
 slow corner (125 °C) and solves it by finding one operating point with a 10 MOhm shunt and holding
 every later run at it.
 
-Fix: found, not yet on main. On a copy with `.option rshunt=1e9 gmin=1e-10` in the chain deck
-(benches/blocks.py), `signoff sim signoff/pll.toml model --corner slow --at temp=-40` met the three
-rows there: bandwidth 2.13 to 2.20 MHz and phase margin 67.8°. It changes a deck that all nine model
-runs and the loop bench's model parameters use, and no whole run has covered it at the other runs
-yet, so the three rows stay on the pending list until one does.
+Fix: the chain deck (benches/blocks.py) now has `.option rshunt=1e9 gmin=1e-10`. The three loop rows
+also moved to bench model_loop, which measures only what the loop equations use and never runs the
+chain deck, so their runs at -40 °C no longer depend on it. `signoff sim signoff/pll.toml model_loop
+--corner slow --at temp=-40` (schematics with wire loads) gave bandwidth 2.13 to 2.21 MHz and phase
+margin 67.8° there. The chain deck now runs only in bench model, at each corner's own conditions
+(tt at 27 °C, slow at 125 °C, fast at -40 °C).
