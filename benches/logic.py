@@ -92,6 +92,7 @@ def main(argv=None):
 
     folder = Path(options.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    started = clock.time()
     params = str(Path(options.params).resolve())
     if not Path(params).is_file():
         print(f"logic: no parameter file {params}", file=sys.stderr)
@@ -142,6 +143,7 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"checks = {checks}")
     print(f"band_miss_flagged = {band_miss}")
+    print(f"bench_minutes = {(clock.time() - started) / 60:.3g}")
     return 1 if broken else 0
 
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -90,6 +91,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     folder = Path(options.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    started = clock.time()
 
     try:
         found = ports((ROOT / "rtl/pll_logic.sv").read_text())
@@ -116,6 +118,7 @@ def main(argv=None):
     for name in bad:
         print(f"  unknown after reset: {name}", flush=True)
     print(f"unknown_outputs = {len(bad)}")
+    print(f"bench_minutes = {(clock.time() - started) / 60:.3g}")
     return 0
 
 
