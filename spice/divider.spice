@@ -1,6 +1,6 @@
 * feedback divider
 
-.subckt divider in p3 p2 p1 p0 s1 s0 pre div vdd vss
+.subckt divider in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd vss
 Xprescaler in mc pre vdd vss prescaler
 
 * The prescaler's out cannot swing the counters' clock ports and their wire at 600 MHz,
@@ -10,9 +10,10 @@ Xclock clk pre vdd vss sg13g2_buf_4
 Xpcounter clk p3 p2 p1 p0 load vdd vss pcounter
 Xscounter clk load s1 s0 mc vdd vss scounter
 
-* The div edge is timed by the oscillator clock alone. Retime marks the frame on pre, and pre's
-* own edges are sampled, so the counters' delay never reaches div.
-Xretime load pre in div vdd vss retime
+* The div edge is timed by divbuf's CML clock alone. Retime marks the frame on pre, samples pre's
+* own edges on the prescaler's clock, and retimes them in CML latches on ckp and ckn. div goes to
+* the PFD alone, copy to lockdet and the logic.
+Xretime load pre in ckp ckn nbias div copy vdd vss retime
 
 * wires between cells
 Xwire_pre pre vss cparasitic C=20f

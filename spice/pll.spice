@@ -10,7 +10,7 @@ Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd vss bias
 * detector, pump and filter
 * The oscillator's frequency falls as vctrl rises, so the detector's up drives the pump's down
 * inputs and its dn the pump's up inputs.
-Xpfd ref div pfd_en up upb dn dnb vdd vss pfd
+Xpfd ref div_pfd pfd_en up upb dn dnb vdd vss pfd
 Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd vss cp
 Xlf pump vctrl mid preset vpre vdd vss lf
 
@@ -21,10 +21,11 @@ Xcoil lp ln vss coil_pi
 
 * buffers
 Xclkbuf lp ln clk_out ibuf en vdd vss clkbuf
-Xdivbuf lp ln vin_div idiv en vdd vss divbuf
+Xdivbuf lp ln vin_div ckp ckn nbias idiv en vdd vss divbuf
 
-* feedback divider and frequency counter
-Xdivider vin_div p3 p2 p1 p0 s1 s0 pre div vdd vss divider
+* feedback divider and frequency counter; the PFD takes div_pfd alone, and the port div is
+* retime's copy for lockdet and the logic
+Xdivider vin_div ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div_pfd div vdd vss divider
 Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount
 
 * lock detector
