@@ -206,7 +206,8 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
     lines += [
         instance(setup, "clkbuf", "clkbuf", {"inp": "lp", "inn": "ln", "out": "clk", "ibuf": "ibuf", "en": "en", "vdd": "vdd", "vss": "0"}),
         "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1",
-        instance(setup, "divbuf", "divbuf", {"inp": "lp", "inn": "ln", "out": "vin_div", "idiv": "idiv", "en": "en", "vdd": "vdd", "vss": "0"}),
+        instance(setup, "divbuf", "divbuf", {"inp": "lp", "inn": "ln", "out": "vin_div", "ckp": "ckp", "ckn": "ckn",
+                                             "nbias": "nbias", "idiv": "idiv", "en": "en", "vdd": "vdd", "vss": "0"}),
     ]
     if not chain:
         return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
@@ -217,8 +218,10 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
         "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
         f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
         "Xdata data data_n vdd 0 sg13g2_inv_1",
-        instance(setup, "retime", "retime", {"d": "data", "pre": "pre", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"}),
+        instance(setup, "retime", "retime", {"d": "data", "pre": "pre", "clk": "vin_div", "ckp": "ckp", "ckn": "ckn",
+                                             "nbias": "nbias", "q": "q", "copy": "q_copy", "vdd": "vdd", "vss": "0"}),
         "Xq_load q_n q vdd 0 sg13g2_inv_1",
+        "Xcopy_load q_copy_n q_copy vdd 0 sg13g2_inv_1",
     ]
     return "\n".join(lines)
 
@@ -890,10 +893,11 @@ def buffer_noise(setup, common_mode, amplitude, carrier):
     found = {}
     for name, output, nets, load in (
         ("clkbuf", "clk", {"out": "clk", "ibuf": "ibuf"}, "XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1\nRidiv vdd idiv 5k"),
-        ("divbuf", "vin_div", {"out": "vin_div", "idiv": "idiv"},
+        ("divbuf", "vin_div", {"out": "vin_div", "idiv": "idiv", "ckp": "ckp", "ckn": "ckn", "nbias": "nbias"},
          # the prescaler's dynamic nodes have no dc path, so a kit inverter stands in for its input
          "Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4\nVdata data 0 0\nRibuf vdd ibuf 5k\n"
-         + instance(setup, "retime", "retime", {"d": "data", "pre": "0", "clk": "vin_div", "q": "q", "vdd": "vdd", "vss": "0"})),
+         + instance(setup, "retime", "retime", {"d": "data", "pre": "0", "clk": "vin_div", "ckp": "ckp", "ckn": "ckn",
+                                                "nbias": "nbias", "q": "q", "copy": "q_copy", "vdd": "vdd", "vss": "0"})),
     ):
         body = f"""
 {DRIVERS}

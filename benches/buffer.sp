@@ -29,7 +29,7 @@ Xrdivn div_sn div_inn 0 rppd w=4e-6 l=0.5e-6 b=0 m=1
 
 * buffers
 Xclk clk_inp clk_inn clk_out ibuf en vdd_clk 0 clkbuf
-Xdiv div_inp div_inn div_out idiv en vdd_div 0 divbuf
+Xdiv div_inp div_inn div_out div_ckp div_ckn div_nbias idiv en vdd_div 0 divbuf
 
 * sampling-switch load, 10 x 10 um
 Xcload clk_out 0 cap_cmim w=10e-6 l=10e-6 m=1

@@ -14,7 +14,7 @@ Xvco lp ln vctrl vtail vtemp en vdd 0 vco
 Xbank lp ln band3 band2 band1 band0 vdd 0 capbank
 Xcoil lp ln 0 coil_pi
 Xclkbuf lp ln clk ibuf en vdd 0 clkbuf
-Xdivbuf lp ln vin_div idiv en vdd 0 divbuf
+Xdivbuf lp ln vin_div ckp ckn nbias idiv en vdd 0 divbuf
 Xprescaler vin_div 0 pre vdd 0 prescaler
 XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 Xpre_load pre_n pre vdd 0 sg13g2_inv_1

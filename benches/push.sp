@@ -28,11 +28,14 @@ Xr3 vctrl_source vctrl 0 rppd w=1e-6 l=19e-6 b=0 m=1
 Xclkbuf lp ln clk ibuf en vdd 0 clkbuf
 XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 
-* divider chain at N = 32 into the PFD clock pin, pre into fcount's input stage
-Xdivbuf lp ln vin_div idiv en vdd 0 divbuf
+* divider chain at N = 32 into the PFD clock pin, copy into lockdet and the logic, pre into
+* fcount's input stage
+Xdivbuf lp ln vin_div ckp ckn nbias idiv en vdd 0 divbuf
 Xhigh high vdd 0 bit level=1
-Xdivider vin_div high low low low low low pre div vdd 0 divider
+Xdivider vin_div ckp ckn nbias high low low low low low pre div copy vdd 0 divider
 Xload_div div_load div vdd 0 sg13g2_inv_1
+Xload_copy1 copy_load1 copy vdd 0 sg13g2_inv_1
+Xload_copy2 copy_load2 copy vdd 0 sg13g2_inv_1
 Xload_pre1 pre_q1 pre_qn1 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre2 pre_q2 pre_qn2 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre3 pre_g pre 0 vdd 0 sg13g2_lgcp_1
