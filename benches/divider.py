@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Divider bench: both moduli and the frequency count
+# Divider bench: both moduli, the retime windows and the frequency count
 
 import argparse
 import sys
@@ -15,11 +15,17 @@ from benches.measure.waves import MeasureError  # noqa: E402
 FIN = 2.4e9
 DECKS = ["benches/divider.sp", "benches/fcount.sp", "spice/divider.spice"]
 
+# Tank stand-in: per-side peak and common mode of the oscillator's weaker bands (vco document)
+TANK = {"amp": 0.3, "vcm": 0.6}
+
 # P and S bits of each run, and its length: 68 div periods after a first edge as late as 50 ns
 MODULI = {
     32: ({"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0}, 960e-9),
     31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 935e-9),
 }
+
+# Window runs at the two channels, a few div periods each: frequency, modulus and length
+CHANNELS = {"w2g0": (2.0e9, 32, 130e-9), "w1g94": (1.9375e9, 31, 130e-9)}
 
 # The count window is a whole number of prescaler cycles, opened 12 ns after power-up.
 COUNT_CYCLES = 100
@@ -38,16 +44,19 @@ def main():
         return 2
     print(f"divider at {setup['corner']}: {FIN / 1e9:.1f} GHz input, {options.jobs} runs at once", flush=True)
 
-    # build the three runs, the longest first
+    # build the runs, the longest first
     step = 1 / (50 * FIN)
     jobs = []
     for modulus, (bits, stop) in MODULI.items():
-        params = {"fin": FIN, "tstep": step, "tstop": stop, **bits}
+        params = {"fin": FIN, "tstep": step, "tstop": stop, **TANK, **bits}
         jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
     window = COUNT_CYCLES * 4 / FIN
     params = {"fin": FIN, "tstep": step, "tclear": 6e-9, "tgate": 12e-9, "window": window,
-              "tstop": 12e-9 + window + 10e-9}
+              "tstop": 12e-9 + window + 10e-9, **TANK}
     jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
+    for name, (frequency, modulus, stop) in CHANNELS.items():
+        params = {"fin": frequency, "tstep": 1 / (50 * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}
+        jobs.append((setup["dir"] / name, "benches/divider.sp", params, setup))
 
     # run and judge
     try:
@@ -55,7 +64,8 @@ def main():
         figures = divider_measure.measure(argparse.Namespace(
             file=str(setup["dir"] / "n32" / "divider.txt"), file31=str(setup["dir"] / "n31" / "divider.txt"),
             count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=4,
-            cycles=COUNT_CYCLES))
+            cycles=COUNT_CYCLES, file_2g0=str(setup["dir"] / "w2g0" / "divider.txt"),
+            file_1g94=str(setup["dir"] / "w1g94" / "divider.txt"), window_skip=2))
     except (decks.SimulationError, MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

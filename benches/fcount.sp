@@ -6,10 +6,15 @@
 * power-up with uic, as in the divider runs
 Vdd vdd 0 pwl(0 0 2n {vdd})
 
-* input clock through two kit inverters
-Vsource source 0 SIN({vdd/2} {vdd/2} {fin})
-Xdrive1 sourceb source vdd 0 sg13g2_inv_1
-Xdrive2 in sourceb vdd 0 sg13g2_inv_4
+* tank stand-in and divbuf, as in the divider runs
+Vtankp tank_sp 0 sin({vcm} {amp} {fin} 0 0 0)
+Vtankn tank_sn 0 sin({vcm} {amp} {fin} 0 0 180)
+Xrtankp tank_sp lp 0 rppd w=4e-6 l=0.5e-6 b=0 m=1
+Xrtankn tank_sn ln 0 rppd w=4e-6 l=0.5e-6 b=0 m=1
+Xrref vdd nref 0 rppd w=0.5e-6 l=22e-6 b=0 m=1
+Xmref nref nref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xmidiv idiv nref 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xdivbuf lp ln in ckp ckn nbias idiv en vdd 0 divbuf
 
 * P 8 and S 0, so the prescaler divides by exactly 4 as in the band search
 Vlow low 0 0
@@ -20,9 +25,11 @@ Xp1 p1 high vdd 0 sg13g2_inv_1
 Xp0 p0 high vdd 0 sg13g2_inv_1
 Xs1 s1 high vdd 0 sg13g2_inv_1
 Xs0 s0 high vdd 0 sg13g2_inv_1
+Xen en low vdd 0 sg13g2_inv_1
 
-Xdivider in p3 p2 p1 p0 s1 s0 pre div vdd 0 divider
+Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd 0 divider
 Xload_div div_load div vdd 0 sg13g2_inv_1
+Xload_copy copy_load copy vdd 0 sg13g2_inv_1
 
 * clear, then a gate window of a whole number of prescaler cycles, both from the reference
 * domain through kit inverters

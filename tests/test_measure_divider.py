@@ -63,10 +63,13 @@ def write_count(path, cycles, offset, bits=None, runt=False, taken=None):
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
-def run(first, second, count, *extra):
+def run(first, second, count, *extra, channels=None):
+    """Measure two 2.4 GHz runs; the window runs at the channels are the same two files unless given."""
     parser = argparse.ArgumentParser()
     divider.arguments(parser)
-    options = ["--file", str(first), "--file31", str(second), "--count-file", str(count), "--vdd", str(VDD), *extra]
+    lower, lowest = channels or (first, second)
+    options = ["--file", str(first), "--file31", str(second), "--count-file", str(count), "--vdd", str(VDD),
+               "--file-2g0", str(lower), "--file-1g94", str(lowest), *extra]
     return divider.measure(parser.parse_args(options))
 
 
@@ -77,15 +80,23 @@ def good(tmp_path):
     return tmp_path
 
 
-def add_margins(path, data_delay):
-    """Append retime columns to a period file, on the same time base."""
+def add_margins(path, data_delay, window_delay=200e-12, clock_delay=0.0):
+    """Append retime columns to a period file, on the same time base: the first flip-flop's clock
+    ck, pre and the frame marker, the CML clock pair and the CML master's data pair. The pair
+    follows the edges of pre while frame is high by window_delay, and ckp rises clock_delay after
+    each input period starts."""
     time, columns = waves.read(path)
-    ck = square(time, np.arange(int(time[-1] / PERIOD) + 1) * PERIOD, PERIOD / 2)
-    starts = np.arange(0, int(time[-1] / PERIOD) + 1, 4) * PERIOD + data_delay
+    count = int(time[-1] / PERIOD) + 1
+    ck = square(time, np.arange(count) * PERIOD, PERIOD / 2)
+    starts = np.arange(0, count, 4) * PERIOD + data_delay
     pre = square(time, starts, 2 * PERIOD)
-    frame = square(time, np.arange(2, int(time[-1] / PERIOD) + 1, 16) * PERIOD - PERIOD / 2, PRE)
-    data = np.column_stack([time, columns["v(in)"], columns["v(div)"], pre, frame, ck])
-    np.savetxt(path, data, header="time v(in) v(div) v(pre) frame ck", comments="")
+    frame_starts = np.arange(2, count, 16) * PERIOD - PERIOD / 2
+    frame = square(time, frame_starts, PRE)
+    ckp = square(time, np.arange(count) * PERIOD + clock_delay, PERIOD / 2)
+    rq = square(time, frame_starts + PERIOD / 2 + data_delay + window_delay, 2 * PERIOD)
+    data = np.column_stack([time, columns["v(in)"], columns["v(div)"], pre, frame, ck, ckp, VDD - ckp, rq,
+                            VDD - rq])
+    np.savetxt(path, data, header="time v(in) v(div) v(pre) frame ck v(ckp) v(ckn) rq rqb", comments="")
 
 
 def cases(tmp_path, moduli32, moduli31, data_delay=150e-12):
@@ -171,13 +182,75 @@ def test_margins_take_the_worst_run(good):
     first, second = cases(good, [32] * 70, [31] * 68, 150e-12)
     add_margins(second, 250e-12)
     figures = run(first, second, good / "count.txt")
-    assert figures["retime_after_ps"] == pytest.approx(150, abs=12)
-    assert figures["retime_before_ps"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
+    assert figures["first_after_ps_2g4"] == pytest.approx(150, abs=12)
+    assert figures["first_before_ps_2g4"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
     add_margins(first, 250e-12)
     add_margins(second, 150e-12)
     figures = run(first, second, good / "count.txt")
-    assert figures["retime_after_ps"] == pytest.approx(150, abs=12)
-    assert figures["retime_before_ps"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
+    assert figures["first_after_ps_2g4"] == pytest.approx(150, abs=12)
+    assert figures["first_before_ps_2g4"] == pytest.approx(PERIOD * 1e12 - 250, abs=12)
+
+
+def test_window_known_answer(good):
+    print("checking the CML window with the data pair 150 ps and 250 ps after a rising ckp")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    for delay in (150e-12, 250e-12):
+        add_margins(first, 0.0, window_delay=delay)
+        add_margins(second, 0.0, window_delay=delay)
+        figures = run(first, second, good / "count.txt")
+        assert figures["window_after_ps_2g4"] == pytest.approx(delay * 1e12, abs=12)
+        assert figures["window_before_ps_2g4"] == pytest.approx((PERIOD - delay) * 1e12, abs=12)
+        assert figures["window_after_ps_2g0"] == pytest.approx(delay * 1e12, abs=12)
+
+
+def test_window_takes_the_rising_crossing_of_ckp(good):
+    print("checking that the window is timed from ckp rising over ckn, not from ckn rising")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    for path in (first, second):
+        add_margins(path, 0.0, window_delay=100e-12)
+        time, columns = waves.read(path)
+        names = ["v(in)", "v(div)", "v(pre)", "frame", "ck", "v(ckn)", "v(ckp)", "rq", "rqb"]
+        np.savetxt(path, np.column_stack([time] + [columns[name] for name in names]),
+                   header="time v(in) v(div) v(pre) frame ck v(ckp) v(ckn) rq rqb", comments="")
+    figures = run(first, second, good / "count.txt")
+    assert figures["window_after_ps_2g4"] == pytest.approx(100 + PERIOD / 2 * 1e12, abs=12)
+
+
+def test_window_takes_the_worst_run(good):
+    print("checking that the smaller window of the two 2.4 GHz runs is reported, in both orders")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    for early, late in ((first, second), (second, first)):
+        add_margins(early, 0.0, window_delay=120e-12)
+        add_margins(late, 0.0, window_delay=300e-12)
+        figures = run(first, second, good / "count.txt")
+        assert figures["window_after_ps_2g4"] == pytest.approx(120, abs=25)
+        assert figures["window_before_ps_2g4"] == pytest.approx(PERIOD * 1e12 - 300, abs=25)
+
+
+def test_window_runs_are_judged_each_on_their_own(good):
+    print("checking that each channel's window comes from its own run")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    lower, lowest = good / "c.txt", good / "d.txt"
+    write_case(lower, [32] * 8)
+    write_case(lowest, [31] * 8)
+    add_margins(lower, 0.0, window_delay=90e-12)
+    add_margins(lowest, 0.0, window_delay=330e-12)
+    figures = run(first, second, good / "count.txt", channels=(lower, lowest))
+    assert figures["window_after_ps_2g0"] == pytest.approx(90, abs=12)
+    assert figures["window_after_ps_1g94"] == pytest.approx(330, abs=12)
+    assert figures["window_before_ps_1g94"] == pytest.approx(PERIOD * 1e12 - 330, abs=12)
+
+
+def test_window_run_without_the_data_pair_fails(good):
+    print("checking that a window run without rq and rqb, or without div edges, fails")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    lower = good / "c.txt"
+    write_case(lower, [32] * 8)
+    with pytest.raises(waves.MeasureError):
+        run(first, second, good / "count.txt", channels=(lower, second))
+    add_margins(lower, 0.0)
+    with pytest.raises(waves.MeasureError):
+        run(first, second, good / "count.txt", "--window-skip", "20", channels=(lower, second))
 
 
 def test_count_exact(tmp_path):

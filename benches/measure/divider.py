@@ -11,11 +11,18 @@ from . import waves
 MODULI = (32, 31)
 BITS = 11
 
+# Window runs at the channels' frequencies: name suffix, run folder and modulus
+CHANNELS = (("2g0", "w2g0", 32), ("1g94", "w1g94", 31))
+
 
 def arguments(parser):
     parser.add_argument("--file", default=None, help="wrdata file of the N = 32 run")
     parser.add_argument("--file31", default=None, help="wrdata file of the N = 31 run")
     parser.add_argument("--count-file", default=None, help="wrdata file of the frequency count run")
+    parser.add_argument("--file-2g0", default=None, help="wrdata file of the window run at 2.0 GHz")
+    parser.add_argument("--file-1g94", default=None, help="wrdata file of the window run at 1.9375 GHz")
+    parser.add_argument("--window-skip", type=int, default=2,
+                        help="div periods dropped at the start of a window run")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--skip", type=int, default=4,
                         help="div periods dropped at the start while the counters settle")
@@ -42,22 +49,9 @@ def periods(path, modulus, vdd, skip):
     return int(wrong.sum()), int(div_periods.size)
 
 
-def margins(path, vdd, skip):
-    """Least time from a sampling edge of retime to a data edge after it, and from a data edge to
-    the next sampling edge, after the first skip div periods.
-
-    The data edges are the edges of pre while the frame marker is high, which are the only ones
-    that reach the retiming stage.
-    """
-    time, columns = waves.read(path)
-    div = waves.edges(time, waves.column(columns, "div"), vdd)
-    if div.size <= skip:
-        raise waves.MeasureError(f"{path}: {div.size} div edges, more than {skip} needed")
-    pre = waves.column(columns, "pre")
-    frame = waves.column(columns, "frame")
-    sampling = waves.crossings(time, waves.column(columns, "ck"), 0.5 * vdd)
-    data = np.concatenate([waves.crossings(time, pre, 0.5 * vdd, rising) for rising in (True, False)])
-    data = np.sort(data[(np.interp(data, time, frame) > 0.5 * vdd) & (data > div[skip])])
+def around(path, data, sampling):
+    """Least time from a sampling edge to the next data edge, and from a data edge to the next
+    sampling edge."""
     data = data[(data > sampling[0]) & (data < sampling[-1])] if sampling.size else data[:0]
     if data.size == 0:
         raise waves.MeasureError(f"{path}: no data edge between two sampling edges")
@@ -65,6 +59,42 @@ def margins(path, vdd, skip):
     after = data - sampling[index - 1]
     before = sampling[index] - data
     return float(after.min()), float(before.min())
+
+
+def settled(path, time, columns, vdd, skip):
+    """Time of the div edge that ends the settling periods."""
+    div = waves.edges(time, waves.column(columns, "div"), vdd)
+    if div.size <= skip:
+        raise waves.MeasureError(f"{path}: {div.size} div edges, more than {skip} needed")
+    return div[skip]
+
+
+def margins(path, vdd, skip):
+    """Margins of retime's first flip-flop, which samples on ck (its clock at half the supply).
+
+    The data edges are the edges of pre while the frame marker is high, which are the only ones
+    that reach that flip-flop.
+    """
+    time, columns = waves.read(path)
+    start = settled(path, time, columns, vdd, skip)
+    pre = waves.column(columns, "pre")
+    frame = waves.column(columns, "frame")
+    sampling = waves.crossings(time, waves.column(columns, "ck"), 0.5 * vdd)
+    data = np.concatenate([waves.crossings(time, pre, 0.5 * vdd, rising) for rising in (True, False)])
+    data = np.sort(data[(np.interp(data, time, frame) > 0.5 * vdd) & (data > start)])
+    return around(path, data, sampling)
+
+
+def window(path, vdd, skip):
+    """Window of the CML master: from each crossing of its data pair (rq against rqb) back to the
+    last rising crossing of ckp over ckn, where the master samples, and on to the next one."""
+    time, columns = waves.read(path)
+    start = settled(path, time, columns, vdd, skip)
+    clock = waves.column(columns, "ckp") - waves.column(columns, "ckn")
+    sampling = waves.crossings(time, clock, 0.0, True)
+    pair = waves.column(columns, "rq") - waves.column(columns, "rqb")
+    data = np.sort(np.concatenate([waves.crossings(time, pair, 0.0, rising) for rising in (True, False)]))
+    return around(path, data[data > start], sampling)
 
 
 def count(path, vdd, cycles):
@@ -131,10 +161,18 @@ def measure(options):
     figures["n31_errors"] = results[31][0]
     figures["periods_checked"] = min(results[32][1], results[31][1])
 
-    # retime margins over both runs
-    found = [margins(files[modulus], vdd, options.skip) for modulus in MODULI]
-    figures["retime_after_ps"] = min(after for after, _ in found) * 1e12
-    figures["retime_before_ps"] = min(before for _, before in found) * 1e12
+    # retime margins over both runs at 2.4 GHz, then at each channel
+    for name, measure_one in (("first", margins), ("window", window)):
+        found = [measure_one(files[modulus], vdd, options.skip) for modulus in MODULI]
+        figures[f"{name}_after_ps_2g4"] = min(after for after, _ in found) * 1e12
+        figures[f"{name}_before_ps_2g4"] = min(before for _, before in found) * 1e12
+    for suffix, folder, _ in CHANNELS:
+        path = waves.run_file(argparse.Namespace(file=getattr(options, f"file_{suffix}")),
+                              os.path.join(folder, "divider.txt"))
+        for name, measure_one in (("first", margins), ("window", window)):
+            after, before = measure_one(path, vdd, options.window_skip)
+            figures[f"{name}_after_ps_{suffix}"] = after * 1e12
+            figures[f"{name}_before_ps_{suffix}"] = before * 1e12
 
     # frequency count
     count_file = waves.run_file(argparse.Namespace(file=options.count_file), os.path.join("count", "fcount.txt"))
