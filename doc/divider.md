@@ -66,52 +66,55 @@ a single inverter, because mc is the one timing-critical path.
 
 ## Retime
 
-retime turns pcounter's out into one rising edge of div per frame, timed by the oscillator clock
-alone. Its clk is divbuf's output, the 2 GHz clock that also drives the prescaler. It holds two
-TSPC flip-flops.
+retime turns pcounter's out into one rising edge of div per frame, timed by divbuf's CML clock
+alone. It holds two TSPC flip-flops and a master-slave pair of CML latches.
 
 The frame flip-flop takes out (port d) on the falling edge of pre through its own clock inverter,
 as the counters do. Its output, frame, is high during the first prescaler cycle of each frame.
 
-The retiming flip-flop is clocked by clk through two inverters. Its first stage is a NAND of frame
-and pre, so the data that it samples is high while pre is high in the first prescaler cycle of the
-frame. Both edges of that data are edges of pre, which follow an input edge by the prescaler's
-delay alone (193 to 421 ps at 2.4 GHz over the three corners). The counters, the kit clock buffer
-and the frame flip-flop stay outside the timing of div, because frame changes 99 to 255 ps after
-pre falls, while pre is still low, and has settled at least 574 ps before pre rises (hand runs at
-2.4 GHz, N = 31). The note 'Counter output too spread to sample on the oscillator clock' gives the
-first attempt, which sampled out directly.
+The first retiming flip-flop is clocked by clk (divbuf's CMOS output, the prescaler's own clock)
+through two inverters. Its first stage is a NAND of frame and pre, so the data that it samples is
+high while pre is high in the first prescaler cycle of the frame. Both edges of that data are edges
+of pre, which follow an input edge by the prescaler's delay alone. The counters, the kit clock
+buffer and the frame flip-flop stay outside the timing of div, because frame changes while pre is
+still low and has settled long before pre rises. The note 'Counter output too spread to sample on
+the oscillator clock' gives the attempt that sampled out directly. The flip-flop's output r_q and
+its complement r_qb are the data pair of the CML master.
 
-div rises on the first sampling edge after pre rises in the frame's first cycle and falls on the
-first one after pre falls at the end of that cycle. It is high for 2 input periods at S = 0 and 3
-otherwise, and its period is N input periods. The div edge passes divbuf, the two clock inverters,
-stage 3 and the output inverter. The two inverters put the sampling edge about 100 ps after the
-input edge at tt, so that at the slow corner and 2.4 GHz the data edge, up to 421 ps after an
-input edge, is still clear of the next sampling edge. How far the div edge moves with the supply is
-given in the clock buffers document, under Supply pushing.
+The master is transparent while ckn is high and samples r_q at the rising crossing of ckp over
+ckn. The slave opens on that crossing, so the div edge follows the crossing through the slave, the
+CML-to-CMOS stage and one inverter, and neither the prescaler nor the first flip-flop reaches it.
+The CML-to-CMOS stage is an NMOS pair with a PMOS mirror load, and its output c_o drives two
+inverters: the div inverter, which carries only the PFD pin and its wire, and the copy inverter for
+lockdet and the logic. Every CML tail takes nbias, divbuf's tail reference, which mirrors idiv
+from the constant-gm core.
+
+The first flip-flop is needed because the prescaler's delay spreads too far over the corners for
+any fixed CML sampling phase. NAND(frame, pre) reaches the master 381 to 404 ps after the
+rising crossing of divbuf's second stage at fast and 680 to 759 ps at slow, a spread of 378 ps
+against the 417 ps period at 2.4 GHz. The first flip-flop's clock passes the same CMOS buffer
+and two inverters, so its output tracks the corners far more closely (147 to 330 ps after ckp
+rises), and the CML pair samples it in the middle of a period. The note 'CML retime: no fixed
+sampling phase fits every corner' gives the runs.
+
+div is high for 2 input periods at S = 0 and 3 otherwise, and its period is N input periods. The
+div edge passes divbuf's three CML stages, the slave, the CML-to-CMOS stage and the div inverter.
+How far it moves with the supply is given under Supply pushing in the clock buffers document.
 
 ### Timing margins
 
-The divider testbench prints the least time from a sampling edge (ck at half the supply) to the
-next data edge (retime_after_ps), and from a data edge to the next sampling edge
-(retime_before_ps), over both runs at 2.4 GHz. The data edges are the edges of pre while frame is
-high. The 2.0 GHz rows come from hand runs of spice/divider.spice at N = 31 with the bench's input
-stage.
+The divider testbench prints two windows, each as the least time from a sampling edge to the next
+data edge (after) and from a data edge to the next sampling edge (before):
 
-| margin | tt | slow | fast | command |
-|---|---|---|---|---|
-| after a sampling edge, 2.4 GHz | 204 ps | 242 ps | 154 ps | divider bench |
-| before the next sampling edge, 2.4 GHz | 188 ps | 118 ps | 244 ps | divider bench |
-| after a sampling edge, 2.0 GHz | 221 ps | 292 ps | 153 ps | hand run |
-| before the next sampling edge, 2.0 GHz | 269 ps | 200 ps | 328 ps | hand run |
+| window | data edges | sampling edges |
+|---|---|---|
+| first flip-flop (first_after_ps, first_before_ps) | edges of pre while frame is high, at half the supply | ck at half the supply |
+| CML master (window_after_ps, window_before_ps) | crossings of r_q and r_qb | rising crossings of ckp over ckn |
 
-The retiming flip-flop's own window comes from a hand sweep of a pre edge in 10 ps steps across
-one sampling edge of a lone retime cell at 2.4 GHz, with frame high. A rising pre edge 2 ps (slow)
-or 13 ps (fast) before a sampling edge is still taken by it, and one that arrives after it is
-left to the next, so the hold time is zero or less. The clock-to-div delay grows by more than
-5 ps once the edge arrives within 95 ps of the sampling edge at slow, and by 4 ps at most at fast.
-It grows by 3 ps at the 118 ps that the slow corner leaves at 2.4 GHz, and by under 1 ps at the
-200 ps it leaves at 2.0 GHz.
+Both are printed at 2.4 GHz over the two long runs (suffix _2g4) and from a short run at each
+channel, 2.0 GHz at N = 32 (_2g0) and 1.9375 GHz at N = 31 (_1g94). The master samples r_q at the
+rising crossing of ckp, so its window is set by the first flip-flop's clock-to-output delay
+measured from ckp: the hold side is least at fast, the setup side at slow and 2.4 GHz.
 
 ## Frequency counter
 
@@ -168,20 +171,33 @@ the count is lost, and the counters return to their frame within 16 cycles of th
 | scounter | mc | out | prescaler modulus control, high for S cycles after load |
 | retime | d | in | pcounter's out |
 | retime | pre | in | prescaler output, unbuffered |
-| retime | clk | in | oscillator clock from divbuf, rising edge active |
-| retime | q | out | div, to the PFD |
-| divider | in | in | oscillator clock from divbuf |
+| retime | clk | in | divbuf's CMOS output, clock of the first flip-flop, rising edge active |
+| retime | ckp, ckn | in | divbuf's CML clock pair; the master samples at the rising crossing of ckp |
+| retime | nbias | in | divbuf's tail reference, gate voltage of every CML tail |
+| retime | q | out | div, to the PFD's div input alone |
+| retime | copy | out | div from a second inverter, to lockdet and the logic |
+| divider | in | in | divbuf's CMOS output |
+| divider | ckp, ckn, nbias | in | divbuf's CML clock pair and tail reference, for retime |
 | divider | p3 to p0, s1, s0 | in | P and S |
 | divider | pre | out | prescaler output, for the frequency counter |
-| divider | div | out | divided clock |
+| divider | div | out | divided clock, to the PFD |
+| divider | copy | out | divided clock, to lockdet and the logic |
 
-Every cell also has vdd and vss. retime gained the port pre in this revision, and the ports of
-spice/divider.spice are unchanged. fcount is not part of spice/divider.spice, and its clk is the
-divider's pre.
+Every cell also has vdd and vss. The port lists are:
+
+| cell | ports, in order |
+|---|---|
+| retime | d pre clk ckp ckn nbias q copy vdd vss |
+| divider | in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd vss |
+
+retime keeps clk beside the CML clock pair, because its first flip-flop runs on the prescaler's
+clock. The pll subcircuit keeps its ports: its div port is the divider's copy, and the PFD takes
+the divider's div on a net of its own (div_pfd). fcount is not part of spice/divider.spice, and its
+clk is the divider's pre.
 
 ## Sizes
 
-All devices are sg13_lv at the least length of 0.13 µm.
+All devices are sg13_lv at the least length of 0.13 µm unless given.
 
 | element | NMOS W | PMOS W | reason |
 |---|---|---|---|
@@ -199,34 +215,45 @@ All devices are sg13_lv at the least length of 0.13 µm.
 | retime: NAND stage 1 | 2 µm each | 1.5 µm each, 3 µm clock | clock PMOS next to vdd, so a data edge does not kick ck; pre at the output as the late input |
 | retime: precharge and evaluate | 2.5 µm each | 1.5 µm | r_y falls before stage 3 pulls r_qb |
 | retime: stage 3 | 1.8 µm each | 3 µm | weaker than stage 2, so div stays low at the clock edge |
-| retime: output inverter | 2 µm | 4 µm | PFD input and 20 fF of wire |
+| retime: first flip-flop's output inverter | 1 µm | 2 µm | r_q, one gate of the CML master's data pair |
+| retime: CML latches | 2 µm data and hold pairs, 4 µm clock pairs, 6 µm by 0.5 µm tails | | 2.6 kΩ rppd loads (1 by 10 µm); a tail of 3 times divbuf's reference (about 160 µA at tt) gives 0.4 V of swing |
+| retime: CML-to-CMOS stage | 6 µm pair, 16 µm by 0.5 µm tail | 12 µm mirror | about 425 µA at tt, so c_o falls fast on the tail current |
+| retime: div inverter | 0.5 µm | 6 µm | the PFD pin and 20 fF of wire; the wide PMOS turns on while c_o still falls fast, and only div's rising edge is timed |
+| retime: copy inverter | 1 µm | 2 µm | lockdet, the logic and 20 fF of wire |
 | fcount: TSPC bits | 0.5 to 1 µm | 1 to 1.6 µm | as the counters, with a 1.6 µm clear cut-off in series with a 1.6 µm precharge |
 | fcount: clear pull-down | 0.5 µm | | holds stage 2 low during clear |
 
 Until the cells are drawn in layout, each carries 20 fF of wire load on each signal port and 1 fF
 on each inner node (cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
-Device counts are 125 (pcounter), 63 (scounter), 30 (retime) and 60 transistors plus 11 kit cells
-(fcount).
+Device counts are 125 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
+transistors plus 11 kit cells (fcount). The CML devices in retime use 0.13 µm, except the tails at
+0.5 µm.
 
 ## Testbench
 
-benches/divider.py is a command bench. It runs three ngspice decks in folders of their own, two at
+benches/divider.py is a command bench. It runs five ngspice decks in folders of their own, two at
 a time (`--jobs 2`, one thread each):
 
 | run | deck | what it does |
 |---|---|---|
-| n32 | benches/divider.sp | P 8, S 0 for 960 ns |
-| n31 | benches/divider.sp | P 7, S 3 for 935 ns |
-| count | benches/fcount.sp | P 8, S 0, clear, then a gate window of 100 prescaler cycles, with fcount on its own supply |
+| n32 | benches/divider.sp | P 8, S 0 at 2.4 GHz for 960 ns |
+| n31 | benches/divider.sp | P 7, S 3 at 2.4 GHz for 935 ns |
+| count | benches/fcount.sp | P 8, S 0 at 2.4 GHz, clear, then a gate window of 100 prescaler cycles, with fcount on its own supply |
+| w2g0 | benches/divider.sp | P 8, S 0 at 2.0 GHz for 130 ns, for the windows |
+| w1g94 | benches/divider.sp | P 7, S 3 at 1.9375 GHz for 130 ns, for the windows |
 
-Each deck drives the divider from a 2.4 GHz sine squared by sg13g2_inv_1 and sg13g2_inv_4, sets P
-and S through one sg13g2_inv_1 each, starts with uic from a 2 ns supply ramp and runs at 50 steps
-an input cycle. A sg13g2_inv_1 loads div (the PFD's clock pin). In the n32 and n31 runs, pre is
-loaded by a copy of fcount's input stage (two sg13g2_dfrbp_1 clock pins and one sg13g2_lgcp_1). In
-the count run, fcount itself hangs on pre, and gate and clear come through kit inverters.
+Each deck drives divbuf from two antiphase sines at 0.3 V peak on each side and a common mode of
+0.6 V, about the oscillator's weakest swing, each through 50 Ω of rppd, so the skew between the
+prescaler's clock and ckp and ckn is the circuit's own. divbuf's idiv goes to a stand-in for the
+bias block, an NMOS mirror fed through rppd from the supply (about 50 µA). P, S and divbuf's en
+come through one sg13g2_inv_1 each. Each deck starts with uic from a 2 ns supply ramp and runs at
+50 steps an input cycle. A sg13g2_inv_1 loads div (the PFD's clock pin) and two load copy (lockdet
+and the logic). In the divider runs, pre is loaded by a copy of fcount's input stage (two
+sg13g2_dfrbp_1 clock pins and one sg13g2_lgcp_1). In the count run, fcount itself hangs on pre,
+and gate and clear come through kit inverters.
 
-The measurement (benches/measure/divider.py) drops the first four div periods of each run while
-the counters settle. It counts a period as wrong when it differs from N times the mean input
+The measurement (benches/measure/divider.py) drops the first four div periods of each long run,
+and the first two of each window run, while the counters settle. It counts a period as wrong when it differs from N times the mean input
 period by a quarter of an input period or more, and reports the smaller of the two period counts
 as periods_checked. The expected count is the number of rising edges of pre between the two
 changes of fcount's first synchroniser stage (xfcount.gate1), because a gate edge can land on a
@@ -238,11 +265,15 @@ tests/test_measure_divider.py.
 |---|---|
 | n32_errors, n31_errors | wrong div periods at each N |
 | periods_checked | smaller number of judged periods |
-| retime_after_ps, retime_before_ps | retime margins, as in the table above |
+| first_after_ps_F, first_before_ps_F | first flip-flop's window at F = 2g4, 2g0 and 1g94, as under Timing margins |
+| window_after_ps_F, window_before_ps_F | CML master's window at the same frequencies |
 | fcount_count, fcount_expected, fcount_error | count read from q at the end of the count run, rising edges of pre inside the synchronised window, and their difference |
 | fcount_narrowest_ps | narrowest pulse of the gated clock, half the supply to half the supply |
 | fcount_power_uw | mean power of fcount while the window is open |
 | count_cycles | length of the window in prescaler cycles |
+
+No row judges the windows. A window of a few tens of ps would still pass the period rows, so you
+read them at every corner.
 
 You run the bench at one corner, and the tests of its measurement, with:
 
