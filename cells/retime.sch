@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by tools/schematic/draw.py from cells/drawing/retime.py. Edit the description and draw again, not this file.} -30 -300 0 0 0.3 0.3 {}
+T {Drawn by tools/schematic/draw.py from cells/drawing/retime.py. Edit the description and draw again, not this file.} -650 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 110 0 0 {name=MPfck l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=MNfck l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 190 0 0 0 {name=MPf1a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -35,6 +35,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 920 1150 0 0 {name=MNr3a l=0.13u w=1.8u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 1260 0 0 {name=MNr3b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1110 1010 0 0 {name=MPrq l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1110 1150 0 0 {name=MNrq l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -140 2660 0 0 {name=Rnb w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -160 2860 0 0 {name=Cnb w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/rppd.sym} 20 2100 0 0 {name=Rm1 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 180 2100 0 0 {name=Rm2 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=Mm1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -101,6 +103,7 @@ C {sg13g2_pr/cap_cpara.sym} 1320 3660 0 0 {name=CW36 C=1f model=cparasitic spice
 C {sg13g2_pr/cap_cpara.sym} 0 3790 0 0 {name=CW37 C=1f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 120 3790 0 0 {name=CW38 C=1f model=cparasitic spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 240 3790 0 0 {name=CW39 C=1f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 3790 0 0 {name=CW40 C=1f model=cparasitic spiceprefix=X}
 C {ipin.sym} -200 250 0 0 {name=p1 lab=d}
 C {ipin.sym} -200 60 0 0 {name=p2 lab=pre}
 C {ipin.sym} -200 1070 0 0 {name=p3 lab=clk}
@@ -114,12 +117,17 @@ C {iopin.sym} -200 -80 0 0 {name=p10 lab=vss}
 N -200 60 -190 60 {lab=pre}
 N -200 250 -190 250 {lab=d}
 N -200 1070 -190 1070 {lab=clk}
+N -200 2500 -140 2500 {lab=nbias}
 N -190 60 -190 110 {lab=pre}
 N -190 110 -40 110 {lab=pre}
 N -190 210 80 210 {lab=d}
 N -190 210 -190 250 {lab=d}
 N -190 1010 -30 1010 {lab=clk}
 N -190 1010 -190 1070 {lab=clk}
+N -160 2820 -140 2820 {lab=nbf}
+N -160 2820 -160 2830 {lab=nbf}
+N -140 2500 -140 2630 {lab=nbias}
+N -140 2690 -140 2820 {lab=nbf}
 N -40 110 -20 110 {lab=pre}
 N -40 110 -40 250 {lab=pre}
 N -40 250 -20 250 {lab=pre}
@@ -237,6 +245,7 @@ N 240 3570 360 3570 {lab=vss}
 N 240 3690 240 3700 {lab=vss}
 N 240 3700 360 3700 {lab=vss}
 N 240 3820 240 3830 {lab=vss}
+N 240 3830 360 3830 {lab=vss}
 N 260 2300 260 2340 {lab=m_p}
 N 260 2340 300 2340 {lab=m_p}
 N 260 2560 420 2560 {lab=mt}
@@ -269,6 +278,7 @@ N 360 3560 360 3570 {lab=vss}
 N 360 3570 480 3570 {lab=vss}
 N 360 3690 360 3700 {lab=vss}
 N 360 3700 480 3700 {lab=vss}
+N 360 3820 360 3830 {lab=vss}
 N 400 70 410 70 {lab=vdd}
 N 400 70 400 80 {lab=vdd}
 N 400 110 410 110 {lab=vdd}
@@ -582,128 +592,138 @@ C {lab_pin.sym} 1520 2060 1 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1680 2060 1 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1920 2060 1 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 2320 2060 1 0 {name=l20 lab=vdd}
-C {lab_pin.sym} -20 3440 1 0 {name=l21 lab=vss}
-C {lab_pin.sym} 20 290 3 0 {name=l22 lab=vss}
-C {lab_pin.sym} 20 1190 3 0 {name=l23 lab=vss}
-C {lab_pin.sym} 50 2340 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 130 2520 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 210 2340 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 210 290 3 0 {name=l27 lab=vss}
-C {lab_pin.sym} 210 1190 3 0 {name=l28 lab=vss}
-C {lab_pin.sym} 260 2740 3 0 {name=l29 lab=vss}
-C {lab_pin.sym} 370 2340 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 400 400 3 0 {name=l31 lab=vss}
-C {lab_pin.sym} 400 1300 3 0 {name=l32 lab=vss}
-C {lab_pin.sym} 450 2520 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 530 2340 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 590 400 3 0 {name=l35 lab=vss}
-C {lab_pin.sym} 750 2340 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 750 1300 3 0 {name=l37 lab=vss}
-C {lab_pin.sym} 780 290 3 0 {name=l38 lab=vss}
-C {lab_pin.sym} 830 2520 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 910 2340 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 940 1300 3 0 {name=l41 lab=vss}
-C {lab_pin.sym} 960 2740 3 0 {name=l42 lab=vss}
-C {lab_pin.sym} 1070 2340 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1150 2520 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 1130 1190 3 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1230 2340 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1550 2340 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1600 2560 3 0 {name=l48 lab=vss}
-C {lab_pin.sym} 1710 2340 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1920 2380 3 0 {name=l50 lab=vss}
-C {lab_pin.sym} 2320 2380 3 0 {name=l51 lab=vss}
-C {lab_pin.sym} 960 3370 1 0 {name=l52 lab=prei}
-C {lab_pin.sym} 20 150 0 0 {name=l53 lab=prei}
-C {lab_pin.sym} 120 3370 1 0 {name=l54 lab=pre}
-C {lab_pin.sym} 360 1150 0 0 {name=l55 lab=pre}
-C {lab_pin.sym} 520 1010 0 0 {name=l56 lab=pre}
-C {lab_pin.sym} 360 3490 0 1 {name=l57 lab=frame}
-C {lab_pin.sym} 310 1010 1 0 {name=l58 lab=frame}
-C {lab_pin.sym} 780 150 0 0 {name=l59 lab=frame}
-C {lab_pin.sym} 600 3500 1 0 {name=l60 lab=ck}
-C {lab_pin.sym} 210 1050 0 0 {name=l61 lab=ck}
-C {lab_pin.sym} 360 900 0 0 {name=l62 lab=ck}
-C {lab_pin.sym} 700 1010 1 0 {name=l63 lab=ck}
-C {lab_pin.sym} 1320 3500 1 0 {name=l64 lab=r_qb}
-C {lab_pin.sym} 130 2340 3 0 {name=l65 lab=r_qb}
-C {lab_pin.sym} 940 1050 0 0 {name=l66 lab=r_qb}
-C {lab_pin.sym} 120 3630 1 0 {name=l67 lab=r_q}
-C {lab_pin.sym} -20 2340 0 0 {name=l68 lab=r_q}
-C {lab_pin.sym} 1130 1050 0 0 {name=l69 lab=r_q}
-C {lab_pin.sym} 720 3630 1 0 {name=l70 lab=m_n}
-C {lab_pin.sym} 20 2140 0 0 {name=l71 lab=m_n}
-C {lab_pin.sym} 340 2300 1 0 {name=l72 lab=m_n}
-C {lab_pin.sym} 840 2340 0 0 {name=l73 lab=m_n}
-C {lab_pin.sym} 600 3630 1 0 {name=l74 lab=m_p}
-C {lab_pin.sym} 180 2140 0 0 {name=l75 lab=m_p}
-C {lab_pin.sym} 480 3370 1 0 {name=l76 lab=ckn}
-C {lab_pin.sym} 60 2520 0 0 {name=l77 lab=ckn}
-C {lab_pin.sym} 1080 2520 0 0 {name=l78 lab=ckn}
-C {lab_pin.sym} 360 3370 1 0 {name=l79 lab=ckp}
-C {lab_pin.sym} 380 2520 0 0 {name=l80 lab=ckp}
-C {lab_pin.sym} 760 2520 0 0 {name=l81 lab=ckp}
-C {lab_pin.sym} 600 3370 1 0 {name=l82 lab=nbias}
-C {lab_pin.sym} 220 2700 0 0 {name=l83 lab=nbias}
-C {lab_pin.sym} 920 2700 0 0 {name=l84 lab=nbias}
-C {lab_pin.sym} 1560 2520 0 0 {name=l85 lab=nbias}
-C {lab_pin.sym} 1320 3630 1 0 {name=l86 lab=s_n}
-C {lab_pin.sym} 720 2140 0 0 {name=l87 lab=s_n}
-C {lab_pin.sym} 1040 2300 1 0 {name=l88 lab=s_n}
-C {lab_pin.sym} 1480 2340 0 0 {name=l89 lab=s_n}
-C {lab_pin.sym} 1200 3630 1 0 {name=l90 lab=s_p}
-C {lab_pin.sym} 880 2140 0 0 {name=l91 lab=s_p}
-C {lab_pin.sym} 1640 2340 0 0 {name=l92 lab=s_p}
-C {lab_pin.sym} 1080 3370 1 0 {name=l93 lab=f_a}
-C {lab_pin.sym} 210 40 0 0 {name=l94 lab=f_a}
-C {lab_pin.sym} 0 3500 1 0 {name=l95 lab=f_b}
-C {lab_pin.sym} 400 290 0 0 {name=l96 lab=f_b}
-C {lab_pin.sym} 240 3500 1 0 {name=l97 lab=f_c}
-C {lab_pin.sym} 590 290 0 0 {name=l98 lab=f_c}
-C {lab_pin.sym} 1200 3500 1 0 {name=l99 lab=r_b}
-C {lab_pin.sym} 750 1190 0 0 {name=l100 lab=r_b}
-C {lab_pin.sym} 0 3630 1 0 {name=l101 lab=r_c}
-C {lab_pin.sym} 940 1190 0 0 {name=l102 lab=r_c}
-C {lab_pin.sym} 960 3500 1 0 {name=l103 lab=r_m}
-C {lab_pin.sym} 400 1190 0 0 {name=l104 lab=r_m}
-C {lab_pin.sym} 720 3500 1 0 {name=l105 lab=r_a}
-C {lab_pin.sym} 400 940 0 0 {name=l106 lab=r_a}
-C {lab_pin.sym} 1200 3370 1 0 {name=l107 lab=f_n1}
-C {lab_pin.sym} 210 170 0 0 {name=l108 lab=f_n1}
-C {lab_pin.sym} 0 3760 1 0 {name=l109 lab=ct}
-C {lab_pin.sym} 1520 2380 3 0 {name=l110 lab=ct}
-C {lab_pin.sym} 240 3630 1 0 {name=l111 lab=ma}
-C {lab_pin.sym} 20 2380 0 0 {name=l112 lab=ma}
-C {lab_pin.sym} 360 3630 1 0 {name=l113 lab=mb}
-C {lab_pin.sym} 340 2380 3 0 {name=l114 lab=mb}
-C {lab_pin.sym} 840 3630 1 0 {name=l115 lab=sa}
-C {lab_pin.sym} 720 2380 3 0 {name=l116 lab=sa}
-C {lab_pin.sym} 960 3630 1 0 {name=l117 lab=sb}
-C {lab_pin.sym} 1040 2380 3 0 {name=l118 lab=sb}
-C {lab_pin.sym} 480 3500 1 0 {name=l119 lab=ckb}
-C {lab_pin.sym} 20 1050 0 0 {name=l120 lab=ckb}
-C {lab_pin.sym} 120 3500 1 0 {name=l121 lab=f_qb}
-C {lab_pin.sym} 590 150 0 0 {name=l122 lab=f_qb}
-C {lab_pin.sym} 240 3370 1 0 {name=l123 lab=clk}
-C {lab_pin.sym} 120 3760 1 0 {name=l124 lab=c_d}
-C {lab_pin.sym} 1470 2100 1 0 {name=l125 lab=c_d}
-C {lab_pin.sym} 1320 3370 1 0 {name=l126 lab=f_n2}
-C {lab_pin.sym} 400 170 0 1 {name=l127 lab=f_n2}
-C {lab_pin.sym} 1080 3500 1 0 {name=l128 lab=r_y}
-C {lab_pin.sym} 750 1050 0 0 {name=l129 lab=r_y}
-C {lab_pin.sym} 840 3500 1 0 {name=l130 lab=r_x}
-C {lab_pin.sym} 400 1050 0 0 {name=l131 lab=r_x}
-C {lab_pin.sym} 480 3630 1 0 {name=l132 lab=mt}
-C {lab_pin.sym} 100 2560 3 0 {name=l133 lab=mt}
-C {lab_pin.sym} 1080 3630 1 0 {name=l134 lab=st}
-C {lab_pin.sym} 800 2560 3 0 {name=l135 lab=st}
-C {lab_pin.sym} 0 3370 1 0 {name=l136 lab=d}
-C {lab_pin.sym} 240 3760 1 0 {name=l137 lab=c_o}
-C {lab_pin.sym} 1680 2140 0 0 {name=l138 lab=c_o}
-C {lab_pin.sym} 840 3370 1 0 {name=l139 lab=copy}
-C {lab_pin.sym} 2320 2140 0 1 {name=l140 lab=copy}
-C {lab_pin.sym} 720 3370 1 0 {name=l141 lab=q}
-C {lab_pin.sym} 1920 2160 0 0 {name=l142 lab=q}
+C {lab_pin.sym} -160 2890 3 0 {name=l21 lab=vss}
+C {lab_pin.sym} -20 3440 1 0 {name=l22 lab=vss}
+C {lab_pin.sym} 20 290 3 0 {name=l23 lab=vss}
+C {lab_pin.sym} 20 1190 3 0 {name=l24 lab=vss}
+C {lab_pin.sym} 50 2340 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 130 2520 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 210 2340 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 210 290 3 0 {name=l28 lab=vss}
+C {lab_pin.sym} 210 1190 3 0 {name=l29 lab=vss}
+C {lab_pin.sym} 260 2740 3 0 {name=l30 lab=vss}
+C {lab_pin.sym} 370 2340 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 400 400 3 0 {name=l32 lab=vss}
+C {lab_pin.sym} 400 1300 3 0 {name=l33 lab=vss}
+C {lab_pin.sym} 450 2520 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 530 2340 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 590 400 3 0 {name=l36 lab=vss}
+C {lab_pin.sym} 750 2340 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 750 1300 3 0 {name=l38 lab=vss}
+C {lab_pin.sym} 780 290 3 0 {name=l39 lab=vss}
+C {lab_pin.sym} 830 2520 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 910 2340 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 940 1300 3 0 {name=l42 lab=vss}
+C {lab_pin.sym} 960 2740 3 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1070 2340 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1150 2520 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1130 1190 3 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1230 2340 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1550 2340 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1600 2560 3 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1710 2340 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1920 2380 3 0 {name=l51 lab=vss}
+C {lab_pin.sym} 2320 2380 3 0 {name=l52 lab=vss}
+C {lab_pin.sym} 960 3370 1 0 {name=l53 lab=prei}
+C {lab_pin.sym} 20 150 0 0 {name=l54 lab=prei}
+C {lab_pin.sym} 120 3370 1 0 {name=l55 lab=pre}
+C {lab_pin.sym} 360 1150 0 0 {name=l56 lab=pre}
+C {lab_pin.sym} 520 1010 0 0 {name=l57 lab=pre}
+C {lab_pin.sym} 360 3490 0 1 {name=l58 lab=frame}
+C {lab_pin.sym} 310 1010 1 0 {name=l59 lab=frame}
+C {lab_pin.sym} 780 150 0 0 {name=l60 lab=frame}
+C {lab_pin.sym} 600 3500 1 0 {name=l61 lab=ck}
+C {lab_pin.sym} 210 1050 0 0 {name=l62 lab=ck}
+C {lab_pin.sym} 360 900 0 0 {name=l63 lab=ck}
+C {lab_pin.sym} 700 1010 1 0 {name=l64 lab=ck}
+C {lab_pin.sym} 1320 3500 1 0 {name=l65 lab=r_qb}
+C {lab_pin.sym} 130 2340 3 0 {name=l66 lab=r_qb}
+C {lab_pin.sym} 940 1050 0 0 {name=l67 lab=r_qb}
+C {lab_pin.sym} 120 3630 1 0 {name=l68 lab=r_q}
+C {lab_pin.sym} -20 2340 0 0 {name=l69 lab=r_q}
+C {lab_pin.sym} 1130 1050 0 0 {name=l70 lab=r_q}
+C {lab_pin.sym} 600 3370 1 0 {name=l71 lab=nbias}
+C {lab_pin.sym} 240 3630 1 0 {name=l72 lab=nbf}
+C {lab_pin.sym} -160 2820 1 0 {name=l73 lab=nbf}
+C {lab_pin.sym} 220 2700 0 0 {name=l74 lab=nbf}
+C {lab_pin.sym} 920 2700 0 0 {name=l75 lab=nbf}
+C {lab_pin.sym} 1560 2520 0 0 {name=l76 lab=nbf}
+C {lab_pin.sym} 840 3630 1 0 {name=l77 lab=m_n}
+C {lab_pin.sym} 20 2140 0 0 {name=l78 lab=m_n}
+C {lab_pin.sym} 340 2300 1 0 {name=l79 lab=m_n}
+C {lab_pin.sym} 840 2340 0 0 {name=l80 lab=m_n}
+C {lab_pin.sym} 720 3630 1 0 {name=l81 lab=m_p}
+C {lab_pin.sym} 180 2140 0 0 {name=l82 lab=m_p}
+C {lab_pin.sym} 480 3370 1 0 {name=l83 lab=ckn}
+C {lab_pin.sym} 60 2520 0 0 {name=l84 lab=ckn}
+C {lab_pin.sym} 1080 2520 0 0 {name=l85 lab=ckn}
+C {lab_pin.sym} 360 3370 1 0 {name=l86 lab=ckp}
+C {lab_pin.sym} 380 2520 0 0 {name=l87 lab=ckp}
+C {lab_pin.sym} 760 2520 0 0 {name=l88 lab=ckp}
+C {lab_pin.sym} 0 3760 1 0 {name=l89 lab=s_n}
+C {lab_pin.sym} 720 2140 0 0 {name=l90 lab=s_n}
+C {lab_pin.sym} 1040 2300 1 0 {name=l91 lab=s_n}
+C {lab_pin.sym} 1480 2340 0 0 {name=l92 lab=s_n}
+C {lab_pin.sym} 1320 3630 1 0 {name=l93 lab=s_p}
+C {lab_pin.sym} 880 2140 0 0 {name=l94 lab=s_p}
+C {lab_pin.sym} 1640 2340 0 0 {name=l95 lab=s_p}
+C {lab_pin.sym} 1080 3370 1 0 {name=l96 lab=f_a}
+C {lab_pin.sym} 210 40 0 0 {name=l97 lab=f_a}
+C {lab_pin.sym} 0 3500 1 0 {name=l98 lab=f_b}
+C {lab_pin.sym} 400 290 0 0 {name=l99 lab=f_b}
+C {lab_pin.sym} 240 3500 1 0 {name=l100 lab=f_c}
+C {lab_pin.sym} 590 290 0 0 {name=l101 lab=f_c}
+C {lab_pin.sym} 1200 3500 1 0 {name=l102 lab=r_b}
+C {lab_pin.sym} 750 1190 0 0 {name=l103 lab=r_b}
+C {lab_pin.sym} 0 3630 1 0 {name=l104 lab=r_c}
+C {lab_pin.sym} 940 1190 0 0 {name=l105 lab=r_c}
+C {lab_pin.sym} 960 3500 1 0 {name=l106 lab=r_m}
+C {lab_pin.sym} 400 1190 0 0 {name=l107 lab=r_m}
+C {lab_pin.sym} 720 3500 1 0 {name=l108 lab=r_a}
+C {lab_pin.sym} 400 940 0 0 {name=l109 lab=r_a}
+C {lab_pin.sym} 1200 3370 1 0 {name=l110 lab=f_n1}
+C {lab_pin.sym} 210 170 0 0 {name=l111 lab=f_n1}
+C {lab_pin.sym} 120 3760 1 0 {name=l112 lab=ct}
+C {lab_pin.sym} 1520 2380 3 0 {name=l113 lab=ct}
+C {lab_pin.sym} 360 3630 1 0 {name=l114 lab=ma}
+C {lab_pin.sym} 20 2380 0 0 {name=l115 lab=ma}
+C {lab_pin.sym} 480 3630 1 0 {name=l116 lab=mb}
+C {lab_pin.sym} 340 2380 3 0 {name=l117 lab=mb}
+C {lab_pin.sym} 960 3630 1 0 {name=l118 lab=sa}
+C {lab_pin.sym} 720 2380 3 0 {name=l119 lab=sa}
+C {lab_pin.sym} 1080 3630 1 0 {name=l120 lab=sb}
+C {lab_pin.sym} 1040 2380 3 0 {name=l121 lab=sb}
+C {lab_pin.sym} 480 3500 1 0 {name=l122 lab=ckb}
+C {lab_pin.sym} 20 1050 0 0 {name=l123 lab=ckb}
+C {lab_pin.sym} 120 3500 1 0 {name=l124 lab=f_qb}
+C {lab_pin.sym} 590 150 0 0 {name=l125 lab=f_qb}
+C {lab_pin.sym} 240 3370 1 0 {name=l126 lab=clk}
+C {lab_pin.sym} 240 3760 1 0 {name=l127 lab=c_d}
+C {lab_pin.sym} 1470 2100 1 0 {name=l128 lab=c_d}
+C {lab_pin.sym} 1320 3370 1 0 {name=l129 lab=f_n2}
+C {lab_pin.sym} 400 170 0 1 {name=l130 lab=f_n2}
+C {lab_pin.sym} 1080 3500 1 0 {name=l131 lab=r_y}
+C {lab_pin.sym} 750 1050 0 0 {name=l132 lab=r_y}
+C {lab_pin.sym} 840 3500 1 0 {name=l133 lab=r_x}
+C {lab_pin.sym} 400 1050 0 0 {name=l134 lab=r_x}
+C {lab_pin.sym} 600 3630 1 0 {name=l135 lab=mt}
+C {lab_pin.sym} 100 2560 3 0 {name=l136 lab=mt}
+C {lab_pin.sym} 1200 3630 1 0 {name=l137 lab=st}
+C {lab_pin.sym} 800 2560 3 0 {name=l138 lab=st}
+C {lab_pin.sym} 0 3370 1 0 {name=l139 lab=d}
+C {lab_pin.sym} 360 3760 1 0 {name=l140 lab=c_o}
+C {lab_pin.sym} 1680 2140 0 0 {name=l141 lab=c_o}
+C {lab_pin.sym} 840 3370 1 0 {name=l142 lab=copy}
+C {lab_pin.sym} 2320 2140 0 1 {name=l143 lab=copy}
+C {lab_pin.sym} 720 3370 1 0 {name=l144 lab=q}
+C {lab_pin.sym} 1920 2160 0 0 {name=l145 lab=q}
+T {10 k and 150 fF: the tails'
+switching does not kick
+divbuf's own tails through
+nbias; without it the
+prescaler swallowed a cycle
+per frame at slow and 2.4
+GHz} -50 2830 0 0 0.15 0.15 {}
 T {div inverter 6u/0.5u: the
 PFD pin and 20 fF alone; the
 wide PMOS turns on while c_o
@@ -757,8 +777,9 @@ T {inverter 2u/1u: r_q and
 r_qb are the CML
 master's data pair} 1090 1290 0 0 0.15 0.15 {}
 T {CML master-slave pair on ckp and ckn: the master samples r_q at the rising crossing of
-ckp, so the div edge is set by ckp alone. Latches 6u by 0.5u tails on nbias (3 x divbuf's
-reference, 160 uA), 2.6 k loads, 0.4 V swing; 4u clock pairs, 2u track and hold pairs} 0 1940 0 0 0.2 0.2 {}
+ckp, so the div edge is set by ckp alone. Latches 6u by 0.5u tails on nbias through Rnb
+and Cnb (3 x divbuf's reference, 160 uA), 2.6 k loads, 0.4 V swing; 4u clock pairs, 2u
+track and hold pairs} 0 1940 0 0 0.2 0.2 {}
 T {CML to CMOS: 6u pair, 12u PMOS mirror,
 16u by 0.5u tail (425 uA at tt); c_o
 falls on the tail current, which does

@@ -1,6 +1,6 @@
 # retime drawing
 
-from analog import nmos, pmos, resistor, wire_loads
+from analog import capacitor, nmos, pmos, resistor, wire_loads
 
 PITCH = 190
 STEP = 110
@@ -42,7 +42,7 @@ def cml_latch(prefix, x, track, hold, inputs, outputs):
     nmos(sheet, f"M{prefix}4", (x + 480, 240), positive, negative, f"{prefix}b", 2, 0.13, 1)
     nmos(sheet, f"M{prefix}c1", (x + 80, 420), f"{prefix}a", track, f"{prefix}t", 4, 0.13, 1)
     nmos(sheet, f"M{prefix}c2", (x + 400, 420), f"{prefix}b", hold, f"{prefix}t", 4, 0.13, 1)
-    nmos(sheet, f"M{prefix}t", (x + 240, 600), f"{prefix}t", "nbias", "vss", 6, 0.5, 1)
+    nmos(sheet, f"M{prefix}t", (x + 240, 600), f"{prefix}t", "nbf", "vss", 6, 0.5, 1)
 
 
 # Declare the ports and net styles
@@ -57,7 +57,7 @@ sheet.port("copy", "out", at=(3300, 2 * ROW + 500))
 sheet.port("vdd", "inout", at=(-200, -120))
 sheet.port("vss", "inout", at=(-200, -80))
 sheet.supply("vdd", "vss")
-sheet.label("prei", "ck", "pre", "frame", "ckp", "ckn", "nbias", "r_q", "r_qb", "m_p", "m_n", "s_p", "s_n")
+sheet.label("prei", "ck", "pre", "frame", "ckp", "ckn", "nbias", "nbf", "r_q", "r_qb", "m_p", "m_n", "s_p", "s_n")
 
 # Place the frame flip-flop, which marks the first prescaler cycle of each frame
 sheet.note("frame flip-flop: TSPC on the falling edge of pre, takes pcounter's out", (0, -100), size=0.2, width=60)
@@ -96,9 +96,13 @@ with sheet.shift(0, ROW):
 # Place the CML master-slave pair on divbuf's CML clock
 with sheet.shift(0, 2 * ROW + 300):
     sheet.note("CML master-slave pair on ckp and ckn: the master samples r_q at the rising crossing of ckp, so "
-               "the div edge is set by ckp alone. Latches 6u by 0.5u tails on nbias (3 x divbuf's reference, "
+               "the div edge is set by ckp alone. Latches 6u by 0.5u tails on nbias through Rnb and Cnb (3 x divbuf's reference, "
                "160 uA), 2.6 k loads, 0.4 V swing; 4u clock pairs, 2u track and hold pairs",
                (0, -160), size=0.2, width=90)
+    resistor(sheet, "Rnb", (-140, 560), "nbias", "nbf", 0.5, 20)
+    capacitor(sheet, "Cnb", (-160, 760), "nbf", "vss", 10,
+              note="10 k and 150 fF: the tails' switching does not kick divbuf's own tails through nbias; "
+                   "without it the prescaler swallowed a cycle per frame at slow and 2.4 GHz")
     cml_latch("m", 0, "ckn", "ckp", ("r_q", "r_qb"), ("m_p", "m_n"))
     cml_latch("s", 700, "ckp", "ckn", ("m_p", "m_n"), ("s_p", "s_n"))
 
@@ -110,7 +114,7 @@ with sheet.shift(0, 2 * ROW + 300):
     pmos(sheet, "Mcp2", (x + 160, 0), "c_o", "c_d", "vdd", 12, 0.13, 1)
     nmos(sheet, "Mc1", (x, 240), "c_d", "s_n", "ct", 6, 0.13, 1)
     nmos(sheet, "Mc2", (x + 160, 240), "c_o", "s_p", "ct", 6, 0.13, 1)
-    nmos(sheet, "Mct", (x + 80, 420), "ct", "nbias", "vss", 16, 0.5, 1)
+    nmos(sheet, "Mct", (x + 80, 420), "ct", "nbf", "vss", 16, 0.5, 1)
     x += 400
     pmos(sheet, "MPq", (x, 0), "q", "c_o", "vdd", 6, 0.13, 1,
          note="div inverter 6u/0.5u: the PFD pin and 20 fF alone; the wide PMOS turns on while c_o still falls fast")
@@ -122,7 +126,7 @@ with sheet.shift(0, 2 * ROW + 300):
 # List the wire loads
 ports = "d pre clk ckp ckn nbias q copy".split()
 inner = ("prei f_a f_n1 f_n2 f_b f_qb f_c frame ckb ck r_a r_x r_m r_y r_b r_qb r_c r_q "
-         "ma mb mt m_p m_n sa sb st s_p s_n ct c_d c_o").split()
+         "nbf ma mb mt m_p m_n sa sb st s_p s_n ct c_d c_o").split()
 loads = [(f"CW{index + 1}", net, "20f") for index, net in enumerate(ports)]
 loads += [(f"CW{len(ports) + index + 1}", net, "1f") for index, net in enumerate(inner)]
 wire_loads(sheet, loads, (0, 3 * ROW + 700), columns=12,
