@@ -22,6 +22,15 @@ gate is biased from an NMOS diode (ground-referenced) and the PMOS gate from a P
 pre-driver, therefore does not follow the supply. This offsets part of the supply sensitivity of
 the final inverter. The ratio of the two bias diodes sets the output duty cycle.
 
+divbuf has a third CML stage beside the pre-driver. It takes the second stage's outputs and drives
+ckp and ckn, the clock pair of retime's CML latches. The retime clock wire therefore does not load
+the second stage, which also drives the pre-driver's coupling capacitors. With ckp and ckn on the
+second stage itself, their 40 fF of wire cut its swing to 0.2 V at slow and 2.4 GHz, and the
+prescaler miscounted (note 'divbuf: retime's clock wire on the second stage stops the prescaler at
+slow'). The third stage's delay also sets where retime's master samples. divbuf's tail reference
+leaves the cell as nbias and biases every CML tail in retime, so those tails follow the
+constant-gm core too.
+
 | item | clkbuf | divbuf |
 |---|---|---|
 | input coupling | 7 × 7 µm cap_cmim | 8 × 8 µm cap_cmim |
@@ -29,6 +38,7 @@ the final inverter. The ratio of the two bias diodes sets the output duty cycle.
 | stage 1 load | 1.3 kΩ | 1.5 kΩ |
 | stage 2 pair, tail | 16 µm, 1.2 mA | 8 µm, 0.45 mA |
 | stage 2 load | 860 Ω | 1.0 kΩ |
+| stage 3 (ckp, ckn) pair, tail, load | | 8 µm, 0.45 mA, 1.0 kΩ |
 | pre-driver coupling | two 12 × 12 µm cap_cmim | two 7 × 7 µm cap_cmim |
 | pre-driver N/P | 9 / 18 µm | 4 / 8 µm |
 | gate bias diodes N/P | 0.8 / 1.15 µm | 0.4 / 0.6 µm |
@@ -44,12 +54,18 @@ net that leaves the cell.
 |---|---|---|---|
 | inp, inn | tank lp, ln | tank lp, ln | AC-coupled |
 | out | sampling switch, 150 fF | prescaler input | CMOS, low while disabled |
+| ckp, ckn | | retime's CML clock | third CML stage, 0.45 V swing below vdd |
+| nbias | | retime's CML tails | gate of divbuf's tail reference diode, low while disabled |
 | ibuf, idiv | 50 µA sink | 50 µA sink | diode-connected PMOS in the cell |
 | en | enable | enable | active high |
 | vdd, vss | supply | supply | |
 
+The port lists are `inp inn out ibuf en vdd vss` (clkbuf) and `inp inn out ckp ckn nbias idiv en
+vdd vss` (divbuf). divbuf's nbias is a port beyond the block table of the plan, which leaves the
+source of retime's tail bias open.
+
 When en is low, the tail reference, the input bias and the pre-driver NMOS bias are switched off,
-so out is held low. The only current left is what the bias block still sinks through the PMOS
+so out is held low and nbias turns retime's tails off. The only current left is what the bias block still sinks through the PMOS
 diode at ibuf or idiv (48 µA with the testbench stand-in at tt, from an operating point with en
 low).
 
