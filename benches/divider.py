@@ -18,16 +18,18 @@ DECKS = ["benches/divider.sp", "benches/fcount.sp", "spice/divider.spice"]
 # Tank stand-in: per-side peak and common mode of the oscillator's weaker bands (vco document)
 TANK = {"amp": 0.3, "vcm": 0.6}
 
-# P and S bits of each run, and its length: 68 div periods after a first edge as late as 50 ns
+# P and S bits of each run, and its length: 68 div periods after a first edge as late as 65 ns,
+# since divbuf starts about 16 ns after the supply ramp at slow
 MODULI = {
-    32: ({"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0}, 960e-9),
-    31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 935e-9),
+    32: ({"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0}, 975e-9),
+    31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 950e-9),
 }
 
 # Window runs at the two channels, a few div periods each: frequency, modulus and length
 CHANNELS = {"w2g0": (2.0e9, 32, 130e-9), "w1g94": (1.9375e9, 31, 130e-9)}
 
-# The count window is a whole number of prescaler cycles, opened 12 ns after power-up.
+# The count window is a whole number of prescaler cycles, opened 26 ns after power-up, once divbuf
+# runs at every corner (about 16 ns at slow).
 COUNT_CYCLES = 100
 
 
@@ -51,8 +53,8 @@ def main():
         params = {"fin": FIN, "tstep": step, "tstop": stop, **TANK, **bits}
         jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
     window = COUNT_CYCLES * 4 / FIN
-    params = {"fin": FIN, "tstep": step, "tclear": 6e-9, "tgate": 12e-9, "window": window,
-              "tstop": 12e-9 + window + 10e-9, **TANK}
+    params = {"fin": FIN, "tstep": step, "tclear": 20e-9, "tgate": 26e-9, "window": window,
+              "tstop": 26e-9 + window + 10e-9, **TANK}
     jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
     for name, (frequency, modulus, stop) in CHANNELS.items():
         params = {"fin": frequency, "tstep": 1 / (50 * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}

@@ -138,6 +138,21 @@ def test_one_input_period_off_in_each_run(good):
     assert figures["n31_errors"] == 1
 
 
+def test_input_start_up_gap_is_left_out(good):
+    print("checking that a clock starting 20 input periods late still gives the right period")
+    first, second = cases(good, [32] * 70, [31] * 68)
+    for path in (first, second):
+        time, columns = waves.read(path)
+        late = columns["v(in)"].copy()
+        late[time < 20 * PERIOD] = 0.0
+        names = [name for name in columns if name != "time"]
+        data = np.column_stack([time] + [late if name == "v(in)" else columns[name] for name in names])
+        np.savetxt(path, data, header="time " + " ".join(names), comments="")
+    figures = run(first, second, good / "count.txt")
+    assert figures["n32_errors"] == 0
+    assert figures["n31_errors"] == 0
+
+
 def test_swapped_moduli_fail(good):
     print("checking that 31 where 32 is expected, and 32 where 31 is, both fail")
     figures = run(*cases(good, [31] * 70, [32] * 68), good / "count.txt")

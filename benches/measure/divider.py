@@ -35,11 +35,12 @@ def periods(path, modulus, vdd, skip):
     clock = waves.column(columns, "in")
     div = waves.column(columns, "div")
 
-    # measure the input period
+    # measure the input period, leaving out the gap while divbuf's bias starts up
     clock_edges = waves.edges(time, clock, vdd)
     if clock_edges.size < 2:
         raise waves.MeasureError(f"{path}: no input clock")
-    input_period = float(np.mean(np.diff(clock_edges)))
+    gaps = np.diff(clock_edges)
+    input_period = float(np.mean(gaps[gaps < 1.5 * np.median(gaps)]))
 
     # judge every settled output period
     div_periods = np.diff(waves.edges(time, div, vdd))[skip:]

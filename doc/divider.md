@@ -236,8 +236,8 @@ a time (`--jobs 2`, one thread each):
 
 | run | deck | what it does |
 |---|---|---|
-| n32 | benches/divider.sp | P 8, S 0 at 2.4 GHz for 960 ns |
-| n31 | benches/divider.sp | P 7, S 3 at 2.4 GHz for 935 ns |
+| n32 | benches/divider.sp | P 8, S 0 at 2.4 GHz for 975 ns |
+| n31 | benches/divider.sp | P 7, S 3 at 2.4 GHz for 950 ns |
 | count | benches/fcount.sp | P 8, S 0 at 2.4 GHz, clear, then a gate window of 100 prescaler cycles, with fcount on its own supply |
 | w2g0 | benches/divider.sp | P 8, S 0 at 2.0 GHz for 130 ns, for the windows |
 | w1g94 | benches/divider.sp | P 7, S 3 at 1.9375 GHz for 130 ns, for the windows |
