@@ -198,6 +198,10 @@ best-case passives'). The compensation varactor was sized at the three corners, 
 Command: the one above with BENCH = divider, on the cells of commit bd6d42c, on 2026-12-22 (the
 prescaler, pcounter, scounter, retime and fcount on their schematics, at 2.4 GHz and N = 32 and 31).
 
+These figures are from the CMOS retime. The divider and push benches have not been run at the
+crossings on the CML retime (divbuf in the divider bench, the windows at three frequencies), so
+the item divider-crossings stands on the pending list.
+
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | n32_errors (row divider_n32) | 0 | 0 | 0 | 0 | 0 | yes |

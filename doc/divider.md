@@ -312,13 +312,15 @@ corner counted 18 every time and gave no gated pulse narrower than 811 ps.
 The power figures of pcounter and scounter come from an earlier hand run at tt (1.2 V, 27 °C), not from
 signoff. Its deck held the four counter cells and the kit buffer with a separate supply for each
 counter cell, ran N = 31 from a 2.0 GHz input, and averaged each supply current over one div
-period. That deck is not part of the project, and it ran before retime was changed.
+period. That deck is not part of the project, and it ran before retime was changed. The CML retime
+has no power figure of its own yet. divbuf's third stage adds 0.45 mA to divbuf (about 0.54 mW at
+tt) beyond the 1.5 mW of the buffer testbench.
 
 | cell | power at tt | budget |
 |---|---|---|
 | pcounter | 0.080 mW | 0.6 mW |
 | scounter | 0.045 mW | 0.4 mW |
-| retime | not run | 0.3 mW |
+| retime | not run; about 0.9 mW from its three CML tails (160, 160 and 425 µA at tt, estimate) | 0.8 mW |
 | fcount, counting at 600 MHz (divider testbench) | 101 µW | 0.1 mW |
 
 ## Drawn schematics

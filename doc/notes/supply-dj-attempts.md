@@ -27,7 +27,13 @@ Attempts, each recorded with its run:
    and a CML retiming flip-flop on divbuf's CML clock gives -0.072 ps/mV at tt and -0.050 at fast.
    None of them is built into the cells, so no supply_dj figure exists for them.
 
-Fix: not made yet. The CML retiming flip-flop meets the chain's 0.08 ps/mV at tt and fast in the
-hand copy; it needs divbuf to bring out its CML clock and a tail bias, three more nets through
-spice/divider.spice and the top level, and its timing margins at 2.4 GHz and slow shown by the
-divider bench. The row stays on the pending list with its best figure, 20.2 ps at slow.
+4. The CML retime built into the cells (divbuf's third stage on ckp and ckn, retime's CML
+   master-slave pair after its first flip-flop): `signoff sim signoff/pll.toml model --corner tt`
+   gave 5.54 ps with the chain at -0.083 ps/mV (commit 2adf745, before the nbias filter), and
+   `--corner fast` 3.62 ps with -0.043 ps/mV. At slow the chain deck finds no operating point
+   (note 'Model bench: no operating point for the chain deck at slow with the CML retime'), and
+   the hand-copied chain moves about -0.2 ps/mV there (note 'CML retime: the div edge still moves
+   with the supply at slow').
+
+Fix: the row is met at tt and fast. It stays on the pending list because slow has no figure, and
+the chain's slope at slow is about 2.5 times the plan's 0.08 ps/mV.
