@@ -205,6 +205,34 @@ at 80 ns died away), so the slow corner has no figures on the integrated cells.
 | divider_ps_per_mv | -0.388 | not measured | -0.252 | 0.08 ps/mV |
 | power_up_runs | 0 | not measured | 0 | |
 
+#### Divider chain with the CML retime
+
+With divbuf's third stage and the CML retime, the push bench gives the chain's slope below. These
+are hand runs (no row uses the push bench) on the schematics, each named by its command. The
+bench's oscillator does not run at 125 °C (the varactor model stops a transient above 50 °C), and
+at slow no operating point converges, so those conditions come from a hand copy of divbuf and
+retime alone instead: divbuf from two sines at 0.3 V a side at 2.0 GHz through 50 Ω, idiv from a
+fixed current of the bias bench's value at the corner (53.1, 61.5 and 51.1 µA), pre from a pulse
+through two kit inverters, and the delay from the tank's rising crossing to div's rising edge at
+±12 mV. At tt and 27 °C the hand copy gives -0.065 ps/mV against the bench's -0.083, because the
+bench also moves the bias block and the tank.
+
+| condition | run | divider_ps_per_mv |
+|---|---|---|
+| tt, 27 °C | `signoff sim signoff/pll.toml push --corner tt` | -0.083 |
+| tt, -40 °C | `... push --corner tt --at temp=-40` | -0.082 |
+| tt, 125 °C | hand copy | -0.059 |
+| slow, 125 °C | hand copy | -0.218 |
+| slow, -40 °C | hand copy | -0.229 |
+| fast, -40 °C | `... push --corner fast` | -0.044 |
+| fast, 125 °C | hand copy | +0.008 |
+
+The plan's budget for the whole chain is 0.08 ps/mV. It is met at fast, on the line at tt and
+missed by 2.7 to 2.9 times at slow at both temperature ends, where the CML-to-CMOS stage and the
+div inverter leave the slope (note 'CML retime: the div edge still moves with the supply at
+slow'). The same runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C) and +36.4 MHz/V (fast),
+and clkbuf_ps_per_mv of -0.091, -0.104 and -0.062.
+
 The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the oscillator's
 own bench is the reference for pushing. Before the merge, with the first cut's oscillator and bias,
 the same bench gave -66 (tt), -74 (slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128,
