@@ -205,6 +205,20 @@ at 80 ns died away), so the slow corner has no figures on the integrated cells.
 | divider_ps_per_mv | -0.388 | not measured | -0.252 | 0.08 ps/mV |
 | power_up_runs | 0 | not measured | 0 | |
 
+The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the oscillator's
+own bench is the reference for pushing. Before the merge, with the first cut's oscillator and bias,
+the same bench gave -66 (tt), -74 (slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128,
+-0.206 and -0.102 ps/mV and the divider chain -0.431, -0.690 and -0.295 ps/mV.
+
+The delay slopes miss their budgets at every corner. The clkbuf slopes differ from the buffer
+testbench's (0.073 ps/mV at tt, unsigned), because the bias block and the tank now move with the
+supply as well. A split of the divider chain at tt on the first cut's oscillator, timing each node
+of the two supply runs, gives -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its
+final inverter), -0.156 in retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output
+inverter, out of -0.431 ps/mV over 347 ps. The retime stages, which were plain CMOS, carried most
+of that slope. The note 'Divider chain still moves with the supply' records the attempts on the
+CMOS retime.
+
 #### Divider chain with the CML retime
 
 With divbuf's third stage and the CML retime, the push bench gives the chain's slope below. These
@@ -232,22 +246,3 @@ missed by 2.7 to 2.9 times at slow at both temperature ends, where the CML-to-CM
 div inverter leave the slope (note 'CML retime: the div edge still moves with the supply at
 slow'). The same runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C) and +36.4 MHz/V (fast),
 and clkbuf_ps_per_mv of -0.091, -0.104 and -0.062.
-
-The +35.8 MHz/V at fast is far from the +0.55 MHz/V at tt and was not looked into; the oscillator's
-own bench is the reference for pushing. Before the merge, with the first cut's oscillator and bias,
-the same bench gave -66 (tt), -74 (slow, power-up) and -68 MHz/V (fast) of pushing, clkbuf -0.128,
--0.206 and -0.102 ps/mV and the divider chain -0.431, -0.690 and -0.295 ps/mV.
-
-The delay slopes miss their budgets at every corner. The clkbuf slopes differ from the buffer
-testbench's (0.073 ps/mV at tt, unsigned), because the bias block and the tank now move with the
-supply as well. A split of the divider chain at tt on the first cut's oscillator, timing each node
-of the two supply runs, gives -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its
-final inverter), -0.156 in retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output
-inverter, out of -0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of
-the chain's slope, although the chain is much shorter than the first cut's path through the
-prescaler, the kit buffer and the counters (about 900 ps at tt).  The note 'Divider chain still
-moves with the supply' records the attempts on retime. In hand copies of the bench's runs on the
-integrated cells, a CML retiming flip-flop clocked from divbuf's second CML stage, with a stand-in
-tail bias, gave -0.072 ps/mV at tt and -0.050 at fast, against -0.388 and -0.252 for the cells as
-committed. It needs new ports on divbuf, retime and the divider, and its timing at 2.4 GHz and the
-slow corner is not yet shown, so it is not built here.
