@@ -187,8 +187,8 @@ The measurement is benches/measure/push.py, with its tests in tests/test_measure
 
 ### Results
 
-The figures come from `signoff sim signoff/pll.toml push --corner CORNER` on the schematics of
-this revision, with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
+The figures in the first table come from `signoff sim signoff/pll.toml push --corner CORNER` on
+the schematics with the CMOS retime (commit cf111c1), with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
 takes about 4 minutes on two cores where the operating point converges. At the slow corner no
 operating point converged, and in a power-up run the integrated oscillator had not started
 160 ns after the supply ramp (the tank's common mode was still rising through 0.39 V, and a kick
