@@ -223,13 +223,14 @@ CMOS retime.
 
 With divbuf's third stage and the CML retime, the push bench gives the chain's slope below. These
 are hand runs (no row uses the push bench) on the schematics, each named by its command. The
-bench's oscillator does not run at 125 °C (the varactor model stops a transient above 50 °C), and
-at slow no operating point converges, so those conditions come from a hand copy of divbuf and
+bench's oscillator did not run at tt and 125 °C (the varactor model stops a transient above
+50 °C), and at slow no operating point converges, so those conditions come from a hand copy of divbuf and
 retime alone instead: divbuf from two sines at 0.3 V a side at 2.0 GHz through 50 Ω, idiv from a
 fixed current of the bias bench's value at the corner (53.1, 61.5 and 51.1 µA), pre from a pulse
 through two kit inverters, and the delay from the tank's rising crossing to div's rising edge at
-±12 mV. At tt and 27 °C the hand copy gives -0.065 ps/mV against the bench's -0.083, because the
-bench also moves the bias block and the tank.
+±12 mV. The hand copy reads less than the bench (-0.065 against -0.083 ps/mV at tt, +0.008
+against -0.063 at fast and 125 °C), because the bench also moves the bias block and the tank, so
+its slow figures are the lower bound of what the bench would give.
 
 | condition | run | divider_ps_per_mv |
 |---|---|---|
@@ -239,10 +240,11 @@ bench also moves the bias block and the tank.
 | slow, 125 °C | hand copy | -0.218 |
 | slow, -40 °C | hand copy | -0.229 |
 | fast, -40 °C | `... push --corner fast` | -0.044 |
+| fast, 125 °C | `... push --corner fast --at temp=125` | -0.063 |
 | fast, 125 °C | hand copy | +0.008 |
 
 The plan's budget for the whole chain is 0.08 ps/mV. It is met at fast, on the line at tt and
-missed by 2.7 to 2.9 times at slow at both temperature ends, where the CML-to-CMOS stage and the
+missed by at least 2.7 to 2.9 times at slow at both temperature ends, where the CML-to-CMOS stage and the
 div inverter leave the slope (note 'CML retime: the div edge still moves with the supply at
-slow'). The same runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C) and +36.4 MHz/V (fast),
-and clkbuf_ps_per_mv of -0.091, -0.104 and -0.062.
+slow'). The same bench runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C), +36.4 (fast) and
+-4.8 MHz/V (fast, 125 °C), and clkbuf_ps_per_mv of -0.091, -0.104, -0.062 and -0.070.
