@@ -199,6 +199,53 @@ Review of the changes after the first loop
        and miss_low; bias bench (preset levels)
      - covered (logic bench edge and miss cases, failures = 0; vpre levels in the bias bench at the three corners)
 
+Review of the CML retime
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - CRT1
+     - Sampling pcounter's out on the oscillator clock meets the crossing at some condition, because
+       its delay spreads 0.45 to 1.10 ns over the corners.
+     - wrong division between the corners
+     - The frame flip-flop stays on pre, the first flip-flop samples NAND(frame, pre) on the
+       prescaler's clock, and the CML master samples that flip-flop's output at the rising
+       crossing of ckp, so the latches set the div edge.
+     - divider bench rows divider_n31 and divider_n32; windows at 2.4, 2.0 and 1.9375 GHz
+     - covered (divider_n32 and divider_n31 met with 65 to 66 periods at tt, slow and fast, build/div_tt2, build/div_slow3, build/div_fast1)
+   * - CRT2
+     - A window that passes at 2.4 GHz and slow fails at 2.0 and 1.9375 GHz.
+     - both channels fail at slow
+     - No CML delay fits: NAND(frame, pre) spreads 378 ps over the corners against a 417 ps
+       period (note 'CML retime: no fixed sampling phase fits every corner'). The CML master
+       samples the first flip-flop's output instead, and divbuf's third stage places the crossing.
+     - divider bench windows at the three frequencies and three corners
+     - covered at the three corners (least window 60 ps before the crossing at slow and 2.4 GHz, at least 127 ps at the channels); the temperature ends and the crossings are not run, listed
+   * - CRT3
+     - Separate ideal clocks for the prescaler and retime set their skew by hand.
+     - window passes or fails regardless of the circuit
+     - divbuf is in the divider bench, driven from two sines at the tank's swing through 50 Ω of
+       rppd, and loaded by retime's clock pairs.
+     - divider bench
+     - covered (benches/divider.sp)
+   * - CRT4
+     - The CML chain was measured at tt and fast only; scaled like the CMOS chain it gives about
+       0.12 ps/mV at slow.
+     - thins supply_dj's margin
+     - Measured at every corner; the div inverter carries only the PFD pin and copy has an inverter
+       of its own. The slope left at slow is the CML-to-CMOS stage and the div inverter (note 'CML
+       retime: the div edge still moves with the supply at slow').
+     - push bench at every corner and both temperature ends; supply_dj at every corner
+     - open, listed (push bench -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C; hand copy -0.22 to -0.23 at slow; supply_dj 5.54 ps at tt and 3.62 ps at fast, no figure at slow)
+
 The review's smaller points and where each stands:
 
 - The PFD's reset delay is the least explicit delay that keeps RESET_B low for 1.5 times the
