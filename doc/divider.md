@@ -283,9 +283,9 @@ signoff sim signoff/pll.toml divider --corner slow
 python3 -m pytest -v tests/test_measure_divider.py
 ```
 
-The runs at tt, slow and fast took 15 to 18 minutes of wall time each on two cores, and the entry in
+The runs at tt, slow and fast took 18 to 26 minutes of wall time each on two cores, and the entry in
 signoff/pll.toml allows 45 minutes. `python3 -m benches.measure divider --file N32 --file31 N31
---count-file COUNT --vdd VDD` judges the files of a run again.
+--count-file COUNT --file-2g0 W2G0 --file-1g94 W1G94 --vdd VDD` judges the files of a run again.
 
 ## Measured results
 
