@@ -336,11 +336,22 @@ tt) beyond the 1.5 mW of the buffer testbench.
 
 ## Drawn schematics
 
-retime and fcount are drawn with wires by the schematic drawing tool from cells/drawing/retime.py
-and cells/drawing/fcount.py. The tool compared each drawn sheet with the label-style sheet that
-every run on this page simulated. The drawn netlists were then compared again with the simulated
-ones (copied from build/netlist before drawing to build/check/CELL_simulated.spice) by:
+retime, fcount and divbuf are drawn with wires by the schematic drawing tool from
+cells/drawing/retime.py, cells/drawing/fcount.py and cells/drawing/divbuf.py. fcount and the CMOS
+retime were compared with their label-style sheets as below. divbuf was first drawn unchanged from
+its label grid and compared with the netlist it replaced (build/check/divbuf_old.spice):
 
+```
+netgen -batch lvs "build/check/divbuf_old.spice divbuf" "build/netlist/divbuf.spice divbuf" \
+  $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/divbuf.out
+```
+
+which gave 40 devices and 27 nets on both sides and "Circuits match uniquely." (the 25 wire-load
+capacitors are not counted). The third stage and the ports ckp, ckn and nbias were added to the
+drawn description afterwards, and the CML part of retime was drawn into the same description, so
+those two sheets are the simulated circuits themselves.
+
+The earlier comparisons of the CMOS retime and of fcount were made by:
 ```
 netgen -batch lvs "build/check/retime_simulated.spice retime" "build/netlist/retime.spice retime" \
   $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/retime.out
