@@ -22,6 +22,15 @@ gate is biased from an NMOS diode (ground-referenced) and the PMOS gate from a P
 pre-driver, therefore does not follow the supply. This offsets part of the supply sensitivity of
 the final inverter. The ratio of the two bias diodes sets the output duty cycle.
 
+divbuf has a third CML stage beside the pre-driver. It takes the second stage's outputs and drives
+ckp and ckn, the clock pair of retime's CML latches. The retime clock wire therefore does not load
+the second stage, which also drives the pre-driver's coupling capacitors. With ckp and ckn on the
+second stage itself, their 40 fF of wire cut its swing to 0.2 V at slow and 2.4 GHz, and the
+prescaler miscounted (note 'divbuf: retime's clock wire on the second stage stops the prescaler at
+slow'). The third stage's delay also sets where retime's master samples. divbuf's tail reference
+leaves the cell as nbias and biases every CML tail in retime, so those tails follow the
+constant-gm core too.
+
 | item | clkbuf | divbuf |
 |---|---|---|
 | input coupling | 7 × 7 µm cap_cmim | 8 × 8 µm cap_cmim |
@@ -29,6 +38,7 @@ the final inverter. The ratio of the two bias diodes sets the output duty cycle.
 | stage 1 load | 1.3 kΩ | 1.5 kΩ |
 | stage 2 pair, tail | 16 µm, 1.2 mA | 8 µm, 0.45 mA |
 | stage 2 load | 860 Ω | 1.0 kΩ |
+| stage 3 (ckp, ckn) pair, tail, load | | 8 µm, 0.45 mA, 1.0 kΩ |
 | pre-driver coupling | two 12 × 12 µm cap_cmim | two 7 × 7 µm cap_cmim |
 | pre-driver N/P | 9 / 18 µm | 4 / 8 µm |
 | gate bias diodes N/P | 0.8 / 1.15 µm | 0.4 / 0.6 µm |
@@ -44,12 +54,18 @@ net that leaves the cell.
 |---|---|---|---|
 | inp, inn | tank lp, ln | tank lp, ln | AC-coupled |
 | out | sampling switch, 150 fF | prescaler input | CMOS, low while disabled |
+| ckp, ckn | | retime's CML clock | third CML stage, 0.45 V swing below vdd |
+| nbias | | retime's CML tails | gate of divbuf's tail reference diode, low while disabled |
 | ibuf, idiv | 50 µA sink | 50 µA sink | diode-connected PMOS in the cell |
 | en | enable | enable | active high |
 | vdd, vss | supply | supply | |
 
+The port lists are `inp inn out ibuf en vdd vss` (clkbuf) and `inp inn out ckp ckn nbias idiv en
+vdd vss` (divbuf). divbuf's nbias is a port beyond the block table of the plan, which leaves the
+source of retime's tail bias open.
+
 When en is low, the tail reference, the input bias and the pre-driver NMOS bias are switched off,
-so out is held low. The only current left is what the bias block still sinks through the PMOS
+so out is held low and nbias turns retime's tails off. The only current left is what the bias block still sinks through the PMOS
 diode at ibuf or idiv (48 µA with the testbench stand-in at tt, from an operating point with en
 low).
 
@@ -171,8 +187,8 @@ The measurement is benches/measure/push.py, with its tests in tests/test_measure
 
 ### Results
 
-The figures come from `signoff sim signoff/pll.toml push --corner CORNER` on the schematics of
-this revision, with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
+The figures in the first table come from `signoff sim signoff/pll.toml push --corner CORNER` on
+the schematics with the CMOS retime (commit cf111c1), with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
 takes about 4 minutes on two cores where the operating point converges. At the slow corner no
 operating point converged, and in a power-up run the integrated oscillator had not started
 160 ns after the supply ramp (the tank's common mode was still rising through 0.39 V, and a kick
@@ -199,11 +215,36 @@ testbench's (0.073 ps/mV at tt, unsigned), because the bias block and the tank n
 supply as well. A split of the divider chain at tt on the first cut's oscillator, timing each node
 of the two supply runs, gives -0.120 ps/mV in divbuf (-0.023 up to its pre-driver, -0.097 in its
 final inverter), -0.156 in retime's two clock inverters, -0.080 in stage 3 and -0.076 in the output
-inverter, out of -0.431 ps/mV over 347 ps. The retime stages, which are plain CMOS, carry most of
-the chain's slope, although the chain is much shorter than the first cut's path through the
-prescaler, the kit buffer and the counters (about 900 ps at tt).  The note 'Divider chain still
-moves with the supply' records the attempts on retime. In hand copies of the bench's runs on the
-integrated cells, a CML retiming flip-flop clocked from divbuf's second CML stage, with a stand-in
-tail bias, gave -0.072 ps/mV at tt and -0.050 at fast, against -0.388 and -0.252 for the cells as
-committed. It needs new ports on divbuf, retime and the divider, and its timing at 2.4 GHz and the
-slow corner is not yet shown, so it is not built here.
+inverter, out of -0.431 ps/mV over 347 ps. The retime stages, which were plain CMOS, carried most
+of that slope. The note 'Divider chain still moves with the supply' records the attempts on the
+CMOS retime.
+
+#### Divider chain with the CML retime
+
+With divbuf's third stage and the CML retime, the push bench gives the chain's slope below. These
+are hand runs (no row uses the push bench) on the schematics, each named by its command. The
+bench's oscillator did not run at tt and 125 °C (the varactor model stops a transient above
+50 °C), and at slow no operating point converges, so those conditions come from a hand copy of divbuf and
+retime alone instead: divbuf from two sines at 0.3 V a side at 2.0 GHz through 50 Ω, idiv from a
+fixed current of the bias bench's value at the corner (53.1, 61.5 and 51.1 µA), pre from a pulse
+through two kit inverters, and the delay from the tank's rising crossing to div's rising edge at
+±12 mV. The hand copy reads less than the bench (-0.065 against -0.083 ps/mV at tt, +0.008
+against -0.063 at fast and 125 °C), because the bench also moves the bias block and the tank, so
+its slow figures are the lower bound of what the bench would give.
+
+| condition | run | divider_ps_per_mv |
+|---|---|---|
+| tt, 27 °C | `signoff sim signoff/pll.toml push --corner tt` | -0.083 |
+| tt, -40 °C | `... push --corner tt --at temp=-40` | -0.082 |
+| tt, 125 °C | hand copy | -0.059 |
+| slow, 125 °C | hand copy | -0.218 |
+| slow, -40 °C | hand copy | -0.229 |
+| fast, -40 °C | `... push --corner fast` | -0.044 |
+| fast, 125 °C | `... push --corner fast --at temp=125` | -0.063 |
+| fast, 125 °C | hand copy | +0.008 |
+
+The plan's budget for the whole chain is 0.08 ps/mV. It is met at fast, on the line at tt and
+missed by at least 2.7 to 2.9 times at slow at both temperature ends, where the CML-to-CMOS stage and the
+div inverter leave the slope (note 'CML retime: the div edge still moves with the supply at
+slow'). The same bench runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C), +36.4 (fast) and
+-4.8 MHz/V (fast, 125 °C), and clkbuf_ps_per_mv of -0.091, -0.104, -0.062 and -0.070.
