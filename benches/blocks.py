@@ -187,11 +187,20 @@ def static_bits(prefix, nets, values):
     return "\n".join(f"X{prefix}{index} {net} vdd 0 level value={value}" for index, (net, value) in enumerate(zip(nets, values)))
 
 
-def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True, chain=False):
+# The prescaler's and retime's dynamic nodes have no dc path, so 1 GOhm shunts and a gmin of 1e-10 S
+# (100 pA at 1 V) find the chain's operating point at most conditions. At the slow corner with the
+# CML retime that failed too, so a first operating point is found with 10 MOhm shunts, which would
+# load the dynamic nodes in the transient, and the chain's two cells are held at it.
+CHAIN_SHUNT = "rshunt=1e9 gmin=1e-10"
+START_SHUNT = "rshunt=1e7"
+HELD_CELLS = ("xprescaler.", "xretime.")
+
+
+def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True, chain=False, shunt=CHAIN_SHUNT):
     """Bias, oscillator, bank and coil, loaded by both buffers as in the loop.
 
-    With chain, divbuf drives the prescaler and retime, which the divider's delay needs;
-    otherwise a kit inverter stands in for the prescaler's input.
+    With chain, divbuf drives the prescaler and retime, which the divider's delay needs, with
+    shunt as its convergence aid; otherwise a kit inverter stands in for the prescaler's input.
     """
     bits = [f"{{floor({band_param}/{2 ** bit})-2*floor({band_param}/{2 ** (bit + 1)})}}" for bit in (3, 2, 1, 0)]
     lines = [
@@ -222,9 +231,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
     if not chain:
         return "\n".join(lines + ["Xprescaler_load vin_div_n vin_div vdd 0 sg13g2_inv_4"])
     lines += [
-        "* The prescaler's and retime's dynamic nodes have no dc path, so 1 GOhm shunts find the operating",
-        "* point. At the slow corner and -40 C it also needs gmin raised to 1e-10 S (100 pA at 1 V).",
-        ".option rshunt=1e9 gmin=1e-10",
+        f".option {shunt}",
         instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
         "* retime on divbuf's clock, its data toggling every 1.1 ns in place of pcounter",
         f"Vdata data_n 0 pulse(0 {{{supply}}} 2n 50p 50p 1.05n 2.2n)",
@@ -255,13 +262,15 @@ class Point:
 
 
 COUNT_STOP = SETTLE + (PERIODS + 2) / 1.85e9
+# the varactors' bias network takes about 10 ns to draw the whole charge of a vctrl step
+AFTER_STEP = 16e-9
 
 
 def point_stop(point):
-    """End of a point's transient: the counted periods, 8 ns more after a step, or LONG_STOP."""
+    """End of a point's transient: the counted periods, AFTER_STEP more after a step, or LONG_STOP."""
     if point.long:
         return LONG_STOP
-    return COUNT_STOP + (8e-9 if point.vctrl_step or point.extend else 0.0)
+    return COUNT_STOP + (AFTER_STEP if point.vctrl_step or point.extend else 0.0)
 
 
 def share_out(points, jobs):
@@ -310,9 +319,11 @@ def oscillator_points(setup, name, points, minutes=15, chain=False, jobs=1):
         "stops": [point_stop(point) for point in points], "maxsteps": [point.max_step for point in points],
     }
     vectors = control_vectors(table)
+    held = chain_start(setup, name, points[0]) if chain else ""
     body = f"""
 .param band=0 vc=0.6 dvdd=0 dvc=0
 {oscillator_core(setup, supply="vdd+dvdd", chain=chain)}
+{held}
 Vctrl vctrl 0 pwl(0 {{vc}} {step_at:.6g} {{vc}} {step_at + 0.5e-9:.6g} {{vc+dvc}})
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 
@@ -349,6 +360,45 @@ end
     if len(done) != len(points):
         raise SimulationError(f"{name}: {len(done)} of {len(points)} oscillator points ran")
     return [measure_point(folder / f"point{index}", point, setup, step_at) for index, point in enumerate(points)]
+
+
+def chain_start(setup, name, point):
+    """The prescaler's and retime's node voltages at the first point's operating point, as .ic lines.
+
+    They come from an operating point with START_SHUNT, which converges where the chain's own
+    shunts do not; the transient then finds the rest of the operating point with them held.
+    """
+    body = f"""
+.param band={point.band} vc={point.vctrl:.6g} dvdd={point.supply_step:.6g} dvc=0
+{oscillator_core(setup, supply="vdd+dvdd", chain=True, shunt=START_SHUNT)}
+Vctrl vctrl 0 {{vc}}
+.control
+option temp={setup.temp if point.temp is None else point.temp:g}
+op
+wrnodev start.txt
+.endc
+"""
+    folder, _ = run_deck(setup, f"{name}_start", body, minutes=3)
+    return held_nodes(folder / "start.txt", HELD_CELLS)
+
+
+def held_nodes(path, cells):
+    """.ic lines of the nodes inside the given instances, from a file that wrnodev wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"no operating point in {path}: {error.strerror}") from None
+    held = []
+    for line in lines:
+        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)$", line.strip())
+        if match and match[1].lower().startswith(cells):
+            try:
+                held.append(f".ic v({match[1]})={float(match[2]):.9g}")
+            except ValueError:
+                raise SimulationError(f"{path}: garbled line {line}") from None
+    if not held:
+        raise SimulationError(f"{path} holds no node of {', '.join(cells)}")
+    return "\n".join(held)
 
 
 def warped(frequency, steps):
@@ -1169,15 +1219,18 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
     except search.SearchError as error:
         raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
+    # each point is a deck of its own, the longest first; the chain's two share their start
     around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=VCTRL_STEP)]
-    tasks = [lambda: oscillator_points(setup, "tuning_lock", around, jobs=jobs)]
+    supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+    chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
+    def single(name, point):
+        return lambda: oscillator_points(setup, name, [point])[0]
+    tasks = [single(f"tuning_lock{index}", point) for index, point in enumerate(around)]
     if not loop_only:
-        supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
-        chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
-        tasks += [lambda: oscillator_points(setup, "tuning_supply", supplied, jobs=jobs),
-                  lambda: oscillator_points(setup, "tuning_chain", chained, chain=True)]
+        tasks = [*(single(f"tuning_supply{index}", point) for index, point in enumerate(supplied)),
+                 lambda: oscillator_points(setup, "tuning_chain", chained, chain=True), *tasks]
     ran = side_by_side(tasks, jobs)
-    flat, stepped = settle_all(ran[0], tau)
+    flat, stepped = settle_all(ran[-2:], tau)
     try:
         cvctrl = charge.step_capacitance(*stepped["charge_waves"], VCTRL_STEP, COUNT_STOP, flat=flat["charge_waves"])
     except MeasureError as error:
@@ -1193,7 +1246,7 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     )
     if loop_only:
         return tuned
-    plus, minus = settle_all(ran[1], tau)
+    plus, minus = settle_all(ran[:2], tau)
     chain_plus, chain_minus = ran[2]
     tuned.pushing = (plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP)
     tuned.clkbuf_sensitivity = (plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP)

@@ -246,3 +246,19 @@ def test_points_shared_out():
     # the two long points never share a deck
     assert not any({0, 6} <= set(part) for part in parts)
     assert blocks.share_out(points[:2], 3) == [[0], [1]]
+
+
+def test_held_nodes(tmp_path):
+    print("held nodes keep only the named instances' nodes, and a garbled or empty file fails")
+    path = tmp_path / "start.txt"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.152\n.ic v(xprescaler.a) = 0.31\n"
+                    ".ic v(xretime.xm1.d) = 1.1e-3\n.ic v(xdivbuf.o1p) = 0.9\n")
+    held = blocks.held_nodes(path, ("xprescaler.", "xretime."))
+    assert held.splitlines() == [".ic v(xprescaler.a)=0.31", ".ic v(xretime.xm1.d)=0.0011"]
+    with pytest.raises(blocks.SimulationError):
+        blocks.held_nodes(path, ("xcounter.",))
+    with pytest.raises(blocks.SimulationError):
+        blocks.held_nodes(tmp_path / "missing.txt", ("xprescaler.",))
+    path.write_text(".ic v(xprescaler.a) = high\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.held_nodes(path, ("xprescaler.",))
