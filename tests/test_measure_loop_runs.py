@@ -240,3 +240,74 @@ def test_band_search_tie_goes_low():
     assert loop.search_band(counts.get, 32) == 3
     counts[4] = 1027
     assert loop.search_band(counts.get, 32) == 4
+
+
+def test_crossing_voltage_falling_and_rising():
+    print("lock voltage on falling and rising tuning curves")
+    volts = np.array([0.25, 0.39, 0.53, 0.67, 0.81, 0.95])
+    falling = 2.05e9 - 80e6 * volts
+    assert loop.crossing_voltage(volts, falling, 2.0e9) == pytest.approx(0.625, abs=1e-9)
+    rising = 1.95e9 + 80e6 * volts
+    assert loop.crossing_voltage(volts, rising, 2.0e9) == pytest.approx(0.625, abs=1e-9)
+    assert loop.crossing_voltage(volts, falling, 2.05e9 - 80e6 * 0.39) == pytest.approx(0.39)
+
+
+def test_crossing_voltage_out_of_range_or_garbled_fails():
+    volts = np.array([0.25, 0.5, 0.75])
+    with pytest.raises(MeasureError):
+        loop.crossing_voltage(volts, np.array([2.1e9, 2.09e9, 2.08e9]), 2.0e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_voltage(volts, np.array([1.99e9, 2.01e9, 1.99e9]), 2.0e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_voltage(volts[::-1], np.array([2.1e9, 2.0e9, 1.9e9]), 2.0e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_voltage(volts, np.array([2.1e9, np.nan, 1.9e9]), 2.0e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_voltage(volts, np.array([2.1e9, 1.9e9]), 2.0e9)
+
+
+def test_secant_start_known_answer_both_orders():
+    print("start voltage from two free runs, either order")
+    target = 2.0e9
+    for volts in ([0.60, 0.66], [0.66, 0.60]):
+        hertz = [2.003e9 - 75e6 * (v - 0.60) for v in volts]
+        start, gain = loop.secant_start(volts, hertz, target, -80e6)
+        assert start == pytest.approx(0.64, abs=1e-9)
+        assert gain == pytest.approx(-75e6)
+
+
+def test_secant_start_falls_back_to_fitted_slope():
+    start, gain = loop.secant_start([0.6, 0.66], [2.0e9 + 1e6, 2.0e9 + 1.5e6], 2.0e9, -80e6)
+    assert gain == -80e6
+    assert start == pytest.approx(0.6125)
+
+
+def test_secant_start_garbled_fails():
+    with pytest.raises(MeasureError):
+        loop.secant_start([0.6], [2.0e9], 2.0e9, -80e6)
+    with pytest.raises(MeasureError):
+        loop.secant_start([0.6, 0.6], [2.0e9, 2.001e9], 2.0e9, -80e6)
+    with pytest.raises(MeasureError):
+        loop.secant_start([0.6, 0.66], [2.0e9, np.nan], 2.0e9, -80e6)
+    with pytest.raises(MeasureError):
+        loop.secant_start([0.6, 0.66], [2.0e9, 2.001e9], 2.0e9, 0.0)
+
+
+def test_search_in_rounds_picks_the_same_band():
+    print("band search in rounds of three against the plain search, every target band")
+    for ratio in (31, 32):
+        for offset in range(-40, 560, 7):
+            def count(band):
+                return 32 * ratio - 250 + offset + 35 * band
+            calls = []
+            band, rounds = loop.search_band_in_rounds(lambda bands: calls.append(list(bands)) or [count(b) for b in bands], ratio)
+            assert band == loop.search_band(count, ratio)
+            assert len(rounds) <= 3 and all(len(wave) <= 3 for wave in rounds)
+            counted = [b for wave in rounds for b in wave]
+            assert len(counted) == len(set(counted)) <= 7
+            assert rounds == calls
+
+
+def test_search_in_rounds_short_answer_fails():
+    with pytest.raises(MeasureError):
+        loop.search_band_in_rounds(lambda bands: [1000] * (len(bands) - 1), 32)

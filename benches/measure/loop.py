@@ -239,3 +239,92 @@ def search_band(count, ratio):
         return 15
     below, above = abs(counted(band) - target), abs(counted(band + 1) - target)
     return band if below <= above else band + 1
+
+
+def crossing_voltage(volts, hertz, target):
+    """Control voltage at which a tuning curve through the points reaches target, interpolated.
+
+    The curve may rise or fall with vctrl, but must cross the target exactly once.
+    """
+    volts, hertz = (np.asarray(values, dtype=float) for values in (volts, hertz))
+    if volts.ndim != 1 or volts.size < 2 or volts.shape != hertz.shape:
+        raise MeasureError("the tuning curve needs two points or more of voltage and frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise MeasureError("a tuning point is not finite")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("the tuning voltages do not increase")
+    error = hertz - target
+    found = [index for index in range(volts.size - 1) if error[index] == 0 or error[index] * error[index + 1] < 0]
+    if error[-1] == 0:
+        found.append(volts.size - 1)
+    if len(found) != 1:
+        raise MeasureError(f"the tuning curve reaches {target / 1e9:.4f} GHz {len(found)} times, not once")
+    index = found[0]
+    if error[index] == 0:
+        return float(volts[index])
+    share = error[index] / (error[index] - error[index + 1])
+    return float(volts[index] + share * (volts[index + 1] - volts[index]))
+
+
+def secant_start(volts, hertz, target, slope):
+    """Start voltage for target from two runs at two control voltages, and the gain it used.
+
+    The runs' secant gives the gain, unless it differs in sign or by more than a factor of 3
+    from the fitted slope, which then serves. The start is taken from the run nearer the target.
+    """
+    volts, hertz = (np.asarray(values, dtype=float) for values in (volts, hertz))
+    if volts.shape != (2,) or hertz.shape != (2,):
+        raise MeasureError("the start needs exactly two runs")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz)) and np.isfinite(slope)) or slope == 0:
+        raise MeasureError("a run's voltage or frequency, or the fitted slope, is not finite or is zero")
+    if abs(volts[1] - volts[0]) < 1e-3:
+        raise MeasureError("the two runs are less than 1 mV apart")
+    gain = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    if gain * slope <= 0 or not 0.3 < gain / slope < 3:
+        gain = slope
+    nearer = int(np.argmin(np.abs(hertz - target)))
+    return float(volts[nearer] - (hertz[nearer] - target) / gain), float(gain)
+
+
+class _Uncounted(Exception):
+    def __init__(self, band):
+        super().__init__(band)
+        self.band = band
+
+
+def _next_band(counts, ratio):
+    """The band that the search rule asks for next, or None once it has picked one."""
+
+    def count(band):
+        if band not in counts:
+            raise _Uncounted(band)
+        return counts[band]
+
+    try:
+        search_band(count, ratio)
+    except _Uncounted as missing:
+        return missing.band
+    return None
+
+
+def search_band_in_rounds(count_bands, ratio):
+    """Band picked by the search rule, counting in rounds; the band and the rounds' bands.
+
+    Each round counts the band that the rule asks for next together with the band it would ask
+    for after either outcome, so the usual five counts of the successive approximation take two
+    or three rounds of at most three. count_bands(bands) returns their counts in order.
+    """
+    target = 32 * ratio
+    counts, rounds = {}, []
+    while (band := _next_band(counts, ratio)) is not None:
+        wanted = [band]
+        for outcome in (target, target + 1):
+            ahead = _next_band(counts | {band: outcome}, ratio)
+            if ahead is not None and ahead not in wanted:
+                wanted.append(ahead)
+        found = list(count_bands(wanted))
+        if len(found) != len(wanted):
+            raise MeasureError(f"{len(found)} counts for {len(wanted)} bands")
+        counts.update(zip(wanted, found))
+        rounds.append(wanted)
+    return search_band(counts.__getitem__, ratio), rounds
