@@ -4,9 +4,12 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.measure import charge as charge_measure  # noqa: E402
 from benches.measure import loop as loop_measure  # noqa: E402
 from benches.measure.waves import MeasureError, column, crossings, edges, read  # noqa: E402
 
@@ -43,10 +47,25 @@ FIT_FROM, FIT_STOP = 30e-9, 50e-9
 CYCLE_WAIT = 90e-9
 FREE_PERIODS = 5
 
+# Each fit run then steps vctrl up and back down for the charge at vctrl. The step's slow part
+# settles within about 10 ns at tt, and two equal spans cancel the bias's own drift.
+CHARGE_STEP = 0.04
+CHARGE_SPAN = 15e-9
+
+# The two free runs straddle the fit's lock voltage, since the whole loop has run 1,300 to
+# 2,600 ppm (about 16 to 33 mV) away from the fitted oscillator.
+FREE_SPREAD = 0.03
+
+# ngspice runs at once, the block measurements' own run included
+SLOTS = 4
+RUNNING = threading.BoundedSemaphore(SLOTS)
+
 MODEL = "model/rnm/rnm.f"
 MODEL_RELEASE = 0.5e-6
 
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_charge.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
+
+WALL = {}
 
 
 class SimulationError(Exception):
@@ -93,7 +112,7 @@ def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None, held_
         try:
             elapsed = run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes)
         except SimulationError as error:
-            print(f"  {deck}: {error}", flush=True)
+            print(f"  {folder.name}: {error}", flush=True)
             continue
         WORKED[deck] = aid
         return elapsed, aid
@@ -122,55 +141,63 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes=""):
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
-    started = clock.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"no result after {minutes} minutes with '.option {aid}'") from None
+    with RUNNING:
+        started = clock.time()
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"no result after {minutes} minutes with '.option {aid}'") from None
+        elapsed = clock.time() - started
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    elapsed = clock.time() - started
     failed = result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: ", result.stdout + result.stderr)
     if failed:
         raise SimulationError(f"failed with '.option {aid}'; see {folder}/run.log")
-    print(f"  {deck}: {elapsed:.0f} s with '.option {aid}'", flush=True)
+    WALL[str(folder.relative_to(setup["dir"]))] = elapsed
+    print(f"  {folder.relative_to(setup['dir'])}: {elapsed:.0f} s with '.option {aid}'", flush=True)
     return elapsed
 
 
-def frequency(time, difference, start):
-    """Mean frequency of a differential tank voltage from its rising zero crossings after start."""
-    keep = time >= start
+def side_by_side(task, items):
+    """task(item) for every item at once, in order; the ngspice slots bound how many run."""
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=max(1, len(items))) as pool:
+        return list(pool.map(task, items))
+
+
+def frequency(time, difference, start, stop=None):
+    """Mean frequency of a differential tank voltage from its rising zero crossings in a window."""
+    keep = (time >= start) & (time <= (time[-1] if stop is None else stop))
     found = crossings(time[keep], difference[keep], 0.0)
     if found.size < 4:
         raise MeasureError("the oscillator did not run")
     return (found.size - 1) / (found[-1] - found[0])
 
 
-def step_charge(folder, setup, band, vfit):
-    """Capacitance at vctrl: the charge that a 20 mV step draws, less that of the same run unstepped.
-
-    The varactors carry a large current at the oscillator frequency and their bias network is
-    still settling, so only the difference between the two runs is the step's own charge.
-    """
-    found = []
-    for name, step in (("step", 0.02), ("flat", 0.0)):
-        params = {"band": band, "vfit": float(vfit), "vstep": step, "tstep": FIT_STOP, "tstop_charge": FIT_STOP + 32e-9}
-        simulate(folder / name, "benches/loop_charge.sp", params, setup, minutes=2)
-        time, columns = read(folder / name / "charge.txt")
-        keep = time >= FIT_STOP - 1e-9
-        found.append(np.trapezoid(column(columns, "charge")[keep], time[keep]))
-    # the source current is negative while it charges the node
-    return -(found[0] - found[1]) / 0.02
-
-
 def fit_frequency(folder, setup, band, vfit, stop=FIT_STOP, start=FIT_FROM):
     """Oscillator frequency at one control voltage, held through the filter cell."""
     params = {"band": band, "vfit": float(vfit), "tstop_fit": stop}
-    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
+    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=8)
     time, columns = read(folder / "fit.txt")
     return frequency(time, column(columns, "lp") - column(columns, "ln"), start)
 
 
-def band_count(options, setup, band):
+def fit_point(folder, setup, band, vfit):
+    """Frequency at one control voltage, and the capacitance at vctrl just above it.
+
+    vctrl is held through the filter cell and stepped up and back down after the counted periods.
+    """
+    back = FIT_STOP + CHARGE_SPAN
+    params = {"band": band, "vfit": float(vfit), "vstep": CHARGE_STEP, "tup": FIT_STOP, "tdown": back,
+              "tstop_charge": back + CHARGE_SPAN + 1.5e-9}
+    simulate(folder, "benches/loop_charge.sp", params, setup, minutes=8)
+    time, columns = read(folder / "charge.txt")
+    tank = column(columns, "lp") - column(columns, "ln")
+    found = frequency(time, tank, FIT_FROM, FIT_STOP)
+    capacitance = charge_measure.step_capacitance(time, column(columns, "charge"), tank, CHARGE_STEP, FIT_STOP, back=back)
+    return found, capacitance
+
+
+def band_count(setup, band):
     """The prescaler count of the band search's window at preset (vctrl at vdd/2)."""
     found = fit_frequency(setup["dir"] / f"band{band}", setup, band, setup["vdd"] / 2)
     count = loop_measure.window_count(found, FREF)
@@ -179,17 +206,21 @@ def band_count(options, setup, band):
 
 
 def search_band(options, setup):
-    """The band that the logic's search picks for N, from short oscillator runs."""
-    return loop_measure.search_band(lambda band: band_count(options, setup, band), options.ratio)
+    """The band that the logic's search picks for N, from short oscillator runs side by side."""
+    band, rounds = loop_measure.search_band_in_rounds(lambda bands: side_by_side(lambda b: band_count(setup, b), bands), options.ratio)
+    print(f"  band search: band {band} from {' then '.join(str(wave) for wave in rounds)}", flush=True)
+    return band
 
 
 def fit_oscillator(options, setup):
-    """Frequency against vctrl at the preset band, and the capacitance at vctrl."""
+    """Frequency against vctrl at the band, and the capacitance at vctrl beside each point."""
     points = np.linspace(0.25, setup["vdd"] - 0.25, 6)
-    found = np.array([fit_frequency(setup["dir"] / f"fit{index}", setup, options.band, vfit) for index, vfit in enumerate(points)])
-    print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, found)), flush=True)
-    charge = step_charge(setup["dir"] / "charge", setup, options.band, points[3])
-    return points, found, charge
+    found = side_by_side(lambda item: fit_point(setup["dir"] / f"fit{item[0]}", setup, options.band, item[1]), enumerate(points))
+    hertz = np.array([f for f, _ in found])
+    caps = np.array([c for _, c in found])
+    print("  fit: " + ", ".join(f"{v:.2f} V {f / 1e9:.4f} GHz" for v, f in zip(points, hertz)), flush=True)
+    print("  cvctrl: " + ", ".join(f"{v + CHARGE_STEP / 2:.2f} V {c * 1e15:.0f} fF" for v, c in zip(points, caps)), flush=True)
+    return points, hertz, caps
 
 
 def build_logic(folder):
@@ -204,26 +235,33 @@ def build_logic(folder):
         raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def settle(options, setup, points, found, cvctrl):
+def settle(options, setup, points, found, caps):
     folder = setup["dir"] / "settle"
     build_logic(folder)
     tref = 4e-9
     params = {
         "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "treset": 2e-9,
-        "cvctrl": float(max(cvctrl, 1e-13)), "excess0": float(-(tref + options.step) * FREF),
-        "tstop_settle": options.settle_us * 1e-6,
+        "excess0": float(-(tref + options.step) * FREF), "tstop_settle": options.settle_us * 1e-6,
     }
 
     # write the fitted curve, held flat beyond the fitted points; the phase is held during preset
     curve = [(0.0, found[0]), *zip(points, found), (setup["vdd"], found[-1])]
     table = ", ".join(f"{volts:.6g}, {hertz:.9g}" for volts, hertz in curve)
+
+    # charge against vctrl from the measured capacitance, carried into vctrl as dQ/dt through 1 pF
+    volts, charge = charge_measure.charge_table(points + CHARGE_STEP / 2, caps, -0.3, setup["vdd"] + 0.3)
+    charges = ", ".join(f"{v:.6g}, {q / 1e-12:.9g}" for v, q in zip(volts, charge))
     model = (
         ".subckt fitted_oscillator vctrl excess preset\n"
         f"Bphase 0 excess i=(pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g})"
         f" * max(0, 1 - v(preset)/{setup['vdd']})\n"
+        f"Bcharge charge 0 v=pwl(v(vctrl), {charges})\n"
+        "Ccharge charge sense 1p\n"
+        "Vsense sense 0 0\n"
+        "Fvaractor vctrl 0 Vsense 1\n"
         ".ends fitted_oscillator\n"
     )
-    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=20)
+    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=30)
     return folder / "settle.txt"
 
 
@@ -241,13 +279,17 @@ def model_parameters(setup):
     except ImportError as error:
         raise SimulationError(f"the block measurements cannot be loaded ({error})") from None
     folder = setup["dir"] / "blocks"
-    started = clock.time()
-    try:
-        measured = blocks.measure(blocks.environment_setup(folder), noise=False)
-        path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
-    except blocks.SimulationError as error:
-        raise SimulationError(f"the block measurements failed: {error}") from None
-    print(f"  block measurements: {(clock.time() - started) / 60:.1f} minutes", flush=True)
+
+    # the block measurements run one deck at a time, so they hold one slot throughout
+    with RUNNING:
+        started = clock.time()
+        try:
+            measured = blocks.measure(blocks.environment_setup(folder), noise=False)
+            path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
+        except blocks.SimulationError as error:
+            raise SimulationError(f"the block measurements failed: {error}") from None
+        WALL["blocks"] = clock.time() - started
+    print(f"  block measurements: {WALL['blocks'] / 60:.1f} minutes", flush=True)
     return Path(path)
 
 
@@ -316,52 +358,50 @@ def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
     """The whole loop with the detector held off, from vstart; its waveforms."""
     params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
               "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
-    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=aids or [aid], held_nodes=held)
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=30, aids=aids or [aid], held_nodes=held)
     return read(setup["dir"] / name / "cycles.txt")
 
 
-def cycles(options, setup, vlock, slope):
+def cycles(options, setup, vfit, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
-    Two free runs of the whole loop with the detector off span the first half of the cycle window,
-    one from the settled voltage and one moved by its frequency error over the fitted gain. Their
-    secant gives the start, and the second run's divider edges place the reference. Every run is
-    held at the operating point of the one before it, because another operating point moves the
-    divider's edges.
+    Two free runs of the whole loop with the detector off, side by side, span the first half of
+    the cycle window at control voltages just below and above the fit's lock voltage. Their secant
+    gives the start, and their divider edges, interpolated to it, place the reference. Every run
+    is held at the operating point of one short start run, because another operating point moves
+    the divider's edges.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
     window = (CYCLE_WAIT, CYCLE_WAIT + FREE_PERIODS / FREF)
+    volts = (vfit - FREE_SPREAD, vfit + FREE_SPREAD)
     for aid in CONVERGENCE + [POWER_UP]:
         try:
             # find one operating point, with a strong shunt where nothing else converges
             held = ""
             if aid != POWER_UP:
-                free_run(options, setup, "cycles_start", vlock, 20e-12, aid, aids=[aid, START_AID])
+                free_run(options, setup, "cycles_start", vfit, 20e-12, aid, aids=[aid, START_AID])
                 held = held_operating_point(setup["dir"] / "cycles_start")
 
-            # run free over the window from the settled voltage, then from the moved one
-            time, columns = free_run(options, setup, "cycles_free", vlock, window[1] + 16e-9, aid, held)
-            settled_hz = clock_frequency(time, columns, vdd, *window)
-            first = vlock - (settled_hz - target_hz) / slope
-            print(f"  free run: {(settled_hz / target_hz - 1) * 1e6:.0f} ppm at {vlock:.3f} V, next {first:.3f} V", flush=True)
-            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_free")
-            time, columns = free_run(options, setup, "cycles_find", first, window[1] + 16e-9, aid, held)
+            # run free over the window below and above the fit's lock voltage
+            runs = side_by_side(lambda item: free_run(options, setup, f"cycles_free{item[0]}", item[1], window[1] + 16e-9, aid, held),
+                                enumerate(volts))
         except SimulationError:
             continue
-        moved_hz = clock_frequency(time, columns, vdd, *window)
-        gain = (moved_hz - settled_hz) / (first - vlock) if abs(first - vlock) > 1e-3 else slope
-        if gain * slope <= 0 or not 0.3 < gain / slope < 3:
-            gain = slope
-        vstart = first - (moved_hz - target_hz) / gain
-        print(f"  find run: {(moved_hz / target_hz - 1) * 1e6:.0f} ppm at {first:.3f} V, start at {vstart:.3f} V", flush=True)
+        hertz = [clock_frequency(time, columns, vdd, *window) for time, columns in runs]
+        vstart, gain = loop_measure.secant_start(volts, hertz, target_hz, slope)
+        errors = [(found / target_hz - 1) * 1e6 for found in hertz]
+        print(f"  free runs: {errors[0]:.0f} ppm at {volts[0]:.3f} V, {errors[1]:.0f} ppm at {volts[1]:.3f} V, start at {vstart:.3f} V", flush=True)
 
-        # place the reference ahead of the first divider edge of the window, moved for the last step
-        div = edges(time, column(columns, "div"), vdd)
-        ref = edges(time, column(columns, "ref"), vdd)
-        div = div[div > CYCLE_WAIT]
-        if div.size == 0 or ref.size == 0:
+        # place the reference ahead of the first divider edge of the window, interpolated to the start
+        div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
+        ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
+        later = np.nonzero(div[0] > CYCLE_WAIT)[0]
+        if later.size == 0 or div[1].size <= later[0] or ref.size == 0:
             raise MeasureError(f"no divider edge after {CYCLE_WAIT * 1e9:.0f} ns with the detector off")
-        target = div[0] * (1 - gain * (vstart - first) / target_hz)
+        low, high = div[0][later[0]], div[1][later[0]]
+        if abs(high - low) > 2e-9:
+            raise MeasureError(f"the free runs' divider edges after {CYCLE_WAIT * 1e9:.0f} ns are {abs(high - low) * 1e9:.1f} ns apart")
+        target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
         tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 
         # run ten cycles from that edge with the same aid
@@ -369,15 +409,45 @@ def cycles(options, setup, vlock, slope):
         params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
                   "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         try:
-            held = "" if aid == POWER_UP else held_operating_point(setup["dir"] / "cycles_find")
-            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
+            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=45, aids=[aid], held_nodes=held)
         except SimulationError:
             continue
-        figures = {"vstart_v": vstart, "free_run_error_ppm": (settled_hz / target_hz - 1) * 1e6,
-                   "moved_run_error_ppm": (moved_hz / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
+        whole = np.interp(vfit, volts, hertz)
+        figures = {"vstart_v": vstart, "vfit_v": vfit, "free_low_error_ppm": errors[0], "free_high_error_ppm": errors[1],
+                   "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
                    "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
         return setup["dir"] / "cycles" / "cycles.txt", target, figures
     raise SimulationError("the cycle runs failed with every convergence aid")
+
+
+def transistor_cycles(options, setup, vfit, slope):
+    """The cycle runs and their figures."""
+    started = clock.time()
+    path, target, figures = cycles(options, setup, vfit, slope)
+    time, columns = read(path)
+    figures |= loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1)
+    figures["cycle_minutes"] = (clock.time() - started) / 60
+    return figures
+
+
+def settling(options, setup, points, found, caps):
+    """The settling run's lock figures, and the phase step that the model repeats."""
+    started = clock.time()
+    data = settle(options, setup, points, found, caps)
+    options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, "ref", "div"
+    options.settled, options.counted = 32, 64
+    figures = loop_measure.measure(options)
+    time, columns = read(data)
+    release = release_time(time, columns, setup["vdd"])
+    figures["release_ns"] = release * 1e9
+    flag, flagged = loop_measure.lock_flag(time, column(columns, "locked"), setup["vdd"], release)
+    figures["lock_flag"] = flag
+    if flag:
+        figures["lock_flag_us"] = flagged * 1e6
+    figures["vlock_v"] = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
+    figures["settle_minutes"] = (clock.time() - started) / 60
+    print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V", flush=True)
+    return figures, loop_measure.step_response(time, columns, setup["vdd"], release)
 
 
 def main():
@@ -415,61 +485,79 @@ def main():
         return 2
 
     started = clock.time()
+    figures = {}
     try:
         setup["kit"] = kit_cells(Path(setup["netlist"]))
         print(f"loop at {setup['corner']}: N = {options.ratio}, band {options.band}, code {options.code}", flush=True)
+        measuring = None
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            # measure the model's blocks beside everything else
+            if not options.no_model and not options.model_params:
+                measuring = pool.submit(model_parameters, setup)
 
-        # pick the band by the search rule where none is given
-        options.band = search_band(options, setup) if options.band == "search" else int(options.band)
+            # pick the band by the search rule where none is given
+            began = clock.time()
+            options.band = search_band(options, setup) if options.band == "search" else int(options.band)
+            figures |= {"band": float(options.band), "band_minutes": (clock.time() - began) / 60}
 
-        # fit the oscillator at this corner
-        points, found, cvctrl = fit_oscillator(options, setup)
-        figures = {"band": float(options.band), "fit_cvctrl_ff": cvctrl * 1e15}
+            # fit the oscillator and its capacitance at vctrl at this corner
+            began = clock.time()
+            points, found, caps = fit_oscillator(options, setup)
+            figures |= capacitance_figures(setup, points, caps)
+            vfit = loop_measure.crossing_voltage(points, found, options.ratio * FREF)
+            figures["fit_minutes"] = (clock.time() - began) / 60
 
-        # settle with the behavioural oscillator and divider, the logic in the loop
-        data = settle(options, setup, points, found, cvctrl)
-        options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, "ref", "div"
-        options.settled, options.counted = 32, 64
-        figures |= loop_measure.measure(options)
-        time, columns = read(data)
-        release = release_time(time, columns, setup["vdd"])
-        figures["release_ns"] = release * 1e9
-        flag, flagged = loop_measure.lock_flag(time, column(columns, "locked"), setup["vdd"], release)
-        figures["lock_flag"] = flag
-        if flag:
-            figures["lock_flag_us"] = flagged * 1e6
-        # compare the loop model's response to the same step
-        transistor = loop_measure.step_response(time, columns, setup["vdd"], release)
-        step = float(transistor[1][0])
-        figures["step_ps"] = step * 1e12
-        try:
-            if not options.no_model:
-                params = Path(options.model_params).resolve() if options.model_params else model_parameters(setup)
-                model = model_step(options, setup, params, step)
-                figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
-        except (SimulationError, MeasureError) as error:
-            print(f"loop: no model comparison, {error}", file=sys.stderr)
+            # ten cycles on transistors from the fit, beside the settling run
+            cycling = None
+            if not options.no_cycles:
+                cycling = pool.submit(transistor_cycles, options, setup, vfit, slope_at(points, found, vfit))
 
-        vlock = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
-        figures["vlock_v"] = vlock
-        slopes = np.diff(found) / np.diff(points)
-        slope = float(slopes[np.clip(np.searchsorted(points, vlock) - 1, 0, slopes.size - 1)])
-        figures["fit_kvco_mhz_per_v"] = slope / 1e6
-        print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {vlock:.3f} V", flush=True)
+            # settle with the behavioural oscillator and divider, the logic in the loop
+            settled, transistor = settling(options, setup, points, found, caps)
+            figures |= settled
+            figures["cvctrl_lock_ff"] = float(np.interp(settled["vlock_v"], points + CHARGE_STEP / 2, caps)) * 1e15
+            figures["fit_kvco_mhz_per_v"] = slope_at(points, found, settled["vlock_v"]) / 1e6
 
-        # ten cycles on transistors from the settled control voltage
-        if not options.no_cycles:
-            path, target, found = cycles(options, setup, vlock, slope)
-            time, columns = read(path)
-            figures |= found | loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1)
+            # compare the loop model's response to the same step
+            step = float(transistor[1][0])
+            figures["step_ps"] = step * 1e12
+            try:
+                if not options.no_model:
+                    params = Path(options.model_params).resolve() if options.model_params else measuring.result()
+                    model = model_step(options, setup, params, step)
+                    figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
+            except (SimulationError, MeasureError) as error:
+                print(f"loop: no model comparison, {error}", file=sys.stderr)
+            if "blocks" in WALL:
+                figures["blocks_minutes"] = WALL["blocks"] / 60
+
+            if cycling is not None:
+                figures |= cycling.result()
     except (SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["bench_minutes"] = (clock.time() - started) / 60
+    figures["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    print("  wall times (s): " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in WALL.items()), flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def slope_at(points, found, volts):
+    """Gain of the fitted segment that holds volts, or the nearest end segment."""
+    slopes = np.diff(found) / np.diff(points)
+    return float(slopes[np.clip(np.searchsorted(points, volts) - 1, 0, slopes.size - 1)])
+
+
+def capacitance_figures(setup, points, caps):
+    """Capacitance at vctrl over the fit, and over the oscillator bench's mid-window (0.3 V to vdd - 0.3 V in quarters)."""
+    low, high = 0.3 + (setup["vdd"] - 0.6) / 4, 0.3 + 3 * (setup["vdd"] - 0.6) / 4
+    volts, charge = charge_measure.charge_table(points + CHARGE_STEP / 2, caps, low, high)
+    return {"fit_cvctrl_ff": charge[-1] / (high - low) * 1e15, "cvctrl_min_ff": float(caps.min()) * 1e15,
+            "cvctrl_max_ff": float(caps.max()) * 1e15}
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* capacitance at vctrl
+* oscillator fit and capacitance at vctrl
 
 .include benches/drivers.spice
 
@@ -19,8 +19,12 @@ Xprescaler vin_div 0 pre vdd 0 prescaler
 XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 Xpre_load pre_n pre vdd 0 sg13g2_inv_1
 
-* control voltage, stepped at the end to weigh its charge
-Vctrl vctrl 0 pwl(0 {vfit} {tstep} {vfit} {tstep+0.5n} {vfit+vstep})
+* control voltage through the filter, stepped up and back after the counted periods; the
+* zero-volt source carries the oscillator's own vctrl current
+Xpreset preset vdd 0 bit level=0
+Vctrl vin 0 pwl(0 {vfit} {tup} {vfit} {tup+0.5n} {vfit+vstep} {tdown} {vfit+vstep} {tdown+0.5n} {vfit})
+Xlf vin filtered mid preset vpre vdd 0 lf
+Vcharge filtered vctrl 0
 
 * kick the tank once; an .ic on it stalls the operating point
 Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
@@ -29,9 +33,9 @@ Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save i(vctrl)
+save v(lp) v(ln) i(vcharge)
 tran 5p $&tstop_charge
-let charge = i(vctrl)
-wrdata charge.txt charge
+let charge = i(vcharge)
+wrdata charge.txt v(lp) v(ln) charge
 .endc
 .end

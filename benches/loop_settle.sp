@@ -31,10 +31,10 @@ Xpreset preset preset_src vdd 0 sg13g2_inv_1
 Xlocked1 locked_n locked_src vdd 0 sg13g2_inv_1
 Xlocked2 locked locked_n vdd 0 sg13g2_inv_1
 
-* oscillator fitted at this corner: excess phase in divider cycles. The phase is held while
-* preset is high, so that the step at the release is the bench's whenever the logic releases.
-* The divider edge is kept soft so that the time step resolves it; kit inverters square it.
-Cvaractor vctrl 0 {cvctrl}
+* oscillator fitted at this corner: excess phase in divider cycles, and the varactors' charge
+* at vctrl. The phase is held while preset is high, so that the step at the release is the
+* bench's whenever the logic releases. The divider edge is kept soft so that the time step
+* resolves it; kit inverters square it.
 Xoscillator vctrl excess preset fitted_oscillator
 Cphase excess 0 1
 Bdivider div_src 0 v={vdd/2*(1 + tanh(3*sin(2*pi*(time*fref + v(excess)))))}
