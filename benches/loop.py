@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import threading
@@ -41,10 +42,14 @@ WORKED = {}
 LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 
 # The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
-# bias settles, so the fit counts late in each run and the cycle runs wait longer. The free runs
-# that set the cycle start span the first half of the cycle window, to save time.
+# bias settles, so the fit counts late in each run. The cycle runs start with the oscillator's
+# bias held where a long oscillator run left it, and wait less; a power-up start cannot be held
+# and waits longer. The free runs that set the cycle start span the first half of the cycle
+# window, to save time.
 FIT_FROM, FIT_STOP = 30e-9, 50e-9
-CYCLE_WAIT = 90e-9
+OSCILLATOR_RUN = 150e-9
+CYCLE_WAIT = 40e-9
+POWER_UP_WAIT = 90e-9
 FREE_PERIODS = 5
 
 # Each fit run then steps vctrl up and back down for the charge at vctrl. The step's slow part
@@ -56,8 +61,10 @@ CHARGE_SPAN = 15e-9
 # 2,600 ppm (about 16 to 33 mV) away from the fitted oscillator.
 FREE_SPREAD = 0.03
 
-# ngspice runs at once, the block measurements' own run included
+# ngspice runs at once, the block measurements' own run included, and the wall time allowed to a
+# run for each minute of its CPU limit
 SLOTS = 4
+WALL_LIMIT = 6
 RUNNING = threading.BoundedSemaphore(SLOTS)
 
 MODEL = "model/rnm/rnm.f"
@@ -103,8 +110,8 @@ def filter_plates(netlist):
 def simulate(folder, deck, params, setup, extra="", minutes=10, aids=None, held_nodes=""):
     """Run one deck in its own folder with the corner's header and cells; return wall time and aid.
 
-    Each convergence aid is tried in turn until one run ends cleanly within its time limit, the
-    one that last served the same deck first.
+    Each convergence aid is tried in turn until one run ends cleanly within its limit of minutes
+    of CPU time, the one that last served the same deck first.
     """
     if aids is None:
         aids = sorted(CONVERGENCE, key=lambda aid: aid != WORKED.get(deck))
@@ -141,13 +148,18 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes=""):
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
+    # Limit the run's CPU time rather than its wall time, which grows with whatever else shares the
+    # machine. The wall limit only catches a run that stops using the CPU.
+    command = ["sh", "-c", f"ulimit -t {round(minutes * 60)} && exec ngspice -b run.sp"]
     with RUNNING:
         started = clock.time()
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60 * WALL_LIMIT)
         except subprocess.TimeoutExpired:
-            raise SimulationError(f"no result after {minutes} minutes with '.option {aid}'") from None
+            raise SimulationError(f"no result after {minutes * WALL_LIMIT} minutes of wall time with '.option {aid}'") from None
         elapsed = clock.time() - started
+    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL, 128 + signal.SIGXCPU):
+        raise SimulationError(f"no result within {minutes} minutes of CPU time with '.option {aid}'")
     (folder / "run.log").write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: ", result.stdout + result.stderr)
     if failed:
@@ -176,7 +188,7 @@ def frequency(time, difference, start, stop=None):
 def fit_frequency(folder, setup, band, vfit, stop=FIT_STOP, start=FIT_FROM):
     """Oscillator frequency at one control voltage, held through the filter cell."""
     params = {"band": band, "vfit": float(vfit), "tstop_fit": stop}
-    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=8)
+    simulate(folder, "benches/loop_fit.sp", params, setup, minutes=2)
     time, columns = read(folder / "fit.txt")
     return frequency(time, column(columns, "lp") - column(columns, "ln"), start)
 
@@ -189,7 +201,7 @@ def fit_point(folder, setup, band, vfit):
     back = FIT_STOP + CHARGE_SPAN
     params = {"band": band, "vfit": float(vfit), "vstep": CHARGE_STEP, "tup": FIT_STOP, "tdown": back,
               "tstop_charge": back + CHARGE_SPAN + 1.5e-9}
-    simulate(folder, "benches/loop_charge.sp", params, setup, minutes=8)
+    simulate(folder, "benches/loop_charge.sp", params, setup, minutes=3)
     time, columns = read(folder / "charge.txt")
     tank = column(columns, "lp") - column(columns, "ln")
     found = frequency(time, tank, FIT_FROM, FIT_STOP)
@@ -261,7 +273,7 @@ def settle(options, setup, points, found, caps):
         "Fvaractor vctrl 0 Vsense 1\n"
         ".ends fitted_oscillator\n"
     )
-    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=30)
+    simulate(folder, "benches/loop_settle.sp", params, setup, model, minutes=20)
     return folder / "settle.txt"
 
 
@@ -354,11 +366,39 @@ def held_operating_point(folder):
     return "\n".join(held) + "\n"
 
 
+def settled_oscillator(setup, band, vfit):
+    """The oscillator's bias at the end of a long run of the oscillator alone, as .ic lines for the loop."""
+    folder = setup["dir"] / "oscillator"
+    simulate(folder, "benches/loop_fit.sp", {"band": band, "vfit": float(vfit), "tstop_fit": OSCILLATOR_RUN}, setup, minutes=5)
+    return held_oscillator(folder)
+
+
+def held_oscillator(folder):
+    """The nodes directly inside the vco and capbank cells, vtemp and vtail, renamed into the loop.
+
+    The tank and the coupling capacitors' inner nodes are left to the operating point, because
+    holding them stopped the first time step.
+    """
+    path = folder / "nodes.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"no oscillator state in {folder}: {error.strerror}") from None
+    held = []
+    for line in lines:
+        match = re.match(r"\.ic v\(((xvco|xbank)\.[^.)]+|vtemp|vtail)\)\s*=\s*(\S+)$", line)
+        if match:
+            held.append(f".ic v(xpll.{match[1]})={float(match[3]):.9g}")
+    if not held:
+        raise SimulationError(f"{path} holds no oscillator state")
+    return "\n".join(held) + "\n"
+
+
 def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
     """The whole loop with the detector held off, from vstart; its waveforms."""
     params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
               "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
-    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=30, aids=aids or [aid], held_nodes=held)
+    simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=aids or [aid], held_nodes=held)
     return read(setup["dir"] / name / "cycles.txt")
 
 
@@ -369,55 +409,58 @@ def cycles(options, setup, vfit, slope):
     the cycle window at control voltages just below and above the fit's lock voltage. Their secant
     gives the start, and their divider edges, interpolated to it, place the reference. Every run
     is held at the operating point of one short start run, because another operating point moves
-    the divider's edges.
+    the divider's edges, and at the oscillator's settled bias.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
-    window = (CYCLE_WAIT, CYCLE_WAIT + FREE_PERIODS / FREF)
     volts = (vfit - FREE_SPREAD, vfit + FREE_SPREAD)
-    for aid in CONVERGENCE + [POWER_UP]:
-        try:
-            # find one operating point, with a strong shunt where nothing else converges
-            held = ""
-            if aid != POWER_UP:
-                free_run(options, setup, "cycles_start", vfit, 20e-12, aid, aids=[aid, START_AID])
-                held = held_operating_point(setup["dir"] / "cycles_start")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        oscillator = pool.submit(settled_oscillator, setup, options.band, vfit)
+        for aid in CONVERGENCE + [POWER_UP]:
+            wait = POWER_UP_WAIT if aid == POWER_UP else CYCLE_WAIT
+            window = (wait, wait + FREE_PERIODS / FREF)
+            try:
+                # find one operating point, with a strong shunt where nothing else converges
+                held = ""
+                if aid != POWER_UP:
+                    free_run(options, setup, "cycles_start", vfit, 20e-12, aid, aids=[aid, START_AID])
+                    held = held_operating_point(setup["dir"] / "cycles_start") + oscillator.result()
 
-            # run free over the window below and above the fit's lock voltage
-            runs = side_by_side(lambda item: free_run(options, setup, f"cycles_free{item[0]}", item[1], window[1] + 16e-9, aid, held),
-                                enumerate(volts))
-        except SimulationError:
-            continue
-        hertz = [clock_frequency(time, columns, vdd, *window) for time, columns in runs]
-        vstart, gain = loop_measure.secant_start(volts, hertz, target_hz, slope)
-        errors = [(found / target_hz - 1) * 1e6 for found in hertz]
-        print(f"  free runs: {errors[0]:.0f} ppm at {volts[0]:.3f} V, {errors[1]:.0f} ppm at {volts[1]:.3f} V, start at {vstart:.3f} V", flush=True)
+                # run free over the window below and above the fit's lock voltage
+                runs = side_by_side(lambda item: free_run(options, setup, f"cycles_free{item[0]}", item[1], window[1] + 16e-9, aid, held),
+                                    enumerate(volts))
+            except SimulationError:
+                continue
+            hertz = [clock_frequency(time, columns, vdd, *window) for time, columns in runs]
+            vstart, gain = loop_measure.secant_start(volts, hertz, target_hz, slope)
+            errors = [(found / target_hz - 1) * 1e6 for found in hertz]
+            print(f"  free runs: {errors[0]:.0f} ppm at {volts[0]:.3f} V, {errors[1]:.0f} ppm at {volts[1]:.3f} V, start at {vstart:.3f} V", flush=True)
 
-        # place the reference ahead of the first divider edge of the window, interpolated to the start
-        div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
-        ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
-        later = np.nonzero(div[0] > CYCLE_WAIT)[0]
-        if later.size == 0 or div[1].size <= later[0] or ref.size == 0:
-            raise MeasureError(f"no divider edge after {CYCLE_WAIT * 1e9:.0f} ns with the detector off")
-        low, high = div[0][later[0]], div[1][later[0]]
-        if abs(high - low) > 2e-9:
-            raise MeasureError(f"the free runs' divider edges after {CYCLE_WAIT * 1e9:.0f} ns are {abs(high - low) * 1e9:.1f} ns apart")
-        target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
-        tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
+            # place the reference ahead of the first divider edge of the window, interpolated to the start
+            div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
+            ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
+            later = np.nonzero(div[0] > wait)[0]
+            if later.size == 0 or div[1].size <= later[0] or ref.size == 0:
+                raise MeasureError(f"no divider edge after {wait * 1e9:.0f} ns with the detector off")
+            low, high = div[0][later[0]], div[1][later[0]]
+            if abs(high - low) > 2e-9:
+                raise MeasureError(f"the free runs' divider edges after {wait * 1e9:.0f} ns are {abs(high - low) * 1e9:.1f} ns apart")
+            target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
+            tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 
-        # run ten cycles from that edge with the same aid
-        stop = target + 10.5 / FREF
-        params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
-                  "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
-        try:
-            elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=45, aids=[aid], held_nodes=held)
-        except SimulationError:
-            continue
-        whole = np.interp(vfit, volts, hertz)
-        figures = {"vstart_v": vstart, "vfit_v": vfit, "free_low_error_ppm": errors[0], "free_high_error_ppm": errors[1],
-                   "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
-                   "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
-        return setup["dir"] / "cycles" / "cycles.txt", target, figures
-    raise SimulationError("the cycle runs failed with every convergence aid")
+            # run ten cycles from that edge with the same aid
+            stop = target + 10.5 / FREF
+            params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
+                      "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
+            try:
+                elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
+            except SimulationError:
+                continue
+            whole = np.interp(vfit, volts, hertz)
+            figures = {"vstart_v": vstart, "vfit_v": vfit, "free_low_error_ppm": errors[0], "free_high_error_ppm": errors[1],
+                       "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
+                       "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
+            return setup["dir"] / "cycles" / "cycles.txt", target, figures
+        raise SimulationError("the cycle runs failed with every convergence aid")
 
 
 def transistor_cycles(options, setup, vfit, slope):

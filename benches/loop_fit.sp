@@ -34,5 +34,6 @@ option method=trap
 save v(lp) v(ln) v(vctrl)
 tran 5p $&tstop_fit
 wrdata fit.txt v(lp) v(ln) v(vctrl)
+wrnodev nodes.txt
 .endc
 .end

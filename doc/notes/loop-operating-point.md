@@ -24,3 +24,12 @@ after 90 ns so that the oscillator has started. A hand run of that path at slow 
 every one of ten divider periods, but the oscillator was not yet at its settled frequency, so the
 phase error grew (150 ps to -305 ps) and the correction check failed. That item is on the pending
 list.
+
+## Time limits with runs side by side
+
+In the first run of the bench with its runs side by side at slow, one of the six fit runs (0.51 V)
+hung at its operating point with the 1 GΩ shunt until its limit of 8 minutes of wall time, and
+then ran in 64 s with no shunt. Because the bench now shares the machine with its own runs and
+with other benches, a wall-time limit either fires on a loaded machine or wastes minutes on an idle
+one. Each run is therefore limited in CPU time (`ulimit -t` in the shell that starts ngspice), and
+the wall time allowed is six times as long, which only catches a run that stops using the CPU.
