@@ -57,8 +57,8 @@ FREE_PERIODS = 5
 CHARGE_STEP = 0.04
 CHARGE_SPAN = 15e-9
 
-# The two free runs straddle the fit's lock voltage, since the whole loop has run 1,300 to
-# 2,600 ppm (about 16 to 33 mV) away from the fitted oscillator.
+# The two free runs straddle the fit's lock voltage, since the whole loop has run up to 1,400 ppm
+# (about 17 mV) away from the fitted oscillator.
 FREE_SPREAD = 0.03
 
 # ngspice runs at once, the block measurements' own run included, and the wall time allowed to a

@@ -142,30 +142,91 @@ the specification allows in its place, and every lock figure names its run:
 
 - The band is the one that the logic's search rule picks, from the prescaler count of short
   transistor runs of the oscillator at each band with vctrl preset.
+- The fit runs hold the oscillator, bank, coil and buffers at the band at six control voltages,
+  each through the filter cell. Each run counts the frequency from 30 to 50 ns, then steps vctrl
+  up by 40 mV and back down 15 ns later. The capacitance at vctrl is the charge of that step, read
+  at the tank's zero crossings so that the varactors' current at the oscillator frequency drops
+  out (benches/measure/charge.py).
 - The settling run has the bias, PFD, pump, filter and lock detector on transistors, a behavioural
-  oscillator and divider fitted at the corner (six short transistor runs of the oscillator, bank,
-  coil and buffers at the band, and the charge that vctrl draws), and the logic of rtl/ through
-  ngspice's d_cosim, which takes copies of ref and div in its input vector and starts in locking
-  on the searched band. The logic releases preset with the divider 2 ns early, and the run lasts
-  4 µs. It gives settled_error_ps, freq_error_ppm and lock_flag. The loop model (model/rnm/, with
-  parameters measured at the corner) runs the same step, and model_error_pct is the largest
-  difference between the two responses, as a share of the step.
-- The cycle run is the whole loop on transistors, started in lock: two free runs with the PFD off
-  find the control voltage at which the oscillator runs at N × 62.5 MHz, the reference is placed
-  150 ps ahead of a divider edge, and the PFD is enabled for ten reference cycles. It gives
-  count_errors (divider periods that do not hold exactly N output cycles), correction_ok (1 when
-  the first pump kick moves the frequency the right way and the phase error after one and after
-  ten reference cycles is smaller than at the start) and
-  power_mw. Where the whole deck finds no operating point with a 1 GΩ shunt, its first operating
-  point is found with a 10 MΩ shunt and every later run is held at it.
+  oscillator and divider fitted at the corner (the fit runs' frequencies, and their capacitance at
+  vctrl as a charge against vctrl), and the logic of rtl/ through ngspice's d_cosim, which takes
+  copies of ref and div in its input vector and starts in locking on the searched band. The logic
+  releases preset with the divider 2 ns early, and the run lasts 4 µs. It gives settled_error_ps,
+  freq_error_ppm and lock_flag. The loop model (model/rnm/, with parameters measured at the corner)
+  runs the same step, and model_error_pct is the largest difference between the two responses, as
+  a share of the step.
+- The cycle run is the whole loop on transistors, started in lock. Two free runs with the PFD off,
+  30 mV below and above the voltage at which the fit gives N × 62.5 MHz, find by their secant the
+  control voltage at which the whole loop runs at N × 62.5 MHz. The reference is placed 150 ps
+  ahead of the first divider edge after 40 ns, interpolated between the two runs, and the PFD is
+  enabled for ten reference cycles. It gives count_errors (divider periods that do not hold exactly
+  N output cycles), correction_ok (1 when the first pump kick moves the frequency the right way and
+  the phase error after one and after ten reference cycles is smaller than at the start) and
+  power_mw. Every one of these runs starts with the divider held at the state of one short start
+  run and with the oscillator's bias (the nodes directly inside vco and capbank, vtemp and vtail)
+  held where a 150 ns run of the oscillator alone left it. Left to settle, the oscillator drifts by
+  about 3,000 ppm over its first 100 ns, and the cycle window had to begin at 90 ns. Where the
+  whole deck finds no operating point with a 1 GΩ shunt, the start run is found with a 10 MΩ shunt.
+  A power-up start, the last resort, cannot be held and still waits 90 ns.
 
-loop_n31 runs the settling run at N = 31 (P = 7, S = 3) at tt, without the cycle run.
+loop_n31 runs the band search, the fit and the settling run at N = 31 (P = 7, S = 3) at tt.
 
-In the whole run each loop bench took about 75 minutes of wall time (75.3 at tt, 75.0 at slow and
-75.4 at fast), with other simulations beside it on 8 cores: about 12 minutes of block
-measurements for the model's parameters, the settling run, and for the cycle run a short run of
-the whole transistor deck for its operating point and three long ones of 13 to 18 minutes each
-(about 3,500 to 3,900 s of wall time per simulated microsecond, tt's log). loop_n31 took 19 minutes. The spec check of the whole run took 6,789 s (113 minutes).
+### Runs side by side
+
+The bench keeps at most four ngspice runs going at once, each with one thread. The block
+measurements for the model's parameters run one deck at a time and hold one of the four for as long
+as they take. The settling run and the cycle chain both start from the fit, so they run side by
+side.
+
+| run | how many | side by side with | tt | slow | fast |
+|---|---|---|---|---|---|
+| block measurements (s) | one deck at a time | everything below until done | 687 | 754 | 744 |
+| band counts, 50 ns (s each) | two rounds of three | block measurements | 46 to 54 | 47 to 61 | 48 to 58 |
+| fit runs, 81.5 ns (s each) | six, three at a time | block measurements | 67 to 73 | 77 to 105 | 79 to 86 |
+| settling run, 4 µs (s) | one | cycle chain | 510 | 667 | 646 |
+| start run and oscillator run, 150 ns (s) | two | settling run | 15, 139 | 24, 174 | 31, 147 |
+| free runs, 136 ns (s each) | two | settling run | 456, 463 | 515, 527 | 528, 533 |
+| cycle run, about 220 ns (s) | one | | 763 | 766 | 752 |
+| bench_minutes | | | 26.9 | 30.8 | 28.6 |
+| bench_cpu_minutes | | | 62.4 | 76.9 | 69.8 |
+
+The figures come from `signoff sim signoff/pll.toml loop --corner NAME -j 1`, one corner at a time,
+on 8 cores shared with other simulations, so each run's wall time varies by about 20 % with the
+load. Before the runs were placed side by side the bench took 66 to 67 minutes a corner as one
+serial chain. loop_n31 took 14.2 minutes (23.0 CPU minutes), most of it the settling run. At slow,
+two band counts and one fit run found no operating point with the 1 GΩ shunt and ran again without
+it, the fit run after its 3 minutes of CPU time.
+
+Each round of the band search counts the band that the search rule asks for next and the two it
+would ask for after either outcome, so the five counts in a row of the successive approximation
+become two rounds (three where the search ends at band 0), for one more count in all.
+
+Each run is limited in CPU time, not wall time, and tries the next convergence aid when it runs out
+(see the note 'Loop decks stalled at the operating point'). The bench prints each run's wall time
+as it ends and all of them at the end, and the figures band_minutes, fit_minutes, settle_minutes,
+blocks_minutes, cycle_minutes, bench_minutes and bench_cpu_minutes (the CPU time of every program
+that the bench started).
+
+### Capacitance at vctrl
+
+The capacitance at vctrl of the fit runs agrees with the oscillator bench, which steps vctrl in
+four steps from 0.3 V to vdd - 0.3 V with the oscillator running and takes each step's charge over
+48 ns. fit_cvctrl_ff is taken over the oscillator bench's mid-window, its two steps around vdd/2.
+The oscillator bench's figures come from `signoff sim signoff/pll.toml vco --corner NAME` on the
+same cells, and the loop bench's from the runs in the table above.
+
+| figure (fF) | tt | slow | fast |
+|---|---|---|---|
+| fit_cvctrl_ff, loop bench | 1613 | 1503 | 1784 |
+| cvctrl_ff, oscillator bench | 1647 | 1538 | 1829 |
+| largest difference at one of the oscillator bench's four steps | -3.7 % (0.825 V) | -5.0 % (0.772 V) | -3.9 % (0.877 V) |
+| loop bench, lowest and highest fit point | 1065 to 2228 | 1031 to 2055 | 1133 to 2432 |
+
+The loop bench's steps are taken at the searched band and the oscillator bench's at bands 0 and 8,
+and the loop bench reads a little lower at the top of the window. Loaded with this capacitance, the
+settling run at tt gives model_error_pct = 17.8 %, against 6.3 % in the whole run, where it was
+loaded with the former 691 fF. The loop model still takes its C3 from the block measurements' own
+vctrl step (1.97 pF at tt). The cause of the larger difference has not been traced.
 
 ## Folders
 

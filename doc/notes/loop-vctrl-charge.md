@@ -18,8 +18,13 @@ varactors' current at the oscillator frequency has always delivered the same cha
 (benches/measure/charge.py). A single run then serves. Each of the six fit runs steps vctrl up by
 40 mV after its counted periods and back 15 ns later, and half the difference of the two spans'
 charge is the step's charge, with the bias's own drift cancelled. A single step without a flat
-run read 1.52 pF in the hand run, because the varactor bias still drifts by about 0.2 µA at
-50 ns. The fit runs drive vctrl through the filter cell as before, and a zero-volt source between
+run read 1.52 pF in the hand run, because the varactor bias still draws 0.2 to 0.4 µA
+around 50 ns. The fit runs drive vctrl through the filter cell as before, and a zero-volt source between
 the filter and the oscillator carries the oscillator's own current. The settling run's behavioural
 oscillator is loaded with the measured capacitance as a function of vctrl, since it rises by
 about 2 pF/V across the window.
+
+Over the oscillator bench's mid-window, the loop bench now reads 1,613, 1,503 and 1,784 fF at tt,
+slow and fast (`signoff sim signoff/pll.toml loop --corner NAME`), against the oscillator bench's
+1,647, 1,538 and 1,829 fF on the same cells, and it is within 5 % of the oscillator bench at each of
+that bench's four steps.
