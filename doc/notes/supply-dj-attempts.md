@@ -30,10 +30,14 @@ Attempts, each recorded with its run:
 4. The CML retime built into the cells (divbuf's third stage on ckp and ckn, retime's CML
    master-slave pair after its first flip-flop): `signoff sim signoff/pll.toml model --corner tt`
    gave 5.54 ps with the chain at -0.083 ps/mV (commit 2adf745, before the nbias filter), and
-   `--corner fast` 3.62 ps with -0.043 ps/mV. At slow the chain deck finds no operating point
-   (note 'Model bench: no operating point for the chain deck at slow with the CML retime'), and
-   the hand-copied chain moves about -0.2 ps/mV there (note 'CML retime: the div edge still moves
-   with the supply at slow').
+   `--corner fast` 3.62 ps with -0.043 ps/mV. At slow, once the chain deck was held at a first
+   operating point (note 'Model bench: no operating point for the chain deck at slow with the CML
+   retime'), `signoff sim signoff/pll.toml model --corner slow` gave 9.26 ps with the chain at
+   -0.225 ps/mV, the oscillator's pushing at +0.54 MHz/V and the worse sign of pushing taken.
 
-Fix: the row is met at tt and fast. It stays on the pending list because slow has no figure, and
-the chain's slope at slow is about 2.5 times the plan's 0.08 ps/mV.
+Fix: the row is met at tt and fast and missed at slow by 1.3 ps, where the chain moves 2.8 times
+the plan's 0.08 ps/mV. What is left of the slope is the CML-to-CMOS stage and the div inverter
+(note 'CML retime: the div edge still moves with the supply at slow'), and six output stages
+tried by hand did not bring it under 0.08 ps/mV there. The oscillator's pushing at slow is
+already small, so it is not the lever at that corner. The row stays on the pending list with its
+best figure, 9.26 ps at slow.
