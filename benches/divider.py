@@ -13,6 +13,10 @@ from benches.measure import divider as divider_measure  # noqa: E402
 from benches.measure.waves import MeasureError  # noqa: E402
 
 FIN = 2.4e9
+
+# The rows count whole periods, and at tt 25 steps a cycle moved the retime windows by under 2 ps
+# from 50 steps a cycle in half the CPU time.
+STEPS_PER_CYCLE = 25
 DECKS = ["benches/divider.sp", "benches/fcount.sp", "spice/divider.spice"]
 
 # Tank stand-in: per-side peak and common mode of the oscillator's weaker bands (vco document)
@@ -47,7 +51,7 @@ def main():
     print(f"divider at {setup['corner']}: {FIN / 1e9:.1f} GHz input, {options.jobs} runs at once", flush=True)
 
     # build the runs, the longest first
-    step = 1 / (50 * FIN)
+    step = 1 / (STEPS_PER_CYCLE * FIN)
     jobs = []
     for modulus, (bits, stop) in MODULI.items():
         params = {"fin": FIN, "tstep": step, "tstop": stop, **TANK, **bits}
@@ -57,7 +61,7 @@ def main():
               "tstop": 26e-9 + window + 10e-9, **TANK}
     jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
     for name, (frequency, modulus, stop) in CHANNELS.items():
-        params = {"fin": frequency, "tstep": 1 / (50 * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}
+        params = {"fin": frequency, "tstep": 1 / (STEPS_PER_CYCLE * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}
         jobs.append((setup["dir"] / name, "benches/divider.sp", params, setup))
 
     # run and judge

@@ -16,3 +16,9 @@ Fix: the bench is now a command bench (benches/divider.py) that runs N = 32 and 
 ngspice runs at once, each on one thread, and the frequency count run after the shorter of the
 two. The number of judged periods and the time step are unchanged, so the wall time is about that
 of the longer run plus the count run.
+
+Later, to bring CI's CPU time down, the bench's time step was doubled to 25 steps an input cycle.
+Two runs of `signoff sim signoff/pll.toml divider --corner tt` on the CML retime's cells gave the
+same rows (0 errors at N = 32 and 31, 66 periods) and retime windows within 2 ps of each other
+(230.7 and 151.8 ps around the sampling edge at 2.4 GHz with 50 steps, 230.5 and 150.4 ps with 25),
+in 42 and 23 CPU minutes.
