@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # run as a script, this folder comes first on the path, and its model.py would hide the model package
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
+from benches import decks  # noqa: E402
 from benches.measure import charge  # noqa: E402
 from benches.measure.waves import MeasureError  # noqa: E402
 from model import budget, params, search  # noqa: E402
@@ -149,9 +150,9 @@ def run_deck(setup, name, body, minutes=5, title=None, judge=True):
     started = clock.time()
     print(f"  {name}: running", flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: no result after {minutes} minutes") from None
+        result = decks.ngspice(folder, minutes)
+    except decks.RunLimit as error:
+        raise SimulationError(f"{name}: {error}") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     aborted = re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: |run simulation\(s\) aborted", log)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import signal
 import subprocess
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -12,8 +13,32 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
+# The wall limit is this many times the CPU limit. It only catches a run that stops using the CPU.
+WALL_LIMIT = 6
+
+
 class SimulationError(Exception):
     pass
+
+
+class RunLimit(Exception):
+    pass
+
+
+def ngspice(folder, minutes, deck="run.sp"):
+    """Run a deck in folder with one ngspice; the finished process.
+
+    The run's CPU time is limited, not its wall time, which grows with whatever else shares the
+    machine. RunLimit is raised where either limit is reached.
+    """
+    command = ["sh", "-c", f"ulimit -t {round(minutes * 60)} && exec ngspice -b {deck}"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60 * WALL_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise RunLimit(f"no result after {minutes * WALL_LIMIT} minutes of wall time") from None
+    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL, 128 + signal.SIGXCPU):
+        raise RunLimit(f"no result within {minutes} minutes of CPU time")
+    return result
 
 
 def environment(name):
@@ -66,10 +91,9 @@ def run(folder, deck, params, setup, extra="", minutes=30):
     write_deck(folder, deck, params, setup, extra)
     started = clock.time()
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder.name}: no result after {minutes} minutes") from None
+        result = ngspice(folder, minutes)
+    except RunLimit as error:
+        raise SimulationError(f"{folder.name}: {error}") from None
     except OSError as error:
         raise SimulationError(f"{folder.name}: cannot start ngspice ({error.strerror})") from None
     log = result.stdout + result.stderr

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import signal
 import subprocess
 import sys
 import threading
@@ -18,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import decks  # noqa: E402
 from benches.measure import charge as charge_measure  # noqa: E402
 from benches.measure import loop as loop_measure  # noqa: E402
 from benches.measure.waves import MeasureError, column, crossings, edges, read  # noqa: E402
@@ -61,10 +61,8 @@ CHARGE_SPAN = 15e-9
 # (about 17 mV) away from the fitted oscillator.
 FREE_SPREAD = 0.03
 
-# ngspice runs at once, the block measurements' own run included, and the wall time allowed to a
-# run for each minute of its CPU limit
+# ngspice runs at once, the block measurements' own run included
 SLOTS = 4
-WALL_LIMIT = 6
 RUNNING = threading.BoundedSemaphore(SLOTS)
 
 MODEL = "model/rnm/rnm.f"
@@ -148,18 +146,13 @@ def run_deck(folder, deck, params, setup, extra, aid, minutes, held_nodes=""):
     lines += [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}" for name, value in params.items()]
     lines += [f".csparam {name}={value!r}" for name, value in params.items() if name.startswith("tstop")]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
-    # Limit the run's CPU time rather than its wall time, which grows with whatever else shares the
-    # machine. The wall limit only catches a run that stops using the CPU.
-    command = ["sh", "-c", f"ulimit -t {round(minutes * 60)} && exec ngspice -b run.sp"]
     with RUNNING:
         started = clock.time()
         try:
-            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60 * WALL_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"no result after {minutes * WALL_LIMIT} minutes of wall time with '.option {aid}'") from None
+            result = decks.ngspice(folder, minutes)
+        except decks.RunLimit as error:
+            raise SimulationError(f"{error} with '.option {aid}'") from None
         elapsed = clock.time() - started
-    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL, 128 + signal.SIGXCPU):
-        raise SimulationError(f"no result within {minutes} minutes of CPU time with '.option {aid}'")
     (folder / "run.log").write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|doAnalyses: ", result.stdout + result.stderr)
     if failed:

@@ -30,11 +30,11 @@ class ModelError(Exception):
     pass
 
 
-def dry_run_reasons(setup):
+def dry_run_reasons(setup, loop_only=False):
     """Shared ports that the netlist's cells do not have yet."""
     wanted = {"vco": ["vtemp"], "cp": ["mid"], "lf": ["mid", "vpre"], "bias": ["presel0", "vtemp", "vpre"]}
     reasons = [f"{cell} has no {port}" for cell, ports in wanted.items() for port in ports if not blocks.has_port(setup, cell, port)]
-    if "lockdet" not in setup.ports:
+    if "lockdet" not in setup.ports and not loop_only:
         reasons.append("there is no lockdet")
     return reasons
 
@@ -224,7 +224,7 @@ def main():
         return 2
 
     print(f"model at {setup.corner}: {setup.vdd} V, {setup.temp:g} C", flush=True)
-    for reason in dry_run_reasons(setup):
+    for reason in dry_run_reasons(setup, options.loop_only):
         print(f"model: dry run, {reason}", flush=True)
     try:
         measured = blocks.measure(setup, loop_only=options.loop_only, jobs=options.jobs)
