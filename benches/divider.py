@@ -32,9 +32,10 @@ MODULI = {
 # Window runs at the two channels, a few div periods each: frequency, modulus and length
 CHANNELS = {"w2g0": (2.0e9, 32, 130e-9), "w1g94": (1.9375e9, 31, 130e-9)}
 
-# The count window is a whole number of prescaler cycles, opened 26 ns after power-up, once divbuf
-# runs at every corner (about 16 ns at slow).
+# The count window is a whole number of prescaler cycles, opened 40 ns after power-up. At slow and
+# 2.4 GHz divbuf starts at about 25 ns and the prescaler's periods are even only from about 33 ns.
 COUNT_CYCLES = 100
+GATE_OPEN = 40e-9
 
 
 def main():
@@ -57,8 +58,8 @@ def main():
         params = {"fin": FIN, "tstep": step, "tstop": stop, **TANK, **bits}
         jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
     window = COUNT_CYCLES * 4 / FIN
-    params = {"fin": FIN, "tstep": step, "tclear": 20e-9, "tgate": 26e-9, "window": window,
-              "tstop": 26e-9 + window + 10e-9, **TANK}
+    params = {"fin": FIN, "tstep": step, "tclear": 20e-9, "tgate": GATE_OPEN, "window": window,
+              "tstop": GATE_OPEN + window + 10e-9, **TANK}
     jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
     for name, (frequency, modulus, stop) in CHANNELS.items():
         params = {"fin": frequency, "tstep": 1 / (STEPS_PER_CYCLE * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}

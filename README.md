@@ -24,7 +24,9 @@ ref ──► pfd ──► cp ──► lf ──► vctrl ──► vco + capb
          ▲                                   ║
          │ div                               ╠══► clkbuf ──► clk_out (150 fF)
        retime ◄── pcounter ◄── prescaler ◄── divbuf ◄══╝
-                  scounter ── mc ──►┘
+         ▲ ▲      scounter ── mc ──►┘          ║ ║
+         │ ╚══════ ckp/ckn (CML clock) ═════════╝ ║
+         └──────── nbias (CML tail bias) ─────────┘
 bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkbuf, divbuf,
      and gives vtemp (oscillator compensation) and vpre (filter preset level)
 lockdet samples (up or dn) after ref and after div; fcount counts the prescaler for the search
@@ -42,22 +44,25 @@ logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock an
 | bias | constant-gm core, pump reference from a bandgap on R1 units | doc/bias.md |
 | clkbuf, divbuf | differential-to-CMOS buffers | doc/buffers.md |
 | prescaler | the letter's divide-by-4/5 counter | doc/prescaler.md |
-| pcounter, scounter, retime | TSPC program and swallow counters, retiming on the oscillator clock | doc/divider.md |
+| pcounter, scounter, retime | TSPC program and swallow counters, retiming by CML latches on divbuf's CML clock | doc/divider.md |
 | fcount | 11-bit gated frequency counter, TSPC low bits and static upper bits | doc/divider.md |
 | rtl/ | the logic: sequencer, band search, lock monitor, registers | doc/logic.md |
 | model/ | real-number models (model/rnm/), the loop budget (model/budget.py) | doc/logic.md |
 
 The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
 device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The cells
-vco, capbank, pfd, cp, lf, bias, lockdet, retime, fcount, pcounter and scounter are drawn with wires
-by tools/schematic/draw.py from a short description in cells/drawing/, and each .sch says so in its
-first text line; edit the description and draw again. clkbuf, divbuf and the prescaler are not
-redrawn yet and are still grids joined by net labels.
+vco, capbank, pfd, cp, lf, bias, lockdet, divbuf, retime, fcount, pcounter and scounter are drawn
+with wires by tools/schematic/draw.py from a short description in cells/drawing/, and each .sch
+says so in its first text line; edit the description and draw again. clkbuf and the prescaler are
+not redrawn yet and are still grids joined by net labels.
 
-Three ports differ from the plan's block table. clkbuf and divbuf take their bias currents through
+A few ports differ from the plan's block table. clkbuf and divbuf take their bias currents through
 ports of their own (ibuf and idiv), bias has a separate idiv output for divbuf, and the loop has a
 PFD enable (pfd_en) apart from en, so that the pump stays off while preset holds the filter and
-the logic can enable it when preset is released.
+the logic can enable it when preset is released. divbuf also brings out nbias, its CML tail
+reference, which biases retime's CML latches, and retime takes clk (divbuf's CMOS output, the
+prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so its port list is
+`d pre clk ckp ckn nbias q copy vdd vss` (doc/divider.md).
 
 ## Results
 
