@@ -2,7 +2,9 @@
 # Divider bench: both moduli, the retime windows and the frequency count
 
 import argparse
+import resource
 import sys
+import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +44,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     options = parser.parse_args()
+    started = clock.time()
 
     try:
         setup = decks.environment("divider")
@@ -77,6 +80,11 @@ def main():
         print(f"divider: {error}", file=sys.stderr)
         return 1
     figures["count_cycles"] = COUNT_CYCLES
+
+    # bench cost
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_minutes"] = (clock.time() - started) / 60
+    figures["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
