@@ -195,29 +195,41 @@ best-case passives'). The compensation varactor was sized at the three corners, 
 
 ## Divider
 
-Command: the one above with BENCH = divider, on the cells of commit bd6d42c, on 2026-12-22 (the
-prescaler, pcounter, scounter, retime and fcount on their schematics, at 2.4 GHz and N = 32 and 31).
-
-These figures are from the CMOS retime. The divider and push benches have not been run at the
-crossings on the CML retime (divbuf in the divider bench, the windows at three frequencies), so
-the item divider-crossings stands on the pending list.
+Command: `signoff sim benches/crossings.toml divider --corner CROSSING --out build/cross-div-CROSSING`,
+one crossing at a time, on the cells of commit 546815a (divbuf with its third CML stage and the
+CML retime), on 2026-12-23. These are hand runs of the schematics with their estimated wire loads,
+outside CI. The bench drives divbuf from the tank stand-in and prints the windows of retime's first
+flip-flop and of its CML master at 2.4 GHz, 2.0 GHz (N = 32) and 1.9375 GHz (N = 31), as the
+divider's document gives them under Timing margins. Each window pair is in ps, after the sampling
+edge and then before it.
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | n32_errors (row divider_n32) | 0 | 0 | 0 | 0 | 0 | yes |
 | n31_errors (row divider_n31) | 0 | 0 | 0 | 0 | 0 | yes |
-| periods_checked (row divider_periods) | at least 64 | 65 | 65 | 65 | 65 | yes |
-| retime_after_ps | | 246 | 178 | 250 | 154 | |
-| retime_before_ps | | 107 | 221 | 129 | 245 | |
+| periods_checked (row divider_periods) | at least 64 | 66 | 66 | 66 | 66 | yes |
+| first_after_ps_2g4, first_before_ps_2g4 | | 257, 96 | 180, 217 | 250, 116 | 159, 242 | |
+| first_after_ps_2g0, first_before_ps_2g0 | | 280, 173 | 182, 316 | 275, 204 | 160, 329 | |
+| first_after_ps_1g94, first_before_ps_1g94 | | 311, 181 | 187, 314 | 305, 210 | 175, 339 | |
+| window_after_ps_2g4, window_before_ps_2g4 | | 296, 65 | 229, 159 | 310, 63 | 168, 227 | |
+| window_after_ps_2g0, window_before_ps_2g0 | | 304, 156 | 228, 244 | 326, 127 | 166, 312 | |
+| window_after_ps_1g94, window_before_ps_1g94 | | 305, 175 | 228, 261 | 327, 145 | 166, 328 | |
 | fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) | 100 (100) | 100 (100) | yes |
-| fcount_narrowest_ps | | 396 | 759 | 636 | 749 | |
+| fcount_narrowest_ps | | 385 | 763 | 633 | 749 | |
 | fcount_power_uw | | 89 | 98 | 89 | 118 | |
+| wall time (CPU time of the five runs) | | 22 min (36 min) | 20 min (38 min) | 19 min (35 min) | 23 min (45 min) | |
 
-Every row is met. The least margin before the next sampling edge is 107 ps at slow_cold, 11 ps
-less than the slow corner's 118 ps. By the divider document's sweep of the lone retime cell, the
-clock-to-div delay grows by about 3 ps at such a margin, so the retiming still takes every edge in
-the right cycle. The narrowest gated pulse into fcount's first stage, 396 ps at slow_cold, is the
-shortest of any condition; the count is still exact.
+Every row is met and fcount counts exactly at the four crossings. The least window is the CML
+master's before its sampling crossing at 2.4 GHz, 65 ps at slow_cold and 63 ps at
+slow_best_passives, against 60 ps at the slow corner. At the two channels the master keeps at
+least 127 ps on either side (slow_best_passives at 2.0 GHz), and both fast crossings keep at
+least 159 ps in every window. The first flip-flop's least window is 96 ps before its clock at
+slow_cold and 2.4 GHz, 15 ps less than at the slow corner. The narrowest gated pulse into fcount,
+385 ps at slow_cold, is again the shortest of any condition. The last crossing ran beside a CI run
+on the same machine, so its times are long.
+
+These figures replace those of the CMOS retime at the crossings, which were taken on commit
+bd6d42c.
 
 ## Bias
 
