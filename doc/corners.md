@@ -231,6 +231,29 @@ on the same machine, so its times are long.
 These figures replace those of the CMOS retime at the crossings, which were taken on commit
 bd6d42c.
 
+### Temperature ends
+
+The retime windows must also hold at both temperature ends of every corner. slow_cold is the slow
+corner at -40 °C, so the table above gives that end. The other ends are `signoff sim
+signoff/pll.toml divider --corner CORNER --at temp=T -j 1` on the cells of commit f51c431, on
+2026-12-23 (hand runs of the schematics, with the bench at 25 steps an input cycle and its count
+gate at 40 ns).
+
+| figure | tt, -40 °C | tt, 125 °C | fast, 125 °C |
+|---|---|---|---|
+| n32_errors, n31_errors | 0, 0 | 0, 0 | 0, 0 |
+| periods_checked | 66 | 66 | 66 |
+| first_after_ps, first_before_ps at 2.4 GHz | 212, 183 | 204, 193 | 151, 250 |
+| window_after_ps, window_before_ps at 2.4 GHz | 222, 160 | 248, 132 | 192, 200 |
+| window_after_ps, window_before_ps at 2.0 GHz | 220, 250 | 249, 218 | 192, 283 |
+| window_after_ps, window_before_ps at 1.9375 GHz | 221, 266 | 248, 235 | 192, 300 |
+| fcount_narrowest_ps | 691 | 728 | 779 |
+| bench_minutes (bench_cpu_minutes) | 11.5 (21.4) | 10.9 (20.4) | 11.1 (21.1) |
+
+Every row is met, and the least window at these ends is 132 ps (tt, 125 °C, before the crossing at
+2.4 GHz). The push bench has not been run at the crossings, so the chain's ps/mV there is still
+listed under divider-crossings.
+
 ## Bias
 
 Command: the one above with BENCH = bias, on the merged cells of the oscillator and bias rework.
