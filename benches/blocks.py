@@ -285,6 +285,23 @@ def share_out(points, jobs):
     return parts
 
 
+def shared_tasks(setup, name, points, jobs, minutes=15, chain=False):
+    """The points shared out over at most jobs decks, and a task that runs each deck."""
+    parts = share_out(points, jobs)
+    tasks = [lambda part=part, number=number: oscillator_points(
+        setup, f"{name}{number}", [points[index] for index in part], minutes, chain) for number, part in enumerate(parts)]
+    return parts, tasks
+
+
+def in_order(parts, found, count):
+    """The results of shared-out decks back in the order of their points."""
+    ordered = [None] * count
+    for part, results_part in zip(parts, found):
+        for index, result in zip(part, results_part):
+            ordered[index] = result
+    return ordered
+
+
 def control_vectors(table):
     """Control-block vectors filled one element at a time; compose reads '0.01 -0.01' as a difference."""
     lines = []
@@ -303,14 +320,8 @@ def oscillator_points(setup, name, points, minutes=15, chain=False, jobs=1):
     that many decks, the longest first, which run side by side.
     """
     if jobs > 1 and len(points) > 1:
-        parts = share_out(points, jobs)
-        found = side_by_side([lambda part=part, number=number: oscillator_points(
-            setup, f"{name}{number}", [points[index] for index in part], minutes, chain) for number, part in enumerate(parts)], jobs)
-        ordered = [None] * len(points)
-        for part, results_part in zip(parts, found):
-            for index, result in zip(part, results_part):
-                ordered[index] = result
-        return ordered
+        parts, tasks = shared_tasks(setup, name, points, jobs, minutes, chain)
+        return in_order(parts, side_by_side(tasks, jobs), len(points))
 
     step_at = COUNT_STOP
     table = {
@@ -1123,6 +1134,7 @@ class Tuning:
     settling: float
     settle_gap: float
     settle_time: float
+    estimated: list = field(default_factory=list)
 
 
 def search_frequency(curves, volts, levels, drift=None):
@@ -1157,19 +1169,83 @@ def settle_all(found, tau):
     return found
 
 
-def tuning_basis(setup):
-    """The basis bands counted at mid-window, one of them long enough to settle."""
+def basis_points(setup):
+    """The basis bands at mid-window, one of them long enough to settle."""
     low, high = setup.window
     middle = np.linspace(low, high, CURVE_POINTS)[CURVE_POINTS // 2]
-    basis = [Point(band, middle, long=band == 8) for band in BASIS_BANDS]
-    return basis, oscillator_points(setup, "tuning_basis", basis)
+    return [Point(band, middle, long=band == 8) for band in BASIS_BANDS]
+
+
+def band_curves(bank, measured, fine_bands, volts):
+    """Every band's curve from the bank fit, with the measured points of the chosen bands in place.
+
+    A chosen band's curve point that was not run is carried on in a straight line from its two
+    nearest measured points, so that its curve keeps one crossing of each target.
+    """
+    residual = bank.fit(measured)
+    curves = np.array([bank.curve(band) for band in range(16)])
+    for band in fine_bands:
+        found = {int(np.argmin(np.abs(volts - volt))): frequency for band_now, volt, frequency in measured if band_now == band}
+        for column, frequency in found.items():
+            curves[band, column] = frequency
+        known = sorted(found)
+        for column in range(volts.size):
+            if column in found or len(known) < 2:
+                continue
+            pair = known[:2] if column < known[0] else known[-2:]
+            share = (volts[column] - volts[pair[0]]) / (volts[pair[1]] - volts[pair[0]])
+            curves[band, column] = found[pair[0]] + share * (found[pair[1]] - found[pair[0]])
+    return curves, residual
+
+
+def lock_voltage(volts, curve):
+    """Where N = 32 locks on a curve, or nan where it cannot."""
+    try:
+        return search.lock_point(volts, curve, 32 * FREF)
+    except search.SearchError:
+        return math.nan
+
+
+def unmeasured(measured, fine_bands, volts):
+    """The chosen bands' curve points that were carried on, not run, as (band, vctrl)."""
+    run = {(band, round(float(volt), 6)) for band, volt, _ in measured}
+    return [(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in run]
+
+
+def window_ends(volts, places, fine_bands, levels):
+    """The window-end points of the chosen bands that the loop figures read, as (band, column).
+
+    A lock point's gain comes from a parabola through the three nearest curve points, and its
+    voltage from the two around it; the search reads the far end of the window only at band 0 or
+    15. Returns None where every end is needed: a lock in a band that was not run, a band error,
+    or a mid level outside the inner points.
+    """
+    last = volts.size - 1
+    if not volts[1] <= levels["mid"] <= volts[last - 1]:
+        return None
+    wanted = set()
+    for place in places:
+        band, vctrl = place["band"], place["vctrl"]
+        if place["band_error"] or band not in fine_bands:
+            return None
+        if vctrl is None:
+            wanted |= {(band, 0), (band, last)}
+            continue
+        nearest = int(np.clip(np.searchsorted(volts, vctrl), 1, last - 1))
+        wanted |= {(band, column) for column in (nearest - 1, nearest + 1) if column in (0, last)}
+    for band in fine_bands:
+        if band == 0:
+            wanted.add((band, last))
+        if band == 15:
+            wanted.add((band, 0))
+    return wanted
 
 
 def tuning(setup, levels, basis, loop_only=False, jobs=1):
     """Tuning curves of every band, fine where the search lands and fitted elsewhere.
 
     With loop_only, the supply steps and the divider chain, which only the ripple budget uses, are
-    left out.
+    left out, and the chosen bands run at the window's ends only where a lock point reads them.
     """
     low, high = setup.window
     volts = np.linspace(low, high, CURVE_POINTS)
@@ -1191,20 +1267,12 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     # run the chosen bands across the window and at the other temperatures
     fine_bands = sorted(set(chosen.values()))
     have = {(band, round(volt, 6)) for band, volt, _ in measured}
-    fine = [Point(band, float(volt)) for band in fine_bands for volt in volts if (band, round(float(volt), 6)) not in have]
+    spanned = volts[1:-1] if loop_only else volts
+    fine = [Point(band, float(volt)) for band in fine_bands for volt in spanned if (band, round(float(volt), 6)) not in have]
     ends = [temp for temp in TEMPERATURE_ENDS if abs(temp - setup.temp) > 1]
     heat = [Point(band, middle, temp=temp) for temp in ends for band in fine_bands]
     results_fine = settle_all(oscillator_points(setup, "tuning_fine", fine + heat, minutes=20, jobs=jobs), tau)
-
-    # fit every band again with the fine points
     measured += [(point.band, point.vctrl, result["frequency"]) for point, result in zip(fine, results_fine[: len(fine)])]
-    residual = bank.fit(measured)
-    curves = np.array([bank.curve(band) for band in range(16)])
-    for band_measured in fine_bands:
-        for band_now, volt, frequency in measured:
-            if band_now == band_measured:
-                curves[band_measured, int(np.argmin(np.abs(volts - volt)))] = frequency
-    print(f"  bank fit: worst miss {residual / 1e6:.2f} MHz over {len(measured)} points", flush=True)
 
     # drift of the chosen bands between this temperature and each end
     at_middle = {band_now: frequency for band_now, volt, frequency in measured if abs(volt - middle) < 1e-6}
@@ -1213,9 +1281,39 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         drift[temp] = {point.band: result["frequency"] - at_middle[point.band]
                        for point, result in zip(heat, results_fine[len(fine):]) if point.temp == temp}
 
+    # find the window ends that the lock points read
+    curves, residual = band_curves(bank, measured, fine_bands, volts)
+
+    def ends_to_run():
+        if not loop_only:
+            return []
+        wanted = window_ends(volts, lock_places(setup, volts, curves, drift, levels), fine_bands, levels)
+        if wanted is None:
+            wanted = {(band, column) for band in fine_bands for column in (0, volts.size - 1)}
+        missing = set(unmeasured(measured, fine_bands, volts))
+        return [Point(band, float(volts[column])) for band, column in sorted(wanted) if (band, float(volts[column])) in missing]
+
+    def single(name, point):
+        return lambda: oscillator_points(setup, name, [point])[0]
+
+    numbers = iter(range(CURVE_POINTS * 16))
+
+    def end_tasks(points):
+        return [single(f"tuning_end{next(numbers)}", point) for point in points]
+
+    def add_ends(points, results):
+        measured.extend((point.band, point.vctrl, result["frequency"]) for point, result in zip(points, settle_all(results, tau)))
+        return band_curves(bank, measured, fine_bands, volts)
+
     # pushing, buffer delays and the capacitance at vctrl where N = 32 locks; the supply steps
     # run long, since the ripple's half period leaves the bias time to settle
     band = chosen[32]
+    extra = ends_to_run()
+    if extra and not volts[1] <= lock_voltage(volts, curves[band]) <= volts[-2]:
+        # run the ends first where the N = 32 lock lies beyond the inner points, since the lock
+        # runs need its voltage
+        curves, residual = add_ends(extra, side_by_side(end_tasks(extra), jobs))
+        extra = ends_to_run()
     try:
         lock = round(search.lock_point(volts, curves[band], 32 * FREF), 3)
     except search.SearchError as error:
@@ -1224,13 +1322,21 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=VCTRL_STEP)]
     supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
     chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
-    def single(name, point):
-        return lambda: oscillator_points(setup, name, [point])[0]
     tasks = [single(f"tuning_lock{index}", point) for index, point in enumerate(around)]
     if not loop_only:
         tasks = [*(single(f"tuning_supply{index}", point) for index, point in enumerate(supplied)),
                  lambda: oscillator_points(setup, "tuning_chain", chained, chain=True), *tasks]
+    tasks += end_tasks(extra)
     ran = side_by_side(tasks, jobs)
+    ran, ran_ends = ran[: len(ran) - len(extra)], ran[len(ran) - len(extra):]
+    if extra:
+        curves, residual = add_ends(extra, ran_ends)
+
+    # run any end that a moved lock point now reads
+    while extra := ends_to_run():
+        curves, residual = add_ends(extra, side_by_side(end_tasks(extra), jobs))
+    print(f"  bank fit: worst miss {residual / 1e6:.2f} MHz over {len(measured)} points", flush=True)
+
     flat, stepped = settle_all(ran[-2:], tau)
     try:
         cvctrl = charge.step_capacitance(*stepped["charge_waves"], VCTRL_STEP, COUNT_STOP, flat=flat["charge_waves"])
@@ -1244,6 +1350,7 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         clkbuf_sensitivity=math.nan, divider_sensitivity=math.nan, divider_delay=math.nan, clkbuf_delay=flat["clkbuf_delay"],
         amplitude=flat["amplitude"], common_mode=flat["common_mode"], frequency=flat["frequency"],
         settling=reference["final_drift"], settle_gap=gap, settle_time=tau,
+        estimated=unmeasured(measured, fine_bands, volts),
     )
     if loop_only:
         return tuned
@@ -1284,11 +1391,15 @@ def measure(setup, noise=True, loop_only=False, jobs=1):
     notes = []
     started = clock.time()
 
-    # run the static blocks beside the oscillator's basis bands
-    tasks = [lambda: tuning_basis(setup), lambda: filter_values(setup), lambda: preset_levels(setup), lambda: pump(setup)]
+    # run the static blocks beside the oscillator's basis bands, the basis decks first
+    points = basis_points(setup)
+    parts, tasks = shared_tasks(setup, "tuning_basis", points, jobs)
+    tasks += [lambda: filter_values(setup), lambda: preset_levels(setup), lambda: pump(setup)]
     if not loop_only:
         tasks += [lambda: pfd_overlap(setup)[0], lambda: lockdet_delay(setup, 0.0)]
-    basis, filter_, levels, pumped, *timing = side_by_side(tasks, jobs)
+    ran = side_by_side(tasks, jobs)
+    basis = points, in_order(parts, ran[: len(parts)], len(points))
+    filter_, levels, pumped, *timing = ran[len(parts):]
     if not levels["selectable"]:
         low, high = setup.window
         levels["low"], levels["high"] = low, high
@@ -1342,40 +1453,55 @@ def write_parameters(path, blocks):
         f"Fitted by benches/blocks.py at {setup.corner} ({setup.vdd} V, {setup.temp:g} C) from transistor runs of every block.",
         f"Bands {', '.join(str(band) for band in blocks.tuning.measured_bands)} are measured across the window; "
         f"the others come from a fit of 1/f^2 to the bank bits (worst miss {blocks.tuning.residual / 1e6:.2f} MHz).",
+        *(f"Band {band} at {volt:.3f} V is carried on from its nearest measured points, not measured."
+          for band, volt in blocks.tuning.estimated),
         *blocks.notes,
     ]
     params.write(path, parameters(blocks), comments)
     return path
 
 
-def lock_points(blocks):
+def lock_places(setup, volts, curves, drift, levels):
     """Where lock can fall at this temperature: the band that the search picks here or at either
-    temperature end, for N = 31 and 32, with the gain and pump current there."""
+    temperature end, for N = 31 and 32. A band that holds no lock here has vctrl None and the reason."""
+    places = []
+    for ratio in (31, 32):
+        for temp in [setup.temp, *drift]:
+            shift = None
+            if temp in drift:
+                shifts = drift[temp]
+                bands = sorted(shifts)
+                shift = lambda band, shifts=shifts, bands=bands: float(np.interp(band, bands, [shifts[b] for b in bands]))
+            band, error = search.search(search_frequency(curves, volts, levels, shift), ratio)
+            place = {"label": f"N = {ratio}, band {band} searched at {temp:g} C", "ratio": ratio, "temp": temp,
+                     "band": band, "band_error": error, "vctrl": None, "reason": ""}
+            if not error:
+                try:
+                    place["vctrl"] = search.lock_point(volts, curves[band], ratio * FREF)
+                except search.SearchError as reason:
+                    place["reason"] = str(reason)
+            places.append(place)
+    return places
+
+
+def lock_points(blocks):
+    """Where lock can fall at this temperature, with the gain and pump current there."""
     setup, tuned = blocks.setup, blocks.tuning
     found = []
-    for ratio in (31, 32):
-        for temp in [setup.temp, *tuned.drift]:
-            drift = None
-            if temp in tuned.drift:
-                shifts = tuned.drift[temp]
-                bands = sorted(shifts)
-                drift = lambda band, shifts=shifts, bands=bands: float(np.interp(band, bands, [shifts[b] for b in bands]))
-            band, error = search.search(search_frequency(tuned.curves, tuned.volts, blocks.levels, drift), ratio)
-            label = f"N = {ratio}, band {band} searched at {temp:g} C"
-            if error:
-                raise SimulationError(f"{label}: band_error")
-            try:
-                vctrl = search.lock_point(tuned.volts, tuned.curves[band], ratio * FREF)
-            except search.SearchError as error_text:
-                if temp == setup.temp:
-                    raise SimulationError(f"{label}: no lock: {error_text}") from None
-                # a band that no longer holds its target belongs to row band_temperature_hold
-                print(f"  {label} holds no lock at {setup.temp:g} C ({error_text}); left out", flush=True)
-                continue
-            up, down = pump_at(blocks, vctrl)
-            found.append({"label": label, "ratio": ratio, "band": band, "vctrl": vctrl,
-                          "kvco": search.slope(tuned.volts, tuned.curves[band], vctrl), "icp": (up + down) / 2,
-                          "measured_band": band in tuned.measured_bands})
+    for place in lock_places(setup, tuned.volts, tuned.curves, tuned.drift, blocks.levels):
+        label, band, vctrl = place["label"], place["band"], place["vctrl"]
+        if place["band_error"]:
+            raise SimulationError(f"{label}: band_error")
+        if vctrl is None:
+            if place["temp"] == setup.temp:
+                raise SimulationError(f"{label}: no lock: {place['reason']}")
+            # a band that no longer holds its target belongs to row band_temperature_hold
+            print(f"  {label} holds no lock at {setup.temp:g} C ({place['reason']}); left out", flush=True)
+            continue
+        up, down = pump_at(blocks, vctrl)
+        found.append({"label": label, "ratio": place["ratio"], "band": band, "vctrl": vctrl,
+                      "kvco": search.slope(tuned.volts, tuned.curves[band], vctrl), "icp": (up + down) / 2,
+                      "measured_band": band in tuned.measured_bands})
     return found
 
 

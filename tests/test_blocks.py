@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -262,3 +263,79 @@ def test_held_nodes(tmp_path):
     path.write_text(".ic v(xprescaler.a) = high\n")
     with pytest.raises(blocks.SimulationError):
         blocks.held_nodes(path, ("xprescaler.",))
+
+
+def fake_oscillator(law, ran):
+    """Stand-in for the oscillator runs, from a tuning law; records every point it runs."""
+    def oscillator_points(setup, name, points, minutes=15, chain=False, jobs=1):
+        found = []
+        for point in points:
+            ran.append((name, point.band, round(point.vctrl, 6), point.temp))
+            frequency = law(point.band, point.vctrl, setup.temp if point.temp is None else point.temp)
+            found.append({"frequency": frequency, "drift": 0.0, "settled": frequency, "final_drift": 0.0,
+                          "amplitude": 0.8, "common_mode": 0.45, "clkbuf_delay": 30e-12, "divider_delay": 280e-12,
+                          "charge_waves": ()})
+        return found
+    return oscillator_points
+
+
+def staged_tuning(monkeypatch, shift, loop_only):
+    def law(band, vctrl, temp):
+        # an LC bank: 1/f^2 falls by the same step for every band and rises with vctrl
+        inverse = 2.5e-19 - 4.25e-21 * (band - 8) + 2e-20 * (vctrl - 0.6)
+        return (1 + shift / 2.0e9) / math.sqrt(inverse) - 2e3 * (temp - 27)
+
+    ran = []
+    monkeypatch.setattr(blocks, "oscillator_points", fake_oscillator(law, ran))
+    monkeypatch.setattr(blocks.charge, "step_capacitance", lambda *args, **kwargs: 1.8e-12)
+    setup = blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path("."))
+    points = blocks.basis_points(setup)
+    basis = points, blocks.oscillator_points(setup, "tuning_basis", points)
+    levels = {"mid": 0.6, "low": 0.3, "high": 0.9}
+    tuned = blocks.tuning(setup, levels, basis, loop_only=loop_only, jobs=2)
+    measured = SimpleNamespace(setup=setup, tuning=tuned, levels=levels,
+                               pump={"volts": tuned.volts, "up": np.full(5, 800e-6), "down": np.full(5, 800e-6)})
+    return tuned, blocks.lock_points(measured), ran
+
+
+@pytest.mark.parametrize("shift, ends", [(0.0, []), (8e6, [(4, 0.9), (8, 0.9)])])
+def test_loop_only_runs_the_window_ends_that_a_lock_reads(monkeypatch, shift, ends):
+    print(f"lock points {shift / 1e6:.0f} MHz off mid-window: loop_only runs the ends {ends} and no other")
+    full, full_points, full_ran = staged_tuning(monkeypatch, shift, loop_only=False)
+    short, short_points, short_ran = staged_tuning(monkeypatch, shift, loop_only=True)
+    run_ends = sorted((band, vctrl) for name, band, vctrl, temp in short_ran if vctrl in (0.3, 0.9))
+    assert run_ends == ends
+    assert len(short_ran) < len(full_ran) - 2
+    assert short.lock_vctrl == full.lock_vctrl and short.lock_band == full.lock_band
+    assert [point["label"] for point in short_points] == [point["label"] for point in full_points]
+    for mine, theirs in zip(short_points, full_points):
+        assert mine["vctrl"] == pytest.approx(theirs["vctrl"], abs=1e-9)
+        assert mine["kvco"] == pytest.approx(theirs["kvco"], rel=1e-9)
+    assert len(short.estimated) == 2 * len(short.measured_bands) - len(ends)
+
+
+def test_window_ends_follow_each_lock():
+    print("a lock's gain reads its three nearest points; a lock outside the chosen bands asks for every end")
+    volts = np.linspace(0.3, 0.9, 5)
+    levels = {"mid": 0.6}
+
+    def place(band, vctrl, error=False):
+        return {"band": band, "vctrl": vctrl, "band_error": error}
+    assert blocks.window_ends(volts, [place(7, 0.585), place(11, 0.668)], [7, 11], levels) == {(11, 4)}
+    assert blocks.window_ends(volts, [place(7, 0.40)], [7], levels) == {(7, 0)}
+    assert blocks.window_ends(volts, [place(7, None)], [7], levels) == {(7, 0), (7, 4)}
+    assert blocks.window_ends(volts, [place(0, 0.5)], [0], levels) == {(0, 4)}
+    assert blocks.window_ends(volts, [place(9, 0.5)], [7], levels) is None
+    assert blocks.window_ends(volts, [place(7, 0.5, error=True)], [7], levels) is None
+    assert blocks.window_ends(volts, [place(7, 0.5)], [7], {"mid": 0.35}) is None
+
+
+def test_band_curves_carry_a_chosen_band_on_to_its_ends():
+    print("a chosen band's ends that were not run follow its nearest measured points in a line")
+    volts = np.linspace(0.3, 0.9, 5)
+    law = lambda band, volt: 2.0e9 + 17e6 * (band - 8) - 80e6 * (volt - 0.6)  # noqa: E731
+    measured = [(band, 0.6, law(band, 0.6)) for band in (0, 1, 2, 4, 8, 15)]
+    measured += [(7, volt, law(7, volt)) for volt in volts[1:4]]
+    curves, _ = blocks.band_curves(blocks.BankModel(volts), measured, [7], volts)
+    assert curves[7] == pytest.approx([law(7, volt) for volt in volts], rel=1e-12)
+    assert blocks.unmeasured(measured, [7], volts) == [(7, 0.3), (7, 0.9)]

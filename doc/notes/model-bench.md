@@ -37,13 +37,15 @@ took. In a hand run at tt (band 9, 0.6 V, the first-cut oscillator) a 5 ps and a
 The tuning curves are measured in three steps, which keeps a corner condition near 10 minutes of
 one core:
 
-1. Bands 0, 1, 2, 4, 8 and 15 at mid-window. Band 8 runs to 140 ns, and every count is carried to
+1. Bands 0, 1, 2, 4, 8 and 15 at mid-window, shared over the bench's ngspice runs. Band 8 runs to 140 ns, and every count is carried to
    its settled frequency from it (see the note on oscillator settling). 1/f² is fitted as a
    varactor term at each vctrl plus one term for each bank bit, and the search rule is run on the
    fit for N = 31 and 32.
 2. The two chosen bands at five points from 0.3 V to vdd - 0.3 V, and at mid-window at each
    temperature end. The fit is repeated with these points. The chosen bands keep their measured
-   curves, and the other bands take the fit's.
+   curves, and the other bands take the fit's. With `--loop-only` the chosen bands run at the
+   three inner points first, and a window end runs only where a lock point's gain or voltage
+   reads it (see the note on the model bench's cost).
 3. The N = 32 band at its lock point: the supply stepped by ±12 mV for 140 ns (pushing from the
    last 20 ns, clkbuf's delay over the whole run), vctrl stepped by 20 mV against an unstepped run
    (capacitance at vctrl), and two short runs at ±12 mV with divbuf driving the prescaler
