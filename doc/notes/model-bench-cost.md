@@ -102,7 +102,9 @@ reading the saved waveforms of the before runs again with another window. None o
 | the divider chain runs ended at the count (37.6 ns) | waveforms of model at tt | too few retime edges. From 49 ns on, the sensitivity stays at -0.0785 ps/mV, which would save about 6 s |
 | a 5 ps largest step in the impulse-sensitivity run | hand run, tt, 27 °C | about half the time, but the rms sensitivity moved by 2.4 % and its mean, which sets the flicker upconversion, by half |
 
-Basis band 15 was kept without a run. It is the only point that overdetermines the bank bits at
+The inner points could run in two stages as well, so that a band whose lock lies above 0.6 V skips
+its 0.45 V point (band 11 at tt). That saves one point at some conditions for one more round of
+wall time, and it was not done. Basis band 15 was kept without a run. It is the only point that overdetermines the bank bits at
 mid-window, and leaving it out would move the fit of the upper bands that the search reads.
 
 The full model bench therefore costs the same CPU time as before and saves only the wall time of
