@@ -44,13 +44,24 @@ LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for p
 # The oscillator's frequency drifts for tens of nanoseconds after it starts, while its varactor
 # bias settles, so the fit counts late in each run. The cycle runs start with the oscillator's
 # bias held where a long oscillator run left it, and wait less; a power-up start cannot be held
-# and waits longer. The free runs that set the cycle start span the first half of the cycle
-# window, to save time.
+# and waits longer.
 FIT_FROM, FIT_STOP = 30e-9, 50e-9
 OSCILLATOR_RUN = 150e-9
 CYCLE_WAIT = 40e-9
 POWER_UP_WAIT = 90e-9
-FREE_PERIODS = 5
+
+# The free runs that set the cycle start count two reference periods after the wait when the
+# oscillator's bias is held, and end just after them. The held bias still settles for some tens
+# of nanoseconds, so a longer count reads a few tens of ppm higher, well inside what the start
+# needs. A power-up start drifts far more, so its free runs count five periods and run on one more.
+FREE_PERIODS = 2
+FREE_TAIL = 2e-9
+POWER_UP_PERIODS = 5
+POWER_UP_TAIL = 16e-9
+
+# The cycle run ends a quarter period after its tenth divider period, which leaves room for a
+# divider that ends that period late.
+CYCLE_TAIL = 4e-9
 
 # Each fit run then steps vctrl up and back down for the charge at vctrl. The step's slow part
 # settles within about 10 ns at tt, and two equal spans cancel the bias's own drift.
@@ -67,6 +78,12 @@ RUNNING = threading.BoundedSemaphore(SLOTS)
 
 MODEL = "model/rnm/rnm.f"
 MODEL_RELEASE = 0.5e-6
+
+# The loop model's step run has no supply ripple, and the logic leaves the loop alone when it flags
+# lock, so neither pushing nor the lock detector's delay moves the step response. Their decks are
+# skipped, and the parameter file carries stand-ins: no pushing, and the overlap plus 1 ns for the
+# lock detector, as the block measurements take where a netlist has no lock detector.
+LOCKDET_STAND_IN = 1e-9
 
 LEVELS = ["spice/pll.spice", "spice/divider.spice", "benches/drivers.spice", "benches/loop_fit.sp", "benches/loop_charge.sp", "benches/loop_settle.sp", "benches/loop_cycles.sp"]
 
@@ -278,7 +295,11 @@ def release_time(time, columns, vdd):
 
 
 def model_parameters(setup):
-    """The loop model's parameters, measured at this corner by the block measurements."""
+    """The loop model's parameters, measured at this corner by the block measurements.
+
+    Only what acts on the step response is measured: what the loop equations use, the detector's
+    overlap and the divider chain's delay.
+    """
     try:
         from benches import blocks
     except ImportError as error:
@@ -289,13 +310,40 @@ def model_parameters(setup):
     with RUNNING:
         started = clock.time()
         try:
-            measured = blocks.measure(blocks.environment_setup(folder), noise=False)
+            block_setup = blocks.environment_setup(folder)
+            measured = blocks.measure(block_setup, noise=False, loop_only=True)
+            step_timing(blocks, block_setup, measured)
             path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
         except blocks.SimulationError as error:
             raise SimulationError(f"the block measurements failed: {error}") from None
         WALL["blocks"] = clock.time() - started
     print(f"  block measurements: {WALL['blocks'] / 60:.1f} minutes", flush=True)
     return Path(path)
+
+
+def step_timing(blocks, setup, measured):
+    """Add the detector's overlap and the divider chain's delay to a loop-only block measurement.
+
+    The chain runs as in the full measurement, at the lock point with the supply stepped up and
+    down, so the divider's delay comes out the same.
+    """
+    tuned = measured.tuning
+
+    # measure the detector's overlap
+    measured.overlap = blocks.pfd_overlap(setup)[0]
+
+    # time the divider chain at the lock point
+    chained = [blocks.Point(tuned.lock_band, tuned.lock_vctrl, supply_step=step, extend=True)
+               for step in (blocks.SUPPLY_STEP, -blocks.SUPPLY_STEP)]
+    plus, minus = blocks.oscillator_points(setup, "tuning_chain", chained, chain=True)
+    tuned.divider_delay = (plus["divider_delay"] + minus["divider_delay"]) / 2
+
+    # fill in what the step run does not use
+    tuned.pushing = 0.0
+    measured.lockdet = measured.overlap + LOCKDET_STAND_IN
+    measured.notes.append("push and lockdet_delay are stand-ins, not measured (0, and the overlap plus 1 ns); "
+                          "the loop bench's step run has no supply ripple and does not act on the lock flag")
+    print(f"  step timing: overlap {measured.overlap * 1e12:.0f} ps, divider delay {tuned.divider_delay * 1e12:.0f} ps", flush=True)
 
 
 def locking_state():
@@ -333,6 +381,13 @@ def clock_frequency(time, columns, vdd, start, stop):
     if found.size < 10 or found[-1] - found[0] < 0.9 * (stop - start):
         raise MeasureError(f"the output clock did not run from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
     return (found.size - 1) / (found[-1] - found[0])
+
+
+def period_drift(time, columns, vdd, start, periods, target_hz):
+    """Change of the clock's frequency from the first to the last reference period of a window, in ppm of target_hz."""
+    first = clock_frequency(time, columns, vdd, start, start + 1 / FREF)
+    last = clock_frequency(time, columns, vdd, start + (periods - 1) / FREF, start + periods / FREF)
+    return (last - first) / target_hz * 1e6
 
 
 def held_operating_point(folder):
@@ -398,8 +453,8 @@ def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
 def cycles(options, setup, vfit, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
-    Two free runs of the whole loop with the detector off, side by side, span the first half of
-    the cycle window at control voltages just below and above the fit's lock voltage. Their secant
+    Two free runs of the whole loop with the detector off, side by side, count the first periods
+    of the cycle window at control voltages just below and above the fit's lock voltage. Their secant
     gives the start, and their divider edges, interpolated to it, place the reference. Every run
     is held at the operating point of one short start run, because another operating point moves
     the divider's edges, and at the oscillator's settled bias.
@@ -409,8 +464,8 @@ def cycles(options, setup, vfit, slope):
     with ThreadPoolExecutor(max_workers=1) as pool:
         oscillator = pool.submit(settled_oscillator, setup, options.band, vfit)
         for aid in CONVERGENCE + [POWER_UP]:
-            wait = POWER_UP_WAIT if aid == POWER_UP else CYCLE_WAIT
-            window = (wait, wait + FREE_PERIODS / FREF)
+            wait, periods, tail = (POWER_UP_WAIT, POWER_UP_PERIODS, POWER_UP_TAIL) if aid == POWER_UP else (CYCLE_WAIT, FREE_PERIODS, FREE_TAIL)
+            window = (wait, wait + periods / FREF)
             try:
                 # find one operating point, with a strong shunt where nothing else converges
                 held = ""
@@ -419,14 +474,16 @@ def cycles(options, setup, vfit, slope):
                     held = held_operating_point(setup["dir"] / "cycles_start") + oscillator.result()
 
                 # run free over the window below and above the fit's lock voltage
-                runs = side_by_side(lambda item: free_run(options, setup, f"cycles_free{item[0]}", item[1], window[1] + 16e-9, aid, held),
+                runs = side_by_side(lambda item: free_run(options, setup, f"cycles_free{item[0]}", item[1], window[1] + tail, aid, held),
                                     enumerate(volts))
             except SimulationError:
                 continue
             hertz = [clock_frequency(time, columns, vdd, *window) for time, columns in runs]
             vstart, gain = loop_measure.secant_start(volts, hertz, target_hz, slope)
             errors = [(found / target_hz - 1) * 1e6 for found in hertz]
-            print(f"  free runs: {errors[0]:.0f} ppm at {volts[0]:.3f} V, {errors[1]:.0f} ppm at {volts[1]:.3f} V, start at {vstart:.3f} V", flush=True)
+            drift = float(np.mean([period_drift(time, columns, vdd, wait, periods, target_hz) for time, columns in runs]))
+            print(f"  free runs: {errors[0]:.0f} ppm at {volts[0]:.3f} V, {errors[1]:.0f} ppm at {volts[1]:.3f} V, start at {vstart:.3f} V, "
+                  f"drift {drift:.0f} ppm over the window", flush=True)
 
             # place the reference ahead of the first divider edge of the window, interpolated to the start
             div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
@@ -441,7 +498,7 @@ def cycles(options, setup, vfit, slope):
             tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 
             # run ten cycles from that edge with the same aid
-            stop = target + 10.5 / FREF
+            stop = target + 10 / FREF + CYCLE_TAIL
             params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
                       "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
             try:
@@ -450,7 +507,7 @@ def cycles(options, setup, vfit, slope):
                 continue
             whole = np.interp(vfit, volts, hertz)
             figures = {"vstart_v": vstart, "vfit_v": vfit, "free_low_error_ppm": errors[0], "free_high_error_ppm": errors[1],
-                       "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6,
+                       "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6, "free_drift_ppm": drift,
                        "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
             return setup["dir"] / "cycles" / "cycles.txt", target, figures
         raise SimulationError("the cycle runs failed with every convergence aid")
