@@ -4,7 +4,7 @@
 * each point every band is visited in Gray order, forwards and backwards in turn, so that one band
 * bit toggles at a time and vctrl steps only at the band where the last pass ended. The band after
 * the band3 toggle in the middle of each pass gets extra time, because its plates settle slowest.
-.param points=5 start=150n hold=36n dwell=12n extra=24n
+.param points=5 start=150n hold=30n dwell=10n extra=18n
 .param pass={hold+16*dwell+extra} stop={start+points*pass-hold}
 .param vlow=0.3 step={(vdd-0.6)/(points-1)}
 .csparam stop={stop}
@@ -90,7 +90,8 @@ foreach temperature $corner -40 125
     set half = "$&halfsupply"
     set temp = $temperature
     * Start with a 1 ps step: with 10 ps the first step failed to converge at some vctrl values.
-    tran 1p $stoptime 0 10p
+    * The 20 ps steps read the tank 0.5 % low at 2 GHz, and the measurement undoes this warping.
+    tran 1p $stoptime 0 20p
     let vd = v(lp) - v(ln)
     let band = 8 * (v(band3) gt $half) + 4 * (v(band2) gt $half) + 2 * (v(band1) gt $half) + (v(band0) gt $half)
     wrdata vco_t$temperature vd v(vsrc) band i(bctl) i(vdd) v(tsense)

@@ -26,7 +26,12 @@ def tuning(band, vctrl, temperature, low=1.80e9, drift=0.0):
 CVCTRL = 1.5e-12
 
 
-def write_run(path, temperature, law, skip=None, count=5):
+def trapezoidal(f, step):
+    """Frequency that the trapezoidal rule gives a tank at f."""
+    return np.arctan(np.pi * f * step) / (np.pi * step)
+
+
+def write_run(path, temperature, law, skip=None, count=5, ripple=0.0):
     """One run of the bench's schedule with a sine of the law's frequency in each dwell.
 
     vctrl is held at each point in turn while every band is visited in Gray order, forwards and backwards.
@@ -45,12 +50,14 @@ def write_run(path, temperature, law, skip=None, count=5):
         if (band, point) == skip:
             continue
         time = start + np.arange(samples) * STEP
-        f = law(band, points[point], temperature)
+        f = trapezoidal(law(band, points[point], temperature), STEP)
         vd = 0.6 * np.sin(phase + 2 * np.pi * f * (time - start))
-        phase += 2 * np.pi * f * DWELL
-        # the source delivers C dV in the first three samples of a step
+
+        # the source delivers C dV in the first three samples of a step, plus a ripple at the tank
         charge = np.zeros(samples)
         charge[:3] = -CVCTRL * (points[point] - points[previous]) / (3 * STEP)
+        charge += ripple * np.cos(phase + 2 * np.pi * f * (time - start))
+        phase += 2 * np.pi * f * DWELL
         previous = point
         rows.append(np.column_stack([time, vd, np.full(samples, points[point]), np.full(samples, band),
                                      charge, np.full(samples, -4e-3), np.full(samples, temperature)]))
@@ -178,3 +185,22 @@ def test_garbled_file(tmp_path):
     (tmp_path / "vco_t27").write_text("time vd\n0 1\n1e-9 oops\n")
     with pytest.raises(waves.MeasureError):
         run(tmp_path)
+
+
+def test_trapezoidal_warping_undone():
+    print("checking that the frequency read from a 20 ps trapezoidal run is carried back to the tank's")
+    true = 2.1e9
+    time = np.arange(0, 5e-9, STEP)
+    vd = np.sin(2 * np.pi * trapezoidal(true, STEP) * time + 0.3)
+    read = vco.frequency(time, vd, 0, 5e-9)
+    assert read == pytest.approx(true, rel=2e-5)
+    assert trapezoidal(true, STEP) < 0.995 * true
+
+
+def test_vctrl_charge_ripple_averaged(tmp_path):
+    print("checking that a ripple at the tank frequency in the vctrl current does not move cvctrl")
+    for temperature, count in ((27, 5), (-40, 3), (125, 3)):
+        write_run(tmp_path / f"vco_t{temperature}", temperature, tuning, count=count, ripple=1e-3)
+    figures = run(tmp_path)
+    assert figures["cvctrl_min_ff"] == pytest.approx(CVCTRL * 1e15, rel=0.04)
+    assert figures["cvctrl_max_ff"] == pytest.approx(CVCTRL * 1e15, rel=0.04)

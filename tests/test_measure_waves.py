@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches.measure.waves import MeasureError, crossings, edges, read
+from benches.measure.waves import MeasureError, average, crossings, edges, read, unwarped
 
 
 def test_crossing_interpolates_both_directions():
@@ -50,3 +50,21 @@ def test_reader_rejects_bad_files(tmp_path):
     backwards.write_text("time v(a)\n1 0\n0 1\n")
     with pytest.raises(MeasureError):
         read(backwards)
+
+
+def test_average_weights_by_time():
+    print("checking that the supply current is averaged over time, not over samples")
+    time = np.concatenate([np.linspace(0, 1e-9, 101), np.linspace(1.1e-9, 2e-9, 10)])
+    values = np.where(time < 1e-9, 1.0, 3.0)
+    assert np.mean(values) < 1.3
+    assert average(time, values) == pytest.approx(2.0, abs=0.06)
+
+
+def test_mixed_steps_unwarped_by_their_rms():
+    print("checking that a mixed trapezoidal step is taken as its time-weighted rms")
+    true = 2.1e9
+    steps = np.array([10e-12] * 50 + [20e-12] * 25)
+    rms = np.sqrt(np.sum(steps**3) / np.sum(steps))
+    read = np.arctan(np.pi * true * rms) / (np.pi * rms)
+    assert unwarped(read, steps) == pytest.approx(true, rel=1e-9)
+    assert unwarped(read, np.full(10, 10e-12)) < true

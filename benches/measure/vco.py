@@ -39,12 +39,18 @@ def grid(vdd, count):
 
 
 def frequency(time, vd, start, stop):
-    """Mean frequency of the rising zero crossings between start and stop."""
+    """Mean frequency of the rising zero crossings between start and stop, unwarped."""
     inside = (time >= start) & (time <= stop)
     rises = waves.crossings(time[inside], vd[inside], 0.0, True)
     if rises.size < LEAST_PERIODS + 1:
         return None
-    return (rises.size - 1) / (rises[-1] - rises[0])
+    counted = (rises.size - 1) / (rises[-1] - rises[0])
+
+    # undo the trapezoidal rule's warping with the steps the run took between the crossings
+    spanned = time[inside]
+    first = max(np.searchsorted(spanned, rises[0]) - 1, 0)
+    last = np.searchsorted(spanned, rises[-1]) + 1
+    return waves.unwarped(counted, np.diff(spanned[first:last]))
 
 
 def intervals(time, band, point):
@@ -95,16 +101,17 @@ def sweep(path, vdd):
         entry = {
             "f": f,
             "swing": 0.5 * (vd[inside].max() - vd[inside].min()),
-            "current": -float(np.mean(supply_current[inside])),
+            "current": -waves.average(time[inside], supply_current[inside]),
             "cap": None,
         }
-        first = max(np.searchsorted(time, start) - 1, 0)
-        final = np.searchsorted(time, stop)
+        # Take the charge between the readings before and after a step, each as its mean over the
+        # window, because the charge ripples at the tank frequency.
+        held = waves.average(time[inside], charge[inside])
         if last is not None and last[0] == b and last[1] != p:
             step = points[p] - points[last[1]]
-            entry["cap"] = (points[p] + points[last[1]]) / 2, -(charge[final] - charge[first]) / step
+            entry["cap"] = (points[p] + points[last[1]]) / 2, -(held - last[2]) / step
         table[(b, p)] = entry
-        last = (b, p)
+        last = (b, p, held)
     missing = [(b, p) for b in range(BANDS) for p in range(count) if (b, p) not in table]
     if missing:
         raise waves.MeasureError(f"{path}: {len(missing)} band and point pairs not measured, first {missing[0]}")

@@ -52,6 +52,24 @@ def crossings(time, values, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def average(time, values):
+    """Time-weighted mean, which a varying step does not bias."""
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
+def unwarped(frequency, steps):
+    """Tank frequency that a trapezoidal run with these steps reads as frequency.
+
+    The rule maps a tank at f to tan(pi f_n h) = pi f h for a step h, 0.13 % low at 10 ps and
+    2 GHz. A varying step is taken as its time-weighted rms.
+    """
+    steps = steps[steps > 0]
+    if steps.size == 0:
+        return frequency
+    step = math.sqrt(np.sum(steps**3) / np.sum(steps))
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
+
+
 def edges(time, values, vdd, rising=True):
     """Edges at half the supply, with a 10 % hysteresis band against ringing."""
     mid = crossings(time, values, 0.5 * vdd, rising)

@@ -107,12 +107,12 @@ vtail and vtemp. The bias block's other outputs sink from diodes of their consum
 tank node carries 15 fF for the two buffer inputs. The band bits and en come through sg13g2_inv_1
 inverters and vctrl through 1 kΩ of rppd.
 
-Each temperature is one transient with 10 ps steps (50 a 2 GHz cycle), started by a 100 ps current
+Each temperature is one transient with 20 ps steps (25 a 2 GHz cycle), started by a 100 ps current
 kick. vctrl is held at each of five points from 0.3 V to vdd - 0.3 V in turn (three points at the
 temperature ends), and at each point every band is visited in Gray order, forwards and backwards in
 turn, so that only one band bit toggles at a time and vctrl steps only where a pass ends. The first
-band is read 150 ns after the kick, each band 12 ns after it is selected (36 ns after the band3
-toggle in the middle of a pass) and each vctrl point 48 ns after its step, and the frequency is
+band is read 160 ns after the kick, each band 10 ns after it is selected (28 ns after the band3
+toggle in the middle of a pass) and each vctrl point 40 ns after its step, and the frequency is
 taken over the last 5 ns of each dwell. The testbench runs the corner's own temperature and then
 each of -40 and 125 °C that differs from it, and writes one waveform file for each. Hand runs of single bands that start 300 ns before the first reading and dwell
 40 ns at each point (band 13 at slow, band 8 at fast) agree with the testbench within 0.7 MHz, the
@@ -121,8 +121,14 @@ testbench reading lower as its run goes on.
 After the kick the frequency comes within 0.5 MHz of its final value at 100 ns and within 0.1 MHz
 from 150 ns on (band 11, vctrl 0.6 V, tt, hand run of the testbench's circuit). The regulated tail
 cascode, gc and the offset taps set this time. Start a transient of the oscillator with a 1 ps step
-(`tran 1p T 0 10p`), because a first step of 10 ps fails to converge at some vctrl values and
+(`tran 1p T 0 20p`), because a first step of 10 ps fails to converge at some vctrl values and
 temperatures.
+
+The trapezoidal rule reads an LC tank's frequency low by its bilinear warping, 0.13 % at 10 ps and
+0.53 % at 20 ps for 2 GHz. The post-processing undoes the warping from the steps that the run took
+between the counted crossings, as the model bench does, so the figures are the tank's frequency and
+do not follow the step. The note 'Oscillator bench: CPU time' gives the runs behind the 20 ps step
+and the shorter dwells.
 
 The post-processing (benches/measure/vco.py) reads the files and prints:
 
@@ -153,7 +159,7 @@ Where lock can fall is taken as mid-window plus or minus the sum of half the lar
 to the picked bands, 2 MHz of count resolution and the measured drift, divided by the weaker-half
 gain. kvco_lock_ratio compares the gain within that reach on a cubic through the five points.
 
-The capacitance at vctrl is the charge that the vctrl source delivers over the 48 ns after each
+The capacitance at vctrl is the charge that the vctrl source delivers over the 40 ns after each
 step, divided by the step, while the oscillator runs, so it is the average over the cycle at the low
 frequencies that the loop filter sees.
 
@@ -164,8 +170,8 @@ make netlists
 signoff sim signoff/pll.toml vco --corner tt
 ```
 
-A corner takes 13 to 19 minutes at tt (three temperatures) and about 13 minutes at slow and fast
-(two) on one core of this machine while it is shared (see Measured results).
+A corner takes about 12 minutes at tt (three temperatures) and about 8 minutes at slow (two) on
+one core of this machine while it is shared (see the note 'Oscillator bench: CPU time').
 
 ## Measured results
 
@@ -173,6 +179,10 @@ Schematic with wire loads, `signoff sim signoff/pll.toml vco --corner NAME` on t
 commit 9ea9cad. Each column is one run at the corner's process, supply and passives. Figures at the
 corner are at its own temperature. The hold margin, h and the drift also use the runs at -40 and
 125 °C.
+
+These runs took 10 ps steps, and their frequencies were read without undoing the trapezoidal
+rule's warping, so they are 2 to 3 MHz low. The note 'Oscillator bench: CPU time' gives the tt and
+slow figures of the current bench.
 
 | figure | tt | slow | fast | limit or aim |
 |---|---|---|---|---|
