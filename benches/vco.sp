@@ -90,8 +90,9 @@ foreach temperature $corner -40 125
     set half = "$&halfsupply"
     set temp = $temperature
     * Start with a 1 ps step: with 10 ps the first step failed to converge at some vctrl values.
-    * The 20 ps steps read the tank 0.5 % low at 2 GHz, and the measurement undoes this warping.
-    tran 1p $stoptime 0 20p
+    * Keep the 10 ps step. The measurement undoes the 0.13 % warping of the tank frequency, but at
+    * 20 ps the gain between points moved by up to 3.5 % at fast.
+    tran 1p $stoptime 0 10p
     let vd = v(lp) - v(ln)
     let band = 8 * (v(band3) gt $half) + 4 * (v(band2) gt $half) + 2 * (v(band1) gt $half) + (v(band0) gt $half)
     wrdata vco_t$temperature vd v(vsrc) band i(bctl) i(vdd) v(tsense)

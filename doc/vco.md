@@ -107,7 +107,7 @@ vtail and vtemp. The bias block's other outputs sink from diodes of their consum
 tank node carries 15 fF for the two buffer inputs. The band bits and en come through sg13g2_inv_1
 inverters and vctrl through 1 kΩ of rppd.
 
-Each temperature is one transient with 20 ps steps (25 a 2 GHz cycle), started by a 100 ps current
+Each temperature is one transient with 10 ps steps (50 a 2 GHz cycle), started by a 100 ps current
 kick. vctrl is held at each of five points from 0.3 V to vdd - 0.3 V in turn (three points at the
 temperature ends), and at each point every band is visited in Gray order, forwards and backwards in
 turn, so that only one band bit toggles at a time and vctrl steps only where a pass ends. The first
@@ -121,14 +121,14 @@ testbench reading lower as its run goes on.
 After the kick the frequency comes within 0.5 MHz of its final value at 100 ns and within 0.1 MHz
 from 150 ns on (band 11, vctrl 0.6 V, tt, hand run of the testbench's circuit). The regulated tail
 cascode, gc and the offset taps set this time. Start a transient of the oscillator with a 1 ps step
-(`tran 1p T 0 20p`), because a first step of 10 ps fails to converge at some vctrl values and
+(`tran 1p T 0 10p`), because a first step of 10 ps fails to converge at some vctrl values and
 temperatures.
 
 The trapezoidal rule reads an LC tank's frequency low by its bilinear warping, 0.13 % at 10 ps and
-0.53 % at 20 ps for 2 GHz. The post-processing undoes the warping from the steps that the run took
-between the counted crossings, as the model bench does, so the figures are the tank's frequency and
-do not follow the step. The note 'Oscillator bench: CPU time' gives the runs behind the 20 ps step
-and the shorter dwells.
+2 GHz. The post-processing undoes the warping from the steps that the run took between the counted
+crossings, as the model bench does, so the figures are the tank's frequency. Do not take the step
+up to 20 ps, which moved the gain between points by up to 3.5 % at fast even with the warping
+undone. The note 'Oscillator bench: CPU time' gives the runs behind the dwells and the step.
 
 The post-processing (benches/measure/vco.py) reads the files and prints:
 
@@ -170,8 +170,8 @@ make netlists
 signoff sim signoff/pll.toml vco --corner tt
 ```
 
-A corner takes about 12 minutes at tt (three temperatures) and about 8 minutes at slow (two) on
-one core of this machine while it is shared (see the note 'Oscillator bench: CPU time').
+A corner takes about 13 minutes at tt (three temperatures) and about 9 minutes at slow and fast
+(two) on one core of this machine while it is shared (see the note 'Oscillator bench: CPU time').
 
 ## Measured results
 
@@ -180,9 +180,9 @@ commit 9ea9cad. Each column is one run at the corner's process, supply and passi
 corner are at its own temperature. The hold margin, h and the drift also use the runs at -40 and
 125 °C.
 
-These runs took 10 ps steps, and their frequencies were read without undoing the trapezoidal
-rule's warping, so they are 2 to 3 MHz low. The note 'Oscillator bench: CPU time' gives the tt and
-slow figures of the current bench.
+These runs had longer dwells, and their frequencies were read without undoing the trapezoidal
+rule's warping, so they are 2 to 3 MHz low. The note 'Oscillator bench: CPU time' gives the figures
+of the current bench at each corner.
 
 | figure | tt | slow | fast | limit or aim |
 |---|---|---|---|---|
