@@ -159,9 +159,10 @@ Where lock can fall is taken as mid-window plus or minus the sum of half the lar
 to the picked bands, 2 MHz of count resolution and the measured drift, divided by the weaker-half
 gain. kvco_lock_ratio compares the gain within that reach on a cubic through the five points.
 
-The capacitance at vctrl is the charge that the vctrl source delivers over the 40 ns after each
-step, divided by the step, while the oscillator runs, so it is the average over the cycle at the low
-frequencies that the loop filter sees.
+The capacitance at vctrl is the charge that the vctrl source delivers between the readings before
+and after each step (40 ns after it), divided by the step, while the oscillator runs, so it is the
+average over the cycle at the low frequencies that the loop filter sees. The charge at each reading
+is its mean over the 5 ns window, because it ripples at the tank frequency.
 
 Run it from the project root:
 
