@@ -4,7 +4,7 @@
 * each point every band is visited in Gray order, forwards and backwards in turn, so that one band
 * bit toggles at a time and vctrl steps only at the band where the last pass ended. The band after
 * the band3 toggle in the middle of each pass gets extra time, because its plates settle slowest.
-.param points=5 start=150n hold=36n dwell=12n extra=24n
+.param points=5 start=150n hold=30n dwell=10n extra=18n
 .param pass={hold+16*dwell+extra} stop={start+points*pass-hold}
 .param vlow=0.3 step={(vdd-0.6)/(points-1)}
 .csparam stop={stop}
@@ -90,6 +90,8 @@ foreach temperature $corner -40 125
     set half = "$&halfsupply"
     set temp = $temperature
     * Start with a 1 ps step: with 10 ps the first step failed to converge at some vctrl values.
+    * Keep the 10 ps step. The measurement undoes the 0.13 % warping of the tank frequency, but at
+    * 20 ps the gain between points moved by up to 3.5 % at fast.
     tran 1p $stoptime 0 10p
     let vd = v(lp) - v(ln)
     let band = 8 * (v(band3) gt $half) + 4 * (v(band2) gt $half) + 2 * (v(band1) gt $half) + (v(band0) gt $half)
