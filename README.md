@@ -161,8 +161,9 @@ the specification allows in its place, and every lock figure names its run:
   runs the same step, and model_error_pct is the largest difference between the two responses, as
   a share of the step.
 - The cycle run is the whole loop on transistors, started in lock. Two free runs with the PFD off,
-  30 mV below and above the voltage at which the fit gives N × 62.5 MHz, find by their secant the
-  control voltage at which the whole loop runs at N × 62.5 MHz. The reference is placed 150 ps
+  30 mV below and above the voltage at which the fit gives N × 62.5 MHz, each counted over two
+  reference periods, find by their secant the control voltage at which the whole loop runs at
+  N × 62.5 MHz. The reference is placed 150 ps
   ahead of the first divider edge after 40 ns, interpolated between the two runs, and the PFD is
   enabled for ten reference cycles. It gives count_errors (divider periods that do not hold exactly
   N output cycles), correction_ok (1 when the first pump kick moves the frequency the right way and
@@ -180,27 +181,27 @@ loop_n31 runs the band search, the fit and the settling run at N = 31 (P = 7, S 
 
 The bench keeps at most four ngspice runs going at once, each with one thread. The block
 measurements for the model's parameters run one deck at a time and hold one of the four for as long
-as they take. The settling run and the cycle chain both start from the fit, so they run side by
-side.
+as they take. They measure only what the model's step run uses: the loop-only set of the model
+bench (filter, preset levels, pump, tuning with the capacitance at vctrl), then the PFD's overlap
+and the divider chain's delay. push and lockdet_delay do not act on a step run without supply
+ripple, so the parameter file carries stand-ins for them and says so (note 'Loop bench cost'). The
+settling run and the cycle chain both start from the fit, so they run side by side.
 
-| run | how many | side by side with | tt | slow | fast |
-|---|---|---|---|---|---|
-| block measurements (s) | one deck at a time | everything below until done | 687 | 754 | 744 |
-| band counts, 50 ns (s each) | two rounds of three | block measurements | 46 to 54 | 47 to 61 | 48 to 58 |
-| fit runs, 81.5 ns (s each) | six, three at a time | block measurements | 67 to 73 | 77 to 105 | 79 to 86 |
-| settling run, 4 µs (s) | one | cycle chain | 510 | 667 | 646 |
-| start run and oscillator run, 150 ns (s) | two | settling run | 15, 139 | 24, 174 | 31, 147 |
-| free runs, 136 ns (s each) | two | settling run | 456, 463 | 515, 527 | 528, 533 |
-| cycle run, about 220 ns (s) | one | | 763 | 766 | 752 |
-| bench_minutes | | | 26.9 | 30.8 | 28.6 |
-| bench_cpu_minutes | | | 62.4 | 76.9 | 69.8 |
+| run | how many | side by side with | seconds at tt |
+|---|---|---|---|
+| block measurements | one deck at a time | everything below until done | 452 |
+| band counts, 50 ns | two rounds of three | block measurements | 38 to 40 each |
+| fit runs, 81.5 ns | six, three at a time | block measurements | 62 to 64 each |
+| settling run, 4 µs | one | cycle chain | 472 |
+| start run and oscillator run, 150 ns | two | settling run | 12, 115 |
+| free runs, 74 ns | two | settling run | 245, 262 |
+| cycle run, about 200 ns | one | | 617 |
 
-The figures come from `signoff sim signoff/pll.toml loop --corner NAME -j 1`, one corner at a time,
-on 8 cores shared with other simulations, so each run's wall time varies by about 20 % with the
-load. Before the runs were placed side by side the bench took 66 to 67 minutes a corner as one
-serial chain. loop_n31 took 14.2 minutes (23.0 CPU minutes), most of it the settling run. At slow,
-two band counts and one fit run found no operating point with the 1 GΩ shunt and ran again without
-it, the fit run after its 3 minutes of CPU time.
+The table is `signoff sim signoff/pll.toml loop --corner tt --out build/loop-merged-tt` on commit
+27c8152 on 2026-12-23, beside one other helper's simulations (bench_minutes 20.0,
+bench_cpu_minutes 46.4), and its rows came out as in the run before these cuts (65.5 CPU minutes).
+The slow and fast corners' times are those of the whole run in the sign-off cost table below.
+loop_n31 runs no cycles and no model, so the cuts leave it as it was (about 23 CPU minutes).
 
 Each round of the band search counts the band that the search rule asks for next and the two it
 would ask for after either outcome, so the five counts in a row of the successive approximation
@@ -217,8 +218,10 @@ that the bench started).
 The capacitance at vctrl of the fit runs agrees with the oscillator bench, which steps vctrl in
 four steps from 0.3 V to vdd - 0.3 V with the oscillator running and takes each step's charge over
 48 ns. fit_cvctrl_ff is taken over the oscillator bench's mid-window, its two steps around vdd/2.
-The oscillator bench's figures come from `signoff sim signoff/pll.toml vco --corner NAME` on the
-same cells, and the loop bench's from the runs in the table above.
+The figures come from `signoff sim signoff/pll.toml vco --corner NAME` and `signoff sim
+signoff/pll.toml loop --corner NAME`, one corner at a time on the cells of the CML retime before
+the cost cuts of 2026-12-23 (the cuts leave the fit runs as they were, and the oscillator bench's
+cvctrl now averages its charge over the reading window, note 'Oscillator bench: CPU time').
 
 | figure (fF) | tt | slow | fast |
 |---|---|---|---|
@@ -229,9 +232,9 @@ same cells, and the loop bench's from the runs in the table above.
 
 The loop bench's steps are taken at the searched band and the oscillator bench's at bands 0 and 8,
 and the loop bench reads a little lower at the top of the window. Loaded with this capacitance, the
-settling run at tt gives model_error_pct = 17.8 %, against 6.3 % in the whole run, where it was
-loaded with the former 691 fF. The loop model still takes its C3 from the block measurements' own
-vctrl step (1.97 pF at tt). The cause of the larger difference has not been traced.
+settling run at tt gives model_error_pct = 18.2 %, against 6.3 % in the whole run of 2026-12-22,
+where it was loaded with the former 691 fF. The cause has not been traced (note 'Loop bench: model
+agreement closer to its limit with the measured vctrl load').
 
 ## Folders
 
