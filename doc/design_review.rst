@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was designed, a second review of the pl
 third review read the changes that the first loop's measurements made to the plan. Every finding is kept below with its failing case, its severity, the fix and the test or run that
 covers it. A status of *covered* means that the named run exists in this project and was run;
 *planned* means that the part it guards is not built yet, and *open, listed* that the finding is
-not closed and stands on the pending list. The runs named are those of the README's Results.
+not closed and stands on the pending list. The runs named are those of the README's Results unless the status names another.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - New filter with the sampling lag in G(s), zero at fc/6, poles well above fc. R3 was
        lowered to 5 kΩ once the oscillator's vctrl capacitance was measured (DR11).
      - model rows at six conditions; budget.py test against a closed-form margin
-     - covered in five of six runs (whole run of 2026-12-22: phase margin 60.6 to 67.7°, bandwidth 2.03 to 2.28 MHz; test_phase_margin_closed_form); the slow corner's run at -40 °C has no figure, listed
+     - covered (model_loop's six runs in the clean-clone CI run of 2026-12-23: phase margin 62.6 to 67.7°, bandwidth 2.01 to 2.26 MHz; test_phase_margin_closed_form; the planted fault lf_r1_doubled caught)
    * - DR2
      - A constant-gm pump current spreads Icp · R1 about 2.7:1 over the corners and
        temperature ends, against the 2:1 that 1.4 to 2.8 MHz allows.
@@ -40,7 +40,7 @@ First review
      - blocks lock_time
      - Count the prescaler output in a gated counter (fcount) over a 2 µs window.
      - logic-bench cases at s/2 + e from a band centre; lock_time at every corner
-     - covered (fcount in the divider bench; logic bench margin cases; lock_time 15.2 to 15.7 µs at the three corners, whole run of 2026-12-22)
+     - covered (fcount in the divider bench; logic bench margin cases; lock_time 15.2 to 15.7 µs at the three corners, CI run of 2026-12-23)
    * - DR4
      - Judged at vmid, N = 31 ends at band 0 with a false band_error although 0.51 V would lock.
      - blocks lock at the range ends
@@ -53,13 +53,13 @@ First review
      - No matching. clkbuf of CML stages and one inverter, divbuf on its own bias, each at
        0.05 ps/mV or less.
      - buffer bench prints ps/mV; budget.py known-answer case; supply_dj at every corner
-     - open, listed (buffer bench: 0.073 to 0.16 ps/mV at tt and slow; supply_dj 9.5 to 20.2 ps against 8, whole run of 2026-12-22; budget tests test_matched_pair_is_worse_than_one_buffer and test_clkbuf_alone_passes_the_ripple_whole)
+     - open, listed (buffer bench in the CI run of 2026-12-23: 0.073 to 0.17 ps/mV at tt and slow; supply_dj 3.43 to 9.26 ps against 8, CI run of 2026-12-23; budget tests test_matched_pair_is_worse_than_one_buffer and test_clkbuf_alone_passes_the_ripple_whole)
    * - DR6
      - lock_flag cannot rise in the transistor loop, because the logic sees neither ref nor div.
      - blocks lock_flag
      - Copies of ref and div enter the logic's input vector, and a register starts in locking.
      - loop bench prints lock_flag
-     - covered (lock_flag = 1 at the three corners, whole run of 2026-12-22)
+     - covered (lock_flag = 1 at the three corners, CI run of 2026-12-23)
    * - DR7
      - The whole loop on transistors may take 15 to 50 minutes a corner, with no split planned.
      - costs CI time, risks time-outs
@@ -71,7 +71,7 @@ First review
      - blocks the 1.9375 GHz channel
      - Divider bench at N = 31 and 32, 2.4 GHz, every corner, and the whole loop at N = 31.
      - rows divider_n31, divider_n32, divider_periods, lock_n31
-     - covered (divider rows at every corner; lock_n31 23.4 ps at tt, whole run of 2026-12-22)
+     - covered (divider rows at every corner; lock_n31 23.6 ps at tt, CI run of 2026-12-23)
    * - DR9
      - Writing N = 31 while locked at 32 rails vctrl and can load the old P with the new S.
      - functional hang
@@ -143,7 +143,7 @@ Second review
      - Subtract the measured fixed-band drift from the margin rule.
      - oscillator bench at both temperature ends; check that a band chosen at one end locks
        at the other
-     - covered (compensation varactor on vtemp: drift 2.2 to 3.1 MHz at the three corners; band_temperature_hold 13.4 to 16.9 MHz, whole run of 2026-12-22 and vco tt); 5.26 MHz at the slow_best_passives crossing is listed
+     - covered (compensation varactor on vtemp: drift 2.2 to 3.1 MHz at the three corners; band_temperature_hold 14.5 to 15.7 MHz, CI run of 2026-12-23); 5.26 MHz at the slow_best_passives crossing is listed
 
 Review of the changes after the first loop
 ------------------------------------------
@@ -174,7 +174,7 @@ Review of the changes after the first loop
      - blocks supply_dj
      - div retimed on the oscillator clock from divbuf; chain budget 0.08 ps/mV.
      - push bench (the whole divider chain's ps/mV at each corner); supply_dj at every corner
-     - open, listed (div retimed on the oscillator clock; the chain moves 0.25 to 0.63 ps/mV and supply_dj is 9.5 to 20.2 ps, whole run of 2026-12-22)
+     - open, listed (div retimed by CML latches on divbuf's CML clock; supply_dj 5.40 ps at tt, 9.26 ps at slow and 3.43 ps at fast in the CI run of 2026-12-23; the chain moves -0.225 ps/mV at slow)
    * - CR3
      - The band rule goes negative with the plan's own figures at slow with MIM +10 %.
      - blocks band_temperature_hold
@@ -220,7 +220,7 @@ Review of the CML retime
        prescaler's clock, and the CML master samples that flip-flop's output at the rising
        crossing of ckp, so the latches set the div edge.
      - divider bench rows divider_n31 and divider_n32; windows at 2.4, 2.0 and 1.9375 GHz
-     - covered (divider_n32 and divider_n31 met with 65 to 66 periods at tt, slow and fast, build/div_tt2, build/div_slow3, build/div_fast1)
+     - covered (divider_n32 and divider_n31 met at tt, slow and fast in the clean-clone CI run of 2026-12-23, and at the four crossings and the temperature ends by hand, doc/corners.md)
    * - CRT2
      - A window that passes at 2.4 GHz and slow fails at 2.0 and 1.9375 GHz.
      - both channels fail at slow
@@ -228,7 +228,7 @@ Review of the CML retime
        period (note 'CML retime: no fixed sampling phase fits every corner'). The CML master
        samples the first flip-flop's output instead, and divbuf's third stage places the crossing.
      - divider bench windows at the three frequencies and three corners
-     - covered at the three corners (least window 60 ps before the crossing at slow and 2.4 GHz, at least 127 ps at the channels); the temperature ends and the crossings are not run, listed
+     - covered (least window 60 ps before the crossing at slow and 2.4 GHz; at least 125 ps at the two channels at the three corners, the temperature ends of tt and fast, slow_cold, which is the slow corner's cold end, and the four crossings, doc/corners.md)
    * - CRT3
      - Separate ideal clocks for the prescaler and retime set their skew by hand.
      - window passes or fails regardless of the circuit
@@ -244,7 +244,7 @@ Review of the CML retime
        of its own. The slope left at slow is the CML-to-CMOS stage and the div inverter (note 'CML
        retime: the div edge still moves with the supply at slow').
      - push bench at every corner and both temperature ends; supply_dj at every corner
-     - open, listed (push bench -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C; hand copy -0.22 to -0.23 at slow; supply_dj 5.54 ps at tt and 3.62 ps at fast, no figure at slow)
+     - open, listed (push bench by hand -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C, no operating point at slow and no oscillator start at tt and 125 °C; the model bench's chain deck gives -0.225 at slow; supply_dj at every corner in the CI run of 2026-12-23, 9.26 ps at slow; the crossings not run)
 
 The review's smaller points and where each stands:
 

@@ -68,53 +68,75 @@ prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so
 
 Each row is the specification's limit. Every value comes from the schematics with estimated wire
 loads (no block is drawn yet) or from the loop model fitted to them, as the last column says.
-*whole run* is `signoff run signoff/pll.toml -j 6 --out build/signoff-full` on 2026-12-22, on the
-cells of commit bd6d42c, whose verdict was SIGNOFF FAIL for two reasons now mended or listed: the
-oscillator bench at tt stopped at its former 20-minute limit (it now has 40), and the model bench
-found no operating point at slow and -40 °C (listed on signoff/pending). *vco tt* is `signoff sim
-signoff/pll.toml vco --corner tt` on the same cells, run after it.
+*CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 with an empty HOME on
+2026-12-23, whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failed row is on the
+pending list (supply_dj at slow, and the rows whose benches are not built yet).
 
 | row | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| vco_low_edge | ≤ 1.925 GHz | 1.811 | 1.758 | 1.863 GHz | whole run; vco tt | schematic |
-| vco_high_edge | ≥ 2.015 GHz | 2.114 | 2.063 | 2.158 GHz | whole run; vco tt | schematic |
-| vco_band_overlap | ≥ 1 MHz | 25.6 | 19.5 | 30.3 MHz | whole run; vco tt | schematic |
-| band_temperature_hold | ≥ 0 MHz | 13.4 | 16.9 | 16.9 MHz | whole run; vco tt | schematic |
-| coil_q | 9.9 to 10.1 | 9.999 | 9.999 | 9.999 | whole run | the coil's pi model |
-| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | whole run | schematic |
-| prescaler_periods | ≥ 64 | 66 | 66 | 66 | whole run | schematic |
-| prescaler_order_mc0, _mc1 | met | met | met | met | whole run | schematic |
-| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | whole run | schematic |
-| divider_periods | ≥ 64 | 65 | 65 | 65 | whole run | schematic |
-| loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.11 to 2.28 | 2.15 to 2.23 (125 °C only) | 2.03 to 2.18 MHz | whole run, model | model on the schematics' fit |
-| phase_margin (-40 and 125 °C) | ≥ 55° | 64.8, 67.7 | 63.9 (125 °C only) | 60.6, 64.4° | whole run, model | model |
-| jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 670 | 384 fs | whole run, model | model |
-| supply_dj | ≤ 8 ps | 13.8 | 20.2 | 9.5 ps | whole run, model | model; not met, pending |
-| lock_time, cold start with band search | ≤ 25 µs | 15.4 | 15.2 | 15.7 µs | whole run, model | model |
-| lock_typical, lock_every_corner | ≤ 50 ps | 26.0 | 20.6 | 23.3 ps | whole run, loop (settling run) | transistors, behavioural oscillator and divider |
-| lock_frequency | ≤ 20 ppm | 0.24 | 2.92 | 0.05 ppm | whole run, loop (settling run) | as above |
-| lock_flag | 1 | 1 | 1 | 1 | whole run, loop (settling run, logic by d_cosim) | as above |
-| model_agreement | ≤ 20 % | 6.3 | 9.3 | 12.7 % | whole run, loop | model against the settling run |
-| lock_cycles_count | 0 | 0 | 0 | 0 | whole run, loop (cycle run) | whole loop on transistors |
-| lock_cycles_correction | 1 | 1 | 1 | 1 | whole run, loop (cycle run) | whole loop on transistors |
-| lock_n31 | ≤ 50 ps | 23.4 ps | | | whole run, loop_n31 | as lock_typical |
-| power (row at tt only) | ≤ 36 mW | 13.6 mW | 11.9 mW | 15.7 mW | whole run, loop (cycle run) | whole loop on transistors |
-| clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | whole run, buffer | schematic |
-| clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | whole run, buffer | schematic |
-| bias_startup | met | met | met | met | whole run, bias | schematic |
-| logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | whole run, logic | RTL around the real-number models |
-| logic_reset | 0 | 0 | | | whole run, logic_reset | RTL |
+| vco_low_edge | ≤ 1.925 GHz | 1.813 | 1.759 | 1.865 GHz | CI run, vco | schematic |
+| vco_high_edge | ≥ 2.015 GHz | 2.117 | 2.065 | 2.161 GHz | CI run, vco | schematic |
+| vco_band_overlap | ≥ 1 MHz | 25.6 | 19.5 | 30.3 MHz | CI run, vco | schematic |
+| band_temperature_hold | ≥ 0 MHz | 15.5 | 15.7 | 14.5 MHz | CI run, vco | schematic |
+| coil_q | 9.9 to 10.1 | 9.999 | 9.999 | 9.999 | CI run, coil | the coil's pi model |
+| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, prescaler | schematic |
+| prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run, prescaler | schematic |
+| prescaler_order_mc0, _mc1 | met | met | met | met | CI run, prescaler_order | schematic |
+| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, divider | schematic |
+| divider_periods | ≥ 64 | 66 | 65 | 66 | CI run, divider | schematic |
+| loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
+| phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
+| jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
+| supply_dj | ≤ 8 ps | 5.40 | 9.26 | 3.43 ps | CI run, model | model; not met at slow, pending |
+| lock_time, cold start with band search | ≤ 25 µs | 15.4 | 15.2 | 15.7 µs | CI run, model | model |
+| lock_typical, lock_every_corner | ≤ 50 ps | 26.6 | 20.8 | 22.7 ps | CI run, loop (settling run) | transistors, behavioural oscillator and divider |
+| lock_frequency | ≤ 20 ppm | 0.41 | 2.65 | 0.03 ppm | CI run, loop (settling run) | as above |
+| lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
+| model_agreement | ≤ 20 % | 18.2 | 9.0 | 13.4 % | CI run, loop | model against the settling run |
+| lock_cycles_count | 0 | 0 | 0 | 0 | CI run, loop (cycle run) | whole loop on transistors |
+| lock_cycles_correction | 1 | 1 | 1 | 1 | CI run, loop (cycle run) | whole loop on transistors |
+| lock_n31 | ≤ 50 ps | 23.6 ps | | | CI run, loop_n31 | as lock_typical |
+| power (row at tt only) | ≤ 36 mW | 15.1 mW | | | CI run, loop (cycle run) | whole loop on transistors |
+| clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | CI run, buffer | schematic |
+| clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | CI run, buffer | schematic |
+| bias_startup | met | met | met | met | CI run, bias | schematic |
+| logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | CI run, logic | RTL around the real-number models |
+| logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
 | ref_spur, logic_route, _setup, _hold, _drc, _lvs | | not built | | | | |
 
-The slow corner's model run at -40 °C has no figure (see the note 'Model bench: no operating point
-for the oscillator and divider chain when slow and cold'), so loop_bandwidth_low, _high and
-phase_margin stay on the pending list although every run that gave a figure meets them. The two
-planted faults (nand_input_swapped, gray_capture_rising_edge) were caught in the whole run. The
-datasheet (doc/datasheet.md) has more figures of each block, doc/corners.md the runs at the corner
-crossings, and doc/design_review.rst the review findings with their status. The oscillator's bands
-at tt are drawn in doc/img/tuning_tt.png (tools/plot_tuning.py), and the lock transient of the
-settling run at tt in doc/img/lock_transient.png (tools/plot_lock.py); both plots come from runs
-of an earlier revision of the cells and are not redrawn from the whole run.
+The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
+doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.
+model_agreement at tt has 1.8 points of margin (note 'Loop bench: model agreement closer to its
+limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
+frequency warping, which raised its frequencies by 2 to 3 MHz from the earlier runs (note
+'Oscillator bench: CPU time'). The datasheet (doc/datasheet.md) has more figures of each block,
+doc/corners.md the runs at the corner crossings and temperature ends, and doc/design_review.rst the
+review findings with their status. The oscillator's bands at tt are drawn in
+doc/img/tuning_tt.png (tools/plot_tuning.py), and the lock transient of the settling run at tt in
+doc/img/lock_transient.png (tools/plot_lock.py); both plots come from runs of an earlier revision
+of the cells and are not redrawn from the CI run.
+
+## Sign-off cost
+
+The CI run above took 63.4 minutes of wall time and 439 CPU minutes (437.2 user and 1.8 sys, from
+`time`) on 8 cores, against the aim of 60 minutes and 300 CPU minutes, so both are still missed
+(signoff/pending, item ci-cost, and the note 'CI cost'). signoff spent 55 minutes on the rows and
+6 minutes on the faults. The benches' costs in that run, where every bench shared the cores with
+two to three times as many simulations as there are cores:
+
+| bench | runs | wall minutes a run | CPU minutes in all | source |
+|---|---|---|---|---|
+| loop | tt, slow, fast | 48 to 49 | 181 | bench_cpu_minutes |
+| loop_n31 | tt | 35 | 24 | bench_cpu_minutes |
+| divider | tt, slow, fast | 13 to 14 | 64 | bench_cpu_minutes |
+| model | tt, slow, fast | 15 to 20 | about 40 | 13 to 14 a run by hand |
+| model_loop | six, and six again for the fault | 8 to 9 | about 72 | 6 a run by hand |
+| vco | tt, slow, fast | | about 31 | 9 to 13 a run by hand |
+| the rest (buffer, bias, coil, prescaler, prescaler_order, logic, logic_reset, builds and tests) | | | about 27 | the remainder |
+
+Under that load the loop bench took 59 to 61 CPU minutes a corner against 46 alone at tt, so a
+run's CPU time grows when the cores are oversubscribed (the cause was not measured). A machine with 2 cores would need about
+220 minutes for the same work, which is more than CI allows.
 
 ## Tools
 

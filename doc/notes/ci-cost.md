@@ -1,0 +1,46 @@
+# CI cost above its aim
+
+Seen: a clean clone's `bash .ci/run` with an empty HOME on 8 cores took 4,521 s of wall time and
+496 CPU minutes on commit ff4898f (2026-12-23, after the model_loop split and the benches' runs
+placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same day. The aim is
+60 minutes and 300 CPU minutes, and 120 minutes on a 2-core machine hold only about 200.
+
+## What costs the most
+
+| bench | CPU minutes in the second run | what sets it |
+|---|---|---|
+| loop, three corners | 181 | the cycle run (ten reference cycles of the whole loop on transistors, about 10 CPU minutes), the settling run (4 µs with the PFD, pump and filter on transistors, about 8), the two free runs, the fit and band runs and the block measurements |
+| model_loop, six runs and six more for the fault | about 72 | the basis bands, the fine tuning points and the two lock-point runs of the oscillator; the fault reruns every run of its row |
+| divider, three corners | 64 | 64 periods at N = 32 and N = 31 (about 1 µs each) at 25 steps an input cycle, the count run and the two window runs |
+| model, three corners | about 40 | the supply-stepped oscillator runs, the chain deck and the noise decks |
+| vco, three corners | about 31 | one deck of about 2.6 µs of the oscillator a corner |
+| loop_n31 | 24 | the settling run at N = 31 |
+
+## Attempts
+
+1. The lock's rows were ordered with the longest benches first, the loop bench's runs were placed
+   side by side, and the model bench's six temperature-end runs became model_loop, which measures
+   only what the loop equations use. The wall time fell, and the CPU time did not, because the
+   CML retime's cells and the new fault came in at the same time (first run above).
+2. The divider bench went from 50 to 25 steps an input cycle (42 to 23 CPU minutes at tt, note
+   'Divider testbench exceeds the 30-minute run limit'), and its count gate moved to 40 ns (note
+   'Divider bench: count window opened before the prescaler ran evenly at slow').
+3. The loop bench measures only the model step's parameters and counts its free runs over two
+   reference periods (65.5 to 46.4 CPU minutes at tt, note 'Loop bench cost'); model_loop runs the
+   window's end points only where a lock point reads them (about 12 % less, note 'Model bench
+   cost'); the oscillator bench dwells less on each band (about 12 % less, note 'Oscillator bench:
+   CPU time'). Together with 2, these gave the second run above.
+
+## What stands in the way
+
+Every row's run is still needed at every corner the specification names, and the largest terms
+are transistor transients whose length the rows fix: ten reference cycles of the whole loop, a
+settling run long enough to settle, 64 divider periods at each N. The oscillator's time step
+stays at 10 ps, because 20 ps moved its gain figures at fast by 3.5 %. A run's CPU time also grows
+by about a third when the cores are oversubscribed, as they are in a whole run.
+
+What is left to try: a loop bench that reuses one corner's oscillator fit for its free runs, the
+block measurements' fine tuning runs limited to the band and temperature that the step uses, and
+a divider bench that judges both moduli in one longer run with one start-up. The prescaler's
+extracted runs, the logic's flow and the spur bench's 30 samples are still to come and will add
+to the cost, so the whole-run figure stays on the pending list (item ci-cost).
