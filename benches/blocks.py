@@ -20,7 +20,7 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 
 from benches import decks  # noqa: E402
 from benches.measure import charge  # noqa: E402
-from benches.measure.waves import MeasureError  # noqa: E402
+from benches.measure.waves import MeasureError, unwarped as warped  # noqa: E402
 from model import budget, params, search  # noqa: E402
 
 FREF = 62.5e6
@@ -411,18 +411,6 @@ def held_nodes(path, cells):
     if not held:
         raise SimulationError(f"{path} holds no node of {', '.join(cells)}")
     return "\n".join(held)
-
-
-def warped(frequency, steps):
-    """Undo the trapezoidal rule's frequency warping of an LC tank.
-
-    The rule maps the tank's frequency f to f_n with tan(pi f_n h) = pi f h, for a step h. With a
-    varying step, h is the step's time-weighted rms. At 10 ps and 2 GHz this moves the frequency
-    by about 0.13 %.
-    """
-    steps = steps[steps > 0]
-    step = math.sqrt(np.sum(steps**3) / np.sum(steps))
-    return math.tan(math.pi * frequency * step) / (math.pi * step)
 
 
 def measure_point(path, point, setup, step_at):
