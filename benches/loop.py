@@ -15,12 +15,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# run as a script, this folder comes first on the path, and its model.py would hide the model package
+sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
 from benches import decks  # noqa: E402
 from benches.measure import charge as charge_measure  # noqa: E402
 from benches.measure import loop as loop_measure  # noqa: E402
 from benches.measure.waves import MeasureError, column, crossings, edges, read  # noqa: E402
+from model import params  # noqa: E402
 
 FREF = 62.5e6
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -223,6 +225,7 @@ def band_count(setup, band):
     """The prescaler count of the band search's window at preset (vctrl at vdd/2)."""
     found = fit_frequency(setup["dir"] / f"band{band}", setup, band, setup["vdd"] / 2)
     count = loop_measure.window_count(found, FREF)
+    setup["band_hz"][band] = found
     print(f"  band {band}: {found / 1e9:.4f} GHz, count {count}", flush=True)
     return count
 
@@ -294,56 +297,79 @@ def release_time(time, columns, vdd):
     return float(falls[0])
 
 
-def model_parameters(setup):
-    """The loop model's parameters, measured at this corner by the block measurements.
-
-    Only what acts on the step response is measured: what the loop equations use, the detector's
-    overlap and the divider chain's delay.
-    """
+def step_blocks(setup):
+    """The pump, filter, preset levels and detector overlap at this corner, for the loop model's step."""
     try:
         from benches import blocks
     except ImportError as error:
         raise SimulationError(f"the block measurements cannot be loaded ({error})") from None
-    folder = setup["dir"] / "blocks"
 
-    # the block measurements run one deck at a time, so they hold one slot throughout
+    # the four decks run one at a time, so they hold one slot throughout
     with RUNNING:
         started = clock.time()
         try:
-            block_setup = blocks.environment_setup(folder)
-            measured = blocks.measure(block_setup, noise=False, loop_only=True)
-            step_timing(blocks, block_setup, measured)
-            path = blocks.write_parameters(folder / f"{setup['corner']}.params", measured)
+            block_setup = blocks.environment_setup(setup["dir"] / "blocks")
+            measured = {
+                "setup": block_setup, "filter": blocks.filter_values(block_setup),
+                "levels": blocks.preset_levels(block_setup), "pump": blocks.pump(block_setup),
+                "overlap": blocks.pfd_overlap(block_setup)[0], "code": blocks.PUMP_CODE,
+            }
         except blocks.SimulationError as error:
             raise SimulationError(f"the block measurements failed: {error}") from None
         WALL["blocks"] = clock.time() - started
     print(f"  block measurements: {WALL['blocks'] / 60:.1f} minutes", flush=True)
-    return Path(path)
+    return measured
 
 
-def step_timing(blocks, setup, measured):
-    """Add the detector's overlap and the divider chain's delay to a loop-only block measurement.
+def band_curves(band, points, found, counted):
+    """Every band's curve for the parameter file: the fitted band, and the others shifted from it.
 
-    The chain runs as in the full measurement, at the lock point with the supply stepped up and
-    down, so the divider's delay comes out the same.
+    The step run holds its band, so the others never act. They follow the search's counts at
+    vdd/2 on a straight line in the band number, or repeat the fitted band where fewer than two
+    bands were counted.
     """
-    tuned = measured.tuning
+    spacing = 0.0
+    if len(counted) >= 2:
+        spacing = float(np.polyfit(list(counted), list(counted.values()), 1)[0])
+    return np.array([found + spacing * (other - band) for other in range(params.BANDS)]), spacing
 
-    # measure the detector's overlap
-    measured.overlap = blocks.pfd_overlap(setup)[0]
 
-    # time the divider chain at the lock point
-    chained = [blocks.Point(tuned.lock_band, tuned.lock_vctrl, supply_step=step, extend=True)
-               for step in (blocks.SUPPLY_STEP, -blocks.SUPPLY_STEP)]
-    plus, minus = blocks.oscillator_points(setup, "tuning_chain", chained, chain=True)
-    tuned.divider_delay = (plus["divider_delay"] + minus["divider_delay"]) / 2
+def step_parameters(measured, band, points, found, caps, vlock, div_delay, counted):
+    """The loop model's parameters for the step: the blocks at this corner and the settling run's own oscillator."""
+    vdd = measured["setup"].vdd
+    pumped, filter_, levels = measured["pump"], measured["filter"], dict(measured["levels"])
+    if not levels.get("selectable", True):
+        levels["low"], levels["high"] = measured["setup"].window
+    up = float(np.interp(vlock, pumped["volts"], pumped["up"]))
+    down = float(np.interp(vlock, pumped["volts"], pumped["down"]))
+    cvctrl = float(np.interp(vlock, points + CHARGE_STEP / 2, caps))
+    curves, spacing = band_curves(band, points, found, counted)
+    scalars = {
+        "fref": FREF, "vdd": vdd, "icp_unit": up / (measured["code"] + 1), "icp_mismatch": down / up - 1,
+        "icp_leak": float(np.interp(vlock, pumped["volts"], pumped["leak"])), "overlap": measured["overlap"],
+        "r1": filter_["r1"], "c1": filter_["c1"], "c2": filter_["c2"], "r3": filter_["r3"],
+        "c3": filter_["c3_filter"] + cvctrl, "vpre_mid": levels["mid"], "vpre_low": levels["low"],
+        "vpre_high": levels["high"], "push": 0.0, "div_delay": div_delay,
+        "lockdet_delay": measured["overlap"] + LOCKDET_STAND_IN,
+    }
+    comments = [
+        f"Written by benches/loop.py at {measured['setup'].corner} ({vdd} V, {measured['setup'].temp:g} C) for the step run in band {band}.",
+        "Pump, filter, preset levels and overlap come from transistor runs of those blocks.",
+        f"Band {band} is the settling run's fitted oscillator (six transistor oscillator runs), and c3 holds its "
+        f"capacitance at vctrl at the settled {vlock:.3f} V.",
+        f"The other bands never act in the step run and are band {band} shifted by {spacing / 1e6:.1f} MHz a band.",
+        "div_delay is the settling run's own, from its behavioural divider's phase to the buffered div edge.",
+        "push and lockdet_delay are stand-ins (0, and the overlap plus 1 ns): the step run has no supply ripple "
+        "and does not act on the lock flag.",
+    ]
+    return params.check(params.Parameters(scalars, np.asarray(points, dtype=float), curves)), comments
 
-    # fill in what the step run does not use
-    tuned.pushing = 0.0
-    measured.lockdet = measured.overlap + LOCKDET_STAND_IN
-    measured.notes.append("push and lockdet_delay are stand-ins, not measured (0, and the overlap plus 1 ns); "
-                          "the loop bench's step run has no supply ripple and does not act on the lock flag")
-    print(f"  step timing: overlap {measured.overlap * 1e12:.0f} ps, divider delay {tuned.divider_delay * 1e12:.0f} ps", flush=True)
+
+def write_step_parameters(setup, measured, band, points, found, caps, vlock, div_delay, counted):
+    parameters, comments = step_parameters(measured, band, points, found, caps, vlock, div_delay, counted)
+    path = setup["dir"] / "blocks" / f"{setup['corner']}.params"
+    params.write(path, parameters, comments)
+    return path
 
 
 def locking_state():
@@ -538,6 +564,7 @@ def settling(options, setup, points, found, caps):
     if flag:
         figures["lock_flag_us"] = flagged * 1e6
     figures["vlock_v"] = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
+    figures["div_delay_ps"] = loop_measure.divider_delay(time, columns, setup["vdd"]) * 1e12
     figures["settle_minutes"] = (clock.time() - started) / 60
     print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V", flush=True)
     return figures, loop_measure.step_response(time, columns, setup["vdd"], release)
@@ -565,7 +592,7 @@ def main():
         setup = {
             "corner": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "band_hz": {},
         }
     except (KeyError, ValueError) as error:
         print(f"loop: signoff environment missing ({error})", file=sys.stderr)
@@ -586,7 +613,7 @@ def main():
         with ThreadPoolExecutor(max_workers=2) as pool:
             # measure the model's blocks beside everything else
             if not options.no_model and not options.model_params:
-                measuring = pool.submit(model_parameters, setup)
+                measuring = pool.submit(step_blocks, setup)
 
             # pick the band by the search rule where none is given
             began = clock.time()
@@ -616,8 +643,13 @@ def main():
             figures["step_ps"] = step * 1e12
             try:
                 if not options.no_model:
-                    params = Path(options.model_params).resolve() if options.model_params else measuring.result()
-                    model = model_step(options, setup, params, step)
+                    if options.model_params:
+                        parameter_file = Path(options.model_params).resolve()
+                    else:
+                        parameter_file = write_step_parameters(setup, measuring.result(), options.band, points, found, caps,
+                                                               settled["vlock_v"], settled["div_delay_ps"] * 1e-12,
+                                                               setup["band_hz"])
+                    model = model_step(options, setup, parameter_file, step)
                     figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
             except (SimulationError, MeasureError) as error:
                 print(f"loop: no model comparison, {error}", file=sys.stderr)

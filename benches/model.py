@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -255,7 +256,9 @@ def main():
 def report(found, labels, started):
     for key, label in labels.items():
         print(f"  worst {key.replace('_', ' ')}: {label}", flush=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["bench_minutes"] = (clock.time() - started) / 60
+    found["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
     for name, value in found.items():
         for each in value if isinstance(value, list) else [value]:
             print(f"{name} = {each:.6g}")

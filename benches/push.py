@@ -18,11 +18,13 @@ DECK = "benches/push.sp"
 TARGET = 2.0e9
 
 # Operating-point aids, tried in turn; a 1 GOhm shunt draws 1 nA at 1 V. The last resort is a
-# power-up from a 2 ns supply ramp with uic. Its oscillator still drifts by about 0.4 MHz in 10 ns
-# when it is measured, because the varactor bias network settles slowly, so the bench counts the
-# runs that needed it.
+# power-up from a 2 ns supply ramp with uic, counted in power_up_runs. At slow and -40 C the bias
+# cell's vtemp is still rising 55 ns after the ramp, so a kick at 2.5 ns dies out, and a kick at
+# 110 ns grows to full swing only by about 180 ns. A power-up run therefore kicks the tank at
+# 100 ns and is measured from 250 ns.
 AIDS = [".option rshunt=1e9", ""]
-SETTLE = 25e-9
+SETTLE = 250e-9
+KICK, KICK_LEAD = 2.5e-9, 150e-9
 STARTS = {"power_up": False}
 
 # Nets of the bench for every port name that the oscillator and the bias may have. The
@@ -56,12 +58,13 @@ def simulate(folder, params, setup, extra, minutes, power_up=False):
     if not (power_up or STARTS["power_up"]):
         for aid in AIDS:
             try:
-                decks.run(folder, DECK, dict(params, power_up=0), setup, extra + "\n" + aid, minutes)
+                decks.run(folder, DECK, dict(params, power_up=0, tkick=KICK), setup, extra + "\n" + aid, minutes)
                 return 0.0
             except decks.SimulationError as error:
                 print(f"  {error}", flush=True)
     STARTS["power_up"] = True
-    decks.run(folder, DECK, dict(params, tstop=params["tstop"] + SETTLE, power_up=1), setup, extra, minutes)
+    longer = (params["tstop"] + SETTLE) / params["tstop"]
+    decks.run(folder, DECK, dict(params, tstop=params["tstop"] + SETTLE, power_up=1, tkick=SETTLE - KICK_LEAD), setup, extra, minutes * longer)
     return SETTLE
 
 

@@ -40,9 +40,9 @@ Xload_pre1 pre_q1 pre_qn1 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre2 pre_q2 pre_qn2 pre 0 vdd vdd 0 sg13g2_dfrbp_1
 Xload_pre3 pre_g pre 0 vdd 0 sg13g2_lgcp_1
 
-* kick the tank once, after the supply ramp of a power-up run; an .ic on it stalls the
-* operating point
-Ikick lp ln pulse(0 200u 2.5n 10p 10p 200p 1)
+* kick the tank once, after the supply ramp of a power-up run and once the bias runs; an .ic on
+* it stalls the operating point
+Ikick lp ln pulse(0 200u {tkick} 10p 10p 200p 1)
 
 .control
 set num_threads=1

@@ -78,49 +78,48 @@ def test_period_drift_follows_a_rising_frequency():
     assert loop.period_drift(time, columns, 1.2, 40e-9, 2, 2e9) == pytest.approx(160, abs=2)
 
 
-def loop_only_blocks(blocks):
-    """A loop-only block measurement, with the timing that it leaves out not a number."""
-    volts = np.linspace(0.3, 0.9, 5)
-    curves = np.array([2e9 - 1e8 * volts + 1.7e7 * (band - 8) for band in range(16)])
-    tuned = blocks.Tuning(
-        volts=volts, curves=curves, measured_bands=[9], residual=0.0, drift={}, lock_vctrl=0.612, lock_band=9,
-        pushing=math.nan, cvctrl=1.9e-12, clkbuf_sensitivity=math.nan, divider_sensitivity=math.nan, divider_delay=math.nan,
-        clkbuf_delay=80e-12, amplitude=0.5, common_mode=0.6, frequency=2e9, settling=0.0, settle_gap=0.0, settle_time=0.0,
-    )
-    setup = blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path("."))
-    pump = {"volts": volts, "up": np.full(5, 800e-6), "down": np.full(5, 810e-6), "leak": np.zeros(5)}
-    filter_ = {"r1": 8e3, "c1": 50e-12, "c2": 0.3e-12, "r3": 5e3, "c3_filter": 0.2e-12}
-    levels = {"mid": 0.6, "low": 0.3, "high": 0.9}
-    return blocks.Blocks(setup, filter_, levels, pump, math.nan, math.nan, tuned, None, None, None, None, [])
-
-
-def test_step_timing_completes_a_loop_only_measurement(monkeypatch):
-    print("step timing: overlap and divider chain measured at the lock point, pushing and lockdet as stand-ins")
+def step_blocks():
+    """Block measurements as step_blocks() returns them."""
     from benches import blocks
 
-    chains = []
+    volts = np.linspace(0.3, 0.9, 5)
+    return {
+        "setup": blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path(".")),
+        "pump": {"volts": volts, "up": np.full(5, 800e-6), "down": np.full(5, 810e-6), "leak": np.zeros(5)},
+        "filter": {"r1": 8e3, "c1": 50e-12, "c2": 0.3e-12, "r3": 5e3, "c3_filter": 0.2e-12},
+        "levels": {"mid": 0.6, "low": 0.3, "high": 0.9, "selectable": True}, "overlap": 300e-12, "code": 3,
+    }
 
-    def chain(setup, name, points, chain=False):
-        chains.append((name, points, chain))
-        return [{"divider_delay": 510e-12}, {"divider_delay": 490e-12}]
 
-    monkeypatch.setattr(blocks, "pfd_overlap", lambda setup: (300e-12, [290e-12, 310e-12]))
-    monkeypatch.setattr(blocks, "oscillator_points", chain)
-    measured = loop_only_blocks(blocks)
+def fitted_band():
+    points = np.linspace(0.25, 0.95, 6)
+    return points, 2.05e9 - 80e6 * points, np.full(6, 1.8e-12)
+
+
+def test_step_parameters_carry_the_fitted_band():
+    print("step parameters: the fitted band, the capacitance at the settled vctrl and the stand-ins")
+    points, found, caps = fitted_band()
+    counted = {8: 2.00e9, 12: 2.068e9, 10: 2.034e9}
+    parameters, comments = loop.step_parameters(step_blocks(), 10, points, found, caps, 0.62, 40e-12, counted)
+    assert parameters.curve_v == pytest.approx(points)
+    assert parameters.curves[10] == pytest.approx(found)
+    assert parameters.curves[11] - parameters.curves[10] == pytest.approx(np.full(6, 17e6))
+    assert parameters.icp_unit == pytest.approx(200e-6)
+    assert parameters.icp_mismatch == pytest.approx(0.0125)
+    assert parameters.c3 == pytest.approx(2.0e-12)
+    assert parameters.div_delay == pytest.approx(40e-12)
+    assert parameters.push == 0.0 and parameters.lockdet_delay == pytest.approx(1.3e-9)
+    assert any("stand-ins" in line for line in comments)
+
+
+def test_step_parameters_with_one_counted_band_repeat_it():
+    print("step parameters: a preset band with no search counts repeats the fitted curve")
+    points, found, caps = fitted_band()
+    parameters, _ = loop.step_parameters(step_blocks(), 3, points, found, caps, 0.62, 40e-12, {})
+    assert parameters.curves[0] == pytest.approx(found) and parameters.curves[15] == pytest.approx(found)
+
+
+def test_step_parameters_reject_a_bad_figure():
+    points, found, caps = fitted_band()
     with pytest.raises(params.ParameterError):
-        blocks.parameters(measured)
-    loop.step_timing(blocks, measured.setup, measured)
-
-    # the chain runs as the full measurement runs it
-    [(name, points, chained)] = chains
-    assert name == "tuning_chain" and chained
-    assert [(point.band, point.vctrl, point.supply_step, point.extend) for point in points] == [
-        (9, 0.612, blocks.SUPPLY_STEP, True), (9, 0.612, -blocks.SUPPLY_STEP, True)]
-
-    # the parameter file is complete
-    scalars = blocks.parameters(measured).scalars
-    assert scalars["overlap"] == pytest.approx(300e-12)
-    assert scalars["div_delay"] == pytest.approx(500e-12)
-    assert scalars["push"] == 0.0
-    assert scalars["lockdet_delay"] == pytest.approx(1.3e-9)
-    assert any("stand-ins" in note for note in measured.notes)
+        loop.step_parameters(step_blocks(), 3, points, found, caps, 0.62, float("nan"), {})

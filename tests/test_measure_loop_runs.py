@@ -311,3 +311,30 @@ def test_search_in_rounds_picks_the_same_band():
 def test_search_in_rounds_short_answer_fails():
     with pytest.raises(MeasureError):
         loop.search_band_in_rounds(lambda bands: [1000] * (len(bands) - 1), 32)
+
+
+def divided(delay, ratio_hz=62.5e6 * 1.0005, stop=400e-9, step=5e-12):
+    """A behavioural divider's phase and a buffered div that follows it by delay."""
+    time = np.arange(0, stop, step)
+    excess = (ratio_hz - 62.5e6) * time - 0.125
+    phase = time * 62.5e6 + excess
+    late = np.interp(time - delay, time, phase)
+    return time, {"excess": excess, "div": 0.6 * (1 + np.tanh(20 * np.sin(2 * np.pi * late)))}
+
+
+def test_divider_delay_known_answer():
+    print("divider delay: 35 ps from the phase's whole cycle to the div edge")
+    time, columns = divided(35e-12)
+    assert loop.divider_delay(time, columns, 1.2) == pytest.approx(35e-12, abs=2e-12)
+
+
+def test_divider_delay_early_edge_or_garbled_phase_fails():
+    time, columns = divided(-200e-12)
+    with pytest.raises(MeasureError):
+        loop.divider_delay(time, columns, 1.2)
+    time, columns = divided(35e-12)
+    columns["excess"] = -time * 62.5e6 * 1.1
+    with pytest.raises(MeasureError):
+        loop.divider_delay(time, columns, 1.2)
+    with pytest.raises(MeasureError):
+        loop.divider_delay(time[:100], {name: values[:100] for name, values in columns.items()}, 1.2)

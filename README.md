@@ -106,8 +106,9 @@ pending list (supply_dj at slow, and the rows whose benches are not built yet).
 
 The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
 doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.
-model_agreement at tt has 1.8 points of margin (note 'Loop bench: model agreement closer to its
-limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
+model_agreement at tt had 1.8 points of margin in that run. The loop model now takes the settling
+run's own oscillator, which gave 3.41 % at tt by hand (note 'Loop bench: model agreement closer to
+its limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
 frequency warping, which raised its frequencies by 2 to 3 MHz from the earlier runs (note
 'Oscillator bench: CPU time'). The datasheet (doc/datasheet.md) has more figures of each block,
 doc/corners.md the runs at the corner crossings and temperature ends, and doc/design_review.rst the
@@ -203,27 +204,31 @@ loop_n31 runs the band search, the fit and the settling run at N = 31 (P = 7, S 
 
 The bench keeps at most four ngspice runs going at once, each with one thread. The block
 measurements for the model's parameters run one deck at a time and hold one of the four for as long
-as they take. They measure only what the model's step run uses: the loop-only set of the model
-bench (filter, preset levels, pump, tuning with the capacitance at vctrl), then the PFD's overlap
-and the divider chain's delay. push and lockdet_delay do not act on a step run without supply
-ripple, so the parameter file carries stand-ins for them and says so (note 'Loop bench cost'). The
-settling run and the cycle chain both start from the fit, so they run side by side.
+as they take. They measure only what the model's step run takes from the blocks: the filter, the
+preset levels, the pump and the PFD's overlap. The step runs in the settling run's band, so the
+parameter file takes that band's curve and the capacitance at vctrl from the fit runs, and the
+divider's delay from the settling run itself (note 'Loop bench: model agreement closer to its
+limit with the measured vctrl load'). push and lockdet_delay do not act on a step run without
+supply ripple, so the parameter file carries stand-ins for them and says so (note 'Loop bench
+cost'). The settling run and the cycle chain both start from the fit, so they run side by side.
 
 | run | how many | side by side with | seconds at tt |
 |---|---|---|---|
-| block measurements | one deck at a time | everything below until done | 452 |
-| band counts, 50 ns | two rounds of three | block measurements | 38 to 40 each |
-| fit runs, 81.5 ns | six, three at a time | block measurements | 62 to 64 each |
-| settling run, 4 µs | one | cycle chain | 472 |
-| start run and oscillator run, 150 ns | two | settling run | 12, 115 |
-| free runs, 74 ns | two | settling run | 245, 262 |
-| cycle run, about 200 ns | one | | 617 |
+| block measurements | one deck at a time | band counts | 47 |
+| band counts, 50 ns | two rounds of three | block measurements | 52 to 58 each |
+| fit runs, 81.5 ns | six, three at a time | | 74 to 91 each |
+| settling run, 4 µs | one | cycle chain | 560 |
+| start run and oscillator run, 150 ns | two | settling run | 20, 138 |
+| free runs, 74 ns | two | settling run | 293, 304 |
+| cycle run, about 200 ns | one | | 829 |
 
-The table is `signoff sim signoff/pll.toml loop --corner tt --out build/loop-merged-tt` on commit
-27c8152 on 2026-12-23, beside one other helper's simulations (bench_minutes 20.0,
-bench_cpu_minutes 46.4), and its rows came out as in the run before these cuts (65.5 CPU minutes).
-The slow and fast corners' times are those of the whole run in the sign-off cost table below.
-loop_n31 runs no cycles and no model, so the cuts leave it as it was (about 23 CPU minutes).
+The table is `signoff sim signoff/pll.toml loop --corner tt --out build/loop-step` on 2026-12-23,
+beside two helpers' simulations (bench_minutes 25.8, bench_cpu_minutes 50.2). Every figure of the
+rows came out as in the CI run of commit 85798f2 except model_error_pct, 3.41 % against 18.21 %.
+The block measurements took 47 s against 452 s in the run before this change, and the other runs
+took longer than there because the machine carried more load. The slow and fast corners' times
+are those of the whole run in the sign-off cost table below. loop_n31 runs no cycles and no
+model (about 23 CPU minutes).
 
 Each round of the band search counts the band that the search rule asks for next and the two it
 would ask for after either outcome, so the five counts in a row of the successive approximation
@@ -254,9 +259,10 @@ cvctrl now averages its charge over the reading window, note 'Oscillator bench: 
 
 The loop bench's steps are taken at the searched band and the oscillator bench's at bands 0 and 8,
 and the loop bench reads a little lower at the top of the window. Loaded with this capacitance, the
-settling run at tt gives model_error_pct = 18.2 %, against 6.3 % in the whole run of 2026-12-22,
-where it was loaded with the former 691 fF. The cause has not been traced (note 'Loop bench: model
-agreement closer to its limit with the measured vctrl load').
+settling run at tt gave model_error_pct = 18.2 % while the model still took its band from the
+block measurements' tuning decks, which read 1,600 ppm higher than the fit. With the fit's band in
+the model it is 3.41 % (note 'Loop bench: model agreement closer to its limit with the measured
+vctrl load').
 
 ## Folders
 

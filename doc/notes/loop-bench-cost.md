@@ -138,3 +138,18 @@ the change, and the drift of the held oscillator there is not known.
   that the rows judge, and their lengths and time steps are unchanged.
 - Inside the block measurements, tuning_fine also runs the N = 31 band and both temperature ends,
   which the step does not use. Leaving them out needs a change in benches/blocks.py.
+
+## Model step from the settling run's oscillator
+
+A later change took the tuning out of the block measurements altogether. The step runs in one
+band, and the settling run's fit already measures that band, so the parameter file now takes the
+band's curve and its capacitance at vctrl from the fit runs and the divider's delay from the
+settling run (`step_parameters()` in benches/loop.py). The bands that the step never reaches are
+the fitted band shifted by the search counts' band spacing, and the file says so. The block
+measurements are now the filter, the preset levels, the pump and the PFD overlap, 47 s at tt
+against 452 s, and the basis, fine, end, lock and chain decks (tuning_basis0 to tuning_chain)
+are gone from the loop bench. `step_timing()` went with them. The hand run is
+`signoff sim signoff/pll.toml loop --corner tt --out build/loop-step` on 2026-12-23, and
+model_error_pct fell from 18.21 % to 3.41 % (note 'Loop bench: model agreement closer to its
+limit with the measured vctrl load'). Every other figure of the rows was unchanged.
+

@@ -110,3 +110,36 @@ mid-window, and leaving it out would move the fit of the upper bands that the se
 The full model bench therefore costs the same CPU time as before and saves only the wall time of
 the side-by-side basis decks. In CI, with model_loop's twelve runs at about 0.7 to 1.1 CPU minutes
 less each, the two benches together save about 10 CPU minutes.
+
+## A leaner loop-only path, measured and kept out
+
+A second cut was built on a branch and measured, and is not on main. It ended the band 8
+reference run at 120 ns instead of 140 ns, ran each chosen band's mid-window point and the two
+points around vpre_mid first and any other point only where the search or a lock reads it, and ran
+only the pump's up and down copies. Runs of `signoff sim signoff/pll.toml model_loop --corner
+CORNER --at temp=T` on 2026-12-23 (schematic) gave:
+
+| run | time steps before | time steps after | bandwidth_mhz before | bandwidth_mhz after | phase_margin_deg before | after |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 78,262 | 72,437 | 2.16892, 2.23488 | 2.16893, 2.23494 | 63.9284 | 63.9282 |
+| slow, 125 °C | 74,151 | 72,151 | 2.18248, 2.26159 | 2.18219, 2.26198 | 66.2348 | 66.2141 |
+
+The time steps fell by 7.4 % and 2.7 %, about 4 CPU minutes over CI's twelve runs, for a second
+measurement path in benches/blocks.py that had run at two of the six conditions. It was left out.
+On that branch the fault lf_r1_doubled, applied to a copy, fitted R1 at 15.35 kΩ at slow and
+125 °C and gave bandwidth_mhz 3.77 and 3.88 and phase_margin_deg 45.1.
+
+These ideas were measured on the waveforms of the tt, -40 °C run or on hand runs of copies of its
+decks, and each moved a figure:
+
+| idea | what it showed |
+|---|---|
+| N = 32's gain from the stepped lock run against the flat one, without the lock's third curve point | 80.8 to 81.4 MHz/V against 85.4 from the curve, 4.7 % low, since the varactors have not drawn the whole step by then |
+| one basis deck, the other basis bands switched in after the reference has settled | 0.5 to 1.4 MHz below the settled basis points, and band 15 still moving by 0.8 MHz over the last 6 ns of its window |
+| every point counted from 15, 20 or 25 ns | points of one band move by up to 0.5 MHz against each other |
+| the lock's flat run left out, its step taken back 16 ns later | capacitance at vctrl 1.75 pF against 1.82 and phase margin +0.35°, for 5 % less simulated time |
+| KLU as the solver | the same frequency and about 5 % less CPU, within the spread of two runs side by side |
+
+Each oscillator point spends 30 of its 37.6 ns starting up, and no start-up that is both shorter
+and as repeatable was found. model_loop and model now print bench_cpu_minutes.
+
