@@ -2,6 +2,7 @@
 # Divider bench: both moduli, the retime windows and the frequency count
 
 import argparse
+import re
 import resource
 import sys
 import time as clock
@@ -24,20 +25,54 @@ DECKS = ["benches/divider.sp", "benches/fcount.sp", "spice/divider.spice"]
 # Tank stand-in: per-side peak and common mode of the oscillator's weaker bands (vco document)
 TANK = {"amp": 0.3, "vcm": 0.6}
 
-# P and S bits of each run, and its length: 68 div periods after a first edge as late as 65 ns,
-# since divbuf starts about 16 ns after the supply ramp at slow
+# P and S bits of each modulus
 MODULI = {
-    32: ({"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0}, 975e-9),
-    31: ({"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1}, 950e-9),
+    32: {"pbit3": 1, "pbit2": 0, "pbit1": 0, "pbit0": 0, "sbit1": 0, "sbit0": 0},
+    31: {"pbit3": 0, "pbit2": 1, "pbit1": 1, "pbit0": 1, "sbit1": 1, "sbit0": 1},
 }
 
-# Window runs at the two channels, a few div periods each: frequency, modulus and length
-CHANNELS = {"w2g0": (2.0e9, 32, 130e-9), "w1g94": (1.9375e9, 31, 130e-9)}
+# The start run powers up at N = 32 and ends on a whole input cycle, so that every other run can
+# start from its last state with the tank's sines at zero phase. At slow divbuf starts about 25 ns
+# after the supply ramp and the prescaler runs evenly from about 33 ns.
+START_CYCLES = 144
 
-# The count window is a whole number of prescaler cycles, opened 40 ns after power-up. At slow and
-# 2.4 GHz divbuf starts at about 25 ns and the prescaler's periods are even only from about 33 ns.
+# Held runs drop two div periods, since the first frame after the start can be lost. The long
+# runs last 69 div periods, which leaves at least 65 to judge, and the window runs 7.
+SKIP = 2
+LONG_PERIODS = 69
+WINDOW_PERIODS = 7
+
+# Window runs at the two channels: frequency and modulus
+CHANNELS = {"w2g0": (2.0e9, 32), "w1g94": (1.9375e9, 31)}
+
+# The count window is a whole number of prescaler cycles. fcount powers up and is cleared while the
+# divider runs from the held state, and the gate opens once the clear is over.
 COUNT_CYCLES = 100
-GATE_OPEN = 40e-9
+CLEAR_END = 5e-9
+GATE_OPEN = 8e-9
+
+# nodes of the start run that the divider and count decks share
+HELD_CELLS = ("xdivbuf.", "xdivider.", "xrtankp.", "xrtankn.", "xrref.")
+HELD_NETS = {"lp", "ln", "nref", "idiv", "en", "in", "ckp", "ckn", "nbias", "pre", "div", "copy"}
+BIT_NETS = {"pbit3": "p3", "pbit2": "p2", "pbit1": "p1", "pbit0": "p0", "sbit1": "s1", "sbit0": "s0"}
+
+
+def held_state(folder, bits):
+    """The start run's last state as .ic lines, with the P and S nets at the run's own bits."""
+    path = folder / "nodes.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise decks.SimulationError(f"no start state in {folder}: {error.strerror}") from None
+    held = []
+    for line in lines:
+        match = re.match(r"\.ic v\(([^)]+)\)\s*=\s*(\S+)$", line)
+        if match and (match[1] in HELD_NETS or match[1].startswith(HELD_CELLS)):
+            held.append(f".ic v({match[1]})={float(match[2]):.9g}")
+    if not any(line.startswith(".ic v(xdivider.") for line in held):
+        raise decks.SimulationError(f"{path} holds no divider state")
+    held += [f".ic v({net})={{vdd*{bits[name]}}}" for name, net in BIT_NETS.items()]
+    return "\n".join(held) + "\n"
 
 
 def main():
@@ -54,28 +89,38 @@ def main():
         return 2
     print(f"divider at {setup['corner']}: {FIN / 1e9:.1f} GHz input, {options.jobs} runs at once", flush=True)
 
-    # build the runs, the longest first
+    # power up once
     step = 1 / (STEPS_PER_CYCLE * FIN)
-    jobs = []
-    for modulus, (bits, stop) in MODULI.items():
-        params = {"fin": FIN, "tstep": step, "tstop": stop, **TANK, **bits}
-        jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup))
-    window = COUNT_CYCLES * 4 / FIN
-    params = {"fin": FIN, "tstep": step, "tclear": 20e-9, "tgate": GATE_OPEN, "window": window,
-              "tstop": GATE_OPEN + window + 10e-9, **TANK}
-    jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup))
-    for name, (frequency, modulus, stop) in CHANNELS.items():
-        params = {"fin": frequency, "tstep": 1 / (STEPS_PER_CYCLE * frequency), "tstop": stop, **TANK, **MODULI[modulus][0]}
-        jobs.append((setup["dir"] / name, "benches/divider.sp", params, setup))
-
-    # run and judge
+    start = setup["dir"] / "start"
+    params = {"fin": FIN, "tstep": step, "tstop": START_CYCLES / FIN, "held": 0, **TANK, **MODULI[32]}
     try:
+        decks.run(start, "benches/divider.sp", params, setup)
+    except decks.SimulationError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+
+    # build the held runs, the longest first
+    try:
+        jobs = []
+        for modulus, bits in MODULI.items():
+            params = {"fin": FIN, "tstep": step, "tstop": LONG_PERIODS * modulus / FIN, "held": 1, **TANK, **bits}
+            jobs.append((setup["dir"] / f"n{modulus}", "benches/divider.sp", params, setup, held_state(start, bits)))
+        window = COUNT_CYCLES * 4 / FIN
+        params = {"fin": FIN, "tstep": step, "tclear": CLEAR_END, "tgate": GATE_OPEN, "window": window,
+                  "tstop": GATE_OPEN + window + 10e-9, "held": 1, **TANK}
+        jobs.append((setup["dir"] / "count", "benches/fcount.sp", params, setup, held_state(start, MODULI[32])))
+        for name, (frequency, modulus) in CHANNELS.items():
+            params = {"fin": frequency, "tstep": 1 / (STEPS_PER_CYCLE * frequency),
+                      "tstop": WINDOW_PERIODS * modulus / frequency, "held": 1, **TANK, **MODULI[modulus]}
+            jobs.append((setup["dir"] / name, "benches/divider.sp", params, setup, held_state(start, MODULI[modulus])))
+
+        # run and judge
         decks.run_all(jobs, options.jobs)
         figures = divider_measure.measure(argparse.Namespace(
             file=str(setup["dir"] / "n32" / "divider.txt"), file31=str(setup["dir"] / "n31" / "divider.txt"),
-            count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=4,
+            count_file=str(setup["dir"] / "count" / "fcount.txt"), vdd=setup["vdd"], skip=SKIP,
             cycles=COUNT_CYCLES, file_2g0=str(setup["dir"] / "w2g0" / "divider.txt"),
-            file_1g94=str(setup["dir"] / "w1g94" / "divider.txt"), window_skip=2))
+            file_1g94=str(setup["dir"] / "w1g94" / "divider.txt"), window_skip=SKIP))
     except (decks.SimulationError, MeasureError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,9 @@
 .option method=trap
 
 * The dynamic nodes of the divider have no dc path and the operating point fails at tt and fast,
-* so each run starts with uic from a 2 ns supply ramp.
-Vdd vdd 0 pwl(0 0 2n {vdd})
+* so the start run powers up with uic from a 2 ns supply ramp. The other runs start with uic from
+* its last state (held = 1), on a supply that is already up.
+Vdd vdd 0 pwl(0 {vdd*held} 2n {vdd})
 
 * tank stand-in: antiphase sines at the oscillator's swing and common mode, each through 50 Ohm
 * of rppd, into divbuf as in the loop
@@ -39,14 +40,24 @@ Xs0 s0 s0b vdd 0 sg13g2_inv_1
 
 Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd 0 divider
 
-* next stages: the PFD clock pin on div, lockdet and the logic on copy, and on pre a copy of
-* fcount's input stage (two kit flip-flop clocks and the clock gate)
+* next stages: the PFD clock pin on div, lockdet and the logic on copy
 Xload_div div_load div vdd 0 sg13g2_inv_1
 Xload_copy1 copy_load1 copy vdd 0 sg13g2_inv_1
 Xload_copy2 copy_load2 copy vdd 0 sg13g2_inv_1
-Xload_pre1 pre_q1 pre_qn1 pre 0 vdd vdd 0 sg13g2_dfrbp_1
-Xload_pre2 pre_q2 pre_qn2 pre 0 vdd vdd 0 sg13g2_dfrbp_1
-Xload_pre3 pre_g pre 0 vdd 0 sg13g2_lgcp_1
+
+* fcount's input stage on pre: the CLK pins of its two synchroniser flip-flops (sg13g2_dfrbp_1)
+* and its clock gate (sg13g2_lgcp_1). Each pin's own transistors are copied from the kit cell,
+* and the gates behind them are capacitance at 1.57 fF/um, since the whole cells cost a fifth of
+* each run's CPU time. The clock gate's NAND input sees gate low, as between count windows.
+Xsync1_clock sync1_clock pre vdd 0 sg13g2_inv_1
+Csync1_load sync1_clock 0 6.5f
+Xsync2_clock sync2_clock pre vdd 0 sg13g2_inv_1
+Csync2_load sync2_clock 0 6.5f
+Xgate_clockp gate_clock pre vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+Xgate_clockn gate_clock pre 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+Cgate_load gate_clock 0 4.1f
+Xgate_nandp vdd pre vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+Xgate_nandn 0 pre 0 0 sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 
 .save v(in) v(div) v(copy) v(pre) v(ckp) v(ckn) v(xdivider.xretime.frame) v(xdivider.xretime.ck)
 + v(xdivider.xretime.r_q) v(xdivider.xretime.r_qb)
@@ -56,6 +67,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tstep $&tstop 0 $&tstep uic
+wrnodev nodes.txt
 let frame = v(xdivider.xretime.frame)
 let ck = v(xdivider.xretime.ck)
 let rq = v(xdivider.xretime.r_q)

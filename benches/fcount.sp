@@ -3,8 +3,8 @@
 .include spice/divider.spice
 .option method=trap
 
-* power-up with uic, as in the divider runs
-Vdd vdd 0 pwl(0 0 2n {vdd})
+* divider held at the start run's last state, as in the divider runs
+Vdd vdd 0 pwl(0 {vdd*held} 2n {vdd})
 
 * tank stand-in and divbuf, as in the divider runs
 Vtankp tank_sp 0 sin({vcm} {amp} {fin} 0 0 0)

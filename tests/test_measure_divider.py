@@ -112,19 +112,19 @@ def test_correct_division(good):
     figures = run(*cases(good, [32] * 70, [31] * 68), good / "count.txt")
     assert figures["n32_errors"] == 0
     assert figures["n31_errors"] == 0
-    assert figures["periods_checked"] == 64
+    assert figures["periods_checked"] == 66
 
 
 def test_smaller_count_is_reported(good):
     print("checking the smaller period count in both orders")
-    assert run(*cases(good, [32] * 50, [31] * 68), good / "count.txt")["periods_checked"] == 46
-    assert run(*cases(good, [32] * 70, [31] * 40), good / "count.txt")["periods_checked"] == 36
+    assert run(*cases(good, [32] * 50, [31] * 68), good / "count.txt")["periods_checked"] == 48
+    assert run(*cases(good, [32] * 70, [31] * 40), good / "count.txt")["periods_checked"] == 38
 
 
 def test_settling_periods_are_skipped(good):
-    print("checking that four settling periods are dropped and a fifth is judged")
-    assert run(*cases(good, [20, 27, 5, 9] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 0
-    assert run(*cases(good, [20, 27, 5, 9, 30] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 1
+    print("checking that two settling periods are dropped and a third is judged")
+    assert run(*cases(good, [20, 27] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 0
+    assert run(*cases(good, [20, 27, 30] + [32] * 68, [31] * 68), good / "count.txt")["n32_errors"] == 1
 
 
 def test_one_input_period_off_in_each_run(good):
@@ -156,15 +156,15 @@ def test_input_start_up_gap_is_left_out(good):
 def test_swapped_moduli_fail(good):
     print("checking that 31 where 32 is expected, and 32 where 31 is, both fail")
     figures = run(*cases(good, [31] * 70, [32] * 68), good / "count.txt")
-    assert figures["n32_errors"] == 66
-    assert figures["n31_errors"] == 64
+    assert figures["n32_errors"] == 68
+    assert figures["n31_errors"] == 66
 
 
 def test_half_and_double_rate_fail(good):
     print("checking divide by 16 and by 62")
     figures = run(*cases(good, [16] * 140, [62] * 34), good / "count.txt")
-    assert figures["n32_errors"] == 136
-    assert figures["n31_errors"] == 30
+    assert figures["n32_errors"] == 138
+    assert figures["n31_errors"] == 32
 
 
 def test_margins_on_both_sides(tmp_path):

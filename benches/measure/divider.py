@@ -24,8 +24,8 @@ def arguments(parser):
     parser.add_argument("--window-skip", type=int, default=2,
                         help="div periods dropped at the start of a window run")
     parser.add_argument("--vdd", type=float, default=None)
-    parser.add_argument("--skip", type=int, default=4,
-                        help="div periods dropped at the start while the counters settle")
+    parser.add_argument("--skip", type=int, default=2,
+                        help="div periods dropped at the start of a long run, after the held start")
     parser.add_argument("--cycles", type=int, default=100, help="length of the gate window in clock cycles")
 
 
