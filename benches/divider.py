@@ -36,20 +36,22 @@ MODULI = {
 # after the supply ramp and the prescaler runs evenly from about 33 ns.
 START_CYCLES = 144
 
-# Held runs drop two div periods, since the first frame after the start can be lost. The long
-# runs last 69 div periods, which leaves at least 65 to judge, and the window runs 7.
+# Held runs drop two div periods after the first div edge. At slow a held start stops pre for about
+# 16 ns, and the first div edge came 46 ns into the runs at 2.4 GHz, so the long runs last 72 div
+# periods, which leaves at least 65 to judge, and the window runs 8.
 SKIP = 2
-LONG_PERIODS = 69
-WINDOW_PERIODS = 7
+LONG_PERIODS = 72
+WINDOW_PERIODS = 8
 
 # Window runs at the two channels: frequency and modulus
 CHANNELS = {"w2g0": (2.0e9, 32), "w1g94": (1.9375e9, 31)}
 
-# The count window is a whole number of prescaler cycles. fcount powers up and is cleared while the
-# divider runs from the held state, and the gate opens once the clear is over.
+# The count window is a whole number of prescaler cycles. At slow a held start stopped pre for about
+# 16 ns and its first periods were 2.5 to 3 ns long until about 27 ns, so the gate still opens at
+# 40 ns, after a clear of 20 ns while fcount powers up.
 COUNT_CYCLES = 100
-CLEAR_END = 5e-9
-GATE_OPEN = 8e-9
+CLEAR_END = 20e-9
+GATE_OPEN = 40e-9
 
 # nodes of the start run that the divider and count decks share
 HELD_CELLS = ("xdivbuf.", "xdivider.", "xrtankp.", "xrtankn.", "xrref.")

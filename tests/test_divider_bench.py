@@ -56,6 +56,6 @@ def test_held_state_missing_or_empty_fails(tmp_path):
 
 
 def test_long_runs_leave_the_periods_to_judge():
-    print("run length: 65 periods judged with the first div edge a period and a half late")
-    edges = 1 + math.floor(divider.LONG_PERIODS - 1.5)
+    print("run length: 65 periods judged with the first div edge three and a half periods late")
+    edges = 1 + math.floor(divider.LONG_PERIODS - 3.5)
     assert edges - 1 - divider.SKIP >= 65
