@@ -51,3 +51,33 @@ here because they show why the lengths are what they are:
 |---|---|---|
 | long runs of 69 div periods, count gate at 8 ns | build/div_new_slow | 63 periods judged, the count's synchroniser kept 93 clock edges of 100 |
 | long runs of 72 div periods, count gate at 20 ns | build/div_new2_slow | 66 periods judged, the synchroniser kept 98 clock edges of 100 |
+
+## Results
+
+Runs of `signoff sim signoff/pll.toml divider --corner CORNER --out build/NAME` on 2026-12-23,
+schematic, before (commit 77f977a) and after (this revision). The CPU times were taken beside the
+simulations of two other sessions on the same 8 cores, and the same 30 ns run gave 12 to 22 s of
+analysis at different moments, so they compare only roughly.
+
+| figure | tt before (div_base_tt) | tt after (div_new3_tt) | slow before (div_base_slow) | slow after (div_new3_slow) |
+|---|---|---|---|---|
+| n32_errors, n31_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| periods_checked | 66 | 69 | 65 | 66 |
+| first_after_ps, first_before_ps at 2.4 GHz | 209.7, 183.0 | 209.7, 182.9 | 247.2, 109.3 | 247.2, 109.1 |
+| window_after_ps, window_before_ps at 2.4 GHz | 230.5, 150.4 | 230.5, 150.4 | 313.0, 59.7 | 313.1, 59.8 |
+| first_after_ps, first_before_ps at 2.0 GHz | 216.1, 268.6 | 216.1, 268.6 | 272.1, 185.1 | 272.0, 185.0 |
+| window_after_ps, window_before_ps at 2.0 GHz | 230.2, 239.1 | 230.2, 239.1 | 328.2, 125.3 | 328.2, 125.3 |
+| first_after_ps, first_before_ps at 1.9375 GHz | 237.6, 278.4 | 237.7, 278.2 | 299.7, 192.4 | 299.7, 192.3 |
+| window_after_ps, window_before_ps at 1.9375 GHz | 229.3, 256.2 | 229.3, 256.2 | 330.1, 142.3 | 330.1, 142.3 |
+| fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) | 99 (99) |
+| fcount_narrowest_ps | 701 | 702 | 566 | 573 |
+| fcount_power_uw | 101.7 | 101.6 | 93.4 | 93.3 |
+| bench_cpu_minutes | 24.7 | 21.1 | 24.6 | 19.1 |
+| bench_minutes | 13.2 | 12.1 | 13.2 | 10.8 |
+
+Every divider row is met, and every window moves by under 0.2 ps. The slow count after the change
+found 99 edges in its synchronised window and counted 99, as an earlier slow run in the divider
+document did, which the measurement allows when a gate edge meets a clock edge. The fast corner
+was not run on this revision. The cut is 15 % at tt and 23 % at slow, short of the 30 % aimed at. Most of what
+is left is the 64 judged periods at each N, which the row divider_periods needs, at 4.2 iterations
+a step.
