@@ -244,7 +244,7 @@ Review of the CML retime
        of its own. The slope left at slow is the CML-to-CMOS stage and the div inverter (note 'CML
        retime: the div edge still moves with the supply at slow').
      - push bench at every corner and both temperature ends; supply_dj at every corner
-     - open, listed (push bench by hand -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C, no operating point at slow and no oscillator start at tt and 125 °C; the model bench's chain deck gives -0.225 at slow; supply_dj at every corner in the CI run of 2026-12-23, 9.26 ps at slow; the crossings not run)
+     - open, listed (push bench by hand -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C, -0.056 at tt and 125 °C from power-up runs, and no oscillator start within 250 ns of a power-up at slow; the model bench's chain deck gives -0.225 at slow; supply_dj at every corner in the CI run of 2026-12-23, 9.26 ps at slow; at the crossings -0.070 and -0.062 at the fast ones, -0.209 at slow_cold and no start at slow_best_passives, doc/corners.md)
 
 The review's smaller points and where each stands:
 

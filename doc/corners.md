@@ -251,8 +251,31 @@ gate at 40 ns).
 | bench_minutes (bench_cpu_minutes) | 11.5 (21.4) | 10.9 (20.4) | 11.1 (21.1) |
 
 Every row is met, and the least window at these ends is 132 ps (tt, 125 °C, before the crossing at
-2.4 GHz). The push bench has not been run at the crossings, so the chain's ps/mV there is still
-listed under divider-crossings.
+2.4 GHz).
+
+### Supply slope of the divider chain
+
+The push bench times the divider chain and clkbuf against the tank with the supply 12 mV below and
+above nominal. Command: `signoff sim benches/crossings.toml push --corner CROSSING -j 1 --out
+build/cross-push` (and cross-push3 for the slow crossings, after the bench's power-up wait was
+lengthened), on 2026-12-23, schematic, with the CML retime's cells. The chain's part of the
+ripple budget is 0.08 ps/mV.
+
+| figure | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives |
+|---|---|---|---|---|
+| band, f_ghz | 14, 2.011 | 8, 2.003 | no start | 15, 1.997 |
+| power_up_runs | 6 | 0 | | 0 |
+| divider_ps_per_mv | -0.209 | -0.070 | | -0.062 |
+| clkbuf_ps_per_mv | -0.215 | -0.111 | | -0.077 |
+| vco_mhz_per_v | 77.5 | -7.1 | | 1.65 |
+
+Both fast crossings start from an operating point and meet the chain's budget. slow_cold finds no
+operating point, so all six of its runs power up, and it misses the budget about as the slow
+corner does (-0.225 ps/mV from the model bench's chain deck). Its pushing of 77.5 MHz/V is the
+oscillator still settling while vtemp rises after the power-up, not a slope of the circuit, and
+its other slopes carry some of the same drift. At slow_best_passives the oscillator did not start
+within the bench's 250 ns power-up wait (note 'Oscillator: slow to start after a power-up at the
+slow process'), so that crossing has no figure.
 
 ## Bias
 

@@ -231,29 +231,33 @@ transistors plus 11 kit cells (fcount). The CML devices in retime use 0.13 µm, 
 
 ## Testbench
 
-benches/divider.py is a command bench. It runs five ngspice decks in folders of their own, two at
-a time (`--jobs 2`, one thread each):
+benches/divider.py is a command bench. It runs six ngspice decks in folders of their own, two at
+a time (`--jobs 2`, one thread each). One power-up run writes its last state, and the other five
+start from that state with the supply already up and with their own P and S bits
+(note 'Divider bench: CPU time'):
 
 | run | deck | what it does |
 |---|---|---|
-| n32 | benches/divider.sp | P 8, S 0 at 2.4 GHz for 975 ns |
-| n31 | benches/divider.sp | P 7, S 3 at 2.4 GHz for 950 ns |
-| count | benches/fcount.sp | P 8, S 0 at 2.4 GHz, clear, then a gate window of 100 prescaler cycles, with fcount on its own supply |
-| w2g0 | benches/divider.sp | P 8, S 0 at 2.0 GHz for 130 ns, for the windows |
-| w1g94 | benches/divider.sp | P 7, S 3 at 1.9375 GHz for 130 ns, for the windows |
+| start | benches/divider.sp | P 8, S 0 at 2.4 GHz, powered up with uic from a 2 ns supply ramp, 144 input cycles |
+| n32 | benches/divider.sp | P 8, S 0 at 2.4 GHz for 72 div periods |
+| n31 | benches/divider.sp | P 7, S 3 at 2.4 GHz for 72 div periods |
+| count | benches/fcount.sp | P 8, S 0 at 2.4 GHz, fcount cleared for 20 ns, then a gate window of 100 prescaler cycles from 40 ns, with fcount on its own supply |
+| w2g0 | benches/divider.sp | P 8, S 0 at 2.0 GHz for 8 div periods, for the windows |
+| w1g94 | benches/divider.sp | P 7, S 3 at 1.9375 GHz for 8 div periods, for the windows |
 
 Each deck drives divbuf from two antiphase sines at 0.3 V peak on each side and a common mode of
 0.6 V, about the oscillator's weakest swing, each through 50 Ω of rppd, so the skew between the
 prescaler's clock and ckp and ckn is the circuit's own. divbuf's idiv goes to a stand-in for the
 bias block, an NMOS mirror fed through rppd from the supply (about 50 µA). P, S and divbuf's en
-come through one sg13g2_inv_1 each. Each deck starts with uic from a 2 ns supply ramp and runs at
-50 steps an input cycle. A sg13g2_inv_1 loads div (the PFD's clock pin) and two load copy (lockdet
-and the logic). In the divider runs, pre is loaded by a copy of fcount's input stage (two
-sg13g2_dfrbp_1 clock pins and one sg13g2_lgcp_1). In the count run, fcount itself hangs on pre,
-and gate and clear come through kit inverters.
+come through one sg13g2_inv_1 each. Each deck runs at 25 steps an input cycle. A sg13g2_inv_1
+loads div (the PFD's clock pin) and two load copy (lockdet and the logic). In the divider runs,
+pre is loaded by the transistors on the CLK pins of fcount's input stage (two sg13g2_dfrbp_1 and
+one sg13g2_lgcp_1), with the gates behind them as 1.57 fF/µm of capacitance from a gate-charge run
+at tt. In the count run, fcount itself hangs on pre, and gate and clear come through kit
+inverters.
 
-The measurement (benches/measure/divider.py) drops the first four div periods of each long run,
-and the first two of each window run, while the counters settle. It counts a period as wrong when it differs from N times the mean input
+The measurement (benches/measure/divider.py) drops the first two div periods of each long run
+and of each window run, while the counters settle. It counts a period as wrong when it differs from N times the mean input
 period by a quarter of an input period or more, and reports the smaller of the two period counts
 as periods_checked. The expected count is the number of rising edges of pre between the two
 changes of fcount's first synchroniser stage (xfcount.gate1), because a gate edge can land on a
