@@ -70,7 +70,9 @@ Each row is the specification's limit. Every value comes from the schematics wit
 loads (no block is drawn yet) or from the loop model fitted to them, as the last column says.
 *CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 with an empty HOME on
 2026-12-23, whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failed row is on the
-pending list (supply_dj at slow, and the rows whose benches are not built yet).
+pending list (supply_dj at slow, and the rows whose benches are not built yet). The rows
+divider_periods and model_agreement, whose benches changed after it, are from the CI run of
+commit 3a419d6 on 2026-12-23, which also gives the sign-off cost below.
 
 | row | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -83,7 +85,7 @@ pending list (supply_dj at slow, and the rows whose benches are not built yet).
 | prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run, prescaler | schematic |
 | prescaler_order_mc0, _mc1 | met | met | met | met | CI run, prescaler_order | schematic |
 | divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, divider | schematic |
-| divider_periods | ≥ 64 | 66 | 65 | 66 | CI run, divider | schematic |
+| divider_periods | ≥ 64 | 69 | 66 | 67 | CI run, divider | schematic |
 | loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
@@ -92,7 +94,7 @@ pending list (supply_dj at slow, and the rows whose benches are not built yet).
 | lock_typical, lock_every_corner | ≤ 50 ps | 26.6 | 20.8 | 22.7 ps | CI run, loop (settling run) | transistors, behavioural oscillator and divider |
 | lock_frequency | ≤ 20 ppm | 0.41 | 2.65 | 0.03 ppm | CI run, loop (settling run) | as above |
 | lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
-| model_agreement | ≤ 20 % | 18.2 | 9.0 | 13.4 % | CI run, loop | model against the settling run |
+| model_agreement | ≤ 20 % | 3.41 | 2.94 | 4.30 % | CI run, loop | model against the settling run, one fitted oscillator on both sides |
 | lock_cycles_count | 0 | 0 | 0 | 0 | CI run, loop (cycle run) | whole loop on transistors |
 | lock_cycles_correction | 1 | 1 | 1 | 1 | CI run, loop (cycle run) | whole loop on transistors |
 | lock_n31 | ≤ 50 ps | 23.6 ps | | | CI run, loop_n31 | as lock_typical |
@@ -106,9 +108,9 @@ pending list (supply_dj at slow, and the rows whose benches are not built yet).
 
 The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
 doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.
-model_agreement at tt had 1.8 points of margin in that run. The loop model now takes the settling
-run's own oscillator, which gave 3.41 % at tt by hand (note 'Loop bench: model agreement closer to
-its limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
+model_agreement had 1.8 points of margin at tt in the run of 85798f2. The loop model now takes the
+settling run's own oscillator, and the figure is 2.94 to 4.30 % (note 'Loop bench: model agreement
+closer to its limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
 frequency warping, which raised its frequencies by 2 to 3 MHz from the earlier runs (note
 'Oscillator bench: CPU time'). The datasheet (doc/datasheet.md) has more figures of each block,
 doc/corners.md the runs at the corner crossings and temperature ends, and doc/design_review.rst the
@@ -119,25 +121,28 @@ of the cells and are not redrawn from the CI run.
 
 ## Sign-off cost
 
-The CI run above took 63.4 minutes of wall time and 439 CPU minutes (437.2 user and 1.8 sys, from
-`time`) on 8 cores, against the aim of 60 minutes and 300 CPU minutes, so both are still missed
-(signoff/pending, item ci-cost, and the note 'CI cost'). signoff spent 55 minutes on the rows and
-6 minutes on the faults. The benches' costs in that run, where every bench shared the cores with
-two to three times as many simulations as there are cores:
+The last clean-clone CI run (commit 3a419d6, empty HOME, 8 cores, 2026-12-23) took 76.7 minutes of
+wall time and 534 CPU minutes (532.0 user and 2.3 sys, from `time`), against the aim of 60 minutes
+and 300 CPU minutes, so both are still missed (signoff/pending, item ci-cost, and the note 'CI
+cost above its aim'). The run of commit 85798f2 earlier that day took 63.4 minutes and 439 CPU
+minutes. The benches' costs in the later run, each from its own bench_cpu_minutes:
 
-| bench | runs | wall minutes a run | CPU minutes in all | source |
-|---|---|---|---|---|
-| loop | tt, slow, fast | 48 to 49 | 181 | bench_cpu_minutes |
-| loop_n31 | tt | 35 | 24 | bench_cpu_minutes |
-| divider | tt, slow, fast | 13 to 14 | 64 | bench_cpu_minutes |
-| model | tt, slow, fast | 15 to 20 | about 40 | 13 to 14 a run by hand |
-| model_loop | six, and six again for the fault | 8 to 9 | about 72 | 6 a run by hand |
-| vco | tt, slow, fast | | about 31 | 9 to 13 a run by hand |
-| the rest (buffer, bias, coil, prescaler, prescaler_order, logic, logic_reset, builds and tests) | | | about 27 | the remainder |
+| bench | runs | wall minutes a run | CPU minutes in all |
+|---|---|---|---|
+| loop | tt, slow, fast | 59 to 61 | 208 (66 to 72 a corner) |
+| loop_n31 | tt | 42 | 31 |
+| divider | tt, slow, fast | 14 to 18 | 73 |
+| model | tt, slow, fast | 19 to 23 | 62 |
+| model_loop | six | | 53 |
+| model_loop for the fault lf_r1_doubled | six | | 38 |
+| vco, the other benches, builds and tests | | | about 69 (the remainder) |
 
-Under that load the loop bench took 59 to 61 CPU minutes a corner against 46 alone at tt, so a
-run's CPU time grows when the cores are oversubscribed (the cause was not measured). A machine with 2 cores would need about
-220 minutes for the same work, which is more than CI allows.
+Every bench took more CPU time in this run than the same work had taken alone: the loop bench's
+block measurements fell from 452 s to 47 s at tt (note 'Loop bench cost'), and the divider bench
+took 19 to 21 CPU minutes a corner alone against 23 to 26 here, yet the loop bench rose from 59 to
+61 CPU minutes a corner to 66 to 72. signoff starts one command bench a core and each starts up to
+four ngspice runs, so the load stood at 13 to 25 on 8 cores for most of the run, and a run's CPU
+time grows with that load. A machine with 2 cores would need far more than CI's 120 minutes.
 
 ## Tools
 

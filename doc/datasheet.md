@@ -45,7 +45,7 @@ does not run them).
 | settled edge offset at N = 31 (band 7) | 23.6 ps | | | ≤ 50 ps | CI run, loop_n31 |
 | frequency error, last 64 reference cycles | 0.41 ppm | 2.65 ppm | 0.03 ppm | ≤ 20 ppm | CI run, loop settling run |
 | lock flag from the logic (d_cosim), time it rose (release at 0.21 µs) | 1.38 µs | 1.33 µs | 1.38 µs | flag set | CI run, loop settling run |
-| model against transistors, 2 ns step | 18.2 % | 9.0 % | 13.4 % | ≤ 20 % | CI run, loop |
+| model against transistors, 2 ns step | 3.41 % | 2.94 % | 4.30 % | ≤ 20 % | CI run, loop |
 | control voltage in lock | 0.638 V | 0.479 V | 0.622 V | 0.3 to vdd - 0.3 V | CI run, loop settling run |
 | capacitance at vctrl at the lock voltage | 1.69 pF | 1.33 pF | 1.77 pF | | CI run, loop fit runs |
 | output cycles in each of ten divider periods | 32 | 32 | 32 | 32 | CI run, loop cycle run |

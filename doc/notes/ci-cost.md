@@ -31,6 +31,16 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    cost'); the oscillator bench dwells less on each band (about 12 % less, note 'Oscillator bench:
    CPU time'). Together with 2, these gave the second run above.
 
+4. The loop bench's model step takes the settling run's own oscillator, so its block measurements
+   are the pump, filter, preset levels and overlap (452 s to 47 s at tt, note 'Loop bench cost').
+   The divider bench starts five of its six runs from one power-up run's state and loads pre with
+   the CLK-pin transistors of fcount's input stage (19 to 21 CPU minutes a corner alone, against
+   about 25, note 'Divider bench: CPU time'). A leaner loop-only path of model_loop cut its time
+   steps by only 3 to 7 % and was left out (note 'Model bench cost'). The clean-clone CI run of
+   commit 3a419d6 on 2026-12-23 then took 76.7 minutes and 534 CPU minutes: every bench took more
+   CPU time than before under a load of 13 to 25 on 8 cores, the loop bench 66 to 72 CPU minutes a
+   corner against 59 to 61 in the run of 85798f2.
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
@@ -44,3 +54,10 @@ block measurements' fine tuning runs limited to the band and temperature that th
 a divider bench that judges both moduli in one longer run with one start-up. The prescaler's
 extracted runs, the logic's flow and the spur bench's 30 samples are still to come and will add
 to the cost, so the whole-run figure stays on the pending list (item ci-cost).
+
+The fourth attempt shows that a whole run's CPU time on this machine follows the load as much as
+the work. The next lever is fewer runs at once: signoff starts one command bench a core, and each
+bench starts three or four ngspice runs, so lower --jobs in the benches that are not on the loop
+bench's path (divider, model, model_loop) would cut the oversubscription, at some cost in wall
+time, which the loop bench's chain of about 60 minutes sets anyway.
+
