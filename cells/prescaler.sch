@@ -238,76 +238,3 @@ C {lab_pin.sym} 1220 830 0 0 {name=l146 lab=ckx}
 C {lab_pin.sym} 1220 800 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l148 lab=ckxb}
 T {weak keeper, holds CKx through the held half period below 5 MHz} 1230 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l149 lab=in}
-C {lab_pin.sym} 0 1230 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1200 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 150 1170 0 0 {name=l151 lab=mc}
-C {lab_pin.sym} 150 1230 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l153 lab=out}
-C {lab_pin.sym} 300 1230 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1200 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 450 1170 0 0 {name=l155 lab=a}
-C {lab_pin.sym} 450 1230 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l157 lab=b}
-C {lab_pin.sym} 600 1230 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1200 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 750 1170 0 0 {name=l159 lab=ckx}
-C {lab_pin.sym} 750 1230 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l161 lab=ckxb}
-C {lab_pin.sym} 900 1230 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1200 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1050 1170 0 0 {name=l163 lab=mcx}
-C {lab_pin.sym} 1050 1230 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l165 lab=n1x}
-C {lab_pin.sym} 1200 1230 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1200 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1350 1170 0 0 {name=l167 lab=n2x}
-C {lab_pin.sym} 1350 1230 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 1170 0 0 {name=l169 lab=na}
-C {lab_pin.sym} 1500 1230 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1650 1200 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1650 1170 0 0 {name=l171 lab=nb}
-C {lab_pin.sym} 1650 1230 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 0 {name=l173 lab=ndom}
-C {lab_pin.sym} 1800 1230 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1950 1200 0 0 {name=CW14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1950 1170 0 0 {name=l175 lab=nn1}
-C {lab_pin.sym} 1950 1230 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 0 {name=l177 lab=nn2}
-C {lab_pin.sym} 2100 1230 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 1200 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2250 1170 0 0 {name=l179 lab=out2}
-C {lab_pin.sym} 2250 1230 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1200 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 0 {name=l181 lab=p1y}
-C {lab_pin.sym} 2400 1230 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 1200 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2550 1170 0 0 {name=l183 lab=p1z}
-C {lab_pin.sym} 2550 1230 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 1200 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2700 1170 0 0 {name=l185 lab=p2y}
-C {lab_pin.sym} 2700 1230 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2850 1200 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2850 1170 0 0 {name=l187 lab=p2z}
-C {lab_pin.sym} 2850 1230 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 1200 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 1170 0 0 {name=l189 lab=x1}
-C {lab_pin.sym} 3000 1230 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3150 1200 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3150 1170 0 0 {name=l191 lab=x2}
-C {lab_pin.sym} 3150 1230 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3300 1200 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3300 1170 0 0 {name=l193 lab=y1}
-C {lab_pin.sym} 3300 1230 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3450 1200 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3450 1170 0 0 {name=l195 lab=y2}
-C {lab_pin.sym} 3450 1230 0 0 {name=l196 lab=vss}
-T {wire loads until the cell is drawn, 20 fF on each port net and 1 fF on each inner node} 0 1260 0 0 0.2 0.2 {}
