@@ -63,6 +63,7 @@ def test_one_short_period_in_each_mode(tmp_path):
     figures = run(tmp_path / "p.txt")
     assert figures["div4_errors"] == 1
     assert figures["div5_errors"] == 1
+    assert figures["errors"] == 2
 
 
 def test_double_period_fails(tmp_path):
@@ -72,6 +73,7 @@ def test_double_period_fails(tmp_path):
     figures = run(tmp_path / "p.txt")
     assert figures["div4_errors"] >= 30
     assert figures["div5_errors"] == 0
+    assert figures["errors"] == figures["div4_errors"]
 
 
 def test_swapped_modes_fail(tmp_path):

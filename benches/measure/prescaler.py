@@ -55,4 +55,5 @@ def measure(options):
     figures["div4_errors"] = errors["mc0"]
     figures["div5_errors"] = errors["mc1"]
     figures["periods_checked"] = min(checked["mc0"], checked["mc1"])
+    figures["errors"] = errors["mc0"] + errors["mc1"]
     return figures
