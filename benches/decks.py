@@ -69,13 +69,18 @@ def kit_cells(netlist, decks):
     return "".join(parts)
 
 
-def write_deck(folder, deck, params, setup, extra=""):
-    """The deck's body behind the corner's header, the cells and the given parameters."""
+def write_spiceinit(folder):
+    """One thread and the kit's compiled models for a run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI)
     )
+
+
+def write_deck(folder, deck, params, setup, extra=""):
+    """The deck's body behind the corner's header, the cells and the given parameters."""
+    write_spiceinit(folder)
     body = (ROOT / deck).read_text().split("\n", 1)[1]
     body = re.sub(r"(?im)^(\.include\s+)(spice/|benches/)", lambda m: f"{m[1]}{ROOT}/{m[2]}", body)
     lines = [f"* {Path(deck).stem} at {setup['corner']}", f".include {setup['header']}", f".include {setup['netlist']}"]
