@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-behavioural signoff clean
+.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot clean
 
 all: netlists
 
@@ -33,6 +33,23 @@ loop: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# prescaler layout from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/layout/prescaler.gds
+
+build/layout/prescaler.gds: layout/prescaler.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/prescaler.log 2>&1
+	@grep '^prescaler:' build/layout/prescaler.log
+	@test -s $@
+
+# doc/img/prescaler_layout.png is written by tools/plot_layout.py with KLayout's Python module
+layout-plot: build/layout/prescaler.gds
+	$(PYTHON_EXE) tools/plot_layout.py $< doc/img/prescaler_layout.png --width 1400
 
 clean:
 	rm -rf build

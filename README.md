@@ -14,8 +14,10 @@ preset levels, a lock detector and an 11-bit frequency counter). The logic (rtl/
 closes the loop and flags lock; it runs inside the transistor loop bench through ngspice's d_cosim,
 and around real-number models of every block (model/rnm/) in the logic and model benches.
 model/budget.py holds the loop equations, the noise and ripple budgets and the cold-start lock time.
-No block is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row,
-cell and fault that is still open, with its reason.
+Only the prescaler is drawn (layout/prescaler.tcl, doc/prescaler.md), and signoff/prescaler.toml
+signs it off alone on its extracted netlist. Every other figure, the prescaler's in the loop and
+divider benches included, still comes from the schematics. signoff/pending lists every row, cell and
+fault that is still open, with its reason.
 
 ## Block diagram
 

@@ -168,3 +168,40 @@ counts.
 
 The tests of both measurements are tests/test_measure_order.py and tests/test_measure_prescaler.py
 (`python3 -m pytest -v tests/test_measure_order.py tests/test_measure_prescaler.py`).
+
+## Layout
+
+layout/prescaler.tcl draws the cell in Magic with the kit's own transistor generators, and
+`make layout` writes build/layout/prescaler.gds. The cell is 31.42 µm by 15.1 µm (474 µm²). The
+PMOS row is placed under the VDD rail and its n-tap, the NMOS row over the VSS rail and its
+p-tap, and both run in the schematic's order from left to right: the HT register, the domino gate
+and keeper, the two flip-flops and the NAND. Gate contacts face a channel between the rows, where
+gate nets run on Metal2 tracks. Source and drain strips run in Metal1 to their rail or to Metal2
+tracks beside it, and a Metal3 jumper joins each net's tracks across the rows. Every track is
+assigned by hand in the script, which stops without writing the GDS when two nets' tracks or gate
+stubs come too close.
+
+![prescaler layout](img/prescaler_layout.png)
+
+The plot is written by tools/plot_layout.py with KLayout's Python module (`make layout-plot`).
+
+signoff/prescaler.toml signs off the cell alone (`signoff run signoff/prescaler.toml`, about a
+minute). The bench runs on the extracted netlist, with wiring capacitance only.
+
+| check | result |
+|---|---|
+| DRC, kit KLayout deck | no violation |
+| LVS, Magic and netgen | 37 devices and 5 ports match |
+| wiring capacitance (prescaler.wiring_fF) | 78.7 fF |
+| divide-by-4 and divide-by-5 errors at 2.4 GHz, 1.14 V, 125 °C, at tt, slow and fast (prescaler.errors) | 0, with 66 periods judged in each mode |
+| planted fault prescaler_layout_nand_gate_track | caught by LVS |
+
+Wiring capacitance of the main nets, from the extracted netlist (coupling included):
+
+| net | fF |
+|---|---|
+| in | 3.8 |
+| ckx | 12.4 |
+| out2 | 10.8 |
+| out | 9.9 |
+| mcx | 10.1 |
