@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot clean
+.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean
 
 all: netlists
 
@@ -50,6 +50,12 @@ build/layout/prescaler.gds: layout/prescaler.tcl
 # doc/img/prescaler_layout.png is written by tools/plot_layout.py with KLayout's Python module
 layout-plot: build/layout/prescaler.gds
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/img/prescaler_layout.png --width 1400
+
+# input frequency sweep of the prescaler at slow, extracted and schematic, outside CI
+SPEED := benches/prescaler_speed.toml
+prescaler-speed: netlists layout
+	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --out build/speed-extracted
+	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --schematic --out build/speed-schematic
 
 clean:
 	rm -rf build
