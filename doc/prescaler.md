@@ -45,8 +45,24 @@ following low half of in, B rises. At the input rise after that, CKx falls throu
 period late, OUT2 falls, MCx rises and the gate is a buffer again. One input period is swallowed in
 every output period.
 
-Until the cell is drawn, the schematic carries 20 fF on in, mc and out and 1 fF on every inner node
-(cap_cpara).
+## Schematic
+
+cells/prescaler.sch is drawn by tools/schematic/draw.py from cells/drawing/prescaler.py and follows
+the letter's circuit from left to right: the HT register (A, B), the domino gate with the CKx keeper,
+the first toggle flip-flop (OUT2), the second (OUT) and the mode-control NAND (MCx). Every net is
+wired except where in, CKx and MCx reach back across the sheet, where they are labelled. The sheet
+carries no wire loads. They were taken out ahead of the drawn layout, and the measured figures below
+were taken with them.
+
+The redrawn sheet was checked on 2026-12-23 against the label-grid sheet that it replaced (commit
+d0c64d2), by netgen with the kit's setup file. build/check/prescaler.spice is the xschem netlist of
+the sheet at that commit, made with the Makefile's command:
+
+    netgen -batch lvs "build/check/prescaler.spice prescaler" "build/netlist/prescaler.spice prescaler" \
+      $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl build/check/prescaler.out
+
+netgen counted 37 devices and 26 nets on each side and gave "Circuits match uniquely." The device
+lines of the two netlists are the same apart from their order.
 
 ## Node order
 
