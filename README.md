@@ -14,10 +14,11 @@ preset levels, a lock detector and an 11-bit frequency counter). The logic (rtl/
 closes the loop and flags lock; it runs inside the transistor loop bench through ngspice's d_cosim,
 and around real-number models of every block (model/rnm/) in the logic and model benches.
 model/budget.py holds the loop equations, the noise and ripple budgets and the cold-start lock time.
-Only the prescaler is drawn (layout/prescaler.tcl, doc/prescaler.md), and signoff/prescaler.toml
-signs it off alone on its extracted netlist. Every other figure, the prescaler's in the loop and
-divider benches included, still comes from the schematics. signoff/pending lists every row, cell and
-fault that is still open, with its reason.
+Only the prescaler is drawn (layout/prescaler.tcl, doc/prescaler.md). signoff/prescaler.toml signs
+it off alone (DRC, LVS and its extracted netlist), and signoff/pll.toml simulates its extracted
+netlist in every bench, so the prescaler, order, divider and loop rows run on the drawn cell. Every
+other block still comes from its schematic. signoff/pending lists every row, cell and fault that is
+still open, with its reason.
 
 ## Block diagram
 
@@ -52,7 +53,7 @@ logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock an
 | model/ | real-number models (model/rnm/), the loop budget (model/budget.py) | doc/logic.md |
 
 The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
-device and its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The cells
+device and, except the drawn prescaler, its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The cells
 vco, capbank, pfd, cp, lf, bias, lockdet, divbuf, retime, fcount, pcounter, scounter and prescaler
 are drawn with wires by tools/schematic/draw.py from a short description in cells/drawing/, and each
 .sch says so in its first text line; edit the description and draw again. clkbuf is not redrawn yet
@@ -148,8 +149,8 @@ time grows with that load. A machine with 2 cores would need far more than CI's 
 
 ## Tools
 
-You need ngspice 45, xschem, Python 3 with the packages in requirements.txt, the IHP SG13G2 PDK
-under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff runs every bench at the
+You need ngspice 45, xschem, Magic, netgen, Python 3 with the packages in requirements.txt, the IHP
+SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff runs every bench at the
 corners of signoff/pll.limits.toml and holds each figure to the specification. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -165,8 +166,11 @@ and this passes the tests:
 
 `make signoff` runs the whole sign-off, and `make loop-behavioural` runs the loop with a
 behavioural pump and oscillator around the filter cell, the development bench that closed the
-loop first. CI runs .ci/run, which installs what it uses, builds the netlists, runs `make test`,
-prints signoff/pending and runs `signoff run` on every configuration.
+loop first. `make layout` draws the prescaler into build/layout/prescaler.gds, `make layout-plot`
+writes its PNG with KLayout's Python module, and `make prescaler-speed` sweeps its input frequency
+at the slow corner. CI runs .ci/run, which installs what it uses, builds the netlists and the
+prescaler's layout, runs `make test`, prints signoff/pending and runs `signoff run` on every
+configuration (signoff/pll.toml, then signoff/prescaler.toml).
 
 ## The loop bench
 
@@ -278,7 +282,8 @@ vctrl load').
 | cells/ | xschem leaf cells and the coil model |
 | spice/ | hand-written SPICE levels above the cells |
 | benches/ | ngspice decks, the loop bench and the measurement package |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
+| layout/ | the prescaler's Magic script |
 | doc/ | block documents, the design review and notes on each design failure |
 | tests/ | tests of the measurement code, and the planted faults |
 | rtl/ | the logic, synthesisable SystemVerilog |

@@ -115,26 +115,28 @@ detector: threshold spread at the crossings').
 
 Commands: the one above with BENCH = prescaler_order and with BENCH = prescaler.
 
-The order bench runs at each crossing's own supply and temperature.
+The order bench runs at each crossing's own supply and temperature. The figures are from the
+extracted prescaler (2026-12-23, commit b46f761, `--out build/cross-pre`).
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | mc0_ok (row prescaler_order_mc0) | 1 | 1 | 1 | 1 | 1 | yes |
-| mc1_ok (row prescaler_order_mc1) | 1 | 0 | 1 | 1 | 1 | no (slow_cold) |
-| mcx_delay_ps | | not printed | 221 | 315 | 184 | |
-| power_mc0_mw | | 0.295 | 0.360 | 0.296 | 0.434 | |
-| power_mc1_mw | | 0.252 | 0.304 | 0.252 | 0.365 | |
+| mc1_ok (row prescaler_order_mc1) | 1 | 1 | 1 | 1 | 1 | yes |
+| mcx_delay_ps | | 319 | 231 | 328 | 186 | |
+| power_mc0_mw | | 0.329 | 0.372 | 0.329 | 0.443 | |
+| power_mc1_mw | | 0.286 | 0.319 | 0.285 | 0.382 | |
 
-At slow_cold every divide-by-5 period has OUT falling 11.3 ps after the next input rise (see the
-note 'Prescaler: OUT too late in divide-by-5 when slow and cold'). mcx_delay_ps is taken only from
-periods that keep the order, so slow_cold prints none. The same edge leads the input rise by only
-0.04 ps at the slow corner and 3.1 ps at slow_best_passives.
+On the schematic with its wire loads, slow_cold missed mc1_ok: every divide-by-5 period had OUT
+falling 11.3 ps after the next input rise (note 'Prescaler: OUT too late in divide-by-5 when slow
+and cold'). On the extracted cell the same edge leads that input rise by 27.0 ps at slow_cold and
+23.7 ps at the slow corner, because the drawn out net carries 9.9 fF against the 20 fF estimate.
 
 The prescaler bench's rows carry their own conditions (1.14 V, 125 °C), which replace the
 crossing's supply and temperature. The crossing then changes only the models and the passives,
-and the prescaler holds no rppd or cap_cmim, only wire loads. slow_cold becomes the slow corner
-exactly and fast_hot_low the fast corner's row run, while slow_best_passives and
-fast_worst_passives differ from them in the wire loads alone.
+and the prescaler holds no rppd or cap_cmim. slow_cold becomes the slow corner exactly and
+fast_hot_low the fast corner's row run. slow_best_passives and fast_worst_passives run the same
+models as those two, since the extracted wiring capacitances are fixed values. The table below is
+from the extracted prescaler in the same run.
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
@@ -143,7 +145,8 @@ fast_worst_passives differ from them in the wire loads alone.
 | periods_checked (row prescaler_periods) | at least 64 | 66 | 66 | 66 | 66 | yes |
 
 To see the crossings' own conditions as well, the two crossings whose supply or temperature
-differs from the rows' were run once more with `--at`:
+differs from the rows' were run once more with `--at`, on the schematic with its wire loads, before
+the layout:
 
     signoff sim benches/crossings.toml prescaler --corner slow_cold --at vdd=1.14 --at temp=-40 -j 1 --out build/own-prescaler-slow_cold
     signoff sim benches/crossings.toml prescaler --corner fast_worst_passives --at vdd=1.26 --at temp=-40 -j 1 --out build/own-prescaler-fast_worst_passives

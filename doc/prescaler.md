@@ -124,12 +124,12 @@ The letter gives the circuit in a 3 V, 0.6 µm process and no device sizes. Ever
 sg13_lv at 0.13 µm unless the table says otherwise. The notes named in the last column are in
 doc/notes/.
 
-| change | simulation that forced it | result |
-|---|---|---|
-| HT register N stage (MNA1, MNA2) 0.3 µm / 0.26 µm, from 0.6 µm / 0.13 µm | order bench at fast: A dipped to 0.610 V at every input rise in divide-by-4, both orders failed (prescaler-a-glitch) | A stays above 0.836 V, both orders pass |
-| wider precharge (4 µm), domino legs (3 µm) and foot (4 µm), flip-flop PMOS stacks 4 and 5 µm, output NMOS 3 and 5 µm, second flip-flop output PMOS 8 µm | order deck by hand at ss, 1.14 V, 125 °C: OUT fell 11 ps after the next input rise, both orders failed (prescaler-slow-ripple) | both orders pass at slow, OUT 27 ps ahead of the next input rise |
-| NAND of 2 µm NMOS and 1 µm PMOS, OUT2 nearest MCx | order deck by hand at slow: 0.5 µm devices let MCx fall 451 ps after its input edge, 4 µm / 2 µm slowed OUT past its input period (prescaler-nand-drive) | MCx at most 317 ps after its input edge at slow, divide-by-5 holds to 2.8 GHz there |
-| keeper on CKx (0.15 µm / 0.5 µm PMOS and a 0.3 µm inverter) | order deck by hand at tt with a 5 MHz input: without it CKx sagged to 0.845 V in a held half period | CKx stays above 1.17 V at 5 MHz; no effect at 2.4 GHz, where the held half period is 208 ps |
+| change | simulation that forced it | result, schematic | result, extracted |
+|---|---|---|---|
+| HT register N stage (MNA1, MNA2) 0.3 µm / 0.26 µm, from 0.6 µm / 0.13 µm | order bench at fast: A dipped to 0.610 V at every input rise in divide-by-4, both orders failed (prescaler-a-glitch) | A stays above 0.836 V, both orders pass | A stays above 0.943 V with mc low at fast, both orders pass |
+| wider precharge (4 µm), domino legs (3 µm) and foot (4 µm), flip-flop PMOS stacks 4 and 5 µm, output NMOS 3 and 5 µm, second flip-flop output PMOS 8 µm | order deck by hand at ss, 1.14 V, 125 °C: OUT fell 11 ps after the next input rise, both orders failed (prescaler-slow-ripple) | both orders pass at slow, OUT 27 ps ahead of the next input rise | both orders pass at slow, OUT at least 36.8 ps (mc low) and 23.7 ps (mc high) ahead of the next input rise |
+| NAND of 2 µm NMOS and 1 µm PMOS, OUT2 nearest MCx | order deck by hand at slow: 0.5 µm devices let MCx fall 451 ps after its input edge, 4 µm / 2 µm slowed OUT past its input period (prescaler-nand-drive) | MCx at most 317 ps after its input edge at slow, divide-by-5 holds to 2.8 GHz there | MCx at most 328 ps after its input edge at slow, divide-by-5 holds to 2.5 GHz there |
+| keeper on CKx (0.15 µm / 0.5 µm PMOS and a 0.3 µm inverter) | order deck by hand at tt with a 5 MHz input: without it CKx sagged to 0.845 V in a held half period | CKx stays above 1.17 V at 5 MHz; no effect at 2.4 GHz, where the held half period is 208 ps | not run at 5 MHz on the extracted cell |
 
 The keeper is the only change that no failing run forced. At 2.4 GHz the lowest CKx in a held half
 period is 1.12 V with or without it (ff, 1.14 V, 125 °C), and without it divide-by-5 holds to above
@@ -147,26 +147,52 @@ in which it is sampled.
 
 ## Measured figures
 
-Figures are from the schematic with its wire loads. The prescaler bench runs at the rows' own
-conditions (1.14 V, 125 °C) with each corner's models and passives. Run every command from the
-project's root after `make build/netlist/prescaler.spice`.
+signoff/pll.toml simulates the prescaler from its extracted layout (capacitance only), so every
+prescaler, order and divider row is judged on the drawn cell. The extracted figures below are from
+runs on 2026-12-23 at commit b46f761 (layout of 8eccf0f). The schematic figures beside them were
+taken earlier with the schematic's wire loads (20 fF on in, mc and out, 1 fF on every inner node),
+which the sheet no longer carries. The prescaler bench runs at the rows' own conditions (1.14 V,
+125 °C) with each corner's models and passives, and the order bench at each corner's own supply and
+temperature (tt 1.2 V, 27 °C, slow 1.14 V, 125 °C, fast 1.26 V, -40 °C).
 
-| figure | tt | slow | fast | command |
+    make netlists layout
+    signoff sim signoff/pll.toml prescaler prescaler_order --corner tt,slow,fast -j 3 --out build/ext-pre
+
+| figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| divide-by-4 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | `signoff sim signoff/pll.toml prescaler --corner CORNER` |
-| divide-by-5 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | same |
-| output periods judged in each mode | 66 | 66 | 66 | same |
-| divide-by-4 and divide-by-5 errors at the fast corner's own 1.26 V, -40 °C | | | 0 and 0 (66 periods) | `signoff sim signoff/pll.toml prescaler --corner fast --at vdd=1.26 --at temp=-40` |
-| node order with mc low (mc0_ok) | 1 | 1 | 1 | `signoff sim signoff/pll.toml prescaler_order --corner CORNER` |
-| node order with mc high (mc1_ok) | 1 | 1 | 1 | same |
-| slowest MCx change after its input edge (mcx_delay_ps) | 245 ps | 317 ps | 184 ps | same |
-| power, divide-by-4 (power_mc0_mw) | 0.357 mW | 0.303 mW | 0.425 mW | same |
-| power, divide-by-5 (power_mc1_mw) | 0.299 mW | 0.258 mW | 0.357 mW | same |
+| divide-by-4 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | extracted, schematic |
+| divide-by-5 errors at 2.4 GHz, 1.14 V, 125 °C | 0 | 0 | 0 | extracted, schematic |
+| output periods judged in each mode | 66 | 66 | 66 | extracted, schematic |
+| node order with mc low (mc0_ok) | 1 | 1 | 1 | extracted, schematic |
+| node order with mc high (mc1_ok) | 1 | 1 | 1 | extracted, schematic |
+| slowest MCx change after its input edge (mcx_delay_ps) | 250 ps | 328 ps | 186 ps | extracted |
+| | 245 ps | 317 ps | 184 ps | schematic |
+| OUT fall ahead of the next input rise in divide-by-5, least | 135 ps | 23.7 ps | | extracted |
+| | 104 ps | 0.04 ps | | schematic |
+| power, divide-by-4 (power_mc0_mw) | 0.384 mW | 0.331 mW | 0.441 mW | extracted |
+| | 0.357 mW | 0.303 mW | 0.425 mW | schematic |
+| power, divide-by-5 (power_mc1_mw) | 0.331 mW | 0.286 mW | 0.380 mW | extracted |
+| | 0.299 mW | 0.258 mW | 0.357 mW | schematic |
 
-The order bench runs each corner at its own supply and temperature (tt 1.2 V, 27 °C, slow 1.14 V,
-125 °C, fast 1.26 V, -40 °C). Power includes the drive of the out load (10 fF, two inverter inputs and
-the 20 fF wire estimate). The prescaler bench takes about 80 s a corner and the order bench about
-20 s.
+The OUT margin is read from order.txt of the same runs. Power includes the drive of the out load
+(10 fF and two inverter inputs). The prescaler bench takes about 40 s a corner and the order bench
+about 20 s. The divider rows on the extracted cell are in the README's results table.
+
+## Speed
+
+`make prescaler-speed` runs benches/prescaler_speed.py through benches/prescaler_speed.toml at the
+slow corner (ss, 1.14 V, 125 °C, worst-case passives). It steps the input of the prescaler bench
+from 2.5 GHz by 0.25 GHz and stops at the first frequency with a wrong period in either mode, once
+on the extracted netlist and once with `--schematic`. No row reads this bench, so its figures are
+hand runs (2026-12-23, commit b46f761).
+
+| netlist | highest frequency that divides by 4 and by 5 | first failure |
+|---|---|---|
+| extracted | 2.50 GHz | 2.75 GHz, every divide-by-5 period wrong, divide-by-4 still right |
+| schematic, no wire loads | 2.75 GHz | 3.00 GHz, every divide-by-5 period wrong |
+
+The extracted cell keeps 4 % above the 2.4 GHz of the rows at slow. Divide-by-5 fails first, since
+its held period adds the B leg and the NAND to the path that divide-by-4 uses.
 
 ## Testbenches
 

@@ -30,3 +30,10 @@ over.
 Fix: none made here, since the crossings change no design. The OUT2-to-OUT stage (170 to 176 ps
 at ss) is the one to speed up, as in the note 'Prescaler: OUT too late at the slow corner'. Until
 it is mended the crossing belongs on the pending list.
+
+Since the layout: signoff/pll.toml simulates the extracted prescaler, whose out net carries 9.9 fF
+of wiring against the schematic's 20 fF estimate. The same crossing then gives mc1_ok = 1, with OUT
+falling 27.0 ps ahead of input edge 2 at slow_cold and 23.7 ps ahead at the slow corner
+(`signoff sim benches/crossings.toml prescaler_order --corner slow_cold` and `signoff sim
+signoff/pll.toml prescaler_order --corner slow`, 2026-12-23, commit b46f761). No device was
+resized, so the margin comes from the drawn wiring alone.
