@@ -141,8 +141,8 @@ proc at {name key} {
 # Group 1: half-transparent register
 group
 device MPA   pmos 0.6 0.13 1 ckx {a vdd}
-device MPB1  pmos 1.5 0.13 1 in  {vdd nb}
-device MPB2  pmos 1.5 0.13 1 a   {nb b}
+device MPB1  pmos 2.5 0.13 1 in  {vdd nb}
+device MPB2  pmos 2.5 0.13 1 a   {nb b}
 device MNA1  nmos 0.3 0.26 1 ckx {a na}
 device MNA2  nmos 0.3 0.26 1 in  {na vss}
 device MNB2  nmos 0.3 0.13 1 a   {b vss}

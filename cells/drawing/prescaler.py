@@ -54,8 +54,8 @@ nmos(sheet, "MNA1", (0, LOWER), "a", "ckx", "na", 0.3, 0.26, 1,
      note="weak and long, so A stays above mid-supply while CKx falls after in rises")
 nmos(sheet, "MNA2", (0, FOOT), "na", "in", "vss", 0.3, 0.26, 1, note="weak and long, as MNA1")
 heading("HT register, P stage", PITCH)
-pmos(sheet, "MPB1", (PITCH, TOP), "nb", "in", "vdd", 1.5, 0.13, 1, note="B rises in the low half of in")
-pmos(sheet, "MPB2", (PITCH, UPPER), "b", "a", "nb", 1.5, 0.13, 1, note="B rises when A is low")
+pmos(sheet, "MPB1", (PITCH, TOP), "nb", "in", "vdd", 2.5, 0.13, 1, note="B rises in the low half of in")
+pmos(sheet, "MPB2", (PITCH, UPPER), "b", "a", "nb", 2.5, 0.13, 1, note="B rises when A is low")
 nmos(sheet, "MNB2", (PITCH, LOWER), "b", "a", "vss", 0.3, 0.13, 1, note="small: B must stay high until CKx has fallen")
 
 # Place the domino gate, B leg and MCx leg either side of the precharge and foot

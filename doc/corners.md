@@ -116,20 +116,20 @@ detector: threshold spread at the crossings').
 Commands: the one above with BENCH = prescaler_order and with BENCH = prescaler.
 
 The order bench runs at each crossing's own supply and temperature. The figures are from the
-extracted prescaler (2026-12-23, commit b46f761, `--out build/cross-pre`).
+extracted prescaler with its 2.5 µm P stage (2026-12-23, `--out build/cross-pre-b`).
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | mc0_ok (row prescaler_order_mc0) | 1 | 1 | 1 | 1 | 1 | yes |
 | mc1_ok (row prescaler_order_mc1) | 1 | 1 | 1 | 1 | 1 | yes |
-| mcx_delay_ps | | 319 | 231 | 328 | 186 | |
-| power_mc0_mw | | 0.329 | 0.372 | 0.329 | 0.443 | |
-| power_mc1_mw | | 0.286 | 0.319 | 0.285 | 0.382 | |
+| mcx_delay_ps | | 315 | 230 | 321 | 184 | |
+| power_mc0_mw | | 0.329 | 0.372 | 0.329 | 0.442 | |
+| power_mc1_mw | | 0.288 | 0.321 | 0.286 | 0.383 | |
 
 On the schematic with its wire loads, slow_cold missed mc1_ok: every divide-by-5 period had OUT
 falling 11.3 ps after the next input rise (note 'Prescaler: OUT too late in divide-by-5 when slow
-and cold'). On the extracted cell the same edge leads that input rise by 27.0 ps at slow_cold and
-23.7 ps at the slow corner, because the drawn out net carries 9.9 fF against the 20 fF estimate.
+and cold'). On the extracted cell the same edge leads that input rise by 31.5 ps at slow_cold and
+31.1 ps at the slow corner, because the drawn out net carries 9.9 fF against the 20 fF estimate.
 
 The prescaler bench's rows carry their own conditions (1.14 V, 125 °C), which replace the
 crossing's supply and temperature. The crossing then changes only the models and the passives,

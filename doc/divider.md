@@ -223,8 +223,9 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 | fcount: TSPC bits | 0.5 to 1 µm | 1 to 1.6 µm | as the counters, with a 1.6 µm clear cut-off in series with a 1.6 µm precharge |
 | fcount: clear pull-down | 0.5 µm | | holds stage 2 low during clear |
 
-Until the cells are drawn in layout, each carries 20 fF of wire load on each signal port and 1 fF
-on each inner node (cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
+The prescaler is simulated from its extracted layout (doc/prescaler.md). Until the other cells are
+drawn, each carries 20 fF of wire load on each signal port and 1 fF on each inner node
+(cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
 Device counts are 125 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
 transistors plus 11 kit cells (fcount). The CML devices in retime use 0.13 µm, except the tails at
 0.5 µm.

@@ -126,9 +126,10 @@ doc/notes/.
 
 | change | simulation that forced it | result, schematic | result, extracted |
 |---|---|---|---|
-| HT register N stage (MNA1, MNA2) 0.3 µm / 0.26 µm, from 0.6 µm / 0.13 µm | order bench at fast: A dipped to 0.610 V at every input rise in divide-by-4, both orders failed (prescaler-a-glitch) | A stays above 0.836 V, both orders pass | A stays above 0.943 V with mc low at fast, both orders pass |
-| wider precharge (4 µm), domino legs (3 µm) and foot (4 µm), flip-flop PMOS stacks 4 and 5 µm, output NMOS 3 and 5 µm, second flip-flop output PMOS 8 µm | order deck by hand at ss, 1.14 V, 125 °C: OUT fell 11 ps after the next input rise, both orders failed (prescaler-slow-ripple) | both orders pass at slow, OUT 27 ps ahead of the next input rise | both orders pass at slow, OUT at least 36.8 ps (mc low) and 23.7 ps (mc high) ahead of the next input rise |
-| NAND of 2 µm NMOS and 1 µm PMOS, OUT2 nearest MCx | order deck by hand at slow: 0.5 µm devices let MCx fall 451 ps after its input edge, 4 µm / 2 µm slowed OUT past its input period (prescaler-nand-drive) | MCx at most 317 ps after its input edge at slow, divide-by-5 holds to 2.8 GHz there | MCx at most 328 ps after its input edge at slow, divide-by-5 holds to 2.5 GHz there |
+| HT register N stage (MNA1, MNA2) 0.3 µm / 0.26 µm, from 0.6 µm / 0.13 µm | order bench at fast: A dipped to 0.610 V at every input rise in divide-by-4, both orders failed (prescaler-a-glitch) | A stays above 0.836 V, both orders pass | A stays above 0.985 V with mc low at fast, both orders pass |
+| wider precharge (4 µm), domino legs (3 µm) and foot (4 µm), flip-flop PMOS stacks 4 and 5 µm, output NMOS 3 and 5 µm, second flip-flop output PMOS 8 µm | order deck by hand at ss, 1.14 V, 125 °C: OUT fell 11 ps after the next input rise, both orders failed (prescaler-slow-ripple) | both orders pass at slow, OUT 27 ps ahead of the next input rise | both orders pass at slow, OUT at least 36.4 ps (mc low) and 31.1 ps (mc high) ahead of the next input rise |
+| NAND of 2 µm NMOS and 1 µm PMOS, OUT2 nearest MCx | order deck by hand at slow: 0.5 µm devices let MCx fall 451 ps after its input edge, 4 µm / 2 µm slowed OUT past its input period (prescaler-nand-drive) | MCx at most 317 ps after its input edge at slow, divide-by-5 holds to 2.8 GHz there | MCx at most 321 ps after its input edge at slow, divide-by-5 holds to 2.5 GHz there |
+| HT register P stage (MPB1, MPB2) 2.5 µm, from 1.5 µm | divider bench at slow on the extracted cell: divide-by-6 in every divide-by-5 period, divider_n31 missed (prescaler-extracted-divide-by-6) | not needed on the schematic | divider_n31 met at slow, B rises early enough to release CKx |
 | keeper on CKx (0.15 µm / 0.5 µm PMOS and a 0.3 µm inverter) | order deck by hand at tt with a 5 MHz input: without it CKx sagged to 0.845 V in a held half period | CKx stays above 1.17 V at 5 MHz; no effect at 2.4 GHz, where the held half period is 208 ps | not run at 5 MHz on the extracted cell |
 
 The keeper is the only change that no failing run forced. At 2.4 GHz the lowest CKx in a held half
@@ -149,14 +150,15 @@ in which it is sampled.
 
 signoff/pll.toml simulates the prescaler from its extracted layout (capacitance only), so every
 prescaler, order and divider row is judged on the drawn cell. The extracted figures below are from
-runs on 2026-12-23 at commit b46f761 (layout of 8eccf0f). The schematic figures beside them were
+runs on 2026-12-23 with the P stage of the HT register at 2.5 µm (note 'Prescaler: divide-by-6 in
+the divider at slow on the extracted cell'). The schematic figures beside them were
 taken earlier with the schematic's wire loads (20 fF on in, mc and out, 1 fF on every inner node),
 which the sheet no longer carries. The prescaler bench runs at the rows' own conditions (1.14 V,
 125 °C) with each corner's models and passives, and the order bench at each corner's own supply and
 temperature (tt 1.2 V, 27 °C, slow 1.14 V, 125 °C, fast 1.26 V, -40 °C).
 
     make netlists layout
-    signoff sim signoff/pll.toml prescaler prescaler_order --corner tt,slow,fast -j 3 --out build/ext-pre
+    signoff sim signoff/pll.toml prescaler prescaler_order --corner tt,slow,fast -j 2 --out build/ext-pre-b
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
@@ -165,13 +167,13 @@ temperature (tt 1.2 V, 27 °C, slow 1.14 V, 125 °C, fast 1.26 V, -40 °C).
 | output periods judged in each mode | 66 | 66 | 66 | extracted, schematic |
 | node order with mc low (mc0_ok) | 1 | 1 | 1 | extracted, schematic |
 | node order with mc high (mc1_ok) | 1 | 1 | 1 | extracted, schematic |
-| slowest MCx change after its input edge (mcx_delay_ps) | 250 ps | 328 ps | 186 ps | extracted |
+| slowest MCx change after its input edge (mcx_delay_ps) | 249 ps | 321 ps | 185 ps | extracted |
 | | 245 ps | 317 ps | 184 ps | schematic |
-| OUT fall ahead of the next input rise in divide-by-5, least | 135 ps | 23.7 ps | | extracted |
+| OUT fall ahead of the next input rise in divide-by-5, least | 137 ps | 31.1 ps | | extracted |
 | | 104 ps | 0.04 ps | | schematic |
-| power, divide-by-4 (power_mc0_mw) | 0.384 mW | 0.331 mW | 0.441 mW | extracted |
+| power, divide-by-4 (power_mc0_mw) | 0.384 mW | 0.331 mW | 0.440 mW | extracted |
 | | 0.357 mW | 0.303 mW | 0.425 mW | schematic |
-| power, divide-by-5 (power_mc1_mw) | 0.331 mW | 0.286 mW | 0.380 mW | extracted |
+| power, divide-by-5 (power_mc1_mw) | 0.333 mW | 0.287 mW | 0.382 mW | extracted |
 | | 0.299 mW | 0.258 mW | 0.357 mW | schematic |
 
 The OUT margin is read from order.txt of the same runs. Power includes the drive of the out load
@@ -184,7 +186,8 @@ about 20 s. The divider rows on the extracted cell are in the README's results t
 slow corner (ss, 1.14 V, 125 °C, worst-case passives). It steps the input of the prescaler bench
 from 2.5 GHz by 0.25 GHz and stops at the first frequency with a wrong period in either mode, once
 on the extracted netlist and once with `--schematic`. No row reads this bench, so its figures are
-hand runs (2026-12-23, commit b46f761).
+hand runs (2026-12-23). The extracted figure is the same with the P stage at 1.5 µm and at 2.5 µm.
+The schematic figure is from the 1.5 µm P stage, without wire loads.
 
 | netlist | highest frequency that divides by 4 and by 5 | first failure |
 |---|---|---|

@@ -35,5 +35,7 @@ Since the layout: signoff/pll.toml simulates the extracted prescaler, whose out 
 of wiring against the schematic's 20 fF estimate. The same crossing then gives mc1_ok = 1, with OUT
 falling 27.0 ps ahead of input edge 2 at slow_cold and 23.7 ps ahead at the slow corner
 (`signoff sim benches/crossings.toml prescaler_order --corner slow_cold` and `signoff sim
-signoff/pll.toml prescaler_order --corner slow`, 2026-12-23, commit b46f761). No device was
-resized, so the margin comes from the drawn wiring alone.
+signoff/pll.toml prescaler_order --corner slow`, 2026-12-23). No device on this path was resized,
+so the margin comes from the drawn wiring. With the HT register's P stage later widened to 2.5 µm
+(note 'Prescaler: divide-by-6 in the divider at slow on the extracted cell') the margins are
+31.5 ps and 31.1 ps.
