@@ -476,6 +476,22 @@ def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
     return read(setup["dir"] / name / "cycles.txt")
 
 
+def paired_edges(first, second, wait, limit=2e-9):
+    """The first run's first divider edge after wait, and the second run's edge nearest to it.
+
+    The edges are paired by time, not by count, because a run may give one extra edge while the
+    divider settles from the held start.
+    """
+    later = first[first > wait]
+    if later.size == 0 or second.size == 0:
+        raise MeasureError(f"no divider edge after {wait * 1e9:.0f} ns with the detector off")
+    low = float(later[0])
+    high = float(second[np.argmin(np.abs(second - low))])
+    if abs(high - low) > limit:
+        raise MeasureError(f"the free runs' divider edges after {wait * 1e9:.0f} ns are {abs(high - low) * 1e9:.1f} ns apart")
+    return low, high
+
+
 def cycles(options, setup, vfit, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
@@ -514,12 +530,9 @@ def cycles(options, setup, vfit, slope):
             # place the reference ahead of the first divider edge of the window, interpolated to the start
             div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
             ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
-            later = np.nonzero(div[0] > wait)[0]
-            if later.size == 0 or div[1].size <= later[0] or ref.size == 0:
-                raise MeasureError(f"no divider edge after {wait * 1e9:.0f} ns with the detector off")
-            low, high = div[0][later[0]], div[1][later[0]]
-            if abs(high - low) > 2e-9:
-                raise MeasureError(f"the free runs' divider edges after {wait * 1e9:.0f} ns are {abs(high - low) * 1e9:.1f} ns apart")
+            if ref.size == 0:
+                raise MeasureError("no reference edge in the free run")
+            low, high = paired_edges(div[0], div[1], wait)
             target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
             tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
 

@@ -123,3 +123,29 @@ def test_step_parameters_reject_a_bad_figure():
     points, found, caps = fitted_band()
     with pytest.raises(params.ParameterError):
         loop.step_parameters(step_blocks(), 3, points, found, caps, 0.62, float("nan"), {})
+
+
+def test_free_run_edges_paired_by_time():
+    print("checking that an extra early divider edge in one free run is not paired by count")
+    first = np.array([3.1e-9, 19.11e-9, 35.09e-9, 51.07e-9, 67.05e-9])
+    second = np.array([18.65e-9, 34.68e-9, 50.70e-9, 66.72e-9])
+    low, high = loop.paired_edges(first, second, 40e-9)
+    assert low == pytest.approx(51.07e-9)
+    assert high == pytest.approx(50.70e-9)
+    low, high = loop.paired_edges(second, first, 40e-9)
+    assert low == pytest.approx(50.70e-9)
+    assert high == pytest.approx(51.07e-9)
+
+
+def test_free_run_edges_too_far_apart_fail():
+    print("checking that free runs whose nearest edges are 8 ns apart fail")
+    with pytest.raises(loop.MeasureError):
+        loop.paired_edges(np.array([10e-9, 50e-9]), np.array([42e-9, 58e-9]), 40e-9)
+
+
+def test_free_run_without_edges_fails():
+    print("checking that a free run with no divider edge after the wait fails")
+    with pytest.raises(loop.MeasureError):
+        loop.paired_edges(np.array([10e-9, 20e-9]), np.array([12e-9, 52e-9]), 40e-9)
+    with pytest.raises(loop.MeasureError):
+        loop.paired_edges(np.array([10e-9, 50e-9]), np.array([]), 40e-9)
