@@ -69,13 +69,17 @@ prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so
 
 ## Results
 
-Each row is the specification's limit. Every value comes from the schematics with estimated wire
-loads (no block is drawn yet) or from the loop model fitted to them, as the last column says.
-*CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 with an empty HOME on
-2026-12-23, whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failed row is on the
-pending list (supply_dj at slow, and the rows whose benches are not built yet). The rows
-divider_periods and model_agreement, whose benches changed after it, are from the CI run of
-commit 3a419d6 on 2026-12-23, which also gives the sign-off cost below.
+Each row is the specification's limit. The prescaler rows, and the divider and loop rows that run on
+the prescaler, are simulated from the prescaler's extracted layout since commit b46f761. Every other
+value comes from the schematics with estimated wire loads or from the loop model fitted to them, as
+the last column says. *CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 with
+an empty HOME on 2026-12-23, whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failed
+row is on the pending list (supply_dj at slow, and the rows whose benches are not built yet). The
+rows divider_periods and model_agreement are from the CI run of commit 3a419d6 on 2026-12-23.
+*CI run 2541474* is the clean-clone run of that commit on 2026-12-23, the first on the extracted
+prescaler, which gave the prescaler and divider rows below. In that run the loop bench stopped at
+fast before its cycle run (note 'Loop bench: free runs paired by edge count at fast', mended in
+benches/loop.py afterwards), so its loop rows are not taken into this table.
 
 | row | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -84,11 +88,11 @@ commit 3a419d6 on 2026-12-23, which also gives the sign-off cost below.
 | vco_band_overlap | ≥ 1 MHz | 25.6 | 19.5 | 30.3 MHz | CI run, vco | schematic |
 | band_temperature_hold | ≥ 0 MHz | 15.5 | 15.7 | 14.5 MHz | CI run, vco | schematic |
 | coil_q | 9.9 to 10.1 | 9.999 | 9.999 | 9.999 | CI run, coil | the coil's pi model |
-| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, prescaler | schematic |
-| prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run, prescaler | schematic |
-| prescaler_order_mc0, _mc1 | met | met | met | met | CI run, prescaler_order | schematic |
-| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, divider | schematic |
-| divider_periods | ≥ 64 | 69 | 66 | 67 | CI run, divider | schematic |
+| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run 2541474, prescaler | extracted prescaler |
+| prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run 2541474, prescaler | extracted prescaler |
+| prescaler_order_mc0, _mc1 | met | met | met | met | CI run 2541474, prescaler_order | extracted prescaler |
+| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run 2541474, divider | extracted prescaler, other cells schematic |
+| divider_periods | ≥ 64 | 69 | 68 | 67 | CI run 2541474, divider | extracted prescaler, other cells schematic |
 | loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
@@ -124,28 +128,27 @@ of the cells and are not redrawn from the CI run.
 
 ## Sign-off cost
 
-The last clean-clone CI run (commit 3a419d6, empty HOME, 8 cores, 2026-12-23) took 76.7 minutes of
-wall time and 534 CPU minutes (532.0 user and 2.3 sys, from `time`), against the aim of 60 minutes
+The last clean-clone CI run (commit 2541474, empty HOME, 8 cores, 2026-12-23) took 71.6 minutes of
+wall time and 442 CPU minutes (440.3 user and 2.0 sys, from `time`), against the aim of 60 minutes
 and 300 CPU minutes, so both are still missed (signoff/pending, item ci-cost, and the note 'CI
-cost above its aim'). The run of commit 85798f2 earlier that day took 63.4 minutes and 439 CPU
-minutes. The benches' costs in the later run, each from its own bench_cpu_minutes:
+cost above its aim'). Its loop bench at fast stopped before the cycle run (note 'Loop bench: free
+runs paired by edge count at fast'), which saved that corner's cycle run of about 10 CPU minutes,
+so a whole run of the present commit will cost a little more. The benches' costs, each from its
+own bench_cpu_minutes:
 
-| bench | runs | wall minutes a run | CPU minutes in all |
-|---|---|---|---|
-| loop | tt, slow, fast | 59 to 61 | 208 (66 to 72 a corner) |
-| loop_n31 | tt | 42 | 31 |
-| divider | tt, slow, fast | 14 to 18 | 73 |
-| model | tt, slow, fast | 19 to 23 | 62 |
-| model_loop | six | | 53 |
-| model_loop for the fault lf_r1_doubled | six | | 38 |
-| vco, the other benches, builds and tests | | | about 69 (the remainder) |
+| bench | runs | CPU minutes in all |
+|---|---|---|
+| loop | tt, slow (fast stopped early) | 116 (56.9 and 59.1) |
+| loop_n31 | tt | 26 |
+| divider | tt, slow, fast, one run at a time | 70 (22 to 24 a corner) |
+| model | tt, slow, fast, two runs at a time | 48 |
+| model_loop | six, two runs at a time | 41 |
+| faults, vco, the other benches, builds and tests | | about 141 (the remainder) |
 
-Every bench took more CPU time in this run than the same work had taken alone: the loop bench's
-block measurements fell from 452 s to 47 s at tt (note 'Loop bench cost'), and the divider bench
-took 19 to 21 CPU minutes a corner alone against 23 to 26 here, yet the loop bench rose from 59 to
-61 CPU minutes a corner to 66 to 72. signoff starts one command bench a core and each starts up to
-four ngspice runs, so the load stood at 13 to 25 on 8 cores for most of the run, and a run's CPU
-time grows with that load. A machine with 2 cores would need far more than CI's 120 minutes.
+The benches off the loop benches' path now run one or two simulations at a time, which cut the
+load from 13 to 25 to 13 to 22 while the loop benches ran, and the loop bench's CPU time from 66 to
+72 minutes a corner (commit 3a419d6) to 57 to 59. A machine with 2 cores would still need far more
+than CI's 120 minutes.
 
 ## Tools
 

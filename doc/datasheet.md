@@ -6,7 +6,8 @@ oscillator to a 62.5 MHz reference through the divide-by-4/5 counter of Yang, De
 drives a 150 fF sampling-switch load.
 
 Every figure below comes from the schematics with estimated wire loads, or from the loop model
-fitted to them at the corner. No block is drawn yet, so no figure comes from an extracted layout.
+fitted to them at the corner, except the prescaler's and the divider's, which come from the
+prescaler's extracted layout (doc/prescaler.md) as the last column says.
 The corners are tt (1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C, worst-case resistors and capacitors)
 and fast (ff, 1.26 V, -40 °C, best-case resistors and capacitors); the rows that the specification
 judges at both temperature ends also run each corner at -40 and 125 °C.
@@ -27,7 +28,8 @@ judges at both temperature ends also run each corner at -40 and 125 °C.
 Runs: *CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 on 2026-12-23, whose
 `signoff run signoff/pll.toml` judged every row at every corner; *whole run* is `signoff run
 signoff/pll.toml -j 6 --out build/signoff-full` on 2026-12-22 on the cells of commit bd6d42c,
-before the CML retime, and is named only where the CI run prints no such figure; *hand* is a run
+before the CML retime, and is named only where the CI run prints no such figure; *CI run 2541474*
+is the clean-clone run of commit 2541474 on 2026-12-23, the first on the extracted prescaler; *hand* is a run
 by hand named in the linked document (the pump, lockdet and push benches carry no row, so signoff
 does not run them).
 
@@ -70,10 +72,11 @@ are the whole loop on transistors.
 | capacitance at vctrl, mid-window | 1.64 pF | 1.55 pF | 1.81 pF | | CI run, vco |
 | tank amplitude, weakest band (differential peak) | 0.68 V | 0.56 V | 0.75 V | | CI run, vco |
 | coil Q at 2.0 GHz | 9.999 | 9.999 | 9.999 | 9.9 to 10.1 | CI run, coil |
-| prescaler errors at 2.4 GHz, 1.14 V, 125 °C, ÷4 and ÷5 | 0, 0 | 0, 0 | 0, 0 | 0 | CI run, prescaler (66 periods each) |
-| prescaler node order, MC = 0 and MC = 1 | met | met | met | the letter's order | CI run, prescaler_order |
-| MCx decision after its input edge | 245 ps | 317 ps | 184 ps | | CI run, prescaler_order |
-| divider errors at 2.4 GHz, N = 32 and 31 | 0, 0 | 0, 0 | 0, 0 | 0 | CI run, divider (65 or 66 periods) |
+| prescaler errors at 2.4 GHz, 1.14 V, 125 °C, ÷4 and ÷5 | 0, 0 | 0, 0 | 0, 0 | 0 | CI run 2541474, prescaler (66 periods each), extracted |
+| prescaler node order, MC = 0 and MC = 1 | met | met | met | the letter's order | CI run 2541474, prescaler_order, extracted |
+| MCx decision after its input edge | 249 ps | 321 ps | 185 ps | | hand, prescaler_order, extracted (doc/prescaler.md) |
+| highest prescaler input that divides by 4 and 5, slow corner | | 2.50 GHz | | | hand, prescaler_speed, extracted (doc/prescaler.md) |
+| divider errors at 2.4 GHz, N = 32 and 31 | 0, 0 | 0, 0 | 0, 0 | 0 | CI run 2541474, divider (67 to 69 periods), extracted prescaler |
 | CML retime window after / before its sampling crossing, 2.4 GHz | 231 / 150 ps | 313 / 60 ps | 165 / 229 ps | | CI run, divider |
 | fcount count at 2.4 GHz (expected) | 100 (100) | 100 (100) | 100 (100) | exact | CI run, divider |
 | clock duty cycle at 150 fF | 50.4 % | 52.4 % | 49.1 % | 45 to 55 % | CI run, buffer |

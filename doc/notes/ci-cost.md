@@ -41,6 +41,18 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    CPU time than before under a load of 13 to 25 on 8 cores, the loop bench 66 to 72 CPU minutes a
    corner against 59 to 61 in the run of 85798f2.
 
+5. The benches off the loop benches' path run fewer simulations at once: divider one (from two),
+   model and model_loop two (from three). The clean-clone run of commit babc1d8 on 2026-12-23 took
+   73.9 minutes and 437 CPU minutes (435.5 user, 2.0 sys), against 76.7 and 534 for 3a419d6. Its
+   load stood at 13 to 22 while the loop benches ran and fell to 2 to 6 for the last half hour, when
+   the divider, started late by the row order, ran its six runs one after another and set the end
+   of the run with the faults. That run also carried the extracted prescaler and missed
+   divider_n31 at slow (note 'Prescaler: divide-by-6 in the divider at slow on the extracted
+   cell'), so its figures are the cost of the work, not a sign-off.
+   The run of commit 2541474 (the prescaler mended) took 71.6 minutes and 442 CPU minutes, the
+   loop bench 57 and 59 CPU minutes at tt and slow; its loop bench at fast stopped before the cycle
+   run (note 'Loop bench: free runs paired by edge count at fast').
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
