@@ -15,3 +15,15 @@ Fix: benches/loop.py pairs the second run's edge nearest in time to the first ru
 after the wait (paired_edges, with tests in tests/test_loop_bench.py), and still stops where the
 pair is more than 2 ns apart. The cycle run's own count rows judge every divider period of the
 cycle run itself, so an extra edge there is still caught.
+
+Result of the mend: `signoff sim signoff/pll.toml loop --corner fast --out build/loop-fast-fix`
+(2026-12-23, commit 11a2de2) gets past the free runs and meets lock_every_corner (22.7 ps),
+lock_cycles_count (0), lock_frequency, lock_flag, model_agreement (4.29 %) and power at fast, but
+misses lock_cycles_correction. The cycle run starts with the divider 86 ps ahead of the reference,
+where the bench aims at about 150 ps the other way, and its first kick (+42 mV) has the sign that
+this start calls for. The extra edge leaves the two free runs one oscillator period apart (edges
+0.37 ns apart against about 0.04 ns from their frequencies alone), so the start edge interpolated
+between them is off by about 240 ps. The next step is to take the start edge from the free run
+without the extra edge, or to count both runs' edges from the end of the held start, and to check
+why the divider gives that edge at all from a held operating point. Until then the row stands on the
+pending list.
