@@ -26,13 +26,18 @@ test: netlists
 
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-loop: netlists
+loop: netlists layout
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/settle/settle.txt doc/img/lock_transient.png \
 	  --title "settling run at tt: transistor PFD, pump, filter and bias"
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration, each run to its end, then the worst status
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=$$?; \
+	done; exit $$status
 
 # prescaler layout from its Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -36,6 +36,7 @@ XR1copy r1p 0 0 rppd w=2e-6 l=65.4e-6 m=1 b=0
 .control
 set num_threads=1
 option method=trap
+* Stay on Sparse: KLU stopped this run at 118 us with too small a time step at tt.
 tran 5n 124u 0 20n
 
 * settled values before the presel changes, checks 2 us after each ramp

@@ -360,6 +360,7 @@ foreach job {' '.join(str(index) for index in range(len(points)))}
   alterparam dvc=$&step_now
   reset
   option temp=$&temp_now
+  option klu
   tran 1p $&stop_now 0 $&max_now
   wrdata point$job v(lp) v(ln) v(clk) v(vin_div) {"v(q) " if chain else ""}i(vctrl)
   echo "point $job"
@@ -739,6 +740,7 @@ Vout out_load hold 0
 option method=trap
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 5p 36n 0 5p
 wrdata pfd v(up) v(dn)
 .endc
@@ -801,6 +803,7 @@ while tries < 7
   end
   alterparam lead=$&lead_now
   reset
+  option klu
   tran 20p 31n 0 20p
   meas tran level avg v(sample) from=23n to=30n > /dev/null
   let sampled_now = level gt {setup.vdd / 2:.4f}
@@ -862,6 +865,7 @@ Ikick ln lp pwl({pwl})
 option method=trap
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 1p {stop:.6e} 0 2.5p
 wrdata isf v(lp) v(ln)
 .endc

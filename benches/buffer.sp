@@ -64,6 +64,7 @@ let cload_ff = imag(-i(vcheck)) / (2 * pi * 2e9) * 1e15
 print cin_ff div_cin_ff cload_ff
 
 * nominal supply
+option klu
 tran 1p 6n 0
 let v20 = 0.2 * $vnom
 let v50 = 0.5 * $vnom

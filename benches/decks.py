@@ -16,6 +16,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # The wall limit is this many times the CPU limit. It only catches a run that stops using the CPU.
 WALL_LIMIT = 6
 
+KLU = re.compile(r"(?m)^(\s*)option klu\s*$")
+ABORTED = re.compile(r"(?im)^\s*error|simulation interrupted|doAnalyses: |simulation\(s\) aborted")
+
 
 class SimulationError(Exception):
     pass
@@ -31,6 +34,26 @@ def ngspice(folder, minutes, deck="run.sp"):
     The run's CPU time is limited, not its wall time, which grows with whatever else shares the
     machine. RunLimit is raised where either limit is reached.
     """
+    # Transients run on KLU, which costs less, but KLU stalled in one deck where Sparse ran, so a
+    # deck that fails on KLU runs once more on Sparse.
+    text = (Path(folder) / deck).read_text()
+    if not KLU.search(text):
+        return ngspice_once(folder, minutes, deck)
+    try:
+        result = ngspice_once(folder, minutes, deck)
+        if result.returncode == 0 and not ABORTED.search(result.stdout + result.stderr):
+            return result
+    except RunLimit:
+        pass
+    sparse = f"sparse_{deck}"
+    (Path(folder) / sparse).write_text(KLU.sub(r"\1option sparse", text))
+    print(f"  {Path(folder).name}: failed on KLU, run again on Sparse", flush=True)
+    result = ngspice_once(folder, minutes, sparse)
+    result.stdout = f"failed on KLU, run again on Sparse as {sparse}\n" + result.stdout
+    return result
+
+
+def ngspice_once(folder, minutes, deck):
     command = ["sh", "-c", f"ulimit -t {round(minutes * 60)} && exec ngspice -b {deck}"]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60 * WALL_LIMIT)

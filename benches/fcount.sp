@@ -63,6 +63,7 @@ Xload0 load0 q0 vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 tran $&tstep $&tstop 0 $&tstep uic
 let gclk = v(xfcount.gclk)
 let gate1 = v(xfcount.gate1)

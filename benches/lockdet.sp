@@ -89,6 +89,7 @@ Xsy_nc sq_nc sqn_nc ref sample_nc vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 option method=trap
+option klu
 tran 20p 150n 0 40p
 let half = v(vdd)[0] / 2
 

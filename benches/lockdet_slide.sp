@@ -42,6 +42,7 @@ Xsy_ff sq_ff sqn_ff ref sample_ff vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 option method=trap
+option klu
 tran 20p 0.76u 0 40p
 let half = v(vdd)[0] / 2
 

@@ -40,6 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+option klu
 tran 10p 3u
 wrdata loop.txt v(ref) v(div) v(clk) v(vctrl)
 .endc

@@ -34,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 save v(lp) v(ln) i(vcharge)
+option klu
 tran 5p $&tstop_charge
 let charge = i(vcharge)
 wrdata charge.txt v(lp) v(ln) charge

@@ -37,6 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 save v(ref) v(div) v(clk_out) v(vctrl) i(vpll)
+option klu
 tran 10p $&tstop_cycles
 let clk = v(clk_out)
 let supply = i(vpll)

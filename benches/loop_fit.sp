@@ -32,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 save v(lp) v(ln) v(vctrl)
+option klu
 tran 5p $&tstop_fit
 wrdata fit.txt v(lp) v(ln) v(vctrl)
 wrnodev nodes.txt

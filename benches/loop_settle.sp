@@ -48,6 +48,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 save v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
+option klu
 tran 50p $&tstop_settle 0 100p
 wrdata settle.txt v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
 .endc

@@ -25,6 +25,7 @@ Xl2 loadb2 out vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(in) v(mc) v(out)
+option klu
 tran 8p 262n 0 8p uic
 
 set wr_singlescale

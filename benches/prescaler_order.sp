@@ -26,6 +26,7 @@ Xl2 loadb2 out vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+option klu
 tran 4p 40n 0 4p uic
 
 * supply power over whole output periods in each mode

@@ -112,6 +112,7 @@ end
 * zero phase error and acquisition
 save all @n.xcp_ld.xmup2.nsg13_lv_pmos[ids] @n.xcp_ld.xmpa.nsg13_lv_pmos[ids] @n.xcp_ld.xmdn2.nsg13_lv_nmos[ids] @n.xcp_ld.xmpx.nsg13_lv_pmos[ids]
 save @n.xcp_lg.xmup2.nsg13_lv_pmos[ids] @n.xcp_lg.xmpa.nsg13_lv_pmos[ids] @n.xcp_lg.xmdn2.nsg13_lv_nmos[ids] @n.xcp_lg.xmpx.nsg13_lv_pmos[ids]
+option klu
 tran 5p 160n 0 20p
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.2

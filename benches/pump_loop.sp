@@ -29,6 +29,7 @@ Xdiv2 div div_n vdd 0 sg13g2_inv_4
 set num_threads=1
 option method=trap
 save v(vdd) v(ref) v(div) v(vctrl) v(mid) v(xcp.dummy) v(xcp.nref)
+option klu
 tran 20p 4u 0 50p
 
 * offset as div ahead of ref, averaged over eight cycles

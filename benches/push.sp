@@ -49,6 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(lp) v(ln) v(clk) v(div)
+option klu
 if $&power_up > 0
   tran $&tstep $&tstop 0 $&tstep uic
 else

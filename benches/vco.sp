@@ -92,6 +92,7 @@ foreach temperature $corner -40 125
     * Start with a 1 ps step: with 10 ps the first step failed to converge at some vctrl values.
     * Keep the 10 ps step. The measurement undoes the 0.13 % warping of the tank frequency, but at
     * 20 ps the gain between points moved by up to 3.5 % at fast.
+    option klu
     tran 1p $stoptime 0 10p
     let vd = v(lp) - v(ln)
     let band = 8 * (v(band3) gt $half) + 4 * (v(band2) gt $half) + 2 * (v(band1) gt $half) + (v(band0) gt $half)
