@@ -623,9 +623,13 @@ def pump_copy(setup, name, hold, up=0, dn=0, switches=None):
     ])
 
 
-def pump(setup):
+def pump(setup, noise=True):
     """Up and down currents over the window at code 3, the leak with both off, and the noise with both on."""
     low, high = setup.window
+    spectrum = """noise v(out_both,hold) Vhold dec 4 1e3 1e9 1
+setplot noise1
+set wr_vecnames
+wrdata pump_noise all""" if noise else ""
     body = f"""
 {DRIVERS}
 Vdd vdd 0 {{vdd}}
@@ -652,10 +656,7 @@ while k < count
   echo "pump $&volt $&source $&sink $&leak"
   let k = k + 1
 end
-noise v(out_both,hold) Vhold dec 4 1e3 1e9 1
-setplot noise1
-set wr_vecnames
-wrdata pump_noise all
+{spectrum}
 .endc
 """
     folder, log = run_deck(setup, "pump", body, minutes=3)
@@ -665,6 +666,8 @@ wrdata pump_noise all
     volts, source, sink, leak = rows.T
     if np.any(source <= 0) or np.any(sink <= 0):
         raise SimulationError("pump: a current has the wrong sign; check up and dn")
+    if not noise:
+        return {"volts": volts, "up": source, "down": sink, "leak": leak}
     frequency, groups = noise_groups(folder / "pump_noise", {"bias": ".xbias_both."}, "pump")
     # the held node is 1 ohm, so the output voltage density is the current density
     return {"volts": volts, "up": source, "down": sink, "leak": leak, "noise_frequency": frequency, "noise": groups}
@@ -1386,7 +1389,7 @@ def measure(setup, noise=True, loop_only=False, jobs=1):
     # run the static blocks beside the oscillator's basis bands, the basis decks first
     points = basis_points(setup)
     parts, tasks = shared_tasks(setup, "tuning_basis", points, jobs)
-    tasks += [lambda: filter_values(setup), lambda: preset_levels(setup), lambda: pump(setup)]
+    tasks += [lambda: filter_values(setup), lambda: preset_levels(setup), lambda: pump(setup, noise=not loop_only)]
     if not loop_only:
         tasks += [lambda: pfd_overlap(setup)[0], lambda: lockdet_delay(setup, 0.0)]
     ran = side_by_side(tasks, jobs)

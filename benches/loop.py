@@ -311,7 +311,7 @@ def step_blocks(setup):
             block_setup = blocks.environment_setup(setup["dir"] / "blocks")
             measured = {
                 "setup": block_setup, "filter": blocks.filter_values(block_setup),
-                "levels": blocks.preset_levels(block_setup), "pump": blocks.pump(block_setup),
+                "levels": blocks.preset_levels(block_setup), "pump": blocks.pump(block_setup, noise=False),
                 "overlap": blocks.pfd_overlap(block_setup)[0], "code": blocks.PUMP_CODE,
             }
         except blocks.SimulationError as error:
