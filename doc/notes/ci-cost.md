@@ -53,6 +53,38 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    loop bench 57 and 59 CPU minutes at tt and slow; its loop bench at fast stopped before the cycle
    run (note 'Loop bench: free runs paired by edge count at fast').
 
+6. Every transient deck runs on KLU, and .noise stays on Sparse, since KLU breaks it. ngspice
+   takes `option klu` in the control block before each transient, so one deck can mix both. The
+   command benches run each deck through one runner (benches/decks.py), which runs a deck that
+   aborts or runs out of CPU time on KLU once more on Sparse. The bias deck stays on Sparse, because
+   KLU stopped its 100 µs ramp at 118 µs with too small a time step at tt. The model's loop-only
+   runs and the loop bench's step measurements leave out the pump's noise analysis, which only
+   the jitter budget reads. The lock now lists the divider's rows right after the logic's flow, so
+   its three runs start in the first wave.
+
+   One deck or bench per bench was run on each solver side by side at tt on 2026-12-24, on a
+   machine that carried other runs at the same time, so the times are good to a few per cent:
+
+   | bench | what was run | CPU s, Sparse | CPU s, KLU | figures |
+   |---|---|---|---|---|
+   | vco | the bench | 1029 | 976 | every printed figure the same |
+   | buffer | the bench | 22.0 | 19.2 | the same |
+   | prescaler | the bench (schematic) | 48.9 | 48.5 | the same |
+   | prescaler_order | the bench (schematic) | 13.1 | 12.6 | the same |
+   | model_loop and model | one oscillator point at the lock (54 ns) | 30.5 | 29.7 | waveforms within 62 nV |
+   | loop and loop_n31 | one fit run at fast (81.5 ns, whole oscillator and buffers) | 123.3 | 111.2 | waveforms within 20 nV |
+   | divider | the N = 32 run at tt | 650 | 624 | waveforms within 10 nV |
+   | bias | the bench | 9.3 | failed at 118 µs | stays on Sparse |
+   | lockdet (no row) | the bench | 237 | 216 | the same |
+   | lockdet_slide (no row) | the bench | 251 | 247 | the same |
+   | pump (no row) | the bench | 205 | 173 | within 0.006 % |
+   | pump_loop (no row) | the bench | 262 | 256 | vctrl within 1.2 mV, offset 25 ps on both |
+
+   The earlier measurement of the whole transistor loop (a 74 ns free run at tt, 277 s of CPU on
+   KLU against 337 s, edges within 1e-5 ps) is where KLU pays most. vco, buffer, prescaler and
+   prescaler_order, which signoff runs directly with no second try, were also run on KLU at slow
+   and fast, and gave their rows' figures as before.
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
