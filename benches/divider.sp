@@ -38,7 +38,7 @@ Xp0 p0 p0b vdd 0 sg13g2_inv_1
 Xs1 s1 s1b vdd 0 sg13g2_inv_1
 Xs0 s0 s0b vdd 0 sg13g2_inv_1
 
-Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd 0 divider
+Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 0 pre div copy vdd 0 divider
 
 * next stages: the PFD clock pin on div, lockdet and the logic on copy
 Xload_div div_load div vdd 0 sg13g2_inv_1

@@ -27,7 +27,7 @@ Xs1 s1 high vdd 0 sg13g2_inv_1
 Xs0 s0 high vdd 0 sg13g2_inv_1
 Xen en low vdd 0 sg13g2_inv_1
 
-Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd 0 divider
+Xdivider in ckp ckn nbias p3 p2 p1 p0 s1 s0 0 pre div copy vdd 0 divider
 Xload_div div_load div vdd 0 sg13g2_inv_1
 Xload_copy copy_load copy vdd 0 sg13g2_inv_1
 

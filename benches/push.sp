@@ -32,7 +32,7 @@ XCload clk 0 cap_cmim w=9.9e-6 l=9.9e-6 m=1
 * fcount's input stage
 Xdivbuf lp ln vin_div ckp ckn nbias idiv en vdd 0 divbuf
 Xhigh high vdd 0 bit level=1
-Xdivider vin_div ckp ckn nbias high low low low low low pre div copy vdd 0 divider
+Xdivider vin_div ckp ckn nbias high low low low low low low pre div copy vdd 0 divider
 Xload_div div_load div vdd 0 sg13g2_inv_1
 Xload_copy1 copy_load1 copy vdd 0 sg13g2_inv_1
 Xload_copy2 copy_load2 copy vdd 0 sg13g2_inv_1

@@ -24,8 +24,9 @@ Xclkbuf lp ln clk_out ibuf en vdd vss clkbuf
 Xdivbuf lp ln vin_div ckp ckn nbias idiv en vdd vss divbuf
 
 * feedback divider and frequency counter; the PFD takes div_pfd alone, and the port div is
-* retime's copy for lockdet and the logic
-Xdivider vin_div ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div_pfd div vdd vss divider
+* retime's copy for lockdet and the logic. preset holds the divider as well as the filter, so the
+* first div edge after the release comes one divider period later, beside the next ref edge.
+Xdivider vin_div ckp ckn nbias p3 p2 p1 p0 s1 s0 preset pre div_pfd div vdd vss divider
 Xfcount pre gate clear q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss fcount
 
 * lock detector

@@ -48,11 +48,13 @@ sheet.port("p3", "in", at=(-200, 3 * ROW + 440))
 sheet.port("p2", "in", at=(-200, 2 * ROW + 440))
 sheet.port("p1", "in", at=(-200, ROW + 440))
 sheet.port("p0", "in", at=(-200, 440))
-sheet.port("out", "out", at=(1460, 4 * ROW + 270))
+sheet.port("hold", "in", at=(-200, 5 * ROW + 540))
+sheet.port("load", "out", at=(1460, 4 * ROW + 380))
+sheet.port("out", "out", at=(2460, 5 * ROW + 450))
 sheet.port("vdd", "inout", at=(-480, -240))
 sheet.port("vss", "inout", at=(-480, -200))
 sheet.supply("vdd", "vss")
-sheet.label("clki", "tc", "tcb", "c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3")
+sheet.label("clki", "tc", "tcb", "c0", "c1", "c2", "c3", "cb0", "cb1", "cb2", "cb3", "held", "heldb")
 sheet.wire("tc_n1")
 
 # Place the clock inverter
@@ -76,14 +78,32 @@ with sheet.shift(0, 3 * ROW):
     counter_bit(3, "dec3", ("0.6u", "0.3u"), BIT_INVERTER)
     and_or_invert("x3", "dec3", ("c3", "z012"), ("cb3", "o012"), 1100)
 
-# Draw the terminal count flip-flop and the output driver
+# Draw the terminal count flip-flop and the load driver
 with sheet.shift(0, 4 * ROW + 120):
-    at = flip_flop(sheet, "tc", [("cb0", "c1", "cb2", "cb3")], ("0.6u", "1.2u"),
-                   ("stage 1 logic 0.6u: 2 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
-                    "stage 1 logic 1.2u: stack of 4"), "tcb")
-    sheet.note("stage 1 is a NAND4: 4 stacked NMOS doubled", (170, 2 * STEP + 60), width=22)
+    at = flip_flop(sheet, "tc", [("cb0", "c1", "cb2", "cb3"), ("held",)], ("0.9u", "1.2u"),
+                   ("stage 1 logic 0.9u: 3 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
+                    "stage 1 logic 1.2u: stack of 4", "held 1.2u: as the stack"), "tcb")
+    sheet.note("stage 1 is a NAND4 with held in parallel: 4 stacked NMOS doubled", (170, 3 * STEP + 60), width=22)
     inverter(sheet, "tc", at, "tc", "tcb", ("1u", "0.5u"), "drives 4 mux inputs")
-    inverter(sheet, "out", (at[0] + 200, at[1]), "out", "tcb", ("2u", "1u"), "drives scounter, retime and wire")
+    inverter(sheet, "load", (at[0] + 200, at[1]), "load", "tcb", ("2u", "1u"), "drives scounter and wire")
+
+# Draw the hold synchroniser
+# hold is asynchronous to clk, so it passes one flip-flop of its own before any counter sees it. A
+# late edge then settles for a whole cycle and reaches the tc and out flip-flops as one value.
+with sheet.shift(0, 5 * ROW + 300):
+    at = flip_flop(sheet, "held", [("hold",)], ("1u", "0.5u"),
+                   ("stage 1 plain 1u: 2 PMOS in series", "stage 1 clock, as wide as the logic above it",
+                    "stage 1 plain 0.5u"), "heldb")
+    inverter(sheet, "held", at, "held", "heldb", ("0.6u", "0.3u"), "minimum: 2 gate loads")
+
+# Draw the frame mark flip-flop and the output driver
+# out decodes state 2 like tc but is cleared by held, so that no frame is marked while the
+# counters reload P, nor on the first load after the release.
+with sheet.shift(1000, 5 * ROW + 300):
+    at = flip_flop(sheet, "last", [("cb0", "c1", "cb2", "cb3", "heldb")], ("0.6u", "1.5u"),
+                   ("stage 1 logic 0.6u: 2 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
+                    "stage 1 logic 1.5u: stack of 5"), "lastb")
+    inverter(sheet, "out", at, "out", "lastb", ("2u", "1u"), "drives retime and wire")
 
 # List the wire loads
 loads = ("clk p3 p2 p1 p0 out c0 c0_b c0_c c0_n00 c0_n1 c0_n10 c0_n2 c0_p0 c0_p1 c1 c1_b c1_c c1_n00 c1_n1 "
@@ -91,4 +111,8 @@ loads = ("clk p3 p2 p1 p0 out c0 c0_b c0_c c0_n00 c0_n1 c0_n10 c0_n2 c0_p0 c0_p1
          "c3_n1 c3_n10 c3_n2 c3_p0 c3_p1 cb0 cb1 cb2 cb3 clki dec1 dec2 dec3 o01 o012 tc tc_b tc_c tc_n00 "
          "tc_n01 tc_n02 tc_n1 tc_n2 tc_p0 tcb x1_n00 x1_n10 x1_p0 x2_n00 x2_n10 x2_p0 x3_n00 x3_n10 x3_p0 "
          "z01 z012 z012_p0 z01_p0").split()
-wire_loads(sheet, [(net, "20f" if index < 6 else "1f") for index, net in enumerate(loads)], (-300, 5 * ROW + 500))
+added = ("hold load held heldb held_b held_c held_n1 held_n2 held_p0 tc_p1 last_b last_c last_n00 last_n01 "
+         "last_n02 last_n03 last_n1 last_n2 last_p0 lastb").split()
+values = [(net, "20f" if index < 6 else "1f") for index, net in enumerate(loads)]
+values += [(net, "20f" if index < 2 else "1f") for index, net in enumerate(added)]
+wire_loads(sheet, values, (-300, 6 * ROW + 700))
