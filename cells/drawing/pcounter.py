@@ -82,14 +82,14 @@ with sheet.shift(0, 3 * ROW):
 with sheet.shift(0, 4 * ROW + 120):
     at = flip_flop(sheet, "tc", [("cb0", "c1", "cb2", "cb3"), ("held",)], ("0.9u", "1.2u"),
                    ("stage 1 logic 0.9u: 3 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
-                    "stage 1 logic 1.2u: stack of 4", "held 1.2u: as the stack"), "tcb")
+                    "stage 1 logic 1.2u: stack of 4", "held 1.2u: pulls n1 low within half a clock, as the stack does"), "tcb")
     sheet.note("stage 1 is a NAND4 with held in parallel: 4 stacked NMOS doubled", (170, 3 * STEP + 60), width=22)
     inverter(sheet, "tc", at, "tc", "tcb", ("1u", "0.5u"), "drives 4 mux inputs")
     inverter(sheet, "load", (at[0] + 200, at[1]), "load", "tcb", ("2u", "1u"), "drives scounter and wire")
 
 # Draw the hold synchroniser
 # hold is asynchronous to clk, so it passes one flip-flop of its own before any counter sees it. A
-# late edge then settles for a whole cycle and reaches the tc and out flip-flops as one value.
+# release on a clock edge then has a whole cycle to settle and reaches tc and last as one value.
 with sheet.shift(0, 5 * ROW + 300):
     at = flip_flop(sheet, "held", [("hold",)], ("1u", "0.5u"),
                    ("stage 1 plain 1u: 2 PMOS in series", "stage 1 clock, as wide as the logic above it",
@@ -97,8 +97,8 @@ with sheet.shift(0, 5 * ROW + 300):
     inverter(sheet, "held", at, "held", "heldb", ("0.6u", "0.3u"), "minimum: 2 gate loads")
 
 # Draw the frame mark flip-flop and the output driver
-# out decodes state 2 like tc but is cleared by held, so that no frame is marked while the
-# counters reload P, nor on the first load after the release.
+# last decodes state 2 like tc but is cleared by held, so out marks no frame while the counters
+# reload P, nor on the last load after the release.
 with sheet.shift(1000, 5 * ROW + 300):
     at = flip_flop(sheet, "last", [("cb0", "c1", "cb2", "cb3", "heldb")], ("0.6u", "1.5u"),
                    ("stage 1 logic 0.6u: 2 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",

@@ -52,13 +52,15 @@ of the bit's flip-flop as an AOI22 pull-down with the clock PMOS in series with 
 flip-flops hold the complements cb0 to cb3, and one inverter per bit gives c0 to c3.
 
 The terminal count tc is registered one cycle ahead by decoding state 2, so tc leaves a
-flip-flop and reaches the four load multiplexers and out with no gate in between. Out is high
-during the last cycle of each frame. The sequence has P states for 2 ≤ P ≤ 15. Any state at power-up
-counts down through 2, so the counter reaches its frame within 16 cycles.
+flip-flop and reaches the four load multiplexers and load (scounter's load input) with no gate in
+between. out, the frame mark for retime, comes from a second flip-flop (last) that decodes state 2
+in the same way, so out is high during the last cycle of each frame. The two flip-flops differ only
+while the divider is held (see Hold and restart). The sequence has P states for 2 ≤ P ≤ 15. Any
+state at power-up counts down through 2, so the counter reaches its frame within 16 cycles.
 
 ## Swallow counter
 
-scounter holds a 2-bit count s and a registered mc. On a cycle with load (pcounter's out) high it
+scounter holds a 2-bit count s and a registered mc. On a cycle with load (pcounter's load) high it
 takes s = S and mc = (S ≠ 0). Otherwise s counts down and stops at 0, and mc takes the value
 s ≥ 2. Hence mc is high for exactly S cycles after each load, and S = 0 keeps it low. The
 next-state logic of each bit sits in stage 1 of its flip-flop, and mc leaves its flip-flop through
@@ -116,6 +118,69 @@ channel, 2.0 GHz at N = 32 (_2g0) and 1.9375 GHz at N = 31 (_1g94). The master s
 rising crossing of ckp, so its window is set by the first flip-flop's clock-to-output delay
 measured from ckp: the hold side is least at fast, the setup side at slow and 2.4 GHz.
 
+## Hold and restart
+
+The divider has a hold input, which the pll drives from preset, so the divider waits with the
+filter and starts with the loop. While hold is high, pcounter reloads P and scounter reloads S on
+every prescaler cycle, and div and copy stay low. The prescaler keeps running and divides by 4
+when S is 0 and by 5 otherwise. The band search runs at S = 0, so fcount counts the oscillator
+divided by exactly 4 while the divider is held.
+
+hold is asynchronous to the counters' clock. pcounter samples it on the falling edge of clk in a
+flip-flop of its own (held), and only held reaches the tc and last flip-flops, one cycle later. A
+release that lands on a clock edge can leave held between the logic levels for part of that cycle,
+but held settles before tc samples it, so the counters start either one cycle sooner or one cycle
+later, and always with a whole frame. held sets tc, so the counters and scounter load on every
+edge, and clears last, so retime sees no frame mark during hold nor on the last load after the
+release (note 'Divider running through the release').
+
+When hold falls, the first frame starts on the second falling edge of clk after the release. The
+first div edge therefore comes N input periods after the release plus a latency made of three
+parts, which are the wait for the next clk edge (up to one prescaler period), one prescaler period
+in the synchroniser, and the delay from the load edge to div through retime (about 1.7 ns at tt
+and 2.0 GHz). Every later period is N input periods. The logic releases preset on a reference
+edge, so the first div edge lags the next reference edge by this latency, which is well inside
+half a reference period, and the PFD takes it the short way.
+
+| restart, hand runs | tt | slow | fast |
+|---|---|---|---|
+| first_edge_min_ns | TTMIN | SLMIN | FAMIN |
+| first_edge_max_ns | TTMAX | SLMAX | FAMAX |
+| first div period after the release, error | PERIOD |
+
+first_edge is the time from hold's fall (half the supply) to the first div rising edge, less N input
+periods, over four releases a quarter of a prescaler period apart at each channel (N = 32 at
+2.0 GHz, N = 31 at 1.9375 GHz). The spread within a corner is one prescaler period (2.0 ns at
+N = 32 and 2.58 ns at N = 31).
+
+A finer sweep at tt and N = 32 moved the release in steps of 2 to 30 ps across the clk edge
+that decides the start (hand runs of the same bench with `--moduli 32` and `--phases`). Releases
+from 67 ps to 9 ps before that edge (clk at half the supply) gave the earlier start (first_edge
+3.711 to 3.769 ns), and releases from 7 ps before it to 23 ps after it gave the start one cycle
+later (5.679 to 5.709 ns). Every run gave a whole first period of 32 input periods, and every first
+edge lay within 1 ps of the straight line through the other runs on its side of the boundary.
+
+### Restart testbench
+
+benches/divider_restart.py is a command bench that no row reads, so signoff runs it only when you
+name it, and its figures are hand runs. It powers up spice/divider.spice with hold high at N = 32
+and 2.0 GHz for 120 input cycles (benches/divider_restart.sp, the divider bench's deck with hold
+from a kit inverter), and then runs each release from that state with the run's own P and S bits.
+The first release comes 30 ns into each run, after the held start has settled, and each run ends
+24 input cycles after the second div edge is due. The bench fails when a run has a div rising edge
+while hold is high, fewer than two div edges after the release, a first edge earlier than three
+quarters of a divider period after the release, or a first period that differs from N input periods
+by a quarter of an input period or more. The measurement is benches/measure/restart.py and its
+tests are in tests/test_measure_restart.py.
+
+```
+signoff sim signoff/pll.toml divider_restart --corner tt --out build/rs-tt
+```
+
+`--phases` and `--moduli` choose other release times (in prescaler periods after 30 ns) and
+moduli when you run benches/divider_restart.py by hand with the SIGNOFF_ variables of an earlier
+run folder. The bench ran one simulation at a time in about 5 minutes of CPU time at tt.
+
 ## Frequency counter
 
 fcount counts the prescaler output (clk) while gate is high. The logic raises gate for 128
@@ -164,9 +229,11 @@ the count is lost, and the counters return to their frame within 16 cycles of th
 |---|---|---|---|
 | pcounter | clk | in | prescaler output (buffered), falling edge active |
 | pcounter | p3, p2, p1, p0 | in | P, static |
-| pcounter | out | out | high in the last cycle of each frame |
+| pcounter | hold | in | high holds the counters at their load state, asynchronous to clk |
+| pcounter | load | out | high in the last cycle of each frame and on every cycle while held, to scounter |
+| pcounter | out | out | high in the last cycle of each frame, low while held, to retime |
 | scounter | clk | in | as pcounter |
-| scounter | load | in | pcounter's out |
+| scounter | load | in | pcounter's load |
 | scounter | s1, s0 | in | S, static |
 | scounter | mc | out | prescaler modulus control, high for S cycles after load |
 | retime | d | in | pcounter's out |
@@ -179,6 +246,7 @@ the count is lost, and the counters return to their frame within 16 cycles of th
 | divider | in | in | divbuf's CMOS output |
 | divider | ckp, ckn, nbias | in | divbuf's CML clock pair and tail reference, for retime |
 | divider | p3 to p0, s1, s0 | in | P and S |
+| divider | hold | in | high holds the counters and keeps div and copy low, from preset |
 | divider | pre | out | prescaler output, for the frequency counter |
 | divider | div | out | divided clock, to the PFD |
 | divider | copy | out | divided clock, to lockdet and the logic |
@@ -187,12 +255,14 @@ Every cell also has vdd and vss. The port lists are:
 
 | cell | ports, in order |
 |---|---|
+| pcounter | clk p3 p2 p1 p0 hold load out vdd vss |
 | retime | d pre clk ckp ckn nbias q copy vdd vss |
-| divider | in ckp ckn nbias p3 p2 p1 p0 s1 s0 pre div copy vdd vss |
+| divider | in ckp ckn nbias p3 p2 p1 p0 s1 s0 hold pre div copy vdd vss |
 
 retime keeps clk beside the CML clock pair, because its first flip-flop runs on the prescaler's
-clock. The pll subcircuit keeps its ports: its div port is the divider's copy, and the PFD takes
-the divider's div on a net of its own (div_pfd). fcount is not part of spice/divider.spice, and its
+clock. The pll subcircuit keeps its ports: its div port is the divider's copy, the PFD takes
+the divider's div on a net of its own (div_pfd), and preset drives the divider's hold. Every
+other testbench that runs the divider holds hold low. fcount is not part of spice/divider.spice, and its
 clk is the divider's pre.
 
 ## Sizes
@@ -209,7 +279,10 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 | stage 3 | 0.6 µm each | 1.2 µm | weaker than stage 2, so the output dips little at the clock edge |
 | count inverters | 0.3 µm | 0.6 µm | two or three gate loads |
 | AOI22 and NOR2 of the borrow chain | 0.3 to 0.6 µm | 1.2 µm | stacks of 2 |
-| out and mc inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
+| out, load and mc inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
+| pcounter: tc stage 1 | 1.2 µm, held 1.2 µm | 0.9 µm | NAND4 stack with held in parallel; three PMOS in series with the clock |
+| pcounter: last stage 1 | 1.5 µm | 0.6 µm | NAND5 stack (state 2 and heldb); two PMOS in series with the clock |
+| pcounter: held flip-flop and inverter | 0.5 and 0.3 µm | 1 and 0.6 µm | plain TSPC stage 1; held drives two gates |
 | retime: frame clock inverter and frame inverter | 0.5 µm | 1 µm | small loads at 600 MHz |
 | retime: first and second clock inverters | 0.75 and 1.5 µm | 1.5 and 3 µm | a small load on divbuf's output, then six clock gates |
 | retime: NAND stage 1 | 2 µm each | 1.5 µm each, 3 µm clock | clock PMOS next to vdd, so a data edge does not kick ck; pre at the output as the late input |
@@ -226,7 +299,7 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 The prescaler is simulated from its extracted layout (doc/prescaler.md). Until the other cells are
 drawn, each carries 20 fF of wire load on each signal port and 1 fF on each inner node
 (cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
-Device counts are 125 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
+Device counts are 157 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
 transistors plus 11 kit cells (fcount). The CML devices in retime use 0.13 µm, except the tails at
 0.5 µm.
 
