@@ -139,22 +139,31 @@ first div edge therefore comes N input periods after the release plus a latency 
 parts, which are the wait for the next clk edge (up to one prescaler period), one prescaler period
 in the synchroniser, and the delay from the load edge to div through retime (about 1.7 ns at tt
 and 2.0 GHz). Every later period is N input periods. The logic releases preset on a reference
-edge, so the first div edge lags the next reference edge by this latency, which is well inside
-half a reference period, and the PFD takes it the short way.
+edge, so the first div edge lags the next reference edge by this latency plus the logic's own
+delay to hold. The latency was 3.6 to 6.9 ns in the runs below, under half a reference period
+(8 ns), so the PFD takes the error the short way.
 
 | restart, hand runs | tt | slow | fast |
 |---|---|---|---|
-| first_edge_min_ns | TTMIN | SLMIN | FAMIN |
-| first_edge_max_ns | TTMAX | SLMAX | FAMAX |
-| first div period after the release, error | PERIOD |
+| first_edge_min_ns | 4.149 | 3.649 | 4.136 |
+| first_edge_max_ns | 6.923 | 6.533 | 6.782 |
+| first_edge at N = 32 | 4.149 to 5.649 | 3.649 to 5.148 | 4.136 to 5.636 |
+| first_edge at N = 31 | 4.988 to 6.923 | 4.597 to 6.533 | 4.847 to 6.782 |
+| largest error of the first period after the release | 0.2 ps | 1.3 ps | 0.5 ps |
+| CPU time of the nine runs | 5.0 min | 5.3 min | 6.4 min |
 
-first_edge is the time from hold's fall (half the supply) to the first div rising edge, less N input
-periods, over four releases a quarter of a prescaler period apart at each channel (N = 32 at
-2.0 GHz, N = 31 at 1.9375 GHz). The spread within a corner is one prescaler period (2.0 ns at
-N = 32 and 2.58 ns at N = 31).
+first_edge is the time in ns from hold's fall (half the supply) to the first div rising edge, less
+N input periods, over four releases a quarter of a prescaler period apart at each channel (N = 32
+at 2.0 GHz, N = 31 at 1.9375 GHz). Within one corner and modulus it falls by the release's step
+and jumps back by one prescaler period (2.0 ns at N = 32, 2.58 ns at N = 31) where the release
+passes the deciding clk edge. The figures are hand runs from the schematics with wire-load
+estimates and the extracted prescaler, made on 2026-12-24 by
+`signoff sim signoff/pll.toml divider_restart --corner CORNER --out build/rs-CORNER` on commits
+0249f68 (tt) and c1339cb (slow, fast), which hold the same circuit.
 
 A finer sweep at tt and N = 32 moved the release in steps of 2 to 30 ps across the clk edge
-that decides the start (hand runs of the same bench with `--moduli 32` and `--phases`). Releases
+that decides the start (hand runs of benches/divider_restart.py with `--moduli 32` and `--phases`
+on 2026-12-24, commit 0249f68, folders build/rs-fine-tt and build/rs-fine2-tt). Releases
 from 67 ps to 9 ps before that edge (clk at half the supply) gave the earlier start (first_edge
 3.711 to 3.769 ns), and releases from 7 ps before it to 23 ps after it gave the start one cycle
 later (5.679 to 5.709 ns). Every run gave a whole first period of 32 input periods, and every first
@@ -280,9 +289,9 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 | count inverters | 0.3 µm | 0.6 µm | two or three gate loads |
 | AOI22 and NOR2 of the borrow chain | 0.3 to 0.6 µm | 1.2 µm | stacks of 2 |
 | out, load and mc inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
-| pcounter: tc stage 1 | 1.2 µm, held 1.2 µm | 0.9 µm | NAND4 stack with held in parallel; three PMOS in series with the clock |
-| pcounter: last stage 1 | 1.5 µm | 0.6 µm | NAND5 stack (state 2 and heldb); two PMOS in series with the clock |
-| pcounter: held flip-flop and inverter | 0.5 and 0.3 µm | 1 and 0.6 µm | plain TSPC stage 1; held drives two gates |
+| pcounter: tc stage 1 | 1.2 µm, held 1.2 µm | 0.9 µm | NAND4 stack with held in parallel, under three PMOS in series with the clock |
+| pcounter: last stage 1 | 1.5 µm | 0.6 µm | NAND5 stack (state 2 and heldb), under two PMOS in series with the clock |
+| pcounter: held flip-flop and inverter | 0.5 and 0.3 µm | 1 and 0.6 µm | plain TSPC stage 1, and held drives two gates |
 | retime: frame clock inverter and frame inverter | 0.5 µm | 1 µm | small loads at 600 MHz |
 | retime: first and second clock inverters | 0.75 and 1.5 µm | 1.5 and 3 µm | a small load on divbuf's output, then six clock gates |
 | retime: NAND stage 1 | 2 µm each | 1.5 µm each, 3 µm clock | clock PMOS next to vdd, so a data edge does not kick ck; pre at the output as the late input |
@@ -323,9 +332,9 @@ Each deck drives divbuf from two antiphase sines at 0.3 V peak on each side and 
 0.6 V, about the oscillator's weakest swing, each through 50 Ω of rppd, so the skew between the
 prescaler's clock and ckp and ckn is the circuit's own. divbuf's idiv goes to a stand-in for the
 bias block, an NMOS mirror fed through rppd from the supply (about 50 µA). P, S and divbuf's en
-come through one sg13g2_inv_1 each. Each deck runs at 25 steps an input cycle. A sg13g2_inv_1
-loads div (the PFD's clock pin) and two load copy (lockdet and the logic). In the divider runs,
-pre is loaded by the transistors on the CLK pins of fcount's input stage (two sg13g2_dfrbp_1 and
+come through one sg13g2_inv_1 each, and hold is tied to ground. Each deck runs at 25 steps an input
+cycle. A sg13g2_inv_1 loads div (the PFD's clock pin) and two load copy (lockdet and the logic).
+In the divider runs, pre is loaded by the transistors on the CLK pins of fcount's input stage (two sg13g2_dfrbp_1 and
 one sg13g2_lgcp_1), with the gates behind them as 1.57 fF/µm of capacitance from a gate-charge run
 at tt. In the count run, fcount itself hangs on pre, and gate and clear come through kit
 inverters.
