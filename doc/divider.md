@@ -376,31 +376,31 @@ signoff/pll.toml allows 45 minutes. `python3 -m benches.measure divider --file N
 
 ## Measured results
 
-Every figure is from the schematics with wire-load estimates, from
-`signoff sim signoff/pll.toml divider --corner CORNER --out build/div_CORNER` on this revision
-(run folders build/div_tt2, build/div_slow3 and build/div_fast1).
+Every figure is from the schematics with wire-load estimates and the extracted prescaler, from
+`signoff sim signoff/pll.toml divider --corner CORNER --out build/div-CORNER` on 2026-12-24 with
+hold tied low, on commits 0249f68 (tt) and c1339cb (slow, fast), which hold the same circuit.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | n32_errors | 0 | 0 | 0 |
 | n31_errors | 0 | 0 | 0 |
-| periods_checked | 66 | 65 | 66 |
-| first_after_ps_2g4, first_before_ps_2g4 | 209, 183 | 247, 111 | 158, 241 |
-| first_after_ps_2g0, first_before_ps_2g0 | 216, 269 | 272, 185 | 159, 339 |
-| first_after_ps_1g94, first_before_ps_1g94 | 237, 278 | 300, 193 | 165, 339 |
-| window_after_ps_2g4, window_before_ps_2g4 | 230, 152 | 313, 60 | 165, 230 |
-| window_after_ps_2g0, window_before_ps_2g0 | 229, 241 | 328, 127 | 164, 315 |
-| window_after_ps_1g94, window_before_ps_1g94 | 229, 258 | 329, 144 | 164, 331 |
-| fcount_count (expected) | 100 (100) | 99 (99) | 100 (100) |
-| fcount_narrowest_ps | 700 | 514 | 761 |
-| fcount_power_uw | 101 | 93 | 112 |
-| CPU time of the five runs | 42 min | 34 min | 47 min |
+| periods_checked | 68 | 68 | 67 |
+| first_after_ps_2g4, first_before_ps_2g4 | 191, 204 | 255, 94 | 133, 264 |
+| first_after_ps_2g0, first_before_ps_2g0 | 192, 291 | 266, 218 | 134, 350 |
+| first_after_ps_1g94, first_before_ps_1g94 | 197, 301 | 273, 222 | 137, 362 |
+| window_after_ps_2g4, window_before_ps_2g4 | 220, 162 | 303, 37 | 159, 235 |
+| window_after_ps_2g0, window_before_ps_2g0 | 219, 249 | 313, 139 | 159, 319 |
+| window_after_ps_1g94, window_before_ps_1g94 | 219, 265 | 315, 155 | 158, 335 |
+| fcount_count (expected) | 100 (100) | 100 (100) | 100 (100) |
+| fcount_narrowest_ps | 771 | 713 | 801 |
+| fcount_power_uw | 101 | 91 | 112 |
+| CPU time of the five runs, one at a time | 26 min | 27 min | 30 min |
 
-The least window is 60 ps before the master's sampling crossing at slow and 2.4 GHz, where the
-first flip-flop's output arrives latest. The two channels leave at least 127 ps on either side at
-every corner. The CPU times were taken beside other simulations on a shared machine, so they
-compare only roughly with the earlier 40 minutes. The temperature ends of slow and fast and the
-crossings were not run on this revision.
+The least window is 37 ps before the master's sampling crossing at slow and 2.4 GHz, where the
+first flip-flop's output arrives latest. The two channels leave at least 134 ps on
+either side at every corner. The CPU times were taken beside other simulations on a shared
+machine, so they compare only roughly. The temperature ends of slow and fast and the crossings were
+not run on this revision.
 
 A hand run of fcount alone, clocked at 500 MHz (2.0 GHz divided by 4) through two kit inverters
 and gated for 2.048 µs, counted exactly 1,024 at tt, slow and fast, so bit 10 is reached. A sweep
