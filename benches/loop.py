@@ -61,6 +61,12 @@ FREE_TAIL = 2e-9
 POWER_UP_PERIODS = 5
 POWER_UP_TAIL = 16e-9
 
+# The reference stays low for the first 8 ns of every cycle-chain run. The divider's first cycles
+# from the held start race the oscillator's start-up, and a reference edge there would change the
+# time steps and could turn the race, so a run at the start voltage would no longer foretell the
+# cycle run.
+REFERENCE_REST = 8e-9
+
 # The cycle run ends a quarter period after its tenth divider period, which leaves room for a
 # divider that ends that period late.
 CYCLE_TAIL = 4e-9
@@ -471,7 +477,7 @@ def held_oscillator(folder):
 def free_run(options, setup, name, vstart, stop, aid, held="", aids=None):
     """The whole loop with the detector held off, from vstart; its waveforms."""
     params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval,
-              "fref": FREF, "vlock": float(vstart), "tref": 1e-9, "tenable": 1.0, "tstop_cycles": float(stop)}
+              "fref": FREF, "vlock": float(vstart), "tref": REFERENCE_REST, "tenable": 1.0, "tstop_cycles": float(stop)}
     simulate(setup["dir"] / name, "benches/loop_cycles.sp", params, setup, minutes=20, aids=aids or [aid], held_nodes=held)
     return read(setup["dir"] / name / "cycles.txt")
 
@@ -492,14 +498,74 @@ def paired_edges(first, second, wait, limit=2e-9):
     return low, high
 
 
+def parted_cycles(low, high, hertz):
+    """Whole oscillator cycles by which the second run's paired edge lies beyond what the frequencies give.
+
+    Both runs start from one held state, so their edges part only by the frequency difference
+    unless the divider counted a different number of cycles while the oscillator started.
+    """
+    if not all(np.isfinite(value) and value > 0 for value in hertz):
+        raise MeasureError("a free run's frequency is not finite and positive")
+    expected = low * (hertz[0] / hertz[1] - 1)
+    return int(round((high - low - expected) * hertz[1]))
+
+
+def start_edge(first, second, volts, hertz, vstart, wait):
+    """The divider edge at which the cycle run starts, interpolated to vstart, and the runs' parted cycles."""
+    low, high = paired_edges(first, second, wait)
+    target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
+    return target, parted_cycles(low, high, hertz)
+
+
+def nearest_edge(found, target, limit=2e-9):
+    """The edge of found nearest target, which must lie within limit."""
+    if found.size == 0 or np.min(np.abs(found - target)) > limit:
+        raise MeasureError(f"no divider edge within {limit * 1e9:.0f} ns of {target * 1e9:.3f} ns at the start voltage")
+    return float(found[np.argmin(np.abs(found - target))])
+
+
+def reference_delay(target, lead, first_ref, rest=REFERENCE_REST, fref=FREF):
+    """The reference's delay, from rest to one period later, that puts one of its edges lead ahead of target.
+
+    first_ref is the first reference edge of a free run, whose reference had delay rest, so it
+    carries the driver's own delay to half the supply.
+    """
+    return rest + (target - lead - first_ref) % (1 / fref)
+
+
+def cycle_run(options, setup, aid, held, vstart, target, first_ref):
+    """The cycle run from the divider edge at target; its start edge, wall time, stop, miss and attempts.
+
+    A run whose own first divider edge misses target by more than half the lead runs once more from
+    that edge, which stays where it was, because the resting reference leaves the start alone.
+    """
+    for attempt in (1, 2):
+        tref = reference_delay(target, options.cycle_lead, first_ref)
+        print(f"  cycle start: divider edge at {target * 1e9:.3f} ns, reference delay {tref * 1e9:.3f} ns", flush=True)
+        stop = target + 10 / FREF + CYCLE_TAIL
+        params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
+                  "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
+        elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
+        time, columns = read(setup["dir"] / "cycles" / "cycles.txt")
+        missed = nearest_edge(edges(time, column(columns, "div"), setup["vdd"]), target) - target
+        if abs(missed) <= options.cycle_lead / 2:
+            break
+        print(f"  cycle run: divider edge {missed * 1e12:+.0f} ps from the target", flush=True)
+        if attempt == 1:
+            target += missed
+    return target, elapsed, stop, missed, attempt
+
+
 def cycles(options, setup, vfit, slope):
     """Ten reference cycles on transistors, started in lock with the reference just ahead.
 
     Two free runs of the whole loop with the detector off, side by side, count the first periods
     of the cycle window at control voltages just below and above the fit's lock voltage. Their secant
-    gives the start, and their divider edges, interpolated to it, place the reference. Every run
-    is held at the operating point of one short start run, because another operating point moves
-    the divider's edges, and at the oscillator's settled bias.
+    gives the start, and their divider edges, interpolated to it, place the reference. Where the
+    two runs counted different cycles while the oscillator started, a third run at the start
+    voltage gives the edge instead. Every run is held at the operating point of one short start
+    run, because another operating point moves the divider's edges, and at the oscillator's
+    settled bias.
     """
     vdd, target_hz = setup["vdd"], options.ratio * FREF
     volts = (vfit - FREE_SPREAD, vfit + FREE_SPREAD)
@@ -532,22 +598,29 @@ def cycles(options, setup, vfit, slope):
             ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
             if ref.size == 0:
                 raise MeasureError("no reference edge in the free run")
-            low, high = paired_edges(div[0], div[1], wait)
-            target = low + (high - low) * (vstart - volts[0]) / (volts[1] - volts[0])
-            tref = (target - options.cycle_lead - (ref[0] - 1e-9)) % (1 / FREF)
+            target, parted = start_edge(div[0], div[1], volts, hertz, vstart, wait)
+
+            # runs that counted different cycles while starting cannot be interpolated, so the start
+            # edge comes from a third run at the start voltage
+            if parted:
+                print(f"  free runs {parted:+d} oscillator cycles apart from the start, so a third free run is made at {vstart:.3f} V", flush=True)
+                try:
+                    time, columns = free_run(options, setup, "cycles_free2", vstart, target + CYCLE_TAIL, aid, held)
+                except SimulationError:
+                    continue
+                target = nearest_edge(edges(time, column(columns, "div"), vdd), target)
 
             # run ten cycles from that edge with the same aid
-            stop = target + 10 / FREF + CYCLE_TAIL
-            params = {"band": options.band, "code": options.code, "pval": options.pval, "sval": options.sval, "fref": FREF,
-                      "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
             try:
-                elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
+                target, elapsed, stop, missed, attempts = cycle_run(options, setup, aid, held, vstart, target, ref[0])
             except SimulationError:
                 continue
             whole = np.interp(vfit, volts, hertz)
             figures = {"vstart_v": vstart, "vfit_v": vfit, "free_low_error_ppm": errors[0], "free_high_error_ppm": errors[1],
                        "fit_error_ppm": (whole / target_hz - 1) * 1e6, "start_gain_mhz_per_v": gain / 1e6, "free_drift_ppm": drift,
-                       "power_up_start": float(aid == POWER_UP), "wall_s_per_us": elapsed / stop * 1e-6}
+                       "power_up_start": float(aid == POWER_UP), "free_parted_cycles": float(parted),
+                       "start_missed_ps": missed * 1e12, "cycle_attempts": float(attempts),
+                       "wall_s_per_us": elapsed / stop * 1e-6}
             return setup["dir"] / "cycles" / "cycles.txt", target, figures
         raise SimulationError("the cycle runs failed with every convergence aid")
 

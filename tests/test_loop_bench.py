@@ -149,3 +149,71 @@ def test_free_run_without_edges_fails():
         loop.paired_edges(np.array([10e-9, 20e-9]), np.array([12e-9, 52e-9]), 40e-9)
     with pytest.raises(loop.MeasureError):
         loop.paired_edges(np.array([10e-9, 50e-9]), np.array([]), 40e-9)
+
+
+def divider_edges(start, hertz, count=5, ratio=32):
+    """Divider edges every ratio output cycles from start."""
+    return start + np.arange(count) * ratio / hertz
+
+
+FREE_VOLTS = (0.593, 0.653)
+FREE_HERTZ = (2.0025e9, 1.9975e9)
+
+
+def test_start_edge_interpolated_between_runs():
+    print("cycle start: runs that count alike give the edge midway at the middle voltage, no cycles parted")
+    first, second = (divider_edges(2.6e-9, hertz) for hertz in FREE_HERTZ)
+    target, parted = loop.start_edge(first, second, FREE_VOLTS, FREE_HERTZ, 0.623, 40e-9)
+    assert parted == 0
+    assert target == pytest.approx((first[3] + second[3]) / 2, abs=1e-15)
+    assert target == pytest.approx(2.6e-9 + 48 / 2.0025e9 + 48 / 1.9975e9, abs=1e-15)
+
+
+def test_start_edge_finds_a_run_one_cycle_late():
+    print("cycle start: an extra early edge and one more output cycle in the low run part the runs by +1 cycle")
+    first = np.concatenate(([3.1e-9], divider_edges(2.6e-9 + 1 / 2.0025e9, 2.0025e9)[1:]))
+    second = divider_edges(2.6e-9, 1.9975e9)
+    target, parted = loop.start_edge(first, second, FREE_VOLTS, FREE_HERTZ, 0.623, 40e-9)
+    assert parted == -1
+    target, parted = loop.start_edge(second, first, FREE_VOLTS[::-1], FREE_HERTZ[::-1], 0.623, 40e-9)
+    assert parted == 1
+
+
+def test_start_edge_from_the_recorded_runs_at_fast():
+    print("cycle start: the fast corner's recorded free runs (edges 0.37 ns apart) are one cycle apart")
+    first = np.array([3.1e-9, 19.11e-9, 35.09e-9, 51.07e-9, 67.05e-9])
+    second = np.array([18.65e-9, 34.68e-9, 50.70e-9, 66.72e-9])
+    _, parted = loop.start_edge(first, second, FREE_VOLTS, (32 / 15.98e-9, 32 / 16.02e-9), 0.623, 40e-9)
+    assert parted == -1
+
+
+def test_start_edge_with_a_bad_frequency_fails():
+    first, second = (divider_edges(2.6e-9, hertz) for hertz in FREE_HERTZ)
+    with pytest.raises(loop.MeasureError):
+        loop.start_edge(first, second, FREE_VOLTS, (2e9, float("nan")), 0.623, 40e-9)
+    with pytest.raises(loop.MeasureError):
+        loop.start_edge(first, second, FREE_VOLTS, (2e9, 0.0), 0.623, 40e-9)
+
+
+def test_start_edge_from_the_run_at_the_start_voltage():
+    print("cycle start: the third run's edge nearest the interpolated one is taken, and none within 2 ns fails")
+    third = divider_edges(2.9e-9, 2e9)
+    assert loop.nearest_edge(third, 50.6e-9) == pytest.approx(2.9e-9 + 3 * 16e-9)
+    with pytest.raises(loop.MeasureError):
+        loop.nearest_edge(third, 44e-9)
+    with pytest.raises(loop.MeasureError):
+        loop.nearest_edge(np.array([]), 50e-9)
+
+
+def test_reference_placed_ahead_of_the_start_edge():
+    print("cycle start: the reference's delay puts an edge 150 ps ahead of the divider edge at 50.60 ns")
+    delay = loop.reference_delay(50.60e-9, 150e-12, 8.02e-9)
+    assert delay == pytest.approx(18.43e-9, abs=1e-15)
+    assert delay + 0.02e-9 + 2 * 16e-9 == pytest.approx(50.45e-9, abs=1e-15)
+
+
+def test_reference_rests_through_the_start():
+    print("cycle start: the reference's first edge never comes before 8 ns")
+    for target in np.linspace(40e-9, 56e-9, 33):
+        delay = loop.reference_delay(target, 150e-12, 8.02e-9)
+        assert 8e-9 <= delay < 24e-9
