@@ -31,14 +31,16 @@ nodes matter at fast (start run of the bench, 1.26 V, -40 °C):
 | prescaler's out (pre) and inner nodes (y2, n2x) | 1.04 V, 0.59 V, 0.77 V | at the rails |
 | retime's frame | 1.26 V | high only in the first prescaler cycle of a frame |
 
-As the tank's swing builds over the first 1.5 ns, the prescaler samples the stale high mc (mcx
-falls at 1.37 to 1.39 ns in every run) while out2 and its node a still sit at 0.65 to 0.75 V.
-Whether that request for a divide-by-5 takes effect depends on a few tens of millivolts in those
-nodes, which is to say on how fast the oscillator starts at each vctrl. Where it takes effect,
-out2 stays high until 2.07 ns instead of 1.71 ns, pre first rises at 2.11 ns instead of 1.75 ns,
-and every later edge of the run is one oscillator period (0.50 ns) late. The late pre pulse also
-meets frame still held high, so retime's first flip-flop gives a pulse on r_q, and div falls at
-2.57 ns and rises again at 3.10 ns. The extra edge and the lost cycle are therefore one event.
+As the tank's swing builds over the first 1.5 ns, the prescaler's first cycle starts from those
+mid-rail nodes with mc still high, which asks for a divide-by-5 (mcx falls at 1.37 ns at 0.583 V
+and 1.39 ns at 0.603 V, while out2 and node a still sit at 0.65 to 0.75 V). In some runs that
+first cycle lasts one input period longer. out2 then stays high until 2.07 ns instead of 1.71 ns,
+pre first rises at 2.11 ns instead of 1.75 ns, and every later edge of the run is one oscillator
+period (0.50 ns) late. Which runs do so depends on a few tens of millivolts in those nodes, that is
+on how fast the oscillator starts at each vctrl. The hand runs do not tell whether the stale mc or
+the mid-rail nodes alone set the outcome. The late pre pulse also meets frame still held high, so
+retime's first flip-flop gives a pulse on r_q, and div falls at 2.57 ns and rises again at
+3.10 ns. The extra edge and the lost cycle are therefore one event.
 
 Hand runs of the free runs' first 22 ns at fast, held at one start run at 0.623 V, with probes on
 the divider's nodes, showed it (benches/loop.py's functions through a configuration outside
@@ -51,20 +53,20 @@ signoff/, 2026-12-24, schematic cells and the extracted prescaler):
 | 0.603 V | none | 1.753 ns | 18.616 ns |
 | 0.653 V | none | 1.753 ns | 18.655 ns |
 
-The outcome does not follow vctrl in one direction only. The CI run's start at 0.593 V lost the
-cycle, and the hand run at the same voltage from a start run at a vfit a fraction of a millivolt
-away did not. A free run at one voltage thus cannot tell which count the cycle run will take at
-another.
+The outcome also turns on the held start itself. The run at 0.593 V lost the cycle in the CI run
+and in the bench run below, and the hand run at 0.593 V did not, its start run being a fraction
+of a millivolt of vfit away from theirs. A free run at one voltage thus cannot tell which count a
+run at another voltage will take.
 
 ## Fix
 
-The race itself is left in the start, because a held state with every dynamic node at a logic
-level and mc low would need more than the operating point with the oscillator still can give.
-benches/loop.py instead finds where the race parted the runs and then times the start on a run
+The race itself is left in the start. Removing it would take a held state with every dynamic
+node of the divider at a logic level and mc low, which the operating point with the oscillator
+still does not give, and that was not tried. benches/loop.py instead finds where the race parted the runs and then times the start on a run
 that took the same path as the cycle run:
 
-- The free runs' paired edges are compared with the part that their frequencies over the window
-  explain. The rest, in whole oscillator periods, is the cycles by which the runs parted
+- The time between the free runs' paired edges is compared with what their frequencies over the
+  window explain. The rest, in whole oscillator periods, is the cycles by which the runs parted
   (parted_cycles, printed as free_parted_cycles).
 - Where it is not zero, a third free run at the start voltage, from the same held state, runs to
   the interpolated edge plus 4 ns, and its own edge nearest the interpolated one is the start
@@ -85,10 +87,10 @@ away fails.
 
 `signoff sim signoff/pll.toml loop --corner fast --out build/loop-fast` (2026-12-24, commit
 dc12f67, schematic cells with the extracted prescaler, capacitance only) searched band 8 and fitted
-2.0 GHz at 0.623 V. Its free runs at 0.593 V and 0.653 V parted by one cycle again (div edges
-after 40 ns at 51.076 ns and 50.706 ns, the low run with its extra edge at 3.104 ns), so the third
-run at 0.624 V placed the start at 50.645 ns. Interpolation would have put it at 50.885 ns. The
-cycle run's own edge came 0.16 ps from the placed one, so it ran once.
+2.0 GHz at 0.623 V. Its free runs at 0.593 V and 0.653 V parted by one cycle again (div edges after
+40 ns at 51.076 ns and 50.706 ns, the low run with its extra edge at 3.104 ns), so the third run at
+0.624 V placed the start at 50.645 ns. Interpolation would have put it at 50.882 ns, 237 ps late.
+The cycle run's own edge came 0.16 ps from the placed one, so it ran once.
 
 | figure at fast | value | limit |
 |---|---|---|
