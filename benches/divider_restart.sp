@@ -69,6 +69,7 @@ Xgate_nandn 0 pre 0 0 sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 tran $&tstep $&tstop 0 $&tstep uic
 wrnodev nodes.txt
 let clk = v(xdivider.clk)
