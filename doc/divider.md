@@ -397,7 +397,10 @@ hold tied low, on commits 0249f68 (tt) and c1339cb (slow, fast), which hold the 
 | CPU time of the five runs, one at a time | 26 min | 27 min | 30 min |
 
 The least window is 37 ps before the master's sampling crossing at slow and 2.4 GHz, where the
-first flip-flop's output arrives latest. The two channels leave at least 134 ps on
+first flip-flop's output arrives latest. The same bench at slow on commit 28e27f9, before the
+hold was added, gave every figure of the slow column within 0.1 ps (window_before_ps_2g4 37.2 ps,
+build/base/build/div-base-slow), so this window narrowed from the 60 ps of the earlier table before
+the hold was added (the prescaler's P stage was resized in between), not with the hold. The two channels leave at least 134 ps on
 either side at every corner. The CPU times were taken beside other simulations on a shared
 machine, so they compare only roughly. The temperature ends of slow and fast and the crossings were
 not run on this revision.
