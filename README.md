@@ -167,13 +167,15 @@ and this passes the tests:
 
     pip install -r requirements.txt && make test
 
-`make signoff` runs the whole sign-off, and `make loop-behavioural` runs the loop with a
-behavioural pump and oscillator around the filter cell, the development bench that closed the
-loop first. `make layout` draws the prescaler into build/layout/prescaler.gds, `make layout-plot`
-writes its PNG with KLayout's Python module, and `make prescaler-speed` sweeps its input frequency
-at the slow corner. CI runs .ci/run, which installs what it uses, builds the netlists and the
-prescaler's layout, runs `make test`, prints signoff/pending and runs `signoff run` on every
-configuration (signoff/pll.toml, then signoff/prescaler.toml).
+`make signoff` runs the whole sign-off, every configuration in signoff/ in turn, and
+`make loop-behavioural` runs the loop with a behavioural pump and oscillator around the filter
+cell, the development bench that closed the loop first. Every target that runs a bench or the
+sign-off builds what it reads first: the netlists and, since signoff/pll.toml simulates the
+prescaler from its extracted layout, the layout too. `make layout` draws the prescaler into
+build/layout/prescaler.gds, `make layout-plot` writes its PNG with KLayout's Python module, and
+`make prescaler-speed` sweeps its input frequency at the slow corner. CI runs .ci/run, which
+installs what it uses, runs `make test`, prints signoff/pending and runs `make signoff`, so a target
+that misses one of its inputs fails CI as it would fail you.
 
 ## The loop bench
 
