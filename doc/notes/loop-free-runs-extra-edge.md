@@ -110,7 +110,7 @@ shows that, with the reference resting, both runs took the same path through the
 
 At tt, benches/loop.py with `--band tt:11 --no-model` ran through a configuration kept outside
 signoff/ that includes signoff/pll.toml (`signoff sim CONFIG loop_fixed --corner tt`, 2026-12-24,
-commit 9f7d59e, the band from the CI run's search), so it is a hand run that no row judged. Its
+commit dc12f67, the band from the CI run's search), so it is a hand run that no row judged. Its
 free runs at 0.608 V and 0.668 V did not part, the interpolated start missed the cycle run's own
 edge by 0.09 ps, and the cycle run gave count_errors 0 and correction_ok 1 (offsets 149.9, 141.6
 and 79.7 ps, first kick -19.1 mV, 15.1 mW), with settled_error_ps 26.6 ps and lock_flag 1 from the
