@@ -202,17 +202,22 @@ the specification allows in its place, and every lock figure names its run:
 - The cycle run is the whole loop on transistors, started in lock. Two free runs with the PFD off,
   30 mV below and above the voltage at which the fit gives N × 62.5 MHz, each counted over two
   reference periods, find by their secant the control voltage at which the whole loop runs at
-  N × 62.5 MHz. The reference is placed 150 ps
-  ahead of the first divider edge after 40 ns, interpolated between the two runs, and the PFD is
-  enabled for ten reference cycles. It gives count_errors (divider periods that do not hold exactly
-  N output cycles), correction_ok (1 when the first pump kick moves the frequency the right way and
-  the phase error after one and after ten reference cycles is smaller than at the start) and
-  power_mw. Every one of these runs starts with the divider held at the state of one short start
-  run and with the oscillator's bias (the nodes directly inside vco and capbank, vtemp and vtail)
-  held where a 150 ns run of the oscillator alone left it. Left to settle, the oscillator drifts by
-  about 3,000 ppm over its first 100 ns, and the cycle window had to begin at 90 ns. Where the
-  whole deck finds no operating point with a 1 GΩ shunt, the start run is found with a 10 MΩ shunt.
-  A power-up start, the last resort, cannot be held and still waits 90 ns.
+  N × 62.5 MHz. The reference is placed 150 ps ahead of the first divider edge after 40 ns,
+  interpolated between the two runs, and the PFD is enabled for ten reference cycles. Where the two
+  runs' edges part by a whole oscillator period (the prescaler's first cycle from the held state
+  can last one input period longer, note 'Loop bench: free runs paired by edge count at fast'), a
+  third free run at the start voltage gives the edge instead. The reference rests for the first
+  8 ns of every run, and the cycle run checks its own first divider edge against the placed one
+  and runs once more from its own edge where they differ by more than half the lead. It gives
+  count_errors (divider periods that do not hold exactly N output cycles), correction_ok (1 when
+  the first pump kick moves the frequency the right way and the phase error after one and after
+  ten reference cycles is smaller than at the start) and power_mw. Every one of these runs starts
+  with the divider held at the state of one short start run and with the oscillator's bias (the
+  nodes directly inside vco and capbank, vtemp and vtail) held where a 150 ns run of the
+  oscillator alone left it. Left to settle, the oscillator drifts by about 3,000 ppm over its
+  first 100 ns, and the cycle window had to begin at 90 ns. Where the whole deck finds no
+  operating point with a 1 GΩ shunt, the start run is found with a 10 MΩ shunt. A power-up start,
+  the last resort, cannot be held and still waits 90 ns.
 
 loop_n31 runs the band search, the fit and the settling run at N = 31 (P = 7, S = 3) at tt.
 
