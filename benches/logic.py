@@ -19,6 +19,7 @@ LOOP_CASES = [
     "margin_above", "margin_below", "margin_between", "margin_n31",
     "write_n", "write_band", "write_in_search", "enable", "pump_code", "refused", "relock", "relock_auto", "count_loss",
     "leak_source", "leak_sink", "offset_fast", "offset_slow",
+    *(f"release_{phase:02d}" for phase in range(16)),
 ]
 OPEN_CASES = [
     "static_lead", "static_lag", "static_small_lead", "static_small_lag",

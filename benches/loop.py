@@ -81,6 +81,12 @@ RUNNING = threading.BoundedSemaphore(SLOTS)
 MODEL = "model/rnm/rnm.f"
 MODEL_RELEASE = 0.5e-6
 
+# The settling run's divider stands still at a phase FIRST_EDGE less the cycle it has to run after
+# the release, and gives edges from half a cycle before FIRST_EDGE on. A step near half a period
+# would leave the held divider at its gate's threshold, hence the limit.
+FIRST_EDGE = 2
+MAX_STEP = 6e-9
+
 # The loop model's step run has no supply ripple, and the logic leaves the loop alone when it flags
 # lock, so neither pushing nor the lock detector's delay moves the step response. Their decks are
 # skipped, and the parameter file carries stand-ins: no pushing, and the overlap plus 1 ns for the
@@ -263,13 +269,17 @@ def build_logic(folder):
 def settle(options, setup, points, found, caps):
     folder = setup["dir"] / "settle"
     build_logic(folder)
-    tref = 4e-9
+    if abs(options.step) > MAX_STEP:
+        raise SimulationError(f"a step of {options.step * 1e9:.1f} ns is beyond the held divider's {MAX_STEP * 1e9:.0f} ns")
+
+    # hold the divider's phase so that a whole cycle at N x fref after the release ends at the step
+    advance = 1 + options.step * FREF
     params = {
-        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": tref, "treset": 2e-9,
-        "excess0": float(-(tref + options.step) * FREF), "tstop_settle": options.settle_us * 1e-6,
+        "code": options.code, "ratio": options.ratio, "fref": FREF, "tref": 4e-9, "treset": 2e-9,
+        "excess0": float(FIRST_EDGE - advance), "gate": FIRST_EDGE - 0.5, "tstop_settle": options.settle_us * 1e-6,
     }
 
-    # write the fitted curve, held flat beyond the fitted points; the phase is held during preset
+    # write the fitted curve, held flat beyond the fitted points; the phase stands still during preset
     curve = [(0.0, found[0]), *zip(points, found), (setup["vdd"], found[-1])]
     table = ", ".join(f"{volts:.6g}, {hertz:.9g}" for volts, hertz in curve)
 
@@ -278,8 +288,8 @@ def settle(options, setup, points, found, caps):
     charges = ", ".join(f"{v:.6g}, {q / 1e-12:.9g}" for v, q in zip(volts, charge))
     model = (
         ".subckt fitted_oscillator vctrl excess preset\n"
-        f"Bphase 0 excess i=(pwl(v(vctrl), {table})/{options.ratio} - {FREF:.9g})"
-        f" * max(0, 1 - v(preset)/{setup['vdd']})\n"
+        f"Bphase 0 excess i=pwl(v(vctrl), {table})/{options.ratio}"
+        f" * max(0, 1 - v(preset)/{setup['vdd']}) - {FREF:.9g}\n"
         f"Bcharge charge 0 v=pwl(v(vctrl), {charges})\n"
         "Ccharge charge sense 1p\n"
         "Vsense sense 0 0\n"
@@ -381,23 +391,37 @@ def locking_state():
     return int(match.group(1))
 
 
-def model_step(options, setup, params, step):
+def restart_latency(parameter_file, band, ratio, step):
+    """The model's restart latency that puts its first divider edge at step after the reference edge one period after the release.
+
+    The model's divider restarts N oscillator cycles after the release, at the oscillator's
+    frequency at the preset level, and its logic releases on the reference edge itself.
+    """
+    try:
+        loaded = params.read(parameter_file)
+    except params.ParameterError as error:
+        raise SimulationError(str(error)) from None
+    return step + 1 / FREF - ratio / loaded.frequency(band, loaded.vpre_mid)
+
+
+def model_step(options, setup, parameter_file, step):
     """The loop model's response to the settling run's phase step, from the same band."""
+    latency = restart_latency(parameter_file, options.band, options.ratio, step)
     folder = setup["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     binary, trace = (folder / "rnm.vvp").resolve(), (folder / "trace.txt").resolve()
     built = subprocess.run(["iverilog", "-g2012", "-s", "pll_rnm_top", "-o", str(binary), "-c", MODEL], cwd=ROOT, capture_output=True, text=True)
     if built.returncode != 0:
         raise SimulationError(f"the loop model did not compile: {built.stderr.strip()}")
-    arguments = [f"+params={params}", f"+n={options.ratio}", "+mode=step", f"+band={options.band}",
-                 f"+step_ps={step * 1e12:.1f}", f"+release_us={MODEL_RELEASE * 1e6:g}",
+    arguments = [f"+params={parameter_file}", f"+n={options.ratio}", "+mode=step", f"+band={options.band}",
+                 f"+restart_ps={latency * 1e12:.1f}", f"+release_us={MODEL_RELEASE * 1e6:g}",
                  f"+tstop_us={(MODEL_RELEASE + options.settle_us * 1e-6 + 0.5e-6) * 1e6:g}", f"+trace={trace}"]
     started = clock.time()
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"(?m)^\s*(FATAL|ERROR)\b", result.stdout + result.stderr):
         raise SimulationError(f"the loop model failed; see {folder}/run.log")
-    print(f"  loop model: {clock.time() - started:.0f} s, step {step * 1e12:.0f} ps", flush=True)
+    print(f"  loop model: {clock.time() - started:.0f} s, step {step * 1e12:.0f} ps, restart latency {latency * 1e12:.0f} ps", flush=True)
     return loop_measure.model_trace(trace, locking_state())
 
 
@@ -578,9 +602,12 @@ def settling(options, setup, points, found, caps):
         figures["lock_flag_us"] = flagged * 1e6
     figures["vlock_v"] = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
     figures["div_delay_ps"] = loop_measure.divider_delay(time, columns, setup["vdd"]) * 1e12
+    response = loop_measure.step_response(time, columns, setup["vdd"], release)
+    figures["largest_error_ps"] = float(np.max(np.abs(response[1]))) * 1e12
     figures["settle_minutes"] = (clock.time() - started) / 60
-    print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V", flush=True)
-    return figures, loop_measure.step_response(time, columns, setup["vdd"], release)
+    print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V, "
+          f"largest phase error {figures['largest_error_ps']:.0f} ps", flush=True)
+    return figures, response
 
 
 def main():
@@ -589,10 +616,8 @@ def main():
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--pval", type=int, default=8)
     parser.add_argument("--sval", type=int, default=0)
-    # The logic releases the loop just after a reference edge, so a late divider would reach the
-    # detector first and open a pump pulse of the wrong sign for most of a period. The step is
-    # therefore the divider early.
-    parser.add_argument("--step", type=float, default=-2e-9, help="divider edge after the reference edge at the release (s)")
+    parser.add_argument("--step", type=float, default=-2e-9,
+                        help="first divider edge after the release, from the reference edge one period after it (s)")
     parser.add_argument("--cycle-lead", type=float, default=150e-12)
     parser.add_argument("--settle-us", type=float, default=4.0)
     parser.add_argument("--no-cycles", action="store_true", help="skip the transistor cycle runs")
@@ -664,6 +689,7 @@ def main():
                                                                setup["band_hz"])
                     model = model_step(options, setup, parameter_file, step)
                     figures["model_error_pct"] = loop_measure.model_error(transistor, model, step)
+                    figures["model_largest_error_ps"] = float(np.max(np.abs(model[1]))) * 1e12
             except (SimulationError, MeasureError) as error:
                 print(f"loop: no model comparison, {error}", file=sys.stderr)
             if "blocks" in WALL:

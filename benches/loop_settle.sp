@@ -32,12 +32,13 @@ Xlocked1 locked_n locked_src vdd 0 sg13g2_inv_1
 Xlocked2 locked locked_n vdd 0 sg13g2_inv_1
 
 * oscillator fitted at this corner: excess phase in divider cycles, and the varactors' charge
-* at vctrl. The phase is held while preset is high, so that the step at the release is the
-* bench's whenever the logic releases. The divider edge is kept soft so that the time step
-* resolves it; kit inverters square it.
+* at vctrl. The divider's phase, time * fref + excess, stands still while preset holds the
+* divider, so its first edge after the release falls where the bench set it whenever the logic
+* releases. The gate hides the half cycle of the held divider that would rise before that edge.
+* The divider edge is kept soft so that the time step resolves it; kit inverters square it.
 Xoscillator vctrl excess preset fitted_oscillator
 Cphase excess 0 1
-Bdivider div_src 0 v={vdd/2*(1 + tanh(3*sin(2*pi*(time*fref + v(excess)))))}
+Bdivider div_src 0 v={vdd/4}*(1 + tanh(3*sin(2*pi*(time*fref + v(excess)))))*(1 + tanh(40*(time*fref + v(excess) - {gate})))
 Xdiv1 div_n div_src vdd 0 sg13g2_inv_1
 Xdiv2 div div_n vdd 0 sg13g2_inv_4
 

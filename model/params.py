@@ -11,8 +11,11 @@ SCALARS = [
 ]
 BANDS = 16
 
+# Scalars that a file may leave out, and the model's value then
+OPTIONAL = {"restart_latency": 1.5e-9}
+
 # Scalars that may be zero or negative; every other one must be positive.
-SIGNED = {"icp_mismatch", "icp_leak", "push"}
+SIGNED = {"icp_mismatch", "icp_leak", "push", "restart_latency"}
 
 
 class ParameterError(Exception):
@@ -29,6 +32,8 @@ class Parameters:
         try:
             return self.__dict__["scalars"][name]
         except KeyError:
+            if name in OPTIONAL:
+                return OPTIONAL[name]
             raise AttributeError(name) from None
 
     def frequency(self, band, vctrl):
@@ -59,6 +64,7 @@ def write(path, parameters, comments=()):
     check(parameters)
     lines = [f"# {line}" for line in comments]
     lines += [f"{name} {parameters.scalars[name]:.9g}" for name in SCALARS]
+    lines += [f"{name} {parameters.scalars[name]:.9g}" for name in OPTIONAL if name in parameters.scalars]
     lines.append(f"curve_points {parameters.curve_v.size}")
     lines.append("curve_v " + " ".join(f"{volt:.6g}" for volt in parameters.curve_v))
     for band in range(BANDS):
@@ -88,7 +94,7 @@ def read(path):
                 if not 0 <= band < BANDS or band in curves:
                     raise ValueError(f"band {band} out of range or repeated")
                 curves[band] = [float(word) for word in words[2:]]
-            elif words[0] in SCALARS and len(words) == 2:
+            elif (words[0] in SCALARS or words[0] in OPTIONAL) and len(words) == 2:
                 if words[0] in scalars:
                     raise ValueError("repeated")
                 scalars[words[0]] = float(words[1])

@@ -149,3 +149,38 @@ def test_free_run_without_edges_fails():
         loop.paired_edges(np.array([10e-9, 20e-9]), np.array([12e-9, 52e-9]), 40e-9)
     with pytest.raises(loop.MeasureError):
         loop.paired_edges(np.array([10e-9, 50e-9]), np.array([]), 40e-9)
+
+
+def test_restart_latency_puts_the_model_edge_at_the_step(tmp_path):
+    print("restart latency: band 9 at 2.003 GHz, N = 32 and a -2 ns step give -2 ns plus 24 ps")
+    path = tmp_path / "step.params"
+    path.write_text(Path(loop.ROOT / "tests/cases/logic_tt.params").read_text())
+    loaded = params.read(path)
+    hertz = loaded.frequency(9, loaded.vpre_mid)
+    latency = loop.restart_latency(path, 9, 32, -2e-9)
+    assert latency == pytest.approx(-2e-9 + 16e-9 - 32 / hertz, abs=1e-15)
+    assert latency == pytest.approx(-2e-9 + 24e-12, abs=0.1e-12)
+
+
+def test_restart_latency_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(loop.SimulationError):
+        loop.restart_latency(tmp_path / "none.params", 9, 32, 2e-9)
+    path = tmp_path / "garbled.params"
+    path.write_text(Path(loop.ROOT / "tests/cases/logic_tt.params").read_text().replace("vpre_mid 0.6", "vpre_mid 0,6"))
+    with pytest.raises(loop.SimulationError):
+        loop.restart_latency(path, 9, 32, 2e-9)
+
+
+def test_parameter_file_takes_an_optional_restart_latency(tmp_path):
+    print("parameter file: restart_latency may be left out or given once")
+    text = Path(loop.ROOT / "tests/cases/logic_tt.params").read_text()
+    assert params.read(loop.ROOT / "tests/cases/logic_tt.params").restart_latency == params.OPTIONAL["restart_latency"]
+    path = tmp_path / "latency.params"
+    path.write_text(text + "restart_latency -2.5e-9\n")
+    loaded = params.read(path)
+    assert loaded.restart_latency == -2.5e-9
+    params.write(tmp_path / "again.params", loaded)
+    assert params.read(tmp_path / "again.params").restart_latency == -2.5e-9
+    path.write_text(text + "restart_latency 1e-9\nrestart_latency 2e-9\n")
+    with pytest.raises(params.ParameterError):
+        params.read(path)

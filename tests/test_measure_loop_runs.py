@@ -338,3 +338,14 @@ def test_divider_delay_early_edge_or_garbled_phase_fails():
         loop.divider_delay(time, columns, 1.2)
     with pytest.raises(MeasureError):
         loop.divider_delay(time[:100], {name: values[:100] for name, values in columns.items()}, 1.2)
+
+
+def test_divider_delay_after_a_held_start():
+    print("divider delay: the phase stands still for 100 ns, then 35 ps as before")
+    time, columns = divided(35e-12, stop=1.2e-6)
+    held = time < 100e-9
+    columns["excess"] = np.where(held, -time * 62.5e6, columns["excess"] - 100e-9 * 62.5e6 * 1.0005)
+    phase = time * 62.5e6 + columns["excess"]
+    late = np.interp(time - 35e-12, time, phase)
+    columns["div"] = np.where(held, 0.0, 0.6 * (1 + np.tanh(20 * np.sin(2 * np.pi * late))))
+    assert loop.divider_delay(time, columns, 1.2) == pytest.approx(35e-12, abs=2e-12)

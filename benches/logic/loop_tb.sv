@@ -23,6 +23,11 @@ module loop_tb;
   localparam real LOCK_LIMIT_US = 25.0;
   localparam real SETTLED_PS    = 50.0;
 
+  // A slip of the first pump pulse lasts most of a period, and the phase error then grows by
+  // nanoseconds
+  localparam real RELEASE_PULSE_NS  = 4.0;
+  localparam real RELEASE_GROWTH_PS = 500.0;
+
   pll_loop loop ();
 
   string case_name;
@@ -48,6 +53,17 @@ module loop_tb;
   int    counted_edges;
   int    sample_cycles;
   real   last_error_ps [0:31];
+
+  // Observations after the last release
+  real   release_ns;
+  int    held_div_edges;
+  bit    first_edge_seen;
+  real   first_edge_ns;
+  real   first_error_ps;
+  real   largest_after_ps;
+  int    first_pulse_sign;
+  real   first_pulse_start_ns;
+  real   first_pulse_end_ns;
 
   // Record a check
   task automatic check(input bit ok, input string name, input string detail);
@@ -95,6 +111,47 @@ module loop_tb;
   always @(posedge loop.preset) preset_rises++;
   always @(posedge loop.logic_block.sequencer.lost_event) lost_events++;
   always @(posedge loop.ref_clk) if (loop.sample) sample_cycles++;
+
+  // Watch the divider while held and the first edges and pump pulse after a release
+  always @(negedge loop.preset) begin
+    release_ns = $realtime;
+    first_edge_seen = 0;
+    largest_after_ps = 0.0;
+    first_pulse_sign = 0;
+    first_pulse_end_ns = -1.0;
+  end
+
+  always @(posedge loop.div) begin
+    #0;
+    if (loop.preset) begin
+      if (loop.rst_n) held_div_edges++;
+    end else if (release_ns >= 0.0) begin
+      if (!first_edge_seen) begin
+        first_edge_seen = 1;
+        first_edge_ns = $realtime;
+        first_error_ps = loop.phase_error_ps;
+      end
+      if ((loop.phase_error_ps < 0 ? -loop.phase_error_ps : loop.phase_error_ps) > largest_after_ps)
+        largest_after_ps = loop.phase_error_ps < 0 ? -loop.phase_error_ps : loop.phase_error_ps;
+    end
+  end
+
+  always @(posedge loop.pfd_up) begin
+    if (release_ns >= 0.0 && first_pulse_sign == 0) begin
+      first_pulse_sign = 1;
+      first_pulse_start_ns = $realtime;
+    end
+  end
+
+  always @(posedge loop.pfd_dn) begin
+    if (release_ns >= 0.0 && first_pulse_sign == 0) begin
+      first_pulse_sign = -1;
+      first_pulse_start_ns = $realtime;
+    end
+  end
+
+  always @(negedge loop.pfd_up) if (first_pulse_sign == 1 && first_pulse_end_ns < 0.0) first_pulse_end_ns = $realtime;
+  always @(negedge loop.pfd_dn) if (first_pulse_sign == -1 && first_pulse_end_ns < 0.0) first_pulse_end_ns = $realtime;
 
   // Keep the last phase errors, and count locked edges with a wide error
   always @(posedge loop.div) begin
@@ -182,14 +239,13 @@ module loop_tb;
     repeat (3) @(posedge loop.ref_clk);
   endtask
 
-  // Start in locking on a given band, preset released with the reference ahead by lead_ps
-  task automatic start_on_band(input int band, input logic [15:0] divide, input real lead_ps);
+  // Start in locking on a given band; the divider restarts when preset falls
+  task automatic start_on_band(input int band, input logic [15:0] divide);
     loop.write_register(ADDR_CONTROL, 16'h0000);
     loop.write_register(ADDR_BAND, 16'h0010 | band);
     loop.write_register(ADDR_DIVIDE, divide);
     loop.write_register(ADDR_CONTROL, 16'h0005);
     @(negedge loop.preset);
-    loop.align_divider(loop.last_ref_ns + loop.period_ns + lead_ps * 1e-3);
   endtask
 
   // Common checks of a run that should have locked
@@ -495,7 +551,7 @@ module loop_tb;
     real error;
     power_up(0.0, vpre_mid);
     icp_leak = leak;
-    start_on_band(9, DIVIDE_32, 0.0);
+    start_on_band(9, DIVIDE_32);
     wait_us(20.0);
     error = settled_error_ps();
     check(leak > 0 ? error > 100.0 && error < 1000.0 : error < -100.0 && error > -1000.0, "offset_sign",
@@ -516,7 +572,7 @@ module loop_tb;
     railed = curve_frequency(9, offset_hz > 0 ? vdd - PUMP_HEADROOM : PUMP_HEADROOM);
     shift = target + offset_hz - railed;
     power_up(shift, vpre_mid);
-    start_on_band(9, DIVIDE_32, 0.0);
+    start_on_band(9, DIVIDE_32);
     settle_us = now_us() + 10.0;
     wait_until_us(settle_us);
     check(offset_hz > 0 ? loop.filter.vctrl > vdd - PUMP_HEADROOM - 0.02 : loop.filter.vctrl < PUMP_HEADROOM + 0.02, "vctrl_railed",
@@ -533,8 +589,42 @@ module loop_tb;
           $sformatf("%0d of %0d edges locked", locked_edges - locked_after, counted_edges - edges_after));
   endtask
 
+  // Release on band 9, moved to the target at the preset level so that only the phase acts, with
+  // the reference moved by a share of its period against the oscillator, which has run since
+  // power-up, and with one of the cells' restart latencies. Whatever the divider's phase, the
+  // held divider's first edge must follow the release by N cycles and the latency, so the first
+  // pump pulse is short and of the sign of that error.
+  task automatic release_case(input int phase, input real latency);
+    real expected_ns;
+    real width_ns;
+    bit found;
+    load(params_file, 0.0);
+    power_up(target_hz(32) - centre(9), vpre_mid);
+    restart_latency = latency;
+    loop.shift_reference(loop.period_ns * phase / 16.0);
+    held_div_edges = 0;
+    start_on_band(9, DIVIDE_32);
+    expected_ns = release_ns + 32.0 / curve_frequency(9, vpre_mid) * 1e9 + latency * 1e9;
+    wait_locked(now_us() + 10.0, found);
+    wait_us(2.0);
+
+    check(held_div_edges == 0, "no_edge_while_held", $sformatf("%0d div edges with preset high", held_div_edges));
+    check(first_edge_seen && first_edge_ns - expected_ns < 0.05 && expected_ns - first_edge_ns < 0.05, "first_edge",
+          $sformatf("first div edge %.3f ns after the release, expected %.3f ns", first_edge_ns - release_ns, expected_ns - release_ns));
+    width_ns = first_pulse_end_ns - first_pulse_start_ns;
+    check(first_pulse_sign != 0 && first_pulse_end_ns > 0.0 && width_ns < RELEASE_PULSE_NS
+          && (first_error_ps < 200.0 || first_pulse_sign == 1) && (first_error_ps > -200.0 || first_pulse_sign == -1),
+          "first_pulse_short", $sformatf("first pulse %s %.3f ns, first phase error %.1f ps",
+                                         first_pulse_sign > 0 ? "up" : "dn", width_ns, first_error_ps));
+    check(largest_after_ps <= (first_error_ps < 0 ? -first_error_ps : first_error_ps) + RELEASE_GROWTH_PS, "no_slip",
+          $sformatf("largest phase error %.1f ps from %.1f ps at the first edge", largest_after_ps, first_error_ps));
+    check(found && largest_error_ps() <= SETTLED_PS, "locked",
+          $sformatf("locked %0d, largest of the last 32 errors %.1f ps", found, largest_error_ps()));
+  endtask
+
   initial begin
     bit flagged_high;
+    int phase;
     bit flagged_low;
     checks = 0;
     failures = 0;
@@ -555,6 +645,15 @@ module loop_tb;
     counted_edges = 0;
     sample_cycles = 0;
     for (int i = 0; i < 32; i++) last_error_ps[i] = 1e6;
+    release_ns = -1.0;
+    held_div_edges = 0;
+    first_edge_seen = 0;
+    first_edge_ns = 0.0;
+    first_error_ps = 0.0;
+    largest_after_ps = 0.0;
+    first_pulse_sign = 0;
+    first_pulse_start_ns = 0.0;
+    first_pulse_end_ns = -1.0;
 
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "loop_tb: +params=FILE is required");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "loop_tb: +case=NAME is required");
@@ -612,6 +711,8 @@ module loop_tb;
       offset_case(1e6);
     end else if (case_name == "offset_slow") begin
       offset_case(-1e6);
+    end else if ($sscanf(case_name, "release_%d", phase) == 1 && phase >= 0 && phase <= 15) begin
+      release_case(phase, (phase % 4) * 1e-9);
     end else begin
       $fatal(1, "loop_tb: unknown case %s", case_name);
     end

@@ -147,15 +147,18 @@ def divider_delay(time, columns, vdd, reference=REFERENCE_HZ, last=64):
     """Median delay from the behavioural divider's phase to its buffered div edge, over the last edges.
 
     The divider's source rises where its phase, time * reference + excess, passes a whole cycle.
-    The phase rises at the divided oscillator frequency, so it can be inverted by interpolation.
+    The phase rises at the divided oscillator frequency once the divider is released, so over
+    the last edges it can be inverted by interpolation.
     """
-    phase = time * reference + column(columns, "excess")
-    if np.any(np.diff(phase) <= 0):
-        raise MeasureError("the divider's phase does not rise throughout")
     rises = edges(time, column(columns, "div"), vdd)
     rises = rises[rises > time[0] + 1 / reference][-last:]
     if rises.size < 2:
         raise MeasureError("fewer than two divider edges")
+    keep = time >= rises[0] - 1 / reference
+    time = time[keep]
+    phase = time * reference + column(columns, "excess")[keep]
+    if np.any(np.diff(phase) <= 0):
+        raise MeasureError("the divider's phase does not rise throughout its last edges")
     whole = np.floor(np.interp(rises, time, phase))
     delays = rises - np.interp(whole, phase, time)
     if np.any(delays > 0.25 / reference):

@@ -1,9 +1,10 @@
-// Divider model with pulse swallowing and retime
+// Divider model with pulse swallowing, retime and hold
 `timescale 1ns / 1fs
 
 module divider (
   input  logic [3:0] p,
   input  logic [1:0] s,
+  input  logic       hold,
   output logic       prescaled,
   output logic       div
 );
@@ -12,72 +13,105 @@ module divider (
 
   // Oscillator phase of the next prescaler output edge, and the count within a div period
   logic   div_pulse;
-  real    quiet_until;
   real    boundary;
+  real    release_ns;
   int     count;
   int     p_loaded;
   int     s_loaded;
   int     swallowed;
   bit     dropping;
+  bit     restarting;
 
   initial begin
     prescaled = 1'b0;
     div = 1'b0;
     div_pulse = 1'b0;
-    quiet_until = -1.0;
     boundary = 4.0;
+    release_ns = 0.0;
     count = 0;
     p_loaded = 8;
     s_loaded = 0;
     swallowed = 0;
     dropping = 0;
+    restarting = 0;
   end
 
-  // Prescaler modulus for the current count: 5 while mc is high
-  function automatic int modulus();
-    return count < s_loaded ? 5 : 4;
+  // Prescaler modulus after a given count: 5 while mc is high
+  function automatic int modulus_at(input int counted);
+    return counted < s_loaded ? 5 : 4;
   endfunction
 
-  // Emit the edges that fall between phase_start and phase_end
+  // The held counter's first div edge falls N oscillator cycles and restart_latency after the
+  // release. Prescaler edges that would have come before the release are skipped, which a
+  // negative latency (divider early) needs.
+  task automatic restart(input real phase_start, input real freq);
+    real first;
+    real mark;
+    int  counted;
+    real phase;
+    phase = phase_start + (release_ns - $realtime) * 1e-9 * freq;
+    p_loaded = p;
+    s_loaded = s;
+    first = phase + 4 * p_loaded + s_loaded + (restart_latency - div_delay) * freq;
+    mark = first - (4 * p_loaded + s_loaded);
+    counted = 0;
+    while (counted < p_loaded - 1 && mark + modulus_at(counted) <= phase) begin
+      mark = mark + modulus_at(counted);
+      counted++;
+    end
+    count = counted;
+    boundary = mark + modulus_at(counted);
+    dropping = 0;
+  endtask
+
+  // Emit the edges that fall between phase_start and phase_end. While held the prescaler runs on
+  // by 4 and the count stays at zero.
   task automatic step(input real phase_start, input real phase_end, input real freq);
     real delay;
+    if (restarting && !hold) begin
+      restarting = 0;
+      restart(phase_start, freq);
+    end
     while (freq > 0.0 && boundary <= phase_end) begin
       delay = (boundary - phase_start) / freq * 1e9;
       if (delay < 0.0) delay = 0.0;
       prescaled <= #(delay) 1'b1;
       prescaled <= #(delay + 2.0 / freq * 1e9) 1'b0;
-      count++;
-      if (count >= p_loaded) begin
-        if (dropping) begin
-          dropping = 0;
-          swallowed++;
-        end else begin
-          div_pulse <= #(delay + div_delay * 1e9) 1'b1;
-          div_pulse <= #(delay + div_delay * 1e9 + 0.5e9 / fref) 1'b0;
-        end
+      if (hold) begin
         count = 0;
-        p_loaded = p;
-        s_loaded = s;
+      end else begin
+        count++;
+        if (count >= p_loaded) begin
+          if (dropping) begin
+            dropping = 0;
+            swallowed++;
+          end else begin
+            div_pulse <= #(delay + div_delay * 1e9) 1'b1;
+            div_pulse <= #(delay + div_delay * 1e9 + 0.5e9 / fref) 1'b0;
+          end
+          count = 0;
+          p_loaded = p;
+          s_loaded = s;
+        end
       end
-      boundary = boundary + modulus();
+      boundary = boundary + (hold ? 4 : modulus_at(count));
     end
   endtask
 
-  // Pass div edges except those already in flight when the divider was realigned
+  always @(posedge hold) restarting = 0;
+
+  always @(negedge hold) begin
+    release_ns = $realtime;
+    restarting = 1;
+  end
+
+  // Pass no div edge while held
   always @(posedge div_pulse) begin
-    if ($realtime >= quiet_until) begin
+    if (!hold) begin
       div = 1'b1;
       div <= #(0.5e9 / fref) 1'b0;
     end
   end
-
-  // Restart the period so that the next div edge falls at edge_time. The phase has been
-  // integrated up to phase_time; both times are in ns.
-  task automatic align(input real phase, input real phase_time, input real freq, input real edge_time);
-    count = p_loaded - 1;
-    boundary = phase + (edge_time - div_delay * 1e9 - phase_time) * 1e-9 * freq;
-    quiet_until = phase_time + div_delay * 1e9 + 1e-3;
-  endtask
 
   // Leave out the next div edge, as a lost count would
   task automatic drop();

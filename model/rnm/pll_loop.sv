@@ -104,6 +104,7 @@ module pll_loop;
   divider divide (
     .p         (p),
     .s         (s),
+    .hold      (preset),
     .prescaled (prescaled),
     .div       (div)
   );
@@ -244,11 +245,6 @@ module pll_loop;
 
   task automatic drop_logic_div();
     copy_drop_pending = 1;
-  endtask
-
-  // Place the next div edge at edge_time (ns)
-  task automatic align_divider(input real edge_time);
-    divide.align(oscillator.phase, phase_time_ns, frequency_now, edge_time);
   endtask
 
   // Shift every later reference edge (ns)

@@ -17,7 +17,7 @@ module pll_rnm_top;
   string trace_file;
   int    n;
   int    start_band;
-  real   step_ps;
+  real   restart_ps;
   real   tstop_us;
   real   release_us;
   real   shift_hz;
@@ -43,7 +43,6 @@ module pll_rnm_top;
     if (!$value$plusargs("mode=%s", mode)) mode = "cold";
     if (!$value$plusargs("n=%d", n)) n = 32;
     if (!$value$plusargs("band=%d", start_band)) start_band = 8;
-    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 2000.0;
     if (!$value$plusargs("tstop_us=%f", tstop_us)) tstop_us = 30.0;
     if (!$value$plusargs("release_us=%f", release_us)) release_us = 0.5;
     if (!$value$plusargs("shift_hz=%f", shift_hz)) shift_hz = 0.0;
@@ -57,6 +56,7 @@ module pll_rnm_top;
     release_ns = -1.0;
 
     load(params_file, shift_hz);
+    if ($value$plusargs("restart_ps=%f", restart_ps)) restart_latency = restart_ps * 1e-12;
     loop.ripple_pp = ripple_mv * 1e-3;
     if ($value$plusargs("trace=%s", trace_file)) begin
       loop.trace_fd = $fopen(trace_file, "w");
@@ -79,8 +79,6 @@ module pll_rnm_top;
     if (mode == "step") begin
       if ($realtime < release_us * 1e3) #(release_us * 1e3 - $realtime);
       loop.write_register(ADDR_CONTROL, 16'h0005);
-      @(negedge loop.preset);
-      loop.align_divider(loop.last_ref_ns + loop.period_ns + step_ps * 1e-3);
     end
 
     if ($realtime < tstop_us * 1e3) #(tstop_us * 1e3 - $realtime);

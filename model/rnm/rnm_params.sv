@@ -10,6 +10,9 @@ package rnm_params;
   // The pump leaves saturation within this margin of either rail, so vin is held inside it
   localparam real PUMP_HEADROOM = 0.15;
 
+  // Restart latency that a file without one gets, from the middle of the cells' 0 to 3 ns
+  localparam real RESTART_LATENCY = 1.5e-9;
+
   real fref;
   real vdd;
   real icp_unit;
@@ -27,6 +30,7 @@ package rnm_params;
   real push;
   real div_delay;
   real lockdet_delay;
+  real restart_latency = RESTART_LATENCY;
 
   int  curve_points;
   real curve_v [0:MAX_POINTS-1];
@@ -107,6 +111,7 @@ package rnm_params;
     else if (name == "push")          push = value;
     else if (name == "div_delay")     div_delay = value;
     else if (name == "lockdet_delay") lockdet_delay = value;
+    else if (name == "restart_latency") restart_latency = value;
     else known = 0;
   endtask
 
@@ -128,8 +133,11 @@ package rnm_params;
     bit    known;
     bit    seen [0:SCALARS-1];
     bit    band_seen [0:BANDS-1];
+    bit    latency_seen;
 
     for (i = 0; i < SCALARS; i++) seen[i] = 0;
+    latency_seen = 0;
+    restart_latency = RESTART_LATENCY;
     for (i = 0; i < BANDS; i++) band_seen[i] = 0;
     curve_points = 0;
 
@@ -197,6 +205,10 @@ package rnm_params;
           if (count != 2) fail(file, line_number, {"expected a name and one value: ", name});
           set_scalar(name, values[0], known);
           if (!known) fail(file, line_number, {"unknown name: ", name});
+          if (name == "restart_latency") begin
+            if (latency_seen) fail(file, line_number, {"name given twice: ", name});
+            latency_seen = 1;
+          end
           for (i = 0; i < SCALARS; i++)
             if (scalar_name(i) == name) begin
               if (seen[i]) fail(file, line_number, {"name given twice: ", name});

@@ -29,7 +29,7 @@ pll_logic contains four parts:
 | band[3:0] | out | capacitor bank code, band 0 lowest in frequency |
 | p[3:0], s[1:0] | out | program and swallow counts |
 | code[2:0] | out | pump code |
-| preset | out | holds the filter at vpre while high |
+| preset | out | holds the filter at vpre and the feedback divider while high |
 | presel[1:0] | out | vpre select, 00 for vdd/2, 01 for about 0.3 V, 10 for about vdd - 0.3 V |
 | pfd_en | out | PFD enable |
 | fcount_gate, fcount_clear | out | counting window and counter clear |
@@ -87,7 +87,22 @@ window where it will lock. After band_error the loop is still closed on the edge
 stays set.
 
 The sequencer then applies the programmed P and S together and waits 4 cycles with the loop still
-open, so the counters load both at their next period. It then drops preset and raises pfd_en.
+open, so the counters load both at their next period. It then drops preset and raises pfd_en on the
+same reference edge.
+
+preset also holds the feedback divider. The prescaler runs on, so fcount still counts during the
+search, but the counters stay at their start and give no div edge. When preset falls the divider
+restarts, and its first div edge comes N oscillator cycles after the release plus the divider's
+restart latency (between about 0 and 3 ns). The PFD therefore sees that edge within a few
+nanoseconds of the reference edge one period after the release, whatever phase the divider had
+before, and takes the error the short way. A divider that ran on through the search could lag the
+release edge, and the PFD would read it as leading the next reference edge by nearly a period and
+pump the wrong way (note 'Loop release with the divider at any phase').
+
+No div edge reaches the lock monitor while preset is high, so the good-cycle count starts with the
+divider's first edge after the release. Every path that opens the loop again (a new search, a
+restart, enable cleared) raises preset, so the divider is held before the next release. A loss of
+lock without auto-relock goes back to locking with preset low, and the divider runs on.
 
 ### Lock
 
@@ -152,7 +167,7 @@ oscillator cycle.
 | cp | cp.sv | up current icp_unit·(code+1), down current larger by icp_mismatch, icp_leak into the filter |
 | lf | lf.sv | R1-C1 with C2 across and R3 to C3 at vctrl, with in and vctrl held at vpre while preset is high and mid charging through R1 |
 | vco | vco.sv | the curves f(vctrl, band) and pushing, with no oscillation while en is low |
-| divider | divider.sv | pulse swallowing with P and S loaded together at each period, mc high for the first S prescaler cycles, the prescaler output for fcount, div a time div_delay after its oscillator edge |
+| divider | divider.sv | pulse swallowing with P and S loaded together at each period, mc high for the first S prescaler cycles, the prescaler output for fcount, div a time div_delay after its oscillator edge, held at a zero count with no div edge while preset is high, and restarted at preset's fall with its first div edge N oscillator cycles and restart_latency after it |
 | lockdet | lockdet.sv | up or dn sampled lockdet_delay after ref and after div, ORed |
 | fcount | fcount.sv | 11-bit counter of the prescaler output while the gate is high, settled 0.6 ns after each edge |
 
@@ -178,6 +193,7 @@ the oscillator's curves follow.
 | push | Hz/V | oscillator frequency change per volt of supply |
 | div_delay | s | oscillator edge to div edge |
 | lockdet_delay | s | lockdet's delay D |
+| restart_latency | s | optional, 1.5 ns when left out: first div edge after the release, less N oscillator cycles; may be negative |
 | curve_points K | | number of vctrl points |
 | curve_v v0 ... vK-1 | V | rising vctrl points |
 | curve B f0 ... fK-1 | Hz | band B at those points, one line for each of the 16 bands |
@@ -204,9 +220,9 @@ vvp -n build/rnm.vvp +params=tests/cases/logic_tt.params +n=32 +mode=cold +tstop
 | +params=FILE | required | parameter file |
 | +n=31 or 32 | 32 | channel |
 | +mode=cold | cold | power-up with the filter discharged, start-up wait, search and lock |
-| +mode=step | | start in locking on +band with the filter at vpre_mid, preset released after +release_us with ref ahead of div by +step_ps |
+| +mode=step | | start in locking on +band with the filter at vpre_mid, preset released after +release_us |
 | +band=B | 8 | band for step mode |
-| +step_ps | 2000 | phase error at release, positive when ref leads |
+| +restart_ps | from the file | restart_latency in ps, which sets the first div edge against the reference edge one period after the release |
 | +release_us | 0.5 | when step mode sets enable with start in locking, about 6 cycles before preset falls |
 | +tstop_us | 30 | end of the run |
 | +trace=FILE | none | one line per div edge with time_s, phase_error_ps, vctrl_v, locked, band and state |
@@ -231,12 +247,14 @@ A 30 µs cold start takes about 6 s of one core.
 
 | run (model, tests/cases/logic_tt.params) | lock_time_us | band | phase_error_ps |
 |---|---|---|---|
-| `+n=32` | 12.5 | 9 | -6.7 |
-| `+n=31` | 15.2 | 5 | -6.7 |
-| `+mode=step +band=9 +tstop_us=10` | 1.81 (release at 0.59) | 9 | -6.7 |
+| `+n=32` | 11.9 | 9 | -6.7 |
+| `+n=31` | 14.2 | 5 | -6.7 |
+| `+mode=step +band=9 +tstop_us=10` | 1.74 (release at 0.59) | 9 | -6.7 |
 
-The static error of -6.7 ps is what the pump's mismatch gives over the overlap. The step run with
-+step_ns=0.025 follows the one at 0.1 within 15 ps over the whole 2000 ps step.
+These are hand runs of the model on 2026-12-24, with the divider held by preset and the file's
+default restart latency. The static error of -6.7 ps is what the pump's mismatch gives over the
+overlap. A step run with `+restart_ps=2000 +tstop_us=4` and +step_ns=0.025 follows the one at 0.1
+within 15 ps over the whole step of 1971 ps.
 
 ## Benches
 
@@ -265,6 +283,7 @@ case prints one line per check, and the bench prints `failures`, `checks` and `b
 | count_loss | loop | one div pulse left out of the logic's copy | loss within 8 cycles with no lockdet sample |
 | leak_source, leak_sink | loop | ±16 µA of pump leakage | static phase error of the leakage's sign inside the lockdet window, still locked |
 | offset_fast, offset_slow | loop | oscillator 1 MHz above or below the target on a railed vctrl | lock never held past 2 ns of error, and held for under a fifth of the time |
+| release_00 to release_15 | loop | release on band 9 moved to the target, the reference moved by k/16 of its period against the oscillator (k the case number) and a restart latency of 0, 1, 2 or 3 ns (k mod 4) | no div edge while preset is high, the first div edge within 50 ps of N cycles and the latency after the release, a first pump pulse shorter than 4 ns and of the sign of the first phase error, no phase error more than 500 ps above the first, and lock with the phase settled |
 | static_lead, static_lag | open | div 3 ns behind or ahead of ref | never locked |
 | static_small_lead, static_small_lag | open | div 300 ps behind or ahead of ref | locked |
 | sweep_rising, sweep_falling | open | div swept over 4,000 cycles from -600 to +600 ps and back, through the ref edge | no loss |
@@ -277,9 +296,10 @@ Run it with
 signoff sim signoff/pll.toml logic --corner tt
 ```
 
-or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 100 s. With
-the RTL and models of this page it gave failures = 0, checks = 191 and band_miss_flagged = 1. No
-case is a known miss.
+or `python3 benches/logic.py --case NAME` for single cases. The whole bench takes about 5 minutes
+of one core, most of it in offset_fast and offset_slow. `signoff sim signoff/pll.toml logic --out
+build/logic` on 2026-12-24, with the RTL and models of this page, gave failures = 0, checks = 271
+and band_miss_flagged = 1 in 9.6 minutes on a loaded machine. No case is a known miss.
 
 ### Reset bench
 
@@ -289,12 +309,18 @@ cycles after release, and prints `unknown_outputs`, the number of outputs found 
 non-zero when the testbench cannot be built or run.
 `signoff sim signoff/pll.toml logic_reset --corner tt` gave unknown_outputs = 0.
 
-### Planted fault
+### Planted faults
 
 tests/faults/gray_capture_rising_edge.patch moves the Gray capture to the rising edge of ref. Applied
 by hand to a copy of the project (`patch -p1 < tests/faults/gray_capture_rising_edge.patch`, then
 `python3 benches/logic.py`), the logic bench gave failures = 2, because both sweeps lose lock as the div
 edge crosses the ref edge.
+
+tests/faults/divider_hold_ignored.patch ties the divider model's hold low, so the divider runs on
+through the search. Applied by hand to a copy, the 16 release cases gave 50 failures in 80 checks.
+Every case found div edges while preset was high and a first div edge away from its place. In the
+seven cases whose first div edge lagged the release edge, the first pump pulse had the wrong sign
+and lasted 8.7 to 15.5 ns, and the phase error ran to about 8 ns, half a period.
 
 ### Synthesis
 
