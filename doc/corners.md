@@ -333,3 +333,37 @@ stand-in, so the spread of ibuf above is not part of these figures.
 The slow corner misses the same three limits. The crossings add the fast process at 1.14 V and
 125 °C, and the slow process with best-case passives, where divbuf's edge is the slowest of any
 condition (see the note 'Buffers at the crossings: supply slope and divbuf edges').
+
+## Loop release
+
+This section is at the three sign-off corners, not the crossings. The feedback divider is held
+while preset is high and restarts when the logic releases the loop (note 'Loop release with the
+divider at any phase'), and the loop bench's settling run was run with its first divider edge late
+and early at each corner. Each run is a hand run on 2026-12-24 at commit 151268c, with the
+schematics, the behavioural oscillator and divider fitted at the corner, and the logic through
+d_cosim:
+
+    signoff sim benches/loop_release.toml loop_late --corner CORNER --out build/loop-CORNER-late
+    signoff sim benches/loop_release.toml loop_early --corner CORNER --out build/loop-CORNER-early
+
+benches/loop_release.toml includes signoff/pll.toml and adds the loop bench twice, with
+`--step=2e-9` and `--step=-2e-9`, `--no-cycles` (the cycle runs do not pass through the release)
+and the bands that the CI run's searches picked (11, 13 and 8). The two tt runs were made from an
+earlier copy of that file kept in build/, the same but for the band: the tt late run searched
+(`--band search`) and found band 11 again. No row uses these two benches, so signoff judges nothing
+in them, and the limits below are those of the lock rows, applied by hand.
+
+The step is measured from the reference edge one period after the release to the first divider
+edge. It is larger than the nominal 2 ns, because the deck places the edge from the release, which
+follows the reference edge by about 150 ps, and the buffered div edge follows the divider's phase
+by div_delay (254 to 398 ps). The largest phase error is the largest offset of the divider edge
+from its reference edge at any reference edge after the release.
+
+| corner | step sign | step_ps | settled_error_ps | freq_error_ppm | lock_flag_us | largest phase error (ps) | model_error_pct | run |
+|---|---|---|---|---|---|---|---|---|
+| tt | late | 2425 | 26.98 | 0.90 | 1.41 | 2425 | 4.23 | build/loop-tt-late |
+| tt | early | -1552 | 26.66 | 0.31 | 1.35 | 1552 | 1.86 | build/loop-tt-early |
+| slow | late | 2655 | 22.05 | 2.14 | 1.54 | 2655 | 1.82 | build/loop-slow-late |
+| slow | early | -1343 | 20.80 | 2.61 | 1.30 | 1343 | 3.50 | build/loop-slow-early |
+| fast | late | 2364 | 22.76 | 0.07 | 1.43 | 2364 | 4.78 | build/loop-fast-late |
+| limit | | | at most 50 | at most 20 | flag set | | at most 20 | |

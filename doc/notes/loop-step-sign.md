@@ -13,3 +13,8 @@ Fix: the phase step is the divider 2 ns early (`--step`, default -2 ns). The fir
 release is then the divider's, and the reference follows it 2 ns later, as the loop model's step
 run does. Note that the lock flag rose during the slip, because lockdet's sample was still tied
 low in that deck. Lock on counts alone cannot see a slow slip.
+
+This fix only kept the bench away from the fault. The same release slipped a cycle at slow and
+fast with the divider 2 ns late, and the divider is now held by preset and restarted at the release
+(note 'Loop release with the divider at any phase'). `--step` now counts from the reference edge
+one period after the release.
