@@ -616,8 +616,8 @@ def main():
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--pval", type=int, default=8)
     parser.add_argument("--sval", type=int, default=0)
-    # The late step settled further from the reference and flagged lock later than the early one
-    # at every corner, and the divider's restart gives a late edge.
+    # The late step flagged lock later than the early one at every corner and settled no closer,
+    # and the divider's restart gives a late edge.
     parser.add_argument("--step", type=float, default=2e-9,
                         help="first divider edge after the release, from the reference edge one period after it (s)")
     parser.add_argument("--cycle-lead", type=float, default=150e-12)

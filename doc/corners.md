@@ -366,4 +366,19 @@ from its reference edge at any reference edge after the release.
 | slow | late | 2655 | 22.05 | 2.14 | 1.54 | 2655 | 1.82 | build/loop-slow-late |
 | slow | early | -1343 | 20.80 | 2.61 | 1.30 | 1343 | 3.50 | build/loop-slow-early |
 | fast | late | 2364 | 22.76 | 0.07 | 1.43 | 2364 | 4.78 | build/loop-fast-late |
+| fast | early | -1617 | 22.75 | 0.03 | 1.36 | 1617 | 3.11 | build/loop-fast-early |
 | limit | | | at most 50 | at most 20 | flag set | | at most 20 | |
+
+Every run locked and met the limits of lock_every_corner, lock_typical, lock_frequency, lock_flag
+and model_agreement. In none did the phase error grow past its first offset, so no run slipped a
+cycle. vctrl moved the right way at once, down to about 0.05 V with the divider late
+and up to 0.88 to 1.04 V with it early, where the runs on main had driven it the wrong way. The
+late step flagged lock later than the early one at every corner (by 0.06 to 0.24 µs) and settled
+no closer to the reference, so benches/loop.py now takes `--step 2e-9` by default and CI runs the
+late sign. The early sign gave the larger model_error_pct and freq_error_ppm at slow (3.50 %
+against 1.82 %, 2.61 ppm against 2.14 ppm). Note that the early steps are the smaller ones (1.3 to
+1.6 ns against 2.4 to 2.7 ns), because the deck's delays move both the same way.
+
+The six runs took 19.7 to 27.8 CPU minutes each (144 in all) and 13.6 to 31.4 minutes of wall time
+on a machine shared with other simulations. The cycle runs, loop_n31 and the signoff loop bench
+itself with its rows were not run after the change.

@@ -34,8 +34,8 @@ give no div edge while preset is high, and they restart when preset falls, so th
 comes N oscillator cycles after the release plus the divider's restart latency (between about 0
 and 3 ns on the cells). That edge lies within a few nanoseconds of the reference edge one period
 after the release, and the PFD takes the error the short way whatever phase the divider had. The
-prescaler runs on, so fcount still counts during the search. No RTL change was needed (doc/logic.md,
-section Sequence, says what preset holds).
+prescaler runs on, so fcount still counts during the search. No RTL change was needed, and the
+document 'Logic and loop model', section Sequence, now says what preset holds.
 
 The loop model's divider takes its hold from preset and restarts at preset's fall with its first
 edge N cycles and restart_latency after it. restart_latency is an optional line of the parameter
@@ -54,4 +54,12 @@ repeats the measured step through the restart latency it is given.
 
 ## Runs
 
-The runs at both signs and every corner are in doc/corners.md, section Loop release.
+The loop bench's settling run was run by hand on 2026-12-24 with the step late and early at tt,
+slow and fast, without the cycle runs (document 'Corner crossings', section Loop release). Every
+run met the lock rows' limits, none slipped a cycle, and vctrl moved the right way at once. The late step
+flagged lock later at every corner, so it is now the bench's default. With the divider late the
+lock flag rose 1.41, 1.54 and 1.43 µs into the run at tt, slow and fast, against 2.66 and 2.77 µs at
+slow and fast on main, and model_error_pct was 4.23, 1.82 and 4.78 %.
+
+`signoff sim signoff/pll.toml logic --out build/logic` gave failures = 0, checks = 271 and
+band_miss_flagged = 1 with the release cases in.
