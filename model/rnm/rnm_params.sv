@@ -10,8 +10,9 @@ package rnm_params;
   // The pump leaves saturation within this margin of either rail, so vin is held inside it
   localparam real PUMP_HEADROOM = 0.15;
 
-  // Restart latency that a file without one gets, from the middle of the cells' 0 to 3 ns
-  localparam real RESTART_LATENCY = 1.5e-9;
+  // Restart latency that a file without one gets: the largest first-edge offset of the
+  // transistor divider's restart runs at tt, slow and fast (3.6 to 6.9 ns)
+  localparam real RESTART_LATENCY = 6.9e-9;
 
   real fref;
   real vdd;
