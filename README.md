@@ -194,8 +194,10 @@ the specification allows in its place, and every lock figure names its run:
 - The settling run has the bias, PFD, pump, filter and lock detector on transistors, a behavioural
   oscillator and divider fitted at the corner (the fit runs' frequencies, and their capacitance at
   vctrl as a charge against vctrl), and the logic of rtl/ through ngspice's d_cosim, which takes
-  copies of ref and div in its input vector and starts in locking on the searched band. The logic
-  releases preset with the divider 2 ns early, and the run lasts 4 µs. It gives settled_error_ps,
+  copies of ref and div in its input vector and starts in locking on the searched band. As in the
+  cells, preset holds the divider, which restarts when the logic releases the loop. Its first edge
+  is placed 2 ns after the reference edge one period after the release (`--step`, the worse of the
+  two signs, doc/corners.md, section Loop release), and the run lasts 4 µs. It gives settled_error_ps,
   freq_error_ppm and lock_flag. The loop model (model/rnm/, with parameters measured at the corner)
   runs the same step, and model_error_pct is the largest difference between the two responses, as
   a share of the step.
