@@ -47,7 +47,7 @@ logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock an
 | bias | constant-gm core, pump reference from a bandgap on R1 units | doc/bias.md |
 | clkbuf, divbuf | differential-to-CMOS buffers | doc/buffers.md |
 | prescaler | the letter's divide-by-4/5 counter | doc/prescaler.md |
-| pcounter, scounter, retime | TSPC program and swallow counters, retiming by CML latches on divbuf's CML clock | doc/divider.md |
+| pcounter, scounter, retime | TSPC program and swallow counters held at their load by preset, retiming by CML latches on divbuf's CML clock | doc/divider.md |
 | fcount | 11-bit gated frequency counter, TSPC low bits and static upper bits | doc/divider.md |
 | rtl/ | the logic: sequencer, band search, lock monitor, registers | doc/logic.md |
 | model/ | real-number models (model/rnm/), the loop budget (model/budget.py) | doc/logic.md |
@@ -65,7 +65,9 @@ PFD enable (pfd_en) apart from en, so that the pump stays off while preset holds
 the logic can enable it when preset is released. divbuf also brings out nbias, its CML tail
 reference, which biases retime's CML latches, and retime takes clk (divbuf's CMOS output, the
 prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so its port list is
-`d pre clk ckp ckn nbias q copy vdd vss` (doc/divider.md).
+`d pre clk ckp ckn nbias q copy vdd vss` (doc/divider.md). pcounter takes hold, which preset drives at the top
+level, so the divider waits at its load state while the filter is preset and restarts with the
+loop's release (doc/divider.md, section Hold and restart).
 
 ## Results
 
