@@ -9,6 +9,7 @@ import resource
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # run as a script, this folder comes first on the path, and its model.py would hide the model package
 sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 
-from benches import blocks  # noqa: E402
+from benches import blocks, decks  # noqa: E402
+from benches import start as start_bench  # noqa: E402
+from benches.measure.waves import MeasureError  # noqa: E402
 from model import budget, params  # noqa: E402
 
 FREF = 62.5e6
@@ -136,6 +139,30 @@ def lock_time(found_by_ratio):
     return worst
 
 
+def start_run(setup):
+    """The oscillator's start after a power-up at this corner; the figures, or the reason there are none."""
+    run_setup = {"corner": setup.corner, "vdd": setup.vdd, "header": setup.header, "netlist": str(setup.netlist)}
+    try:
+        return start_bench.simulate(run_setup, setup.folder / "start"), None
+    except (decks.SimulationError, MeasureError) as error:
+        return None, str(error)
+
+
+def powered_lock_time(rnm_time, started):
+    """Lock time from power-up: the real-number loop's, whose oscillator runs at once, plus the start.
+
+    Returns (lock time, None), or (None, reason) where the band search would count before the
+    oscillator runs.
+    """
+    figures, reason = started or (None, "not run")
+    if figures is None:
+        return None, f"the start run gave no figure ({reason})"
+    if figures["start_ns"] > figures["wait_ns"]:
+        return None, (f"the oscillator settles {figures['start_ns']:.0f} ns after en, beyond the sequencer's "
+                      f"{figures['wait_ns']:.0f} ns wait, so the band search counts it before it runs")
+    return rnm_time + figures["start_ns"] * 1e-3, None
+
+
 # figures
 
 def largest(items, key):
@@ -172,7 +199,7 @@ def loop_figures(measured, loop_set):
     return found, labels
 
 
-def figures(measured, loop_set, params_path, rnm):
+def figures(measured, loop_set, params_path, rnm, started=None):
     found, labels = loop_figures(measured, loop_set)
 
     # jitter and ripple at every lock point; the worst is judged
@@ -189,8 +216,16 @@ def figures(measured, loop_set, params_path, rnm):
     found |= {f"jitter_{name}_fs": value * 1e15 for name, value in noisiest[0].items() if name != "total"}
     found["supply_dj_push_sign"] = rippled[0][1]
     if rnm is not None:
-        found["lock_time_us"], ratio = lock_time(rnm)
-        labels["lock_time"] = f"N = {ratio}"
+        rnm_time, ratio = lock_time(rnm)
+        labels["lock_time"] = f"N = {ratio}, with the oscillator's start after a power-up"
+        found["lock_time_rnm_us"] = rnm_time
+        if started and started[0] is not None:
+            found["start_ns"] = started[0]["start_ns"]
+        total, reason = powered_lock_time(rnm_time, started)
+        if total is None:
+            print(f"model: lock_time_us is not printed: {reason}", flush=True)
+        else:
+            found["lock_time_us"] = total
 
     # the fitted parameters that the model used
     fitted = params.read(params_path)
@@ -237,14 +272,22 @@ def main():
             return report(*loop_figures(measured, loop_set), started)
         params_path = blocks.write_parameters(setup.folder / f"{setup.corner}.params", measured)
         print(f"  parameters in {params_path}", flush=True)
-        rnm = None
+        rnm, started = None, None
         if rising(measured):
             print("model: dry run, the oscillator's frequency rises with vctrl, so the real-number loop "
                   "(built for a falling curve) is not run and lock_time_us is not printed", flush=True)
         elif not options.no_rnm:
             binary = compile_rnm(setup.folder)
-            rnm = {ratio: rnm_run(binary, params_path, ratio, setup.folder) for ratio in (31, 32)}
-        found, labels = figures(measured, loop_set, params_path, rnm)
+
+            # run the power-up start beside the real-number loop, which takes one core
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                starting = pool.submit(start_run, setup)
+                rnm = {ratio: rnm_run(binary, params_path, ratio, setup.folder) for ratio in (31, 32)}
+                started = starting.result()
+            if started[0] is not None:
+                print(f"  start after power-up: {started[0]['start_ns']:.0f} ns from en to the prescaler within 1 %",
+                      flush=True)
+        found, labels = figures(measured, loop_set, params_path, rnm, started)
     except (blocks.SimulationError, budget.BudgetError, params.ParameterError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -35,7 +35,7 @@ module pll_sequencer (
   output logic [3:0]  state
 );
 
-  localparam int STARTUP_CYCLES = 64;
+  localparam int STARTUP_CYCLES = 160;
   localparam int SETTLE_CYCLES  = 8;
   localparam int PRESEL_CYCLES  = 32;
   localparam int WINDOW_CYCLES  = 128;
@@ -78,7 +78,7 @@ module pll_sequencer (
   logic        measure_done;
   logic [10:0] measure_count;
 
-  logic [6:0]  timer;
+  logic [7:0]  timer;
   logic [1:0]  trial_bit;
   logic [3:0]  value;
   logic [10:0] count_low;
@@ -186,7 +186,7 @@ module pll_sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       current       <= OFF;
-      timer         <= 7'd0;
+      timer         <= 8'd0;
       en            <= 1'b0;
       band          <= 4'd0;
       p             <= 4'd8;
@@ -228,17 +228,17 @@ module pll_sequencer (
             presel <= PRESEL_MID;
             if (start_locked && override_enable) begin
               band    <= override_band;
-              timer   <= 7'(APPLY_CYCLES - 1);
+              timer   <= 8'(APPLY_CYCLES - 1);
               current <= APPLY;
             end else begin
-              timer   <= 7'(STARTUP_CYCLES - 1);
+              timer   <= 8'(STARTUP_CYCLES - 1);
               current <= STARTUP;
             end
           end
 
           STARTUP: begin
-            if (timer == 7'd0) current <= SEARCH_START;
-            else               timer   <= timer - 7'd1;
+            if (timer == 8'd0) current <= SEARCH_START;
+            else               timer   <= timer - 8'd1;
           end
 
           // Open the loop and hold scounter at S = 0 for the whole search
@@ -251,7 +251,7 @@ module pll_sequencer (
             band_error <= 1'b0;
             if (override_enable) begin
               band    <= override_band;
-              timer   <= 7'(APPLY_CYCLES - 1);
+              timer   <= 8'(APPLY_CYCLES - 1);
               current <= APPLY;
             end else begin
               value         <= 4'd0;
@@ -322,13 +322,13 @@ module pll_sequencer (
                 measure_start <= 1'b1;
                 current       <= EDGE;
               end else begin
-                timer   <= 7'(APPLY_CYCLES - 1);
+                timer   <= 8'(APPLY_CYCLES - 1);
                 current <= APPLY;
               end
             end else begin
               band          <= value + 4'd1;
               search_result <= value + 4'd1;
-              timer         <= 7'(APPLY_CYCLES - 1);
+              timer         <= 8'(APPLY_CYCLES - 1);
               current       <= APPLY;
             end
           end
@@ -338,7 +338,7 @@ module pll_sequencer (
             if (measure_done) begin
               if (band == 4'd0) band_error <= measure_count > target;
               else              band_error <= measure_count < target;
-              timer   <= 7'(APPLY_CYCLES - 1);
+              timer   <= 8'(APPLY_CYCLES - 1);
               current <= APPLY;
             end
           end
@@ -347,13 +347,13 @@ module pll_sequencer (
           APPLY: begin
             p <= p_setting;
             s <= s_setting;
-            if (timer == 7'd0) begin
+            if (timer == 8'd0) begin
               preset      <= 1'b0;
               pfd_en      <= 1'b1;
               good_cycles <= 7'd0;
               current     <= LOCKING;
             end else begin
-              timer <= timer - 7'd1;
+              timer <= timer - 8'd1;
             end
           end
 

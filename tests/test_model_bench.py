@@ -107,3 +107,18 @@ def test_largest_jitter_and_ripple_in_either_order(order):
     assert bench.largest(ripples, lambda item: item[0][0])[1] == "N = 31"
     with pytest.raises(bench.ModelError):
         bench.largest([], lambda item: item)
+
+
+def test_lock_time_adds_the_start():
+    started = ({"start_ns": 300.0, "wait_ns": 1024.0}, None)
+    total, reason = bench.powered_lock_time(15.2, started)
+    assert total == pytest.approx(15.5)
+    assert reason is None
+
+
+def test_lock_time_refused_past_the_wait_or_without_a_start():
+    late = ({"start_ns": 1100.0, "wait_ns": 1024.0}, None)
+    assert bench.powered_lock_time(15.2, late)[0] is None
+    assert "beyond" in bench.powered_lock_time(15.2, late)[1]
+    assert bench.powered_lock_time(15.2, (None, "the prescaler output did not settle"))[0] is None
+    assert bench.powered_lock_time(15.2, None)[0] is None

@@ -23,7 +23,8 @@ Every figure on this page comes from such a run on the schematics with their wir
 A row of the specification is judged by signoff itself (its "row ... met" or "missed" lines), and
 the other limits are those of the block's own document. Where a block misses a limit at a
 crossing, a note in doc/notes/ gives what was seen and the likely cause. No design was changed to
-make a crossing pass.
+make a crossing pass, except the sequencer's wait after the oscillator start (see 'Oscillator
+start').
 
 ## Coil
 
@@ -195,6 +196,35 @@ drift between -40 and 125 °C is 5.26 MHz against 4 MHz, while the hold margin t
 is still 10.0 MHz (see the note 'Oscillator: drift over temperature at the slow process with
 best-case passives'). The compensation varactor was sized at the three corners, whose drift is
 2.2 to 3.1 MHz.
+
+## Oscillator start
+
+The start bench powers up bias, lf, vco, capbank, the coil, clkbuf, divbuf and the prescaler from
+a 100 ns supply ramp through a few ohms of rppd. The logic leaves reset at the end of the ramp, and
+en rises at 144 ns, the third reference edge after it, as the reset synchroniser and the sequencer
+give it. The bank is on band 8, the first that the search counts, and the filter's preset gates
+hold vctrl at vpre (presel 00). The prescaler divides by 4 into the counters' clock buffer, retime's
+input and fcount's input stage. Devices are silent in transient, so the tank is kicked every 10 ns
+by about 20 µV, near its thermal noise. The bench prints start_ns, the time from en until every
+later prescaler period lies within 1 % of the final one (the mean of the last 16 periods), with
+final_mhz and the sequencer's wait (wait_ns, STARTUP_CYCLES over 62.5 MHz) beside it. The run goes
+in 40 ns segments and stops once three windows of 16 periods agree within 0.1 %, though not before
+512 ns after en. An output that has not settled by the end of the wait fails the bench.
+
+Command: `signoff sim signoff/pll.toml start --corner CORNER --at temp=T --out build/NAME` for the
+corners and their temperature ends, and the command at the top of this page with BENCH = start for
+the crossings. These are hand runs of 2026-12-24 on the schematics with their wire loads (the
+prescaler from its extracted layout) of commit 28e27f9, since no row reads the bench.
+
+| condition | process, vdd, temperature, passives | start_ns | final_mhz | CPU minutes |
+|---|---|---|---|---|
+ROWS
+
+Every condition's start is shorter than the sequencer's wait of 160 cycles (2.56 µs) by more than
+half of it. With the former wait of 64 cycles (1.02 µs), slow and slow_best_passives kept only 57
+and 103 ns in hand, which is why the wait was lengthened (see the note 'Oscillator: slow to start
+after a power-up at the slow process'). The slow corner at -40 °C is the slow_cold crossing, and the
+two runs agree.
 
 ## Divider
 

@@ -53,8 +53,10 @@ clear it.
 
 ### Sequence
 
-After reset, enable is already set, so the sequencer raises en and waits 64 reference cycles
-(1.02 µs) for the bias and the oscillator. It then opens the loop (preset high, pfd_en low, vpre at
+After reset, enable is already set, so the sequencer raises en and waits 160 reference cycles
+(2.56 µs, STARTUP_CYCLES, on an 8-bit timer) for the bias and the oscillator. After a power-up the
+oscillator's output takes up to about 1 µs at the slow process to settle, so the wait keeps at
+least half of itself in hand (see the note on the oscillator's slow start). It then opens the loop (preset high, pfd_en low, vpre at
 vdd/2) and searches. During the whole search s is held at 0, so fcount sees the oscillator divided
 by exactly 4.
 
@@ -231,11 +233,13 @@ A 30 µs cold start takes about 6 s of one core.
 
 | run (model, tests/cases/logic_tt.params) | lock_time_us | band | phase_error_ps |
 |---|---|---|---|
-| `+n=32` | 12.5 | 9 | -6.7 |
-| `+n=31` | 15.2 | 5 | -6.7 |
+| `+n=32` | 13.8 | 9 | -6.7 |
+| `+n=31` | 16.0 | 5 | -6.7 |
 | `+mode=step +band=9 +tstop_us=10` | 1.81 (release at 0.59) | 9 | -6.7 |
 
-The static error of -6.7 ps is what the pump's mismatch gives over the overlap. The step run with
+The cold starts are hand runs of 2026-12-24 with STARTUP_CYCLES at 160 (vvp on the model's own
+build, iverilog -g2012 -s pll_rnm_top -c model/rnm/rnm.f). The static error of -6.7 ps is what the
+pump's mismatch gives over the overlap. The step run with
 +step_ns=0.025 follows the one at 0.1 within 15 ps over the whole 2000 ps step.
 
 ## Benches
