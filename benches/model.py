@@ -144,17 +144,17 @@ def start_run(setup):
     run_setup = {"corner": setup.corner, "vdd": setup.vdd, "header": setup.header, "netlist": str(setup.netlist)}
     try:
         return start_bench.simulate(run_setup, setup.folder / "start"), None
-    except (decks.SimulationError, MeasureError) as error:
+    except (decks.SimulationError, MeasureError, OSError) as error:
         return None, str(error)
 
 
-def powered_lock_time(rnm_time, started):
+def powered_lock_time(rnm_time, powered):
     """Lock time from power-up: the real-number loop's, whose oscillator runs at once, plus the start.
 
     Returns (lock time, None), or (None, reason) where the band search would count before the
     oscillator runs.
     """
-    figures, reason = started or (None, "not run")
+    figures, reason = powered or (None, "not run")
     if figures is None:
         return None, f"the start run gave no figure ({reason})"
     if figures["start_ns"] > figures["wait_ns"]:
@@ -199,7 +199,7 @@ def loop_figures(measured, loop_set):
     return found, labels
 
 
-def figures(measured, loop_set, params_path, rnm, started=None):
+def figures(measured, loop_set, params_path, rnm, powered=None):
     found, labels = loop_figures(measured, loop_set)
 
     # jitter and ripple at every lock point; the worst is judged
@@ -219,9 +219,9 @@ def figures(measured, loop_set, params_path, rnm, started=None):
         rnm_time, ratio = lock_time(rnm)
         labels["lock_time"] = f"N = {ratio}, with the oscillator's start after a power-up"
         found["lock_time_rnm_us"] = rnm_time
-        if started and started[0] is not None:
-            found["start_ns"] = started[0]["start_ns"]
-        total, reason = powered_lock_time(rnm_time, started)
+        if powered and powered[0] is not None:
+            found["start_ns"] = powered[0]["start_ns"]
+        total, reason = powered_lock_time(rnm_time, powered)
         if total is None:
             print(f"model: lock_time_us is not printed: {reason}", flush=True)
         else:
@@ -272,7 +272,7 @@ def main():
             return report(*loop_figures(measured, loop_set), started)
         params_path = blocks.write_parameters(setup.folder / f"{setup.corner}.params", measured)
         print(f"  parameters in {params_path}", flush=True)
-        rnm, started = None, None
+        rnm, powered = None, None
         if rising(measured):
             print("model: dry run, the oscillator's frequency rises with vctrl, so the real-number loop "
                   "(built for a falling curve) is not run and lock_time_us is not printed", flush=True)
@@ -283,11 +283,11 @@ def main():
             with ThreadPoolExecutor(max_workers=1) as pool:
                 starting = pool.submit(start_run, setup)
                 rnm = {ratio: rnm_run(binary, params_path, ratio, setup.folder) for ratio in (31, 32)}
-                started = starting.result()
-            if started[0] is not None:
-                print(f"  start after power-up: {started[0]['start_ns']:.0f} ns from en to the prescaler within 1 %",
+                powered = starting.result()
+            if powered[0] is not None:
+                print(f"  start after power-up: {powered[0]['start_ns']:.0f} ns from en to the prescaler within 1 %",
                       flush=True)
-        found, labels = figures(measured, loop_set, params_path, rnm, started)
+        found, labels = figures(measured, loop_set, params_path, rnm, powered)
     except (blocks.SimulationError, budget.BudgetError, params.ParameterError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

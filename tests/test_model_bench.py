@@ -122,3 +122,13 @@ def test_lock_time_refused_past_the_wait_or_without_a_start():
     assert "beyond" in bench.powered_lock_time(15.2, late)[1]
     assert bench.powered_lock_time(15.2, (None, "the prescaler output did not settle"))[0] is None
     assert bench.powered_lock_time(15.2, None)[0] is None
+
+
+def test_start_run_without_cells_gives_a_reason(tmp_path):
+    from types import SimpleNamespace
+
+    setup = SimpleNamespace(corner="tt", vdd=1.2, header=str(tmp_path / "header.spice"),
+                            netlist=tmp_path / "absent.spice", folder=tmp_path)
+    figures, reason = bench.start_run(setup)
+    assert figures is None
+    assert reason

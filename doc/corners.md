@@ -214,17 +214,30 @@ in 40 ns segments and stops once three windows of 16 periods agree within 0.1 %,
 Command: `signoff sim signoff/pll.toml start --corner CORNER --at temp=T --out build/NAME` for the
 corners and their temperature ends, and the command at the top of this page with BENCH = start for
 the crossings. These are hand runs of 2026-12-24 on the schematics with their wire loads (the
-prescaler from its extracted layout) of commit 28e27f9, since no row reads the bench.
+prescaler from its extracted layout) of commit 28e27f9, which this work left unchanged. No row
+reads the bench.
 
 | condition | process, vdd, temperature, passives | start_ns | final_mhz | CPU minutes |
 |---|---|---|---|---|
-ROWS
+| tt | tt, 1.2 V, 27 °C, typical | 263.9 | 487.68 | 6.6 |
+| tt at -40 °C | tt, 1.2 V, -40 °C, typical | 155.3 | 489.79 | 8.8 |
+| tt at 125 °C | tt, 1.2 V, 125 °C, typical | 509.7 | 489.57 | 8.2 |
+| slow (*) | ss, 1.14 V, 125 °C, wcs | 966.6 | 476.29 | 11.9 |
+| slow at -40 °C | ss, 1.14 V, -40 °C, wcs | 345.2 | 474.81 | 9.2 |
+| fast | ff, 1.26 V, -40 °C, bcs | 106.7 | 502.44 | 8.1 |
+| fast at 125 °C | ff, 1.26 V, 125 °C, bcs | 218.3 | 501.83 | 7.9 |
+| slow_cold | ss, 1.14 V, -40 °C, wcs | 345.2 | 474.81 | 9.1 |
+| fast_hot_low | ff, 1.14 V, 125 °C, bcs | 378.2 | 503.67 | 9.9 |
+| slow_best_passives (*) | ss, 1.14 V, 125 °C, bcs | 921.2 | 512.75 | 14.4 |
+| fast_worst_passives | ff, 1.26 V, -40 °C, wcs | 85.2 | 469.73 | 7.6 |
 
-Every condition's start is shorter than the sequencer's wait of 160 cycles (2.56 µs) by more than
-half of it. With the former wait of 64 cycles (1.02 µs), slow and slow_best_passives kept only 57
-and 103 ns in hand, which is why the wait was lengthened (see the note 'Oscillator: slow to start
-after a power-up at the slow process'). The slow corner at -40 °C is the slow_cold crossing, and the
-two runs agree.
+The runs marked (*) were made with the deck's first version, which had no floor of 512 ns after en.
+Both stopped well after it (at 1,304 and 1,424 ns), so the floor would not have changed them. Every
+condition's start is shorter than the sequencer's wait of 160 cycles (2.56 µs) by more than half of
+it, the longest being slow at 967 ns. With the former wait of 64 cycles (1.02 µs), slow and
+slow_best_passives kept only 57 and 103 ns in hand, which is why the wait was lengthened (see the
+note 'Oscillator: slow to start after a power-up at the slow process'). The slow corner at -40 °C
+is the slow_cold crossing, and the two runs agree.
 
 ## Divider
 

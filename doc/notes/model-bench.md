@@ -108,3 +108,13 @@ supply_dj_ps is the worse peak-to-peak of the two signs of pushing.
 The real-number loop is compiled from model/rnm/rnm.f and run from a cold start at N = 31 and 32
 with the corner's parameter file for 40 µs. lock_time_us is the worse of the two. A run that never
 locks, or whose phase never settles within 50 ps, counts as 40 µs and the bench says so.
+
+The real-number oscillator runs as soon as en rises, so the bench also runs the start bench's deck
+(benches/start.sp) at its own corner, beside the real-number loop, and adds the measured start
+(from en to the prescaler within 1 % of its final frequency) to the worse lock time. It prints the
+two parts as lock_time_rnm_us and start_ns. Adding the whole start counts the part of it that
+overlaps the sequencer's wait twice, so lock_time_us is an upper bound. Where the start is longer
+than the sequencer's wait, or the output does not settle before the wait ends, the bench prints no
+lock_time_us and says why, and the row fails. The start run costs 7 to 18 minutes of one core
+(hand runs of the start bench, 2026-12-24), most at the slow process, where the output settles
+latest.
