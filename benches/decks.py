@@ -18,6 +18,7 @@ WALL_LIMIT = 6
 
 KLU = re.compile(r"(?m)^(\s*)option klu\s*$")
 ABORTED = re.compile(r"(?im)^\s*error|simulation interrupted|doAnalyses: |simulation\(s\) aborted")
+PAUSED = re.compile(r"(?i)doAnalyses: pause requested\s*\n\s*(tran )?simulation interrupted")
 
 
 class SimulationError(Exception):
@@ -41,7 +42,7 @@ def ngspice(folder, minutes, deck="run.sp"):
         return ngspice_once(folder, minutes, deck)
     try:
         result = ngspice_once(folder, minutes, deck)
-        if result.returncode == 0 and not ABORTED.search(result.stdout + result.stderr):
+        if result.returncode == 0 and not aborted(result.stdout + result.stderr):
             return result
     except RunLimit:
         pass
@@ -51,6 +52,11 @@ def ngspice(folder, minutes, deck="run.sp"):
     result = ngspice_once(folder, minutes, sparse)
     result.stdout = f"failed on KLU, run again on Sparse as {sparse}\n" + result.stdout
     return result
+
+
+def aborted(log):
+    """Whether an analysis failed; a transient paused by a stop condition and resumed has not."""
+    return bool(ABORTED.search(PAUSED.sub("", log)))
 
 
 def ngspice_once(folder, minutes, deck):

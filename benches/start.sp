@@ -64,6 +64,7 @@ let last = -1
 let before = -1
 let settled = 0
 stop when time > $&tnext
+option klu
 tran $&tstep $&tlimit 0 $&tmax uic
 while tnext < $&tlimit
   let tfrom = tnext - $&tsegment

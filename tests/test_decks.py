@@ -61,3 +61,11 @@ def test_missing_deck_fails(fake_ngspice):
     print("deck runner: a missing deck fails")
     with pytest.raises(OSError):
         decks.ngspice(fake_ngspice, 1)
+
+
+def test_paused_run_is_not_a_failure():
+    print("deck runner: a transient paused by 'stop when' and resumed is no failure")
+    log = "condition met: stop  when time > 1.84e-07\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert not decks.aborted(log + "doAnalyses: pause requested\n\nsimulation interrupted\n")
+    assert decks.aborted(log + "doAnalyses: TRAN:  Timestep too small\n")
+    assert decks.aborted("simulation interrupted\n")
