@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import signal
 import subprocess
 import time as clock
@@ -144,3 +145,13 @@ def run_all(jobs, workers):
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(run, *job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def report(figures, started):
+    """Print the figures with the bench's wall and CPU minutes, as `name = value` lines."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["bench_minutes"] = (clock.time() - started) / 60
+    figures["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -128,14 +127,7 @@ def main():
         return 1
     figures["count_cycles"] = COUNT_CYCLES
 
-    # bench cost
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_minutes"] = (clock.time() - started) / 60
-    figures["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return decks.report(figures, started)
 
 
 if __name__ == "__main__":

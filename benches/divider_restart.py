@@ -2,7 +2,6 @@
 # Divider restart bench: the first div edge after hold falls
 
 import argparse
-import resource
 import sys
 import time as clock
 from pathlib import Path
@@ -98,14 +97,7 @@ def main():
     figures["first_edge_min_ns"] = min(offsets)
     figures["first_edge_max_ns"] = max(offsets)
 
-    # bench cost
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_minutes"] = (clock.time() - started) / 60
-    figures["bench_cpu_minutes"] = (used.ru_utime + used.ru_stime) / 60
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return decks.report(figures, started)
 
 
 if __name__ == "__main__":
