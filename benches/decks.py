@@ -18,7 +18,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 WALL_LIMIT = 6
 
 KLU = re.compile(r"(?m)^(\s*)option klu\s*$")
-ABORTED = re.compile(r"(?im)^\s*error|simulation interrupted|doAnalyses: |simulation\(s\) aborted")
+# an analysis that stopped, as against a failed measure, which Sparse would fail alike
+ABORTED = re.compile(r"(?i)simulation interrupted|doAnalyses: |simulation\(s\) aborted|timestep too small")
 PAUSED = re.compile(r"(?i)doAnalyses: pause requested\s*\n\s*(tran )?simulation interrupted")
 
 

@@ -69,3 +69,8 @@ def test_paused_run_is_not_a_failure():
     assert not decks.aborted(log + "doAnalyses: pause requested\n\nsimulation interrupted\n")
     assert decks.aborted(log + "doAnalyses: TRAN:  Timestep too small\n")
     assert decks.aborted("simulation interrupted\n")
+
+
+def test_failed_measure_is_no_reason_for_sparse():
+    print("deck runner: a measure that finds nothing is the deck's own business, not the solver's")
+    assert not decks.aborted("Error: measure  span  :  trig  not found\n")
