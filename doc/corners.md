@@ -425,3 +425,21 @@ against 1.82 %, 2.61 ppm against 2.14 ppm). Note that the early steps are the sm
 The six runs took 19.7 to 27.8 CPU minutes each (144 in all) and 13.6 to 31.4 minutes of wall time
 on a machine shared with other simulations. The cycle runs, loop_n31 and the signoff loop bench
 itself with its rows were not run after the change.
+
+The transistor divider's own restart puts its first edge 3.6 to 6.9 ns past N input periods after
+the release (divider document, section Hold and restart), later than the 2 ns of the runs above.
+The settling run was therefore also run with the largest step that its held divider takes,
+`--step=6e-9`, which the deck's delays make 6.4 to 6.6 ns, at tt and slow (bench loop_restart of
+benches/loop_release.toml, hand runs of 2026-12-24 on the merged branches):
+
+    signoff sim benches/loop_release.toml loop_restart --corner tt,slow -j 2 --out build/loop-restart
+
+| corner | step_ps | settled_error_ps | freq_error_ppm | lock_flag_us | largest phase error (ps) | model_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 6364 | 27.67 | 2.98 | 1.67 | 6364 | 3.23 |
+| slow | 6621 | 28.60 | 16.55 | 1.99 | 6621 | 2.45 |
+
+Both took the step the short way and locked within the lock rows' limits, with no slip. At slow the
+frequency error left after 4 µs (16.55 ppm) is close to lock_frequency's 20 ppm, because the larger
+step rails vctrl for longer, so a shorter restart latency in pcounter (clocking its synchroniser on
+the other edge of clk would save about 1 ns) is worth having. Each run took about 16 CPU minutes.
