@@ -246,6 +246,55 @@ Review of the CML retime
      - push bench at every corner and both temperature ends; supply_dj at every corner
      - open, listed (push bench by hand -0.083 ps/mV at tt, -0.044 at fast, -0.063 at fast and 125 °C, -0.056 at tt and 125 °C from power-up runs, and no oscillator start within 250 ns of a power-up at slow; the model bench's chain deck gives -0.225 at slow; supply_dj at every corner in the CI run of 2026-12-23, 9.26 ps at slow; at the crossings -0.070 and -0.062 at the fast ones, -0.209 at slow_cold and no start at slow_best_passives, doc/corners.md)
 
+Findings of the runs after the prescaler's layout
+--------------------------------------------------
+
+These three came from loop and power-up runs, not from a review of the plan, and are kept here in
+the same form because each changed the design or its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - LR1
+     - The logic releases preset and raises pfd_en on one reference edge with the divider at the
+       phase the search left. A divider edge 2.1 to 2.2 ns after that edge opened a pump pulse of
+       the wrong sign, and the loop slipped a whole reference cycle at slow and fast.
+     - lock_frequency at slow; model_agreement
+     - preset holds the divider (pcounter's hold, with a synchroniser of its own), so the divider
+       restarts with the release and its first edge follows the next reference edge. The model's
+       divider and the settling run's behavioural divider restart the same way.
+     - logic bench release cases over the whole reference period; settling run with the step of
+       each sign at tt, slow and fast; restart bench at tt, slow and fast; planted fault
+       divider_hold_ignored
+     - covered (doc/corners.md, section Loop release; doc/divider.md, section Hold and restart;
+       the restart's 3.6 to 6.9 ns latency is listed, item divider-restart-latency)
+   * - LR2
+     - The oscillator had not started by the end of the sequencer's 1.02 µs wait after a power-up
+       at slow and slow_best_passives (967 and 921 ns to within 1 % of the final frequency, with
+       57 and 103 ns left), and no bench measured the start.
+     - wrong counts in the band search; lock_time
+     - The wait is 160 reference cycles (2.56 µs). A start-up path in the bias cell (vcg and vtemp
+       charged at en) was tried and cut tt to 78 ns but left slow at 986 ns.
+     - start bench at tt, slow and fast, both temperature ends and the four crossings; the model
+       bench adds its corner's start to lock_time
+     - covered (doc/corners.md, section Oscillator start)
+   * - LR3
+     - At fast one free run of the cycle chain lost an oscillator cycle in the prescaler's first
+       cycle from the held start, so the start edge interpolated between the runs was 237 ps late
+       and the cycle run began with the divider ahead.
+     - lock_cycles_correction at fast
+     - Where the two free runs part by whole cycles, a third free run at the start voltage gives
+       the edge; the reference rests for the first 8 ns and the cycle run checks its own first edge.
+     - loop bench at fast; tests of the pairing and the start placement
+     - covered (note 'Loop bench: free runs paired by edge count at fast')
+
 The review's smaller points and where each stands:
 
 - The PFD's reset delay is the least explicit delay that keeps RESET_B low for 1.5 times the
