@@ -99,7 +99,7 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
 | supply_dj | ≤ 8 ps | 5.40 | 9.26 | 3.43 ps | CI run, model | model; not met at slow, pending |
-| lock_time, cold start with band search | ≤ 25 µs | 15.4 | 15.2 | 15.7 µs | CI run, model | model |
+| lock_time, power-up, start and band search | ≤ 25 µs | 16.7 | 17.8 | 16.2 µs | CI run of 55854c6, model with the start bench's start | model |
 | lock_typical, lock_every_corner | ≤ 50 ps | 26.6 | 20.8 | 22.7 ps | CI run, loop (settling run) | transistors, behavioural oscillator and divider |
 | lock_frequency | ≤ 20 ppm | 0.41 | 2.65 | 0.03 ppm | CI run, loop (settling run) | as above |
 | lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
@@ -130,27 +130,18 @@ of the cells and are not redrawn from the CI run.
 
 ## Sign-off cost
 
-The last clean-clone CI run (commit 2541474, empty HOME, 8 cores, 2026-12-23) took 71.6 minutes of
-wall time and 442 CPU minutes (440.3 user and 2.0 sys, from `time`), against the aim of 60 minutes
-and 300 CPU minutes, so both are still missed (signoff/pending, item ci-cost, and the note 'CI
-cost above its aim'). Its loop bench at fast stopped before the cycle run (note 'Loop bench: free
-runs paired by edge count at fast'), which saved that corner's cycle run of about 10 CPU minutes,
-so a whole run of the present commit will cost a little more. The benches' costs, each from its
-own bench_cpu_minutes:
-
-| bench | runs | CPU minutes in all |
-|---|---|---|
-| loop | tt, slow (fast stopped early) | 116 (56.9 and 59.1) |
-| loop_n31 | tt | 26 |
-| divider | tt, slow, fast, one run at a time | 70 (22 to 24 a corner) |
-| model | tt, slow, fast, two runs at a time | 48 |
-| model_loop | six, two runs at a time | 41 |
-| faults, vco, the other benches, builds and tests | | about 141 (the remainder) |
-
-The benches off the loop benches' path now run one or two simulations at a time, which cut the
-load from 13 to 25 to 13 to 22 while the loop benches ran, and the loop bench's CPU time from 66 to
-72 minutes a corner (commit 3a419d6) to 57 to 59. A machine with 2 cores would still need far more
-than CI's 120 minutes.
+The clean-clone CI run of commit 55854c6 (empty HOME, 8 cores, 2026-12-24) took 55.7 minutes of
+wall time and 378 CPU minutes (376.5 user and 1.6 sys, from `time`), against 86 minutes and 521 CPU
+minutes for the same run of 599a2c2 before the repairs of that day (KLU for every transient but the
+bias deck, the divider's rows first in the lock, note 'CI cost above its aim'). Its
+`signoff run signoff/pll.toml` ended SIGNOFF OPEN with 34 of 41 rows met at every corner (the misses
+are supply_dj at slow, 9.09 ps, and the rows of the flow and the spur bench, all on the pending list)
+and four of four faults caught; signoff/prescaler.toml ended SIGNOFF PASS. The loop bench took 42.7,
+44.4 and 46.7 CPU minutes at tt, slow and fast (67 to 69 before), the divider 19.5 to 21.0 a corner,
+loop_n31 21.2. The aim of 300 CPU minutes is still missed, so a 2-core machine would need about three
+hours (pending item ci-cost). In that run lock_cycles_correction was met at tt, slow and fast, and
+lock_time, which now adds the oscillator's measured start after power-up, was 16.7, 17.8 and
+16.2 µs at tt, slow and fast.
 
 ## Tools
 

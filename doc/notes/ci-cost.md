@@ -85,6 +85,9 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    prescaler_order, which signoff runs directly with no second try, were also run on KLU at slow
    and fast, and gave their rows' figures as before.
 
+   The clean-clone CI run of commit 55854c6 on 2026-12-24 then took 55.7 minutes and 378 CPU
+   minutes, against 86 and 521 for 599a2c2, with the loop bench at 43 to 47 CPU minutes a corner.
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
