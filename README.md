@@ -100,13 +100,13 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
 | supply_dj | ≤ 8 ps | 5.40 | 9.26 | 3.43 ps | CI run, model | model; not met at slow, pending |
 | lock_time, power-up, start and band search | ≤ 25 µs | 16.7 | 17.8 | 16.2 µs | CI run of 55854c6, model with the start bench's start | model |
-| lock_typical, lock_every_corner | ≤ 50 ps | 26.6 | 20.8 | 22.7 ps | CI run, loop (settling run) | transistors, behavioural oscillator and divider |
-| lock_frequency | ≤ 20 ppm | 0.41 | 2.65 | 0.03 ppm | CI run, loop (settling run) | as above |
+| lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 21.9 | 22.8 ps | CI run of 55854c6, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
+| lock_frequency | ≤ 20 ppm | 0.90 | 1.52 | 0.06 ppm | CI run of 55854c6, loop (settling run) | as above |
 | lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
-| model_agreement | ≤ 20 % | 3.41 | 2.94 | 4.30 % | CI run, loop | model against the settling run, one fitted oscillator on both sides |
+| model_agreement | ≤ 20 % | 4.22 | 1.82 | 4.78 % | CI run of 55854c6, loop | model against the settling run, one fitted oscillator on both sides |
 | lock_cycles_count | 0 | 0 | 0 | 0 | CI run, loop (cycle run) | whole loop on transistors |
-| lock_cycles_correction | 1 | 1 | 1 | 1 | CI run, loop (cycle run) | whole loop on transistors |
-| lock_n31 | ≤ 50 ps | 23.6 ps | | | CI run, loop_n31 | as lock_typical |
+| lock_cycles_correction | 1 | 1 | 1 | 1 | CI run of 55854c6, loop (cycle run) | whole loop on transistors |
+| lock_n31 | ≤ 50 ps | 23.8 ps | | | CI run of 55854c6, loop_n31 | as lock_typical |
 | power (row at tt only) | ≤ 36 mW | 15.1 mW | | | CI run, loop (cycle run) | whole loop on transistors |
 | clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | CI run, buffer | schematic |
 | clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | CI run, buffer | schematic |

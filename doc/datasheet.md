@@ -41,7 +41,7 @@ does not run them).
 | phase margin, -40 °C and 125 °C | 63.9°, 63.8° | 67.7°, 66.2° | 62.6°, 62.7° | ≥ 55° | CI run, model_loop |
 | jitter, 10 kHz to 31 MHz (estimate) | 491 fs | 675 fs | 384 fs | ≤ 1500 fs | CI run, model |
 | supply ripple jitter | 5.40 ps | 9.26 ps | 3.43 ps | ≤ 8 ps (not met at slow) | CI run, model |
-| cold-start lock time with band search | 15.4 µs | 15.2 µs | 15.7 µs | ≤ 25 µs | CI run, model |
+| lock time from power-up: oscillator start, 160-cycle wait and band search | 16.7 µs | 17.8 µs | 16.2 µs | ≤ 25 µs | clean-clone CI run of 55854c6 (2026-12-24), model with the start bench's transistor start |
 | band searched, N = 32 | 11 | 13 | 8 | | CI run, loop |
 | settled edge offset, last 32 reference cycles | 26.6 ps | 20.8 ps | 22.7 ps | ≤ 50 ps | CI run, loop settling run |
 | settled edge offset at N = 31 (band 7) | 23.6 ps | | | ≤ 50 ps | CI run, loop_n31 |
