@@ -2,17 +2,21 @@
 
 .param tref=16n tedge=60p
 
-* reference and divider edges through kit inverters
+* reference and divider sources
 Vdrv drv 0 {vdd}
 Vdd vdd 0 {vdd}
 Vref refsrc 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref/2-tedge} {tref})
-Xr1 refi refsrc drv 0 sg13g2_inv_1
-Xr2 ref refi drv 0 sg13g2_inv_4
 
 * dividers 0.5 % slow (ref pulls ahead) and 0.5 % fast (div pulls ahead): the error
 * grows by 80 ps a cycle
 Vdiv_fs divsrc_fs 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*1.005/2-tedge} {tref*1.005})
 Vdiv_ff divsrc_ff 0 PULSE(0 {vdd} 17n {tedge} {tedge} {tref*0.995/2-tedge} {tref*0.995})
+
+* own ref and div inverters for each case, with equal loads
+Xr1_fs refi_fs refsrc drv 0 sg13g2_inv_1
+Xr2_fs ref_fs refi_fs drv 0 sg13g2_inv_4
+Xr1_ff refi_ff refsrc drv 0 sg13g2_inv_1
+Xr2_ff ref_ff refi_ff drv 0 sg13g2_inv_4
 Xd1_fs divi_fs divsrc_fs drv 0 sg13g2_inv_1
 Xd2_fs div_fs divi_fs drv 0 sg13g2_inv_4
 Xd1_ff divi_ff divsrc_ff drv 0 sg13g2_inv_1
@@ -20,24 +24,27 @@ Xd2_ff div_ff divi_ff drv 0 sg13g2_inv_4
 
 * each PFD drives the pump's four steering switches, crossed as at the top level,
 * with their channels at the pump's cascode and output levels; lockdet's sample
-* goes to a kit flip-flop as in the logic's synchroniser
+* goes to a kit flip-flop clocked by a buffer of its own, as the logic's
+* synchroniser is
+Xc1 clki refsrc drv 0 sg13g2_inv_1
+Xc2 clk clki drv 0 sg13g2_inv_4
 Vhold hold 0 {vdd/2}
 Vpcas pcas 0 {vdd-0.2}
 Vncas ncas 0 0.2
-Xpfd_fs ref div_fs vdd up_fs upb_fs dn_fs dnb_fs vdd 0 pfd
+Xpfd_fs ref_fs div_fs vdd up_fs upb_fs dn_fs dnb_fs vdd 0 pfd
 XMso_fs hold dnb_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMsd_fs hold dn_fs pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_fs hold up_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_fs hold upb_fs ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
-Xld_fs ref div_fs up_fs dn_fs sample_fs vdd 0 lockdet
-Xsy_fs sq_fs sqn_fs ref sample_fs vdd vdd 0 sg13g2_dfrbp_1
-Xpfd_ff ref div_ff vdd up_ff upb_ff dn_ff dnb_ff vdd 0 pfd
+Xld_fs ref_fs div_fs up_fs dn_fs sample_fs vdd 0 lockdet
+Xsy_fs sq_fs sqn_fs clk sample_fs vdd vdd 0 sg13g2_dfrbp_1
+Xpfd_ff ref_ff div_ff vdd up_ff upb_ff dn_ff dnb_ff vdd 0 pfd
 XMso_ff hold dnb_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMsd_ff hold dn_ff pcas vdd sg13_lv_pmos w=100u l=0.13u ng=10 m=1
 XMno_ff hold up_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
 XMnd_ff hold upb_ff ncas 0 sg13_lv_nmos w=50u l=0.13u ng=5 m=1
-Xld_ff ref div_ff up_ff dn_ff sample_ff vdd 0 lockdet
-Xsy_ff sq_ff sqn_ff ref sample_ff vdd vdd 0 sg13g2_dfrbp_1
+Xld_ff ref_ff div_ff up_ff dn_ff sample_ff vdd 0 lockdet
+Xsy_ff sq_ff sqn_ff clk sample_ff vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
@@ -54,7 +61,7 @@ let first_fs = 0
 let big_fs = 0
 let k = 1
 while k < 45
-  meas tran tr when v(ref)=$&half rise=$&k
+  meas tran tr when v(ref_fs)=$&half rise=$&k
   meas tran td when v(div_fs)=$&half rise=$&k
   let err = (td - tr) * 1e9
   let tk = tr + 16n - 0.3n
@@ -87,7 +94,7 @@ let first_ff = 0
 let big_ff = 0
 let k = 1
 while k < 45
-  meas tran tr when v(ref)=$&half rise=$&k
+  meas tran tr when v(ref_ff)=$&half rise=$&k
   meas tran td when v(div_ff)=$&half rise=$&k
   let err = (td - tr) * 1e9
   let tk = tr + 16n - 0.3n
