@@ -167,7 +167,7 @@ Review of the changes after the first loop
        reset path's own cells plus about 1 ns of rppd and cap_cmim.
      - logic bench cases offset_fast, offset_slow, static_lead, static_lag, static_small_lead and
        static_small_lag; lockdet and lockdet_slide benches
-     - covered (logic bench, failures = 0; lockdet thresholds 0.94 to 1.17 ns at the three corners by hand; the spread at the crossings is listed)
+     - covered (logic bench, failures = 0; lockdet thresholds 0.88 to 1.20 ns at the three corners and 0.64 to 1.44 ns at the four crossings by hand, every static case passing)
    * - CR2
      - The div edge also passes the prescaler, the counters' sg13g2_buf_4 and retime, about
        8 to 10 ps pp at slow from the chain alone.

@@ -84,14 +84,16 @@ zero.
 
 Command: the one above with BENCH = lockdet. Each figure is the number of the four cycles read in
 which sample is set. An error of 0.5 ns or less must leave sample clear, and one of 1.5 ns or
-more must set it in every cycle.
+more must set it in every cycle. Every case has its own ref and div inverters with equal loads,
+and the bench prints each case's error at the PFD pins, which was within 1 ps of its nominal value
+at every crossing.
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | static_zero_set_of_4 | 0 | 0 | 0 | 0 | 0 | yes |
 | static_plus_0.5ns_set_of_4 | 0 | 0 | 0 | 0 | 0 | yes |
-| static_minus_0.5ns_set_of_4 | 0 | 0 | 0 | 4 | 0 | no (slow_best_passives) |
-| static_plus_1.5ns_set_of_4 | 4 | 0 | 4 | 4 | 0 | no (slow_cold, fast_worst_passives) |
+| static_minus_0.5ns_set_of_4 | 0 | 0 | 0 | 0 | 0 | yes |
+| static_plus_1.5ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
 | static_minus_1.5ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
 | static_plus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
 | static_minus_4ns_set_of_4 | 4 | 4 | 4 | 4 | 4 | yes |
@@ -103,14 +105,17 @@ reads the error at the PFD's pins while it grows by 80 ps a cycle.
 |---|---|---|---|---|---|---|
 | ref_ahead_missed, div_ahead_missed | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | yes |
 | ref_ahead_false, div_ahead_false | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | yes |
-| ref_ahead_cycles_above_1n5, div_ahead_cycles_above_1n5 | | 24, 25 | 24, 25 | 24, 25 | 25, 25 | |
-| ref_ahead_first_error_ns | 0.5 to 1.5 | 1.33 | 0.86 | 0.69 | 1.42 | yes |
-| div_ahead_first_error_ns | -1.5 to -0.5 | -1.39 | -0.90 | -0.67 | -1.46 | yes |
+| ref_ahead_cycles_above_1n5, div_ahead_cycles_above_1n5 | | 25, 25 | 25, 25 | 25, 25 | 25, 25 | |
+| ref_ahead_first_error_ns | 0.5 to 1.5 | 1.36 | 0.88 | 0.64 | 1.44 | yes |
+| div_ahead_first_error_ns | -1.5 to -0.5 | -1.36 | -0.88 | -0.72 | -1.44 | yes |
 
-The threshold stays inside its window at every crossing, but it spreads from 0.67 to 1.46 ns,
-against 0.94 to 1.17 ns at the three corners. The three misses of the static bench come from its
-own ref buffer, which delays ref by 91 to 166 ps, together with that spread (see the note 'Lock
-detector: threshold spread at the crossings').
+The figures are from the schematics at commit bfc8b4b on 2026-12-24 (`-j 1 --out build/ldx1` and
+`--out build/ldx1s`). Every case passes. The threshold spreads from 0.64 to 1.44 ns, against 0.88
+to 1.20 ns at the three corners ('Phase detector, charge pump and lock detector', section
+Results), because its rppd and cap_cmim delay follows the passive corner. Each first error is a
+whole number of 80 ps steps, so the margins are at least 56 ps at slow_best_passives (ref ahead)
+and 60 ps at fast_worst_passives. The earlier misses of the static bench came from its shared ref
+inverter (see the note 'Lock detector: threshold spread at the crossings').
 
 ## Prescaler
 

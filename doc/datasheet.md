@@ -91,7 +91,7 @@ are the whole loop on transistors.
 | worst up/down mismatch over the window | 0.43 % | 0.77 % | 0.26 % | ≤ 1 % | hand, doc/pump.md |
 | PFD overlap at zero phase error | 391 ps | 554 ps | 287 ps | | hand, doc/pump.md |
 | RESET_B low over the slow Liberty's minimum pulse | 2.04 | 2.58 | 1.55 | ≥ 1.5 | hand, doc/pump.md |
-| lockdet threshold, ref ahead / div ahead | +1.10 / -1.06 ns | +1.17 / -1.15 ns | +0.94 / -0.98 ns | about 1 ns | hand, doc/pump.md |
+| lockdet threshold, ref ahead / div ahead | +1.04 / -1.12 ns | +1.12 / -1.20 ns | +0.88 / -0.96 ns | about 1 ns | hand, doc/pump.md |
 
 Misses of the plan's and the documents' own limits (not rows of the specification) are on
 signoff/pending, with those found at the corner crossings (doc/corners.md).

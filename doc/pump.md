@@ -128,11 +128,14 @@ at the transition that the bench measures. The bench prints the ratio at every c
 rule (at least 1.5) applies at the slow corner.
 
 benches/lockdet.sp drives seven PFDs and lock detectors with static errors of 0, ±0.5, ±1.5 and
-±4 ns and reads sample before the ref edges of cycles 4 to 7. benches/lockdet_slide.sp runs two
-with a divider 0.5 % slow and 0.5 % fast, so the error grows by 80 ps a cycle, and reads every
-cycle's error at the PFD's inputs against the sample that follows it. In both, each PFD drives
-the pump's four steering switches (crossed as at the top level, channels at the pump's cascode
-and output levels) and sample drives an sg13g2_dfrbp_1.
+±4 ns and reads sample before the ref edges of cycles 4 to 7. It also prints each case's error at
+the PFD pins (pins_*_error_ns). benches/lockdet_slide.sp runs two with a divider 0.5 % slow and
+0.5 % fast, so the error grows by 80 ps a cycle, and reads every cycle's error at the PFD's inputs
+against the sample that follows it. In both, every case has its own ref and div inverters
+(sg13g2_inv_1 into sg13g2_inv_4), each loaded by one PFD pin and one lockdet pin, so the error at
+the pins is the one set at the sources. Each PFD drives the pump's four steering switches (crossed
+as at the top level, channels at the pump's cascode and output levels), and sample drives an
+sg13g2_dfrbp_1 clocked from inverters of its own.
 
 benches/pump_loop.sp closes a loop of pfd, cp and lf on transistors around a phase-domain
 oscillator of 75 MHz/V at N = 32, started with every filter node at vdd/2, and prints the offset
@@ -200,18 +203,21 @@ about 0.9 V at the fast process (see the note on the hot mismatch).
 
 Lock detector (lockdet and lockdet_slide benches). A static error sets sample in the given number
 of the four cycles read. The threshold is the error of the first set cycle while the error grows
-by 80 ps a cycle.
+by 80 ps a cycle, so the true threshold lies up to 80 ps below it. These figures are from the
+schematics at commit bfc8b4b on 2026-12-24 (`--corner tt,slow,fast -j 1`), and every static error
+read at the PFD pins was within 1 ps of its nominal value.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | static 0, +0.5, -0.5 ns | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | static +1.5, -1.5, +4, -4 ns | 4, 4, 4, 4 | 4, 4, 4, 4 | 4, 4, 4, 4 |
-| threshold, ref ahead / div ahead (ns) | +1.10 / -1.06 | +1.17 / -1.15 | +0.94 / -0.98 |
-| cycles above 1.5 ns left unset, of 24 to 25 | 0 / 0 | 0 / 0 | 0 / 0 |
+| threshold, ref ahead / div ahead (ns) | +1.04 / -1.12 | +1.12 / -1.20 | +0.88 / -0.96 |
+| cycles above 1.5 ns left unset, of 25 | 0 / 0 | 0 / 0 | 0 / 0 |
 | cycles below 0.5 ns set | 0 / 0 | 0 / 0 | 0 / 0 |
 
-At tt the thresholds are +1.10 / -1.14 ns at -40 °C and +1.09 / -1.06 ns at 125 °C, again with no
-missed and no false cycle (lockdet_slide with `--at temp=-40` and `--at temp=125`).
+At tt the thresholds were +1.10 / -1.14 ns at -40 °C and +1.09 / -1.06 ns at 125 °C, again with no
+missed and no false cycle (lockdet_slide with `--at temp=-40` and `--at temp=125`). Those two runs
+predate the bench's own ref inverters for each case and were not repeated.
 
 ## Drawn schematics
 
