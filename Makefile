@@ -8,7 +8,8 @@ CONFIG := signoff/pll.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean
+.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean \
+  flow flow-plot
 
 all: netlists
 
@@ -55,6 +56,17 @@ build/layout/prescaler.gds: layout/prescaler.tcl
 # doc/img/prescaler_layout.png is written by tools/plot_layout.py with KLayout's Python module
 layout-plot: build/layout/prescaler.gds
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/img/prescaler_layout.png --width 1400
+
+# logic through OpenROAD-flow-scripts, then the kit's DRC and LVS, all under build/flow
+LOGIC_GDS := build/flow/results/ihp-sg13g2/pll_logic/base/6_final.gds
+
+flow:
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) flow/logic_flow.py
+
+# doc/img/logic_layout.png is written by tools/plot_layout.py from the routed logic
+flow-plot:
+	@test -s $(LOGIC_GDS) || $(MAKE) flow
+	$(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 900
 
 # input frequency sweep of the prescaler at slow, extracted and schematic, outside CI
 SPEED := benches/prescaler_speed.toml
