@@ -271,7 +271,7 @@ def main():
     figures["wall_minutes"] = round(wall_minutes, 2)
     figures["cpu_minutes"] = round(cpu_minutes, 2)
     for name, value in figures.items():
-        print(f"logic_flow.{name} = {value}")
+        print(f"{name} = {value}")
     return 1 if failed else 0
 
 
