@@ -34,7 +34,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Decap cells are left out because placed this late they break the detailed route
+# Keep decap cells out of the fill, which runs after detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Write each corner's worst slack after the final extraction

@@ -113,7 +113,9 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | bias_startup | met | met | met | met | CI run, bias | schematic |
 | logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | CI run, logic | RTL around the real-number models |
 | logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
-| ref_spur, logic_route, _setup, _hold, _drc, _lvs | | not built | | | | |
+| logic_route, logic_drc, logic_lvs | 0, 0, 0 | 0, 0, 0 | | | signoff sim of 1a4ae3d, logic_flow | routed logic |
+| logic_setup, logic_hold (slow and fast Liberty) | ≥ 0 ns | 3.46, 0.11 ns | | | signoff sim of 1a4ae3d, logic_flow | routed logic, extracted |
+| ref_spur | | not built | | | | |
 
 The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
 doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.

@@ -328,8 +328,98 @@ and lasted 8.7 to 15.5 ns, and the phase error ran to about 8 ns, half a period.
 ### Synthesis
 
 `yosys -p "read_slang rtl/reset_sync.sv rtl/pll_registers.sv rtl/pll_lock_monitor.sv rtl/pll_sequencer.sv rtl/pll_logic.sv --top pll_logic; synth -top pll_logic; stat"`
-gave 819 generic cells, of which 147 are flip-flops, and no problem from its check pass. The
-OpenROAD flow of the logic is not built.
+gave 819 generic cells, of which 147 are flip-flops, and no problem from its check pass.
+
+## Physical flow
+
+The logic is synthesised, placed and routed by the stock OpenROAD-flow-scripts in $FLOW_HOME on
+the ihp-sg13g2 platform, from the project's flow/config.mk and flow/logic.sdc. The kit's KLayout
+DRC and LVS then run on the final GDS. You start the whole run from the project root with
+
+```
+make flow
+```
+
+which runs `python3 flow/logic_flow.py`, the same script as the logic_flow bench. Everything is
+written under build/flow, and the script cleans that folder first, so no report of an earlier run
+is read. It prints the figures below as `name = number` and exits 1 when a step fails or a report
+is missing or cannot be read, in which case the figure of that report is not printed.
+`make flow-plot` draws doc/img/logic_layout.png from the routed GDS with tools/plot_layout.py.
+
+### Flow settings
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs and reports both Liberty corners (slow 1.08 V 125 °C, fast 1.32 V -40 °C) |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.2 ns | repair with some margin over the final extraction |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again with the clocks propagated once the tree is built, then timing is repaired and the placement legalised |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | the Liberty fanout limit of 8 binds the clock tree too |
+| MAKE_TRACKS | 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | goes with the tracks above |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells are kept out of the filler step, which runs after detailed routing |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | room for the repair buffers and the routing |
+| POST_FINAL_REPORT_TCL | flow/final_slack.tcl | writes the worst setup and hold slack of each corner after the final extraction |
+
+### Constraints
+
+Both clocks run at 62.5 MHz and are asynchronous to each other. Every cell and net delay is
+derated by 5 % (0.95 early, 1.05 late), and the clock uncertainty is 0.2 ns for setup and 0.05 ns
+for hold. Inputs are driven by sg13g2_buf_4 and every output drives 10 fF.
+
+| path | constraint | reason |
+|---|---|---|
+| ref_clk | clock, 16 ns | reference |
+| div | clock, 16 ns | divided oscillator, free in phase against ref |
+| reg_addr, reg_wdata, reg_we | input delay 4.0 ns max, 0.5 ns min, on ref_clk | register bus from the ref domain |
+| every output | output delay 4.0 ns max, 0.0 ns min, on ref_clk | outputs are taken on ref |
+| div to ref_clk (Gray count to its falling-edge capture) | max delay 4.0 ns without clock latency, no hold check | one bit changes at a time, so the bits only need to arrive together |
+| ref_clk to div (synchronised reset to the Gray counter) | max delay 8.0 ns without clock latency, no removal check | the release is asynchronous to div and only delays lock |
+| sample | false path | asynchronous, meets the first stage of its two-flop synchroniser |
+| fcount_q | false path | read 4 cycles after the gate closes |
+| rst_n | false path | asserts asynchronously and is released through reset_sync |
+
+The capture flip-flop to the first synchroniser stage is an ordinary ref_clk path from the falling
+to the rising edge, so it is timed against half a period.
+
+### DRC and LVS
+
+DRC runs the kit's run_drc.py in deep mode, split into 2 parts, with the main rule set. Density is
+left out (`--no_density`) because the block has no metal fill, which is added and checked at the
+chip level. The extra rule set is left out (`--disable_extra_rules`) because the kit marks it as
+untested. The KLayout antenna rules are not run, which is the script's default. The flow's own
+antenna check after global and detailed routing found no violation in the run below. LVS runs the kit's
+run_lvs.py in deep mode and compares the GDS with the flow's CDL (6_final.cdl) joined to the
+platform's standard-cell CDL. The flow's own `make lvs` is not used, because it fails as installed.
+
+### Results
+
+`signoff sim signoff/pll.toml logic_flow --corner tt --out build/flowrun` on 2026-12-24 at
+commit 1a4ae3d gave the figures below. They come from the routed layout, with slack on the
+flow's OpenRCX extraction and DRC and LVS on the final GDS.
+
+| figure | value | limit |
+|---|---|---|
+| route_violations | 0 | at most 0 |
+| setup_slack_ns | 3.460 (slow) | at least 0 |
+| hold_slack_ns | 0.110 (fast) | at least 0 |
+| drc_errors | 0 | at most 0 |
+| lvs_errors | 0 | at most 0 |
+| cells | 1,197, without 6,379 fillers | not judged |
+| core_area_um2 | 40,388 µm² (cells 17,912 µm², die 56,245 µm²) | not judged |
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow | 3.460 | 0.253 |
+| fast | 3.783 | 0.110 |
+
+The worst setup path is the Gray count's 4 ns bound from div to ref_clk. The ref_clk paths alone
+have 6.37 ns of setup slack at slow. The run took 3.7 minutes of wall time and 6.0 minutes of CPU
+on 2 cores, as the script's own wall_minutes and cpu_minutes give them.
+
+![Routed logic](img/logic_layout.png)
+
+The image shows the routed layout of that run (237 µm square with its power ring), drawn by
+`make flow-plot`.
 
 ## Limits of the model
 
