@@ -37,7 +37,10 @@ GAIN_STOP = spur_measure.LATE[1] + 0.5e-9
 FIRST_EDGE = 4e-9
 LEAD = 35e-12
 SETTLE_PERIODS = 24
-STEP_MAX = 100e-12
+
+# At a largest step of 100 ps the edge offset jumped by 11 ps (rms) from cycle to cycle, so the
+# ripple at fref changed by a factor of four between windows. At 50 ps it moves by 0.2 ps.
+STEP_MAX = 50e-12
 
 
 def gain_run(setup, lock):
