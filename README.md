@@ -113,7 +113,8 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | bias_startup | met | met | met | met | CI run, bias | schematic |
 | logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | CI run, logic | RTL around the real-number models |
 | logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
-| ref_spur, logic_route, _setup, _hold, _drc, _lvs | | not built | | | | |
+| ref_spur, ref_spur_stretch (30 samples with mismatch at tt) | ≤ -42, ≤ -45 dBc | -65.3 (worst of 30) | -67.0 | -69.5 dBc | hand runs of the spur bench at 456bf40 ('Phase detector, charge pump and lock detector', section Reference spur), slow and fast without mismatch | bias, PFD, pump and filter on transistors, phase-domain oscillator with its measured gain |
+| logic_route, _setup, _hold, _drc, _lvs | | not built | | | | |
 
 The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
 doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.

@@ -213,6 +213,70 @@ by 80 ps a cycle.
 At tt the thresholds are +1.10 / -1.14 ns at -40 °C and +1.09 / -1.06 ns at 125 °C, again with no
 missed and no false cycle (lockdet_slide with `--at temp=-40` and `--at temp=125`).
 
+## Reference spur
+
+The spur bench (benches/spur.py, bench spur) runs the bias, pfd, cp at code 3 and lf on transistors
+around a phase-domain oscillator whose gain is measured at the same corner and sample. Each sample
+runs two short decks, one after the other.
+
+The gain deck (benches/spur_gain.sp) holds two copies of vco, capbank and coil_pi at the corner's
+N = 32 band (11 at tt, 13 at slow, 8 at fast), fed by one bias block. One copy starts at the lock
+voltage less 30 mV and the other 30 mV above it, and they swap at 24 ns. The frequency is read from
+the tank's zero crossings from 10 to 24 ns and from 34 to 48 ns. Every copy carries its own
+mismatch, so each gain is taken within one copy, and the mean of the two cancels the start drift
+that both share. The lock voltage is where the line through the two points gives 2.000 GHz. The
+copies carry no buffers or prescaler, so they run a few MHz above the loop bench's fit and lock
+about 40 mV higher at tt.
+
+The loop deck (benches/spur_loop.sp) integrates the measured gain into an excess phase and divides
+it by 32. The divider's edge is a soft tanh that an sg13g2_inv_1 and an sg13g2_inv_4 square, as in
+the loop bench's settling run, and the reference is made the same way, so both reach the PFD with
+the same delay. vctrl is loaded by the capacitance at the lock voltage from the loop bench's fit
+runs (1.69 pF at tt, 1.33 pF at slow, 1.77 pF at fast). The filter's nodes start at the lock
+voltage, the PFD is enabled at 1 ns, and the first divider edge is placed 35 ps ahead of the first
+reference edge at 4 ns. The loop runs 24 reference cycles to settle and 32 more that are read.
+
+The spur is 20 log10(|Kvco| A / (2 fref)), where A is the amplitude of vctrl at 62.5 MHz. A is read
+over each half (16 cycles) of the last 32 cycles after a straight trend is removed, and the larger
+half is kept. The static offset is the mean of the ref edge less the div edge at the PFD's inputs
+over the same cycles, positive when div leads.
+
+| figure | meaning |
+|---|---|
+| ref_spur_dbc | the spur, judged by rows ref_spur (at most -42 dBc) and ref_spur_stretch (-45 dBc) |
+| kvco_mhz_per_v, vlock_v | gain and lock voltage from the gain deck |
+| gain_drift_mhz | frequency drift of each copy between the two readings |
+| ripple_uv, ripple_spread_pct | A, and the difference between the two halves as a share of the larger |
+| static_offset_ps, offset_spread_ps | static offset, and its peak-to-peak over the read cycles |
+| vctrl_v | mean vctrl over the read cycles |
+
+Run it with
+
+    signoff sim signoff/pll.toml spur --corner tt --out build/spurrun
+    signoff sim signoff/pll.toml spur --corner tt,slow,fast --samples 0 -j 2 --out build/spurcorners
+
+The first command runs the row's 30 mismatch samples at tt. The figures below are from those two
+commands on 2026-12-24, with commit 456bf40, on the schematics. With `-j 2` the 30 samples took
+19.1 minutes of wall time and 38.1 CPU minutes.
+
+| figure | tt, 30 samples (lowest / median / highest) | tt | slow | fast |
+|---|---|---|---|---|
+| ref_spur_dbc | -76.1 / -69.4 / -65.3 | -68.7 | -67.0 | -69.5 |
+| kvco_mhz_per_v | -101.2 / -98.1 / -87.7 | -98.9 | -137.4 | -100.9 |
+| vlock_v | 0.630 / 0.676 / 0.714 | 0.680 | 0.500 | 0.753 |
+| ripple_uv | 195 / 450 / 711 | 465 | 408 | 417 |
+| ripple_spread_pct | 0.5 / 8.2 / 36.5 | 9.4 | 4.3 | 5.1 |
+| static_offset_ps | -10.7 / 16.4 / 51.6 | 12.2 | 5.5 | 7.9 |
+| offset_spread_ps | 1.2 / 6.2 / 11.7 | 6.4 | 0.8 | 4.7 |
+| CPU minutes | 1.24 / 1.27 / 1.32 | 1.30 | 1.22 | 1.36 |
+
+Both rows are met in every sample, the worst at -65.3 dBc (sample 18). Some samples have not
+settled within the read cycles (spreads up to 37 % in the ripple and 12 ps in the offset), and the
+ripple falls as they settle, so the larger half overstates the settled spur. The gain deck and the
+loop deck are separate runs, so their bias blocks draw their own mismatch from the same seed. The
+oscillator copies lack the buffers' load, which raises the gain a little above the loop's own
+and makes the spur figure slightly pessimistic.
+
 ## Drawn schematics
 
 pfd, cp and lockdet are drawn with tools/schematic/draw.py from their descriptions in
