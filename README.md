@@ -115,7 +115,7 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
 | logic_route, logic_drc, logic_lvs | 0, 0, 0 | 0, 0, 0 | | | signoff sim of 1a4ae3d, logic_flow | routed logic |
 | logic_setup, logic_hold (slow and fast Liberty) | ≥ 0 ns | 3.46, 0.11 ns | | | signoff sim of 1a4ae3d, logic_flow | routed logic, extracted |
-| ref_spur | | not built | | | | |
+| ref_spur, ref_spur_stretch (30 samples with mismatch at tt) | ≤ -42, ≤ -45 dBc | -65.3 (worst of 30) | -67.0 | -69.5 dBc | hand runs of the spur bench at 456bf40 ('Phase detector, charge pump and lock detector', section Reference spur), slow and fast without mismatch | bias, PFD, pump and filter on transistors, phase-domain oscillator with its measured gain |
 
 The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
 doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.
