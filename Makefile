@@ -8,7 +8,7 @@ CONFIG := signoff/pll.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean
+.PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed datasheet plots clean
 
 all: netlists
 
@@ -61,6 +61,28 @@ SPEED := benches/prescaler_speed.toml
 prescaler-speed: netlists layout
 	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --out build/speed-extracted
 	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --schematic --out build/speed-schematic
+
+# datasheet from the sign-off tables of a run in build/signoff
+RUN ?= clean-clone CI run of 55854c6, 2026-12-24
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" --build build/signoff
+
+# plots from a run's bench folders (tt oscillator, loop and model) and the layouts
+VCO_RUN ?= build/signoff/pll/spec/vco/tt
+SETTLE ?= build/signoff/pll/spec/loop/tt/settle/settle.txt
+MODEL_RUN ?= build/signoff/pll/spec/model/tt
+LOGIC_GDS ?= build/flow/logic.gds
+
+plots: build/layout/prescaler.gds
+	$(PYTHON) tools/plot_tuning.py $(VCO_RUN) doc/img/tuning_tt.png --vdd 1.2 \
+	  --title "oscillator bands at tt, 1.2 V, schematic"
+	$(PYTHON) tools/plot_lock.py $(SETTLE) doc/img/lock_transient.png --cold-start $(MODEL_RUN)
+	$(PYTHON) tools/plot_noise.py $(MODEL_RUN) doc/img/phase_noise.png
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/prescaler.gds doc/img/prescaler_layout.png --width 1000
+	@if [ -f $(LOGIC_GDS) ]; then \
+	  $(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 1000; \
+	else echo "plots: $(LOGIC_GDS) is not built, so the logic's layout is left out"; fi
 
 clean:
 	rm -rf build
