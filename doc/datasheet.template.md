@@ -61,27 +61,35 @@ are given in the block documents.
 
 ## Plots
 
-The oscillator's bands at both temperature ends are shown below. They come from the schematic
-(oscillator bench at tt in the clean-clone CI run of 55854c6, 2026-12-24, files vco_t-40 and
-vco_t125), and the shaded strip is the range that both targets need.
+Every plot below is made by `make plots` (tools/plot_tuning.py, plot_lock.py, plot_noise.py and
+plot_layout.py) from the bench folders of the clean-clone CI run of 55854c6 (2026-12-24) at tt.
+
+The oscillator's bands at -40 °C (solid) and 125 °C (dashed) come from the schematic (oscillator
+bench at tt, its runs at both temperature ends). The shaded strip is the range that the N = 31 and
+N = 32 targets need.
 
 ![tuning curves](img/tuning_tt.png)
 
-The cold start below comes from the loop model (Icarus real-number loop at N = 32, fitted at tt by
-the model bench of the same CI run). It shows the band search and the settling after the release.
-The transistor settling run beside it comes from the schematic (loop bench at tt, same CI run),
-which starts from the preset level with the band already chosen.
+The cold start on the left comes from the loop model. It is the real-number loop in Icarus at
+N = 32 with the model bench's fit at tt, run again with a probe on the band and vctrl, and it
+repeats that run's trace exactly. You can see the band search (bands 8, 12, 10 and 11) with vctrl
+held at vpre, then the release and the lock flag. The settling run on the right comes from the
+schematic (loop bench at tt). It starts from the preset level with the band already chosen.
 
 ![cold start and settling](img/lock_transient.png)
 
-The phase noise by source comes from the loop model at tt (model bench of the same CI run, its
-noise measurements replayed through the budget). The jitter integration band of 10 kHz to 31 MHz
-is shaded. These are estimates from the impulse sensitivity function and .noise.
+The phase noise by source comes from the loop model at tt, at the noisiest lock point. The model
+bench's block runs are read back from their logs and passed through the noise budget, which gives
+the same 491 fs as the run. The shaded span is the 10 kHz to 31 MHz integration band, and each
+label gives that source's jitter over it. These are estimates from the impulse sensitivity
+function and .noise.
 
 ![phase noise by source](img/phase_noise.png)
 
-The prescaler's layout is shown as drawn (the GDS from its Magic script at the branch's commit).
+The prescaler's layout is drawn from the GDS that `make layout` builds from its Magic script,
+which is unchanged since 55854c6. Its figures above come from this layout after extraction.
 
 ![prescaler layout](img/prescaler_layout.png)
 
-The logic's routed layout is not shown yet because its flow has not been built.
+The logic's routed layout is not shown because its flow is not built yet. `make plots` draws it to
+doc/img/logic_layout.png once build/flow/logic.gds exists.
