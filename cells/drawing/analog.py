@@ -13,14 +13,18 @@ def size(width, length, fingers):
     return f"l={length}u w={width}u ng={fingers} m=1"
 
 
-def pmos(sheet, name, at, drain, gate, source, width, length, fingers, body="vdd", note=None, rot=0, flip=0):
+def pmos(sheet, name, at, drain, gate, source, width, length, fingers, body="vdd", note=None, rot=0, flip=0,
+         note_at=None):
     sheet.device(name, PMOS, at, f"D={drain} G={gate} S={source} B={body}",
-                 f"{size(width, length, fingers)} model=sg13_lv_pmos spiceprefix=X", note=note, rot=rot, flip=flip)
+                 f"{size(width, length, fingers)} model=sg13_lv_pmos spiceprefix=X", note=note, rot=rot, flip=flip,
+                 note_at=note_at)
 
 
-def nmos(sheet, name, at, drain, gate, source, width, length, fingers, body="vss", note=None, rot=0, flip=0):
+def nmos(sheet, name, at, drain, gate, source, width, length, fingers, body="vss", note=None, rot=0, flip=0,
+         note_at=None):
     sheet.device(name, NMOS, at, f"D={drain} G={gate} S={source} B={body}",
-                 f"{size(width, length, fingers)} model=sg13_lv_nmos spiceprefix=X", note=note, rot=rot, flip=flip)
+                 f"{size(width, length, fingers)} model=sg13_lv_nmos spiceprefix=X", note=note, rot=rot, flip=flip,
+                 note_at=note_at)
 
 
 def varactor(sheet, name, at, channel, gate, width, length, fingers, note=None, rot=0, flip=0):
@@ -30,14 +34,15 @@ def varactor(sheet, name, at, channel, gate, width, length, fingers, note=None, 
                  flip=flip)
 
 
-def resistor(sheet, name, at, top, bottom, width, length, note=None, rot=0):
+def resistor(sheet, name, at, top, bottom, width, length, note=None, rot=0, note_at=None):
     sheet.device(name, RPPD, at, f"P={top} M={bottom}",
-                 f"w={width}e-6 l={length}e-6 model=rppd body=vss spiceprefix=X b=0 m=1", note=note, rot=rot)
+                 f"w={width}e-6 l={length}e-6 model=rppd body=vss spiceprefix=X b=0 m=1", note=note, rot=rot,
+                 note_at=note_at)
 
 
-def capacitor(sheet, name, at, top, bottom, side, note=None, rot=0):
+def capacitor(sheet, name, at, top, bottom, side, note=None, rot=0, note_at=None):
     sheet.device(name, CMIM, at, f"c0={top} c1={bottom}",
-                 f"w={side}e-6 l={side}e-6 model=cap_cmim spiceprefix=X m=1", note=note, rot=rot)
+                 f"w={side}e-6 l={side}e-6 model=cap_cmim spiceprefix=X m=1", note=note, rot=rot, note_at=note_at)
 
 
 def pnp(sheet, name, at, emitter, note=None):
