@@ -48,6 +48,11 @@ Every length is 0.13 µm except the mirror and tail devices, which use 0.5 µm. 
 drawn, each schematic carries cap_cpara wire loads of 2 fF on every inner node and 20 fF on every
 net that leaves the cell.
 
+The clkbuf sheet was redrawn with wires from its drawing description and matched its previous netlist
+with netgen on 2026-12-24 (commit eea6e7a), with every instance keeping its nets and parameters. On that
+schematic, `signoff sim signoff/pll.toml buffer --corner tt` gave duty_pct 50.422, edge_ps 38.183 and
+power_mw 2.9683, the same as in the results below.
+
 ## Ports
 
 | port | clkbuf | divbuf | notes |
