@@ -275,15 +275,15 @@ sheet.device('Mtn', NMOS, (3760, 630), 'D=tnt G=nref S=vss B=vss',
              'l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X',
              note='NMOS tail, about 2 uA')
 sheet.device('Mup1', PMOS, (4000, 300), 'D=tup G=tup S=vdd B=vdd',
-             'l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
-             note='long: Vds differs across the mirror')
+             'l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
+             note='long: Vds differs across the mirror. Wide: Mnd2 must stay saturated at the window top when hot')
 sheet.device('Mup2', PMOS, (4160, 300), 'D=nref G=tup S=vdd B=vdd',
-             'l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
+             'l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X',
              note='adds to the sink reference')
 sheet.device('Mdp1', PMOS, (4320, 300), 'D=tdp G=tdp S=vdd B=vdd',
-             'l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X')
+             'l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X')
 sheet.device('Mdp2', PMOS, (4480, 300), 'D=tdn G=tdp S=vdd B=vdd',
-             'l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X')
+             'l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X')
 sheet.device('Mdn1', NMOS, (4320, 630), 'D=tdn G=tdn S=vss B=vss',
              'l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X')
 sheet.device('Mdn2', NMOS, (4480, 630), 'D=nref G=tdn S=vss B=vss',

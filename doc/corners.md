@@ -60,7 +60,9 @@ limits are those of the plan and the pump's document.
 | cp_mw | | 1.20 | 1.89 | 1.58 | 1.95 | |
 
 The mismatch at fast_hot_low lies at the top of the window only, as at the fast process and 125 °C
-at 1.26 V (see the note 'Pump: up and down part by 1.65 % when fast and hot at low supply'). The
+at 1.26 V (see the note 'Pump: up and down part by 1.65 % when fast and hot at low supply'). The table
+was run before the trim mirrors were widened. After that change, `signoff sim benches/crossings.toml
+pump --corner fast_hot_low` gives 1.46 % there (2026-12-24), again at the top of the window. The
 overlap follows the kit cells' delay, so both fast crossings fall below the aim, as the fast
 corner does (287 ps). The trim figures are the trim one and two reference cycles after the 8 ns
 error ends, taken from its settled value. The pump's document states no limit for them. One cycle

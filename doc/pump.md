@@ -63,6 +63,9 @@ are mirrored so that each pair adds to or takes from the NMOS reference current 
 pair can move it by at most its own tail current. The trim of the sink against the source is
 therefore clamped to about ±4 to ±5 % of the sink current, and the amplifier pulls rep onto mid,
 where the replica's sink equals its source, so that the main sink matches the main source at out.
+The PMOS mirrors (Mup1, Mup2, Mdp1 and Mdp2) are 8 µm wide for a low gate drive. With a narrower
+mirror, Mnd2's drain sits below its source when the process is fast and hot and mid is near the
+top of the window, and the amplifier then leaves rep up to 76 mV below mid.
 
 The copy into the NMOS reference (Mpx) is 4 % narrower than the PMOS reference diode. The
 untrimmed sink then balances near the top of the window, where the source's cascode nears triode
@@ -151,25 +154,25 @@ figure below is from a run of the commands above on the schematics.
 
 ## Results
 
-Code 3, at the three corners (pump bench).
+Code 3, at the three corners (pump bench, runs of 2026-12-24 with the 8 µm trim mirrors).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | iref (µA) | 52.5 | 43.9 | 65.1 |
 | up at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 840.9 / 840.0 / 830.3 | 702.2 / 701.5 / 689.7 | 1043.0 / 1041.7 / 1030.3 |
-| down at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 837.2 / 840.5 / 832.0 | 696.9 / 702.1 / 693.8 | 1040.3 / 1042.0 / 1031.9 |
-| worst up/down mismatch over the window (%) | 0.43 | 0.77 | 0.26 |
+| down at 0.3 V / vdd/2 / vdd - 0.3 V (µA) | 837.3 / 840.5 / 831.9 | 697.0 / 702.1 / 693.4 | 1040.4 / 1042.0 / 1031.8 |
+| worst up/down mismatch over the window (%) | 0.43 | 0.76 | 0.25 |
 | RESET_B low (ps) | 403 | 567 | 292 |
 | RESET_B transition, 20 to 80 % (ps) | 39 | 55 | 32 |
 | slow Liberty minimum pulse width at that transition (ps) | 197 | 219 | 188 |
 | ratio | 2.04 | 2.58 | 1.55 |
 | overlap of up and dn (ps) | 391 | 554 | 287 |
-| net charge at 0.3 V / vdd/2 / vdd - 0.3 V (fC a cycle) | +4.8 / -7.9 / -12.8 | +7.9 / -8.0 / -18.1 | +2.6 / -6.6 / -8.4 |
-| static offset, ref ahead (ps) | +5.7 / -9.5 / -15.4 | +11.3 / -11.4 / -26.2 | +2.5 / -6.4 / -8.1 |
-| trim settled, ref ahead / ref behind (%) | 0.93 / 1.72 | 0.51 / 1.47 | 0.93 / 1.67 |
-| trim span during the error (%) | 3.5 / 2.6 | 2.2 / 1.9 | 6.1 / 3.4 |
-| trim 14.5 ns after the error, from settled (%) | -0.91 / -1.22 | -0.26 / -1.18 | -1.05 / -1.14 |
-| trim 30.5 ns after the error, from settled (%) | -0.05 / -0.49 | -0.31 / -0.85 | +0.30 / -0.03 |
+| net charge at 0.3 V / vdd/2 / vdd - 0.3 V (fC a cycle) | +4.8 / -8.0 / -12.8 | +7.9 / -8.0 / -17.8 | +2.6 / -6.6 / -8.4 |
+| static offset, ref ahead (ps) | +5.7 / -9.5 / -15.4 | +11.2 / -11.4 / -25.9 | +2.5 / -6.4 / -8.1 |
+| trim settled, ref ahead / ref behind (%) | 0.93 / 1.72 | 0.52 / 1.49 | 0.93 / 1.68 |
+| trim span during the error (%) | 3.4 / 2.5 | 2.2 / 1.8 | 5.4 / 3.3 |
+| trim 14.5 ns after the error, from settled (%) | -0.85 / -1.19 | -0.02 / -1.22 | -1.42 / -1.10 |
+| trim 30.5 ns after the error, from settled (%) | -0.23 / -0.52 | -0.48 / -0.93 | +0.42 / -0.02 |
 | pfd power (mW) | 0.063 | 0.056 | 0.070 |
 | cp power (mW) | 1.73 | 1.35 | 2.31 |
 
@@ -177,26 +180,29 @@ At the temperature ends of the typical corner (`--at temp=-40` and `--at temp=12
 
 | figure | tt, -40 °C | tt, 27 °C | tt, 125 °C |
 |---|---|---|---|
-| worst up/down mismatch over the window (%) | 0.34 | 0.43 | 1.19 |
+| worst up/down mismatch over the window (%) | 0.34 | 0.43 | 1.03 |
 | RESET_B low (ps), ratio to the slow Liberty width | 395, 2.03 | 403, 2.04 | 414, 2.02 |
 | overlap of up and dn (ps) | 386 | 391 | 408 |
-| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +3.6 / -8.6 / -14.9 | +5.7 / -9.5 / -15.4 | +8.1 / -10.5 / -18.3 |
-| trim 14.5 ns after the error, from settled (%) | -0.63 / -1.25 | -0.91 / -1.22 | -1.22 / -1.11 |
+| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +3.6 / -8.6 / -14.9 | +5.7 / -9.5 / -15.4 | +8.0 / -10.5 / -17.6 |
+| trim 14.5 ns after the error, from settled (%) | -0.63 / -1.25 | -0.91 / -1.22 | -1.13 / -1.09 |
 | cp power (mW) | 1.70 | 1.73 | 1.83 |
 
 At the other temperature end of the slow and fast corners:
 
 | figure | slow, -40 °C | fast, 125 °C |
 |---|---|---|
-| worst up/down mismatch over the window (%) | 0.41 | 2.00 |
+| worst up/down mismatch over the window (%) | 0.41 | 1.76 |
 | RESET_B low (ps), ratio to the slow Liberty width | 550, 2.62 | 312, 1.59 |
 | overlap of up and dn (ps) | 535 | 312 |
-| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +9.1 / -8.2 / -22.7 | +5.7 / -8.9 / -13.5 |
-| trim 14.5 ns after the error, from settled (%) | +0.63 / -1.63 | -1.68 / -1.14 |
+| static offset at 0.3 V / vdd/2 / vdd - 0.3 V (ps) | +9.1 / -8.2 / -22.7 | +5.7 / -8.8 / -12.6 |
+| trim 14.5 ns after the error, from settled (%) | +0.63 / -1.63 | -1.72 / -1.11 |
 | cp power (mW) | 1.20 | 2.43 |
 
-At 125 °C the mismatch exceeds 1 % only near the top of the window: above 0.88 V at tt and above
-about 0.9 V at the fast process (see the note on the hot mismatch).
+The 125 °C columns come from runs of 2026-12-24 with the 8 µm trim mirrors. The -40 °C columns
+were run before that change, and hand DC sweeps of the static copies with the wider mirrors gave
+the same mismatch there (0.33 % at tt and 0.41 % at slow). At 125 °C the mismatch exceeds 1 % only
+near the top of the window, with the worst point at vdd - 0.3 V, and reaches 1.46 % at the
+fast_hot_low crossing (see the note on the hot mismatch).
 
 Lock detector (lockdet and lockdet_slide benches). A static error sets sample in the given number
 of the four cycles read. The threshold is the error of the first set cycle while the error grows
@@ -237,8 +243,9 @@ passed for every cell, is the one that covers them.
 ## Open points
 
 The trim never reaches its clamp during the acquisition case, which was the first pump's
-failure. One cycle after the error ends it is still up to 1.2 % of the sink from its settled value
-at the three corners (1.7 % at the fast process and 125 °C), and within 0.9 % a cycle later. Most
+failure. One cycle after the error ends it is still up to 1.42 % of the sink from its settled value
+at the three corners (1.72 % at the fast process and 125 °C), and within 0.93 % a cycle later.
+The wider trim mirrors moved the leading case at fast from -1.05 to -1.42 %. Most
 of that is the replica node following mid, which moves about 50 mV during the error: 0.38 pF on
 rep moving at 1 mV/ns needs about 1 % of the reference current, and the trim loop returns with a
 time constant of about 25 ns. A smaller capacitor on rep lets the bias kicks of a railed output

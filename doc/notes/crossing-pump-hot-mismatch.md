@@ -18,3 +18,7 @@ process, 1.26 V and 125 °C, and the lower supply does not remove it.
 Fix: none made here, since the crossings change no design. Every hot condition of the fast
 process misses the 1 % aim at the top of the window, so the case belongs with the pump's open
 points.
+
+Later: with the trim mirrors widened to 8 µm (note 'Up and down part at 125 °C') the same crossing
+gives 1.46 % (up 931.2 µA and down 944.9 µA at the top), from
+`signoff sim benches/crossings.toml pump --corner fast_hot_low` on the schematic, 2026-12-24.
