@@ -61,3 +61,9 @@ With the wider mirrors the pump bench gives these figures on the schematic, from
 | `signoff sim benches/crossings.toml pump --corner fast_hot_low --out build/pump3` | 1.46 (was 1.65) | 931.2 / 944.9 | -1.34 / -1.09 (was -1.36 / -1.09) |
 
 The 1 % aim is still missed at all three conditions, again only near the top of the window.
+
+At the three corners the pump bench gives 0.43, 0.76 and 0.25 % (tt, slow, fast) with up and down
+within 0.1 % of their earlier values, from `signoff sim signoff/pll.toml pump --corner tt,slow,fast -j 1`.
+The pump loop bench (`signoff sim signoff/pll.toml pump_loop --corner tt,slow,fast -j 1`) settles at
+25, 13 and 11 ps with div ahead of ref and holds it over the last microsecond. The whole loop's
+benches were not run.
