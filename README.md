@@ -53,11 +53,9 @@ logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock an
 | model/ | real-number models (model/rnm/), the loop budget (model/budget.py) | doc/logic.md |
 
 The cells are xschem leaf schematics in cells/, each with the reason for every size beside the
-device and, except the drawn prescaler, its estimated wire loads. spice/divider.spice and spice/pll.spice join them. The cells
-vco, capbank, pfd, cp, lf, bias, lockdet, divbuf, retime, fcount, pcounter, scounter and prescaler
-are drawn with wires by tools/schematic/draw.py from a short description in cells/drawing/, and each
-.sch says so in its first text line; edit the description and draw again. clkbuf is not redrawn yet
-and is still a grid joined by net labels.
+device and, except the drawn prescaler, its estimated wire loads. spice/divider.spice and spice/pll.spice join them. Every cell
+is drawn with wires by tools/schematic/draw.py from a short description in cells/drawing/, and each
+.sch says so in its first text line; edit the description and draw again.
 
 A few ports differ from the plan's block table. clkbuf and divbuf take their bias currents through
 ports of their own (ibuf and idiv), bias has a separate idiv output for divbuf, and the loop has a
