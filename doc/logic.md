@@ -195,7 +195,7 @@ the oscillator's curves follow.
 | push | Hz/V | oscillator frequency change per volt of supply |
 | div_delay | s | oscillator edge to div edge |
 | lockdet_delay | s | lockdet's delay D |
-| restart_latency | s | optional, 1.5 ns when left out: first div edge after the release, less N oscillator cycles; may be negative |
+| restart_latency | s | optional, 6.9 ns when left out: first div edge after the release, less N oscillator cycles; may be negative |
 | curve_points K | | number of vctrl points |
 | curve_v v0 ... vK-1 | V | rising vctrl points |
 | curve B f0 ... fK-1 | Hz | band B at those points, one line for each of the 16 bands |
