@@ -19,6 +19,11 @@ You run one bench at all four crossings, two at a time, with
     make netlists
     signoff sim benches/crossings.toml BENCH --corner slow_cold,fast_hot_low,slow_best_passives,fast_worst_passives -j 2 --out build/cross-BENCH
 
+`make crossings` runs every block bench in turn this way (CROSS_BENCHES picks fewer), each to its
+end, and fails at the end if one of them failed. The spur bench is not among them, since it takes
+its lock band and voltage from a table of the three sign-off corners and stops at any other
+corner.
+
 Every figure on this page comes from such a run on the schematics with their wire-load estimates.
 A row of the specification is judged by signoff itself (its "row ... met" or "missed" lines), and
 the other limits are those of the block's own document. Where a block misses a limit at a
