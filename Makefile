@@ -29,7 +29,7 @@ LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
 loop: netlists layout
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/settle/settle.txt doc/img/lock_transient.png \
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN)/settle/settle.txt build/lock_transient_tt.png \
 	  --title "settling run at tt: transistor PFD, pump, filter and bias"
 
 # every configuration, each run to its end, then the worst status
@@ -93,7 +93,6 @@ datasheet:
 VCO_RUN ?= build/signoff/pll/spec/vco/tt
 SETTLE ?= build/signoff/pll/spec/loop/tt/settle/settle.txt
 MODEL_RUN ?= build/signoff/pll/spec/model/tt
-LOGIC_GDS ?= build/flow/logic.gds
 
 plots: build/layout/prescaler.gds
 	$(PYTHON) tools/plot_tuning.py $(VCO_RUN) doc/img/tuning_tt.png --vdd 1.2 \

@@ -64,8 +64,8 @@ First review
      - The whole loop on transistors may take 15 to 50 minutes a corner, with no split planned.
      - costs CI time, risks time-outs
      - Time a 200 ns run at tt first, and split a corner that passes 30 minutes.
-     - CPU time per simulated microsecond and each corner's wall time in the README
-     - covered (README, the loop bench)
+     - CPU time per simulated microsecond and each corner's wall time in the README; the spur on its own bench with a phase-domain oscillator
+     - covered (README, the loop bench; the spur bench's 30 samples in the CI run of d327f48, 2026-12-24)
    * - DR8
      - No transistor bench switches mc, so N = 31 could fail while every row passes.
      - blocks the 1.9375 GHz channel
@@ -95,7 +95,7 @@ First review
      - a missing bench fails its row
      - Benches named after the limits file.
      - signoff run shows no missing bench for a built part
-     - covered (signoff/pll.toml)
+     - covered (signoff/pll.toml; logic_flow and spur ran every row in the CI run of d327f48, 2026-12-24)
 
 Second review
 -------------

@@ -69,17 +69,14 @@ loop's release (doc/divider.md, section Hold and restart).
 
 ## Results
 
-Each row is the specification's limit. The prescaler rows, and the divider and loop rows that run on
-the prescaler, are simulated from the prescaler's extracted layout since commit b46f761. Every other
-value comes from the schematics with estimated wire loads or from the loop model fitted to them, as
-the last column says. *CI run* is the whole `bash .ci/run` on a clean clone of commit 85798f2 with
-an empty HOME on 2026-12-23, whose `signoff run signoff/pll.toml` ended SIGNOFF OPEN: every failed
-row is on the pending list (supply_dj at slow, and the rows whose benches are not built yet). The
-rows divider_periods and model_agreement are from the CI run of commit 3a419d6 on 2026-12-23.
-*CI run 2541474* is the clean-clone run of that commit on 2026-12-23, the first on the extracted
-prescaler, which gave the prescaler and divider rows below. In that run the loop bench stopped at
-fast before its cycle run (note 'Loop bench: free runs paired by edge count at fast', mended in
-benches/loop.py afterwards), so its loop rows are not taken into this table.
+Each row is the specification's limit. *CI run* is the whole `bash .ci/run` on a clean clone of
+commit d327f48 with an empty HOME on 2026-12-24, whose `signoff run signoff/pll.toml` met 40 of its
+41 rows at every corner where they run. The one miss, supply_dj at slow, is on the pending list.
+The prescaler rows, and the divider and loop rows that run on the prescaler, are simulated from the
+prescaler's extracted layout. The logic rows come from the routed logic. Every other value comes
+from the schematics with estimated wire loads or from the loop model fitted to them, as the last
+column says. doc/datasheet.md gives every row at every corner and condition, generated from the
+same run's tables.
 
 | row | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -88,45 +85,41 @@ benches/loop.py afterwards), so its loop rows are not taken into this table.
 | vco_band_overlap | ≥ 1 MHz | 25.6 | 19.5 | 30.3 MHz | CI run, vco | schematic |
 | band_temperature_hold | ≥ 0 MHz | 15.5 | 15.7 | 14.5 MHz | CI run, vco | schematic |
 | coil_q | 9.9 to 10.1 | 9.999 | 9.999 | 9.999 | CI run, coil | the coil's pi model |
-| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run 2541474, prescaler | extracted prescaler |
-| prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run 2541474, prescaler | extracted prescaler |
-| prescaler_order_mc0, _mc1 | met | met | met | met | CI run 2541474, prescaler_order | extracted prescaler |
-| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run 2541474, divider | extracted prescaler, other cells schematic |
-| divider_periods | ≥ 64 | 69 | 68 | 67 | CI run 2541474, divider | extracted prescaler, other cells schematic |
+| prescaler_div4, _div5 (1.14 V, 125 °C) | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, prescaler | extracted prescaler |
+| prescaler_periods | ≥ 64 | 66 | 66 | 66 | CI run, prescaler | extracted prescaler |
+| prescaler_order_mc0, _mc1 | met | met | met | met | CI run, prescaler_order | extracted prescaler |
+| divider_n32, _n31 | 0 errors | 0, 0 | 0, 0 | 0, 0 | CI run, divider | extracted prescaler, other cells schematic |
+| divider_periods | ≥ 64 | 68 | 68 | 67 | CI run, divider | extracted prescaler, other cells schematic |
 | loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
-| jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 491 | 675 | 384 fs | CI run, model | model |
-| supply_dj | ≤ 8 ps | 5.40 | 9.26 | 3.43 ps | CI run, model | model; not met at slow, pending |
-| lock_time, power-up, start and band search | ≤ 25 µs | 16.7 | 17.8 | 16.2 µs | CI run of 55854c6, model with the start bench's start | model |
-| lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 21.9 | 22.8 ps | CI run of 55854c6, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
-| lock_frequency | ≤ 20 ppm | 0.90 | 1.52 | 0.06 ppm | CI run of 55854c6, loop (settling run) | as above |
+| jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 492 | 677 | 384 fs | CI run, model | model |
+| supply_dj | ≤ 8 ps | 5.39 | 9.09 | 3.63 ps | CI run, model | model; not met at slow, pending |
+| lock_time, power-up, start and band search | ≤ 25 µs | 16.7 | 17.8 | 16.2 µs | CI run, model with the start bench's start | model |
+| lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 22.2 | 22.8 ps | CI run, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
+| lock_frequency | ≤ 20 ppm | 0.90 | 2.23 | 0.07 ppm | CI run, loop (settling run) | as above |
 | lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
-| model_agreement | ≤ 20 % | 4.22 | 1.82 | 4.78 % | CI run of 55854c6, loop | model against the settling run, one fitted oscillator on both sides |
+| model_agreement | ≤ 20 % | 4.22 | 1.83 | 4.78 % | CI run, loop | model against the settling run, one fitted oscillator on both sides |
 | lock_cycles_count | 0 | 0 | 0 | 0 | CI run, loop (cycle run) | whole loop on transistors |
-| lock_cycles_correction | 1 | 1 | 1 | 1 | CI run of 55854c6, loop (cycle run) | whole loop on transistors |
-| lock_n31 | ≤ 50 ps | 23.8 ps | | | CI run of 55854c6, loop_n31 | as lock_typical |
+| lock_cycles_correction | 1 | 1 | 1 | 1 | CI run, loop (cycle run) | whole loop on transistors |
+| lock_n31 | ≤ 50 ps | 23.8 ps | | | CI run, loop_n31 | as lock_typical |
 | power (row at tt only) | ≤ 36 mW | 15.1 mW | | | CI run, loop (cycle run) | whole loop on transistors |
+| ref_spur, ref_spur_stretch (30 samples with mismatch at tt) | ≤ -42, ≤ -45 dBc | -65.4 (worst of 30, best -76.2) | | | CI run, spur | bias, PFD, pump and filter on transistors, phase-domain oscillator with its gain measured in each sample |
 | clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | CI run, buffer | schematic |
 | clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | CI run, buffer | schematic |
 | bias_startup | met | met | met | met | CI run, bias | schematic |
-| logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 191, 1 | | | CI run, logic | RTL around the real-number models |
+| logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 271, 1 | | | CI run, logic | RTL around the real-number models |
 | logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
-| logic_route, logic_drc, logic_lvs | 0, 0, 0 | 0, 0, 0 | | | signoff sim of 1a4ae3d, logic_flow | routed logic |
-| logic_setup, logic_hold (slow and fast Liberty) | ≥ 0 ns | 3.46, 0.11 ns | | | signoff sim of 1a4ae3d, logic_flow | routed logic, extracted |
-| ref_spur, ref_spur_stretch (30 samples with mismatch at tt) | ≤ -42, ≤ -45 dBc | -65.3 (worst of 30) | -67.0 | -69.5 dBc | hand runs of the spur bench at 456bf40 ('Phase detector, charge pump and lock detector', section Reference spur), slow and fast without mismatch | bias, PFD, pump and filter on transistors, phase-domain oscillator with its measured gain |
+| logic_route, logic_drc, logic_lvs | 0, 0, 0 | 0, 0, 0 | | | CI run, logic_flow | routed logic |
+| logic_setup, logic_hold (slow and fast Liberty, 5 % derate) | ≥ 0 ns | 3.46, 0.11 ns | | | CI run, logic_flow | routed logic, the flow's extraction |
 
-The three planted faults (nand_input_swapped, gray_capture_rising_edge and lf_r1_doubled, which
-doubles the filter's R1 and must fail loop_bandwidth_high) were caught in the CI run.
-model_agreement had 1.8 points of margin at tt in the run of 85798f2. The loop model now takes the
-settling run's own oscillator, and the figure is 2.94 to 4.30 % (note 'Loop bench: model agreement
-closer to its limit with the measured vctrl load'). The oscillator bench now undoes the trapezoidal rule's
-frequency warping, which raised its frequencies by 2 to 3 MHz from the earlier runs (note
-'Oscillator bench: CPU time'). The datasheet (doc/datasheet.md) has more figures of each block,
-doc/corners.md the runs at the corner crossings and temperature ends, and doc/design_review.rst the
-review findings with their status. The oscillator's bands at tt are drawn in
-doc/img/tuning_tt.png (tools/plot_tuning.py), and the lock transient of the settling run at tt in
-doc/img/lock_transient.png (tools/plot_lock.py); both plots come from runs of an earlier revision
-of the cells and are not redrawn from the CI run.
+The spur bench's hand runs at slow and fast without mismatch gave -67.0 and -69.5 dBc (doc/pump.md,
+section Reference spur).
+
+The four planted faults (nand_input_swapped, gray_capture_rising_edge, divider_hold_ignored and
+lf_r1_doubled, which doubles the filter's R1 and must fail loop_bandwidth_high) are run by
+`signoff run` in every CI run. The datasheet (doc/datasheet.md) gives every row at every corner
+with its source and the plots, doc/corners.md the runs at the corner crossings and temperature
+ends, and doc/design_review.rst the review findings with their status.
 
 ## Sign-off cost
 
@@ -152,7 +145,7 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everyt
 on the pending list.
 
 On a fresh machine, this runs the loop at tt, prints its figures and writes the lock transient to
-doc/img/lock_transient.png:
+build/lock_transient_tt.png:
 
     pip install -r requirements.txt && make loop
 
@@ -166,7 +159,12 @@ cell, the development bench that closed the loop first. Every target that runs a
 sign-off builds what it reads first: the netlists and, since signoff/pll.toml simulates the
 prescaler from its extracted layout, the layout too. `make layout` draws the prescaler into
 build/layout/prescaler.gds, `make layout-plot` writes its PNG with KLayout's Python module, and
-`make prescaler-speed` sweeps its input frequency at the slow corner. CI runs .ci/run, which
+`make prescaler-speed` sweeps its input frequency at the slow corner. `make flow` runs the logic's
+OpenROAD flow with the kit's KLayout DRC and LVS (doc/logic.md, section Physical flow), which needs
+OpenROAD-flow-scripts in $FLOW_HOME, Yosys, OpenROAD and KLayout's Python module in $PYTHON_EXE.
+`make crossings` runs the block benches at the four corner crossings (doc/corners.md).
+After a `make signoff`, `make datasheet RUN="..."` writes doc/datasheet.md from signoff's tables,
+and `make plots` redraws the datasheet's plots from the run's bench folders. CI runs .ci/run, which
 installs what it uses, runs `make test`, prints signoff/pending and runs `make signoff`, so a target
 that misses one of its inputs fails CI as it would fail you.
 

@@ -61,8 +61,10 @@ are given in the block documents.
 
 ## Plots
 
-Every plot below is made by `make plots` (tools/plot_tuning.py, plot_lock.py, plot_noise.py and
-plot_layout.py) from the bench folders of the clean-clone CI run of 55854c6 (2026-12-24) at tt.
+The first four plots below are made by `make plots` (tools/plot_tuning.py, plot_lock.py,
+plot_noise.py and plot_layout.py) from the bench folders of the clean-clone CI run of 55854c6
+(2026-12-24) at tt. The cells that they show are unchanged since, except the pump's trim
+mirrors (doc/pump.md), which leave the pump's currents within 0.1 %.
 
 The oscillator's bands at -40 °C (solid) and 125 °C (dashed) come from the schematic (oscillator
 bench at tt, its runs at both temperature ends). The shaded strip is the range that the N = 31 and
@@ -91,5 +93,8 @@ which is unchanged since 55854c6. Its figures above come from this layout after 
 
 ![prescaler layout](img/prescaler_layout.png)
 
-The logic's routed layout is not shown because its flow is not built yet. `make plots` draws it to
-doc/img/logic_layout.png once build/flow/logic.gds exists.
+The logic's routed layout is drawn from the GDS of the logic_flow run of 1a4ae3d (2026-12-24), by
+`make flow-plot`. The CI run of d327f48 routed the same RTL with the same settings and gave the same
+figures.
+
+![logic layout](img/logic_layout.png)
