@@ -64,3 +64,17 @@ def test_unmet_row_off_pending_fails(tmp_path):
     (folder / "values.csv").write_text(text)
     with pytest.raises(datasheet.SheetError, match="unmet"):
         sheet(folder)
+
+
+@pytest.mark.parametrize("order", [(-50.0, -60.0), (-60.0, -50.0)])
+def test_worst_sample_judged(tmp_path, order):
+    print(f"mismatch samples {order} fold into tt, and the worst is judged")
+    path = tmp_path / "values.csv"
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"spur,tt sample {index},{value},dBc,schematic" for index, value in enumerate(order, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+    values = datasheet.read_values(path)
+    assert values == {"spur": {"tt": list(order)}}
+    row = datasheet.Row(config="pll", name="spur", bench="spur", figure="spur.dbc", about="", unit="dBc",
+                        least=None, most=-42.0, stretch=False, corners=["tt"], conditions=[""], samples=2)
+    assert datasheet.judged(row, values["spur"]["tt"]) == -50.0

@@ -55,6 +55,7 @@ class Row:
     stretch: bool
     corners: list
     conditions: list
+    samples: int = 0
     values: dict = field(default_factory=dict)
     signoff_status: str = ""
 
@@ -83,7 +84,8 @@ def read_limits(path, config):
             specs.append(Row(
                 config=config, name=spec["name"], bench=bench, figure=spec["figure"], about=spec["about"], unit=spec.get("unit", ""),
                 least=spec.get("min"), most=spec.get("max"), stretch=spec.get("stretch", False),
-                corners=spec.get("corners", list(CORNERS)), conditions=conditions))
+                corners=spec.get("corners", ["tt"] if spec.get("samples") else list(CORNERS)),
+                conditions=conditions, samples=spec.get("samples", 0)))
         except (KeyError, AttributeError) as error:
             raise SheetError(f"{path}: a spec row lacks {error}") from None
     return specs
@@ -96,6 +98,9 @@ def condition_list(at):
     for key, values in lists:
         found = [f"{before} {key}={value:g}".strip() for before in found for value in values]
     return found
+
+
+SAMPLE = re.compile(r" sample \d+$")
 
 
 def read_values(path):
@@ -113,7 +118,9 @@ def read_values(path):
                     raise SheetError(f"{path}:{number}: garbled value {line['value']!r}") from None
                 if not math.isfinite(value) or not line["where"]:
                     raise SheetError(f"{path}:{number}: garbled line")
-                values.setdefault(line["row"], {}).setdefault(line["where"], []).append(value)
+                # fold mismatch samples into their corner, so that the worst one is judged
+                where = SAMPLE.sub("", line["where"])
+                values.setdefault(line["row"], {}).setdefault(where, []).append(value)
     except OSError as error:
         raise SheetError(f"cannot read {path}: {error.strerror}") from None
     return values
@@ -227,6 +234,8 @@ def sheet_rows(rows, pending):
         reason = reason_for(row, rows, pending)
         for condition in row.conditions:
             label = row.name + (f" at {condition_text(condition)}" if condition else "")
+            if row.samples:
+                label += f" (worst of {row.samples} mismatch samples)"
             if row.stretch:
                 label += " (stretch)"
             cells, missed = [], []

@@ -123,18 +123,15 @@ ends, and doc/design_review.rst the review findings with their status.
 
 ## Sign-off cost
 
-The clean-clone CI run of commit 55854c6 (empty HOME, 8 cores, 2026-12-24) took 55.7 minutes of
-wall time and 378 CPU minutes (376.5 user and 1.6 sys, from `time`), against 86 minutes and 521 CPU
-minutes for the same run of 599a2c2 before the repairs of that day (KLU for every transient but the
-bias deck, the divider's rows first in the lock, note 'CI cost above its aim'). Its
-`signoff run signoff/pll.toml` ended SIGNOFF OPEN with 34 of 41 rows met at every corner (the misses
-are supply_dj at slow, 9.09 ps, and the rows of the flow and the spur bench, all on the pending list)
-and four of four faults caught; signoff/prescaler.toml ended SIGNOFF PASS. The loop bench took 42.7,
-44.4 and 46.7 CPU minutes at tt, slow and fast (67 to 69 before), the divider 19.5 to 21.0 a corner,
-loop_n31 21.2. The aim of 300 CPU minutes is still missed, so a 2-core machine would need about three
-hours (pending item ci-cost). In that run lock_cycles_correction was met at tt, slow and fast, and
-lock_time, which now adds the oscillator's measured start after power-up, was 16.7, 17.8 and
-16.2 µs at tt, slow and fast.
+The clean-clone CI run of commit d327f48 (empty HOME, 8 cores, 2026-12-24) took 69.2 minutes of
+wall time and 469 CPU minutes (466.6 user and 2.3 sys, from `time`). Its `signoff run
+signoff/pll.toml` ended SIGNOFF OPEN with 40 of 41 rows met at every corner (the miss is supply_dj
+at slow, 9.09 ps, on the pending list) and four of four faults caught, and signoff/prescaler.toml
+ended SIGNOFF PASS. The loop bench took 43.1, 52.6 and 49.0 CPU minutes at tt, slow and fast,
+loop_n31 20.1, the divider 20.1 to 22.3 a corner, the logic's flow 7.1, and the spur bench about
+1.5 CPU minutes for each of its 30 samples. The run of 55854c6 before the flow and the spur bench
+took 55.7 minutes and 378 CPU minutes. The aim of 300 CPU minutes is missed, and a 2-core machine
+would need about four hours (pending item ci-cost).
 
 ## Tools
 

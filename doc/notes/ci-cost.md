@@ -88,6 +88,11 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    The clean-clone CI run of commit 55854c6 on 2026-12-24 then took 55.7 minutes and 378 CPU
    minutes, against 86 and 521 for 599a2c2, with the loop bench at 43 to 47 CPU minutes a corner.
 
+7. The logic's OpenROAD flow (7.1 CPU minutes with its DRC and LVS) and the spur bench (30
+   mismatch samples at tt, about 1.5 CPU minutes each) were added. The clean-clone CI run of commit
+   d327f48 on 2026-12-24 took 69.2 minutes and 469 CPU minutes. The spur samples run last, since the
+   lock lists their rows last, and add about 6 minutes of wall time on 8 cores.
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
