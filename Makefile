@@ -66,7 +66,7 @@ flow:
 # doc/img/logic_layout.png is written by tools/plot_layout.py from the routed logic
 flow-plot:
 	@test -s $(LOGIC_GDS) || $(MAKE) flow
-	$(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 900
+	$(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 700
 
 # each block's shortest bench at the four corner crossings, outside CI, every bench run to its end
 CROSSINGS := slow_cold,fast_hot_low,slow_best_passives,fast_worst_passives
@@ -101,7 +101,7 @@ plots: build/layout/prescaler.gds
 	$(PYTHON) tools/plot_noise.py $(MODEL_RUN) doc/img/phase_noise.png
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/prescaler.gds doc/img/prescaler_layout.png --width 1000
 	@if [ -f $(LOGIC_GDS) ]; then \
-	  $(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 1000; \
+	  $(PYTHON_EXE) tools/plot_layout.py $(LOGIC_GDS) doc/img/logic_layout.png --width 700; \
 	else echo "plots: $(LOGIC_GDS) is not built, so the logic's layout is left out"; fi
 
 clean:

@@ -114,7 +114,7 @@ Where one corner gives several values (N = 31 and N = 32), the one judged agains
 
 | row | reason |
 |---|---|
-| supply_dj | 9.09 ps at slow against 8 (5.39 tt, 3.62 fast, met there, CI run of 2541474 on 2026-12-23; 9.26 in the run of 85798f2): with the CML retime built (the third attempt) the divider chain still moves -0.225 ps/mV at slow against its 0.08 budget, in its CML-to-CMOS stage and div inverter (notes 'Supply ripple jitter above its limit' and 'CML retime: the div edge still moves with the supply at slow') |
+| supply_dj | 9.09 ps at slow against 8 (5.39 tt, 3.63 fast, met there, CI runs of 2541474 on 2026-12-23 and of d327f48 on 2026-12-24; 9.26 in the run of 85798f2): with the CML retime built (the third attempt) the divider chain still moves -0.225 ps/mV at slow against its 0.08 budget, in its CML-to-CMOS stage and div inverter (notes 'Supply ripple jitter above its limit' and 'CML retime: the div edge still moves with the supply at slow') |
 
 ## Plots
 
@@ -150,8 +150,7 @@ which is unchanged since 55854c6. Its figures above come from this layout after 
 
 ![prescaler layout](img/prescaler_layout.png)
 
-The logic's routed layout is drawn from the GDS of the logic_flow run of 1a4ae3d (2026-12-24), by
-`make flow-plot`. The CI run of d327f48 routed the same RTL with the same settings and gave the same
-figures.
+The logic's routed layout is drawn by tools/plot_layout.py (`make flow-plot`) from the GDS of the
+logic_flow bench in the clean-clone CI run of d327f48 (2026-12-24), whose rows it gave.
 
 ![logic layout](img/logic_layout.png)

@@ -93,8 +93,7 @@ which is unchanged since 55854c6. Its figures above come from this layout after 
 
 ![prescaler layout](img/prescaler_layout.png)
 
-The logic's routed layout is drawn from the GDS of the logic_flow run of 1a4ae3d (2026-12-24), by
-`make flow-plot`. The CI run of d327f48 routed the same RTL with the same settings and gave the same
-figures.
+The logic's routed layout is drawn by tools/plot_layout.py (`make flow-plot`) from the GDS of the
+logic_flow bench in the clean-clone CI run of d327f48 (2026-12-24), whose rows it gave.
 
 ![logic layout](img/logic_layout.png)

@@ -418,8 +418,9 @@ on 2 cores, as the script's own wall_minutes and cpu_minutes give them.
 
 ![Routed logic](img/logic_layout.png)
 
-The image shows the routed layout of that run (237 µm square with its power ring), drawn by
-`make flow-plot`.
+The image shows the routed layout (237 µm square with its power ring) of the logic_flow bench in
+the clean-clone CI run of d327f48 (2026-12-24), which gave the same figures in 9.3 minutes of wall
+time and 7.1 minutes of CPU on a loaded machine. It is drawn by `make flow-plot`.
 
 ## Limits of the model
 
