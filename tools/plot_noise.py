@@ -76,7 +76,6 @@ def main():
     # output timing density of each group, as single-sideband phase noise
     # stay inside the span where the sources are given
     grid = np.geomspace(budget.JITTER_BAND[0] / 2, budget.JITTER_BAND[1] * 2, 400)
-    inside = np.geomspace(*budget.JITTER_BAND, 400)
     density = {name: budget.output_timing(loop, carrier, source, grid) for name, source in sources.items()}
     density["bias"] = density.pop("bias_oscillator") + density.pop("bias_pump")
     scale = (2 * np.pi * carrier) ** 2 / 2
@@ -89,7 +88,7 @@ def main():
     summed = sum(density[name] for name in GROUPS)
     axes.semilogx(grid, 10 * np.log10(summed * scale), "k", linewidth=1.4,
                   label=f"total ({np.sqrt(budget.integrate(grid, summed)) * 1e15:.0f} fs)")
-    axes.axvspan(inside[0], inside[-1], color="gray", alpha=0.12)
+    axes.axvspan(*budget.JITTER_BAND, color="gray", alpha=0.12)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"phase noise by source at {options.corner}, {label}, estimate", fontsize=9)

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from .loop import offsets
 from .waves import MeasureError, column, crossings, edges, read, run_file, supply, unwarped
 
 FREF = 62.5e6
@@ -115,10 +116,7 @@ def static_offset(time, ref, div, vdd, start, fref=FREF):
     refs = refs[refs >= start]
     if refs.size < 2 or divs.size < 2:
         raise MeasureError("too few ref or div edges in the reading window")
-    nearest = divs[np.clip(np.searchsorted(divs, refs), 1, divs.size - 1) - 1]
-    later = divs[np.clip(np.searchsorted(divs, refs), 0, divs.size - 1)]
-    nearest = np.where(np.abs(later - refs) < np.abs(nearest - refs), later, nearest)
-    error = refs - nearest
+    error = -offsets(refs, divs)
     if np.max(np.abs(error)) > 0.25 / fref:
         raise MeasureError(f"div is {np.max(np.abs(error)) * 1e9:.2f} ns from ref, so the loop is not locked")
     return float(np.mean(error)), float(np.ptp(error))
