@@ -130,7 +130,11 @@ at slow, 9.09 ps, on the pending list) and four of four faults caught, and signo
 ended SIGNOFF PASS. The loop bench took 43.1, 52.6 and 49.0 CPU minutes at tt, slow and fast,
 loop_n31 20.1, the divider 20.1 to 22.3 a corner, the logic's flow 7.1, and the spur bench about
 1.5 CPU minutes for each of its 30 samples. The run of 55854c6 before the flow and the spur bench
-took 55.7 minutes and 378 CPU minutes. The aim of 300 CPU minutes is missed, and a 2-core machine
+took 55.7 minutes and 378 CPU minutes. Of the 91 CPU minutes more, the two new benches account for
+about 53 (spur 46, logic_flow 7). The loop bench took 11 more than in that run over its three
+corners and the divider about 4, with no change to either bench, since a run's CPU time grows with
+the machine's load (note 'CI cost above its aim'). The remaining 23 or so were not traced to a
+bench. The aim of 300 CPU minutes is missed, and a 2-core machine
 would need about four hours (pending item ci-cost).
 
 ## Tools
