@@ -132,7 +132,8 @@ loop_n31 20.1, the divider 20.1 to 22.3 a corner, the logic's flow 7.1, and the 
 1.5 CPU minutes for each of its 30 samples. The run of 55854c6 before the flow and the spur bench
 took 55.7 minutes and 378 CPU minutes. Of the 91 CPU minutes more, the two new benches account for
 about 53 (spur 46, logic_flow 7). The loop bench took 11 more than in that run over its three
-corners and the divider about 4, with no change to either bench, since a run's CPU time grows with
+corners and the divider about 4, with no change to either bench's decks (the loop's only changed cell is
+the pump, whose trim mirrors were widened), and a run's CPU time grows with
 the machine's load (note 'CI cost above its aim'). The remaining 23 or so were not traced to a
 bench. The aim of 300 CPU minutes is missed, and a 2-core machine
 would need about four hours (pending item ci-cost).
