@@ -292,5 +292,6 @@ vctrl load').
 | doc/ | block documents, the design review and notes on each design failure |
 | tests/ | tests of the measurement code, and the planted faults |
 | rtl/ | the logic, synthesisable SystemVerilog |
+| flow/ | the logic's OpenROAD flow settings, constraints and run script |
 | model/ | the real-number models and the loop budget |
-| tools/ | the schematic drawing tool and the plots |
+| tools/ | the schematic drawing tool, the datasheet generator and the plots |
