@@ -103,8 +103,7 @@ def test_gain_cancels_drift():
     time, columns = tank_run(KVCO, 0.57, 0.63)
     found = spur.gain(time, columns, 0.57, 0.63, 32 * FREF)
     assert found["kvco"] == pytest.approx(KVCO, rel=0.02)
-    apart = sum(spur.LATE) / 2 - sum(spur.EARLY) / 2
-    assert found["drift"] == pytest.approx(20e6 * apart / time[-1], rel=0.05)
+    assert found["drift"] == pytest.approx(20e6 * 24e-9 / time[-1], rel=0.05)
 
 
 def test_lock_voltage_of_a_steady_oscillator():

@@ -12,11 +12,10 @@ RATIO = 32
 POINTS_PER_PERIOD = 200
 LEAST_CYCLES = 8
 
-# Gain runs: both oscillators swap control voltages at 24 ns. Each is read over 14 ns before the
-# swap and 7 ns after it, once the step has settled for 10 ns. The late reading is the shorter
-# because the gain deck ends with it, and a 14 ns reading moved the gain by less than 0.1 dB.
+# gain runs: both oscillators swap control voltages at 24 ns, and each is read over 14 ns before
+# and after, once the step has settled for 10 ns
 EARLY = (10e-9, 24e-9)
-LATE = (34e-9, 41e-9)
+LATE = (34e-9, 48e-9)
 
 # loop run: the ripple is read over the last 32 reference cycles, in two halves, and the larger
 # half is reported, so a loop that has not settled reads worse and not better
