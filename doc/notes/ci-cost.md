@@ -93,6 +93,85 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
    d327f48 on 2026-12-24 took 69.2 minutes and 469 CPU minutes. The spur samples run last, since the
    lock lists their rows last, and add about 6 minutes of wall time on 8 cores.
 
+8. The CPU minutes of the CI run of d327f48 were attributed by bench from the command benches'
+   bench_cpu_minutes. For the deck benches, which run one ngspice each, the wall time between the
+   run's start and its log is given, which is an upper bound. The logic bench's figure is the sum
+   of its cases' times, since its cases run one after another.
+
+   | bench | tt | slow | fast | CPU minutes |
+   |---|---|---|---|---|
+   | loop | 43.1 | 52.6 | 49.0 | 144.7 |
+   | divider | 21.5 | 20.4 | 22.3 | 64.2 |
+   | model | 20.2 | 22.1 | 20.1 | 62.4 |
+   | spur, 30 samples at tt | 1.30 to 1.77 each | | | 43.6 |
+   | fault lf_r1_doubled, model_loop's six runs again | 5.8, 5.2 | 5.9, 5.5 | 6.7, 6.5 | 35.6 |
+   | model_loop, at -40 and 125 °C | 6.4, 5.7 | 5.0, 4.7 | 5.8, 5.4 | 33.0 |
+   | loop_n31 | 20.1 | | | 20.1 |
+   | vco, wall time | 13.9 | 10.1 | 10.2 | at most 34.2 |
+   | logic and the two logic faults | | | | about 16.2 |
+   | logic_flow | | | | 7.1 |
+   | prescaler, prescaler_order and its fault, buffer, bias, coil, the tests and the builds | | | | about 8, by difference |
+
+   The fault lf_r1_doubled costs as much as model_loop itself, because a fault reruns its row at
+   every condition and loop_bandwidth_high is read at six. Every other row that reads the filter
+   (phase margin, jitter, the lock rows) sits on a bench that costs as much or more, so the fault
+   was left as it is.
+
+   The spur bench was timed by hand, one sample at a time, on 2026-12-24 at commit e21bc1c on a
+   machine shared with other runs (load about 4.5):
+   `signoff sim signoff/pll.toml spur --corner tt --samples 2 -j 1 --out build/sp0`. Samples 1 and
+   2 gave the same figures as the CI run of d327f48 (sample 1 -67.2074 dBc, sample 2 -69.4218 dBc)
+   and took 1.47 and 1.59 CPU minutes, of which the gain deck took 20 and 18 s of wall time and the
+   loop deck 68 and 78 s. ngspice's own counts for sample 1, rerun from the CI run's decks, show where
+   the time goes:
+
+   | deck | simulated | time points | iterations | CPU s |
+   |---|---|---|---|---|
+   | gain, two oscillators | 48.5 ns | 4,891 at the fixed 10 ps step | 15,520 | 24.3 |
+   | loop, bias, PFD, pump and filter | 900 ns | 18,118 at the 50 ps largest step | 49,626 | 84.7 |
+
+   The loop deck's step is held at its largest value almost throughout, so its cost follows the
+   run's length, which the 24 settling and 32 read cycles fix. Three ways to cut the gain runs were
+   tried or weighed, and none was kept:
+
+   - Swapping at 16 ns and reading from 6 to 16 ns and from 22 to 32 ns (stop at 32.5 ns), run by
+     hand on the CI run's gain decks, took 16.9 s of CPU for sample 1 against 21.1 s for the
+     bench's 48.5 ns. The gain moved by -0.24 to
+     -0.57 dB over samples 1, 14, 18, 26 and 29. Each copy still drifts by 2 to 3 MHz between 6
+     and 24 ns, and the two copies do not drift alike, so the swap cancels only part of it.
+   - Reading the late window from 34 to 41 ns only and stopping at 41.5 ns (commit d30684e, reverted
+     in 0972eb5) changes nothing before 41.5 ns. Applied to the CI run's waveforms of all 30
+     samples, it moved the gain by -0.027 to -0.091 dB and the lock voltage by at most 0.33 mV. The
+     bench was then rerun (`signoff sim signoff/pll.toml spur --corner tt -j 1 --out build/sp1`,
+     stopped after 10 samples). The spur moved by -0.70 to +0.41 dB against the CI run on the same
+     seeds, sample 5 from -73.84 to -74.54 dBc, because its ripple fell from 257 to 238 µV. The
+     samples that have not settled within the read cycles follow their start that closely. The
+     saving would have been about 3 s of CPU a sample (1.5 CPU minutes a run), below the noise of
+     the bench's own CPU figure on a shared machine (1.94 and 2.00 CPU minutes for samples 1 and 2
+     at a higher load than the first timing).
+   - One gain for the corner in place of each sample's would move the spur by up to 1.0 dB, since
+     the sample gains span -101.2 to -87.7 MHz/V. It would also be a stored figure that no longer
+     follows the oscillator.
+
+   Replacing the loop deck's bias block (163 instances) by its operating-point outputs would have
+   cut that deck more. It was not tried, because the kit's mismatch parameters are agauss draws
+   taken in netlist order from the sample's seed. Without the bias the pump and detector are
+   expected to draw other values, and no sample could then be compared with its earlier figure.
+
+   Lowering --jobs of model and model_loop from 2 to 1 was weighed against the CI run's own
+   figures and not made. The spur samples ran while model and vco still held about 11 ngspice runs
+   on the 8 cores (from the times of the bench folders) and took 1.30 to 1.77 CPU minutes each.
+   Samples 1 and 2, run one at a time by hand on the same seeds, took 1.47 and 1.59, so no load
+   penalty larger than the timing's noise shows in that run. model_loop's six runs took 33.0 CPU
+   minutes while the loop benches ran and 35.6 in the fault's rerun at a lighter load (with R1
+   doubled). A lower --jobs would lengthen those benches' chains for a saving that these runs do
+   not show. This work had one core, so the two settings could not be compared side by side, which
+   needs a whole CI run.
+
+   No bench's cost falls with this entry. The spur bench's cost is set by its loop deck, whose
+   length the row's read and settling cycles fix, and the largest terms remain the loop, divider
+   and model benches above.
+
 ## What stands in the way
 
 Every row's run is still needed at every corner the specification names, and the largest terms
@@ -112,4 +191,6 @@ the work. The next lever is fewer runs at once: signoff starts one command bench
 bench starts three or four ngspice runs, so lower --jobs in the benches that are not on the loop
 bench's path (divider, model, model_loop) would cut the oversubscription, at some cost in wall
 time, which the loop bench's chain of about 60 minutes sets anyway.
+The run of d327f48 shows no such penalty larger than the timing's noise (eighth attempt), so
+this lever needs a whole CI run with the lower settings before it is taken.
 
