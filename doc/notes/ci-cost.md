@@ -155,8 +155,10 @@ placed side by side), and 3,801 s and 439 CPU minutes on commit 85798f2 the same
 
    Replacing the loop deck's bias block (163 instances) by its operating-point outputs would have
    cut that deck more. It was not tried, because the kit's mismatch parameters are agauss draws
-   taken in netlist order from the sample's seed. Without the bias the pump and detector are
-   expected to draw other values, and no sample could then be compared with its earlier figure.
+   taken in netlist order from the sample's seed. In a hand-run deck of two transistors at sample
+   1's header, one transistor placed ahead of them gave the first the draw that the second had
+   before. Without the bias the pump and detector would draw other values, and no sample could
+   then be compared with its earlier figure.
 
    Lowering --jobs of model and model_loop from 2 to 1 was weighed against the CI run's own
    figures and not made. The spur samples ran while model and vco still held about 11 ngspice runs
