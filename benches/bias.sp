@@ -3,7 +3,7 @@
 * supply: 100 ns ramp, off, then 100 us ramp, through a few ohms of rppd
 Vramp sup 0 PWL(0 0 100n {vdd} 3u {vdd} 3.1u 0 8u 0 108u {vdd} 124u {vdd})
 XRsup sup vdd 0 rppd w=10e-6 l=0.2e-6 m=1 b=0
-Xbias vdd presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias vdd presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 
 * consumer diodes on their own supply
 Vload vl 0 {vdd}
@@ -79,6 +79,8 @@ echo "vtail_ua = $&vtail_ua"
 echo "ibuf_ua = $&ibuf_ua"
 meas tran vtemp_v avg v(vtemp) from=111u to=112u
 echo "vtemp_v = $&vtemp_v"
+meas tran vth_v avg v(vth) from=111u to=112u
+echo "vth_v = $&vth_v"
 
 * vpre after the fast ramp, within 5 %
 meas tran vpre_end find v(vpre) at=2.9u
@@ -153,15 +155,18 @@ foreach temperature -40 125
   meas tran ir1_end avg i(vr1) from=2.8u to=2.9u
   meas tran vtemp_end avg v(vtemp) from=2.8u to=2.9u
   meas tran itail_end avg i(vi_tail) from=2.8u to=2.9u
+  meas tran vth_end avg v(vth) from=2.8u to=2.9u
   let product = -iref_end * 0.5 / ir1_end
   let tail_ua = itail_end * 1e6
   echo "bias at $temperature C: icp_r1 $&product V, vtemp $&vtemp_end V, vtail $&tail_ua uA"
   if $temperature < 0
     echo "icp_r1_cold_v = $&product"
     echo "vtemp_cold_v = $&vtemp_end"
+    echo "vth_cold_v = $&vth_end"
   else
     echo "icp_r1_hot_v = $&product"
     echo "vtemp_hot_v = $&vtemp_end"
+    echo "vth_hot_v = $&vth_end"
   end
 end
 .endc

@@ -212,7 +212,7 @@ def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=T
         "\n".join(f"Xband{bit} band{bit} vdd 0 level value={value}" for bit, value in zip((3, 2, 1, 0), bits)),
         instance(setup, "bias", "bias", {"en": "en", "presel1": "presel1", "presel0": "presel0", "iref_cp": "iref_cp",
                                          "vtail": "vtail", "ibuf": "ibuf", "idiv": "idiv", "vtemp": "vtemp", "vpre": "vpre",
-                                         "vdd": "vdd", "vss": "0"}),
+                                         "vth": "vth", "vdd": "vdd", "vss": "0"}),
         "Viref iref_load iref_cp 0\nRiref vdd iref_load 2k",
         instance(setup, "vco", "vco", {"lp": "lp", "ln": "ln", "vctrl": "vctrl", "vtail": "vtail", "vtemp": "vtemp",
                                        "en": "en", "vdd": "vdd", "vss": "0"}),
@@ -576,7 +576,7 @@ def preset_levels(setup):
             instance(setup, f"bias_{name}", "bias", {
                 "en": f"en_{name}", "presel1": f"p1_{name}", "presel0": f"p0_{name}", "iref_cp": f"iref_{name}",
                 "vtail": f"vtail_{name}", "ibuf": f"ibuf_{name}", "idiv": f"idiv_{name}", "vtemp": f"vtemp_{name}",
-                "vpre": f"vpre_{name}", "vdd": "vdd", "vss": "0"}),
+                "vpre": f"vpre_{name}", "vth": f"vth_{name}", "vdd": "vdd", "vss": "0"}),
             f"Riref_{name} vdd iref_{name} 2k\nRtail_{name} vdd vtail_{name} 3k",
             f"Ribuf_{name} vdd ibuf_{name} 5k\nRidiv_{name} vdd idiv_{name} 5k",
             # the filter's 57 pF reaches vpre only through the preset switches; at dc it is open
@@ -617,7 +617,7 @@ def pump_copy(setup, name, hold, up=0, dn=0, switches=None):
         instance(setup, f"bias_{name}", "bias", {
             "en": f"en_{name}", "presel1": "0", "presel0": "0", "iref_cp": f"iref_{name}", "vtail": f"vtail_{name}",
             "ibuf": f"ibuf_{name}", "idiv": f"idiv_{name}", "vtemp": f"vtemp_{name}", "vpre": f"vpre_{name}",
-            "vdd": "vdd", "vss": "0"}),
+            "vth": f"vth_{name}", "vdd": "vdd", "vss": "0"}),
         f"Rtail_{name} vdd vtail_{name} 3k\nRibuf_{name} vdd ibuf_{name} 5k\nRidiv_{name} vdd idiv_{name} 5k\nRpre_{name} vpre_{name} 0 1e9",
         instance(setup, f"cp_{name}", "cp", nets),
     ])
@@ -1005,7 +1005,7 @@ Vdd vdd 0 {{vdd}}
 {static_bits("Len", ["en", "presel1", "presel0"], [1, 0, 0])}
 {instance(setup, "bias", "bias", {"en": "en", "presel1": "presel1", "presel0": "presel0", "iref_cp": "iref_cp",
                                    "vtail": "vtail", "ibuf": "ibuf", "idiv": "idiv", "vtemp": "vtemp", "vpre": "vpre",
-                                   "vdd": "vdd", "vss": "0"})}
+                                   "vth": "vth", "vdd": "vdd", "vss": "0"})}
 Riref vdd iref_cp 2k
 Rtail vdd vtail 3k
 Rpre vpre 0 1e9

@@ -9,7 +9,7 @@ Xpresel1 presel1 vdd 0 bit level=0
 Xpresel0 presel0 vdd 0 bit level=0
 
 * oscillator with its buffers and their loads
-Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 Xvco lp ln vctrl vtail vtemp en vdd 0 vco
 Xbank lp ln band3 band2 band1 band0 vdd 0 capbank
 Xcoil lp ln 0 coil_pi

@@ -12,7 +12,7 @@ Xref ref vdd 0 clock delay={tref} period={1/fref}
 
 * bias, detector, pump, filter and lock detector on transistors; the oscillator's frequency
 * falls as vctrl rises, so the detector's up drives the pump's down inputs
-Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
 Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd 0 cp
 Xlf pump vctrl mid preset vpre vdd 0 lf

@@ -33,7 +33,7 @@ STARTS = {"power_up": False}
 NETS = {
     "lp": "lp", "ln": "ln", "vctrl": "vctrl", "vtail": "vtail", "vtemp": "vtemp", "en": "en",
     "vdd": "vdd", "vss": "0", "presel1": "low", "presel0": "low", "iref_cp": "iref_cp",
-    "ibuf": "ibuf", "idiv": "idiv", "vpre": "vpre", "vmid": "vpre",
+    "ibuf": "ibuf", "idiv": "idiv", "vpre": "vpre", "vmid": "vpre", "vth": "vth",
 }
 
 

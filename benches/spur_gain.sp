@@ -7,7 +7,7 @@ Xen en vdd 0 bit level=1
 Xband band3 band2 band1 band0 vdd 0 code4 value={band}
 Xpresel1 presel1 vdd 0 bit level=0
 Xpresel0 presel0 vdd 0 bit level=0
-Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 
 * two oscillators that swap control voltages at tswap; each instance carries its own mismatch,
 * so each gain is read within one instance, and the opposite order cancels the start drift

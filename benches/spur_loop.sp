@@ -11,7 +11,7 @@ Xpresel0 presel0 vdd 0 bit level=0
 Xpreset preset vdd 0 bit level=0
 
 * bias, detector, pump and filter on transistors, crossed as at the top level
-Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
 Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd 0 cp
 Xlf pump vctrl mid preset vpre vdd 0 lf

@@ -13,7 +13,7 @@ Xhigh high vdd 0 bit level=1
 Xband band3 band2 band1 band0 vdd 0 code4 value=8
 
 * bias, with the pump's reference diode on iref_cp
-Xbias en low low iref_cp vtail ibuf idiv vtemp vpre vdd 0 bias
+Xbias en low low iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
 Xiref iref_cp iref_cp vdd vdd sg13_lv_pmos w=30u l=0.52u ng=2 m=1
 
 * filter held at vpre by its preset gates, as the sequencer holds it through the band search

@@ -30,7 +30,7 @@ XCbufp lp 0 cparasitic C=15f
 XCbufn ln 0 cparasitic C=15f
 
 * bias block, its other outputs loaded by diodes of their consumers' size
-Xbias en presel presel iref_cp vtail ibuf idiv vtemp vpre vddb 0 bias
+Xbias en presel presel iref_cp vtail ibuf idiv vtemp vpre vth vddb 0 bias
 XMcp iref_cp iref_cp vl vl sg13_lv_pmos w=30u l=0.52u ng=2 m=1
 XMbuf ibuf ibuf vl vl sg13_lv_pmos w=10u l=0.26u ng=1 m=1
 XMdiv idiv idiv vl vl sg13_lv_pmos w=10u l=0.26u ng=1 m=1

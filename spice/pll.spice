@@ -5,7 +5,7 @@
 + vctrl lp ln vdd vss
 
 * bias
-Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vdd vss bias
+Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd vss bias
 
 * detector, pump and filter
 * The oscillator's frequency falls as vctrl rises, so the detector's up drives the pump's down

@@ -29,6 +29,7 @@ sheet.port("ibuf", "inout", at=(1100, 1350))
 sheet.port("idiv", "inout", at=(1100, 1550))
 sheet.port("vtemp", "out", at=(1100, 300))
 sheet.port("vpre", "out", at=(5800, 1500))
+sheet.port("vth", "out", at=(1500, 760))
 sheet.port("vdd", "inout", at=(-500, -420))
 sheet.port("vss", "inout", at=(-500, -380))
 sheet.supply("vdd", "vss")
@@ -69,6 +70,13 @@ resistor(sheet, "Rtf", (1000, 300), "vtr", "vtemp", 0.5, 190, rot=1, note="about
 capacitor(sheet, "Ctf", (1100, 420), "vtemp", "vss", 36.5, note="filter capacitor, 0.24 us with Rtf and Rtp")
 nmos(sheet, "Mo_ibuf", (900, 1350), "ibuf", "nb", "vss", 8, 1, 2, note="50 uA")
 nmos(sheet, "Mo_idiv", (900, 1550), "idiv", "nb", "vss", 8, 1, 2, note="50 uA")
+
+# Place refbuf's threshold: a fourth source into six R1 units
+pmos(sheet, "Mbd", (1300, 600), "vth", "bg", "vdd", 4, 2, 1,
+     note="fourth source as Mba: vth is the flat voltage scaled by six R1 units, never vdd or the core current")
+for index in range(6):
+    resistor(sheet, f"Rth{index}", (1320, 760 + index * STEP), "vth" if index == 0 else f"rth{index}",
+             f"rth{index + 1}" if index < 5 else "vss", *UNIT)
 
 # Place the pump reference: master diode, three sources and the two pnp branches
 with sheet.shift(1500, 0):
@@ -152,7 +160,7 @@ loads = [("Cw1", "enb", "1f"), ("Cw2", "nb", "1f"), ("Cw3", "pb", "1f"), ("Cw4",
          ("Cw12", "at", "1f"), ("Cw13", "aa", "1f"), ("Cw14", "st2", "1f"), ("Cw15", "o1", "1f"),
          ("Cw16", "en", "20f"), ("Cw17", "iref_cp", "20f"), ("Cw18", "vtail", "20f"), ("Cw19", "ibuf", "20f"),
          ("Cw20", "idiv", "20f"), ("Cw30", "presel1", "20f"), ("Cw31", "presel0", "20f"), ("Cw32", "vtemp", "20f"),
-         ("Cw33", "vpre", "20f")]
+         ("Cw33", "vpre", "20f"), ("Cw60", "vth", "20f")]
 inner = ["vtr", "pr1", "pr2", "pr3", "prb", "p0b", "p1b", "sa", "sb", "x3", "x4", "pbc", "xr", "nrc", "xv", "xt",
          "x1", "x2", "nbc", "xc", "vs", "vin", "vo1", "vod", "vz", "vfb"]
 loads += [(f"Cw{34 + index}", net, "1f") for index, net in enumerate(inner)]
