@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean \
-  flow flow-plot datasheet plots crossings
+  flow flow-plot datasheet plots crossings refbuf
 
 all: netlists
 
@@ -70,12 +70,16 @@ flow-plot:
 
 # each block's shortest bench at the four corner crossings, outside CI, every bench run to its end
 CROSSINGS := slow_cold,fast_hot_low,slow_best_passives,fast_worst_passives
-CROSS_BENCHES ?= coil vco bias buffer pump pump_loop lockdet lockdet_slide prescaler prescaler_order divider
+CROSS_BENCHES ?= coil vco bias buffer refbuf pump pump_loop lockdet lockdet_slide prescaler prescaler_order divider
 crossings: netlists layout
 	@status=0; for bench in $(CROSS_BENCHES); do \
 	  echo "== $$bench at the crossings"; \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/cross-$$bench || status=$$?; \
 	done; exit $$status
+
+# reference receiver beside retime at the three corners, outside CI, since no row reads it
+refbuf: netlists
+	signoff sim $(CONFIG) refbuf --corner tt,slow,fast -j 2 --out build/refbuf
 
 # input frequency sweep of the prescaler at slow, extracted and schematic, outside CI
 SPEED := benches/prescaler_speed.toml

@@ -33,10 +33,10 @@ Vref ref 0 pulse(0 {vdd} 4n 100p 100p 7.9n 16n)
 * refbuf's en is low from 30 to 62 ns, and its nbias is held at 0 V from 62 ns. The checks run in
 * the one transient because a second operating point with en low failed at ss and -40 C.
 Vnb_off nb_off 0 pwl(0 0 62n 0 62.1n 1)
-Snb_on nbias nb_rb nb_off 0 pass_on
-Snb_off nb_rb 0 nb_off 0 pass_off
-.model pass_on sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.model pass_off sw vt=0.5 vh=0.1 ron=1e12 roff=1
+Snb_on nbias nb_rb nb_off 0 opens_high
+Snb_off nb_rb 0 nb_off 0 closes_high
+.model closes_high sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.model opens_high sw vt=0.5 vh=0.1 ron=1e12 roff=1
 Xrefbuf ref vth nb_rb rb_en out copy vdd 0 refbuf
 
 * next stages: a PFD clock pin on out and q, lockdet on copy, lockdet and the logic on rcopy
@@ -96,10 +96,11 @@ meas tran t_rb80 when rb_in=$&rb_80 rise=1 from=19.5n
 meas tran t_rb80f when rb_in=$&rb_80 fall=1 from=11.5n
 meas tran t_rb20f when rb_in=$&rb_20 fall=1 from=11.5n
 meas tran t_rt20 when rt_in=$&rt_20 rise=1 from=16n
-meas tran t_rt80 when rt_in=$&rt_80 rise=1 from=t_rt20
+meas tran t_rt80 when rt_in=$&rt_80 rise=1 from=$&t_rt20
 meas tran t_rt80f when rt_in=$&rt_80 fall=1 from=16n
-meas tran t_rt20f when rt_in=$&rt_20 fall=1 from=t_rt80f
-if (t_rb80 > t_rb20) & (t_rt80 > t_rt20) & (t_rb20f > t_rb80f) & (t_rt20f > t_rt80f) & (t_rb20 > 19.5n) & (t_rb80f > 11.5n)
+meas tran t_rt20f when rt_in=$&rt_20 fall=1 from=$&t_rt80f
+* An edge counts only where both swings exceed 0.1 V and each time falls in its window.
+if (rb_top - rb_bottom > 0.2) & (rt_top - rt_bottom > 0.2) & (t_rb80 > t_rb20) & (t_rt80 > t_rt20) & (t_rb20f > t_rb80f) & (t_rt20f > t_rt80f) & (t_rb20 > 19.5n) & (t_rb80 < 22n) & (t_rb80f > 11.5n) & (t_rb20f < 14n)
   let rb_rise_ps = (t_rb80 - t_rb20) * 1e12
   let rt_rise_ps = (t_rt80 - t_rt20) * 1e12
   let rb_fall_ps = (t_rb20f - t_rb80f) * 1e12
@@ -127,10 +128,10 @@ let t_out_rise = 0
 let t_ref_fall = 0
 let t_out_fall = 0
 meas tran t_ref_rise when v(ref)=$&half rise=1 from=19n
-meas tran t_out_rise when v(out)=$&half rise=1 from=t_ref_rise
+meas tran t_out_rise when v(out)=$&half rise=1 from=$&t_ref_rise
 meas tran t_ref_fall when v(ref)=$&half fall=1 from=11n
-meas tran t_out_fall when v(out)=$&half fall=1 from=t_ref_fall
-if (t_out_rise > t_ref_rise) & (t_ref_rise > 19n) & (t_out_fall > t_ref_fall) & (t_ref_fall > 11n)
+meas tran t_out_fall when v(out)=$&half fall=1 from=$&t_ref_fall
+if (t_out_rise > t_ref_rise) & (t_ref_rise > 19n) & (t_out_rise < 22n) & (t_out_fall > t_ref_fall) & (t_ref_fall > 11n) & (t_out_fall < 14n)
   let delay_rise_ps = (t_out_rise - t_ref_rise) * 1e12
   let delay_fall_ps = (t_out_fall - t_ref_fall) * 1e12
   echo "delay_rise_ps = $&delay_rise_ps"
