@@ -47,6 +47,15 @@ vtail used to come from the constant-gm core, whose current rises from about 155
 flat within about 1 % from -40 to 125 °C, and with its cascode it moves by about 1 %/V with the
 supply.
 
+### Threshold for refbuf
+
+A fourth source, equal to the three above, drives six R1 units in series to vss. The voltage across
+them is vth, the threshold of refbuf's comparator, at about 0.6 V. It is the bandgap current times
+six R1 units, so it depends only on resistor ratios, Vbe and VT, like iref_cp × R1. vth is never
+taken from vdd or from the constant-gm current, whose product with an rppd spreads about 2.7:1 over
+the corners. The output is a gate load only, since its source resistance is about 50 kΩ. With en
+low the master diode is pulled to vdd and vth falls to 0 V.
+
 ## vpre
 
 vpre is the filter's preset level. A string of rppd from vdd to an NMOS switch on en gives taps at
@@ -85,6 +94,7 @@ millivolts for a microsecond or two after a change of presel (see Results).
 | idiv | out (sink) | 50 µA for divbuf |
 | vtemp | out | about 0.33 to 0.65 V from -40 to 125 °C at tt, for the compensation varactors |
 | vpre | out | filter preset level, low impedance |
+| vth | out | refbuf's threshold, about 0.6 V, gate load only |
 | vdd, vss | supply | |
 
 ## Testbench
@@ -96,15 +106,15 @@ within 5 % of its settled value 2 µs after each ramp. After the second ramp pre
 01, 10 and 11, three microseconds apart. The testbench prints the levels, the time each takes to come
 within 1 mV, the largest error of vpre and of vctrl 1 µs after a change, and the output resistance
 from a 10 µA test current. iref_cp × R1 uses the resistance of an R1 copy (2 × 65.4 µm) read in the
-same run. The testbench then repeats the fast ramp at -40 and 125 °C and prints iref_cp × R1 and
-vtemp at both ends. Run it with
+same run. The testbench then repeats the fast ramp at -40 and 125 °C and prints iref_cp × R1,
+vtemp and vth at both ends. Run it with
 
     signoff sim signoff/pll.toml bias --corner tt
 
 ## Results
 
 Schematic with wire loads, `signoff sim signoff/pll.toml bias --corner NAME` at tt, slow and fast,
-on the cells of commit 9ea9cad. The temperature ends are the testbench's own runs at -40 and 125 °C
+on the cells of commit c049bba (2026-12-24, with vth). The temperature ends are the testbench's own runs at -40 and 125 °C
 with the corner's process, supply and passives.
 
 | figure | tt | slow | fast |
@@ -124,7 +134,8 @@ with the corner's process, supply and passives.
 | largest vpre error 1 µs after a change (mV) | 0.70 | 1.09 | 0.46 |
 | largest vctrl error 1 µs after a change (mV) | 5.2 | 9.1 | 2.7 |
 | vpre output resistance (Ω) | 74 | 96 | 64 |
-| power (mW) | 0.42 | 0.44 | 0.43 |
+| vth at -40 / corner / 125 °C (V) | 0.622 / 0.616 / 0.612 | 0.623 / 0.605 / 0.605 | 0.623 / 0.623 / 0.617 |
+| power (mW) | 0.43 | 0.46 | 0.44 |
 
 iref_cp × R1 stays within -0.4 % and +3.9 % of tt over every corner and both temperature ends, so
 the rest of the ±8 % window is left for the pump. The vctrl error 1 µs after a change is the drop of

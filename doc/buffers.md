@@ -60,7 +60,7 @@ power_mw 2.9683, the same as in the results below.
 | inp, inn | tank lp, ln | tank lp, ln | AC-coupled |
 | out | sampling switch, 150 fF | prescaler input | CMOS, low while disabled |
 | ckp, ckn | | retime's CML clock | third CML stage, 0.45 V swing below vdd |
-| nbias | | retime's CML tails | gate of divbuf's tail reference diode, low while disabled |
+| nbias | | retime's and refbuf's CML tails | gate of divbuf's tail reference diode, low while disabled |
 | ibuf, idiv | 50 µA sink | 50 µA sink | diode-connected PMOS in the cell |
 | en | enable | enable | active high |
 | vdd, vss | supply | supply | |
@@ -253,3 +253,107 @@ missed by at least 2.7 to 2.9 times at slow at both temperature ends, where the 
 div inverter leave the slope (note 'CML retime: the div edge still moves with the supply at
 slow'). The same bench runs gave vco_mhz_per_v of +0.24 (tt), -4.0 (tt, -40 °C), +36.4 (fast) and
 -4.8 MHz/V (fast, 125 °C), and clkbuf_ps_per_mv of -0.091, -0.104, -0.062 and -0.070.
+
+## Reference receiver (refbuf)
+
+refbuf takes the reference pin to the PFD's ref input through the same last stages as the div
+edge, so that a supply change moves both PFD inputs alike. A CML comparator sets ref against vth,
+the bias block's threshold of about 0.6 V. Its outputs drive a CML latch held transparent, which
+is a copy of retime's slave with the same loads and tail. The latch drives a copy of retime's
+CML-to-CMOS stage, which drives two inverters of the same sizes and loads as retime's div and copy
+inverters. out drives only the PFD's ref input, and copy drives lockdet. The logic's clock does
+not come from refbuf, because refbuf needs nbias and vth, which run only once the logic has
+enabled the bias.
+
+Every tail is mirrored from nbias (divbuf's tail reference) through the same 10 kΩ and 150 fF
+filter as retime's. The comparator's pair is 32 µm by 0.26 µm. A pair of 0.13 µm devices needs
+about 0.55 V of gate at the tail current, so with its gate at vth it left the tail at 0.09 V with
+ref low (note 'refbuf: comparator tail out of saturation with ref low'). A 340 fF cap_cmim on vth
+keeps the pair's gate capacitance from kicking the threshold, since vth comes through about 50 kΩ.
+
+| device group | size | reason |
+|---|---|---|
+| comparator loads, tail | 2.6 kΩ, 6 µm by 0.5 µm (160 µA at tt) | the swing of retime's master, 0.4 V |
+| comparator pair | 32 µm by 0.26 µm | tail in saturation with vth at 0.6 V at ss and -40 °C |
+| latch | 2.6 kΩ, 2 µm track and hold pairs, 4 µm clock pair, 6 µm by 0.5 µm tail | copy of retime's slave; the clock pair's gates are on vdd and vss |
+| CML-to-CMOS stage | 6 µm pair, 12 µm PMOS mirror, 16 µm by 0.5 µm tail | copy of retime's |
+| out inverter | 6 / 0.5 µm | copy of retime's div inverter |
+| copy inverter | 2 / 1 µm | copy of retime's copy inverter |
+
+### Parking
+
+With en low, a pass switch parts the tail filter from nbias and an NMOS pulls the tails' gate to
+vss, so no current is taken from divbuf's reference. A small detector (an NMOS on the tails' gate
+against a weak PMOS pull-up, about 1 µA) sees when the tails carry no bias, and a 0.3 µm PMOS then
+pulls c_o to vdd. Both out and copy are then at vss. The same detector parks the outputs when nbias
+itself is at 0 V with en high, as at power-up before the logic enables the bias. Without it c_o
+would float between the rails.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| ref | in | reference pin, 0 V to vdd |
+| vth | in | threshold from the bias block, about 0.6 V, gate load |
+| nbias | in | divbuf's tail reference |
+| en | in | high enables; low parks out and copy at vss |
+| out | out | PFD ref input, rises on ref's rising edge |
+| copy | out | lockdet |
+| vdd, vss | supply | |
+
+The port list is `ref vth nbias en out copy vdd vss`. Until the cell is drawn, the schematic
+carries 20 fF of wire load on every net that leaves the cell and 1 fF on every inner node, as
+retime does.
+
+### Testbench
+
+benches/refbuf.sp places the bias block (for vth and idiv), divbuf driven by two antiphase sines
+at 0.3 V a side and 0.6 V common mode at 2.0 GHz through 50 Ω of rppd (the divider bench's tank
+stand-in), retime and refbuf. retime's clocks come from divbuf's ckp, ckn and CMOS output as in the
+divider. Its d is held high, so frame stays high, and pre is a 250 MHz pulse through a kit inverter,
+so div toggles every 2 ns. ref is a clean 62.5 MHz square from 0 V to vdd with 100 ps edges. out and
+retime's q each carry a kit inverter for the PFD pin, refbuf's copy one inverter and retime's copy
+two.
+
+The bench prints the following from one transient. From 30 to 62 ns refbuf's en is low, and from
+62 ns its nbias is switched from divbuf's to 0 V.
+
+| figure | meaning |
+|---|---|
+| vth_v | vth, averaged |
+| steer_ref_high_pct, steer_ref_low_pct | share of the comparator's tail current on the ref side with ref high, and on the vth side with ref low, from the two load drops |
+| refbuf_swing_v, retime_swing_v | half the peak-to-peak differential swing at each CML-to-CMOS input |
+| refbuf_rise_20_80_ps, retime_rise_20_80_ps, rise_ratio | 20 to 80 % time of the differential edge at the CML-to-CMOS input that makes the rising output edge, and refbuf's over retime's |
+| refbuf_fall_20_80_ps, retime_fall_20_80_ps, fall_ratio | the same for the falling output edge |
+| delay_rise_ps, delay_fall_ps | ref to out at half the supply |
+| en_low_parked, nbias_zero_parked | 1 where out and copy both stay within 5 % of one rail over two reference cycles |
+| bench_ok | 1 where every measure above ran |
+
+The rise ratio must stay within about 20 % of 1. Run the bench at the three corners with
+`make refbuf`. No row of the specification reads it, so CI does not run it.
+
+### Results
+
+Hand runs on the schematics with wire-load estimates, `make refbuf` (that is, `signoff sim
+signoff/pll.toml refbuf --corner tt,slow,fast -j 2 --out build/refbuf`) on commit 366ef35,
+2026-12-24. The three runs took 8.6 CPU minutes.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vth (V) | 0.637 | 0.624 | 0.646 |
+| steering, ref high / ref low (%) | 99.99 / 100.0 | 99.98 / 100.0 | 99.99 / 100.0 |
+| swing at the CML-to-CMOS input, refbuf / retime (V) | 0.396 / 0.416 | 0.399 / 0.408 | 0.374 / 0.405 |
+| 20 to 80 % rise, refbuf / retime (ps) | 111.8 / 124.7 | 128.9 / 135.8 | 103.2 / 122.0 |
+| rise_ratio | 0.90 | 0.95 | 0.85 |
+| 20 to 80 % fall, refbuf / retime (ps) | 124.4 / 127.0 | 145.6 / 133.5 | 114.2 / 128.5 |
+| fall_ratio | 0.98 | 1.09 | 0.89 |
+| delay ref to out, rise / fall (ps) | 225 / 351 | 267 / 460 | 201 / 292 |
+| en_low_parked, nbias_zero_parked | 1, 1 | 1, 1 | 1, 1 |
+
+vth here reads 14 to 23 mV above the bias testbench's figure at the same corner, where the outputs
+carry other loads and the supply comes through a ramp resistor. Both edges stay within 16 % of
+retime's at every corner, and both parking cases hold out and copy within 0.2 mV of vss. At the
+four crossings (document 'Corner crossings', section 'Reference receiver') the rising edge misses
+once, at 0.78 with slow process and best-case passives (note 'refbuf: edge 22 % faster than
+retime's at ss with best-case passives'). refbuf's
+own supply slope, and the slope of the lock point with refbuf in place, are not measured here.

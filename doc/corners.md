@@ -339,7 +339,8 @@ slow process'), so that crossing has no figure.
 
 Command: the one above with BENCH = bias, on the merged cells of the oscillator and bias rework.
 The temperature ends are the bench's own runs at -40 and 125 °C with the crossing's process,
-supply and passives.
+supply and passives. The vth and power rows come from a second run of the same command on commit
+c049bba (2026-12-24), where vth was added, and every other figure of that run equals the table.
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
@@ -357,7 +358,8 @@ supply and passives.
 | vpre_error_1us_mv | | 0.81 | 1.10 | 0.67 | 1.02 | |
 | vctrl_error_1us_mv | | 9.5 | 4.5 | 5.7 | 4.8 | |
 | vpre_source_ohm | | 76 | 114 | 84 | 79 | |
-| power_mw | | 0.29 | 0.59 | 0.58 | 0.33 | |
+| vth_cold_v / vth_v / vth_hot_v | about 0.6 | 0.623 / 0.623 / 0.605 | 0.643 / 0.612 / 0.612 | 0.630 / 0.599 / 0.599 | 0.625 / 0.625 / 0.619 | yes |
+| power_mw | | 0.30 | 0.61 | 0.60 | 0.35 | |
 
 The limit on iref_cp × R1 is the plan's ±8 % about the 0.4225 V of tt. Over the crossings and
 their temperature ends it stays within -1.5 % and +4.4 %. Two figures move more than at the
@@ -388,6 +390,30 @@ stand-in, so the spread of ibuf above is not part of these figures.
 The slow corner misses the same three limits. The crossings add the fast process at 1.14 V and
 125 °C, and the slow process with best-case passives, where divbuf's edge is the slowest of any
 condition (see the note 'Buffers at the crossings: supply slope and divbuf edges').
+
+## Reference receiver
+
+Command: the one above with BENCH = refbuf, on commit 366ef35 (2026-12-24). The four runs took
+10.3 CPU minutes. No row reads this bench, so the limit on the edge ratio is the buffers document's
+"within about 20 %".
+
+| figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
+|---|---|---|---|---|---|---|
+| vth_v | about 0.6 | 0.639 | 0.634 | 0.619 | 0.646 | yes |
+| steer_ref_high_pct / steer_ref_low_pct | | 99.99 / 100.0 | 99.59 / 100.0 | 99.98 / 100.0 | 99.99 / 100.0 | |
+| refbuf_swing_v / retime_swing_v | | 0.303 / 0.317 | 0.456 / 0.468 | 0.348 / 0.359 | 0.370 / 0.402 | |
+| refbuf / retime rise, 20 to 80 % (ps) | | 124.6 / 143.9 | 119.5 / 115.3 | 108.6 / 138.5 | 126.1 / 148.4 | |
+| rise_ratio | 0.8 to 1.2 | 0.87 | 1.04 | 0.78 | 0.85 | no (slow_best_passives) |
+| refbuf / retime fall, 20 to 80 % (ps) | | 146.1 / 137.2 | 111.8 / 118.6 | 121.3 / 120.8 | 141.9 / 156.3 | |
+| fall_ratio | 0.8 to 1.2 | 1.07 | 0.94 | 1.00 | 0.91 | yes |
+| delay_rise_ps / delay_fall_ps | | 276 / 492 | 208 / 292 | 237 / 429 | 239 / 344 | |
+| en_low_parked, nbias_zero_parked | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | yes |
+
+At slow_best_passives refbuf's rising edge is 22 % faster than retime's, since retime's edge follows
+divbuf's clock stage and refbuf's the comparator (note 'refbuf: edge 22 % faster than retime's at ss
+with best-case passives'). The slow_cold crossing needed the bench's single transient, because an
+operating point with refbuf's en low did not converge there (note 'refbuf bench: no operating point
+with refbuf's en low at ss and -40 °C').
 
 ## Loop release
 
