@@ -20,3 +20,32 @@ Fix: none made, since the crossings change no design. The drift limit is the pla
 the band rule, and the row that it feeds (band_temperature_hold) is met with 10 MHz to spare. A
 compensation whose slope follows the band (a bank-dependent share of the vtemp varactor) would
 flatten the low bands. The item stays on the pending list as vco-drift-crossing.
+
+## Attempts
+
+### Attempt 1: the bank's share of the drift
+
+No design was changed. The drift was split by hand runs of a reduced deck (build/quick, not
+committed): the oscillator bench's circuit with one band held and vctrl stepped over ten points
+from 0.3 V to 0.84 V, 40 ns apiece, read over the last 5 ns as the bench does, at the
+slow_best_passives process, supply and passives and at -40 and 125 °C. The cells are those of
+commit e21bc1c with the varactor change of the note 'Oscillator: gain falls at the bottom of the
+window when slow and cold' (attempt 3), on 2026-12-24, one ngspice thread a run, 2.5 to 2.9 CPU
+minutes each. Band 5 has two bank pairs switched in, and band 15 has none.
+
+| vctrl (V) | 0.30 | 0.36 | 0.42 | 0.48 | 0.54 | 0.60 | 0.66 | 0.72 | 0.78 | 0.84 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band 5, drift from -40 to 125 °C (MHz) | +3.95 | +3.22 | +2.46 | +1.87 | +1.66 | +1.90 | +2.49 | +2.93 | +3.13 | +3.45 |
+| band 15, drift from -40 to 125 °C (MHz) | +6.58 | +5.69 | +4.84 | +3.98 | +3.24 | +3.01 | +3.58 | +4.36 | +4.71 | +5.08 |
+
+The drift is positive at every point, so the tank is overcompensated at this crossing. It is
+largest with the whole bank switched out, and the switched-in pairs pull it down by 1.1 to
+2.6 MHz. The guess above had the sign wrong: the bank does not add drift that the compensation
+misses, it takes away part of the compensation's excess. A bank-dependent share of the
+compensation would therefore have to give the high bands less, not the low bands more. The excess
+is smallest near mid-window and largest at the window ends.
+
+The oscillator bench was not run at slow_best_passives with the new varactors, so the row's figure
+of 5.26 MHz is still that of the cells of bd6d42c. The next step is that run. A smaller
+compensation pair would lower this excess, but at tt, slow and fast the mid-window drift is already
+within 0.8 MHz of zero, so it would move those corners negative by about as much.
