@@ -24,10 +24,10 @@ C {sg13g2_pr/cap_cmim.sym} 850 400 1 0 {name=CF w=46.4e-6 l=46.4e-6 model=cap_cm
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 540 0 0 {name=MN1 l=0.13u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 540 0 1 {name=MN2 l=0.13u w=240u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CVA0 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 130 0 1 {name=MVA0 l=0.5u w=95u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 130 0 1 {name=MVA0 l=0.5u w=65u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 1420 190 0 0 {name=RVA0 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1300 480 0 0 {name=CVB0 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 610 0 1 {name=MVB0 l=0.5u w=95u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1320 610 0 1 {name=MVB0 l=0.5u w=65u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 1420 670 0 0 {name=RVB0 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CVA1 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1620 130 0 1 {name=MVA1 l=0.5u w=45u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
@@ -36,16 +36,16 @@ C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=CVB1 w=32e-6 l=32e-6 model=cap_cmi
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1620 610 0 1 {name=MVB1 l=0.5u w=45u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 1720 670 0 0 {name=RVB1 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1900 0 0 0 {name=CVA2 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1920 130 0 1 {name=MVA2 l=0.5u w=31u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1920 130 0 1 {name=MVA2 l=0.5u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 2020 190 0 0 {name=RVA2 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1900 480 0 0 {name=CVB2 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1920 610 0 1 {name=MVB2 l=0.5u w=31u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1920 610 0 1 {name=MVB2 l=0.5u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 2020 670 0 0 {name=RVB2 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CVA3 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2220 130 0 1 {name=MVA3 l=0.5u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2220 130 0 1 {name=MVA3 l=0.5u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 2320 190 0 0 {name=RVA3 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2200 480 0 0 {name=CVB3 w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2220 610 0 1 {name=MVB3 l=0.5u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2220 610 0 1 {name=MVB3 l=0.5u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
 C {sg13g2_pr/rppd.sym} 2320 670 0 0 {name=RVB3 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=CCA w=32e-6 l=32e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2520 130 0 0 {name=MCA l=0.5u w=50u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1}
@@ -56,8 +56,8 @@ C {sg13g2_pr/rppd.sym} 2400 670 0 0 {name=RTB w=1e-6 l=7.5e-6 model=rppd body=vs
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=ML l=0.5u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=MLC l=0.13u w=192u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 20 1390 0 0 {name=RL3 w=1e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 20 1520 0 0 {name=RL2 w=1e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 20 1650 0 0 {name=RL1 w=1e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 1520 0 0 {name=RL2 w=1e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 1650 0 0 {name=RL1 w=1e-6 l=4.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 1390 0 0 {name=CT3 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/cap_cmim.sym} 320 1520 0 0 {name=CT2 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/cap_cmim.sym} 440 1650 0 0 {name=CT1 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
@@ -609,11 +609,8 @@ T {fixed tank capacitance, sets
 the band centre} 890 -130 0 0 0.15 0.15 {}
 T {offset ladder feed, about
 150 uA} 120 1070 0 0 0.15 0.15 {}
-T {1.2 k, 1.7 k and 0.85 k:
-taps near 0.12, 0.36, 0.54 V} 160 1360 0 0 0.15 0.15 {}
-T {short, so that segment 1
-steps in early enough when
-slow and cold} 160 1620 0 0 0.15 0.15 {}
+T {1.2 k steps: taps near 0.18,
+0.36, 0.54 V} 160 1360 0 0 0.15 0.15 {}
 T {feed of gc, about 45 uA} 820 1070 0 0 0.15 0.15 {}
 T {two diodes: gc follows the
 threshold and falls with
@@ -629,13 +626,13 @@ MN4 (L 4 um) mirror} 160 800 0 0 0.15 0.15 {}
 T {pairs: NMOS 240 um and PMOS 480 um
 (body on ptop), wide for headroom at
 1.14 V} 700 700 0 0 0.15 0.15 {}
-T {segment 0: 95 um varactor,
+T {segment 0: 65 um varactor,
 offset from vss} 1280 -150 0 0 0.15 0.15 {}
 T {segment 1: 45 um varactor,
 offset from t1} 1580 -150 0 0 0.15 0.15 {}
-T {segment 2: 31 um varactor,
+T {segment 2: 38 um varactor,
 offset from t2} 1880 -150 0 0 0.15 0.15 {}
-T {segment 3: 56 um varactor,
+T {segment 3: 38 um varactor,
 offset from t3} 2180 -150 0 0 0.15 0.15 {}
 T {coupling 32 um (about 5 x the varactor); 2 k bias settles in
 4 ns; varactor widths set each segment's share of Kvco} 1280 850 0 0 0.15 0.15 {}

@@ -2,7 +2,7 @@
 
 from analog import capacitor, nmos, pmos, resistor, varactor, wire_loads
 
-SEGMENTS = ((95, 47, "vss"), (45, 22, "t1"), (31, 15, "t2"), (56, 28, "t3"))
+SEGMENTS = ((65, 32, "vss"), (45, 22, "t1"), (38, 19, "t2"), (38, 19, "t3"))
 SEGMENT_PITCH = 300
 RIGHT = 1300
 
@@ -76,10 +76,9 @@ sheet.note("compensation pair: C falls as vtemp rises and gc falls, cancelling t
 with sheet.shift(0, 1100):
     pmos(sheet, "ML", (0, 0), "y", "vg", "vdd", 192, 0.5, 48, note="offset ladder feed, about 150 uA")
     pmos(sheet, "MLC", (0, 140), "t3", "vtail", "y", 192, 0.13, 48)
-    resistor(sheet, "RL3", (20, 290), "t3", "t2", 1, 4.9, note="1.2 k, 1.7 k and 0.85 k: taps near 0.12, 0.36, 0.54 V")
-    resistor(sheet, "RL2", (20, 420), "t2", "t1", 1, 6.5)
-    resistor(sheet, "RL1", (20, 550), "t1", "vss", 1, 3.3,
-             note="short, so that segment 1 steps in early enough when slow and cold")
+    resistor(sheet, "RL3", (20, 290), "t3", "t2", 1, 4.9, note="1.2 k steps: taps near 0.18, 0.36, 0.54 V")
+    resistor(sheet, "RL2", (20, 420), "t2", "t1", 1, 4.9)
+    resistor(sheet, "RL1", (20, 550), "t1", "vss", 1, 4.9)
     capacitor(sheet, "CT3", (200, 290), "t3", "vss", 30)
     capacitor(sheet, "CT2", (320, 420), "t2", "vss", 30)
     capacitor(sheet, "CT1", (440, 550), "t1", "vss", 30)

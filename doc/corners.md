@@ -209,13 +209,6 @@ is still 10.0 MHz (see the note 'Oscillator: drift over temperature at the slow 
 best-case passives'). The compensation varactor was sized at the three corners, whose drift is
 2.2 to 3.1 MHz.
 
-The varactor sizes and t1 have changed since, for the slow_cold gain. With the new cells the
-bench at slow_cold (`signoff sim benches/crossings.toml vco --corner slow_cold -j 1 --out
-build/vco3`, cells of commit e21bc1c with the change, 2026-12-24, schematic) gives kvco_lock_ratio
-= 1.18, fmin_ghz 1.7484, fmax_ghz 2.0543, overlap_min_mhz 22.9, temp_hold_margin_mhz 11.6 and
-drift_max_mhz 3.01, with band 14 picked for N = 32. The other three crossings were not run again
-with these cells, so their column above is that of bd6d42c.
-
 ## Oscillator start
 
 The start bench powers up bias, lf, vco, capbank, the coil, clkbuf, divbuf and the prescaler from

@@ -36,18 +36,13 @@ about 1.2:1 over the middle of the window.
 
 | segment | offset | varactor width, each side |
 |---|---|---|
-| 0 | 0 (vss) | 95 µm |
-| 1 | 0.12 V (t1) | 45 µm |
-| 2 | 0.36 V (t2) | 31 µm |
-| 3 | 0.54 V (t3) | 56 µm |
+| 0 | 0 (vss) | 65 µm |
+| 1 | 0.18 V (t1) | 45 µm |
+| 2 | 0.36 V (t2) | 38 µm |
+| 3 | 0.54 V (t3) | 38 µm |
 
-Segment 0 is the widest and t1 sits low because the sg13_lv threshold is highest at the slow
-process and -40 °C, which moves every step up the window. With equal steps the bottom of the window
-then had too little gain (note 'Oscillator: gain falls at the bottom of the window when slow and
-cold'). The wide segment 3 restores the top of the window at tt and fast.
-
-The offsets come from a ladder of rppd steps (about 0.85, 1.7 and 1.2 kΩ from vss up) fed by a
-cascoded copy of the reference (about 150 µA). Both the copy and the ladder are referred to the bias block's flat reference and to
+The offsets come from a ladder of three 1.2 kΩ rppd steps fed by a cascoded copy of the reference
+(about 150 µA). Both the copy and the ladder are referred to the bias block's flat reference and to
 ground, so the offsets follow neither vdd nor temperature, and the ladder current is large enough
 that the taps recover quickly from the charge that each vctrl step pushes into them. Each tap has a
 30 × 30 µm bypass.
@@ -181,46 +176,51 @@ A corner takes about 13 minutes at tt (three temperatures) and about 9 minutes a
 
 ## Measured results
 
-Schematic with wire loads, `signoff sim signoff/pll.toml vco --corner NAME -j 1 --out
-build/vcoKeepNAME` on the cells of commit e21bc1c with the varactor sizes and ladder above, on
-2026-12-24. Each column is one run at the corner's process, supply and passives. Figures at the
+Schematic with wire loads, `signoff sim signoff/pll.toml vco --corner NAME` on the cells of
+commit 9ea9cad. Each column is one run at the corner's process, supply and passives. Figures at the
 corner are at its own temperature. The hold margin, h and the drift also use the runs at -40 and
 125 °C.
 
+These runs had longer dwells, and their frequencies were read without undoing the trapezoidal
+rule's warping, so they are 2 to 3 MHz low. The note 'Oscillator bench: CPU time' gives the figures
+of the current bench at each corner.
+
 | figure | tt | slow | fast | limit or aim |
 |---|---|---|---|---|
-| fmin_ghz, band 0 at vdd - 0.3 V | 1.805 | 1.751 | 1.857 | at most 1.925 |
-| fmax_ghz, band 15 at 0.3 V | 2.108 | 2.056 | 2.152 | at least 2.015 |
-| overlap_min_mhz | 26.9 | 20.6 | 31.2 | at least 1 |
-| band step at mid-window (MHz) | 14.4 to 20.4 | 14.6 to 20.9 | 14.1 to 19.6 | |
-| temp_hold_margin_mhz | 17.4 | 11.7 | 20.9 | at least 0 |
-| band picked for N = 32, N = 31 | 11, 7 | 14, 10 | 8, 4 | |
-| gain over the weaker half, N = 32 (MHz/V) | 77.0 | 80.7 | 70.1 | at least 65 |
-| gain over the weaker half, N = 31 (MHz/V) | 71.1 | 73.4 | 65.8 | |
-| h, N = 32 and N = 31 (MHz) | 21.9, 20.2 | 21.8, 19.8 | 21.6, 19.9 | at least 15.6 and 14.7 |
-| gain between adjacent points, N = 32 band (MHz/V) | 73 to 92 | 74 to 93 | 66 to 87 | |
-| gain next to mid-window (MHz/V) | 86.7 | 88.6 | 80.6 | about 75 |
-| reach of lock from mid-window (V) | 0.19 | 0.21 | 0.19 | |
-| kvco_lock_ratio | 1.22 | 1.25 (1.247) | 1.23 | at most 1.25 |
-| drift -40 to 125 °C, mid-window, N = 32 band (MHz) | +0.3 | +0.8 | -0.2 | |
-| drift, largest over both bands and window ends (MHz) | 2.2 | 2.9 | 2.3 | at most 4 |
-| cvctrl_ff, mid-window | 2099 | 1983 | 2315 | |
-| cvctrl over the window (fF) | 1515 to 2637 | 1460 to 2441 | 1628 to 2878 | |
-| amplitude_v, weakest band and point | 0.663 | 0.543 | 0.741 | |
-| power_mw, oscillator alone | 6.13 | 5.16 | 7.30 | about 6 at tt |
-| CPU of the run (s) | 894 | 642 | 619 | |
+| fmin_ghz, band 0 at vdd - 0.3 V | 1.811 | 1.758 | 1.863 | at most 1.925 |
+| fmax_ghz, band 15 at 0.3 V | 2.114 | 2.063 | 2.158 | at least 2.015 |
+| overlap_min_mhz | 25.6 | 19.5 | 30.3 | at least 1 |
+| band step at mid-window (MHz) | 14.6 to 20.7 | 14.7 to 21.1 | 14.2 to 19.8 | |
+| temp_hold_margin_mhz | 13.4 | 16.9 | 16.9 | at least 0 |
+| band picked for N = 32, N = 31 | 10, 7 | 13, 10 | 8, 4 | |
+| gain over the weaker half, N = 32 (MHz/V) | 78.2 | 80.2 | 72.6 | at least 65 |
+| gain over the weaker half, N = 31 (MHz/V) | 74.5 | 75.8 | 68.1 | |
+| h, N = 32 and N = 31 (MHz) | 21.9, 20.5 | 18.7, 18.0 | 21.2, 19.5 | at least 15.6 and 14.7 |
+| gain between adjacent points, N = 32 band (MHz/V) | 69 to 87 | 72 to 88 | 66 to 86 | |
+| gain next to mid-window (MHz/V) | 84.8 | 85.7 | 82.6 | about 75 |
+| reach of lock from mid-window (V) | 0.18 | 0.20 | 0.19 | |
+| kvco_lock_ratio | 1.14 | 1.18 | 1.18 | at most 1.25 |
+| drift -40 to 125 °C, mid-window, N = 32 band (MHz) | -0.3 | +0.2 | -0.5 | |
+| drift, largest over both bands and window ends (MHz) | 2.4 | 3.1 | 2.2 | at most 4 |
+| cvctrl_ff, mid-window | 1647 | 1538 | 1829 | |
+| cvctrl over the window (fF) | 1219 to 2106 | 1149 to 1959 | 1300 to 2329 | |
+| amplitude_v, weakest band and point | 0.677 | 0.558 | 0.754 | |
+| power_mw, oscillator alone | 6.13 | 5.17 | 7.30 | about 6 at tt |
+| wall time of the run (s) | 1118 | 759 | 770 | |
 
-The gain falls as vctrl rises and peaks a little below mid-window. At tt the N = 32 band (band 11)
-runs at 2.0281, 2.0153, 2.0015, 1.9893 and 1.9784 GHz at vctrl 0.30, 0.45, 0.60, 0.75 and 0.90 V
-(segment gains 85, 92, 81 and 73 MHz/V).
-cvctrl rises with vctrl, from about 1.5 pF at 0.375 V to 2.6 pF at 0.825 V at tt, because more of
+The gain falls as vctrl rises and peaks a little below mid-window. At tt the N = 32 band (band 10)
+runs at 2.0146, 2.0042, 1.9912, 1.9788 and 1.9676 GHz at vctrl 0.30, 0.45, 0.60, 0.75 and 0.90 V
+(segment gains 69, 87, 82 and 75 MHz/V).
+cvctrl rises with vctrl, from about 1.2 pF at 0.375 V to 2.1 pF at 0.825 V at tt, because more of
 each varactor is inverted. It is the average over the cycle while the oscillator runs, and it is
-the loop filter's last capacitor. Note that it is about 28 % above the 1.2 to 2.1 pF that the loop
-filter was designed with, and the loop benches have not been run with it.
+the loop filter's last capacitor.
 
-doc/img/tuning_tt.png shows every band at -40 and 125 °C from an earlier tt run on the cells of
-commit 9ea9cad, before the varactor sizes above, drawn by
+doc/img/tuning_tt.png shows every band at -40 and 125 °C from the tt run, drawn by
 `python3 tools/plot_tuning.py build/sim-vco-tt/spec/vco/tt doc/img/tuning_tt.png --vdd 1.2`.
+
+The tt run took 1118 s on a machine with seven other simulations running; an earlier tt run of the
+same schedule took 830 s. The slow and fast corners run two temperatures and take about two
+thirds of that.
 
 ## Supply pushing
 

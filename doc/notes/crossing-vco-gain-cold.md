@@ -153,8 +153,7 @@ the crossing run in the corners document.
 
 The crossing case is met, with a ratio of 1.18 at slow_cold, and every row of the oscillator bench
 still holds at tt, slow and fast. The gain next to mid-window stays within 3 % of today's at the
-three corners, and the ratio and drift stay inside the oscillator's own limits there. The change
-was kept. Note that the ratio at slow is now 1.247 against 1.25, so any later change that tilts the
+three corners, and the ratio and drift stay inside the oscillator's own limits there. Note that the ratio at slow is now 1.247 against 1.25, so any later change that tilts the
 curve at slow must be checked against it.
 
 Two things move that the loop sees and that were not judged here, because the loop bench was not
@@ -169,3 +168,10 @@ run again with this oscillator.
 In the bench's curve at slow_cold, band 14 now runs at 2.0330, 2.0218, 2.0097, 1.9962 and
 1.9853 GHz at vctrl 0.300, 0.435, 0.570, 0.705 and 0.840 V (segment gains 82.4, 90.1, 99.8 and
 80.5 MHz/V).
+
+The change was not kept. A 28 % larger vctrl capacitance takes most of the filter's phase margin
+reserve (55.6° against the phase_margin row's 55° in the design arithmetic), and the loop, loop_n31,
+model_loop and spur benches, which all depend on it, could not be run again before the merge. The
+cells are back as they were. The next attempt keeps the same gain shape with the varactor area
+of today, for example by scaling every segment by the old total over the new one, or re-sizes the
+filter for the larger capacitance with its own loop and model runs.
