@@ -45,7 +45,9 @@ misses, it takes away part of the compensation's excess. A bank-dependent share 
 compensation would therefore have to give the high bands less, not the low bands more. The excess
 is smallest near mid-window and largest at the window ends.
 
-The oscillator bench was not run at slow_best_passives with the new varactors, so the row's figure
+That varactor change was not kept (see the other note), so this split is of attempt 3's cells and
+not of today's, whose compensation is the same but whose segments are smaller. The oscillator
+bench was not run at slow_best_passives with the attempt's varactors, so the row's figure
 of 5.26 MHz is still that of the cells of bd6d42c. The next step is that run. A smaller
 compensation pair would lower this excess, but at tt, slow and fast the mid-window drift is already
 within 0.8 MHz of zero, so it would move those corners negative by about as much.
