@@ -617,7 +617,7 @@ def pump_copy(setup, name, hold, up=0, dn=0, switches=None):
         instance(setup, f"bias_{name}", "bias", {
             "en": f"en_{name}", "presel1": "0", "presel0": "0", "iref_cp": f"iref_{name}", "vtail": f"vtail_{name}",
             "ibuf": f"ibuf_{name}", "idiv": f"idiv_{name}", "vtemp": f"vtemp_{name}", "vpre": f"vpre_{name}",
-            "vdd": "vdd", "vss": "0"}),
+            "vth": f"vth_{name}", "vdd": "vdd", "vss": "0"}),
         f"Rtail_{name} vdd vtail_{name} 3k\nRibuf_{name} vdd ibuf_{name} 5k\nRidiv_{name} vdd idiv_{name} 5k\nRpre_{name} vpre_{name} 0 1e9",
         instance(setup, f"cp_{name}", "cp", nets),
     ])
@@ -1048,6 +1048,226 @@ wrdata {name}_noise onoise_spectrum
     return found
 
 
+# lock point against the supply
+
+REFERENCE_EDGE = 100e-12
+# A 50 ohm pad driver with a swing fixed at the nominal supply stands in for the SoC's clock.
+REFERENCE_SOURCE = 50.0
+PATH_FIRST_EDGE = 4e-9
+PATH_EDGES = 3
+PATH_MAX_STEP = 5e-12
+PFD_OFFSETS = (-25e-12, 25e-12)
+PFD_FIRST_EDGE = 2e-9
+PFD_CYCLES = 2
+PFD_MAX_STEP = 5e-12
+
+
+def bias_lines(setup):
+    """The bias cell with its unused outputs loaded as in the oscillator deck."""
+    return "\n".join([
+        static_bits("Lbias", ["en", "presel1", "presel0"], [1, 0, 0]),
+        instance(setup, "bias", "bias", {"en": "en", "presel1": "presel1", "presel0": "presel0", "iref_cp": "iref_cp",
+                                         "vtail": "vtail", "ibuf": "ibuf", "idiv": "idiv", "vtemp": "vtemp",
+                                         "vpre": "vpre", "vth": "vth", "vdd": "vdd", "vss": "0"}),
+        "Riref vdd iref_cp 2k\nRtail vdd vtail 3k\nRibuf vdd ibuf 5k\nRpre vpre 0 1e9",
+    ])
+
+
+def path_core(setup, tank, step, shunt=CHAIN_SHUNT):
+    """Both paths to the PFD: divbuf from a tank stand-in through the prescaler and retime, and
+    refbuf from a clean reference, each output into its own loads as at the top level."""
+    for cell in ("refbuf", "pfd", "lockdet"):
+        if cell not in setup.ports:
+            raise SimulationError(f"cell {cell} is not in {setup.netlist}")
+    if not has_port(setup, "bias", "vth"):
+        raise SimulationError("the bias cell has no vth for refbuf")
+    amplitude, common = tank
+    period = 1 / FREF
+    high = period / 2 - REFERENCE_EDGE
+    return "\n".join([
+        DRIVERS,
+        f"Vdd vdd 0 {setup.vdd + step:.6g}",
+        bias_lines(setup),
+
+        "* tank stand-in at N = 32, each side through 50 ohm of rppd",
+        f"Vtankp tank_sp 0 sin({common:.6g} {amplitude / 2:.6g} {32 * FREF:.6g} 0 0 0)",
+        f"Vtankn tank_sn 0 sin({common:.6g} {amplitude / 2:.6g} {32 * FREF:.6g} 0 0 180)",
+        "Xrtankp tank_sp lp 0 rppd w=4e-6 l=0.5e-6 b=0 m=1",
+        "Xrtankn tank_sn ln 0 rppd w=4e-6 l=0.5e-6 b=0 m=1",
+        instance(setup, "divbuf", "divbuf", {"inp": "lp", "inn": "ln", "out": "vin_div", "ckp": "ckp", "ckn": "ckn",
+                                             "nbias": "nbias", "idiv": "idiv", "en": "en", "vdd": "vdd", "vss": "0"}),
+
+        "* divider path, retime's data toggling every 1.1 ns in place of pcounter",
+        f".option {shunt}",
+        instance(setup, "prescaler", "prescaler", {"in": "vin_div", "mc": "0", "out": "pre", "vdd": "vdd", "vss": "0"}),
+        f"Vdata data_n 0 pulse(0 {setup.vdd:.6g} 2n 50p 50p 1.05n 2.2n)",
+        "Xdata data data_n vdd 0 sg13g2_inv_1",
+        instance(setup, "retime", "retime", {"d": "data", "pre": "pre", "clk": "vin_div", "ckp": "ckp", "ckn": "ckn",
+                                             "nbias": "nbias", "q": "div_pfd", "copy": "div", "vdd": "vdd", "vss": "0"}),
+
+        "* reference path",
+        f"Vref_src ref_src 0 pulse(0 {setup.vdd:.6g} {PATH_FIRST_EDGE:.6g} {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} "
+        f"{high:.6g} {period:.6g})",
+        f"Rref_src ref_src ref {REFERENCE_SOURCE:g}",
+        instance(setup, "refbuf", "refbuf", {"ref": "ref", "vth": "vth", "nbias": "nbias", "en": "en", "out": "ref_pfd",
+                                             "copy": "ref_copy", "vdd": "vdd", "vss": "0"}),
+
+        "* loads: the PFD and lockdet, and the logic's input on div",
+        instance(setup, "pfd", "pfd", {"ref": "ref_pfd", "div": "div_pfd", "en": "en", "up": "up", "upb": "upb",
+                                       "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}),
+        instance(setup, "lockdet", "lockdet", {"ref": "ref_copy", "div": "div", "up": "up", "dn": "dn",
+                                               "sample": "sample", "vdd": "vdd", "vss": "0"}),
+        "Csample sample 0 20f",
+        "Xlogic_load div_n div vdd 0 sg13g2_inv_1",
+    ])
+
+
+def path_delays(setup, name, tank, step):
+    """Delays (s) of the div edge behind the tank and of refbuf's edge behind the reference, supply at vdd + step.
+
+    The prescaler and retime are held at an operating point found with START_SHUNT, as in the
+    oscillator's chain deck.
+    """
+    start = f"""
+{path_core(setup, tank, step, shunt=START_SHUNT)}
+.control
+option temp={setup.temp:g}
+op
+wrnodev start.txt
+.endc
+"""
+    folder, _ = run_deck(setup, f"{name}_start", start, minutes=3)
+    stop = PATH_FIRST_EDGE + (PATH_EDGES - 1) / FREF + 2e-9
+    body = f"""
+{path_core(setup, tank, step)}
+{held_nodes(folder / "start.txt", HELD_CELLS)}
+.control
+option method=trap
+option temp={setup.temp:g}
+set wr_singlescale
+set wr_vecnames
+option klu
+tran 1p {stop:.6g} 0 {PATH_MAX_STEP:.6g}
+wrdata paths v(tank_sp) v(tank_sn) v(vin_div) v(div_pfd) v(ref_src) v(ref_pfd)
+.endc
+"""
+    folder, _ = run_deck(setup, name, body, minutes=15)
+    from benches.measure import lockpoint
+    from benches.measure.waves import column, crossings, edges, read
+
+    vdd = setup.vdd + step
+    try:
+        time, columns = read(folder / "paths")
+        if time[-1] < 0.99 * stop:
+            raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.3f} ns")
+        tank = crossings(time, column(columns, "tank_sp") - column(columns, "tank_sn"), 0.0)
+        clock_edges = edges(time, column(columns, "vin_div"), vdd)
+        divider = retime_delay(tank, clock_edges, time, column(columns, "div_pfd"), vdd, 1 / (32 * FREF))
+        source = column(columns, "ref_src")
+        sources = np.concatenate([edges(time, source, setup.vdd, True), edges(time, source, setup.vdd, False)])
+        reference = lockpoint.following_delay(sources, edges(time, column(columns, "ref_pfd"), vdd, True), 1 / FREF)
+    except MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    print(f"  {name}: div {divider * 1e12:.2f} ps behind the tank, ref {reference * 1e12:.2f} ps behind its source", flush=True)
+    return {"divider": divider, "reference": reference}
+
+
+def lock_tasks(setup, vlock, tank):
+    """The lock point's runs at both supplies: the PFD's first, then both paths where refbuf is built."""
+    tasks = [lambda: pfd_zero(setup, "lock_pfd_plus", vlock, SUPPLY_STEP),
+             lambda: pfd_zero(setup, "lock_pfd_minus", vlock, -SUPPLY_STEP)]
+    if "refbuf" in setup.ports:
+        tasks += [lambda: path_delays(setup, "lock_path_plus", tank, SUPPLY_STEP),
+                  lambda: path_delays(setup, "lock_path_minus", tank, -SUPPLY_STEP)]
+    return tasks
+
+
+def lock_slopes(tuned, found):
+    """The lock point's slope by part from the runs of lock_tasks; the path's stays nan without refbuf."""
+    from benches.measure import lockpoint
+
+    try:
+        tuned.pfd_sensitivity = lockpoint.pfd_sensitivity(found[:2], SUPPLY_STEP)
+        if len(found) == 4:
+            plus, minus = found[2:]
+            tuned.path_sensitivity = lockpoint.path_sensitivity(
+                (plus["divider"], minus["divider"]), (plus["reference"], minus["reference"]), SUPPLY_STEP)
+            tuned.lock_sensitivity = tuned.path_sensitivity + tuned.pfd_sensitivity
+    except MeasureError as error:
+        raise SimulationError(f"lock point: {error}") from None
+
+
+def pfd_zero(setup, name, vlock, step):
+    """Offset (s) of the div edge after the reference edge at which the pump's net charge per
+    reference cycle is zero, supply at vdd + step.
+
+    pfd, cp and lf are on transistors with the pump's output held at the lock voltage; a few
+    offsets are run and the charge is interpolated to zero.
+    """
+    period = 1 / FREF
+    high = period / 2 - REFERENCE_EDGE
+    counted = PFD_FIRST_EDGE + 1.5 * period
+    stop = counted + PFD_CYCLES * period + 1e-9
+    jobs = range(len(PFD_OFFSETS))
+    body = f"""
+.param offset=0
+{DRIVERS}
+Vdd vdd 0 {setup.vdd + step:.6g}
+
+* both edges through alike kit inverters, whose delays cancel
+Vref_src ref_src 0 pulse(0 {setup.vdd:.6g} {PFD_FIRST_EDGE:.6g} {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} {high:.6g} {period:.6g})
+Vdiv_src div_src 0 pulse(0 {setup.vdd:.6g} {{{PFD_FIRST_EDGE:.6g}+offset}} {REFERENCE_EDGE:.6g} {REFERENCE_EDGE:.6g} {high:.6g} {period:.6g})
+Xr1 ref_n ref_src vdd 0 sg13g2_inv_1
+Xr2 ref ref_n vdd 0 sg13g2_inv_4
+Xd1 div_n div_src vdd 0 sg13g2_inv_1
+Xd2 div div_n vdd 0 sg13g2_inv_4
+{static_bits("Lpfd", ["en", "preset"], [1, 0])}
+{instance(setup, "pfd", "pfd", {"ref": "ref", "div": "div", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"})}
+
+* the detector's up drives the pump's down switches, as at the top level
+{pump_copy(setup, "lock", "mid", switches={"up": "dn", "upb": "dnb", "dn": "up", "dnb": "upb"})}
+{instance(setup, "lf", "lf", {"in": "pump", "vctrl": "vctrl", "mid": "mid", "preset": "preset", "vpre": "vpre", "vdd": "vdd", "vss": "0"})}
+Vpre vpre 0 {setup.vdd / 2:.6g}
+Vmeter out_lock pump 0
+Vlock pump 0 {vlock:.6g}
+
+.control
+option method=trap
+option temp={setup.temp:g}
+set wr_singlescale
+set wr_vecnames
+{control_vectors({"offsets": list(PFD_OFFSETS)})}
+foreach job {' '.join(str(job) for job in jobs)}
+  let offset_now = offsets[$job]
+  alterparam offset=$&offset_now
+  reset
+  option klu
+  tran 1p {stop:.6g} 0 {PFD_MAX_STEP:.6g}
+  wrdata charge$job i(vmeter)
+  echo "offset $job"
+  destroy all
+end
+.endc
+"""
+    folder, log = run_deck(setup, name, body, minutes=10, judge=False)
+    from benches.measure import lockpoint
+    from benches.measure.waves import column, read
+
+    if len(results(log, "offset")) != len(PFD_OFFSETS):
+        raise SimulationError(f"{name}: {len(results(log, 'offset'))} of {len(PFD_OFFSETS)} offsets ran; see {folder}/run.log")
+    try:
+        charges = []
+        for job in jobs:
+            time, columns = read(folder / f"charge{job}")
+            charges.append(lockpoint.cycle_charge(time, column(columns, "i(vmeter)"), counted, period, PFD_CYCLES))
+        zero = lockpoint.zero_offset(PFD_OFFSETS, charges, 200e-6 * (PUMP_CODE + 1))
+    except MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    print(f"  {name}: charge {', '.join(f'{charge * 1e15:.2f}' for charge in charges)} fC a cycle, "
+          f"zero at {zero * 1e12:.2f} ps", flush=True)
+    return zero
+
+
 # tuning curves
 
 CURVE_POINTS = 5
@@ -1130,6 +1350,9 @@ class Tuning:
     settle_gap: float
     settle_time: float
     estimated: list = field(default_factory=list)
+    path_sensitivity: float = math.nan
+    pfd_sensitivity: float = math.nan
+    lock_sensitivity: float = math.nan
 
 
 def search_frequency(curves, volts, levels, drift=None):
@@ -1318,9 +1541,10 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
     chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
     tasks = [single(f"tuning_lock{index}", point) for index, point in enumerate(around)]
+    slopes = [] if loop_only else lock_tasks(setup, lock, (reference["amplitude"], reference["common_mode"]))
     if not loop_only:
         tasks = [*(single(f"tuning_supply{index}", point) for index, point in enumerate(supplied)),
-                 lambda: oscillator_points(setup, "tuning_chain", chained, chain=True), *tasks]
+                 lambda: oscillator_points(setup, "tuning_chain", chained, chain=True), *slopes, *tasks]
     tasks += end_tasks(extra)
     ran = side_by_side(tasks, jobs)
     ran, ran_ends = ran[: len(ran) - len(extra)], ran[len(ran) - len(extra):]
@@ -1355,6 +1579,7 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     tuned.clkbuf_sensitivity = (plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP)
     tuned.divider_sensitivity = (chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP)
     tuned.divider_delay = (chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2
+    lock_slopes(tuned, ran[3:3 + len(slopes)])
     return tuned
 
 

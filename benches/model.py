@@ -40,6 +40,8 @@ def dry_run_reasons(setup, loop_only=False):
     reasons = [f"{cell} has no {port}" for cell, ports in wanted.items() for port in ports if not blocks.has_port(setup, cell, port)]
     if "lockdet" not in setup.ports and not loop_only:
         reasons.append("there is no lockdet")
+    if "refbuf" not in setup.ports and not loop_only:
+        reasons.append("there is no refbuf, so the lock point has no path slope and supply_dj_ps is not printed")
     return reasons
 
 
@@ -204,17 +206,21 @@ def figures(measured, loop_set, params_path, rnm, powered=None):
 
     # jitter and ripple at every lock point; the worst is judged
     tuned = measured.tuning
-    jitters, ripples = [], []
-    for label, loop in loop_set:
-        jitters.append((jitter_groups(budget.jitter(loop, tuned.frequency, noise_sources(measured, loop))), label))
-        ripples.append((budget.ripple_jitter(loop, tuned.frequency, tuned.pushing, tuned.clkbuf_sensitivity, tuned.divider_sensitivity), label))
+    jitters = [(jitter_groups(budget.jitter(loop, tuned.frequency, noise_sources(measured, loop))), label)
+               for label, loop in loop_set]
     noisiest = largest(jitters, lambda item: item[0]["total"])
-    rippled = largest(ripples, lambda item: item[0][0])
     found["jitter_fs"] = noisiest[0]["total"] * 1e15
-    found["supply_dj_ps"] = rippled[0][0] * 1e12
-    labels["jitter"], labels["supply_dj"] = noisiest[1], rippled[1]
+    labels["jitter"] = noisiest[1]
     found |= {f"jitter_{name}_fs": value * 1e15 for name, value in noisiest[0].items() if name != "total"}
-    found["supply_dj_push_sign"] = rippled[0][1]
+    if math.isfinite(tuned.lock_sensitivity):
+        ripples = [(budget.ripple_jitter(loop, tuned.frequency, tuned.pushing, tuned.clkbuf_sensitivity,
+                                         tuned.lock_sensitivity), label) for label, loop in loop_set]
+        rippled = largest(ripples, lambda item: item[0][0])
+        found["supply_dj_ps"] = rippled[0][0] * 1e12
+        found["supply_dj_push_sign"] = rippled[0][1]
+        labels["supply_dj"] = rippled[1]
+    else:
+        print("model: supply_dj_ps is not printed: the lock point's path slope was not measured", flush=True)
     if rnm is not None:
         rnm_time, ratio = lock_time(rnm)
         labels["lock_time"] = f"N = {ratio}, with the oscillator's start after a power-up"
@@ -238,10 +244,14 @@ def figures(measured, loop_set, params_path, rnm, powered=None):
         "fit_push_mhz_per_v": scalars["push"] / 1e6, "fit_div_delay_ps": scalars["div_delay"] * 1e12,
         "fit_lockdet_delay_ps": scalars["lockdet_delay"] * 1e12,
         "fit_clkbuf_ps_per_mv": tuned.clkbuf_sensitivity * 1e9, "fit_divider_ps_per_mv": tuned.divider_sensitivity * 1e9,
+        "fit_pfd_ps_per_mv": tuned.pfd_sensitivity * 1e9,
         "fit_bank_miss_mhz": tuned.residual / 1e6,
         "fit_settling_mhz_per_us": tuned.settling / 1e6 * 1e-6, "fit_settle_gap_mhz": tuned.settle_gap / 1e6,
         "fit_settle_time_ns": tuned.settle_time * 1e9,
     }
+    if math.isfinite(tuned.lock_sensitivity):
+        found["fit_path_ps_per_mv"] = tuned.path_sensitivity * 1e9
+        found["fit_lock_ps_per_mv"] = tuned.lock_sensitivity * 1e9
     return found, labels
 
 

@@ -359,24 +359,25 @@ def oscillator_source(isf_phase, isf, noise_phase, white, flicker):
 
 # supply ripple
 
-def ripple_paths(loop, carrier, push, clkbuf, divider):
+def ripple_paths(loop, carrier, push, clkbuf, lock):
     """Output timing per volt of supply, by path, as functions of frequency.
 
-    push is the oscillator's pushing (Hz/V); clkbuf and divider are delay sensitivities (s/V).
-    A rising supply that raises the frequency moves the output edges early; a slower divider path
-    makes the loop pull the output early too.
+    push is the oscillator's pushing (Hz/V); clkbuf and lock are delay sensitivities (s/V). lock
+    is the lock point's slope: positive where the div edge reaches the PFD later, against the
+    reference edge and the PFD's own offset, as the supply rises. A rising supply that raises the
+    frequency moves the output edges early; a later div edge makes the loop pull the output early too.
     """
     return {
         "push": lambda f: -push / (2j * np.pi * f * carrier) * loop.error(f),
         "clkbuf": lambda f: clkbuf + 0 * f,
-        "divider": lambda f: -divider * loop.closed(f),
+        "lock": lambda f: -lock * loop.closed(f),
     }
 
 
-def ripple_response(loop, carrier, push, clkbuf, divider, amplitude=24e-3, frequency=1.5e6, edge=100e-12, samples=2**16):
+def ripple_response(loop, carrier, push, clkbuf, lock, amplitude=24e-3, frequency=1.5e6, edge=100e-12, samples=2**16):
     """Output timing over one period of a square supply ripple with linear edges, by path."""
     positive(carrier=carrier, amplitude=amplitude, frequency=frequency, edge=edge)
-    for name, value in (("push", push), ("clkbuf", clkbuf), ("divider", divider)):
+    for name, value in (("push", push), ("clkbuf", clkbuf), ("lock", lock)):
         if not math.isfinite(value):
             raise BudgetError(f"{name} is not finite")
     harmonic = np.arange(1, samples // 2)
@@ -386,7 +387,7 @@ def ripple_response(loop, carrier, push, clkbuf, divider, amplitude=24e-3, frequ
     phasor = -1j * coefficient
     time = np.arange(samples) / (samples * frequency)
     waves = {}
-    for name, transfer in ripple_paths(loop, carrier, push, clkbuf, divider).items():
+    for name, transfer in ripple_paths(loop, carrier, push, clkbuf, lock).items():
         spectrum = np.zeros(samples // 2 + 1, dtype=complex)
         spectrum[1:samples // 2] = phasor * transfer(harmonic * frequency) * samples / 2
         waves[name] = np.fft.irfft(spectrum, samples)
@@ -396,11 +397,11 @@ def ripple_response(loop, carrier, push, clkbuf, divider, amplitude=24e-3, frequ
     return time, waves
 
 
-def ripple_jitter(loop, carrier, push, clkbuf, divider, **ripple):
+def ripple_jitter(loop, carrier, push, clkbuf, lock, **ripple):
     """Worst peak-to-peak output jitter (s) over both signs of pushing, and the sign that gave it."""
     found = []
     for sign in (1, -1):
-        _, waves = ripple_response(loop, carrier, sign * abs(push), clkbuf, divider, **ripple)
-        total = waves["push"] + waves["clkbuf"] + waves["divider"]
+        _, waves = ripple_response(loop, carrier, sign * abs(push), clkbuf, lock, **ripple)
+        total = waves["push"] + waves["clkbuf"] + waves["lock"]
         found.append((float(np.ptp(total)), sign))
     return max(found)

@@ -288,6 +288,7 @@ def staged_tuning(monkeypatch, shift, loop_only):
     ran = []
     monkeypatch.setattr(blocks, "oscillator_points", fake_oscillator(law, ran))
     monkeypatch.setattr(blocks.charge, "step_capacitance", lambda *args, **kwargs: 1.8e-12)
+    monkeypatch.setattr(blocks, "pfd_zero", lambda setup, name, vlock, step: ran.append((name, step)) or -10e-12 - 50e-12 * step)
     setup = blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path("."))
     points = blocks.basis_points(setup)
     basis = points, blocks.oscillator_points(setup, "tuning_basis", points)

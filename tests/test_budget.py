@@ -281,20 +281,20 @@ def test_clkbuf_alone_passes_the_ripple_whole():
 
 
 def test_matched_pair_is_worse_than_one_buffer():
-    print("divider path matched to clkbuf: about 2.3 times one buffer")
+    print("lock point matched to clkbuf: about 2.3 times one buffer")
     loop = plan_loop()
     one, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, 0.0)
     pair, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
     assert 2.0 < pair / one < 2.5
 
     # the loop removes the matched pair's step once it has settled, so late in each half
-    # period the output is back near zero; with the divider's sign swapped it would stay at
+    # period the output is back near zero; with the lock point's sign swapped it would stay at
     # twice the buffer's step
     time, waves = budget.ripple_response(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
-    total = waves["clkbuf"] + waves["divider"]
+    total = waves["clkbuf"] + waves["lock"]
     late = np.argmin(np.abs(time - 0.48 / 1.5e6))
     assert abs(total[late]) < 0.25 * one
-    swapped = waves["clkbuf"] - waves["divider"]
+    swapped = waves["clkbuf"] - waves["lock"]
     assert abs(swapped[late]) > 0.8 * one
 
 
@@ -309,7 +309,7 @@ def test_pushing_sign_and_worst_of_both():
 
     def total(push):
         waves = budget.ripple_response(loop, 2e9, push, SENSITIVITY, 1.6 * SENSITIVITY)[1]
-        return np.ptp(waves["push"] + waves["clkbuf"] + waves["divider"])
+        return np.ptp(waves["push"] + waves["clkbuf"] + waves["lock"])
 
     plus, minus = total(1.5e6), total(-1.5e6)
     assert abs(plus - minus) > 0.05 * max(plus, minus)
