@@ -1,0 +1,51 @@
+# Lock point's slope with the supply
+
+The model bench now feeds budget.py the slope of the lock point, not the divider chain's slope
+alone. The lock point moves when the div edge and the reference edge reach the PFD at times that
+shift apart with the supply, and when the PFD and pump need a different edge offset for zero net
+charge. Both parts are measured with the supply 12 mV below and above nominal, and their sum is
+the lock point's slope (`lock_sensitivity` in benches/blocks.py). A positive slope means that the
+div edge reaches the PFD later as vdd rises.
+
+## How it is measured
+
+| part | deck | what is held or stood in |
+|---|---|---|
+| path (`path_sensitivity`) | lock_path_plus, lock_path_minus: bias, divbuf, prescaler, retime and refbuf on transistors; retime's div into the PFD's div input and its copy into lockdet and a kit inverter for the logic; refbuf's out into the PFD's ref input and its copy into lockdet | tank stand-in at 2.0 GHz (antiphase sines at the oscillator's measured swing and common mode through 50 Ω of rppd); retime's data toggled every 1.1 ns in place of pcounter; reference 0 V to the nominal supply, 62.5 MHz, 100 ps edges, through 50 Ω |
+| PFD and pump (`pfd_sensitivity`) | lock_pfd_plus, lock_pfd_minus: pfd, cp (code 3, its own bias) and lf on transistors | pump output held at the lock voltage by a source; ref and div from two alike kit inverter pairs, so their delays cancel |
+
+The path part is the delay of div (from the tank's rising crossing) less the delay of refbuf's out
+(from the reference edge), per volt. The prescaler and retime are held at an operating point found
+with 10 MΩ shunts, as in the chain deck.
+
+The PFD part runs the div edge 25 ps before and 25 ps after the reference edge, integrates the
+current into the held node over two reference cycles after the first, and interpolates the charge
+per cycle to zero. The charge must fall with the div edge's delay at about the pump's 800 µA, or
+the run fails, since a rising line means that up and dn are swapped. A zero-charge offset that
+grows with the supply acts like an earlier div edge, so it enters the sum with a minus sign. The
+held node's current rings from step to step under trap, and the ringing integrates out over a
+cycle.
+
+Without refbuf in the netlist the path part is not run, and the bench prints the PFD part but no
+supply_dj_ps.
+
+## Results
+
+Runs of `signoff sim signoff/pll.toml model --corner CORNER --out build/mdN` on 2026-12-24, at
+commit 3bd77ce (the refbuf cell merged), schematics with wire loads. All slopes are ps/mV.
+
+| corner | div path | refbuf path | path | PFD and pump | lock point | divider chain (oscillator deck) | supply_dj (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.077 | -0.118 | +0.041 | -0.052 | -0.011 | -0.078 | 3.63 |
+
+At tt the oscillator's pushing was -2.34 MHz/V and clkbuf moved -0.062 ps/mV. jitter (493 fs) and
+lock_time (16.7 µs) stayed met. refbuf's delay moves more with the supply than the div path does,
+so the path part changes sign. The PFD and pump part is about -0.05 ps/mV at tt, somewhat more
+than the 0.02 to 0.04 ps/mV that was estimated for it.
+
+The figures for fast and for the temperature ends, and the ten fixed-seed mismatch samples of the
+path deck at slow, were not run.
+
+Hand runs of the decks on a stand-in for refbuf (kit inverters) before the cell was merged gave
+the div path at -0.067 ps/mV at tt and -0.222 ps/mV at slow, and the PFD and pump part at -0.051
+(tt, 0.6 V) and -0.053 ps/mV (slow, 0.57 V). These are hand runs that no row uses.
