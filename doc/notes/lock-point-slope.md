@@ -38,11 +38,13 @@ commit 3bd77ce (the refbuf cell merged), schematics with wire loads. All slopes 
 |---|---|---|---|---|---|---|---|
 | tt | -0.077 | -0.118 | +0.041 | -0.052 | -0.011 | -0.078 | 3.63 |
 | slow | -0.243 | -0.264 | +0.021 | -0.046 | -0.025 | -0.219 | 3.86 |
+| fast | -0.045 | -0.087 | +0.042 | -0.046 | -0.004 | -0.043 | 2.96 |
 
-supply_dj is met at both corners. At slow it fell from 9.09 ps (divider chain alone) to 3.86 ps,
+supply_dj is met at all three corners. At slow it fell from 9.09 ps (divider chain alone) to 3.86 ps,
 with the oscillator's pushing at +0.54 MHz/V and clkbuf at -0.116 ps/mV. At tt the pushing was
--2.34 MHz/V and clkbuf moved -0.062 ps/mV. jitter (493 fs at tt, 678 fs at slow) and lock_time
-(16.7 and 17.8 µs) stayed met.
+-2.34 MHz/V and clkbuf moved -0.062 ps/mV, and at fast +1.89 MHz/V and -0.043 ps/mV. jitter
+(493 fs at tt, 678 fs at slow, 385 fs at fast) and lock_time (16.7, 17.8 and 16.2 µs) stayed met.
+The slow and fast runs overlapped for about ten minutes.
 
 refbuf's delay moves slightly more with the supply than the div path does, so the path part is
 positive. The PFD and pump part is about -0.05 ps/mV, somewhat more than the 0.02 to 0.04 ps/mV
