@@ -311,3 +311,50 @@ The review's smaller points and where each stands:
   2.4 GHz (doc/divider.md).
 - R3 = 5 kΩ against the measured vctrl capacitance (doc/filter.md).
 - correction_ok is judged by the phase error, not by the sign of the kick (benches/loop.py).
+
+Review of the reference receiver
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - RB1
+     - A threshold made from the constant-gm current spreads about 2.7:1, so at slow the comparator
+       barely steers and refbuf's CML-to-CMOS stage gets a far slower edge than retime's.
+     - supply_dj can end worse than without refbuf
+     - vth comes from the bias block's temperature-flat voltage over six R1 units, and the
+       comparator's pair (32 µm by 0.26 µm) was sized for its common mode at ss and ff at both
+       temperature ends.
+     - refbuf bench at tt, slow, fast and the four crossings
+     - covered but for one crossing (hand runs of 2026-12-24: vth 0.60 to 0.65 V, steering at least 99.98 %, refbuf's edge 0.85 to 1.09 of retime's at the three corners; 0.78 for the rising edge at slow_best_passives, pending item refbuf-edge-best-passives; doc/buffers.md, doc/corners.md)
+   * - RB2
+     - A fixed-swing reference hides the share of supply_dj that a rail-following swing adds.
+     - hidden share of supply_dj
+     - The reference is taken as clean, with a fixed swing and 100 ps edges, in the refbuf bench and
+       the lock point's deck; the rail-following case is to be printed beside the row.
+     - push bench in both source cases at slow and both temperature ends
+     - open, listed (pending item refbuf-push-and-start)
+   * - RB3
+     - A logic clocked from refbuf never leaves reset, because refbuf needs the bias that the logic
+       enables.
+     - no start, no flag
+     - The logic's clock is a kit buffer on the ref pin. refbuf parks out and copy at a rail with
+       en low and with nbias at 0 V.
+     - start-up case with the logic through d_cosim; refbuf with nbias at 0 V
+     - parking covered (refbuf bench, both outputs at vss with en low and with nbias at 0 V at tt, slow, fast and the four crossings, hand runs of 2026-12-24); the start-up case is open, listed (pending item refbuf-push-and-start), and refbuf is not yet wired at the top level (pending item refbuf-top-level)
+   * - RB4
+     - Once the two paths cancel, the mismatch of the copies' tails and the PFD's and pump's own
+       offset are left, which no bench saw.
+     - thins or breaks supply_dj at slow
+     - The model bench measures the lock point's slope, the two paths' delay difference at the PFD's
+       inputs plus the PFD's and pump's zero-charge offset, per mV with the supply stepped by
+       ±12 mV, and budget.py takes their sum.
+     - supply_dj at every corner from the lock point's slope; ten mismatch samples at slow
+     - slope covered (model bench, hand runs of 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give about -0.05; supply_dj 3.63, 3.86 and 2.96 ps; note 'Lock point's slope with the supply'); the mismatch samples are open, listed (pending item lock-point-spread)

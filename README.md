@@ -46,6 +46,7 @@ logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock an
 | coil_pi | 1.2 nH pi model, differential Q of 10.0 at 2.0 GHz, outside every cell | cells/coil_pi.spice |
 | bias | constant-gm core, pump reference from a bandgap on R1 units | doc/bias.md |
 | clkbuf, divbuf | differential-to-CMOS buffers | doc/buffers.md |
+| refbuf | reference receiver, a CML comparator against vth ahead of a copy of retime's output path | doc/buffers.md |
 | prescaler | the letter's divide-by-4/5 counter | doc/prescaler.md |
 | pcounter, scounter, retime | TSPC program and swallow counters held at their load by preset, retiming by CML latches on divbuf's CML clock | doc/divider.md |
 | fcount | 11-bit gated frequency counter, TSPC low bits and static upper bits | doc/divider.md |
@@ -66,6 +67,12 @@ prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so
 `d pre clk ckp ckn nbias q copy vdd vss` (doc/divider.md). pcounter takes hold, which preset drives at the top
 level, so the divider waits at its load state while the filter is preset and restarts with the
 loop's release (doc/divider.md, section Hold and restart).
+
+refbuf, the reference receiver of the plan, is drawn and has its own bench (`make refbuf`), and
+bias brings out its threshold vth, so bias's port list ends `vtemp vpre vth vdd vss`. The model
+bench takes the lock point's supply slope from a deck in which refbuf drives the PFD's ref input.
+spice/pll.spice and the loop bench's runs do not have refbuf yet, so in every loop run the PFD
+still takes ref straight from the pin (pending item refbuf-top-level).
 
 ## Results
 
@@ -164,7 +171,8 @@ build/layout/prescaler.gds, `make layout-plot` writes its PNG with KLayout's Pyt
 `make prescaler-speed` sweeps its input frequency at the slow corner. `make flow` runs the logic's
 OpenROAD flow with the kit's KLayout DRC and LVS (doc/logic.md, section Physical flow), which needs
 OpenROAD-flow-scripts in $FLOW_HOME, Yosys, OpenROAD and KLayout's Python module in $PYTHON_EXE.
-`make crossings` runs the block benches at the four corner crossings (doc/corners.md).
+`make crossings` runs the block benches at the four corner crossings (doc/corners.md), and `make
+refbuf` runs the reference receiver's bench, which no row reads, at tt, slow and fast.
 After a `make signoff`, `make datasheet RUN="..."` writes doc/datasheet.md from signoff's tables,
 and `make plots` redraws the datasheet's plots from the run's bench folders. CI runs .ci/run, which
 installs what it uses, runs `make test`, prints signoff/pending and runs `make signoff`, so a target

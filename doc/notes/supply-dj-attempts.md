@@ -41,3 +41,15 @@ the plan's 0.08 ps/mV. What is left of the slope is the CML-to-CMOS stage and th
 tried by hand did not bring it under 0.08 ps/mV there. The oscillator's pushing at slow is
 already small, so it is not the lever at that corner. The row stays on the pending list with its
 best figure, 9.26 ps at slow.
+
+5. refbuf, the reference receiver, as the PFD's reference path (the fifth built attempt). Its last
+   stages copy retime's output path, so the supply moves both PFD inputs alike, and the model bench
+   now takes the lock point's slope (both paths' delay difference at the PFD's inputs plus the
+   PFD's and pump's zero-charge offset) in place of the divider chain's. Hand runs of
+   `signoff sim signoff/pll.toml model --corner CORNER` on 2026-12-24 (commit 3bd77ce, schematics)
+   gave the lock point at -0.011, -0.025 and -0.004 ps/mV and supply_dj at 3.63, 3.86 and 2.96 ps
+   at tt, slow and fast (note 'Lock point's slope with the supply'). At slow the div path moves
+   -0.243 ps/mV and refbuf's -0.264, so the path part is +0.021, and the PFD and pump add -0.046.
+   The row is met at every corner. Left open: refbuf is not yet wired into spice/pll.spice and the
+   loop bench's runs, and the spread of the slope over mismatch samples is not run (pending items
+   refbuf-top-level and lock-point-spread).
