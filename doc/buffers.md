@@ -355,5 +355,10 @@ carry other loads and the supply comes through a ramp resistor. Both edges stay 
 retime's at every corner, and both parking cases hold out and copy within 0.2 mV of vss. At the
 four crossings (document 'Corner crossings', section 'Reference receiver') the rising edge misses
 once, at 0.78 with slow process and best-case passives (note 'refbuf: edge 22 % faster than
-retime's at ss with best-case passives'). refbuf's
-own supply slope, and the slope of the lock point with refbuf in place, are not measured here.
+retime's at ss with best-case passives').
+
+refbuf's supply slope is measured by the model bench's lock-point deck, with refbuf driving the
+PFD and lockdet and retime's div beside it. Its delay from the reference moves -0.118, -0.264 and
+-0.087 ps/mV at tt, slow and fast, against -0.077, -0.243 and -0.045 ps/mV for the div path
+(hand runs of the model bench on 2026-12-24, commit 3bd77ce, schematic; note 'Lock point's slope
+with the supply').
