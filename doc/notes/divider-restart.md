@@ -64,9 +64,71 @@ at N = 31 (2.58 ns), and no release gave a short or lost frame. The latency is s
 2 ns, so this alone does not meet the aim. The change was reverted, because the divider and logic
 benches, which a kept change must pass at tt, slow and fast, could not be run in the time left.
 
-Not tried: shortening the first frame by two prescaler cycles with a preload of P - 2 while
-held. With the falling-edge synchroniser it would put the first edge about -0.4 to 1.7 ns past N
-input periods at N = 32 and 0.4 to 2.8 ns at N = 31, because the two cycles removed are
-divide-by-4 cycles while the wait during hold is a divide-by-5 cycle. Combined with attempt 1 the
-estimate from the runs above is -1.4 to 1.5 ns at tt, slow and fast. It needs a static P - 2 on the p inputs, selected by
-a second flip-flop that follows held on the falling edge of clk.
+Attempt 2: the first frame loads P - 2. A second flip-flop (first) follows held on the falling
+edge of clk, so it is still high on the last load that tc forces after the release. While first
+is high, the counter bits load P - 2 in place of P, which a static borrow chain on p3 to p1 forms
+(bit 0 is the same in both). The first frame is then two prescaler cycles shorter, which removes
+8 input periods, since the prescaler divides by 4 in the last cycles of a frame. Every load during
+hold takes P - 2 as well, which does no harm because held keeps tc high. P - 2 must not decode as
+state 2 on the first count, so the restart needs P of 5 or more (the channels use 7 and 8). The
+schematic was drawn from the description and checked against a hand-edited netlist by the drawing
+tool (`--reference`). Hand run of the restart bench on 2026-12-24 from the schematics with the
+extracted prescaler, on the working tree of commit e21bc1c with that change,
+`signoff sim signoff/pll.toml divider_restart --corner tt --out build/rs2`:
+
+| first_edge at tt, attempt 2 | N = 32 | N = 31 |
+|---|---|---|
+| range of the four releases (ns) | 0.149 to 1.649 | 0.859 to 2.794 |
+| largest error of the first period after the release | 0.1 ps | 0.1 ps |
+
+The bench took 5.8 CPU minutes. Every first edge moved by 8 input periods (within 1 ps) from the runs
+before the change (4.0 ns at N = 32 and 4.13 ns at N = 31), and no release gave a short or lost
+frame. The N = 31 releases still reach 2.8 ns, because the wait during hold is a divide-by-5 cycle.
+The change was kept as the base of attempt 3 but not run at slow and fast, because the tt run
+already left the aim, and the time went to attempt 3 and its divider runs.
+
+Attempt 3: attempt 2 with attempt 1. held takes the rising edge of clk as in attempt 1, and first,
+tc and last still sample it on the falling edge, half a cycle later. Hand runs of the restart bench
+on 2026-12-24 from the schematics with the extracted prescaler, one corner at a time, on commit
+f13a0b0 (tt and slow on the same files before they were committed),
+`signoff sim signoff/pll.toml divider_restart --corner CORNER --out build/rs3-CORNER`:
+
+| first_edge, attempt 3 | tt | slow | fast |
+|---|---|---|---|
+| first_edge_min_ns | -0.851 | -1.351 | -0.864 |
+| first_edge_max_ns | 1.504 | 1.113 | 1.363 |
+| first_edge at N = 32 | -0.851 to 0.649 | -1.351 to 0.148 | -0.864 to 0.636 |
+| first_edge at N = 31 | -0.432 to 1.504 | -0.822 to 1.113 | -0.573 to 1.363 |
+| largest error of the first period after the release | 0.1 ps | 1.3 ps | 0.5 ps |
+| CPU time of the nine runs | 6.5 min | 6.1 min | 6.6 min |
+
+The first edges lie between 1.36 ns before and 1.51 ns after N input periods, so the aim is met
+at tt, slow and fast. No release gave a div edge during hold or a
+short or lost frame after the first, and each first period was within 1.3 ps of N input periods.
+The figures follow the estimate from attempts 1 and 2 within 0.1 ns. The fine sweep of the release
+across the deciding clk edge was not repeated, so a release within a few ps of the rising edge,
+where held now has half a cycle to settle, was not simulated.
+
+The divider bench ran one corner at a time with hold low, on commit f13a0b0,
+`signoff sim signoff/pll.toml divider --corner CORNER --out build/dv3-CORNER`:
+
+| divider, attempt 3 | tt | slow | fast |
+|---|---|---|---|
+| n32_errors | 0 | 0 | not run |
+| n31_errors | 0 | 0 | not run |
+| periods_checked | 69 | 68 | not run |
+| least first or window margin (ps) | 162.1 | 37.2 | not run |
+| CPU time of the five runs | 28.6 min | 26.2 min | not run |
+
+At tt every margin and the fcount figures round to the values in the divider document's table
+(section Measured results). periods_checked is 69 against 68 there. The cause of the extra judged
+period was not looked into, and the row needs 64. At slow every figure rounds to the table's, and
+the least margin is the same 37.2 ps before the master's sampling crossing at 2.4 GHz. The bench
+took 26 to 29 CPU minutes a corner rather than the 20 that were planned, so the fast run and the
+logic bench (which must run after restart_latency changes in the model) did not fit before the
+deadline, and the change was reverted (commits f13a0b0 and 218fa5c, reverted by 1f8c003). Reverting
+1f8c003 brings back the circuit, its documents and a model restart_latency of 1.5 ns. The change
+can be kept once the divider bench passes at fast and the logic bench passes. The corners
+document's Loop release section and the settling runs at 6.6 ns describe the divider before the
+change and need their note only when it is kept. The loop bench, whose cycle run contains the
+divider, was not run.
