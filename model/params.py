@@ -12,7 +12,7 @@ SCALARS = [
 BANDS = 16
 
 # Scalars that a file may leave out, and the model's value then
-OPTIONAL = {"restart_latency": 6.9e-9}
+OPTIONAL = {"restart_latency": 1.5e-9}
 
 # Scalars that may be zero or negative; every other one must be positive.
 SIGNED = {"icp_mismatch", "icp_leak", "push", "restart_latency"}

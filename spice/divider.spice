@@ -7,9 +7,9 @@ Xprescaler in mc pre vdd vss prescaler
 * so a kit buffer drives them. The counters take its falling edge.
 Xclock clk pre vdd vss sg13g2_buf_4
 
-* While hold is high the counters reload P and S on every cycle and div stays low. The first
-* frame starts one or two prescaler cycles after hold falls, since pcounter takes hold through a
-* synchroniser of its own.
+* While hold is high the counters reload on every cycle and div stays low. The first frame starts
+* one half to one and a half prescaler cycles after hold falls, since pcounter takes hold through a
+* synchroniser of its own, and it is two prescaler cycles short to make up for that wait.
 Xpcounter clk p3 p2 p1 p0 hold load last vdd vss pcounter
 Xscounter clk load s1 s0 mc vdd vss scounter
 

@@ -25,7 +25,7 @@ def inverter(sheet, suffix, at, output, gate, widths, note):
     sheet.note(note, (x - 20, y + 230), width=24)
 
 
-def stage_one(sheet, flop, groups, widths, notes):
+def stage_one(sheet, flop, groups, widths, notes, clock="clki"):
     """Clocked AOI of stage 1: NMOS stacks in parallel, the matching PMOS groups in series, then the clock PMOS.
 
     Each group is one NMOS stack, listed from n1 down to vss. The notes are the PMOS logic, the clock PMOS and
@@ -37,7 +37,7 @@ def stage_one(sheet, flop, groups, widths, notes):
         for index, gate in enumerate(gates):
             pmos(sheet, f"MP{flop}_{group}{index}", (PITCH * index, STEP * group), f"{flop}_p{group}", gate, top,
                  widths[0])
-    pmos(sheet, f"MP{flop}_ck", (0, STEP * depth), f"{flop}_n1", "clki", f"{flop}_p{depth - 1}", widths[0])
+    pmos(sheet, f"MP{flop}_ck", (0, STEP * depth), f"{flop}_n1", clock, f"{flop}_p{depth - 1}", widths[0])
     first = STEP * (depth + 1)
     for group, gates in enumerate(groups):
         for index, gate in enumerate(gates):
@@ -54,29 +54,29 @@ def stage_one(sheet, flop, groups, widths, notes):
     return first
 
 
-def latch(sheet, flop, x, first, output):
+def latch(sheet, flop, x, first, output, clock="clki"):
     """Stages 2 and 3, from stage 1's n1 to the flip-flop's inverted output."""
-    pmos(sheet, f"MP{flop}_3", (x, first - 230), f"{flop}_n2", "clki", "vdd", "0.8u")
+    pmos(sheet, f"MP{flop}_3", (x, first - 230), f"{flop}_n2", clock, "vdd", "0.8u")
     nmos(sheet, f"MN{flop}_2", (x, first), f"{flop}_n2", f"{flop}_n1", f"{flop}_b", "1u")
-    nmos(sheet, f"MN{flop}_3", (x, first + STEP), f"{flop}_b", "clki", "vss", "1u")
+    nmos(sheet, f"MN{flop}_3", (x, first + STEP), f"{flop}_b", clock, "vss", "1u")
     sheet.note("precharge 0.8u: n2 is high well within half a clock", (x - 20, first - 380), width=24)
     sheet.note("evaluate 1u: n2 falls before stage 3 samples it", (x - 20, first + 220), width=24)
 
     x += 190
     pmos(sheet, f"MP{flop}_4", (x, first - 230), output, f"{flop}_n2", "vdd", "1.2u")
-    nmos(sheet, f"MN{flop}_4", (x, first), output, "clki", f"{flop}_c", "0.6u")
+    nmos(sheet, f"MN{flop}_4", (x, first), output, clock, f"{flop}_c", "0.6u")
     nmos(sheet, f"MN{flop}_5", (x, first + STEP), f"{flop}_c", f"{flop}_n2", "vss", "0.6u")
     sheet.note("stage 3 pull-up 1.2u, matched to the 0.6u NMOS stack", (x - 20, first - 380), width=24)
     sheet.note("stage 3 pull-down 0.6u, weaker than stage 2 so qb dips little at the edge", (x - 20, first + 220),
                width=24)
 
 
-def flip_flop(sheet, flop, groups, widths, notes, output):
+def flip_flop(sheet, flop, groups, widths, notes, output, clock="clki"):
     """Stage 1 at the block's origin, then stages 2 and 3; returns the x and y where the output inverter goes."""
-    first = stage_one(sheet, flop, groups, widths, notes)
+    first = stage_one(sheet, flop, groups, widths, notes, clock)
     columns = max(len(groups), max(len(gates) for gates in groups))
     x = PITCH * columns + 130
-    latch(sheet, flop, x, first, output)
+    latch(sheet, flop, x, first, output, clock)
     return x + 380, first - 140
 
 

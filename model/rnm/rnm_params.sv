@@ -11,8 +11,8 @@ package rnm_params;
   localparam real PUMP_HEADROOM = 0.15;
 
   // Restart latency that a file without one gets: the largest first-edge offset of the
-  // transistor divider's restart runs at tt, slow and fast (3.6 to 6.9 ns)
-  localparam real RESTART_LATENCY = 6.9e-9;
+  // transistor divider's restart runs at tt, slow and fast (-1.4 to 1.5 ns)
+  localparam real RESTART_LATENCY = 1.5e-9;
 
   real fref;
   real vdd;

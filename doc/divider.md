@@ -46,10 +46,11 @@ The margins below come from a hand run of spice/divider.spice at N = 31.
 
 ## Program counter
 
-pcounter counts down from P to 1 and loads P on the edge after the count reaches 1. Each count
-bit toggles when all lower bits are 0 (the borrow chain), and the load multiplexer sits in stage 1
-of the bit's flip-flop as an AOI22 pull-down with the clock PMOS in series with its pull-up. The
-flip-flops hold the complements cb0 to cb3, and one inverter per bit gives c0 to c3.
+pcounter counts down from P to 1 and loads P on the edge after the count reaches 1. The first
+frame after a release loads P - 2 instead (see Hold and restart). Each count bit toggles when all
+lower bits are 0 (the borrow chain), and the load multiplexer sits in stage 1 of the bit's
+flip-flop as an AOI22 pull-down with the clock PMOS in series with its pull-up. The flip-flops hold
+the complements cb0 to cb3, and one inverter per bit gives c0 to c3.
 
 The terminal count tc is registered one cycle ahead by decoding state 2, so tc leaves a
 flip-flop and reaches the four load multiplexers and load (scounter's load input) with no gate in
@@ -121,36 +122,44 @@ measured from ckp: the hold side is least at fast, the setup side at slow and 2.
 ## Hold and restart
 
 The divider has a hold input, which the pll drives from preset, so the divider waits with the
-filter and starts with the loop. While hold is high, pcounter reloads P and scounter reloads S on
-every prescaler cycle, and div and copy stay low. The prescaler keeps running and divides by 4
+filter and starts with the loop. While hold is high, pcounter reloads P - 2 and scounter reloads S
+on every prescaler cycle, and div and copy stay low. The prescaler keeps running and divides by 4
 when S is 0 and by 5 otherwise. The band search runs at S = 0, so fcount counts the oscillator
 divided by exactly 4 while the divider is held.
 
-hold is asynchronous to the counters' clock. pcounter samples it on the falling edge of clk in a
-flip-flop of its own (held), and only held reaches the tc and last flip-flops, one cycle later. A
-release that lands on a clock edge can leave held between the logic levels for part of that cycle,
-but held settles before tc samples it, so the counters start either one cycle sooner or one cycle
-later, and always with a whole frame. held sets tc, so the counters and scounter load on every
-edge, and clears last, so retime sees no frame mark during hold nor on the last load after the
-release (note 'Divider running through the release').
+hold is asynchronous to the counters' clock. pcounter samples it on the rising edge of clk in a
+flip-flop of its own (held), and only held reaches the tc, first and last flip-flops, which take
+the falling edge half a cycle later. A release that lands on a rising clock edge can leave held
+between the logic levels for part of that half cycle, but held settles before tc samples it, so the
+counters start either one cycle sooner or one cycle later, and always with a whole frame. held sets
+tc, so the counters and scounter load on every edge, and clears last, so retime sees no frame mark
+during hold nor on the last load after the release (note 'Divider running through the release').
 
-When hold falls, the first frame starts on the second falling edge of clk after the release. The
-first div edge therefore comes N input periods after the release plus a latency made of three
-parts, which are the wait for the next clk edge (up to one prescaler period), one prescaler period
-in the synchroniser, and the delay from the load edge to div through retime (about 1.7 ns at tt
-and 2.0 GHz). Every later period is N input periods. The logic releases preset on a reference
-edge, so the first div edge lags the next reference edge by this latency plus the logic's own
-delay to hold. The latency was 3.6 to 6.9 ns in the runs below, under half a reference period
-(8 ns), so the PFD takes the error the short way.
+The first frame after the release is two prescaler cycles short. A flip-flop (first) follows held
+on the falling edge of clk, so it is still high on the last load that tc forces, and while first
+is high the counter bits load P - 2 in place of P. The two cycles removed are divide-by-4 cycles,
+so the first frame lasts N - 8 input periods. Every load during hold takes P - 2 as well, which
+does no harm because held keeps tc high. P - 2 must not decode as state 2, so a restart needs
+P ≥ 5 (N ≥ 20), which both channels meet (P = 8 and 7).
+
+When hold falls, the first frame starts on the first falling edge of clk after the rising edge
+that takes the release. The first div edge therefore comes N input periods after the release plus
+a latency made of four parts, which are the wait for the next rising clk edge (up to one prescaler
+period), half a prescaler period in the synchroniser, the delay from the load edge to div through
+retime (about 1.7 ns at tt and 2.0 GHz), and the 8 input periods taken off the first frame. Every
+later period is N input periods. The logic releases preset on a reference edge, so the first div
+edge lies within the latency of the next reference edge, plus the logic's own delay to hold. The
+latency was -1.4 to 1.5 ns in the runs below, far under half a reference period (8 ns), so the PFD
+takes the error the short way.
 
 | restart, hand runs | tt | slow | fast |
 |---|---|---|---|
-| first_edge_min_ns | 4.149 | 3.649 | 4.136 |
-| first_edge_max_ns | 6.923 | 6.533 | 6.782 |
-| first_edge at N = 32 | 4.149 to 5.649 | 3.649 to 5.148 | 4.136 to 5.636 |
-| first_edge at N = 31 | 4.988 to 6.923 | 4.597 to 6.533 | 4.847 to 6.782 |
-| largest error of the first period after the release | 0.2 ps | 1.3 ps | 0.5 ps |
-| CPU time of the nine runs | 5.0 min | 5.3 min | 6.4 min |
+| first_edge_min_ns | -0.851 | -1.351 | -0.864 |
+| first_edge_max_ns | 1.504 | 1.113 | 1.363 |
+| first_edge at N = 32 | -0.851 to 0.649 | -1.351 to 0.148 | -0.864 to 0.636 |
+| first_edge at N = 31 | -0.432 to 1.504 | -0.822 to 1.113 | -0.573 to 1.363 |
+| largest error of the first period after the release | 0.1 ps | 1.3 ps | 0.5 ps |
+| CPU time of the nine runs | 6.5 min | 6.1 min | 6.6 min |
 
 first_edge is the time in ns from hold's fall (half the supply) to the first div rising edge, less
 N input periods, over four releases a quarter of a prescaler period apart at each channel (N = 32
@@ -158,16 +167,16 @@ at 2.0 GHz, N = 31 at 1.9375 GHz). Within one corner and modulus it falls by the
 and jumps back by one prescaler period (2.0 ns at N = 32, 2.58 ns at N = 31) where the release
 passes the deciding clk edge. The figures are hand runs from the schematics with wire-load
 estimates and the extracted prescaler, made on 2026-12-24 by
-`signoff sim signoff/pll.toml divider_restart --corner CORNER --out build/rs-CORNER` on commits
-0249f68 (tt) and c1339cb (slow, fast), which hold the same circuit.
+`signoff sim signoff/pll.toml divider_restart --corner CORNER --out build/rs3-CORNER` on commit
+f13a0b0. No release gave a div edge during hold or a short or lost frame after the first.
 
-A finer sweep at tt and N = 32 moved the release in steps of 2 to 30 ps across the clk edge
-that decides the start (hand runs of benches/divider_restart.py with `--moduli 32` and `--phases`
-on 2026-12-24, commit 0249f68, folders build/rs-fine-tt and build/rs-fine2-tt). Releases
-from 67 ps to 9 ps before that edge (clk at half the supply) gave the earlier start (first_edge
-3.711 to 3.769 ns), and releases from 7 ps before it to 23 ps after it gave the start one cycle
-later (5.679 to 5.709 ns). Every run gave a whole first period of 32 input periods, and every first
-edge lay within 1 ps of the straight line through the other runs on its side of the boundary.
+A finer sweep at tt and N = 32 moved the release in steps of 2 to 30 ps across the deciding clk
+edge on the earlier circuit, whose synchroniser took the falling edge and whose first frame was
+whole (hand runs of benches/divider_restart.py with `--moduli 32` and `--phases` on 2026-12-24,
+commit 0249f68). Every run gave either the earlier or the later start, a whole first period of 32
+input periods, and a first edge within 1 ps of the straight line through the other runs on its
+side of the boundary. That sweep was not repeated on the present circuit, where held has half a
+cycle to settle in place of a whole one.
 
 ### Restart testbench
 
@@ -188,7 +197,7 @@ signoff sim signoff/pll.toml divider_restart --corner tt --out build/rs-tt
 
 `--phases` and `--moduli` choose other release times (in prescaler periods after 30 ns) and
 moduli when you run benches/divider_restart.py by hand with the SIGNOFF_ variables of an earlier
-run folder. The bench ran one simulation at a time in about 5 minutes of CPU time at tt.
+run folder. The bench runs one simulation at a time in about 6.5 minutes of CPU time at tt.
 
 ## Frequency counter
 
@@ -291,7 +300,8 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 | out, load and mc inverters | 1 µm | 2 µm | 20 fF of wire and the next cell |
 | pcounter: tc stage 1 | 1.2 µm, held 1.2 µm | 0.9 µm | NAND4 stack with held in parallel, under three PMOS in series with the clock |
 | pcounter: last stage 1 | 1.5 µm | 0.6 µm | NAND5 stack (state 2 and heldb), under two PMOS in series with the clock |
-| pcounter: held flip-flop and inverter | 0.5 and 0.3 µm | 1 and 0.6 µm | plain TSPC stage 1, and held drives two gates |
+| pcounter: held and first flip-flops and inverters | 0.5 and 0.3 µm | 1 and 0.6 µm | plain TSPC stage 1, and each inverter drives two gates |
+| pcounter: start value (P or P - 2) | 0.3 to 0.6 µm | 0.6 to 1.2 µm | static borrow chain on p3 to p1, sized as the count's own |
 | retime: frame clock inverter and frame inverter | 0.5 µm | 1 µm | small loads at 600 MHz |
 | retime: first and second clock inverters | 0.75 and 1.5 µm | 1.5 and 3 µm | a small load on divbuf's output, then six clock gates |
 | retime: NAND stage 1 | 2 µm each | 1.5 µm each, 3 µm clock | clock PMOS next to vdd, so a data edge does not kick ck; pre at the output as the late input |
@@ -308,7 +318,7 @@ All devices are sg13_lv at the least length of 0.13 µm unless given.
 The prescaler is simulated from its extracted layout (doc/prescaler.md). Until the other cells are
 drawn, each carries 20 fF of wire load on each signal port and 1 fF on each inner node
 (cparasitic), and spice/divider.spice adds 20 fF on each net between cells.
-Device counts are 157 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
+Device counts are 210 (pcounter), 63 (scounter), 55 transistors and 4 resistors (retime) and 60
 transistors plus 11 kit cells (fcount). The CML devices in retime use 0.13 µm, except the tails at
 0.5 µm.
 

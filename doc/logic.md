@@ -195,7 +195,7 @@ the oscillator's curves follow.
 | push | Hz/V | oscillator frequency change per volt of supply |
 | div_delay | s | oscillator edge to div edge |
 | lockdet_delay | s | lockdet's delay D |
-| restart_latency | s | optional, 6.9 ns when left out: first div edge after the release, less N oscillator cycles; may be negative |
+| restart_latency | s | optional, 1.5 ns when left out: first div edge after the release, less N oscillator cycles; may be negative |
 | curve_points K | | number of vctrl points |
 | curve_v v0 ... vK-1 | V | rising vctrl points |
 | curve B f0 ... fK-1 | Hz | band B at those points, one line for each of the 16 bands |
@@ -255,9 +255,10 @@ A 30 µs cold start takes about 6 s of one core.
 
 These are hand runs of the model on 2026-12-24 (iverilog -g2012 -s pll_rnm_top -c model/rnm/rnm.f,
 then vvp), with STARTUP_CYCLES at 160, the divider held by preset and the default restart latency
-of 6.9 ns, the largest first-edge offset of the transistor divider's restart runs. The static error
-of -6.7 ps is what the pump's mismatch gives over the overlap. A step run with `+restart_ps=2000
-+tstop_us=4` and +step_ns=0.025 follows the one at 0.1 within 15 ps over the whole step of 1971 ps.
+of that time (6.9 ns), the largest first-edge offset of the restart runs of the divider before its
+first frame was shortened. The static error of -6.7 ps is what the pump's mismatch gives over the
+overlap. A step run with `+restart_ps=2000 +tstop_us=4` and +step_ns=0.025 follows the one at 0.1
+within 15 ps over the whole step of 1971 ps.
 
 ## Benches
 
