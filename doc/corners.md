@@ -481,3 +481,16 @@ Both took the step the short way and locked within the lock rows' limits, with n
 frequency error left after 4 µs (16.55 ppm) is close to lock_frequency's 20 ppm, because the larger
 step rails vctrl for longer, so a shorter restart latency in pcounter (clocking its synchroniser on
 the other edge of clk would save about 1 ns) is worth having. Each run took about 16 CPU minutes.
+
+These 6.6 ns runs are of the divider before its first frame was shortened. pcounter now loads
+P - 2 for the first frame after a release and takes held on the rising edge of clk, so the first
+edge comes -1.4 to 1.5 ns from N input periods at tt, slow and fast (divider document, section Hold
+and restart), within the 2 ns step of the runs above. The loop bench with that divider
+(`signoff sim signoff/pll.toml loop --corner CORNER --out build/lp-CORNER`, hand runs of
+2026-12-24 on the merged tree, schematic, cycle run on transistors) met every loop row:
+
+| corner | settled_error_ps | freq_error_ppm | lock_flag | model_error_pct | power (mW) |
+|---|---|---|---|---|---|
+| tt | 27.01 | 0.91 | 1 | 4.22 | 15.16 |
+| slow | 22.31 | 1.59 | 1 | 1.83 | 13.22 |
+| fast | 22.76 | 0.07 | 1 | 4.78 | 17.45 |

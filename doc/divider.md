@@ -389,6 +389,10 @@ signoff/pll.toml allows 45 minutes. `python3 -m benches.measure divider --file N
 Every figure is from the schematics with wire-load estimates and the extracted prescaler, from
 `signoff sim signoff/pll.toml divider --corner CORNER --out build/div-CORNER` on 2026-12-24 with
 hold tied low, on commits 0249f68 (tt) and c1339cb (slow, fast), which hold the same circuit.
+The same command on commit f13a0b0, with the first frame's preload and held on the rising edge of
+clk (section Hold and restart), gave every figure of the table again to the digit shown, except
+periods_checked at tt, which was 69 (runs build/dv3-CORNER of 2026-12-24, 26 to 29 CPU minutes a
+corner).
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -132,3 +132,12 @@ can be kept once the divider bench passes at fast and the logic bench passes. Th
 document's Loop release section and the settling runs at 6.6 ns describe the divider before the
 change and need their note only when it is kept. The loop bench, whose cycle run contains the
 divider, was not run.
+
+Kept after the merge. The divider bench at fast on the same circuit (`signoff sim signoff/pll.toml
+divider --corner fast --out build/dv3-fast`, 2026-12-24, 27.9 CPU minutes) gave n32_errors 0,
+n31_errors 0, 67 periods and every margin within 0.1 ps of the divider document's table, and
+the logic bench with restart_latency at 1.5 ns (`signoff sim signoff/pll.toml logic --out
+build/lg3`) met its rows (271 checks, band miss 1). The loop bench, whose cycle run holds the
+divider, was run at tt, slow and fast on the merged tree (`signoff sim signoff/pll.toml loop
+--corner CORNER --out build/lp-CORNER`, 2026-12-24, schematic, with bias's new vth output); its
+figures are in the corners document's Loop release section.
