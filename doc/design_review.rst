@@ -274,7 +274,8 @@ the same form because each changed the design or its benches.
        each sign at tt, slow and fast; restart bench at tt, slow and fast; planted fault
        divider_hold_ignored
      - covered (doc/corners.md, section Loop release; doc/divider.md, section Hold and restart;
-       the restart's 3.6 to 6.9 ns latency is listed, item divider-restart-latency)
+       the restart's latency, 3.6 to 6.9 ns before, is -1.4 to 1.5 ns with the first frame's
+       preload, hand runs of the restart bench on 2026-12-24, inside the settling run's 2 ns step)
    * - LR2
      - The oscillator had not started by the end of the sequencer's 1.02 µs wait after a power-up
        at slow and slow_best_passives (967 and 921 ns to within 1 % of the final frequency, with

@@ -464,8 +464,8 @@ The six runs took 19.7 to 27.8 CPU minutes each (144 in all) and 13.6 to 31.4 mi
 on a machine shared with other simulations. The cycle runs, loop_n31 and the signoff loop bench
 itself with its rows were not run after the change.
 
-The transistor divider's own restart puts its first edge 3.6 to 6.9 ns past N input periods after
-the release (divider document, section Hold and restart), later than the 2 ns of the runs above.
+The transistor divider's restart as it was before its first frame was shortened put its first edge
+3.6 to 6.9 ns past N input periods after the release (divider document, section Hold and restart), later than the 2 ns of the runs above.
 The settling run was therefore also run with the largest step that its held divider takes,
 `--step=6e-9`, which the deck's delays make 6.4 to 6.6 ns, at tt and slow (bench loop_restart of
 benches/loop_release.toml, hand runs of 2026-12-24 on the merged branches):
