@@ -65,7 +65,7 @@ First review
      - costs CI time, risks time-outs
      - Time a 200 ns run at tt first, and split a corner that passes 30 minutes.
      - CPU time per simulated microsecond and each corner's wall time in the README; the spur on its own bench with a phase-domain oscillator
-     - covered (README, the loop bench; the spur bench's 30 samples in the CI run of d327f48, 2026-12-24)
+     - covered (README, the loop bench; the spur bench's 30 samples in the CI runs of d327f48 and ee045a1, 2026-12-24)
    * - DR8
      - No transistor bench switches mc, so N = 31 could fail while every row passes.
      - blocks the 1.9375 GHz channel
@@ -95,7 +95,7 @@ First review
      - a missing bench fails its row
      - Benches named after the limits file.
      - signoff run shows no missing bench for a built part
-     - covered (signoff/pll.toml; logic_flow and spur ran every row in the CI run of d327f48, 2026-12-24)
+     - covered (signoff/pll.toml; logic_flow and spur ran every row in the CI runs of d327f48 and ee045a1, 2026-12-24)
 
 Second review
 -------------
@@ -358,4 +358,4 @@ Review of the reference receiver
        inputs plus the PFD's and pump's zero-charge offset, per mV with the supply stepped by
        ±12 mV, and budget.py takes their sum.
      - supply_dj at every corner from the lock point's slope; ten mismatch samples at slow
-     - slope covered (model bench, hand runs of 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give about -0.05; supply_dj 3.63, 3.86 and 2.96 ps; note 'Lock point's slope with the supply'); the mismatch samples are open, listed (pending item lock-point-spread)
+     - slope covered (model bench in the clean-clone CI run of ee045a1, 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give -0.046 to -0.052; supply_dj 3.63, 3.86 and 2.96 ps, met at every corner; note 'Lock point's slope with the supply'); the mismatch samples are open, listed (pending item lock-point-spread)

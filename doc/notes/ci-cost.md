@@ -196,3 +196,12 @@ time, which the loop bench's chain of about 60 minutes sets anyway.
 The run of d327f48 shows no such penalty larger than the timing's noise (eighth attempt), so
 this lever needs a whole CI run with the lower settings before it is taken.
 
+
+## Ninth entry: the run with the lock point's decks
+
+The clean-clone CI run of commit ee045a1 on 2026-12-24 took 88.9 minutes and 621 CPU minutes
+(618.3 user, 3.1 sys). The new lock-point decks of the model bench add about 5 CPU minutes a
+corner. The loop bench took 56.5, 74.5 and 62.3 CPU minutes at tt, slow and fast, against 51.2 at
+tt in a hand run of the same decks earlier the same day on a lighter load, and the divider 92
+against 64 over its three corners with one changed cell (pcounter's first-frame preload, 53 more
+MOS devices). Most of the rise is therefore the load, not the work, and it was not traced further.
