@@ -6,6 +6,8 @@ ROW = 780
 MUX_NOTES = ("stage 1 logic 1.2u: 3 PMOS in series with the clock", "stage 1 clock, as wide as the logic above it",
              "stage 1 logic 0.6u: stack of 2")
 BIT_INVERTER = "inverter 0.3u/0.6u, PMOS twice NMOS for equal edges"
+SYNC_NOTES = ("stage 1 plain 1u: 2 PMOS in series", "stage 1 clock, as wide as the logic above it",
+              "stage 1 plain 0.5u")
 
 
 def counter_bit(bit, start, decrement, inverter_widths, inverter_note):
@@ -110,8 +112,7 @@ with sheet.shift(0, 4 * ROW + 120):
 # edge then has half a cycle to settle and reaches tc, first and last as one value.
 with sheet.shift(0, 5 * ROW + 300):
     at = flip_flop(sheet, "held", [("hold",)], ("1u", "0.5u"),
-                   ("stage 1 plain 1u: 2 PMOS in series", "stage 1 clock, as wide as the logic above it",
-                    "stage 1 plain 0.5u"), "heldb", clock="clk")
+                   SYNC_NOTES, "heldb", clock="clk")
     inverter(sheet, "held", at, "held", "heldb", ("0.6u", "0.3u"), "minimum: 2 gate loads")
 
 # Draw the first frame flag
@@ -121,8 +122,7 @@ with sheet.shift(0, 5 * ROW + 300):
 # decodes as state 2.
 with sheet.shift(0, 6 * ROW + 300):
     at = flip_flop(sheet, "first", [("held",)], ("1u", "0.5u"),
-                   ("stage 1 plain 1u: 2 PMOS in series", "stage 1 clock, as wide as the logic above it",
-                    "stage 1 plain 0.5u"), "firstb")
+                   SYNC_NOTES, "firstb")
     inverter(sheet, "first", at, "first", "firstb", ("0.6u", "0.3u"), "minimum: 2 gate loads")
 
 # Draw the frame mark flip-flop and the output driver
