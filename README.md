@@ -140,8 +140,10 @@ minutes at tt, slow and fast, loop_n31 25.9, the model bench 30.0 to 32.7 a corn
 28.9 to 32.0 a corner and the spur bench 54.3 over its 30 samples. The run of d327f48 took 69.2
 minutes and 469 CPU minutes. Of the 152 CPU minutes more, the model bench's lock-point decks
 account for about 15 (about 5 a corner), and the other benches took 15 to 40 % longer with the
-same or nearly the same decks (the loop bench 193 against 145, the divider 92 against 64), which
-follows the machine's load more than the work (note 'CI cost above its aim'). The aim of 300 CPU
+same or nearly the same decks (the loop bench 193 against 145, the divider 92 against 64). That
+rise was not traced. A hand run of the loop bench at tt on a lighter load took 51.2 CPU minutes
+against 56.5 in the run, which points at the load, but this was not shown for the other benches
+(note 'CI cost above its aim'). The aim of 300 CPU
 minutes is missed, and a 2-core machine would need about five hours (pending item ci-cost).
 
 ## Tools

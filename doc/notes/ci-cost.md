@@ -204,4 +204,5 @@ The clean-clone CI run of commit ee045a1 on 2026-12-24 took 88.9 minutes and 621
 corner. The loop bench took 56.5, 74.5 and 62.3 CPU minutes at tt, slow and fast, against 51.2 at
 tt in a hand run of the same decks earlier the same day on a lighter load, and the divider 92
 against 64 over its three corners with one changed cell (pcounter's first-frame preload, 53 more
-MOS devices). Most of the rise is therefore the load, not the work, and it was not traced further.
+MOS devices). The tt comparison points at the load, but the rise of the other benches was not
+traced, so it is not explained.
