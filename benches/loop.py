@@ -20,6 +20,7 @@ sys.path[:] = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").r
 
 from benches import decks  # noqa: E402
 from benches.measure import charge as charge_measure  # noqa: E402
+from benches.measure import lockpoint as lockpoint_measure  # noqa: E402
 from benches.measure import loop as loop_measure  # noqa: E402
 from benches.measure.waves import MeasureError, column, crossings, edges, read  # noqa: E402
 from model import params  # noqa: E402
@@ -79,6 +80,10 @@ CHARGE_SPAN = 15e-9
 # The two free runs straddle the fit's lock voltage, since the whole loop has run up to 1,400 ppm
 # (about 17 mV) away from the fitted oscillator.
 FREE_SPREAD = 0.03
+
+# The detector's inputs: refbuf's out and the divider's edge at the PFD. The cycle runs write them
+# beside the ref pin and div, lockdet's and the logic's copy.
+PFD_REF, PFD_DIV = "ref_pfd", "div_pfd"
 
 # ngspice runs at once, the block measurements' own run included
 SLOTS = 4
@@ -571,7 +576,7 @@ def cycle_run(options, setup, aid, held, vstart, target, first_ref):
                   "vlock": float(vstart), "tref": float(tref), "tenable": float(target - 8e-9), "tstop_cycles": float(stop)}
         elapsed, _ = simulate(setup["dir"] / "cycles", "benches/loop_cycles.sp", params, setup, minutes=30, aids=[aid], held_nodes=held)
         time, columns = read(setup["dir"] / "cycles" / "cycles.txt")
-        missed = nearest_edge(edges(time, column(columns, "div"), setup["vdd"]), target) - target
+        missed = nearest_edge(edges(time, column(columns, PFD_DIV), setup["vdd"]), target) - target
         if abs(missed) <= options.cycle_lead / 2:
             break
         print(f"  cycle run: divider edge {missed * 1e12:+.0f} ps from the target", flush=True)
@@ -618,8 +623,8 @@ def cycles(options, setup, vfit, slope):
                   f"drift {drift:.0f} ppm over the window", flush=True)
 
             # place the reference ahead of the first divider edge of the window, interpolated to the start
-            div = [edges(time, column(columns, "div"), vdd) for time, columns in runs]
-            ref = edges(runs[0][0], column(runs[0][1], "ref"), vdd)
+            div = [edges(time, column(columns, PFD_DIV), vdd) for time, columns in runs]
+            ref = edges(runs[0][0], column(runs[0][1], PFD_REF), vdd)
             if ref.size == 0:
                 raise MeasureError("no reference edge in the free run")
             target, parted = start_edge(div[0], div[1], volts, hertz, vstart, wait)
@@ -632,7 +637,7 @@ def cycles(options, setup, vfit, slope):
                     time, columns = free_run(options, setup, "cycles_free2", vstart, target + CYCLE_TAIL, aid, held)
                 except SimulationError:
                     continue
-                target = nearest_edge(edges(time, column(columns, "div"), vdd), target)
+                target = nearest_edge(edges(time, column(columns, PFD_DIV), vdd), target)
 
             # run ten cycles from that edge with the same aid
             try:
@@ -654,16 +659,25 @@ def transistor_cycles(options, setup, vfit, slope):
     started = clock.time()
     path, target, figures = cycles(options, setup, vfit, slope)
     time, columns = read(path)
-    figures |= loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1)
+    figures |= loop_measure.cycle_run(time, columns, target, options.ratio, setup["vdd"], 1 if slope > 0 else -1,
+                                      ref=PFD_REF, div=PFD_DIV)
+    figures["cycle_refbuf_delay_ps"] = receiver_delay(time, columns, setup["vdd"]) * 1e12
     figures["cycle_minutes"] = (clock.time() - started) / 60
     return figures
+
+
+def receiver_delay(time, columns, vdd):
+    """refbuf's median delay from the ref pin to the PFD's reference input."""
+    pin = column(columns, "ref")
+    sources = np.concatenate([edges(time, pin, vdd), edges(time, pin, vdd, rising=False)])
+    return lockpoint_measure.following_delay(sources, edges(time, column(columns, PFD_REF), vdd), 1 / FREF)
 
 
 def settling(options, setup, points, found, caps):
     """The settling run's lock figures, and the phase step that the model repeats."""
     started = clock.time()
     data = settle(options, setup, points, found, caps)
-    options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, "ref", "div"
+    options.file, options.vdd, options.clock, options.ref, options.div = str(data), setup["vdd"], None, PFD_REF, "div"
     options.settled, options.counted = 32, 64
     figures = loop_measure.measure(options)
     time, columns = read(data)
@@ -675,7 +689,8 @@ def settling(options, setup, points, found, caps):
         figures["lock_flag_us"] = flagged * 1e6
     figures["vlock_v"] = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
     figures["div_delay_ps"] = loop_measure.divider_delay(time, columns, setup["vdd"]) * 1e12
-    response = loop_measure.step_response(time, columns, setup["vdd"], release)
+    figures["refbuf_delay_ps"] = receiver_delay(time, columns, setup["vdd"]) * 1e12
+    response = loop_measure.step_response(time, columns, setup["vdd"], release, ref=PFD_REF)
     figures["largest_error_ps"] = float(np.max(np.abs(response[1]))) * 1e12
     figures["settle_minutes"] = (clock.time() - started) / 60
     print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V, "

@@ -10,16 +10,24 @@ Xpresel1 presel1 vdd 0 bit level=0
 Xpresel0 presel0 vdd 0 bit level=0
 Xref ref vdd 0 clock delay={tref} period={1/fref}
 
-* bias, detector, pump, filter and lock detector on transistors; the oscillator's frequency
-* falls as vctrl rises, so the detector's up drives the pump's down inputs
+* bias, reference receiver, detector, pump, filter and lock detector on transistors; the
+* oscillator's frequency falls as vctrl rises, so the detector's up drives the pump's down inputs
 Xbias en presel1 presel0 iref_cp vtail ibuf idiv vtemp vpre vth vdd 0 bias
-Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd
+Xrefbuf ref vth nbias en ref_pfd ref_copy vdd 0 refbuf
+Xpfd ref_pfd div pfd_en up upb dn dnb vdd 0 pfd
 Xcp dn dnb up upb code2 code1 code0 iref_cp pump mid vdd 0 cp
 Xlf pump vctrl mid preset vpre vdd 0 lf
-Xlockdet ref div up dn sample vdd 0 lockdet
+Xlockdet ref_copy div up dn sample vdd 0 lockdet
 
-* logic on copies of ref and div; it releases preset and enables the detector
-Ain [rst_n sample div ref] [d_rst_n d_sample d_div d_ref] to_logic
+* divbuf for refbuf's nbias only; its inputs rest at the tank's common mode, since the oscillator
+* here is behavioural, and its coupling capacitors leave the bias alone
+Vtank tank 0 {vdd/2}
+Xdivbuf tank tank vin_div ckp ckn nbias idiv en vdd 0 divbuf
+
+* logic clocked from a kit buffer on the ref pin, as at the top level; it releases preset and
+* enables the detector
+Xrefclk ref_clk ref vdd 0 sg13g2_buf_4
+Ain [rst_n sample div ref_clk] [d_rst_n d_sample d_div d_ref] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 Alogic [d_rst_n d_sample d_div d_ref] [d_locked d_pfd_en d_preset_n] logic
 .model logic d_cosim simulation="ivlng" sim_args=["logic"] delay=1e-11
@@ -48,9 +56,9 @@ Xdiv2 div div_n vdd 0 sg13g2_inv_4
 set wr_singlescale
 set wr_vecnames
 option method=trap
-save v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
+save v(ref) v(ref_pfd) v(div) v(vctrl) v(excess) v(preset) v(locked)
 option klu
 tran 50p $&tstop_settle 0 100p
-wrdata settle.txt v(ref) v(div) v(vctrl) v(excess) v(preset) v(locked)
+wrdata settle.txt v(ref) v(ref_pfd) v(div) v(vctrl) v(excess) v(preset) v(locked)
 .endc
 .end

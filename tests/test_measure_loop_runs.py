@@ -349,3 +349,30 @@ def test_divider_delay_after_a_held_start():
     late = np.interp(time - 35e-12, time, phase)
     columns["div"] = np.where(held, 0.0, 0.6 * (1 + np.tanh(20 * np.sin(2 * np.pi * late))))
     assert loop.divider_delay(time, columns, 1.2) == pytest.approx(35e-12, abs=2e-12)
+
+
+def test_cycle_run_at_the_detector_inputs():
+    # the pin leads by refbuf's 180 ps, so only the detector's columns give the loop's phase
+    time, columns, target = cycle_columns(shrinking(), kick=-0.03)
+    columns["ref_pfd"], columns["div_pfd"] = columns["ref"], columns["div"]
+    columns["ref"] = np.roll(columns["ref_pfd"], -round(180e-12 / STEP))
+    found = loop.cycle_run(time, columns, target, 32, VDD, -1, ref="ref_pfd", div="div_pfd")
+    assert found["first_offset_ps"] == pytest.approx(150, abs=1)
+    assert found["correction_ok"] == 1
+    pin = loop.cycle_run(time, columns, target, 32, VDD, -1)
+    assert pin["first_offset_ps"] == pytest.approx(330, abs=1)
+    del columns["div_pfd"]
+    with pytest.raises(MeasureError):
+        loop.cycle_run(time, columns, target, 32, VDD, -1, ref="ref_pfd", div="div_pfd")
+
+
+def test_step_response_at_the_detector_input():
+    time = np.arange(0, 200e-9, STEP)
+    ref_rises = 4e-9 + PERIOD * np.arange(12)
+    late = np.array([2e-9, 1e-9, 0.5e-9] + [0.1e-9] * 9)
+    columns = {"ref": square(time, ref_rises - 0.2e-9, PERIOD / 2), "ref_pfd": square(time, ref_rises, PERIOD / 2),
+               "div": square(time, ref_rises + late, PERIOD / 2)}
+    since, phase = loop.step_response(time, columns, VDD, 15e-9, ref="ref_pfd")
+    assert phase[:3] * 1e9 == pytest.approx([1.0, 0.5, 0.1], abs=2e-3)
+    with pytest.raises(MeasureError):
+        loop.step_response(time, columns, VDD, 15e-9, ref="ref_copy")

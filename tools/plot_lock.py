@@ -86,12 +86,13 @@ def main():
     parser.add_argument("--locking-state", type=int, default=9)
     parser.add_argument("--cold-start", metavar="MODEL_RUN", help="model bench folder whose fit drives a cold start beside the run")
     parser.add_argument("--work", default="build/plots", help="folder for the cold start's files")
+    parser.add_argument("--ref", default="ref_pfd", help="column of the detector's reference input")
     options = parser.parse_args()
 
     # read the run
     print(f"reading {options.data}")
     time, columns = read(options.data)
-    ref = edges(time, column(columns, "ref"), options.vdd)
+    ref = edges(time, column(columns, options.ref), options.vdd)
     div = edges(time, column(columns, "div"), options.vdd)
     phase = offsets(ref, div)
 

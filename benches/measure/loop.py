@@ -78,15 +78,16 @@ def mean(time, values, start, stop):
     return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
 
 
-def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
+def cycle_run(time, columns, target, ratio, vdd, tuning_sign, ref="ref", div="div"):
     """Count and correction of the transistor cycle run from the divider edge nearest target.
 
     tuning_sign is +1 where the oscillator's frequency rises with vctrl and -1 where it falls.
+    ref and div name the columns of the detector's two inputs.
     """
     if tuning_sign not in (1, -1):
         raise MeasureError(f"tuning sign {tuning_sign} is not +1 or -1")
-    ref = edges(time, column(columns, "ref"), vdd)
-    div = edges(time, column(columns, "div"), vdd)
+    ref = edges(time, column(columns, ref), vdd)
+    div = edges(time, column(columns, div), vdd)
     clock = edges(time, column(columns, "clk"), vdd)
     if div.size == 0 or np.min(np.abs(div - target)) > 2e-9:
         raise MeasureError(f"no divider edge within 2 ns of {target * 1e9:.3f} ns")
@@ -130,13 +131,13 @@ def cycle_run(time, columns, target, ratio, vdd, tuning_sign):
     }
 
 
-def step_response(time, columns, vdd, release):
+def step_response(time, columns, vdd, release, ref="ref", div="div"):
     """Phase error (divider late positive) at each reference edge after release.
 
     Time counts from the first reference edge after release, where the step is applied.
     """
-    ref = edges(time, column(columns, "ref"), vdd)
-    div = edges(time, column(columns, "div"), vdd)
+    ref = edges(time, column(columns, ref), vdd)
+    div = edges(time, column(columns, div), vdd)
     ref = ref[ref > release]
     if ref.size < 2:
         raise MeasureError("fewer than two reference edges after the release")

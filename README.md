@@ -23,17 +23,18 @@ still open, with its reason.
 ## Block diagram
 
 ```
-ref ──► pfd ──► cp ──► lf ──► vctrl ──► vco + capbank ══ lp/ln ══ coil_pi
-         ▲                                   ║
-         │ div                               ╠══► clkbuf ──► clk_out (150 fF)
-       retime ◄── pcounter ◄── prescaler ◄── divbuf ◄══╝
-         ▲ ▲      scounter ── mc ──►┘          ║ ║
-         │ ╚══════ ckp/ckn (CML clock) ═════════╝ ║
-         └──────── nbias (CML tail bias) ─────────┘
+ref ─┬─► refbuf ──► pfd ──► cp ──► lf ──► vctrl ──► vco + capbank ══ lp/ln ══ coil_pi
+     │     ▲ │       ▲                                   ║
+     │     │ │copy   │ div                               ╠══► clkbuf ──► clk_out (150 fF)
+     │     │ ▼     retime ◄── pcounter ◄── prescaler ◄── divbuf ◄══╝
+     │     │ lockdet ▲ ▲      scounter ── mc ──►┘          ║ ║
+     │     │         │ ╚══════ ckp/ckn (CML clock) ═════════╝ ║
+     │     └─────────┴──────── nbias (CML tail bias) ─────────┘
+     └─► sg13g2_buf_4 ──► ref_clk (the logic's clock)
 bias (constant-gm core and a bandgap over rppd copies of R1) feeds cp, vco, clkbuf, divbuf,
-     and gives vtemp (oscillator compensation) and vpre (filter preset level)
-lockdet samples (up or dn) after ref and after div; fcount counts the prescaler for the search
-logic (rtl/, on ref): start-up, band search, P and S, preset, pump code, lock and loss of lock
+     and gives vtemp (oscillator compensation), vpre (filter preset level) and vth (refbuf)
+lockdet samples (up or dn) after refbuf's copy and after div; fcount counts the prescaler
+logic (rtl/, on ref_clk): start-up, band search, P and S, preset, pump code, lock and loss of lock
 ```
 
 | cell | function | document |
@@ -68,11 +69,14 @@ prescaler's own clock) for its first flip-flop beside the CML clock ckp, ckn, so
 level, so the divider waits at its load state while the filter is preset and restarts with the
 loop's release (doc/divider.md, section Hold and restart).
 
-refbuf, the reference receiver of the plan, is drawn and has its own bench (`make refbuf`), and
-bias brings out its threshold vth, so bias's port list ends `vtemp vpre vth vdd vss`. The model
-bench takes the lock point's supply slope from a deck in which refbuf drives the PFD's ref input.
-spice/pll.spice and the loop bench's runs do not have refbuf yet, so in every loop run the PFD
-still takes ref straight from the pin (pending item refbuf-top-level).
+The reference pin reaches the PFD through refbuf, the reference receiver, whose last stages copy
+retime's, so that the supply moves both of the PFD's inputs alike. refbuf's out drives only the
+PFD's ref input and its copy drives lockdet. bias brings out refbuf's threshold vth, so bias's port
+list ends `vtemp vpre vth vdd vss`. The logic is never clocked from refbuf, which waits for the bias
+and divbuf's nbias that the logic itself enables. Its clock is ref_clk, a kit buffer
+(sg13g2_buf_4) on the ref pin, which the pll subcircuit brings out after vctrl. The loop bench
+measures the phase error at the PFD's inputs (refbuf's out and the divider's edge), so the ref pin
+leads the divider by refbuf's delay of about 0.2 ns, which the bench prints as refbuf_delay_ps.
 
 ## Results
 
@@ -193,20 +197,23 @@ the specification allows in its place, and every lock figure names its run:
   up by 40 mV and back down 15 ns later. The capacitance at vctrl is the charge of that step, read
   at the tank's zero crossings so that the varactors' current at the oscillator frequency drops
   out (benches/measure/charge.py).
-- The settling run has the bias, PFD, pump, filter and lock detector on transistors, a behavioural
-  oscillator and divider fitted at the corner (the fit runs' frequencies, and their capacitance at
-  vctrl as a charge against vctrl), and the logic of rtl/ through ngspice's d_cosim, which takes
-  copies of ref and div in its input vector and starts in locking on the searched band. As in the
+- The settling run has the bias, refbuf, PFD, pump, filter and lock detector on transistors, a
+  behavioural oscillator and divider fitted at the corner (the fit runs' frequencies, and their
+  capacitance at vctrl as a charge against vctrl), and the logic of rtl/ through ngspice's d_cosim,
+  which takes ref_clk (the kit buffer on the ref pin) and div in its input vector and starts in
+  locking on the searched band. refbuf takes its nbias from divbuf, whose inputs rest at a fixed
+  level, since the oscillator is behavioural. As in the
   cells, preset holds the divider, which restarts when the logic releases the loop. Its first edge
   is placed 2 ns after the reference edge one period after the release (`--step`, the worse of the
-  two signs, doc/corners.md, section Loop release), and the run lasts 4 µs. It gives settled_error_ps,
-  freq_error_ppm and lock_flag. The loop model (model/rnm/, with parameters measured at the corner)
+  two signs, doc/corners.md, section Loop release), and the run lasts 4 µs. It gives settled_error_ps
+  (between refbuf's out and div at the PFD), freq_error_ppm and lock_flag. The loop model (model/rnm/, with parameters measured at the corner)
   runs the same step, and model_error_pct is the largest difference between the two responses, as
   a share of the step.
 - The cycle run is the whole loop on transistors, started in lock. Two free runs with the PFD off,
   30 mV below and above the voltage at which the fit gives N × 62.5 MHz, each counted over two
   reference periods, find by their secant the control voltage at which the whole loop runs at
-  N × 62.5 MHz. The reference is placed 150 ps ahead of the first divider edge after 40 ns,
+  N × 62.5 MHz. The reference is placed so that refbuf's out leads the PFD's div input by 150 ps
+  at the first divider edge after 40 ns,
   interpolated between the two runs, and the PFD is enabled for ten reference cycles. Where the two
   runs' edges part by a whole oscillator period (the prescaler's first cycle from the held state
   can last one input period longer, note 'Loop bench: free runs paired by edge count at fast'), a

@@ -25,7 +25,7 @@ The analog top level (subcircuit pll) has these ports. The control inputs are dr
 
 | port | direction | function |
 |---|---|---|
-| ref | input | 62.5 MHz reference |
+| ref | input | 62.5 MHz reference, into refbuf and the logic's clock buffer |
 | en | input | enables the bias and the oscillator |
 | presel1, presel0 | input | vpre level during the band search (00 vdd/2, 01 0.3 V, 10 vdd - 0.3 V) |
 | pfd_en | input | enables the PFD |
@@ -39,6 +39,7 @@ The analog top level (subcircuit pll) has these ports. The control inputs are dr
 | pre | output | prescaler output |
 | sample | output | lock detector sample |
 | q10 to q0 | output | frequency counter count |
+| ref_clk | output | the logic's clock, a kit buffer (sg13g2_buf_4) on ref |
 | vctrl | analog | oscillator control voltage |
 | lp, ln | analog | tank nodes |
 | vdd, vss | supply | 1.2 V supply and ground |
