@@ -51,6 +51,11 @@ positive. The PFD and pump part is about -0.05 ps/mV, somewhat more than the 0.0
 that was estimated for it, and it is now the larger part of the lock point's slope. The delay
 figures in the table are each path's own, from its source to the PFD's input.
 
+After refbuf gained its gate load on a_p (commit cd26e5c), a hand run of the model bench at tt gave
+-0.125 ps/mV for the refbuf path, +0.048 for the path, -0.004 for the lock point and 3.79 ps of
+supply_dj (note 'refbuf: edge 22 % faster than retime's at ss with best-case passives'). The table
+above is from before that change.
+
 The temperature ends and the ten fixed-seed mismatch samples of the path deck at slow were not
 run, so the mismatch between the two copies' tails is not in these figures.
 
