@@ -38,9 +38,10 @@ CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1
 POWER_UP = "uic"
 
 # The reworked divider's operating point failed at the slow corner with every aid above, and
-# converged with a 10 MOhm shunt. That shunt would load the counters' dynamic nodes, so it serves
-# only the first operating point, at which every later run is then held.
-START_AID = "rshunt=1e7"
+# converged with a 10 MOhm shunt. With refbuf at the top level it failed with that too and
+# converged with 1 MOhm. Such shunts would load the counters' dynamic nodes, so they serve only
+# the first operating point, at which every later run is then held.
+START_AIDS = ["rshunt=1e7", "rshunt=1e6"]
 WORKED = {}
 LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 
@@ -607,7 +608,7 @@ def cycles(options, setup, vfit, slope):
                 # find one operating point, with a strong shunt where nothing else converges
                 held = ""
                 if aid != POWER_UP:
-                    free_run(options, setup, "cycles_start", vfit, 20e-12, aid, aids=[aid, START_AID])
+                    free_run(options, setup, "cycles_start", vfit, 20e-12, aid, aids=[aid, *START_AIDS])
                     held = held_operating_point(setup["dir"] / "cycles_start") + oscillator.result()
 
                 # run free over the window below and above the fit's lock voltage
