@@ -19,9 +19,10 @@ Hand runs of the start deck from that run folder showed what moves it:
 | top level with refbuf, 1 MΩ shunt | found |
 | a free run held at that start's divider and counter state, 1 GΩ shunt | found |
 
-Cause: the whole loop's operating point is close to singular because of the counters' dynamic
-nodes and refbuf's held latch, whose hold pair's tail has its switch off at dc. One more such node
-was enough to lose the homotopy at slow.
+Cause: not isolated. The whole loop's operating point was already close to singular because of
+the counters' dynamic nodes (note 'Cycle run lost at its operating point'), and refbuf adds another
+node that only leakage sets at dc, the tail of its held latch's hold pair, whose switch is off.
+The runs above show only that refbuf's cell tips the slow corner's start, not which node does.
 
 Fix: the start run, which only supplies the divider's and counter's state that every later run
 holds, tries a 1 MΩ shunt after the 10 MΩ one (START_AIDS in benches/loop.py). The free runs and
