@@ -37,11 +37,12 @@ CONVERGENCE = ["rshunt=1e9", "", "rshunt=1e10", "rshunt=1e9 abstol=1e-10 vntol=1
 # runs end with a power-up (uic) that holds the filter's plates at the start value.
 POWER_UP = "uic"
 
-# The reworked divider's operating point failed at the slow corner with every aid above, and
-# converged with a 10 MOhm shunt. With refbuf at the top level it failed with that too and
-# converged with 1 MOhm. Such shunts would load the counters' dynamic nodes, so they serve only
-# the first operating point, at which every later run is then held.
-START_AIDS = ["rshunt=1e7", "rshunt=1e6"]
+# The whole loop's operating point fails at the slow corner with every aid above. It converged
+# with a 10 MOhm shunt until refbuf joined the top level, and now with 1 MOhm only; a failed try
+# costs about ten CPU minutes, so 10 MOhm is no longer tried. Such a shunt would load the
+# counters' dynamic nodes, so it serves only the first operating point, at which every later run
+# is then held.
+START_AIDS = ["rshunt=1e6"]
 WORKED = {}
 LOGIC = ["benches/cosim/loop_logic.v", *sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))]
 

@@ -227,7 +227,7 @@ the specification allows in its place, and every lock figure names its run:
   nodes directly inside vco and capbank, vtemp and vtail) held where a 150 ns run of the
   oscillator alone left it. Left to settle, the oscillator drifts by about 3,000 ppm over its
   first 100 ns, and the cycle window had to begin at 90 ns. Where the whole deck finds no
-  operating point with a 1 GΩ shunt, the start run is found with a 10 MΩ or else a 1 MΩ shunt (note
+  operating point with a 1 GΩ shunt, the start run is found with a 1 MΩ shunt (note
   'Loop bench: no operating point at slow with refbuf'). A power-up start,
   the last resort, cannot be held and still waits 90 ns.
 

@@ -25,6 +25,8 @@ node that only leakage sets at dc, the tail of its held latch's hold pair, whose
 The runs above show only that refbuf's cell tips the slow corner's start, not which node does.
 
 Fix: the start run, which only supplies the divider's and counter's state that every later run
-holds, tries a 1 MΩ shunt after the 10 MΩ one (START_AIDS in benches/loop.py). The free runs and
+holds, now tries a 1 MΩ shunt where the 1 GΩ one fails, in place of the 10 MΩ one
+(START_AIDS in benches/loop.py). The bench's first run with both in turn spent about 20 minutes
+of wall time on the two failed 10 MΩ tries (KLU, then Sparse) before 1 MΩ converged in 11 s. The free runs and
 the cycle run keep the 1 GΩ shunt, so the counters' dynamic nodes are loaded by it alone while the
 loop runs.
