@@ -692,7 +692,7 @@ def settling(options, setup, points, found, caps):
     figures["vlock_v"] = float(np.mean(column(columns, "vctrl")[time > time[-1] - 1e-6]))
     figures["div_delay_ps"] = loop_measure.divider_delay(time, columns, setup["vdd"]) * 1e12
     figures["refbuf_delay_ps"] = receiver_delay(time, columns, setup["vdd"]) * 1e12
-    response = loop_measure.step_response(time, columns, setup["vdd"], release, ref=PFD_REF)
+    response = loop_measure.step_response(time, columns, setup["vdd"], release, ref=PFD_REF, pin="ref")
     figures["largest_error_ps"] = float(np.max(np.abs(response[1]))) * 1e12
     figures["settle_minutes"] = (clock.time() - started) / 60
     print(f"  settling run: {figures['settled_error_ps']:.1f} ps, lock flag {flag:.0f}, vctrl {figures['vlock_v']:.3f} V, "

@@ -376,3 +376,22 @@ def test_step_response_at_the_detector_input():
     assert phase[:3] * 1e9 == pytest.approx([1.0, 0.5, 0.1], abs=2e-3)
     with pytest.raises(MeasureError):
         loop.step_response(time, columns, VDD, 15e-9, ref="ref_copy")
+
+
+def test_step_response_when_the_receiver_edge_follows_the_release():
+    # the logic releases 0.1 ns after pin edge 1, refbuf's copy of that edge comes 0.2 ns after the
+    # pin, and the held divider's first edge comes 2 ns after the next one, so only the pin tells
+    # that the step belongs to the next edge
+    time = np.arange(0, 200e-9, STEP)
+    pin = 4e-9 + PERIOD * np.arange(12)
+    late = np.array([2e-9, 1e-9, 0.5e-9] + [0.1e-9] * 7)
+    columns = {"ref": square(time, pin, PERIOD / 2), "ref_pfd": square(time, pin + 0.2e-9, PERIOD / 2),
+               "div": square(time, pin[2:] + 0.2e-9 + late, PERIOD / 2)}
+    release = pin[1] + 0.1e-9
+    since, phase = loop.step_response(time, columns, VDD, release, ref="ref_pfd", pin="ref")
+    assert phase[:3] * 1e9 == pytest.approx([2.0, 1.0, 0.5], abs=2e-3)
+    assert since[1] == pytest.approx(PERIOD, abs=1e-12)
+    wrong = loop.step_response(time, columns, VDD, release, ref="ref_pfd")[1]
+    assert wrong[0] * 1e9 == pytest.approx(18.0, abs=2e-3)
+    with pytest.raises(MeasureError):
+        loop.step_response(time, columns, VDD, pin[-1] + 1e-9, ref="ref_pfd", pin="ref")

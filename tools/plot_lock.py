@@ -130,7 +130,10 @@ def main():
     if options.model:
         print(f"reading {options.model}")
         since, model_phase = model_trace(options.model, options.locking_state)
-        start = ref[ref > release[0]][0] if len(release) else ref[0]
+        start = ref[0]
+        if len(release):
+            pin = edges(time, column(columns, "ref"), options.vdd)
+            start = ref[ref > pin[pin > release[0]][0]][0]
         top.plot((start + since) * 1e6, model_phase * 1e12, linewidth=0.8, label="loop model")
         top.legend(fontsize=7)
 

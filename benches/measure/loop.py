@@ -131,14 +131,24 @@ def cycle_run(time, columns, target, ratio, vdd, tuning_sign, ref="ref", div="di
     }
 
 
-def step_response(time, columns, vdd, release, ref="ref", div="div"):
+def step_response(time, columns, vdd, release, ref="ref", div="div", pin=None):
     """Phase error (divider late positive) at each reference edge after release.
 
-    Time counts from the first reference edge after release, where the step is applied.
+    Time counts from the first reference edge after release, where the step is applied. Where the
+    detector's reference comes through a receiver, pin names the column of its input: the logic
+    releases on a pin edge, and the receiver's copy of that edge can come after the release, so
+    the first edge taken is the one that follows the first pin edge after the release.
     """
     ref = edges(time, column(columns, ref), vdd)
     div = edges(time, column(columns, div), vdd)
-    ref = ref[ref > release]
+    start = release
+    if pin is not None:
+        later = edges(time, column(columns, pin), vdd)
+        later = later[later > release]
+        if later.size == 0:
+            raise MeasureError("no reference pin edge after the release")
+        start = later[0]
+    ref = ref[ref > start]
     if ref.size < 2:
         raise MeasureError("fewer than two reference edges after the release")
     return ref - ref[0], offsets(ref, div)
