@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists test loop loop-behavioural signoff layout layout-plot prescaler-speed clean \
-  flow flow-plot datasheet plots crossings refbuf
+  flow flow-plot datasheet plots crossings refbuf lock-point-spread
 
 all: netlists
 
@@ -80,6 +80,19 @@ crossings: netlists layout
 # reference receiver beside retime at the three corners, outside CI, since no row reads it
 refbuf: netlists
 	signoff sim $(CONFIG) refbuf --corner tt,slow,fast -j 2 --out build/refbuf
+
+# lock point's slope over ten fixed-seed mismatch samples at slow, outside CI, since no row reads
+# it; the model bench at slow gives the lock voltage and the loop that turns each slope into supply_dj
+SPREAD := benches/lock_point.toml
+SPREAD_MODEL := build/lock-point-model/spec/model_serial/slow/command.log
+
+$(SPREAD_MODEL): $(NETLISTS) build/layout/prescaler.gds
+	signoff sim $(SPREAD) model_serial --corner slow -j 1 --out build/lock-point-model || { rm -f $@; exit 1; }
+
+lock-point-spread: $(SPREAD_MODEL)
+	vlock=$$(sed -n 's/^fit_lock_vctrl_v = //p' $(SPREAD_MODEL)); test -n "$$vlock" && \
+	signoff sim $(SPREAD) lock_point --corner slow --samples 10 -j 1 --at vlock=$$vlock --out build/lock-point-spread
+	$(PYTHON) tools/lock_point_spread.py build/lock-point-spread --samples 10 --model $(SPREAD_MODEL)
 
 # input frequency sweep of the prescaler at slow, extracted and schematic, outside CI
 SPEED := benches/prescaler_speed.toml
