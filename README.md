@@ -174,6 +174,8 @@ OpenROAD flow with the kit's KLayout DRC and LVS (doc/logic.md, section Physical
 OpenROAD-flow-scripts in $FLOW_HOME, Yosys, OpenROAD and KLayout's Python module in $PYTHON_EXE.
 `make crossings` runs the block benches at the four corner crossings (doc/corners.md), and `make
 refbuf` runs the reference receiver's bench, which no row reads, at tt, slow and fast.
+`make lock-point-spread` runs the lock point's decks over ten mismatch samples at slow and prints
+the slope by part and supply_dj for each (document 'Feedback divider', section 'Lock point's spread').
 After a `make signoff`, `make datasheet RUN="..."` writes doc/datasheet.md from signoff's tables,
 and `make plots` redraws the datasheet's plots from the run's bench folders. CI runs .ci/run, which
 installs what it uses, runs `make test`, prints signoff/pending and runs `make signoff`, so a target

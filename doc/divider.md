@@ -438,6 +438,132 @@ tt) beyond the 1.5 mW of the buffer testbench.
 | retime | not run; about 0.9 mW from its three CML tails (160, 160 and 425 µA at tt, estimate) | 0.8 mW |
 | fcount, counting at 600 MHz (divider testbench) | 101 µW | 0.1 mW |
 
+## Lock point's spread
+
+The div edge and refbuf's edge reach the PFD through CML stages on alike tails, so most of their
+supply slopes cancel, and the PFD and pump add a slope of their own (note 'Lock point's slope with
+the supply'). Mismatch moves both parts, so the model bench's lock point decks can also be run
+alone, with mismatch samples or at other temperatures, as the bench lock_point
+(benches/lock_point.py). It runs the oscillator once at band 8 and mid-window, the model bench's
+own reference point, stopped once its periods are counted, and takes the tank stand-in's swing and
+common mode from that run at the corner, temperature and sample. Then the two PFD and pump decks
+and the two path decks run at the supply 12 mV below and above nominal. The pump's output is held
+at the parameter vlock, which you take from the model bench's fit_lock_vctrl_v at the same corner
+and temperature. Without vlock the bench fails.
+
+benches/lock_point.toml includes signoff/pll.toml and adds lock_point and two copies of the model
+benches that run one ngspice at a time (model_serial and model_loop_serial). It is kept outside
+signoff/, so CI does not run it, and no row reads these benches, so every figure in this section is
+a hand run.
+
+| figure | meaning |
+|---|---|
+| lock_ps_per_mv | lock point's slope, path plus PFD and pump; positive where the div edge reaches the PFD later as vdd rises |
+| path_ps_per_mv | div path less refbuf path |
+| pfd_ps_per_mv | PFD and pump part, from the zero-charge offset |
+| div_path_ps_per_mv, ref_path_ps_per_mv | each path's own slope, tank to retime's div and reference source to refbuf's out |
+| div_delay_ps, ref_delay_ps, pfd_zero_ps | the same delays and the zero-charge offset, mean of both supplies |
+| tank_amplitude_v, tank_common_mode_v | tank stand-in's levels from the oscillator run |
+| vlock_v | held pump output |
+
+`make lock-point-spread` runs model_serial at slow unless its log is newer than the netlists, takes
+fit_lock_vctrl_v from it, runs ten fixed-seed mismatch samples of lock_point at slow (seeds 1 to
+10, one ngspice at a time) and prints each sample's slope by part with tools/lock_point_spread.py,
+with their mean, standard deviation and the sample whose lock point slope lies farthest from zero.
+The tool also rebuilds the model's loops from the model run's printout, checks that they give the
+model's own supply_dj within 1 %, and then gives each sample's supply_dj by model/budget.py. Its
+tests are in tests/test_lock_point_spread.py. A temperature end takes two runs, for example:
+
+```
+signoff sim benches/lock_point.toml model_loop_serial --corner tt --at temp=-40 -j 1 --out build/lp-loop-ttm40
+signoff sim benches/lock_point.toml lock_point --corner tt --at temp=-40 --at vlock=0.668 -j 1 --out build/lp-ttm40
+```
+
+### Mismatch at slow
+
+Hand runs on 2026-12-25 at commit 625b7bb, from the schematics with wire-load estimates and the
+prescaler extracted from its layout (capacitance only). The model run at slow
+(`signoff sim benches/lock_point.toml model_serial --corner slow -j 1`, 22.4 CPU minutes) ran just
+before that commit on the same circuits, and its folder was moved to build/lock-point-model, where
+`make lock-point-spread` found its log and reused it. It gave
+fit_lock_vctrl_v 0.509 V, a lock point slope of -0.0247 ps/mV and supply_dj 3.862 ps, as the
+model bench's slow row. lock_point at slow without mismatch and with vlock 0.509 gave the same tank
+levels and every slope of the model run to the last digit printed. The ten samples took 3.6 to
+4.6 CPU minutes each. All slopes are in ps/mV.
+
+| sample | div path | refbuf path | path | PFD and pump | lock point | supply_dj (ps) |
+|---|---|---|---|---|---|---|
+| 1 | -0.234 | -0.244 | +0.0096 | -0.0329 | -0.0232 | 3.82 |
+| 2 | -0.236 | -0.250 | +0.0137 | -0.0752 | -0.0614 | 4.85 |
+| 3 | -0.188 | -0.242 | +0.0547 | -0.0781 | -0.0234 | 3.83 |
+| 4 | -0.195 | -0.262 | +0.0669 | -0.0306 | +0.0363 | 4.24 |
+| 5 | -0.246 | -0.255 | +0.0084 | -0.0123 | -0.0039 | 3.30 |
+| 6 | -0.203 | -0.256 | +0.0529 | -0.0503 | +0.0026 | 3.37 |
+| 7 | -0.228 | -0.257 | +0.0288 | -0.0822 | -0.0534 | 4.63 |
+| 8 | -0.236 | -0.246 | +0.0103 | -0.0401 | -0.0298 | 4.00 |
+| 9 | -0.193 | -0.254 | +0.0615 | -0.0642 | -0.0027 | 3.27 |
+| 10 | -0.190 | -0.256 | +0.0666 | -0.0792 | -0.0126 | 3.54 |
+| mean | -0.215 | -0.252 | +0.0373 | -0.0545 | -0.0172 | |
+| standard deviation | 0.023 | 0.0065 | 0.0254 | 0.0247 | 0.0282 | |
+| without mismatch | -0.244 | -0.264 | +0.0208 | -0.0455 | -0.0247 | 3.86 |
+
+The worst sample is sample 2, at -0.0614 ps/mV, which gives 4.85 ps of supply_dj against the 8 ps
+limit. The path part spreads mostly on the div side, and refbuf's own slope moves by a quarter as
+much. The PFD and pump part is steepest where the pump needs the div edge earliest for zero charge
+(sample 10's zero lies at -23.0 ps, sample 5's at +6.8 ps, against -9.2 ps without mismatch).
+
+With the loops, pushing (+0.541 MHz/V) and clkbuf's slope (-0.116 ps/mV) of the model run at
+slow, model/budget.py gives this supply_dj for a lock point slope:
+
+| lock point (ps/mV) | +0.05 | +0.025 | 0 | -0.01 | -0.025 | -0.05 | -0.1 |
+|---|---|---|---|---|---|---|---|
+| supply_dj (ps) | 4.61 | 3.94 | 3.30 | 3.47 | 3.87 | 4.54 | 5.89 |
+
+Beyond about 0.025 ps/mV either way it rises by 26.9 ps for each ps/mV, on a floor of 3.30 ps with
+no lock point slope. Ten samples only estimate the tails: the mean plus or minus three standard
+deviations (+0.067 and -0.102 ps/mV) would give 5.07 and 5.93 ps.
+
+### Temperature ends
+
+Each end took one model_loop_serial run for the lock voltage (4.0 to 4.9 CPU minutes) and then
+one lock_point run (3.7 to 4.0 CPU minutes), on 2026-12-25 at commit 625b7bb, from the same
+netlists as the samples and without mismatch. The rows at each corner's own temperature are the
+model bench's (note 'Lock point's slope with the supply'). All slopes are in ps/mV.
+
+| corner, temperature | vlock (V) | tank swing, common mode (V) | div path | refbuf path | path | PFD and pump | lock point |
+|---|---|---|---|---|---|---|---|
+| tt, -40 °C | 0.668 | 0.828, 0.435 | -0.0696 | -0.1241 | +0.0546 | -0.0483 | +0.0063 |
+| tt, 27 °C (model) | | | -0.077 | -0.118 | +0.041 | -0.052 | -0.011 |
+| tt, 125 °C | 0.671 | 0.703, 0.392 | -0.0974 | -0.1632 | +0.0658 | -0.0595 | +0.0063 |
+| slow, -40 °C | 0.499 | 0.811, 0.449 | no figure | no figure | no figure | -0.051 | no figure |
+| slow, 125 °C (model) | 0.509 | 0.687, 0.416 | -0.244 | -0.264 | +0.021 | -0.046 | -0.025 |
+| fast, -40 °C (model) | | | -0.045 | -0.087 | +0.042 | -0.046 | -0.004 |
+| fast, 125 °C | 0.636 | 0.719, 0.377 | -0.0638 | -0.1216 | +0.0578 | -0.0435 | +0.0142 |
+
+At slow and -40 °C the PFD and pump decks ran, but the path decks found no operating point, so
+the bench printed no slope there (note 'Lock point's path decks: no operating point at slow and
+-40 °C'). Hand runs of those decks with other start shunts and ten reference edges put the div path
+at -0.178 ps/mV and refbuf's path at -0.23 to -0.26 ps/mV, still settling, which would leave the
+lock point between about 0 and +0.03 ps/mV.
+
+The other ends stay within 0.015 ps/mV of zero, closer than the slow corner's -0.025 ps/mV at 125 °C
+and well inside the spread of the mismatch samples. supply_dj itself was not computed at the ends,
+since the model bench measures pushing and clkbuf's slope only at each corner's own conditions.
+
+### Path decks' timing
+
+The path decks read div and refbuf's out over their first 38 ns, while both delays still settle
+by a few ps. In every mismatch sample and at tt and fast at 125 °C the div edges of the two supply
+decks fall at the same times, and the slope between the last edges agrees with the slope of the
+medians within 0.002 ps/mV (at tt and -40 °C, where seven of the edges pair up, -0.072 against
+-0.070 ps/mV). In the slow deck without mismatch (the model bench's own) the prescaler starts in
+another phase in each deck, so the two decks time different edges, and the medians' -0.244 ps/mV
+for the div path compares early edges with later ones. Edges 0.5 ns apart near 21 and 23 ns give
+about -0.21 ps/mV, as does the samples' mean of -0.215 ps/mV, so the path part at slow without
+mismatch probably reads about 0.03 ps/mV low. refbuf's edge moves by about 2.5 ps over its three
+edges at slow and 125 °C, but alike in both decks, so its slope changes by less than 0.01 ps/mV from
+edge to edge.
+
 ## Drawn schematics
 
 retime, fcount and divbuf are drawn with wires by the schematic drawing tool from

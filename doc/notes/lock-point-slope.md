@@ -51,9 +51,47 @@ positive. The PFD and pump part is about -0.05 ps/mV, somewhat more than the 0.0
 that was estimated for it, and it is now the larger part of the lock point's slope. The delay
 figures in the table are each path's own, from its source to the PFD's input.
 
-The temperature ends and the ten fixed-seed mismatch samples of the path deck at slow were not
-run, so the mismatch between the two copies' tails is not in these figures.
+These figures have no mismatch. The spread and the temperature ends are below.
 
 Hand runs of the decks on a stand-in for refbuf (kit inverters) before the cell was merged gave
 the div path at -0.067 ps/mV at tt and -0.222 ps/mV at slow, and the PFD and pump part at -0.051
 (tt, 0.6 V) and -0.053 ps/mV (slow, 0.57 V). These are hand runs that no row uses.
+
+## Spread and temperature ends
+
+The lock point's decks also run alone as bench lock_point (benches/lock_point.py, configuration
+benches/lock_point.toml, which CI does not run), with the lock voltage as the parameter vlock and
+the tank stand-in's levels from the oscillator's band 8 reference point at the run's own corner,
+temperature and sample. Without mismatch at slow it gives the model bench's slopes to the last
+digit printed. The document 'Feedback divider', section 'Lock point's spread', has the commands,
+each sample and the ends. All of these are hand runs of 2026-12-25 at commit 625b7bb on the
+schematics with the extracted prescaler.
+
+`make lock-point-spread` ran ten fixed-seed mismatch samples at slow (vlock 0.509 V from the model
+bench there). In ps/mV:
+
+| part | mean | standard deviation | least | greatest |
+|---|---|---|---|---|
+| path | +0.037 | 0.025 | +0.008 | +0.067 |
+| PFD and pump | -0.054 | 0.025 | -0.082 | -0.012 |
+| lock point | -0.017 | 0.028 | -0.061 | +0.036 |
+
+The worst sample's -0.061 ps/mV gives supply_dj 4.85 ps by budget.py with the slow corner's loops,
+against 3.86 ps without mismatch and the 8 ps limit. budget.py gives 3.30 ps with no lock point
+slope and adds 26.9 ps for each ps/mV beyond about 0.025 ps/mV either way. The mean plus or minus
+three standard deviations would give 5.07 and 5.93 ps, an estimate from ten samples. The path part
+spreads mostly on the div side (standard deviation 0.023 ps/mV, against 0.0065 for refbuf's path).
+The PFD and pump part, which mismatch moves as much, is steepest where the pump's zero-charge offset
+lies furthest before the reference edge.
+
+| corner, temperature | path | PFD and pump | lock point |
+|---|---|---|---|
+| tt, -40 °C | +0.055 | -0.048 | +0.006 |
+| tt, 125 °C | +0.066 | -0.059 | +0.006 |
+| slow, -40 °C | no figure | -0.051 | no figure |
+| fast, 125 °C | +0.058 | -0.044 | +0.014 |
+
+At slow and -40 °C the path decks find no operating point (note 'Lock point's path decks: no
+operating point at slow and -40 °C'). The slow deck without mismatch times different div edges in
+its two supply decks, so its path part probably reads about 0.03 ps/mV low (document 'Feedback
+divider', section 'Path decks' timing').
