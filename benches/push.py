@@ -24,6 +24,10 @@ TARGET = 2.0e9
 # 100 ns and is measured from 250 ns.
 AIDS = [".option rshunt=1e9", ""]
 SETTLE = 250e-9
+
+# The reference's four rising edges, two with a fixed swing and two that follow the supply, fit
+# in the 55 ns pair with 2 ns to spare after the last.
+REFERENCE = 5e-9
 KICK, KICK_LEAD = 2.5e-9, 150e-9
 STARTS = {"power_up": False}
 
@@ -58,13 +62,14 @@ def simulate(folder, params, setup, extra, minutes, power_up=False):
     if not (power_up or STARTS["power_up"]):
         for aid in AIDS:
             try:
-                decks.run(folder, DECK, dict(params, power_up=0, tkick=KICK), setup, extra + "\n" + aid, minutes)
+                decks.run(folder, DECK, dict(params, power_up=0, settle=0.0, tkick=KICK), setup, extra + "\n" + aid, minutes)
                 return 0.0
             except decks.SimulationError as error:
                 print(f"  {error}", flush=True)
     STARTS["power_up"] = True
     longer = (params["tstop"] + SETTLE) / params["tstop"]
-    decks.run(folder, DECK, dict(params, tstop=params["tstop"] + SETTLE, power_up=1, tkick=SETTLE - KICK_LEAD), setup, extra, minutes * longer)
+    decks.run(folder, DECK, dict(params, tstop=params["tstop"] + SETTLE, power_up=1, settle=SETTLE, tkick=SETTLE - KICK_LEAD),
+              setup, extra, minutes * longer)
     return SETTLE
 
 
@@ -90,7 +95,9 @@ def main():
     print(f"push at {setup['corner']}: vctrl {vdd / 2:.3f} V, supply {vdd:.3f} V +-12 mV", flush=True)
 
     def params(band, supply, stop):
-        return {"band": band, "vsup": supply, "vctrl_v": vdd / 2, "tstep": 10e-12, "tstop": stop}
+        return {"band": band, "vsup": supply, "vnom": vdd, "vctrl_v": vdd / 2, "tstep": 10e-12, "tstop": stop,
+                "tref": REFERENCE, "tfollow": REFERENCE + push_measure.CLEAN_CYCLES * push_measure.REFERENCE_PERIOD,
+                "ref_period": push_measure.REFERENCE_PERIOD}
 
     try:
         # find the band nearest 2.0 GHz at mid-window, most significant bit first
@@ -127,7 +134,7 @@ def main():
         power_ups += [settle > 0 for settle in settles]
         figures = push_measure.measure(argparse.Namespace(
             low=str(setup["dir"] / "low" / "push.txt"), high=str(setup["dir"] / "high" / "push.txt"),
-            vdd=vdd, start=15e-9 + settles[0]))
+            vdd=vdd, start=15e-9 + settles[0], reference=REFERENCE + settles[0]))
     except (decks.SimulationError, MeasureError) as error:
         print(f"push: {error}", file=sys.stderr)
         return 1
