@@ -136,6 +136,15 @@ def test_stopped_oscillator_fails(tmp_path):
         measure(tmp_path / "low.txt", tmp_path / "high.txt")
 
 
+def test_dead_tank_with_noise_crossings_fails(tmp_path):
+    print("checking a tank of 1 mV that crosses zero on noise alone, as a stopped oscillator does")
+    time = np.arange(0, STOP, STEP)
+    noise = 0.5e-3 * np.sin(2 * np.pi * 2.8e9 * time)
+    with pytest.raises(waves.MeasureError, match="did not run"):
+        push.frequency(time, noise, 15e-9)
+    assert push.frequency(time, 200 * noise, 15e-9) == pytest.approx(2.8e9, rel=1e-3)
+
+
 def test_refbuf_without_following_edges_fails(tmp_path):
     print("checking a refbuf out that stops after the clean cycles, and a run without ref_pfd")
     write_run(tmp_path / "low.txt", 2.0e9, 30e-12, 40e-12, 300e-12)

@@ -10,6 +10,10 @@ from . import lockpoint, waves
 
 STEP_V = 0.012
 
+# A dead tank still crosses zero on the solver's noise, so a tank with less differential swing
+# than this is taken as stopped.
+RUNNING_SWING_V = 0.1
+
 # reference into refbuf: a fixed swing for CLEAN_CYCLES, then a swing that follows the supply
 REFERENCE_PERIOD = 16e-9
 CLEAN_CYCLES = 2
@@ -25,6 +29,9 @@ def arguments(parser):
 
 def frequency(time, difference, start):
     """Mean frequency of a differential tank voltage from its rising zero crossings after start."""
+    late = difference[time >= start]
+    if late.size == 0 or np.ptp(late) < RUNNING_SWING_V:
+        raise waves.MeasureError(f"the oscillator did not run (swing under {RUNNING_SWING_V:g} V after start)")
     found = waves.crossings(time, difference, 0.0)
     found = found[found >= start]
     if found.size < 4:
