@@ -339,9 +339,9 @@ Review of the reference receiver
      - A fixed-swing reference hides the share of supply_dj that a rail-following swing adds.
      - hidden share of supply_dj
      - The reference is taken as clean, with a fixed swing and 100 ps edges, in the refbuf bench and
-       the lock point's deck; the rail-following case is to be printed beside the row.
+       the lock point's deck. The push bench prints the rail-following case beside it.
      - push bench in both source cases at slow and both temperature ends
-     - open, listed (pending item refbuf-push-and-start)
+     - covered at tt and fast at -40 °C and at fast at 125 °C (hand runs of 2026-12-25: the following swing adds -0.054 and -0.041 ps/mV to refbuf's slope at -40 °C and -0.001 at fast and 125 °C; document 'Clock buffers', section 'Supply slope'); open at slow and at tt and 125 °C, where the push bench powers up and gives no clean figure, listed (pending item refbuf-push-and-start)
    * - RB3
      - A logic clocked from refbuf never leaves reset, because refbuf needs the bias that the logic
        enables.

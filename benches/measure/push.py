@@ -14,7 +14,7 @@ STEP_V = 0.012
 # than this is taken as stopped.
 RUNNING_SWING_V = 0.1
 
-# reference into refbuf: a fixed swing for CLEAN_CYCLES, then a swing that follows the supply
+# reference into refbuf, its swing fixed for CLEAN_CYCLES and then following the supply
 REFERENCE_PERIOD = 16e-9
 CLEAN_CYCLES = 2
 

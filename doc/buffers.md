@@ -162,8 +162,10 @@ signoff sim signoff/pll.toml push --corner tt
 
 The deck (benches/push.sp) holds the oscillator, the bank, coil_pi and the bias block as in the
 loop, with clkbuf into its 150 fF sampling-switch load and divbuf into the whole divider at N = 32.
-Every block, the bias included, hangs on one supply, and every logic level comes from a kit
-inverter on that supply. vctrl is held at half the nominal supply, referred to ground, through
+retime's div drives the PFD's div input, and its copy drives lockdet and a kit inverter for the
+logic. refbuf takes a 62.5 MHz reference through 50 Ω, vth from the bias block and nbias from
+divbuf, and drives the PFD's ref input and lockdet, as at the top level. Every block, the bias
+included, hangs on one supply, and every logic level comes from a kit inverter on that supply. vctrl is held at half the nominal supply, referred to ground, through
 5 kΩ of rppd. The oscillator and bias instances are built from the port names of the cells'
 netlists, so the bench runs on the first cut's cells and on those with vtemp, presel and vpre.
 
@@ -173,7 +175,7 @@ after 15 ns. A delay is taken from the latest tank zero crossing of the same dir
 output's crossing of half the supply, and the divider delay is taken on the rising edge of div. A
 positive slope means the delay grows with the supply.  Each run starts from an operating point (with
 a 1 GΩ shunt on every node, then without). Where neither converges, the run starts from a 2 ns
-supply ramp with uic and lasts 25 ns longer, and every later run of that corner does the same. Both
+supply ramp with uic and lasts 250 ns longer, and every later run of that corner does the same. Both
 runs of a supply pair always start alike. The oscillator of a power-up run still drifts by about 0.4
 MHz in 10 ns while it is measured, because its varactor bias network settles slowly, so
 vco_mhz_per_v from such runs is rough (-58.5 MHz/V against -65.9 MHz/V from an operating point,
@@ -187,10 +189,18 @@ first cut's oscillator at tt), while the delay slopes agree within 1 %. power_up
 | clkbuf_rise_ps_per_mv, clkbuf_fall_ps_per_mv | clkbuf delay slope on each output edge |
 | clkbuf_ps_per_mv | the larger of the two, with its sign |
 | divider_ps_per_mv | slope of the delay from the tank to div, through divbuf, the prescaler, the counters and retime |
+| refbuf_ps_per_mv, refbuf_follow_ps_per_mv | slope of refbuf's delay from the reference source to out, with the reference's swing fixed and following the supply |
+| path_ps_per_mv, path_follow_ps_per_mv | divider_ps_per_mv less the refbuf slope of the same case, positive when div reaches the PFD later as vdd rises |
+| refbuf_delay_ps | refbuf's delay behind the fixed-swing reference, mean of both runs |
 
-The measurement is benches/measure/push.py, with its tests in tests/test_measure_push.py.
+The measurement is benches/measure/push.py, with its tests in tests/test_measure_push.py. The
+refbuf figures and their reference cases are described under 'Supply slope' in the section on
+refbuf, where its results are given.
 
 ### Results
+
+The runs in this section predate refbuf in the deck. In them a kit inverter stood in for the PFD's
+div input, and two for lockdet and the logic on retime's copy.
 
 The figures in the first table come from `signoff sim signoff/pll.toml push --corner CORNER` on
 the schematics with the CMOS retime (commit cf111c1), with the integrated oscillator, bank and bias (vtemp, presel and vpre). A corner
@@ -357,8 +367,69 @@ four crossings (document 'Corner crossings', section 'Reference receiver') the r
 once, at 0.78 with slow process and best-case passives (note 'refbuf: edge 22 % faster than
 retime's at ss with best-case passives').
 
-refbuf's supply slope is measured by the model bench's lock-point deck, with refbuf driving the
-PFD and lockdet and retime's div beside it. Its delay from the reference moves -0.118, -0.264 and
--0.087 ps/mV at tt, slow and fast, against -0.077, -0.243 and -0.045 ps/mV for the div path
-(hand runs of the model bench on 2026-12-24, commit 3bd77ce, schematic; note 'Lock point's slope
-with the supply').
+### Supply slope
+
+The supply moves refbuf's edge and the div edge alike, so the lock point follows the difference
+between them. The model bench's lock-point deck measures that difference for supply_dj, with
+refbuf driving the PFD and lockdet and retime's div beside it. Its delay from the reference moves
+-0.118, -0.264 and -0.087 ps/mV at tt, slow and fast, against -0.077, -0.243 and -0.045 ps/mV for
+the div path (hand runs of the model bench on 2026-12-24, commit 3bd77ce, schematic; note 'Lock
+point's slope with the supply').
+
+The push bench (section 'Supply pushing') measures both paths on one stepped supply with the
+oscillator, the bias block and the whole divider, and it adds a second reference case. Its reference
+is a 62.5 MHz square with 100 ps edges through 50 Ω. The first two rising edges (5 and 21 ns, or 255
+and 271 ns in a power-up run) swing from 0 V to the nominal supply, the case that supply_dj takes,
+since the SoC's driver and its supply are outside the IP. For the next two (37 and 53 ns) a second
+source in series adds the supply's step, so the high level follows the stepped supply, as for a
+reference driven from the IP's own rail. Each rising edge of out is timed from the latest source
+edge at half that edge's own swing. A swing that follows the supply crosses vth earlier as the
+supply rises (about -0.04 ps/mV at 100 ps edges), and that shows in the second case alone.
+
+Hand runs on the schematics with wire-load estimates and the prescaler extracted from its layout,
+2026-12-25, `signoff sim signoff/pll.toml push --corner CORNER --at temp=TEMP -j 1 --out
+build/push-NAME` (NAME tt-m40, tt-125 and so on), at commit b16ffdb (tt and fast) and c0ab82f
+(slow). All slopes are ps/mV, and a path is the div path less refbuf, positive when div reaches the
+PFD later as vdd rises.
+
+| corner, temperature | start | refbuf, fixed swing | refbuf, following swing | div path | path, fixed swing | path, following swing | refbuf delay (ps) |
+|---|---|---|---|---|---|---|---|
+| tt, -40 °C | operating point | -0.124 | -0.178 | -0.076 | +0.048 | +0.102 | 238 |
+| tt, 125 °C | power-up | no clean figure | no clean figure | | | | |
+| slow, -40 °C | power-up | no clean figure | no clean figure | | | | |
+| slow, 125 °C | power-up, no start | no figure | no figure | | | | |
+| fast, -40 °C | operating point | -0.086 | -0.127 | -0.045 | +0.042 | +0.082 | 204 |
+| fast, 125 °C | operating point | -0.123 | -0.125 | -0.062 | +0.061 | +0.063 | 194 |
+
+Where the bench starts from an operating point, refbuf's edge moves more with the supply than the
+div edge, so the path part is positive, as in the lock-point deck (+0.041 ps/mV at tt and 27 °C,
++0.042 at fast and -40 °C). At fast and -40 °C, the lock-point deck's own condition, both slopes
+agree with that deck's within 0.001 ps/mV. A reference that follows the supply makes refbuf's edge
+earlier still, by -0.054 ps/mV at tt and -40 °C and -0.041 at fast and -40 °C, which doubles the
+path part. At fast and 125 °C it adds only -0.001 ps/mV. Copies of that run's two decks with
+refbuf's inner nodes saved, run by hand with ngspice on 2026-12-25, show the earlier crossing of vth
+(-0.037 ps/mV) and the comparator's outputs following it (-0.040 against -0.012 ps/mV in the fixed
+case), but every later stage then moves less in the following case, and out ends where it does with
+a fixed swing. The cause of that was not traced.
+
+The three other conditions gave no figure that can be used:
+
+- At tt and 125 °C and at slow and -40 °C no operating point converges, so all six runs power up.
+  The oscillator and bias are still settling when the runs are measured, 250 ns after the supply
+  ramp. refbuf's delay drifts from edge to edge by up to 17 ps over the four edges (tt, 125 °C,
+  high run) and scatters by 5 to 7 ps (slow, -40 °C), against a 3 ps change over the 24 mV step.
+  The bench printed refbuf slopes of +0.169 and +0.508 ps/mV (tt, 125 °C) and +0.147 and +0.064
+  ps/mV (slow, -40 °C), with vco_mhz_per_v at 131.6 and 54.5 MHz/V, and these are the settling,
+  not slopes of the circuit.
+- At slow and 125 °C no operating point converges, and after a power-up the tank does not start
+  within the bench's wait, so the bench stops at its first band with "the oscillator did not run"
+  (notes 'Oscillator: slow to start after a power-up at the slow process', 'Push bench: no
+  operating point at slow, and no held start at 125 °C' and 'Push bench: a stopped tank read as
+  2.8 GHz').
+
+At slow, refbuf's slope with a fixed swing is therefore the lock-point deck's -0.264 ps/mV at
+125 °C, and the following case has no figure there.
+
+The three runs with figures took 5.5 to 6.7 minutes each, the two power-up runs 46 minutes (tt,
+125 °C) and 38 minutes (slow, -40 °C), and the run at slow and 125 °C 7 minutes, each on one
+ngspice at a time.
