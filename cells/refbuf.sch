@@ -15,7 +15,6 @@ C {sg13g2_pr/rppd.sym} 120 0 0 0 {name=Ra1 w=1e-6 l=10e-6 model=rppd body=vss sp
 C {sg13g2_pr/rppd.sym} 280 0 0 0 {name=Ra2 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=Ma1 l=0.26u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 240 0 0 {name=Ma2 l=0.26u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 560 0 0 {name=Mag l=0.8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -60 420 0 0 {name=Cth w=15e-6 l=15e-6 model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 420 0 0 {name=Mat l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=Rs1 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -143,13 +142,6 @@ N 360 1530 360 1540 {lab=vss}
 N 360 1540 480 1540 {lab=vss}
 N 360 1660 360 1670 {lab=vss}
 N 360 1670 480 1670 {lab=vss}
-N 440 520 450 520 {lab=vss}
-N 440 520 440 530 {lab=vss}
-N 440 560 450 560 {lab=vss}
-N 440 590 440 600 {lab=vss}
-N 440 600 450 600 {lab=vss}
-N 450 520 450 560 {lab=vss}
-N 450 560 450 600 {lab=vss}
 N 480 1530 480 1540 {lab=vss}
 N 480 1540 600 1540 {lab=vss}
 N 480 1660 480 1670 {lab=vss}
@@ -332,80 +324,78 @@ C {lab_pin.sym} 150 240 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 200 460 3 0 {name=l19 lab=vss}
 C {lab_pin.sym} 290 270 3 0 {name=l20 lab=vss}
 C {lab_pin.sym} 320 1320 3 0 {name=l21 lab=vss}
-C {lab_pin.sym} 440 520 1 0 {name=l22 lab=vss}
-C {lab_pin.sym} 650 240 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 730 420 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 810 240 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 860 640 3 0 {name=l26 lab=vss}
-C {lab_pin.sym} 970 240 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 970 380 1 0 {name=l28 lab=vss}
-C {lab_pin.sym} 1130 240 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 1380 900 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 1450 240 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 1420 1180 3 0 {name=l32 lab=vss}
-C {lab_pin.sym} 1500 460 3 0 {name=l33 lab=vss}
-C {lab_pin.sym} 1610 240 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 1720 1180 3 0 {name=l35 lab=vss}
-C {lab_pin.sym} 1920 280 3 0 {name=l36 lab=vss}
-C {lab_pin.sym} 2320 280 3 0 {name=l37 lab=vss}
-C {lab_pin.sym} 720 1470 1 0 {name=l38 lab=enb}
-C {lab_pin.sym} -80 -80 0 0 {name=l39 lab=enb}
-C {lab_pin.sym} 270 1280 3 0 {name=l40 lab=enb}
-C {lab_pin.sym} 360 1470 1 0 {name=l41 lab=en}
-C {lab_pin.sym} 40 1280 0 0 {name=l42 lab=en}
-C {lab_pin.sym} 240 1470 1 0 {name=l43 lab=nbias}
-C {lab_pin.sym} -80 1070 1 0 {name=l44 lab=nbias}
-C {lab_pin.sym} 960 1470 1 0 {name=l45 lab=nbf}
-C {lab_pin.sym} -100 1450 1 0 {name=l46 lab=nbf}
-C {lab_pin.sym} 80 1310 3 0 {name=l47 lab=nbf}
-C {lab_pin.sym} 150 420 3 0 {name=l48 lab=nbf}
-C {lab_pin.sym} 320 1250 1 0 {name=l49 lab=nbf}
-C {lab_pin.sym} 820 600 0 0 {name=l50 lab=nbf}
-C {lab_pin.sym} 1380 1140 0 0 {name=l51 lab=nbf}
-C {lab_pin.sym} 1460 420 0 0 {name=l52 lab=nbf}
-C {lab_pin.sym} 1320 1470 1 0 {name=l53 lab=a_n}
-C {lab_pin.sym} 120 40 0 0 {name=l54 lab=a_n}
-C {lab_pin.sym} 740 240 0 0 {name=l55 lab=a_n}
-C {lab_pin.sym} 1200 1470 1 0 {name=l56 lab=a_p}
-C {lab_pin.sym} 280 40 0 0 {name=l57 lab=a_p}
-C {lab_pin.sym} 400 560 0 0 {name=l58 lab=a_p}
-C {lab_pin.sym} 580 240 0 0 {name=l59 lab=a_p}
-C {lab_pin.sym} 120 1470 1 0 {name=l60 lab=vth}
-C {lab_pin.sym} 210 240 3 0 {name=l61 lab=vth}
-C {lab_pin.sym} 480 1600 1 0 {name=l62 lab=s_n}
-C {lab_pin.sym} 620 40 0 0 {name=l63 lab=s_n}
-C {lab_pin.sym} 940 200 1 0 {name=l64 lab=s_n}
-C {lab_pin.sym} 1380 240 0 0 {name=l65 lab=s_n}
-C {lab_pin.sym} 360 1600 1 0 {name=l66 lab=s_p}
-C {lab_pin.sym} 780 40 0 0 {name=l67 lab=s_p}
-C {lab_pin.sym} 1540 240 0 0 {name=l68 lab=s_p}
-C {lab_pin.sym} 1080 1600 1 0 {name=l69 lab=detb}
-C {lab_pin.sym} 1720 940 0 0 {name=l70 lab=detb}
-C {lab_pin.sym} 1740 -160 0 0 {name=l71 lab=detb}
-C {lab_pin.sym} 960 1600 1 0 {name=l72 lab=det}
-C {lab_pin.sym} 1420 940 0 0 {name=l73 lab=det}
-C {lab_pin.sym} 1660 900 1 0 {name=l74 lab=det}
-C {lab_pin.sym} 1080 1470 1 0 {name=l75 lab=at}
-C {lab_pin.sym} 120 280 0 0 {name=l76 lab=at}
-C {lab_pin.sym} 600 1600 1 0 {name=l77 lab=ct}
-C {lab_pin.sym} 1420 280 3 0 {name=l78 lab=ct}
-C {lab_pin.sym} 840 1470 1 0 {name=l79 lab=nbr}
-C {lab_pin.sym} -80 1140 0 0 {name=l80 lab=nbr}
-C {lab_pin.sym} 0 1470 1 0 {name=l81 lab=ref}
-C {lab_pin.sym} 0 1600 1 0 {name=l82 lab=sa}
-C {lab_pin.sym} 620 280 3 0 {name=l83 lab=sa}
-C {lab_pin.sym} 120 1600 1 0 {name=l84 lab=sb}
-C {lab_pin.sym} 940 280 3 0 {name=l85 lab=sb}
-C {lab_pin.sym} 720 1600 1 0 {name=l86 lab=c_d}
-C {lab_pin.sym} 1370 0 1 0 {name=l87 lab=c_d}
-C {lab_pin.sym} 240 1600 1 0 {name=l88 lab=st}
-C {lab_pin.sym} 700 460 3 0 {name=l89 lab=st}
-C {lab_pin.sym} 600 1470 1 0 {name=l90 lab=copy}
-C {lab_pin.sym} 2320 40 0 0 {name=l91 lab=copy}
-C {lab_pin.sym} 480 1470 1 0 {name=l92 lab=out}
-C {lab_pin.sym} 1920 40 0 0 {name=l93 lab=out}
-C {lab_pin.sym} 840 1600 1 0 {name=l94 lab=c_o}
-C {lab_pin.sym} 1580 40 0 0 {name=l95 lab=c_o}
+C {lab_pin.sym} 650 240 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 730 420 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 810 240 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 860 640 3 0 {name=l25 lab=vss}
+C {lab_pin.sym} 970 240 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 970 380 1 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1130 240 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 1380 900 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1450 240 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1420 1180 3 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1500 460 3 0 {name=l32 lab=vss}
+C {lab_pin.sym} 1610 240 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1720 1180 3 0 {name=l34 lab=vss}
+C {lab_pin.sym} 1920 280 3 0 {name=l35 lab=vss}
+C {lab_pin.sym} 2320 280 3 0 {name=l36 lab=vss}
+C {lab_pin.sym} 720 1470 1 0 {name=l37 lab=enb}
+C {lab_pin.sym} -80 -80 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 270 1280 3 0 {name=l39 lab=enb}
+C {lab_pin.sym} 360 1470 1 0 {name=l40 lab=en}
+C {lab_pin.sym} 40 1280 0 0 {name=l41 lab=en}
+C {lab_pin.sym} 240 1470 1 0 {name=l42 lab=nbias}
+C {lab_pin.sym} -80 1070 1 0 {name=l43 lab=nbias}
+C {lab_pin.sym} 960 1470 1 0 {name=l44 lab=nbf}
+C {lab_pin.sym} -100 1450 1 0 {name=l45 lab=nbf}
+C {lab_pin.sym} 80 1310 3 0 {name=l46 lab=nbf}
+C {lab_pin.sym} 150 420 3 0 {name=l47 lab=nbf}
+C {lab_pin.sym} 320 1250 1 0 {name=l48 lab=nbf}
+C {lab_pin.sym} 820 600 0 0 {name=l49 lab=nbf}
+C {lab_pin.sym} 1380 1140 0 0 {name=l50 lab=nbf}
+C {lab_pin.sym} 1460 420 0 0 {name=l51 lab=nbf}
+C {lab_pin.sym} 1320 1470 1 0 {name=l52 lab=a_n}
+C {lab_pin.sym} 120 40 0 0 {name=l53 lab=a_n}
+C {lab_pin.sym} 740 240 0 0 {name=l54 lab=a_n}
+C {lab_pin.sym} 1200 1470 1 0 {name=l55 lab=a_p}
+C {lab_pin.sym} 280 40 0 0 {name=l56 lab=a_p}
+C {lab_pin.sym} 580 240 0 0 {name=l57 lab=a_p}
+C {lab_pin.sym} 120 1470 1 0 {name=l58 lab=vth}
+C {lab_pin.sym} 210 240 3 0 {name=l59 lab=vth}
+C {lab_pin.sym} 480 1600 1 0 {name=l60 lab=s_n}
+C {lab_pin.sym} 620 40 0 0 {name=l61 lab=s_n}
+C {lab_pin.sym} 940 200 1 0 {name=l62 lab=s_n}
+C {lab_pin.sym} 1380 240 0 0 {name=l63 lab=s_n}
+C {lab_pin.sym} 360 1600 1 0 {name=l64 lab=s_p}
+C {lab_pin.sym} 780 40 0 0 {name=l65 lab=s_p}
+C {lab_pin.sym} 1540 240 0 0 {name=l66 lab=s_p}
+C {lab_pin.sym} 1080 1600 1 0 {name=l67 lab=detb}
+C {lab_pin.sym} 1720 940 0 0 {name=l68 lab=detb}
+C {lab_pin.sym} 1740 -160 0 0 {name=l69 lab=detb}
+C {lab_pin.sym} 960 1600 1 0 {name=l70 lab=det}
+C {lab_pin.sym} 1420 940 0 0 {name=l71 lab=det}
+C {lab_pin.sym} 1660 900 1 0 {name=l72 lab=det}
+C {lab_pin.sym} 1080 1470 1 0 {name=l73 lab=at}
+C {lab_pin.sym} 120 280 0 0 {name=l74 lab=at}
+C {lab_pin.sym} 600 1600 1 0 {name=l75 lab=ct}
+C {lab_pin.sym} 1420 280 3 0 {name=l76 lab=ct}
+C {lab_pin.sym} 840 1470 1 0 {name=l77 lab=nbr}
+C {lab_pin.sym} -80 1140 0 0 {name=l78 lab=nbr}
+C {lab_pin.sym} 0 1470 1 0 {name=l79 lab=ref}
+C {lab_pin.sym} 0 1600 1 0 {name=l80 lab=sa}
+C {lab_pin.sym} 620 280 3 0 {name=l81 lab=sa}
+C {lab_pin.sym} 120 1600 1 0 {name=l82 lab=sb}
+C {lab_pin.sym} 940 280 3 0 {name=l83 lab=sb}
+C {lab_pin.sym} 720 1600 1 0 {name=l84 lab=c_d}
+C {lab_pin.sym} 1370 0 1 0 {name=l85 lab=c_d}
+C {lab_pin.sym} 240 1600 1 0 {name=l86 lab=st}
+C {lab_pin.sym} 700 460 3 0 {name=l87 lab=st}
+C {lab_pin.sym} 600 1470 1 0 {name=l88 lab=copy}
+C {lab_pin.sym} 2320 40 0 0 {name=l89 lab=copy}
+C {lab_pin.sym} 480 1470 1 0 {name=l90 lab=out}
+C {lab_pin.sym} 1920 40 0 0 {name=l91 lab=out}
+C {lab_pin.sym} 840 1600 1 0 {name=l92 lab=c_o}
+C {lab_pin.sym} 1580 40 0 0 {name=l93 lab=c_o}
 T {enable inverter} 20 -150 0 0 0.15 0.15 {}
 T {10 k and 150 fF as in
 retime: the tails' switching
@@ -424,13 +414,6 @@ tail at 0.09 V with vth at
 0.6 V, so the longer, wider
 pair keeps the tail in
 saturation at ss and -40 C} 220 210 0 0 0.15 0.15 {}
-T {1u by 0.8u gate, about 10 fF
-on a_p alone: slows the
-rising edge by about 8 % so
-that it stays within 20 % of
-retime's at every corner;
-the least cap_cmim, 74 fF,
-is far too large} 340 650 0 0 0.15 0.15 {}
 T {340 fF: vth comes through 50
 k, and the pair's gate
 capacitance would kick it on

@@ -37,9 +37,6 @@ with sheet.shift(100, 0):
          note="32u by 0.26u pair: 0.13u devices need about 0.55 V of gate at 160 uA and left the tail "
               "at 0.09 V with vth at 0.6 V, so the longer, wider pair keeps the tail in saturation at ss and -40 C")
     nmos(sheet, "Ma2", (160, 240), "a_p", "vth", "at", 32, 0.26, 4)
-    nmos(sheet, "Mag", (320, 560), "vss", "a_p", "vss", 1, 0.8, 1, note_at=(-80, 90),
-         note="1u by 0.8u gate, about 10 fF on a_p alone: slows the rising edge by about 8 % so that it stays "
-              "within 20 % of retime's at every corner; the least cap_cmim, 74 fF, is far too large")
     capacitor(sheet, "Cth", (-160, 420), "vth", "vss", 15,
               note="340 fF: vth comes through 50 k, and the pair's gate capacitance would kick it on each ref edge")
     nmos(sheet, "Mat", (80, 420), "at", "nbf", "vss", 6, 0.5, 1, note="6u by 0.5u tail as retime's latches")
