@@ -334,7 +334,7 @@ Review of the reference receiver
        comparator's pair (32 µm by 0.26 µm) was sized for its common mode at ss and ff at both
        temperature ends.
      - refbuf bench at tt, slow, fast and the four crossings
-     - covered (refbuf bench, hand runs of 2026-12-25 at cd26e5c, after a 1 µm by 0.8 µm gate load on the comparator's a_p: vth 0.62 to 0.65 V, steering at least 99.58 %, rise ratio 0.85 to 1.14 and fall ratio 0.96 to 1.15 at tt, slow, fast and the four crossings; before it, 0.78 for the rising edge at slow_best_passives; note 'refbuf: edge 22 % faster than retime's at ss with best-case passives', documents 'Clock buffers' and 'Corner crossings')
+     - covered but for one crossing (hand runs of 2026-12-24: vth 0.60 to 0.65 V, steering at least 99.98 %, refbuf's edge 0.85 to 1.09 of retime's at the three corners; 0.78 for the rising edge at slow_best_passives, pending item refbuf-edge-best-passives, whose first attempt met the ratio everywhere and was reverted because the model bench's lock-point deck then found no operating point at slow; doc/buffers.md, doc/corners.md)
    * - RB2
      - A fixed-swing reference hides the share of supply_dj that a rail-following swing adds.
      - hidden share of supply_dj

@@ -280,16 +280,11 @@ filter as retime's. The comparator's pair is 32 µm by 0.26 µm. A pair of 0.13 
 about 0.55 V of gate at the tail current, so with its gate at vth it left the tail at 0.09 V with
 ref low (note 'refbuf: comparator tail out of saturation with ref low'). A 340 fF cap_cmim on vth
 keeps the pair's gate capacitance from kicking the threshold, since vth comes through about 50 kΩ.
-An NMOS gate of 1 µm by 0.8 µm (about 10 fF) loads a_p alone. a_p rises through its load on ref's
-rising edge, so the gate slows that edge more than the falling one, and refbuf's rising edge then
-stays within 20 % of retime's at slow process with best-case passives as well (note 'refbuf: edge
-22 % faster than retime's at ss with best-case passives').
 
 | device group | size | reason |
 |---|---|---|
 | comparator loads, tail | 2.6 kΩ, 6 µm by 0.5 µm (160 µA at tt) | the swing of retime's master, 0.4 V |
 | comparator pair | 32 µm by 0.26 µm | tail in saturation with vth at 0.6 V at ss and -40 °C |
-| gate load on a_p | NMOS, 1 µm by 0.8 µm | rising edge within 20 % of retime's at every corner and crossing |
 | latch | 2.6 kΩ, 2 µm track and hold pairs, 4 µm clock pair, 6 µm by 0.5 µm tail | copy of retime's slave; the clock pair's gates are on vdd and vss |
 | CML-to-CMOS stage | 6 µm pair, 12 µm PMOS mirror, 16 µm by 0.5 µm tail | copy of retime's |
 | out inverter | 6 / 0.5 µm | copy of retime's div inverter |
@@ -349,29 +344,30 @@ The rise ratio must stay within about 20 % of 1. Run the bench at the three corn
 
 ### Results
 
-Hand runs on the schematics with wire-load estimates, `signoff sim signoff/pll.toml refbuf
---corner CORNER -j 1 --out build/a1-CORNER` for each corner on commit cd26e5c, 2026-12-25 (`make
-refbuf` runs the same three). The three runs took 6 minutes, one at a time.
+Hand runs on the schematics with wire-load estimates, `make refbuf` (that is, `signoff sim
+signoff/pll.toml refbuf --corner tt,slow,fast -j 2 --out build/refbuf`) on commit 366ef35,
+2026-12-24. The three runs took 8.6 CPU minutes.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vth (V) | 0.637 | 0.623 | 0.646 |
+| vth (V) | 0.637 | 0.624 | 0.646 |
 | steering, ref high / ref low (%) | 99.99 / 100.0 | 99.98 / 100.0 | 99.99 / 100.0 |
 | swing at the CML-to-CMOS input, refbuf / retime (V) | 0.396 / 0.416 | 0.399 / 0.408 | 0.374 / 0.405 |
-| 20 to 80 % rise, refbuf / retime (ps) | 117.5 / 124.7 | 140.3 / 135.8 | 106.6 / 122.0 |
-| rise_ratio | 0.94 | 1.03 | 0.87 |
-| 20 to 80 % fall, refbuf / retime (ps) | 133.8 / 127.0 | 152.7 / 133.5 | 124.0 / 128.5 |
-| fall_ratio | 1.05 | 1.14 | 0.96 |
-| delay ref to out, rise / fall (ps) | 231 / 364 | 275 / 473 | 206 / 305 |
+| 20 to 80 % rise, refbuf / retime (ps) | 111.8 / 124.7 | 128.9 / 135.8 | 103.2 / 122.0 |
+| rise_ratio | 0.90 | 0.95 | 0.85 |
+| 20 to 80 % fall, refbuf / retime (ps) | 124.4 / 127.0 | 145.6 / 133.5 | 114.2 / 128.5 |
+| fall_ratio | 0.98 | 1.09 | 0.89 |
+| delay ref to out, rise / fall (ps) | 225 / 351 | 267 / 460 | 201 / 292 |
 | en_low_parked, nbias_zero_parked | 1, 1 | 1, 1 | 1, 1 |
 
 vth here reads 14 to 23 mV above the bias testbench's figure at the same corner, where the outputs
-carry other loads and the supply comes through a ramp resistor. Both edges stay within 14 % of
-retime's at every corner, and both parking cases hold out and copy within 1.3 mV of vss. The four
-crossings (document 'Corner crossings', section 'Reference receiver') give rise ratios of 0.85 to
-1.14 and fall ratios of 0.96 to 1.15. Before the gate load on a_p, the rising edge missed once, at
-0.78 with slow process and best-case passives (note 'refbuf: edge 22 % faster than retime's at ss
-with best-case passives').
+carry other loads and the supply comes through a ramp resistor. Both edges stay within 16 % of
+retime's at every corner, and both parking cases hold out and copy within 0.2 mV of vss. At the
+four crossings (document 'Corner crossings', section 'Reference receiver') the rising edge misses
+once, at 0.78 with slow process and best-case passives (note 'refbuf: edge 22 % faster than
+retime's at ss with best-case passives'). A gate load on the comparator's a_p that met the ratio at
+every condition was reverted, because the model bench's lock-point deck then found no operating
+point at slow (same note).
 
 ### Supply slope
 
@@ -380,9 +376,7 @@ between them. The model bench's lock-point deck measures that difference for sup
 refbuf driving the PFD and lockdet and retime's div beside it. Its delay from the reference moves
 -0.118, -0.264 and -0.087 ps/mV at tt, slow and fast, against -0.077, -0.243 and -0.045 ps/mV for
 the div path (hand runs of the model bench on 2026-12-24, commit 3bd77ce, schematic; note 'Lock
-point's slope with the supply'). With the gate load on a_p, a hand run of the model bench at tt
-(commit cd26e5c) gave -0.125 ps/mV for refbuf against -0.077 ps/mV for the div path and supply_dj
-of 3.79 ps. The slow and fast corners were not run again by hand.
+point's slope with the supply').
 
 The push bench (section 'Supply pushing') measures both paths on one stepped supply with the
 oscillator, the bias block and the whole divider, and it adds a second reference case. Its reference
@@ -397,8 +391,8 @@ supply rises (about -0.04 ps/mV at 100 ps edges), and that shows in the second c
 Hand runs on the schematics with wire-load estimates and the prescaler extracted from its layout,
 2026-12-25, `signoff sim signoff/pll.toml push --corner CORNER --at temp=TEMP -j 1 --out
 build/push-NAME` (NAME tt-m40, tt-125 and so on), at commit b16ffdb (tt and fast) and c0ab82f
-(slow), both before refbuf's gate load on a_p, which these runs do not have. All slopes are ps/mV,
-and a path is the div path less refbuf, positive when div reaches the PFD later as vdd rises.
+(slow). All slopes are ps/mV, and a path is the div path less refbuf, positive when div reaches the
+PFD later as vdd rises.
 
 | corner, temperature | start | refbuf, fixed swing | refbuf, following swing | div path | path, fixed swing | path, following swing | refbuf delay (ps) |
 |---|---|---|---|---|---|---|---|

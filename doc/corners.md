@@ -29,7 +29,7 @@ A row of the specification is judged by signoff itself (its "row ... met" or "mi
 the other limits are those of the block's own document. Where a block misses a limit at a
 crossing, a note in doc/notes/ gives what was seen and the likely cause. No design was changed to
 make a crossing pass, except the sequencer's wait after the oscillator start (see 'Oscillator
-start') and the gate load on refbuf's comparator (see 'Reference receiver').
+start').
 
 ## Coil
 
@@ -393,26 +393,27 @@ condition (see the note 'Buffers at the crossings: supply slope and divbuf edges
 
 ## Reference receiver
 
-Command: the one above with BENCH = refbuf, run one crossing at a time (`-j 1`), on commit cd26e5c
-(2026-12-25), with the gate load on the comparator's a_p. The four runs took 8 minutes. No row
-reads this bench, so the limit on the edge ratio is the buffers document's "within about 20 %".
+Command: the one above with BENCH = refbuf, on commit 366ef35 (2026-12-24). The four runs took
+10.3 CPU minutes. No row reads this bench, so the limit on the edge ratio is the buffers document's
+"within about 20 %".
 
 | figure | limit | slow_cold | fast_hot_low | slow_best_passives | fast_worst_passives | met |
 |---|---|---|---|---|---|---|
 | vth_v | about 0.6 | 0.639 | 0.634 | 0.619 | 0.646 | yes |
-| steer_ref_high_pct / steer_ref_low_pct | | 99.99 / 100.0 | 99.58 / 100.0 | 99.98 / 100.0 | 99.99 / 100.0 | |
-| refbuf_swing_v / retime_swing_v | | 0.303 / 0.317 | 0.456 / 0.468 | 0.348 / 0.359 | 0.371 / 0.402 | |
-| refbuf / retime rise, 20 to 80 % (ps) | | 128.3 / 143.9 | 131.5 / 115.3 | 117.5 / 138.5 | 130.4 / 148.4 | |
-| rise_ratio | 0.8 to 1.2 | 0.89 | 1.14 | 0.85 | 0.88 | yes |
-| refbuf / retime fall, 20 to 80 % (ps) | | 157.3 / 137.2 | 114.3 / 118.6 | 127.7 / 120.8 | 153.1 / 156.4 | |
-| fall_ratio | 0.8 to 1.2 | 1.15 | 0.96 | 1.06 | 0.98 | yes |
-| delay_rise_ps / delay_fall_ps | | 281 / 507 | 218 / 301 | 244 / 441 | 245 / 359 | |
+| steer_ref_high_pct / steer_ref_low_pct | | 99.99 / 100.0 | 99.59 / 100.0 | 99.98 / 100.0 | 99.99 / 100.0 | |
+| refbuf_swing_v / retime_swing_v | | 0.303 / 0.317 | 0.456 / 0.468 | 0.348 / 0.359 | 0.370 / 0.402 | |
+| refbuf / retime rise, 20 to 80 % (ps) | | 124.6 / 143.9 | 119.5 / 115.3 | 108.6 / 138.5 | 126.1 / 148.4 | |
+| rise_ratio | 0.8 to 1.2 | 0.87 | 1.04 | 0.78 | 0.85 | no (slow_best_passives) |
+| refbuf / retime fall, 20 to 80 % (ps) | | 146.1 / 137.2 | 111.8 / 118.6 | 121.3 / 120.8 | 141.9 / 156.3 | |
+| fall_ratio | 0.8 to 1.2 | 1.07 | 0.94 | 1.00 | 0.91 | yes |
+| delay_rise_ps / delay_fall_ps | | 276 / 492 | 208 / 292 | 237 / 429 | 239 / 344 | |
 | en_low_parked, nbias_zero_parked | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | yes |
 
-Before the gate load, on commit 366ef35, refbuf's rising edge at slow_best_passives was 22 % faster
-than retime's (rise_ratio 0.78), since retime's edge follows divbuf's clock stage and refbuf's the
-comparator. The note 'refbuf: edge 22 % faster than retime's at ss with best-case passives' gives
-the earlier figures and the sizing. The slow_cold crossing needed the bench's single transient, because an
+At slow_best_passives refbuf's rising edge is 22 % faster than retime's, since retime's edge follows
+divbuf's clock stage and refbuf's the comparator (note 'refbuf: edge 22 % faster than retime's at ss
+with best-case passives'). A gate load on the comparator's a_p that brought the ratio to 0.85 to
+1.14 at every condition was reverted, because the model bench's lock-point deck then found no
+operating point at slow (same note). The slow_cold crossing needed the bench's single transient, because an
 operating point with refbuf's en low did not converge there (note 'refbuf bench: no operating point
 with refbuf's en low at ss and -40 °C').
 

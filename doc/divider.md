@@ -482,10 +482,7 @@ signoff sim benches/lock_point.toml lock_point --corner tt --at temp=-40 --at vl
 ### Mismatch at slow
 
 Hand runs on 2026-12-25 at commit 625b7bb, from the schematics with wire-load estimates and the
-prescaler extracted from its layout (capacitance only). That commit's refbuf has no gate load on
-a_p yet, so the refbuf path here is 5 to 10 ps faster than the built cell's and its slope about
-0.007 ps/mV smaller at tt (note 'refbuf: edge 22 % faster than retime's at ss with best-case
-passives'); the samples were not run again. The model run at slow
+prescaler extracted from its layout (capacitance only). The model run at slow
 (`signoff sim benches/lock_point.toml model_serial --corner slow -j 1`, 22.4 CPU minutes) ran just
 before that commit on the same circuits, and its folder was moved to build/lock-point-model, where
 `make lock-point-spread` found its log and reused it. It gave

@@ -52,12 +52,12 @@ that was estimated for it, and it is now the larger part of the lock point's slo
 figures in the table are each path's own, from its source to the PFD's input.
 
 These figures have no mismatch. The spread and the temperature ends are below; they were run on
-commit 625b7bb, before refbuf gained its gate load on a_p.
+commit 625b7bb, whose refbuf is the built one.
 
-After refbuf gained that gate load (commit cd26e5c), a hand run of the model bench at tt gave
--0.125 ps/mV for the refbuf path, +0.048 for the path, -0.004 for the lock point and 3.79 ps of
-supply_dj (note 'refbuf: edge 22 % faster than retime's at ss with best-case passives'). The table
-above is from before that change.
+A gate load on refbuf's a_p (commit cd26e5c, reverted) gave at tt -0.125 ps/mV for the refbuf
+path, +0.048 for the path, -0.004 for the lock point and 3.79 ps of supply_dj in a hand run of the
+model bench, and at slow the path deck at vdd - 12 mV then found no operating point in the CI run
+of fc81acf (note 'refbuf: edge 22 % faster than retime's at ss with best-case passives').
 
 Hand runs of the decks on a stand-in for refbuf (kit inverters) before the cell was merged gave
 the div path at -0.067 ps/mV at tt and -0.222 ps/mV at slow, and the PFD and pump part at -0.051

@@ -19,11 +19,12 @@ rises through its 2.6 kΩ load. A probe of the deck above at slow_best_passives 
 time of the comparator's differential output of about 52 ps on the rising edge and 76 ps on the
 falling edge.
 
-Fix: an NMOS gate of 1 µm by 0.8 µm (about 10 fF) from a_p to vss, drawn as Mag (attempt 1 below).
-a_p rises through its load on the rising edge and is pulled down by the pair on the falling edge,
-so a load there slows the rising edge about 1.5 times as much as the falling edge. A load on a_n
-does the reverse. The least cap_cmim (7 µm by 7 µm, about 74 fF) would slow both edges far too
-much. Threshold, steering and parking are unchanged.
+Fix: none kept. Attempt 1, an NMOS gate of 1 µm by 0.8 µm (about 10 fF) from a_p to vss, met the
+ratio at every condition but was reverted, because with it the model bench's lock-point path deck
+found no operating point at slow (below). a_p rises through its load on the rising edge and is
+pulled down by the pair on the falling edge, so a load there slows the rising edge about 1.5 times
+as much as the falling edge. A load on a_n does the reverse. The least cap_cmim (7 µm by 7 µm,
+about 74 fF) would slow both edges far too much.
 
 ## Sizing
 
@@ -72,7 +73,6 @@ netgen "Circuits match uniquely"). The runs are on the schematic with wire loads
 Both ratios are within 0.8 to 1.2 at all seven conditions (rise 0.85 to 1.14, fall 0.96 to 1.15),
 and both parking cases held at every one. vth, steering and retime's edges are unchanged. refbuf's
 delay from ref to out grew by 5 to 10 ps on the rising edge and 9 to 15 ps on the falling edge.
-The change is kept.
 
 ## Lock point at tt with the change
 
@@ -96,3 +96,17 @@ slope moved from -0.011 to -0.004 ps/mV. supply_dj rose by 0.16 ps because the l
 had cancelled part of clkbuf's slope (-0.062 ps/mV) and now cancels less. It stays within its
 8 ps. jitter (493 fs) was unchanged, and lock_time was 15.9 µs. The slow and fast corners of the
 model bench were not run with the change.
+
+## Attempt 1 reverted
+
+The clean-clone CI run of commit fc81acf (2026-12-25, empty HOME, 8 cores), which had the gate
+load, gave no jitter, supply_dj or lock_time at slow: the model bench stopped at slow because the
+operating point of lock_path_minus_start (the path deck at vdd - 12 mV, found with the 10 MΩ start
+shunts) did not converge. The same deck had converged at slow in the CI run of ee045a1 and in the
+hand runs of the lock point's bench on commit 625b7bb, neither of which had the gate load. The
+load was therefore reverted (refbuf's sheet is again that of 2ef884f), and the rising edge at
+slow_best_passives is again 0.78 of retime's.
+
+A load that slows refbuf's rising edge is still the fix in view. It can be taken again once the
+lock point's path deck no longer depends on one operating point found with a strong shunt, for
+example with the longer path runs that start from a settled divider frame.
