@@ -197,16 +197,18 @@ START_SHUNT = "rshunt=1e7"
 HELD_CELLS = ("xprescaler.", "xretime.")
 
 
-def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True, chain=False, shunt=CHAIN_SHUNT):
+def oscillator_core(setup, band_param="band", supply="vdd", buffers=True, coil=True, chain=False, shunt=CHAIN_SHUNT,
+                    source=None):
     """Bias, oscillator, bank and coil, loaded by both buffers as in the loop.
 
     With chain, divbuf drives the prescaler and retime, which the divider's delay needs, with
     shunt as its convergence aid; otherwise a kit inverter stands in for the prescaler's input.
+    source, where given, is the supply's waveform in place of the level supply.
     """
     bits = [f"{{floor({band_param}/{2 ** bit})-2*floor({band_param}/{2 ** (bit + 1)})}}" for bit in (3, 2, 1, 0)]
     lines = [
         DRIVERS,
-        f"Vdd vdd 0 {{{supply}}}",
+        f"Vdd vdd 0 {source or f'{{{supply}}}'}",
         static_bits("Len", ["en"], [1]),
         static_bits("Lsel", ["presel1", "presel0"], [0, 0]),
         "\n".join(f"Xband{bit} band{bit} vdd 0 level value={value}" for bit, value in zip((3, 2, 1, 0), bits)),
@@ -1268,6 +1270,89 @@ end
     return zero
 
 
+# supply ripple at the lock point
+
+RIPPLE_AMPLITUDE = 24e-3
+RIPPLE_FREQUENCY = 1.5e6
+RIPPLE_EDGE = 100e-12
+# The oscillator starts and its bias settles before the first edge, at RIPPLE_START. The slowest
+# bias nodes reach their periodic state over the first ripple period, and the last is read.
+RIPPLE_START = 300e-9
+RIPPLE_PERIODS = 2
+RIPPLE_SAMPLES = 128
+RIPPLE_MAX_STEP = 10e-12
+
+
+def ripple_source(vdd):
+    """The supply at vdd until RIPPLE_START, then the square ripple, each rising edge centred on
+    RIPPLE_START plus a whole number of periods."""
+    period, half, edge = 1 / RIPPLE_FREQUENCY, RIPPLE_AMPLITUDE / 2, RIPPLE_EDGE
+    points = [(0.0, vdd), (RIPPLE_START - edge / 2, vdd)]
+    for index in range(RIPPLE_PERIODS + 1):
+        rise = RIPPLE_START + index * period
+        fall = rise + period / 2
+        points += [(rise + edge / 2, vdd + half), (fall - edge / 2, vdd + half),
+                   (fall + edge / 2, vdd - half), (rise + period - edge / 2, vdd - half)]
+    return "pwl(" + " ".join(f"{time:.9g} {volt:.6g}" for time, volt in points) + ")"
+
+
+def ripple_run(setup, band, vctrl, name="ripple"):
+    """The oscillator at a lock point with the square ripple on every block's supply.
+
+    The blocks are wired as in the loop, vctrl coming through the filter cell from a source on its
+    pump node with preset low. Returns the tank's output timing and clkbuf's delay over the last
+    ripple period on a uniform grid from its rising edge, the same over the period before, the
+    pushing over the last period's halves and the mean frequency.
+    """
+    from benches.measure import ripple
+    from benches.measure.waves import column, crossings, edges, read
+
+    held = chain_start(setup, name, Point(band, vctrl))
+    period = 1 / RIPPLE_FREQUENCY
+    stop = RIPPLE_START + RIPPLE_PERIODS * period + 2e-9
+    body = f"""
+.param band={band} vc={vctrl:.6g} dvdd=0
+{oscillator_core(setup, chain=True, source=ripple_source(setup.vdd))}
+{held}
+{static_bits("Lpreset", ["preset"], [0])}
+Vctrl vctrl_pump 0 {vctrl:.6g}
+{instance(setup, "lf", "lf", {"in": "vctrl_pump", "vctrl": "vctrl", "mid": "mid", "preset": "preset", "vpre": "vpre",
+                              "vdd": "vdd", "vss": "0"})}
+Ikick lp ln pulse(0 200u 0.1n 10p 10p 200p 1)
+
+.control
+option method=trap
+option temp={setup.temp:g}
+set wr_singlescale
+set wr_vecnames
+save v(lp) v(ln) v(clk) v(vdd)
+option klu
+tran 1p {stop:.6g} 0 {RIPPLE_MAX_STEP:.6g}
+wrdata ripple v(lp) v(ln) v(clk) v(vdd)
+.endc
+"""
+    folder, _ = run_deck(setup, name, body, minutes=60)
+    try:
+        time, columns = read(folder / "ripple")
+        if time[-1] < stop - 1e-9:
+            raise MeasureError(f"the transient stopped at {time[-1] * 1e9:.3f} ns")
+        tank = crossings(time, column(columns, "lp") - column(columns, "ln"), 0.0)
+        # clk switches about its own rail, so its edges are taken at half the rippled supply
+        clock_edges = edges(time, column(columns, "clk") - column(columns, "vdd") / 2 + setup.vdd / 2, setup.vdd)
+        last = RIPPLE_START + (RIPPLE_PERIODS - 1) * period
+        found = {"pushing": ripple.half_pushing(tank, last, period, RIPPLE_AMPLITUDE, time)}
+        for key, start in (("earlier", last - period), ("last", last)):
+            timing, frequency = ripple.tank_timing(tank, start, period, RIPPLE_SAMPLES, time)
+            found[key] = {"tank": timing, "clkbuf": ripple.buffer_timing(tank, clock_edges, start, period, RIPPLE_SAMPLES),
+                          "frequency": frequency}
+    except MeasureError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    print(f"  {name}: {found['last']['frequency'] / 1e9:.5f} GHz, {found['pushing'] / 1e6:.2f} MHz/V over the halves, "
+          f"tank {np.ptp(found['last']['tank']) * 1e12:.2f} ps pp open loop, "
+          f"clkbuf {np.ptp(found['last']['clkbuf']) * 1e12:.2f} ps pp", flush=True)
+    return found
+
+
 # tuning curves
 
 CURVE_POINTS = 5
@@ -1353,6 +1438,7 @@ class Tuning:
     path_sensitivity: float = math.nan
     pfd_sensitivity: float = math.nan
     lock_sensitivity: float = math.nan
+    ripple: dict = None
 
 
 def search_frequency(curves, volts, levels, drift=None):
@@ -1523,8 +1609,7 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         measured.extend((point.band, point.vctrl, result["frequency"]) for point, result in zip(points, settle_all(results, tau)))
         return band_curves(bank, measured, fine_bands, volts)
 
-    # pushing, buffer delays and the capacitance at vctrl where N = 32 locks; the supply steps
-    # run long, since the ripple's half period leaves the bias time to settle
+    # the supply ripple, buffer delays and the capacitance at vctrl where N = 32 locks
     band = chosen[32]
     extra = ends_to_run()
     if extra and not volts[1] <= lock_voltage(volts, curves[band]) <= volts[-2]:
@@ -1538,13 +1623,12 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
         raise SimulationError(f"N = 32 cannot lock in band {band}: {error}") from None
     # each point is a deck of its own, the longest first; the chain's two share their start
     around = [Point(band, lock, extend=True), Point(band, lock, vctrl_step=VCTRL_STEP)]
-    supplied = [Point(band, lock, supply_step=step, long=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
     chained = [Point(band, lock, supply_step=step, extend=True) for step in (SUPPLY_STEP, -SUPPLY_STEP)]
     tasks = [single(f"tuning_lock{index}", point) for index, point in enumerate(around)]
     slopes = [] if loop_only else lock_tasks(setup, lock, (reference["amplitude"], reference["common_mode"]))
     if not loop_only:
-        tasks = [*(single(f"tuning_supply{index}", point) for index, point in enumerate(supplied)),
-                 lambda: oscillator_points(setup, "tuning_chain", chained, chain=True), *slopes, *tasks]
+        tasks = [lambda: ripple_run(setup, band, lock), lambda: oscillator_points(setup, "tuning_chain", chained, chain=True),
+                 *slopes, *tasks]
     tasks += end_tasks(extra)
     ran = side_by_side(tasks, jobs)
     ran, ran_ends = ran[: len(ran) - len(extra)], ran[len(ran) - len(extra):]
@@ -1573,13 +1657,14 @@ def tuning(setup, levels, basis, loop_only=False, jobs=1):
     )
     if loop_only:
         return tuned
-    plus, minus = settle_all(ran[:2], tau)
-    chain_plus, chain_minus = ran[2]
-    tuned.pushing = (plus["settled"] - minus["settled"]) / (2 * SUPPLY_STEP)
-    tuned.clkbuf_sensitivity = (plus["clkbuf_delay"] - minus["clkbuf_delay"]) / (2 * SUPPLY_STEP)
+    tuned.ripple, (chain_plus, chain_minus) = ran[:2]
+    tuned.pushing = tuned.ripple["pushing"]
+    clkbuf = tuned.ripple["last"]["clkbuf"]
+    half = clkbuf.size // 2
+    tuned.clkbuf_sensitivity = (np.mean(clkbuf[:half]) - np.mean(clkbuf[half:])) / RIPPLE_AMPLITUDE
     tuned.divider_sensitivity = (chain_plus["divider_delay"] - chain_minus["divider_delay"]) / (2 * SUPPLY_STEP)
     tuned.divider_delay = (chain_plus["divider_delay"] + chain_minus["divider_delay"]) / 2
-    lock_slopes(tuned, ran[3:3 + len(slopes)])
+    lock_slopes(tuned, ran[2:2 + len(slopes)])
     return tuned
 
 

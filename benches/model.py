@@ -201,6 +201,25 @@ def loop_figures(measured, loop_set):
     return found, labels
 
 
+def ripple_waves(ripple, loop, lock):
+    """Output timing by path over the ripple run's last period and the one before it."""
+    return [budget.measured_ripple(loop, ripple[key]["tank"], ripple[key]["clkbuf"], lock) for key in ("last", "earlier")]
+
+
+def ripple_figures(tuned, loop_set, labels):
+    """supply_dj at the worst lock point from the oscillator's run under the ripple, with its parts.
+
+    The change from the period before shows how far the run was from its periodic state.
+    """
+    rippled = [(ripple_waves(tuned.ripple, loop, tuned.lock_sensitivity), label) for label, loop in loop_set]
+    (last, earlier), label = largest(rippled, lambda item: budget.ripple_total(item[0][0]))
+    labels["supply_dj"] = label
+    found = {"supply_dj_ps": budget.ripple_total(last) * 1e12,
+             "supply_dj_period_change_ps": (budget.ripple_total(last) - budget.ripple_total(earlier)) * 1e12}
+    found |= {f"supply_dj_{name}_ps": float(np.ptp(wave)) * 1e12 for name, wave in last.items()}
+    return found
+
+
 def figures(measured, loop_set, params_path, rnm, powered=None):
     found, labels = loop_figures(measured, loop_set)
 
@@ -213,12 +232,7 @@ def figures(measured, loop_set, params_path, rnm, powered=None):
     labels["jitter"] = noisiest[1]
     found |= {f"jitter_{name}_fs": value * 1e15 for name, value in noisiest[0].items() if name != "total"}
     if math.isfinite(tuned.lock_sensitivity):
-        ripples = [(budget.ripple_jitter(loop, tuned.frequency, tuned.pushing, tuned.clkbuf_sensitivity,
-                                         tuned.lock_sensitivity), label) for label, loop in loop_set]
-        rippled = largest(ripples, lambda item: item[0][0])
-        found["supply_dj_ps"] = rippled[0][0] * 1e12
-        found["supply_dj_push_sign"] = rippled[0][1]
-        labels["supply_dj"] = rippled[1]
+        found |= ripple_figures(tuned, loop_set, labels)
     else:
         print("model: supply_dj_ps is not printed: the lock point's path slope was not measured", flush=True)
     if rnm is not None:
@@ -298,6 +312,9 @@ def main():
                 print(f"  start after power-up: {powered[0]['start_ns']:.0f} ns from en to the prescaler within 1 %",
                       flush=True)
         found, labels = figures(measured, loop_set, params_path, rnm, powered)
+        if measured.tuning.ripple:
+            last = measured.tuning.ripple["last"]
+            budget.write_ripple(setup.folder / budget.RIPPLE_FILE, last["tank"], last["clkbuf"])
     except (blocks.SimulationError, budget.BudgetError, params.ParameterError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

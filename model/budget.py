@@ -359,49 +359,66 @@ def oscillator_source(isf_phase, isf, noise_phase, white, flicker):
 
 # supply ripple
 
-def ripple_paths(loop, carrier, push, clkbuf, lock):
-    """Output timing per volt of supply, by path, as functions of frequency.
+def square_response(transfer, amplitude=24e-3, frequency=1.5e6, edge=100e-12, samples=2**16):
+    """One period of a square supply ripple with linear edges through a transfer, from a rising edge.
 
-    push is the oscillator's pushing (Hz/V); clkbuf and lock are delay sensitivities (s/V). lock
-    is the lock point's slope: positive where the div edge reaches the PFD later, against the
-    reference edge and the PFD's own offset, as the supply rises. A rising supply that raises the
-    frequency moves the output edges early; a later div edge makes the loop pull the output early too.
+    The square of +-amplitude/2 is its sine series of odd harmonics; transfer takes frequencies
+    in Hz and gives the output per volt of supply.
     """
-    return {
-        "push": lambda f: -push / (2j * np.pi * f * carrier) * loop.error(f),
-        "clkbuf": lambda f: clkbuf + 0 * f,
-        "lock": lambda f: -lock * loop.closed(f),
-    }
-
-
-def ripple_response(loop, carrier, push, clkbuf, lock, amplitude=24e-3, frequency=1.5e6, edge=100e-12, samples=2**16):
-    """Output timing over one period of a square supply ripple with linear edges, by path."""
-    positive(carrier=carrier, amplitude=amplitude, frequency=frequency, edge=edge)
-    for name, value in (("push", push), ("clkbuf", clkbuf), ("lock", lock)):
-        if not math.isfinite(value):
-            raise BudgetError(f"{name} is not finite")
+    positive(amplitude=amplitude, frequency=frequency, edge=edge)
     harmonic = np.arange(1, samples // 2)
     odd = harmonic % 2 == 1
-    # a square wave of +-amplitude/2 with linear edges: sine series of odd harmonics
     coefficient = np.where(odd, 4 * (amplitude / 2) / (np.pi * harmonic) * np.sinc(harmonic * frequency * edge), 0.0)
-    phasor = -1j * coefficient
-    time = np.arange(samples) / (samples * frequency)
-    waves = {}
-    for name, transfer in ripple_paths(loop, carrier, push, clkbuf, lock).items():
-        spectrum = np.zeros(samples // 2 + 1, dtype=complex)
-        spectrum[1:samples // 2] = phasor * transfer(harmonic * frequency) * samples / 2
-        waves[name] = np.fft.irfft(spectrum, samples)
     spectrum = np.zeros(samples // 2 + 1, dtype=complex)
-    spectrum[1:samples // 2] = phasor * samples / 2
-    waves["supply"] = np.fft.irfft(spectrum, samples)
-    return time, waves
+    spectrum[1:samples // 2] = -1j * coefficient * transfer(harmonic * frequency) * samples / 2
+    return np.arange(samples) / (samples * frequency), np.fft.irfft(spectrum, samples)
 
 
-def ripple_jitter(loop, carrier, push, clkbuf, lock, **ripple):
-    """Worst peak-to-peak output jitter (s) over both signs of pushing, and the sign that gave it."""
-    found = []
-    for sign in (1, -1):
-        _, waves = ripple_response(loop, carrier, sign * abs(push), clkbuf, lock, **ripple)
-        total = waves["push"] + waves["clkbuf"] + waves["lock"]
-        found.append((float(np.ptp(total)), sign))
-    return max(found)
+def measured_ripple(loop, tank, clkbuf, lock, amplitude=24e-3, frequency=1.5e6, edge=100e-12):
+    """Output timing over one ripple period by path, from the oscillator's timing under the ripple.
+
+    tank is the free-running tank's output timing and clkbuf the buffer's delay, each sampled
+    uniformly over one period from a rising supply edge. The tank reaches the output through the
+    loop's error transfer and clkbuf's delay directly. The lock point's slope (s/V) acts on the
+    square through the closed loop: it is positive where the div edge reaches the PFD later, against
+    the reference edge and the PFD's own offset, as the supply rises, and the loop then pulls the
+    output early.
+    """
+    tank, clkbuf = np.asarray(tank, dtype=float), np.asarray(clkbuf, dtype=float)
+    if tank.ndim != 1 or tank.shape != clkbuf.shape or tank.size < 8 or tank.size % 2:
+        raise BudgetError("tank and clkbuf must be one period of an even number of samples, at least 8, alike")
+    if not (np.all(np.isfinite(tank)) and np.all(np.isfinite(clkbuf)) and math.isfinite(lock)):
+        raise BudgetError("a ripple timing is not finite")
+    spectrum = np.fft.rfft(tank)
+    spectrum[0] = 0.0
+    spectrum[1:] *= loop.error(np.arange(1, spectrum.size) * frequency)
+    waves = {"oscillator": np.fft.irfft(spectrum, tank.size), "clkbuf": clkbuf - np.mean(clkbuf)}
+    square = dict(amplitude=amplitude, frequency=frequency, edge=edge, samples=tank.size)
+    waves["lock"] = square_response(lambda f: -lock * loop.closed(f), **square)[1]
+    return waves
+
+
+def ripple_total(waves):
+    """Peak-to-peak output timing (s) of the oscillator's, clkbuf's and the lock point's parts."""
+    return float(np.ptp(waves["oscillator"] + waves["clkbuf"] + waves["lock"]))
+
+
+# the model bench writes its ripple run's last period under this name beside its log
+RIPPLE_FILE = "ripple_timing.txt"
+
+
+def write_ripple(path, tank, clkbuf):
+    """One ripple period's tank timing and clkbuf delay, in seconds, for later budgets."""
+    np.savetxt(path, np.column_stack([tank, clkbuf]), header="tank_s clkbuf_s", fmt="%.9e")
+
+
+def read_ripple(path):
+    """The tank timing and clkbuf delay that write_ripple wrote."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"cannot read the ripple timing in {path}: {error}") from None
+    if data.shape[1] != 2 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
+        raise BudgetError(f"{path} does not hold one ripple period of tank timing and clkbuf delay")
+    return data[:, 0], data[:, 1]
+

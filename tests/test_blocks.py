@@ -289,6 +289,9 @@ def staged_tuning(monkeypatch, shift, loop_only):
     monkeypatch.setattr(blocks, "oscillator_points", fake_oscillator(law, ran))
     monkeypatch.setattr(blocks.charge, "step_capacitance", lambda *args, **kwargs: 1.8e-12)
     monkeypatch.setattr(blocks, "pfd_zero", lambda setup, name, vlock, step: ran.append((name, step)) or -10e-12 - 50e-12 * step)
+    period = {"tank": np.zeros(128), "clkbuf": np.full(128, 30e-12), "frequency": 2e9}
+    monkeypatch.setattr(blocks, "ripple_run", lambda setup, band, vctrl: ran.append(("ripple", band, round(vctrl, 6), None))
+                        or {"pushing": 1e6, "last": period, "earlier": period})
     setup = blocks.Setup("tt", 1.2, 27.0, "header.spice", Path("cells.spice"), Path("."))
     points = blocks.basis_points(setup)
     basis = points, blocks.oscillator_points(setup, "tuning_basis", points)

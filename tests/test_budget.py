@@ -274,53 +274,109 @@ def test_oscillator_source_needs_every_phase():
 SENSITIVITY = 0.05e-12 / 1e-3
 
 
+def square(transfer, samples=128):
+    return budget.square_response(transfer, samples=samples)[1]
+
+
+def tank_timing(push, samples=128, carrier=2e9):
+    """The free-running tank's timing for a pushing that follows the square at once."""
+    return square(lambda f: -push / (2j * np.pi * f * carrier), samples)
+
+
+def buffer_delay(sensitivity, samples=128):
+    """A buffer 30 ps slow that follows the square at once, sampled; mid-edge at the first sample and the middle."""
+    wave = np.where(np.arange(samples) < samples // 2, 12e-3, -12e-3)
+    wave[[0, samples // 2]] = 0.0
+    return 30e-12 + sensitivity * wave
+
+
+def test_square_of_24_mv_with_its_edges():
+    print("the square is +-12 mV, high over the first half, and its 100 ps edges leave it within 1 % of flat")
+    time, wave = budget.square_response(lambda f: 1 + 0 * f, samples=2**14)
+    assert wave[time.size // 4] == pytest.approx(12e-3, rel=0.01)
+    assert wave[3 * time.size // 4] == pytest.approx(-12e-3, rel=0.01)
+    assert time[-1] == pytest.approx(1 / 1.5e6, rel=1e-3)
+
+
 def test_clkbuf_alone_passes_the_ripple_whole():
     print("clkbuf alone: 0.05 ps/mV of 24 mV pp")
-    pp, _ = budget.ripple_jitter(plan_loop(), 2e9, 0.0, SENSITIVITY, 0.0)
-    assert pp == pytest.approx(1.2e-12, rel=0.02)
+    waves = budget.measured_ripple(plan_loop(), np.zeros(128), buffer_delay(SENSITIVITY), 0.0)
+    assert budget.ripple_total(waves) == pytest.approx(1.2e-12, rel=0.02)
 
 
 def test_matched_pair_is_worse_than_one_buffer():
     print("lock point matched to clkbuf: about 2.3 times one buffer")
     loop = plan_loop()
-    one, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, 0.0)
-    pair, _ = budget.ripple_jitter(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
-    assert 2.0 < pair / one < 2.5
+    one = budget.ripple_total(budget.measured_ripple(loop, np.zeros(128), buffer_delay(SENSITIVITY), 0.0))
+    waves = budget.measured_ripple(loop, np.zeros(128), buffer_delay(SENSITIVITY), SENSITIVITY)
+    assert 2.0 < budget.ripple_total(waves) / one < 2.5
 
     # the loop removes the matched pair's step once it has settled, so late in each half
     # period the output is back near zero; with the lock point's sign swapped it would stay at
     # twice the buffer's step
-    time, waves = budget.ripple_response(loop, 2e9, 0.0, SENSITIVITY, SENSITIVITY)
-    total = waves["clkbuf"] + waves["lock"]
-    late = np.argmin(np.abs(time - 0.48 / 1.5e6))
-    assert abs(total[late]) < 0.25 * one
-    swapped = waves["clkbuf"] - waves["lock"]
-    assert abs(swapped[late]) > 0.8 * one
+    late = round(0.48 * 128)
+    assert abs(waves["clkbuf"][late] + waves["lock"][late]) < 0.25 * one
+    assert abs(waves["clkbuf"][late] - waves["lock"][late]) > 0.8 * one
 
 
-def test_pushing_sign_and_worst_of_both():
-    print("pushing: sign of the output step, worst of both signs in either order")
+def test_pushing_sign():
+    print("pushing: a rising supply that raises the frequency runs the output early through the first half")
     loop = plan_loop()
-    time, waves = budget.ripple_response(loop, 2e9, 1.5e6, 0.0, 0.0)
-    # a rising supply raises the frequency, so the output runs early through the first half period
-    quarter = np.argmin(np.abs(time - 0.25 / 1.5e6))
-    assert waves["supply"][quarter] > 0
-    assert waves["push"][quarter] < 0
+    quarter = 128 // 4
+    fast = budget.measured_ripple(loop, tank_timing(1.5e6), np.zeros(128), 0.0)
+    slow = budget.measured_ripple(loop, tank_timing(-1.5e6), np.zeros(128), 0.0)
+    assert fast["oscillator"][quarter] < 0 < slow["oscillator"][quarter]
+    assert np.allclose(fast["oscillator"], -slow["oscillator"])
 
-    def total(push):
-        waves = budget.ripple_response(loop, 2e9, push, SENSITIVITY, 1.6 * SENSITIVITY)[1]
-        return np.ptp(waves["push"] + waves["clkbuf"] + waves["lock"])
-
-    plus, minus = total(1.5e6), total(-1.5e6)
+    # with clkbuf and the lock point added, the two signs give different totals
+    plus = budget.ripple_total(budget.measured_ripple(loop, tank_timing(1.5e6), buffer_delay(SENSITIVITY), 1.6 * SENSITIVITY))
+    minus = budget.ripple_total(budget.measured_ripple(loop, tank_timing(-1.5e6), buffer_delay(SENSITIVITY), 1.6 * SENSITIVITY))
     assert abs(plus - minus) > 0.05 * max(plus, minus)
-    for sign in (1, -1):
-        pp, worst_sign = budget.ripple_jitter(loop, 2e9, sign * 1.5e6, SENSITIVITY, 1.6 * SENSITIVITY)
-        assert pp == pytest.approx(max(plus, minus), rel=1e-9)
-        assert worst_sign == (1 if plus > minus else -1)
 
 
-def test_ripple_rejects_garbled_input():
+def test_measured_ripple_agrees_with_the_slopes():
+    print("a tank that pushes at once and a buffer that follows the square give the slopes' closed forms")
+    loop = plan_loop()
+    push, clkbuf, lock = 5e6, -0.1e-12 / 1e-3, -0.03e-12 / 1e-3
+    tank = tank_timing(push)
+    waves = budget.measured_ripple(loop, tank, square(lambda f: clkbuf + 0 * f), lock)
+    expected = {"oscillator": square(lambda f: -push / (2j * np.pi * f * 2e9) * loop.error(f)),
+                "clkbuf": square(lambda f: clkbuf + 0 * f), "lock": square(lambda f: -lock * loop.closed(f))}
+    for name, wave in expected.items():
+        assert np.allclose(waves[name], wave, atol=0.002e-12)
+    assert budget.ripple_total(waves) == pytest.approx(np.ptp(sum(expected.values())), rel=1e-6)
+
+    # the loop takes out part of the tank's wander; the buffer's step passes whole
+    assert np.ptp(waves["oscillator"]) < 0.9 * np.ptp(tank)
+    assert np.ptp(waves["clkbuf"]) == pytest.approx(abs(clkbuf) * 24e-3, rel=0.02)
+
+
+def test_measured_ripple_rejects_garbled_input():
+    loop = plan_loop()
     with pytest.raises(budget.BudgetError):
-        budget.ripple_jitter(plan_loop(), 2e9, math.nan, 0.0, 0.0)
+        budget.measured_ripple(loop, np.zeros(128), np.zeros(64), 0.0)
     with pytest.raises(budget.BudgetError):
-        budget.ripple_jitter(plan_loop(), 0.0, 1e6, 0.0, 0.0)
+        budget.measured_ripple(loop, np.zeros(127), np.zeros(127), 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.measured_ripple(loop, np.full(128, np.nan), np.zeros(128), 0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.measured_ripple(loop, np.zeros(128), np.zeros(128), float("nan"))
+    with pytest.raises(budget.BudgetError):
+        budget.square_response(lambda f: 1 + 0 * f, amplitude=0.0)
+
+
+def test_ripple_file_round_trip(tmp_path):
+    print("the ripple period written is read back; a short, garbled or missing file fails")
+    path = tmp_path / budget.RIPPLE_FILE
+    budget.write_ripple(path, tank_timing(2e6), buffer_delay(SENSITIVITY))
+    tank, delay = budget.read_ripple(path)
+    assert np.allclose(tank, tank_timing(2e6), rtol=1e-8, atol=1e-20)
+    assert np.allclose(delay, buffer_delay(SENSITIVITY), rtol=1e-8)
+    path.write_text("# tank_s clkbuf_s\n1e-12 3e-11\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_ripple(path)
+    path.write_text("# tank_s clkbuf_s\n" + "1e-12 nan\n" * 16)
+    with pytest.raises(budget.BudgetError):
+        budget.read_ripple(path)
+    with pytest.raises(budget.BudgetError):
+        budget.read_ripple(tmp_path / "missing.txt")

@@ -25,15 +25,22 @@ def sample_log(folder, number, lock, path=0.02, corner="slow_vlock_0.499"):
     return run / "command.log"
 
 
+def square(transfer):
+    return budget.square_response(transfer, samples=128)[1]
+
+
+# a tank pushed by 3 MHz/V at once and clkbuf moving by -0.116 ps/mV, one ripple period each
+RIPPLE = (square(lambda f: -3e6 / (2j * math.pi * f * 2e9)), 30e-12 + square(lambda f: -0.116e-9 + 0 * f))
+
+
 def model_text(lock=-0.025, supply_dj=None, loops=LOOPS):
     lines = ["model at slow: 1.14 V, 125 C"]
     lines += [f"  {label}: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.0f} uA, bandwidth 2.100 MHz, "
               f"phase margin 66.0 deg" for label, loop in loops]
     if supply_dj is None:
-        supply_dj = spread.supply_dj(LOOPS, 0.54, -0.116, lock)
+        supply_dj = spread.supply_dj(LOOPS, RIPPLE, lock)
     lines += ["fit_r1_kohm = 10", "fit_c1_pf = 80", "fit_c2_pf = 4", "fit_r3_kohm = 2", "fit_c3_pf = 2",
-              "fit_push_mhz_per_v = 0.54", "fit_clkbuf_ps_per_mv = -0.116", f"fit_lock_ps_per_mv = {lock}",
-              f"supply_dj_ps = {supply_dj:.6g}"]
+              f"fit_lock_ps_per_mv = {lock}", f"supply_dj_ps = {supply_dj:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -112,29 +119,32 @@ def test_alike_samples_fail(tmp_path):
 
 
 def test_supply_dj_units_and_sign():
-    print("supply_dj takes MHz/V and ps/mV as the model bench does, worst over the loops, and keeps the slope's sign")
-    expected = max(budget.ripple_jitter(loop, 2e9, 0.54e6, -0.116e-9, -0.05e-9)[0] for _, loop in LOOPS) * 1e12
-    assert spread.supply_dj(LOOPS, 0.54, -0.116, -0.05) == pytest.approx(expected)
-    assert spread.supply_dj(LOOPS, 0.54, -0.116, -0.05) != pytest.approx(spread.supply_dj(LOOPS, 0.54, -0.116, 0.05), rel=1e-3)
-    floor = spread.supply_dj(LOOPS, 0.54, -0.116, 0.0)
+    print("supply_dj takes the ripple run's timing and ps/mV as the model bench does, worst over the loops, "
+          "and keeps the slope's sign")
+    expected = max(budget.ripple_total(budget.measured_ripple(loop, *RIPPLE, -0.05e-9)) for _, loop in LOOPS) * 1e12
+    assert spread.supply_dj(LOOPS, RIPPLE, -0.05) == pytest.approx(expected)
+    assert spread.supply_dj(LOOPS, RIPPLE, -0.05) != pytest.approx(spread.supply_dj(LOOPS, RIPPLE, 0.05), rel=1e-3)
+    floor = spread.supply_dj(LOOPS, RIPPLE, 0.0)
     assert 1.0 < floor < 20.0
-    assert spread.supply_dj(LOOPS, 0.54, -0.116, -0.5) > floor
+    assert spread.supply_dj(LOOPS, RIPPLE, -0.5) > floor
 
 
 def test_model_loops_read_back():
     print("the model's loop lines and fitted filter give its own supply_dj again; another figure fails")
-    model = spread.checked_model(model_text(), "model.log")
+    model = spread.checked_model(model_text(), "model.log", RIPPLE)
     assert [loop.ratio for _, loop in model["loops"]] == [32, 31]
     assert model["loops"][0][1].kvco == pytest.approx(120e6)
     assert model["loops"][1][1].icp == pytest.approx(790e-6)
     assert model["loops"][0][1].filter.c1 == pytest.approx(80e-12)
-    assert model["push"] == pytest.approx(0.54)
+    assert model["lock"] == pytest.approx(-0.025)
     with pytest.raises(spread.SpreadError):
-        spread.checked_model(model_text(supply_dj=2 * spread.supply_dj(LOOPS, 0.54, -0.116, -0.025)), "model.log")
+        spread.checked_model(model_text(supply_dj=2 * spread.supply_dj(LOOPS, RIPPLE, -0.025)), "model.log", RIPPLE)
     with pytest.raises(spread.SpreadError):
-        spread.checked_model(model_text(loops=[]), "model.log")
+        spread.checked_model(model_text(), "model.log", (2 * RIPPLE[0], RIPPLE[1]))
     with pytest.raises(spread.SpreadError):
-        spread.checked_model(model_text().replace("fit_push_mhz_per_v = 0.54\n", ""), "model.log")
+        spread.checked_model(model_text(loops=[]), "model.log", RIPPLE)
+    with pytest.raises(spread.SpreadError):
+        spread.checked_model(model_text().replace("fit_lock_ps_per_mv = -0.025\n", ""), "model.log", RIPPLE)
 
 
 def test_main_prints_the_spread(tmp_path, capsys):
@@ -143,10 +153,14 @@ def test_main_prints_the_spread(tmp_path, capsys):
         sample_log(tmp_path, number, lock)
     log = tmp_path / "model.log"
     log.write_text(model_text())
+    assert spread.main([str(tmp_path), "--samples", "3", "--model", str(log)]) == 1
+    budget.write_ripple(tmp_path / budget.RIPPLE_FILE, *RIPPLE)
     assert spread.main([str(tmp_path), "--samples", "3", "--model", str(log)]) == 0
     printed = capsys.readouterr().out
     assert "lock_worst_ps_per_mv = -0.06" in printed
     assert "lock_worst_sample = 2" in printed
     assert "lock_mean_ps_per_mv = -0.0333333" in printed
-    expected = spread.supply_dj(LOOPS, 0.54, -0.116, -0.06)
-    assert f"supply_dj_worst_ps = {expected:.6g}" in printed
+    jitter = {number: spread.supply_dj(LOOPS, RIPPLE, lock) for number, lock in enumerate((-0.01, -0.06, -0.03), 1)}
+    noisiest = max(jitter, key=jitter.get)
+    assert f"supply_dj_worst_ps = {jitter[noisiest]:.6g}" in printed
+    assert f"supply_dj_worst_sample = {noisiest}" in printed

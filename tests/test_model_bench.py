@@ -132,3 +132,28 @@ def test_start_run_without_cells_gives_a_reason(tmp_path):
     figures, reason = bench.start_run(setup)
     assert figures is None
     assert reason
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_figures_take_the_worst_loop(order):
+    print("supply_dj from the ripple run: the loop that passes the tank's wander most, in either order")
+    from types import SimpleNamespace
+
+    def tank(push):
+        return budget.square_response(lambda f: -push / (2j * np.pi * f * 2e9), samples=128)[1]
+
+    period = {"tank": tank(4e6), "clkbuf": np.full(128, 30e-12), "frequency": 2e9}
+    settling = {"tank": tank(5e6), "clkbuf": np.full(128, 30e-12), "frequency": 2e9}
+    tuned = SimpleNamespace(ripple={"last": period, "earlier": settling, "pushing": 4e6}, lock_sensitivity=0.0)
+    narrow = budget.Loop(800e-6, 40e6, 32, budget.Filter(8.5e3, 57e-12, 0.25e-12, 5e3, 0.85e-12))
+    wide = budget.Loop(800e-6, 90e6, 32, budget.Filter(8.5e3, 57e-12, 0.25e-12, 5e3, 0.85e-12))
+    loops = [("N = 31", narrow), ("N = 32", wide)][::order]
+    labels = {}
+    found = bench.ripple_figures(tuned, loops, labels)
+    each = {label: budget.ripple_total(budget.measured_ripple(loop, period["tank"], period["clkbuf"], 0.0))
+            for label, loop in loops}
+    worst = max(each, key=each.get)
+    assert labels["supply_dj"] == worst
+    assert found["supply_dj_ps"] == pytest.approx(each[worst] * 1e12)
+    assert found["supply_dj_clkbuf_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert found["supply_dj_period_change_ps"] < 0

@@ -17,8 +17,6 @@ PARTS = {"path": "path_ps_per_mv", "pfd": "pfd_ps_per_mv", "lock": "lock_ps_per_
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 LOOP_LINE = re.compile(r"^\s*(N = (\d+), band \d+ searched at \S+ C): Kvco (\S+) MHz/V, Icp (\S+) uA")
 FILTER = ("fit_r1_kohm", "fit_c1_pf", "fit_c2_pf", "fit_r3_kohm", "fit_c3_pf")
-# The loop locks its output at N times the reference.
-CARRIER = 32 * budget.FREF
 # The loops are rebuilt from Kvco and Icp printed to 0.1 MHz/V and 1 uA, so they must give the
 # model's own supply_dj within this share.
 AGREEMENT = 0.01
@@ -84,9 +82,9 @@ def spread(samples):
 
 
 def model_loops(text, where):
-    """The loops, pushing, clkbuf's slope, lock slope and supply_dj that a model bench printed."""
+    """The loops, lock slope and supply_dj that a model bench printed."""
     found = figures(text, where)
-    wanted = [*FILTER, "fit_push_mhz_per_v", "fit_clkbuf_ps_per_mv", "fit_lock_ps_per_mv", "supply_dj_ps"]
+    wanted = [*FILTER, "fit_lock_ps_per_mv", "supply_dj_ps"]
     if missing := [name for name in wanted if name not in found]:
         raise SpreadError(f"{where}: no {', '.join(missing)}; the model run failed or had no lock point slope")
     r1, c1, c2, r3, c3 = (found[name] for name in FILTER)
@@ -101,19 +99,20 @@ def model_loops(text, where):
             loops.append((match[1], budget.Loop(icp, kvco, int(match[2]), loop_filter)))
     if not loops:
         raise SpreadError(f"{where}: no lock point's loop line")
-    return {"loops": loops, "push": found["fit_push_mhz_per_v"], "clkbuf": found["fit_clkbuf_ps_per_mv"],
-            "lock": found["fit_lock_ps_per_mv"], "supply_dj": found["supply_dj_ps"]}
+    return {"loops": loops, "lock": found["fit_lock_ps_per_mv"], "supply_dj": found["supply_dj_ps"]}
 
 
-def supply_dj(loops, push, clkbuf, lock):
-    """Worst supply_dj (ps) over the loops, pushing in MHz/V and the slopes in ps/mV, as the model bench takes it."""
-    return max(budget.ripple_jitter(loop, CARRIER, push * 1e6, clkbuf * 1e-9, lock * 1e-9)[0] for _, loop in loops) * 1e12
+def supply_dj(loops, ripple, lock):
+    """Worst supply_dj (ps) over the loops from the ripple run's (tank, clkbuf) timing, the lock slope in ps/mV."""
+    tank, clkbuf = ripple
+    return max(budget.ripple_total(budget.measured_ripple(loop, tank, clkbuf, lock * 1e-9)) for _, loop in loops) * 1e12
 
 
-def checked_model(text, where):
+def checked_model(text, where, ripple):
     """The model's loops, once they give its own supply_dj again."""
     model = model_loops(text, where)
-    again = supply_dj(model["loops"], model["push"], model["clkbuf"], model["lock"])
+    model["ripple"] = ripple
+    again = supply_dj(model["loops"], ripple, model["lock"])
     if abs(again - model["supply_dj"]) > AGREEMENT * model["supply_dj"]:
         raise SpreadError(f"{where}: the loops read back give supply_dj {again:.3f} ps, not the model's "
                           f"{model['supply_dj']:.3f} ps")
@@ -124,13 +123,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="slope of the lock point by part over mismatch samples")
     parser.add_argument("folder", help="the --out folder of a lock_point run with samples")
     parser.add_argument("--samples", type=int, default=10, help="samples that the run must hold")
-    parser.add_argument("--model", help="the model bench's command.log at the same corner, for supply_dj")
+    parser.add_argument("--model", help="the model bench's command.log at the same corner, for supply_dj; "
+                        f"its {budget.RIPPLE_FILE} must be beside it")
     options = parser.parse_args(argv)
     try:
         samples = read_samples(options.folder, options.samples)
         model = None
         if options.model:
-            model = checked_model(Path(options.model).read_text(errors="replace"), options.model)
+            ripple = budget.read_ripple(Path(options.model).with_name(budget.RIPPLE_FILE))
+            model = checked_model(Path(options.model).read_text(errors="replace"), options.model, ripple)
     except (OSError, SpreadError, budget.BudgetError) as error:
         print(f"lock_point_spread: {error}", file=sys.stderr)
         return 1
@@ -141,7 +142,7 @@ def main(argv=None):
     for number, slope in samples:
         line = f"{number:>6} {slope['path']:+9.4f} {slope['pfd']:+9.4f} {slope['lock']:+9.4f}"
         if model:
-            jitter[number] = supply_dj(model["loops"], model["push"], model["clkbuf"], slope["lock"])
+            jitter[number] = supply_dj(model["loops"], model["ripple"], slope["lock"])
             line += f" {jitter[number]:>7.2f} ps"
         print(line, flush=True)
 
@@ -157,14 +158,14 @@ def main(argv=None):
     results |= {"lock_worst_ps_per_mv": largest[1]["lock"], "lock_worst_sample": largest[0]}
     if model:
         noisiest = worst(samples, lambda sample: jitter[sample[0]])
-        floor = supply_dj(model["loops"], model["push"], model["clkbuf"], 0.0)
+        floor = supply_dj(model["loops"], model["ripple"], 0.0)
         print(f"  model at this corner: lock point {model['lock']:+.4f} ps/mV, supply_dj {model['supply_dj']:.3f} ps; "
               f"{floor:.3f} ps with no lock point slope", flush=True)
         print(f"  worst supply_dj: sample {noisiest[0]}, {jitter[noisiest[0]]:.3f} ps", flush=True)
 
         # ten samples only estimate the tails, so the three-sigma slopes are labelled as such
         mean, sigma = moments["lock"]
-        tails = [supply_dj(model["loops"], model["push"], model["clkbuf"], mean + sign * 3 * sigma) for sign in (1, -1)]
+        tails = [supply_dj(model["loops"], model["ripple"], mean + sign * 3 * sigma) for sign in (1, -1)]
         print(f"  estimate at the mean +- 3 sigma ({mean + 3 * sigma:+.4f} and {mean - 3 * sigma:+.4f} ps/mV): "
               f"supply_dj {tails[0]:.3f} and {tails[1]:.3f} ps", flush=True)
         results |= {"supply_dj_model_ps": model["supply_dj"], "supply_dj_floor_ps": floor,
