@@ -359,3 +359,23 @@ Review of the reference receiver
        ±12 mV, and budget.py takes their sum.
      - supply_dj at every corner from the lock point's slope; ten mismatch samples at slow
      - slope covered (model bench in the clean-clone CI run of ee045a1, 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give -0.046 to -0.052; supply_dj 3.63, 3.86 and 2.96 ps, met at every corner; note 'Lock point's slope with the supply'); mismatch covered (`make lock-point-spread`, ten samples at slow, hand run of 2026-12-25 at 625b7bb: lock point -0.017 ps/mV mean, 0.028 standard deviation, worst -0.061 ps/mV, giving supply_dj 4.85 ps; document 'Feedback divider', section 'Lock point's spread'); temperature ends +0.006 to +0.014 ps/mV at tt both ends and fast 125 °C, none at slow -40 °C, where the path decks find no operating point, listed (pending item lock-point-spread)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 18 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - LF1
+     - The cp cell's reference waits for leakage after power-up; the bias bench's stand-in hides it.
+     - lock_time at tt and fast
+     - none yet
+     - none
+     - open, listed (pump-reference-start)

@@ -107,7 +107,7 @@ same run's tables.
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 493 | 678 | 385 fs | CI run, model | model |
 | supply_dj | ≤ 8 ps | 3.63 | 3.86 | 2.96 ps | CI run, model | model with the lock point's slope from the schematics, refbuf driving the PFD |
-| lock_time, power-up, start and band search | ≤ 25 µs | 15.9 | 16.7 | 15.8 µs | CI run, model with the start bench's start | model |
+| lock_time, power-up, start and band search | ≤ 25 µs | 15.9 | 16.7 | 15.8 µs | CI run, model with the start bench's start | model, pump running from en (below) |
 | lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 22.3 | 22.8 ps | CI run, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
 | lock_frequency | ≤ 20 ppm | 0.91 | 1.59 | 0.07 ppm | CI run, loop (settling run) | as above |
 | lock_flag | 1 | 1 | 1 | 1 | CI run, loop (settling run, logic by d_cosim) | as above |
@@ -119,11 +119,17 @@ same run's tables.
 | ref_spur, ref_spur_stretch (30 samples with mismatch at tt) | ≤ -42, ≤ -45 dBc | -63.1 (worst of 30, best -73.4) | | | CI run, spur | bias, PFD, pump and filter on transistors, phase-domain oscillator with its gain measured in each sample |
 | clock_duty | 45 to 55 % | 50.4 | 52.4 | 49.1 % | CI run, buffer | schematic |
 | clock_edges | ≤ 60 ps | 38.2 | 58.2 | 26.8 ps | CI run, buffer | schematic |
-| bias_startup | met | met | met | met | CI run, bias | schematic |
+| bias_startup | met | met | met | met | CI run, bias | schematic, diode stand-in on iref_cp (below) |
 | logic_bench, logic_checks, logic_band_miss | 0, ≥ 50, 1 | 0, 271, 1 | | | CI run, logic | RTL around the real-number models |
 | logic_reset | 0 | 0 | | | CI run, logic_reset | RTL |
 | logic_route, logic_drc, logic_lvs | 0, 0, 0 | 0, 0, 0 | | | CI run, logic_flow | routed logic |
 | logic_setup, logic_hold (slow and fast Liberty, 5 % derate) | ≥ 0 ns | 3.46, 0.11 ns | | | CI run, logic_flow | routed logic, the flow's extraction |
+
+The bias_startup and lock_time figures assume a pump reference that runs from en. The bias bench
+loads iref_cp with a diode stand-in, while at the top level the cp cell's reference starts only once
+leakage pulls its cascode bias down (doc/bias.md). With that start the lock from power-up misses the
+25 µs at tt and fast. At slow the pump's reference is up before the band search ends, and the
+figure stands. The pending item pump-reference-start lists this.
 
 The spur bench's hand runs at slow and fast without mismatch gave -67.0 and -69.5 dBc (doc/pump.md,
 section Reference spur).

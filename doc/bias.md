@@ -101,7 +101,8 @@ millivolts for a microsecond or two after a change of presel (see Results).
 
 benches/bias.sp ramps the supply through a 5 Ω rppd, first in 100 ns, then off for 5 µs, then in
 100 µs. Each current output sinks from a diode-connected PMOS of its consumer's size on a steady
-supply, and vpre drives the loop filter (lf) with its preset gates on. A current passes when it is
+supply, and vpre drives the loop filter (lf) with its preset gates on. iref_cp therefore sinks from
+a diode stand-in, not from the cp cell. A current passes when it is
 within 5 % of its settled value 2 µs after each ramp. After the second ramp presel steps through 00,
 01, 10 and 11, three microseconds apart. The testbench prints the levels, the time each takes to come
 within 1 mV, the largest error of vpre and of vctrl 1 µs after a change, and the output resistance
@@ -136,6 +137,13 @@ with the corner's process, supply and passives.
 | vpre output resistance (Ω) | 74 | 96 | 64 |
 | vth at -40 / corner / 125 °C (V) | 0.622 / 0.616 / 0.612 | 0.623 / 0.605 / 0.605 | 0.623 / 0.623 / 0.617 |
 | power (mW) | 0.43 | 0.46 | 0.44 |
+
+startup_ok holds for the diode stand-in alone. At the top level iref_cp feeds the cp cell, whose
+reference diode sits under a cascode biased from a copy of the same current, with a capacitor
+holding that cascode's gate near vdd through power-up. With no current the cascode stays off, and
+the pump's reference comes up only once leakage pulls its gate down. With the cp cell on iref_cp
+the 5 % start therefore fails after the 100 ns ramp at every corner and after the 100 µs ramp at
+fast, and the pump's reference can come up tens of microseconds after en.
 
 iref_cp × R1 stays within -0.4 % and +3.9 % of tt over every corner and both temperature ends, so
 the rest of the ±8 % window is left for the pump. The vctrl error 1 µs after a change is the drop of

@@ -111,6 +111,13 @@ Where one corner gives several values (N = 31 and N = 32), the one judged agains
 | logic_reset | outputs that are unknown or floating after reset, in Icarus | 0 |  |  | ≤ 0 | met | RTL |
 | prescaler_div45 at 125 °C, 1.14 V | wrong output periods in divide-by-4 and divide-by-5 at a 2.4 GHz input, 1.14 V, 125 C, extracted | 0 | 0 | 0 | ≤ 0 | met | extracted layout |
 
+The bias_startup row comes from the bias bench, which loads iref_cp with a diode stand-in. With the
+cp cell on iref_cp the pump's reference starts only once leakage pulls the pump's cascode bias
+down, so the 5 % start fails after the 100 ns ramp at every corner and after the 100 µs ramp at
+fast. The lock_time figures assume a pump that runs from en. With the cp cell's own start, the lock
+from power-up misses the 25 µs at tt and fast. At slow the reference is up before the band search
+ends, and the figure stands.
+
 ## Plots
 
 The first four plots below are made by `make plots` (tools/plot_tuning.py, plot_lock.py,

@@ -247,6 +247,12 @@ The run prints these figures:
 
 A 30 µs cold start takes about 6 s of one core.
 
+The model's pump runs as soon as the loop is released. At the top level the cp cell's reference
+comes up only once leakage pulls the pump's cascode bias down (doc/bias.md), so the lock times
+below hold for a pump that runs from en. With the cp cell's own start the lock from power-up misses
+25 µs at tt and fast. At slow the reference is up before the band search ends, and the figure
+stands.
+
 | run (model, tests/cases/logic_tt.params) | lock_time_us | band | phase_error_ps |
 |---|---|---|---|
 | `+n=32` | 14.4 | 9 | -6.7 |
