@@ -1284,10 +1284,10 @@ RIPPLE_MAX_STEP = 10e-12
 
 
 def ripple_source(vdd):
-    """The supply at vdd until RIPPLE_START, then the square ripple, each rising edge centred on
-    RIPPLE_START plus a whole number of periods."""
+    """The supply at its low level until RIPPLE_START, then the square ripple, each rising edge
+    centred on RIPPLE_START plus a whole number of periods, so that every edge is a whole step."""
     period, half, edge = 1 / RIPPLE_FREQUENCY, RIPPLE_AMPLITUDE / 2, RIPPLE_EDGE
-    points = [(0.0, vdd), (RIPPLE_START - edge / 2, vdd)]
+    points = [(0.0, vdd - half), (RIPPLE_START - edge / 2, vdd - half)]
     for index in range(RIPPLE_PERIODS + 1):
         rise = RIPPLE_START + index * period
         fall = rise + period / 2
@@ -1307,7 +1307,7 @@ def ripple_run(setup, band, vctrl, name="ripple"):
     from benches.measure import ripple
     from benches.measure.waves import column, crossings, edges, read
 
-    held = chain_start(setup, name, Point(band, vctrl))
+    held = chain_start(setup, name, Point(band, vctrl, supply_step=-RIPPLE_AMPLITUDE / 2))
     period = 1 / RIPPLE_FREQUENCY
     stop = RIPPLE_START + RIPPLE_PERIODS * period + 2e-9
     body = f"""

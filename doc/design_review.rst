@@ -358,7 +358,7 @@ Review of the reference receiver
        inputs plus the PFD's and pump's zero-charge offset, per mV with the supply stepped by
        ±12 mV, and budget.py takes their sum.
      - supply_dj at every corner from the lock point's slope; ten mismatch samples at slow
-     - slope covered (model bench in the clean-clone CI run of ee045a1, 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give -0.046 to -0.052; supply_dj 3.63, 3.86 and 2.96 ps, met at every corner; note 'Lock point's slope with the supply'); mismatch covered (`make lock-point-spread`, ten samples at slow, hand run of 2026-12-25 at 625b7bb: lock point -0.017 ps/mV mean, 0.028 standard deviation, worst -0.061 ps/mV, giving supply_dj 4.85 ps; document 'Feedback divider', section 'Lock point's spread'); temperature ends +0.006 to +0.014 ps/mV at tt both ends and fast 125 °C, none at slow -40 °C, where the path decks find no operating point, listed (pending item lock-point-spread)
+     - slope covered (model bench in the clean-clone CI run of ee045a1, 2026-12-24: lock point -0.011, -0.025 and -0.004 ps/mV at tt, slow and fast, of which the PFD and pump give -0.046 to -0.052; supply_dj 3.63, 3.86 and 2.96 ps from the DC pushing, which the ripple run replaced, SR1; note 'Lock point's slope with the supply'); mismatch covered (`make lock-point-spread`, ten samples at slow, hand run of 2026-12-25 at 625b7bb: lock point -0.017 ps/mV mean, 0.028 standard deviation, worst -0.061 ps/mV, giving supply_dj 4.85 ps; document 'Feedback divider', section 'Lock point's spread'); temperature ends +0.006 to +0.014 ps/mV at tt both ends and fast 125 °C, none at slow -40 °C, where the path decks find no operating point, listed (pending item lock-point-spread)
 
 Later findings
 --------------
@@ -379,3 +379,9 @@ Later findings
      - none yet
      - none
      - open, listed (pump-reference-start)
+   * - SR1
+     - The tail current jumps about 1 % at each ripple edge; DC pushing hid it.
+     - blocks supply_dj
+     - none yet, three attempts
+     - model bench's ripple run
+     - open, listed (supply_dj)

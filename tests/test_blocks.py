@@ -343,3 +343,20 @@ def test_band_curves_carry_a_chosen_band_on_to_its_ends():
     curves, _ = blocks.band_curves(blocks.BankModel(volts), measured, [7], volts)
     assert curves[7] == pytest.approx([law(7, volt) for volt in volts], rel=1e-12)
     assert blocks.unmeasured(measured, [7], volts) == [(7, 0.3), (7, 0.9)]
+
+
+def test_ripple_source_edges():
+    print("the ripple starts low and rises by 24 mV over 100 ps centred on each period's start")
+    text = blocks.ripple_source(1.14)
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(word) for word in text[4:-1].split()]
+    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    assert volts[0] == pytest.approx(1.128) and set(np.round(volts, 6)) == {1.128, 1.152}
+    period = 1 / blocks.RIPPLE_FREQUENCY
+    for index in range(blocks.RIPPLE_PERIODS):
+        rise = blocks.RIPPLE_START + index * period
+        assert np.interp(rise, times, volts) == pytest.approx(1.14)
+        assert np.interp(rise + 0.25 * period, times, volts) == pytest.approx(1.152)
+        assert np.interp(rise + 0.5 * period, times, volts) == pytest.approx(1.14)
+        assert np.interp(rise + 0.75 * period, times, volts) == pytest.approx(1.128)

@@ -507,13 +507,15 @@ levels and every slope of the model run to the last digit printed. The ten sampl
 | standard deviation | 0.023 | 0.0065 | 0.0254 | 0.0247 | 0.0282 | |
 | without mismatch | -0.244 | -0.264 | +0.0208 | -0.0455 | -0.0247 | 3.86 |
 
-The worst sample is sample 2, at -0.0614 ps/mV, which gives 4.85 ps of supply_dj against the 8 ps
-limit. The path part spreads mostly on the div side, and refbuf's own slope moves by a quarter as
+The worst sample is sample 2, at -0.0614 ps/mV. The supply_dj column was computed with the model
+bench's budget of that time, which took the oscillator's settled DC pushing. The bench now takes the
+oscillator's run under the ripple, which gives a far larger oscillator part (note 'Supply ripple:
+the tail current jumps at every supply edge'), so only the slopes stand. The path part spreads mostly on the div side, and refbuf's own slope moves by a quarter as
 much. The PFD and pump part is steepest where the pump needs the div edge earliest for zero charge
 (sample 10's zero lies at -23.0 ps, sample 5's at +6.8 ps, against -9.2 ps without mismatch).
 
 With the loops, pushing (+0.541 MHz/V) and clkbuf's slope (-0.116 ps/mV) of the model run at
-slow, model/budget.py gives this supply_dj for a lock point slope:
+slow, the budget of that time gave this supply_dj for a lock point slope:
 
 | lock point (ps/mV) | +0.05 | +0.025 | 0 | -0.01 | -0.025 | -0.05 | -0.1 |
 |---|---|---|---|---|---|---|---|
@@ -521,7 +523,9 @@ slow, model/budget.py gives this supply_dj for a lock point slope:
 
 Beyond about 0.025 ps/mV either way it rises by 26.9 ps for each ps/mV, on a floor of 3.30 ps with
 no lock point slope. Ten samples only estimate the tails: the mean plus or minus three standard
-deviations (+0.067 and -0.102 ps/mV) would give 5.07 and 5.93 ps.
+deviations (+0.067 and -0.102 ps/mV) would give 5.07 and 5.93 ps. The tool now takes the ripple
+timing that the model bench writes beside its log (ripple_timing.txt), and these samples have not
+been run again with it.
 
 ### Temperature ends
 

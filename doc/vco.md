@@ -253,6 +253,12 @@ change of the bias core). The tail no longer contributes: the regulated cascode 
 within 0.5 %/V. The next step is a supply-independent vtemp (for example from the pump reference's
 ΔVbe), which would remove the first path.
 
+These are settled figures. Under the specified 1.5 MHz square ripple the tail current jumps by
+about 1 % at every supply edge and recovers over 20 to 60 ns, because the regulated cascode's gate
+follows the supply far more slowly than the edge, and the tank's frequency follows the tail
+current. The model bench's ripple run therefore gives supply_dj well above its limit at every
+corner (note 'Supply ripple: the tail current jumps at every supply edge').
+
 ## Drawing
 
 The sheets are drawn from cells/drawing/vco.py and cells/drawing/capbank.py with the project's

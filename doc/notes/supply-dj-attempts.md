@@ -53,3 +53,7 @@ best figure, 9.26 ps at slow.
    The row is met at every corner. Left open: refbuf is not yet wired into spice/pll.spice and the
    loop bench's runs, and the spread of the slope over mismatch samples is not run (pending items
    refbuf-top-level and lock-point-spread).
+
+These figures took the oscillator's settled DC pushing. The model bench now runs the oscillator
+under the ripple itself, and the row is missed at every corner (note 'Supply ripple: the tail
+current jumps at every supply edge').
