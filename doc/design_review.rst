@@ -382,6 +382,6 @@ Later findings
    * - SR1
      - The tail current jumps about 1 % at each ripple edge; DC pushing hid it.
      - blocks supply_dj
-     - none yet, three attempts
+     - none yet, four attempts
      - model bench's ripple run
      - open, listed (supply_dj)

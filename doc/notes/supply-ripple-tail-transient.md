@@ -55,10 +55,18 @@ ripple deck itself (`build` copies only, no cell changed):
    vtail bypassed to vdd by 30 pF. The ripple deck gave supply_dj 10.0, 15.7 and 26.5 ps at slow,
    tt and fast (slow corner's loop), against 13.9, 22.7 and 38.5 ps. Not kept: it misses the limit
    at every corner and raises the tail current by about 14 %.
+4. The third attempt with MD, MT, ML and MG four times as long (2 µm) and four times as wide, so
+   that MT's drain conductance falls. The step runs show the oscillator's own transient within the
+   first 10 ns (osc part 5.2 and 6.0 ps at tt and fast), and the ripple deck gave 11.6, 5.3 and
+   12.4 ps at slow, tt and fast. Not kept: slow and fast still miss, what is left there comes from
+   the bias block's ring, the switched-out bank plates and vtemp, and MT's gate grows to about
+   0.05 mm², which the 200 µA reference would charge for about a microsecond at each start.
 
 ## Status
 
 No cell was changed. supply_dj is missed at every corner and stands on the pending list with its
-best figure. A tail that meets the row needs MT's current to stay within about 0.1 % through each
+best figure at slow, 10.0 ps from the third attempt. A tail that meets the row needs MT's current to stay within about 0.1 % through each
 edge: a cascode that holds pc at x within a few nanoseconds, from an amplifier that draws nothing
-from the reference branch, or a tail with enough headroom to run well into saturation.
+from the reference branch, or a tail with enough headroom to run well into saturation. At slow and
+fast the bias block's ring, the bank plates' bias at vdd and vtemp's supply slope must come down
+as well.
