@@ -100,8 +100,9 @@ prescaler-speed: netlists layout
 	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --out build/speed-extracted
 	signoff sim $(SPEED) prescaler_speed --corner slow -j 1 --schematic --out build/speed-schematic
 
-# datasheet from the sign-off tables of a run in build/signoff
-RUN ?= clean-clone CI run of 55854c6, 2026-12-24
+# datasheet from the sign-off tables of a run in build/signoff, with the rows measured after that run
+# from doc/datasheet.later.toml (refused for any other run)
+RUN ?= clean-clone CI run of ee045a1, 2026-12-24
 
 datasheet:
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" --build build/signoff

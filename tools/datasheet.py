@@ -143,6 +143,36 @@ def read_table(path):
     return rows
 
 
+def read_later(path, run):
+    """Rows measured after the run, by name: the later run, its source and its figures or misses by corner.
+
+    The file names the run that these figures follow; for any other run it is refused, since that run's
+    own tables then give the row."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SheetError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SheetError(f"{path} is garbled: {error}") from None
+    rows = data.get("row", [])
+    if rows and data.get("follows") != run:
+        raise SheetError(f"{path} holds figures measured after the {data.get('follows')}, not after the {run}: "
+                         f"take them out once the run's own tables give those rows")
+    later = {}
+    for entry in rows:
+        try:
+            name, measured, source = entry["name"], entry["run"], entry["source"]
+            values = {corner: float(value) for corner, value in entry.get("values", {}).items()}
+            missed = list(entry.get("missed", []))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SheetError(f"{path}: row {entry.get('name')} is garbled ({error})") from None
+        unknown = (set(values) | set(missed)) - set(CORNERS)
+        if unknown or set(values) & set(missed):
+            raise SheetError(f"{path}: row {name} names a corner twice or an unknown corner")
+        later[name] = {"run": measured, "source": source, "values": values, "missed": missed}
+    return later
+
+
 def read_pending(path):
     """Reasons by key; a key and its reason are parted by spaces."""
     try:
@@ -224,7 +254,7 @@ def reason_for(row, rows, pending):
     return reason
 
 
-def sheet_rows(rows, pending):
+def sheet_rows(rows, pending, later):
     """Table lines and the open rows' reasons."""
     lines, open_rows = [], []
     for row in rows:
@@ -232,6 +262,11 @@ def sheet_rows(rows, pending):
         if source is None:
             raise SheetError(f"bench {row.bench} of row {row.name} has no source in the generator")
         reason = reason_for(row, rows, pending)
+        measured = later.get(row.name) if row.config == "pll" else None
+        if measured is not None:
+            if len(row.conditions) != 1:
+                raise SheetError(f"row {row.name} has conditions, which a later figure cannot give")
+            source = f"{measured['source']} ({measured['run']})"
         for condition in row.conditions:
             label = row.name + (f" at {condition_text(condition)}" if condition else "")
             if row.samples:
@@ -242,6 +277,13 @@ def sheet_rows(rows, pending):
             for corner in CORNERS:
                 where = f"{corner} {condition}".strip()
                 found = row.values.get(where)
+                if measured is not None:
+                    # the run's figure came from a bench since replaced: the later run's, or its miss
+                    found = [measured["values"][corner]] if corner in measured["values"] else None
+                    if corner in measured["missed"]:
+                        cells.append("missed")
+                        missed.append(corner)
+                        continue
                 if corner not in row.corners:
                     cells.append("")
                 elif found is None:
@@ -252,6 +294,8 @@ def sheet_rows(rows, pending):
                     if not within(row, value):
                         missed.append(corner)
             ran = [corner for corner in row.corners if f"{corner} {condition}".strip() in row.values]
+            if measured is not None:
+                ran = [corner for corner in row.corners if corner in measured["values"] or corner in measured["missed"]]
             if not ran:
                 if reason is None:
                     raise SheetError(f"row {row.name} has no value at {condition or 'its corners'} and no pending reason")
@@ -260,26 +304,31 @@ def sheet_rows(rows, pending):
             elif len(ran) < len(row.corners):
                 raise SheetError(f"row {row.name} lacks a value at {sorted(set(row.corners) - set(ran))}")
             elif missed:
-                status = f"unmet at {', '.join(missed)}"
+                status = f"missed at {', '.join(missed)}"
                 if reason is not None:
-                    status += ", pending"
+                    status += ", listed"
                     open_rows.append((label, reason))
                 elif not row.stretch:
-                    raise SheetError(f"row {row.name} is unmet at {', '.join(missed)} and not pending")
+                    raise SheetError(f"row {row.name} is missed at {', '.join(missed)} and not on the pending list")
             else:
                 status = "met"
+                if pending_key(row) in pending and len(row.conditions) == 1:
+                    raise SheetError(f"row {row.name} is on the pending list, yet met in the {'later figures' if measured else 'run'}: "
+                                     f"a row listed after the run needs its later figures")
 
-            # check the verdict against the run's own
-            if ran and row.signoff_status.startswith("missed") != bool(missed) and len(row.conditions) == 1:
+            # check the verdict against the run's own, unless a later run measured the row
+            if (measured is None and ran and row.signoff_status.startswith("missed") != bool(missed)
+                    and len(row.conditions) == 1):
                 raise SheetError(f"row {row.name} is '{row.signoff_status}' in the run's table, here {status}")
             lines.append(f"| {label} | {row.about} | {' | '.join(cells)} | {limit_text(row)} | {status} | {source} |")
     return lines, open_rows
 
 
-def figures_section(rows, pending, run):
-    lines, open_rows = sheet_rows(rows, pending)
+def figures_section(rows, pending, run, later):
+    lines, open_rows = sheet_rows(rows, pending, later)
+    unless = "" if not later else ", except in the rows whose source names a later run"
     header = [
-        f"Every figure below comes from the {run}.",
+        f"Every figure below comes from the {run}{unless}.",
         "Where one corner gives several values (N = 31 and N = 32), the one judged against the limit is shown.",
         "",
         "| row | figure | tt | slow | fast | limit | status | source |",
@@ -301,7 +350,7 @@ def render(template, fields):
     return PLACEHOLDER.sub(fill, template)
 
 
-def build(run, template, configs, pending):
+def build(run, template, configs, pending, later):
     """The datasheet's text; configs holds (name, limits file, run folder) for each configuration."""
     if not run.strip():
         raise SheetError("the run's name is empty")
@@ -315,9 +364,11 @@ def build(run, template, configs, pending):
         text = Path(template).read_text()
     except OSError as error:
         raise SheetError(f"cannot read {template}: {error.strerror}") from None
+    measured = read_later(later, run)
+    since = f", with the rows measured since from {Path(later).name}" if measured else ""
     notice = (f"This datasheet is generated by tools/datasheet.py (`make datasheet`) from its template, "
-              f"{Path(template).name}, and the tables of the {run}. Edit the template, not this file.")
-    return render(text, {"notice": notice, "run": run, "figures": figures_section(rows, read_pending(pending), run)})
+              f"{Path(template).name}, and the tables of the {run}{since}. Edit the template, not this file.")
+    return render(text, {"notice": notice, "run": run, "figures": figures_section(rows, read_pending(pending), run, measured)})
 
 
 def main():
@@ -326,6 +377,8 @@ def main():
     parser.add_argument("--build", default="build/signoff", help="the run's sign-off folder")
     parser.add_argument("--template", default="doc/datasheet.template.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--later", default="doc/datasheet.later.toml",
+                        help="figures of rows measured after the run, which that run's tables do not give")
     parser.add_argument("--out", default="doc/datasheet.md")
     options = parser.parse_args()
 
@@ -334,7 +387,7 @@ def main():
         ("prescaler", "signoff/prescaler.toml", Path(options.build) / "prescaler/spec"),
     ]
     try:
-        text = build(options.run, options.template, configs, options.pending)
+        text = build(options.run, options.template, configs, options.pending, options.later)
     except SheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

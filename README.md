@@ -82,14 +82,15 @@ leads the divider by refbuf's delay of about 0.2 ns, which the bench prints as r
 
 Each row is the specification's limit. *CI run* is the whole `bash .ci/run` on a clean clone of
 commit ee045a1 with an empty HOME on 2026-12-24, whose `signoff run signoff/pll.toml` met all 41
-rows at every corner where they run and ended SIGNOFF PASS. supply_dj takes the lock point's slope
-from a deck in which refbuf drives the PFD, while the top level does not have refbuf yet (pending
-item refbuf-top-level).
+rows at every corner where they run and ended SIGNOFF PASS. supply_dj comes from the model bench's
+run of the oscillator under the specified ripple; the supply_dj figure of that CI run took the
+oscillator's settled DC pushing, which the ripple run has since replaced, so the supply_dj row
+below gives the ripple run instead.
 The prescaler rows, and the divider and loop rows that run on the prescaler, are simulated from the
 prescaler's extracted layout. The logic rows come from the routed logic. Every other value comes
 from the schematics with estimated wire loads or from the loop model fitted to them, as the last
 column says. doc/datasheet.md gives every row at every corner and condition, generated from the
-same run's tables.
+same run's tables, with supply_dj from the later run that its row names.
 
 | row | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -106,7 +107,7 @@ same run's tables.
 | loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 493 | 678 | 385 fs | CI run, model | model |
-| supply_dj | ≤ 8 ps | 3.63 | 3.86 | 2.96 ps | CI run, model | model with the lock point's slope from the schematics, refbuf driving the PFD |
+| supply_dj | ≤ 8 ps | missed | 13.9 ps, missed | missed | model bench at slow, 2026-12-25 | model, with the oscillator run under the ripple; missed and listed (pending item pll:spec:supply_dj) |
 | lock_time, power-up, start and band search | ≤ 25 µs | 15.9 | 16.7 | 15.8 µs | CI run, model with the start bench's start | model, pump running from en (below) |
 | lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 22.3 | 22.8 ps | CI run, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
 | lock_frequency | ≤ 20 ppm | 0.91 | 1.59 | 0.07 ppm | CI run, loop (settling run) | as above |
@@ -186,7 +187,8 @@ OpenROAD-flow-scripts in $FLOW_HOME, Yosys, OpenROAD and KLayout's Python module
 refbuf` runs the reference receiver's bench, which no row reads, at tt, slow and fast.
 `make lock-point-spread` runs the lock point's decks over ten mismatch samples at slow and prints
 the slope by part and supply_dj for each (document 'Feedback divider', section 'Lock point's spread').
-After a `make signoff`, `make datasheet RUN="..."` writes doc/datasheet.md from signoff's tables,
+After a `make signoff`, `make datasheet RUN="..."` writes doc/datasheet.md from signoff's tables
+and doc/datasheet.later.toml, the rows measured after the run that it names (refused for any other run),
 and `make plots` redraws the datasheet's plots from the run's bench folders. CI runs .ci/run, which
 installs what it uses, runs `make test`, prints signoff/pending and runs `make signoff`, so a target
 that misses one of its inputs fails CI as it would fail you.
