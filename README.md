@@ -85,7 +85,8 @@ commit ee045a1 with an empty HOME on 2026-12-24, whose `signoff run signoff/pll.
 rows at every corner where they run and ended SIGNOFF PASS. supply_dj comes from the model bench's
 run of the oscillator under the specified ripple; the supply_dj figure of that CI run took the
 oscillator's settled DC pushing, which the ripple run has since replaced, so the supply_dj row
-below gives the ripple run instead.
+below gives the clean-clone CI run of commit 5843e53 on 2026-12-26, whose sign-off ended SIGNOFF
+OPEN with supply_dj its one open row.
 The prescaler rows, and the divider and loop rows that run on the prescaler, are simulated from the
 prescaler's extracted layout. The logic rows come from the routed logic. Every other value comes
 from the schematics with estimated wire loads or from the loop model fitted to them, as the last
@@ -107,7 +108,7 @@ same run's tables, with supply_dj from the later run that its row names.
 | loop_bandwidth_low, _high (-40 and 125 °C) | 1.4 to 2.8 MHz | 2.09 to 2.23 | 2.14 to 2.26 | 2.01 to 2.21 MHz | CI run, model_loop (six runs) | model on the schematics' fit |
 | phase_margin (-40 and 125 °C) | ≥ 55° | 63.9, 63.8 | 67.7, 66.2 | 62.6, 62.7° | CI run, model_loop | model |
 | jitter, 10 kHz to 31 MHz (estimate) | ≤ 1500 fs | 493 | 678 | 385 fs | CI run, model | model |
-| supply_dj | ≤ 8 ps | missed | 13.9 ps, missed | missed | model bench at slow, 2026-12-25 | model, with the oscillator run under the ripple; missed and listed (pending item pll:spec:supply_dj) |
+| supply_dj | ≤ 8 ps | 20.9 ps, missed | 13.9 ps, missed | 38.3 ps, missed | CI run of 5843e53, 2026-12-26 | model, with the oscillator run under the ripple; missed and listed (pending item pll:spec:supply_dj) |
 | lock_time, power-up, start and band search | ≤ 25 µs | 15.9 | 16.7 | 15.8 µs | CI run, model with the start bench's start | model, pump running from en (below) |
 | lock_typical, lock_every_corner | ≤ 50 ps | 27.0 | 22.3 | 22.8 ps | CI run, loop (settling run, divider restarted 2 ns late) | transistors, behavioural oscillator and divider |
 | lock_frequency | ≤ 20 ppm | 0.91 | 1.59 | 0.07 ppm | CI run, loop (settling run) | as above |
@@ -155,7 +156,14 @@ same or nearly the same decks (the loop bench 193 against 145, the divider 92 ag
 rise was not traced. A hand run of the loop bench at tt on a lighter load took 51.2 CPU minutes
 against 56.5 in the run, which points at the load, but this was not shown for the other benches
 (note 'CI cost above its aim'). The aim of 300 CPU
-minutes is missed, and a 2-core machine would need about five hours (pending item ci-cost).
+minutes is missed.
+
+The clean-clone CI run of commit 5843e53 (empty HOME, 8 cores, 2026-12-26) took 98.4 minutes of
+wall time and 664 CPU minutes (661.7 user and 2.4 sys, from `time`); its `signoff run
+signoff/pll.toml` ended SIGNOFF OPEN with supply_dj its one open row, and
+signoff/prescaler.toml ended SIGNOFF PASS. The model bench took 44.9 to 47.0 CPU minutes a corner
+with its run of the oscillator under the ripple, the loop bench 59.5, 62.9 and 75.8 at tt, slow and
+fast. A 2-core machine would need about five and a half hours (pending item ci-cost).
 
 ## Tools
 

@@ -93,7 +93,7 @@ Where one corner gives several values (N = 31 and N = 32), the one judged agains
 | phase_margin at 125 °C | phase margin at the default pump code, worst of N = 31 and 32 | 63.84° | 66.23° | 62.73° | ≥ 55° | met | model |
 | jitter | integrated rms jitter 10 kHz to 31 MHz, from the impulse sensitivity function and .noise | 493.5 fs | 677.6 fs | 384.6 fs | ≤ 1500 fs | met | model |
 | jitter_stretch (stretch) | stretch row of the integrated jitter | 493.5 fs | 677.6 fs | 384.6 fs | ≤ 1200 fs | met | model |
-| supply_dj | peak-to-peak output jitter for a 24 mV pp, 1.5 MHz square supply ripple with 100 ps edges | missed | 13.87 ps | missed | ≤ 8 ps | missed at tt, slow, fast, listed | model, with the oscillator run under the ripple (model bench at slow, 2026-12-25) |
+| supply_dj | peak-to-peak output jitter for a 24 mV pp, 1.5 MHz square supply ripple with 100 ps edges | 20.88 ps | 13.92 ps | 38.29 ps | ≤ 8 ps | missed at tt, slow, fast, listed | model, with the oscillator run under the ripple (clean-clone CI run of 5843e53, 2026-12-26) |
 | lock_time | from power-up to the lock flag, band search included | 15.95 µs | 16.68 µs | 15.81 µs | ≤ 25 µs | met | model |
 | vco_low_edge | lowest frequency of the lowest band, at the end of the pump's control window where the frequency is lowest | 1.813 GHz | 1.759 GHz | 1.865 GHz | ≤ 1.925 GHz | met | schematic |
 | vco_high_edge | highest frequency of the highest band, at the end of the pump's control window where the frequency is highest | 2.117 GHz | 2.065 GHz | 2.161 GHz | ≥ 2.015 GHz | met | schematic |
@@ -115,7 +115,7 @@ Where one corner gives several values (N = 31 and N = 32), the one judged agains
 
 | row | reason |
 |---|---|
-| supply_dj | the oscillator's tail current jumps by about 1 % at every supply edge and recovers over 20 to 60 ns, because the regulated cascode's gate follows far more slowly than the edge; the model bench's run under the ripple gives 13.9 ps at slow (model bench, 2026-12-25, cells of a8b95ca) and more at tt and fast, against 8. Four attempts (a bypass of the cascode's gate to vdd, a filtered mirror gate, an eight times faster regulator with vtail bypassed, and that with a mirror four times as long) did not meet it at every corner; the best at slow, the third, gave 10.0 ps (15.7 and 26.5 ps at tt and fast), the fourth 11.6, 5.3 and 12.4 ps, in hand runs, and neither was kept (note 'Supply ripple: the tail current jumps at every supply edge') |
+| supply_dj | the oscillator's tail current jumps by about 1 % at every supply edge and recovers over 20 to 60 ns, because the regulated cascode's gate follows far more slowly than the edge; the model bench's run under the ripple gives 20.9, 13.9 and 38.3 ps at tt, slow and fast (clean-clone CI run of 5843e53, 2026-12-26), against 8. Four attempts (a bypass of the cascode's gate to vdd, a filtered mirror gate, an eight times faster regulator with vtail bypassed, and that with a mirror four times as long) did not meet it at every corner; the best at slow, the third, gave 10.0 ps (15.7 and 26.5 ps at tt and fast), the fourth 11.6, 5.3 and 12.4 ps, in hand runs, and neither was kept (note 'Supply ripple: the tail current jumps at every supply edge') |
 
 The bias_startup row comes from the bias bench, which loads iref_cp with a diode stand-in. With the
 cp cell on iref_cp the pump's reference starts only once leakage pulls the pump's cascode bias

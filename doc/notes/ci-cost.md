@@ -206,3 +206,14 @@ tt in a hand run of the same decks earlier the same day on a lighter load, and t
 against 64 over its three corners with one changed cell (pcounter's first-frame preload, 53 more
 MOS devices). The tt comparison points at the load, but the rise of the other benches was not
 traced, so it is not explained.
+
+## Tenth entry: the run with the oscillator under the ripple
+
+The clean-clone CI run of commit 5843e53 on 2026-12-26 took 98.4 minutes and 664 CPU minutes (661.7
+user, 2.4 sys), with `signoff run signoff/pll.toml` ending SIGNOFF OPEN on supply_dj alone. The
+model bench took 44.9, 46.9 and 47.0 CPU minutes at tt, slow and fast, against 30.0 to 32.7 for
+ee045a1, about 15 more a corner. Its run of the oscillator under the 1.5 MHz ripple, which replaced
+the DC pushing runs, took 1347 to 1476 s of wall time a corner; how much of the rise it accounts for
+after the pushing runs it replaced was not traced. The loop bench took 59.5, 62.9 and 75.8, loop_n31
+32.7, the divider 29.5 to 31.9 a corner and the spur bench 48.5 over its 30 samples. No change to
+the cost was tried.

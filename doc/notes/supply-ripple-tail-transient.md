@@ -13,6 +13,8 @@ Over the rest of each half period it moves by 3 to 5 MHz/V at slow.
 (commit f545fa7) gave supply_dj 13.87 ps against 8, of which the oscillator's part is 17.0 ps,
 clkbuf's 3.5 ps and the lock point's 0.7 ps. Hand runs of the same ripple deck at tt (band 11,
 0.624 V) and fast (band 8, 0.63 V), taken through the slow corner's loop, gave 22.7 and 38.5 ps.
+The clean-clone CI run of 5843e53 (2026-12-26), each corner through its own loop, gave 20.9, 13.9
+and 38.3 ps at tt, slow and fast.
 
 ## Cause
 
