@@ -62,15 +62,18 @@ class Row:
 
 # inputs
 
-def read_limits(path, config):
-    """Rows of a limits or configuration file, with the file it includes."""
+def read_toml(path):
     try:
-        text = Path(path).read_text()
-        data = tomllib.loads(text)
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise SheetError(f"cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SheetError(f"{path} is garbled: {error}") from None
+
+
+def read_limits(path, config):
+    """Rows of a limits or configuration file, with the file it includes."""
+    data = read_toml(path)
     specs = []
     if "include" in data:
         specs += read_limits(ROOT / data["include"] if not Path(data["include"]).is_absolute() else data["include"], config)
@@ -148,12 +151,7 @@ def read_later(path, run):
 
     The file names the run that these figures follow; for any other run it is refused, since that run's
     own tables then give the row."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise SheetError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SheetError(f"{path} is garbled: {error}") from None
+    data = read_toml(path)
     rows = data.get("row", [])
     if rows and data.get("follows") != run:
         raise SheetError(f"{path} holds figures measured after the {data.get('follows')}, not after the {run}: "
@@ -263,10 +261,14 @@ def sheet_rows(rows, pending, later):
             raise SheetError(f"bench {row.bench} of row {row.name} has no source in the generator")
         reason = reason_for(row, rows, pending)
         measured = later.get(row.name) if row.config == "pll" else None
+        values, missed_later = row.values, []
         if measured is not None:
+            # the run's figures came from a bench since replaced: the later run's, or its misses
             if len(row.conditions) != 1:
                 raise SheetError(f"row {row.name} has conditions, which a later figure cannot give")
             source = f"{measured['source']} ({measured['run']})"
+            values = {corner: [value] for corner, value in measured["values"].items()}
+            missed_later = measured["missed"]
         for condition in row.conditions:
             label = row.name + (f" at {condition_text(condition)}" if condition else "")
             if row.samples:
@@ -276,14 +278,11 @@ def sheet_rows(rows, pending, later):
             cells, missed = [], []
             for corner in CORNERS:
                 where = f"{corner} {condition}".strip()
-                found = row.values.get(where)
-                if measured is not None:
-                    # the run's figure came from a bench since replaced: the later run's, or its miss
-                    found = [measured["values"][corner]] if corner in measured["values"] else None
-                    if corner in measured["missed"]:
-                        cells.append("missed")
-                        missed.append(corner)
-                        continue
+                found = values.get(where)
+                if corner in missed_later:
+                    cells.append("missed")
+                    missed.append(corner)
+                    continue
                 if corner not in row.corners:
                     cells.append("")
                 elif found is None:
@@ -293,9 +292,8 @@ def sheet_rows(rows, pending, later):
                     cells.append(number(value) + unit_text(row.unit))
                     if not within(row, value):
                         missed.append(corner)
-            ran = [corner for corner in row.corners if f"{corner} {condition}".strip() in row.values]
-            if measured is not None:
-                ran = [corner for corner in row.corners if corner in measured["values"] or corner in measured["missed"]]
+            ran = [corner for corner in row.corners
+                   if f"{corner} {condition}".strip() in values or corner in missed_later]
             if not ran:
                 if reason is None:
                     raise SheetError(f"row {row.name} has no value at {condition or 'its corners'} and no pending reason")
